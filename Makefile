@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CORNER ?= tt
+BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
+
+.PHONY: all loop test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean
+
+all: test loop
+
+loop:
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+$(addprefix bench-,$(BLOCKS)): bench-%:
+	$(PYTHON) benches/$*.py --corner $(CORNER)
+
+benches: $(addprefix bench-,$(BLOCKS))
+
+crossings:
+	for corner in slow_cold fast_hot_low fast_passives_slow slow_passives_fast; do \
+		$(MAKE) --no-print-directory benches CORNER=$$corner || exit 1; \
+	done
+
+signoff:
+	signoff run signoff/tacsyn.toml
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

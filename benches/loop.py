@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Whole loop on transistors: preset codes and control voltage, a phase error, and its settling."""
+
+import argparse
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tacsyn import measure, sim  # noqa: E402
+
+LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
+          "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
+STAND_INS = {"bias", "vco", "divider", "pfd", "pump", "filter"}
+
+F_REF = 125e6
+RATIO = 32
+F_OUT = F_REF * RATIO
+PRESET_ERROR = 200e-12
+TRIM = 32
+STEP = 5e-12
+SETTLE_CYCLES = 112
+LAST_CYCLES = 16
+PREP_TIME = 40e-9
+WAVES = ["ref", "fb", "vctrl", "supply", "clk_out", "tank", "up", "dn"]
+
+
+def kit_cell(name):
+    """One cell of the kit's standard-cell netlist, for the output load."""
+    path = sim.COMBINED.parent.parent / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = path.read_text()
+    start = text.index(f".subckt {name} ")
+    stop = text.index(".ends", start)
+    return text[start:stop] + ".ends\n"
+
+
+def bits(value, width, prefix, vdd):
+    return "".join(f"v{prefix}{k} {prefix}{k} 0 {vdd if value >> k & 1 else 0}\n"
+                   for k in range(width))
+
+
+def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None):
+    """The top with its bench around it; the detector is off until enable."""
+    vdd = setup.vdd
+    if behavioural:
+        cells = "".join(sim.cell_text(f"tacsyn_{name}", True) for name in sorted(behavioural))
+        cells += setup.cells
+    else:
+        cells = setup.cells
+    composites = setup.composite(*[name for name in ("tacsyn_divider", "tacsyn_top")
+                                   if name[len("tacsyn_"):] not in behavioural])
+    kick = "" if "vco" in behavioural else f" v(xtop.tank_p)={vdd + 0.05:.3f}"
+    if ref_delay is None:
+        reference = "vref ref_src 0 0\n"
+    else:
+        half = 0.5 / F_REF
+        reference = (f"vref ref_src 0 pulse(0 {vdd} {ref_delay - 25e-12:.6e} 50p 50p "
+                     f"{half - 50e-12:.6e} {1 / F_REF:.6e})\n")
+    if enable is None:
+        pfd_en = "vpfd_en pfd_en 0 0\n"
+    else:
+        pfd_en = f"vpfd_en pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd})\n"
+    return f"""tacsyn loop at {setup.corner}
+{setup.header}
+{cells}
+{composites}
+{kit_cell("sky130_fd_sc_hd__clkbuf_8")}
+.options method=trap
+vdd vdd 0 {vdd}
+vsupply vdd supply 0
+ven en 0 {vdd}
+vhold_ctrl hold_ctrl 0 0
+vhold_c1 hold_c1 0 0
+vforce_up force_up 0 0
+vforce_dn force_dn 0 0
+{bits(band, 4, "band", vdd)}{bits(TRIM, 6, "trim", vdd)}{pfd_en}{reference}rsource ref_src ref_in 50
+xtop ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic vctrl supply 0 tacsyn_top
+
+* output load: clock buffer and its wire
+xload clk_out 0 0 supply supply clk_buf sky130_fd_sc_hd__clkbuf_8
+cload clk_buf 0 50f
+cfb_load fb 0 2f
+
+.ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.c1node)={vctrl:.4f}{kick}
+{sim.control(f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+             "wrdata waves.txt v(ref_in) v(fb) v(vctrl) i(vsupply) v(clk_out) "
+             "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)")}
+.end
+"""
+
+
+def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
+    text = deck(setup, behavioural, band, vctrl, stop, **timing)
+    sim.run(setup.folder, name, text)
+    waves = sim.read_wrdata(setup.folder / "waves.txt", WAVES)
+    (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
+    return waves
+
+
+def oscillator(waves, after):
+    keep = waves["time"] >= after
+    return measure.frequency(waves["time"][keep], waves["tank"][keep], 0.0)
+
+
+def find_preset(setup, behavioural):
+    """Band nearest the target at vmid, then the control voltage for the target."""
+    vmid = setup.vdd / 2
+    found = {}
+
+    def free_run(band, vctrl):
+        waves = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, 12e-9)
+        return oscillator(waves, 6e-9)
+
+    band, low, high = 8, 0, 15
+    for _ in range(4):
+        found[band] = free_run(band, vmid)
+        if found[band] > F_OUT:
+            low = band + 1
+        else:
+            high = band - 1
+        if low > high:
+            break
+        band = (low + high) // 2
+    for neighbour in (min(found, key=lambda b: abs(found[b] - F_OUT)) + d for d in (-1, 1)):
+        if 0 <= neighbour <= 15 and neighbour not in found:
+            found[neighbour] = free_run(neighbour, vmid)
+    band = min(found, key=lambda b: abs(found[b] - F_OUT))
+
+    upper = free_run(band, vmid + 0.15)
+    gain = (upper - found[band]) / 0.15
+    if gain <= 0:
+        raise measure.MeasureError(f"oscillator gain {gain:.3e} Hz/V is not positive")
+    vctrl = vmid + (F_OUT - found[band]) / gain
+    return band, vctrl, gain
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks run as behavioural stand-ins")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args()
+    behavioural = {name for name in args.behavioural.split(",") if name}
+    if behavioural - STAND_INS:
+        parser.error(f"no stand-in for {sorted(behavioural - STAND_INS)}")
+    if behavioural and "SIGNOFF_HEADER" in os.environ:
+        parser.error("stand-ins are for design work, never under signoff")
+    started = time.time()
+
+    leaves = [leaf for leaf in LEAVES
+              if not any(leaf.startswith(f"tacsyn_{n}") for n in behavioural)]
+    if "divider" in behavioural:
+        leaves = [leaf for leaf in leaves
+                  if leaf not in ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos",
+                                  "tacsyn_tspc_div2")]
+    setup = sim.Setup("loop", args.corner, leaves)
+
+    band, vctrl, gain = find_preset(setup, behavioural)
+
+    # free run with the detector off, for the feedback edges
+    prep = simulate(setup, behavioural, "prep", band, vctrl, PREP_TIME)
+    fb_edges = measure.crossings(prep["time"], prep["fb"], setup.vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > PREP_TIME / 2]
+    if fb_edges.size < 2:
+        raise measure.MeasureError("feedback clock is not running in the free run")
+    period = float(np.mean(np.diff(fb_edges)))
+    first_edge = fb_edges[-1] + period
+    enable = first_edge - 2e-9
+    ref_delay = first_edge - PRESET_ERROR
+    stop = ref_delay + (SETTLE_CYCLES + 0.5) / F_REF
+
+    waves = simulate(setup, behavioural, "loop", band, vctrl, stop,
+                     enable=enable, ref_delay=ref_delay)
+    t = waves["time"]
+    half = setup.vdd / 2
+    ref = measure.crossings(t, waves["ref"], half, "rise")
+    fb = measure.crossings(t, waves["fb"], half, "rise")
+    ref = ref[ref > enable]
+    if ref.size < SETTLE_CYCLES:
+        raise measure.MeasureError(f"only {ref.size} reference edges after enable")
+    errors = measure.phase_errors(ref, fb)
+    last = ref[-LAST_CYCLES - 1:]
+    window = (last[0], last[-1])
+
+    error_ps = abs(measure.worst_abs(errors[-LAST_CYCLES:])) * 1e12
+    power_mw = measure.mean_power(t, waves["supply"], setup.vdd, *window) * 1e3
+    tank_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
+    fb_window = fb[(fb >= ref[0] - 1e-9)]
+    counts = measure.cycles_between(tank_edges[tank_edges > enable - 1e-9], fb_window)
+    count = measure.farthest(counts, RATIO)
+    correction = measure.correction_sign(t, waves["vctrl"], ref[0], errors[0], 1 / F_REF)
+    clk = t >= window[0]
+    duty_pct = measure.duty(t[clk], waves["clk_out"][clk], half) * 100
+    out_edges = measure.crossings(t[clk], waves["clk_out"][clk], half, "rise")
+    out_periods = measure.periods(out_edges)
+    dj_ps = (out_periods.max() - out_periods.min()) * 1e12
+
+    figures = {
+        "error_ps": error_ps, "power_mw": power_mw, "count": count,
+        "correction": correction, "duty_pct": duty_pct, "dj_ps": dj_ps,
+        "band": band, "preset_vctrl_v": vctrl, "gain_mhz_per_v": gain / 1e6,
+        "preset_error_ps": errors[0] * 1e12,
+        "final_vctrl_v": float(np.mean(waves["vctrl"][clk])),
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+        "wall_s": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if args.plot:
+        plot(args.plot, t, waves["vctrl"], ref, errors, setup, behavioural)
+
+
+def plot(path, t, vctrl, ref, errors, setup, behavioural):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(t * 1e9, vctrl, linewidth=0.6)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(ref * 1e9, errors * 1e12, ".-", markersize=3, linewidth=0.6)
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("time (ns)")
+    kind = f"stand-ins for {', '.join(sorted(behavioural))}" if behavioural else "transistors"
+    top.set_title(f"Lock transient at {setup.corner}, {kind} (schematic)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+if __name__ == "__main__":
+    main()

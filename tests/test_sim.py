@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from tacsyn import sim
+
+
+def test_read_wrdata_names_columns(tmp_path):
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, [[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]], header="time v(a) v(b)", comments="")
+    table = sim.read_wrdata(path, ["a", "b"])
+    assert table["time"] == pytest.approx([0.0, 1e-9])
+    assert table["a"] == pytest.approx([1.0, 3.0])
+    assert table["b"] == pytest.approx([2.0, 4.0])
+
+
+def test_read_wrdata_refuses_a_wrong_column_count(tmp_path):
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, [[0.0, 1.0], [1e-9, 3.0]], header="time v(a)", comments="")
+    with pytest.raises(ValueError):
+        sim.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_refuses_garbage_and_absence(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time a b\n0 1 2\n1e-9 x 4\n")
+    with pytest.raises(ValueError):
+        sim.read_wrdata(path, ["a", "b"])
+    with pytest.raises(OSError):
+        sim.read_wrdata(tmp_path / "absent.txt", ["a", "b"])
+
+
+def test_corner_header_names_the_corner_models():
+    slow = sim.corner_header("slow")
+    assert "parameters_fet_ss.spice" in slow
+    assert "res_high__cap_high.spice" in slow
+    assert ".temp 125" in slow and ".param vdd=1.71" in slow
+    typical = sim.corner_header("tt")
+    assert "res_typical__cap_typical.spice" in typical
+    assert sim.corner_header("tt", temp=-40).count(".temp -40") == 1
+    with pytest.raises(KeyError):
+        sim.corner_header("nokit")
+
+
+def test_run_raises_on_an_ngspice_error(tmp_path):
+    deck = "broken\nv1 a 0 1\nr1 a 0 1k\n" + sim.control("op", "print v(nosuchnode)") + ".end\n"
+    with pytest.raises(sim.SimulationError):
+        sim.run(tmp_path, "broken", deck)
+
+
+def test_run_returns_the_log(tmp_path):
+    deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n" + sim.control("op", "print v(b)") + ".end\n"
+    log = sim.run(tmp_path, "good", deck)
+    assert "v(b) = 1.000000e+00" in log
