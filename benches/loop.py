@@ -153,13 +153,13 @@ def main():
         parser.error("stand-ins are for design work, never under signoff")
     started = time.time()
 
-    leaves = [leaf for leaf in LEAVES
-              if not any(leaf.startswith(f"tacsyn_{n}") for n in behavioural)]
+    leaves = [leaf for leaf in LEAVES if leaf[len("tacsyn_"):] not in behavioural]
     if "divider" in behavioural:
         leaves = [leaf for leaf in leaves
                   if leaf not in ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos",
                                   "tacsyn_tspc_div2")]
-    setup = sim.Setup("loop", args.corner, leaves)
+    folder = "loop" + "".join(f"_{name}" for name in sorted(behavioural))
+    setup = sim.Setup(folder, args.corner, leaves)
 
     band, vctrl, gain = find_preset(setup, behavioural)
 

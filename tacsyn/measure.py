@@ -132,11 +132,20 @@ def correction_sign(t, control, first_edge, first_error, period):
     """1 where the control voltage moves against the first phase error, else -1.
 
     A lagging feedback edge (positive error) needs a faster oscillator,
-    so a rising control voltage over the first reference cycle.
+    so a rising control voltage over the first reference cycle. Each side
+    is a mean over a window, because the tank couples a ripple at twice
+    its frequency onto the control node.
     """
     t, control = _checked(t, control)
-    before = np.interp(first_edge - 0.025 * period, t, control)
-    after = np.interp(first_edge + 0.9 * period, t, control)
+
+    def mean(start, stop):
+        if start < t[0] or stop > t[-1]:
+            raise MeasureError("window outside the waveform")
+        grid = np.linspace(start, stop, 201)
+        return float(np.mean(np.interp(grid, t, control)))
+
+    before = mean(first_edge - 0.25 * period, first_edge - 0.025 * period)
+    after = mean(first_edge + 0.5 * period, first_edge + 0.9 * period)
     if after == before or first_error == 0:
         raise MeasureError("no control voltage step on the first pump pulse")
     return 1 if np.sign(after - before) == np.sign(first_error) else -1

@@ -96,3 +96,13 @@ def test_correction_sign_follows_error_and_slope():
     assert measure.correction_sign(t, falling, 5e-9, -200e-12, 8e-9) == 1
     with pytest.raises(measure.MeasureError):
         measure.correction_sign(t, np.full_like(t, 0.9), 5e-9, 200e-12, 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(t, rising, 15e-9, 200e-12, 8e-9)
+
+
+def test_correction_sign_sees_through_fast_ripple():
+    t = np.linspace(0, 20e-9, 200001)
+    ripple = 0.03 * np.sin(2 * np.pi * 8e9 * t)
+    step = np.where(t < 5e-9, 0.9, 0.91)
+    assert measure.correction_sign(t, step + ripple, 5e-9, 200e-12, 8e-9) == 1
+    assert measure.correction_sign(t, step - ripple, 5e-9, -200e-12, 8e-9) == -1

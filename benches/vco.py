@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""VCO core with its coil and buffer: sixteen bands across the control window."""
+
+import argparse
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tacsyn import measure, measure_vco, sim  # noqa: E402
+
+CELLS = ("tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf")
+BANDS = 16
+TARGET = 4.0e9
+F_MAX = 4.7e9
+WINDOW_LOW = 0.45
+WINDOW_TOP = 0.46
+GAIN_DELTA = 0.1
+DRIFT_TEMPS = (-40, 125)
+
+# The varactor and bank bias nodes settle over tens of ns, so a band reads
+# 1 to 5 MHz below its settled frequency at 9 ns. Both temperatures of the
+# drift run share that error.
+STOP = 9e-9
+START = 5e-9
+LAST_PERIODS = 12
+STEP = 1 / (50 * F_MAX)
+
+AC_POINTS = 500
+AC_START = 3.0e9
+AC_STOP = 8.0e9
+
+
+def window(vdd):
+    return WINDOW_LOW, vdd / 2, vdd - WINDOW_TOP
+
+
+def bits(band):
+    return " ".join("vdd" if band >> k & 1 else "0" for k in range(4))
+
+
+def instance(k, band, vctrl, vdd, drive="", ib=100e-6):
+    """One core with its coil, the top's tank wire loads, and the buffer with its loads."""
+    return f"""vcore{k} core{k} 0 {vdd}
+vctrl{k} vctrl{k} 0 dc {vctrl:.4f} {drive}
+iib{k} vdd ib{k} {ib:g}
+xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
+xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} core{k} 0 tacsyn_vco
+cwire_tank_p{k} tp{k} 0 10f
+cwire_tank_n{k} tn{k} 0 10f
+xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} vdd 0 tacsyn_vcobuf
+cload_p{k} bp{k} 0 50f
+cload_n{k} bn{k} 0 50f
+iibuf{k} vdd ibuf{k} 100u
+"""
+
+
+def tran_deck(setup, cases):
+    """Every (band, vctrl) case as its own core in one transient."""
+    # the tank starts 0.1 V apart so that every core starts at once
+    body = "".join(instance(k, band, vctrl, setup.vdd)
+                   + f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
+                   for k, (band, vctrl) in enumerate(cases))
+    names = " ".join(f"v(tp{k},tn{k}) i(vcore{k})" for k in range(len(cases)))
+    saves = " ".join(f"v(tp{k}) v(tn{k}) i(vcore{k})" for k in range(len(cases)))
+    return (f"tacsyn vco bands at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f".options method=trap\nvdd vdd 0 {setup.vdd}\n{body}\n.save {saves}\n"
+            + sim.control(f"tran {STEP:.4e} {STOP:.4e} {START:.4e} {STEP:.4e}",
+                          f"wrdata waves.txt {names}")
+            + ".end\n")
+
+
+def run_tran(setup, name, cases):
+    """Frequency and core current of each case after start-up."""
+    sim.run(setup.folder / name, name, tran_deck(setup, cases))
+    columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
+    table = sim.read_wrdata(setup.folder / name / "waves.txt", columns)
+    t = table["time"]
+    results = []
+    for k in range(len(cases)):
+        v = table[f"v{k}"]
+        if np.ptp(v[t > t[-1] - 1e-9]) < 0.2:
+            raise measure.MeasureError(f"{name}: case {k} {cases[k]} did not oscillate")
+        frequency = measure.frequency(t, v, 0.0, last=LAST_PERIODS)
+        if frequency > F_MAX:
+            raise measure.MeasureError(f"{name}: case {k} runs above {F_MAX / 1e9} GHz, "
+                                       "beyond 50 steps a period")
+        edges = measure.crossings(t, v, 0.0, "rise")[-(LAST_PERIODS + 1):]
+        current = -measure.mean_power(t, table[f"i{k}"], 1.0, edges[0], edges[-1])
+        results.append((frequency, current))
+    return results
+
+
+def ac_deck(setup, cases, ib):
+    """A differential test current across each tank at the DC operating point."""
+    body = "".join(instance(k, band, vctrl, setup.vdd, ib=ib) + f"iac{k} tn{k} tp{k} dc 0 ac 1\n"
+                   for k, (band, vctrl) in enumerate(cases))
+    names = [f"v(tp{k},tn{k})" for k in range(len(cases))]
+    return (f"tacsyn vco start-up at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f"vdd vdd 0 {setup.vdd}\n{body}\n"
+            + sim.control(f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}",
+                          "wrdata ac.txt " + " ".join(f"real({n}) imag({n})" for n in names))
+            + ".end\n")
+
+
+def startup_margins(setup, cases):
+    """Start-up margin of each case.
+
+    With the tail off the transistors add no gain, so that admittance is
+    the loss of the coil, bank, varactors and loads alone. The core's
+    conductance is the drop from it to the admittance with the tail on.
+    """
+    tables = {}
+    for label, ib in (("on", 100e-6), ("off", 0.0)):
+        name = f"startup_{label}"
+        sim.run(setup.folder / name, name, ac_deck(setup, cases, ib))
+        columns = [f"{part}{k}" for k in range(len(cases)) for part in ("re", "im")]
+        tables[label] = sim.read_wrdata(setup.folder / name / "ac.txt", columns)
+    margins = []
+    for k in range(len(cases)):
+        active, passive = (1 / (tables[label][f"re{k}"] + 1j * tables[label][f"im{k}"])
+                           for label in ("on", "off"))
+        margins.append(measure_vco.startup_margin(tables["on"]["time"], active, passive))
+    return margins
+
+
+def vctrl_capacitance(setup, band):
+    """Capacitance seen from vctrl at vmid, at the DC operating point."""
+    body = instance(0, band, setup.vdd / 2, setup.vdd, drive="ac 1")
+    deck = (f"tacsyn vco control port at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f"vdd vdd 0 {setup.vdd}\n{body}\n"
+            + sim.control("ac lin 3 1e6 3e6", "wrdata port.txt imag(i(vctrl0))")
+            + ".end\n")
+    sim.run(setup.folder / "port", "port", deck)
+    table = sim.read_wrdata(setup.folder / "port" / "port.txt", ["susceptance"])
+    # the source's current flows in at its positive node, so the port draws its negative
+    return float(np.mean(-table["susceptance"] / (2 * np.pi * table["time"])))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    args = parser.parse_args()
+    setup = sim.Setup("vco", args.corner, CELLS)
+    low, mid, top = window(setup.vdd)
+
+    # every band at both window ends and vmid
+    points = {}
+    for label, vctrl in (("low", low), ("mid", mid), ("top", top)):
+        results = run_tran(setup, f"bands_{label}", [(band, vctrl) for band in range(BANDS)])
+        points[label] = np.array([frequency for frequency, _ in results])
+        if label == "mid":
+            currents = np.array([current for _, current in results])
+    steps = measure_vco.band_steps(points["mid"])
+
+    # band nearest the target: gain at vmid, step and lock point
+    nearest = int(np.abs(points["mid"] - TARGET).argmin())
+    below, above = run_tran(setup, "gain", [(nearest, mid - GAIN_DELTA), (nearest, mid + GAIN_DELTA)])
+    gain = (above[0] - below[0]) / (2 * GAIN_DELTA)
+    neighbours = [k for k in (nearest - 1, nearest) if 0 <= k < BANDS - 1]
+    curve = ([low, mid - GAIN_DELTA, mid, mid + GAIN_DELTA, top],
+             [points["low"][nearest], below[0], points["mid"][nearest], above[0], points["top"][nearest]])
+    lock = measure_vco.lock_point(*curve, TARGET)
+
+    # same process and supply at both ends of the temperature range
+    drift = {}
+    for temp in DRIFT_TEMPS:
+        hot_or_cold = sim.Setup("vco", args.corner, CELLS, temp=temp)
+        drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)])[0][0]
+
+    # margin: core conductance over tank loss at the small-signal resonance, above 1 starts
+    margins = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
+                                      for vctrl in (low, mid, top)])
+    worst = int(np.argmin(margins))
+
+    for label in ("low", "mid", "top"):
+        print(f"# {label} GHz: " + " ".join(f"{f / 1e9:.4f}" for f in points[label]))
+    reach = measure_vco.reach(points["low"], points["mid"], points["top"])
+    reach_nearest = min(points["mid"][nearest] - points["low"][nearest],
+                        points["top"][nearest] - points["mid"][nearest])
+    print(f"# least reach either side of vmid: {reach / 1e6:.1f} MHz over every band, "
+          f"{reach_nearest / 1e6:.1f} MHz in band {nearest}")
+    print(f"# band {nearest} meets 4.0 GHz at vctrl {lock:.3f} V, {drift[-40] / 1e9:.4f} GHz at -40 C "
+          f"and {drift[125] / 1e9:.4f} GHz at 125 C")
+    print(f"# least start-up margin at band {worst // 3}, vctrl {('low', 'mid', 'top')[worst % 3]}")
+    figures = {
+        "f_low_ghz": points["low"].min() / 1e9,
+        "f_high_ghz": points["top"].max() / 1e9,
+        "overlap_min": measure_vco.least_overlap(points["low"], points["mid"], points["top"]),
+        "startup_margin": min(margins),
+        "gain_mhz_per_v": gain / 1e6,
+        "band_step_mhz": steps[neighbours].mean() / 1e6,
+        "vctrl_cap_ff": vctrl_capacitance(setup, nearest) * 1e15,
+        "current_ma": currents.mean() * 1e3,
+        "drift_mhz": abs(drift[125] - drift[-40]) / 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

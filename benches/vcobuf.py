@@ -1,0 +1,131 @@
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from tacsyn import measure, measure_divider, sim
+
+CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2")
+
+FREQUENCY = 4e9
+SOURCE_OHM = 500
+AMPLITUDES = {"min": 0.3, "max": 1.2}
+CYCLES = 32
+SETTLE_CYCLES = 12
+
+# clkbuf_8 input taken as a kit inverter of 15 to 19 fF at 4 GHz, plus 50 fF
+CLK_OUT_LOAD = (
+    "cclk_out clk_out 0 50f\n"
+    "xclk_out_n clk_out_y clk_out 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 "
+    "ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
+    "xclk_out_p clk_out_y clk_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 "
+    "ad=1.45 as=2.9 pd=10.58 ps=21.16\n"
+)
+
+
+def loads():
+    """The buffer's real next stages on their own supply, as placed in the divider."""
+    return (
+        "cbuf_p out_p 0 10f\n"
+        "cbuf_n out_n 0 10f\n"
+        "xcml out_p out_n half_p half_n ib_div vload 0 tacsyn_cmldiv2\n"
+        "xc2c half_p half_n half ib_c2c vload 0 tacsyn_cml2cmos\n"
+        "xtspc half quarter quarter_b vload 0 tacsyn_tspc_div2\n"
+        "xout out_p out_n clk_out ib_out vload 0 tacsyn_cml2cmos\n"
+        + CLK_OUT_LOAD
+        + "iib_div vload ib_div 100u\n"
+        "iib_c2c vload ib_c2c 100u\n"
+        "iib_out vload ib_out 100u\n"
+    )
+
+
+def swing_deck(setup, amplitude):
+    period = 1 / FREQUENCY
+    body = (
+        f"vbuf vbuf 0 {setup.vdd}\n"
+        f"vload vload 0 {setup.vdd}\n"
+        f"vdd vdd 0 {setup.vdd}\n"
+        "iib vbuf ib 100u\n"
+        f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 0)\n"
+        f"vtank_n tank_n 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 180)\n"
+        f"rtank_p tank_p in_p {SOURCE_OHM}\n"
+        f"rtank_n tank_n in_n {SOURCE_OHM}\n"
+        "xbuf in_p in_n out_p out_n ib vbuf 0 tacsyn_vcobuf\n"
+        + loads()
+    )
+    control = sim.control(
+        f"tran {period / 50} {CYCLES * period} 0 {period / 50}",
+        "wrdata swing.txt v(out_p) v(out_n) i(vbuf)")
+    return setup.header + setup.cells + body + ".options method=trap\n" + control + ".end\n"
+
+
+def capacitance_deck(setup):
+    body = (
+        f"vbuf vbuf 0 {setup.vdd}\n"
+        f"vload vload 0 {setup.vdd}\n"
+        f"vdd vdd 0 {setup.vdd}\n"
+        "iib vbuf ib 100u\n"
+        f"vin_p in_p 0 dc {setup.vdd} ac 0.5\n"
+        f"vin_n in_n 0 dc {setup.vdd} ac 0.5 180\n"
+        "xbuf in_p in_n out_p out_n ib vbuf 0 tacsyn_vcobuf\n"
+        + loads()
+    )
+    control = sim.control(
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let cur_re = real(-i(vin_p))",
+        "let cur_im = imag(-i(vin_p))",
+        "let volt_re = real(v(in_p))",
+        "let volt_im = imag(v(in_p))",
+        "print cur_re cur_im volt_re volt_im")
+    return setup.header + setup.cells + body + control + ".end\n"
+
+
+def printed(log, name):
+    values = sim.measures(log)
+    if name not in values:
+        raise measure.MeasureError(f"{name} missing from the log")
+    return values[name]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    corner = parser.parse_args().corner
+    setup = sim.Setup("vcobuf", corner, CELLS)
+
+    figures = {}
+    for label, amplitude in AMPLITUDES.items():
+        sim.run(setup.folder, f"swing_{label}", swing_deck(setup, amplitude))
+        wave = sim.read_wrdata(setup.folder / "swing.txt", ["out_p", "out_n", "i_vbuf"])
+        window = wave["time"] > SETTLE_CYCLES / FREQUENCY
+        if np.count_nonzero(window) < 100:
+            raise measure.MeasureError("too few points after settling")
+        out_p = wave["out_p"][window]
+        out_n = wave["out_n"][window]
+        differential = out_p - out_n
+        if measure.crossings(wave["time"][window], differential, 0.0, "rise").size < 10:
+            raise measure.MeasureError(f"output does not follow the {amplitude} V input")
+        figures[f"swing_{label}_input_v"] = min(np.ptp(out_p), np.ptp(out_n))
+        figures[f"high_{label}_input_v"] = max(out_p.max(), out_n.max())
+        if label == "min":
+            figures["i_ma"] = -np.mean(wave["i_vbuf"][window]) * 1e3
+
+    log = sim.run(setup.folder, "capacitance", capacitance_deck(setup))
+    current = complex(printed(log, "cur_re"), printed(log, "cur_im"))
+    voltage = complex(printed(log, "volt_re"), printed(log, "volt_im"))
+    figures["cin_ff"] = measure_divider.input_capacitance(FREQUENCY, current, voltage) * 1e15
+
+    for name in ("swing_min_input_v", "swing_max_input_v", "high_min_input_v",
+                 "high_max_input_v", "cin_ff", "i_ma"):
+        print(f"{name} = {figures[name]:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"vcobuf: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed: what failed, its
+cause and its fix. Figures are from the schematic at the corner named.
+
+Bias
+----
+
+Mirror headroom
+   pfet_01v8 mirrors at L of 0.5 µm or more needed about 1.3 V of source-gate
+   voltage at 25 µA, which left the constant-gm core no headroom at 1.71 V.
+   The mirrors and the core now use pfet_01v8_lvt.
+
+Unit current generator headroom
+   A source follower with Rref at vmid did not fit in 1.71 V. The amplifier
+   now drives the PMOS mirror gate directly, with Rref (28.8 kΩ) to ground.
+
+Unit current offset
+   Unequal current densities in the amplifier's load gave 10 mV of
+   systematic offset, 1.1% of Iunit. The load devices were matched
+   (W 1.6 µm, L 2 µm).
+
+vmid output resistance
+   Short (L 0.5 µm) PMOS devices had too little gain at fast and hot, and the
+   output resistance reached 84 Ω. L of 1 µm in the load and output devices
+   brought it to 31 Ω or less at every corner and crossing.
+
+vmid sink current
+   The first sink gave only 48 µA at slow and cold, under the 50 µA needed.
+   It was raised from 12 to 16 units.
+
+Unit current loop ringing
+   A step test showed 25% overshoot. The compensation capacitor was raised
+   from 0.8 pF to 1.6 pF.
+
+Filter
+------
+
+Hold switch resistance
+   The first hold_c1 switch had 108 Ω at tt, and 125 Ω with the vmid buffer,
+   because of body effect at 0.9 V. The switch was widened to an nfet_01v8_lvt
+   of 100 µm and a pfet_01v8_lvt of 200 µm.
+
+VCO
+---
+
+Kit varactor
+   sky130_fd_pr__cap_var_lvt aborted the transient at an early operating
+   point with "out of range for cosh", and where it converged it drifted 38 to
+   40 MHz over -40 to 125 °C, against the 25 MHz margin. The tuning element is
+   an inversion-mode nfet_01v8_lvt with source and drain on vctrl, split in
+   five groups biased from 0.42 vdd to vdd, which keeps the gain within about
+   ±6% over vmid ± 0.36 V and the drift at 4 to 19 MHz.
+
+Tail headroom at slow
+   At the DC operating point at slow the tail node sits at 0.13 V, under the
+   mirror's 0.185 V saturation voltage. Widening M1 to M4 to 120 µm raised the
+   margin from 2.56 to 3.3 but lowered every band by about 4% and raised the
+   drift at slow to 33 MHz, so the 80 µm devices were kept. While oscillating
+   the tail averages 0.39 to 0.52 V.
+
+Start-up at low bias
+   With 45 to 60 µA into ib the kicked oscillation died and restarted after
+   about 60 ns. It does not happen at the nominal 100 µA, and the start-up
+   margin at slow is 2.56.
+
+Divider path
+------------
+
+CML divide-by-2 at rest
+   The symmetric netlist stayed at its balanced DC operating point and never
+   toggled. A 100 kΩ bleed on one master node gives a 6 mV offset, which the
+   latches regenerate within about four input cycles.
+
+CML divide-by-2 output swing
+   A regular-vt clock pair of W 12 µm did not switch with 0.5 V of clock, and
+   the output was nearly zero. The clock and data pairs are now lvt and wider.
+
+CML divide-by-2 at low input frequency
+   It failed at 1 GHz everywhere, 3 GHz at slow and below 5 GHz at fast and
+   hot at 1.71 V. Slow sine edges let both latches be transparent at once, so
+   the signal raced through. The hold pair is now wider than the track pair
+   (24 µm against 12 µm), with a 28 µm clock pair.
+
+Kit model error on some geometries
+   BSIM4 stopped with "u0 at current temperature is not positive" for
+   nfet_01v8 of W 6 µm with 2, 3 or 4 fingers and nfet_01v8_lvt of W 4 µm with
+   2 or 4 fingers at ff. Every geometry in the divider path was run at five
+   corners and only ones that pass are used.
+
+CML-to-CMOS relaxation oscillation
+   Cross-coupled keepers with AC-coupled self-biased inverters made an
+   astable circuit at about 0.4 GHz. The keepers were removed.
+
+CML-to-CMOS swing at slow
+   The 4 GHz output stopped at 1.54 V with 37% duty at slow. A four-stage
+   chain with a p/n ratio of 3 now reaches the rails.
+
+CML-to-CMOS at slow and cold
+   Regular-vt inverters had almost no overdrive at their trip point at ss,
+   -40 °C and 1.71 V, and the chain did not toggle. The chain uses
+   nfet_01v8_lvt throughout.
+
+Loop
+----
+
+Behavioural phase integrator at the operating point
+   The stand-in oscillator's phase node integrates a constant current, so the
+   DC operating point put it at 4e24 cycles and the first step failed. The
+   stand-in holds its phase at zero through an initial condition.

@@ -1,0 +1,68 @@
+.subckt tacsyn_bias en ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 iunit vmid vdd vss
+
+* enable
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only gates
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives only gates
+xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the mirror diode
+xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the core diode
+xoffbuf buf_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the vmid output device
+xoffunit unit_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the iunit mirror
+
+* constant-gm core
+* the cell holds gm constant, so its current follows mobility: the outputs give
+* about 66 ua at ss and -40 c and 160 ua at ff and 125 c (1.71 v)
+xcore1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
+xcore2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 against xcore1
+xrs degen vss vss sky130_fd_pr__res_high_po w=1.41 l=16.30 $ sets 25 ua per branch
+xcore3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 25 ua unit, lvt for headroom at 1.71 v
+xcore4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 25 ua unit
+cwire_vbp vbp vss 30f $ wire load
+cwire_vbn vbn vss 15f $ wire load
+
+* start-up
+xstart_pull kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 ua pull-up
+xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outpulls the pull-up once vbn is up
+xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from zero
+xstart_clear kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds kick low while disabled
+
+* bias outputs
+xoutvco ib_vco vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
+xoutcml0 ib_cml0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
+xoutcml1 ib_cml1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
+xoutcml2 ib_cml2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
+xoutcml3 ib_cml3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
+
+* vdd/2 reference
+xdivsw ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drop under 0.1% of the ladder
+xladder1 ladder_top ladder1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k segments, 7.5 ua
+xladder2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder3 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder4 ladder3 vref vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder5 vref ladder5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder6 ladder5 ladder6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder7 ladder6 ladder7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder8 ladder7 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+
+* vmid buffer
+xbuftail buf_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 6.25 ua unit
+xbufinp buf_gate vref buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps the tail out of triode at 0.855 v
+xbufinn buf_mirror vmid buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xbufinp
+xbufloadp buf_gate buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current density as xbufout
+xbufloadn buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current density as xbufout
+xbufout vmid buf_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ 100 ua, l = 1 for output resistance
+xbufsink vmid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 ua, still 64 ua at slow and cold for the 50 ua sink
+xbufrz buf_gate buf_comp vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 k, moves the miller zero into the lhp
+xbufcc vmid buf_comp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf, stable with 26 pf on vmid
+cwire_vmid vmid vss 20f $ wire load
+
+* pump unit current
+xunittail unit_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 6.25 ua unit
+xunitinp unit_gate vref unit_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as in the vmid buffer
+xunitinn unit_mirror unit_ref unit_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xunitinp
+xunitloadp unit_gate unit_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same current density as xunitref
+xunitloadn unit_mirror unit_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same current density as xunitref
+xunitref unit_ref unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 31.25 ua into rref
+xunitout iunit unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ copies xunitref into the pump
+xrref unit_ref vss vss sky130_fd_pr__res_high_po w=1.41 l=123.84 $ 28.8 k, filter resistor width
+xunitcc unit_gate vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf dominant pole
+.ends tacsyn_bias

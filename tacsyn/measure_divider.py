@@ -1,0 +1,94 @@
+"""Figures of the divider path from simulated edges and sweeps."""
+
+import numpy as np
+
+from tacsyn.measure import MeasureError, cycles_between
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges must be a 1-d array of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges must rise strictly")
+    return edges
+
+
+def division_counts(fast_edges, slow_edges):
+    """Fast edges in each slow period, over the slow periods the fast edges span.
+
+    Slow edges outside the span of the fast edges are dropped first, so a
+    run that ends between two input edges still counts whole periods only.
+    """
+    fast = _edges(fast_edges, "fast")
+    slow = _edges(slow_edges, "slow")
+    if fast.size < 2:
+        raise MeasureError("fewer than two fast edges")
+    slow = slow[(slow >= fast[0]) & (slow <= fast[-1])]
+    if slow.size < 2:
+        raise MeasureError("fewer than two slow edges inside the fast edges")
+    return cycles_between(fast, slow)
+
+
+def divides(fast_edges, slow_edges, ratio, periods):
+    """True when at least `periods` slow periods each hold exactly `ratio` fast edges.
+
+    An output that does not toggle inside the input edges does not divide.
+    """
+    if ratio < 1 or periods < 1:
+        raise MeasureError("ratio and periods must be positive")
+    fast = _edges(fast_edges, "fast")
+    slow = _edges(slow_edges, "slow")
+    if fast.size < 2:
+        raise MeasureError("fewer than two fast edges")
+    if np.count_nonzero((slow >= fast[0]) & (slow <= fast[-1])) < 2:
+        return False
+    counts = division_counts(fast, slow)
+    return bool(counts.size >= periods and np.all(counts == ratio))
+
+
+def passing_range(frequencies, passed, inside):
+    """Lowest and highest frequency of the unbroken passing run that holds `inside`.
+
+    frequencies must rise strictly and include `inside`; a failure at
+    `inside` raises, because then there is no range to report.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    passed = np.asarray(passed)
+    if frequencies.ndim != 1 or frequencies.size == 0 or passed.shape != frequencies.shape:
+        raise MeasureError("frequencies and results must be equal 1-d arrays")
+    if passed.dtype != bool:
+        raise MeasureError("results must be booleans")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies must rise strictly")
+    where = np.nonzero(np.isclose(frequencies, inside, rtol=0, atol=1e-9 * abs(inside)))[0]
+    if where.size != 1:
+        raise MeasureError(f"{inside} is not one of the swept frequencies")
+    centre = int(where[0])
+    if not passed[centre]:
+        raise MeasureError(f"fails at {inside}")
+    low = centre
+    while low > 0 and passed[low - 1]:
+        low -= 1
+    high = centre
+    while high < frequencies.size - 1 and passed[high + 1]:
+        high += 1
+    return float(frequencies[low]), float(frequencies[high])
+
+
+def input_capacitance(frequency, current, voltage):
+    """Capacitance seen by a source from one complex small-signal current and voltage.
+
+    The current is the one flowing into the node. A port that does not
+    look capacitive at that frequency raises.
+    """
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    current = complex(current)
+    voltage = complex(voltage)
+    if voltage == 0 or not (np.isfinite(current.real) and np.isfinite(current.imag)):
+        raise MeasureError("need a finite current and a non-zero voltage")
+    admittance = current / voltage
+    if admittance.imag <= 0:
+        raise MeasureError("the port is not capacitive")
+    return admittance.imag / (2 * np.pi * frequency)

@@ -1,0 +1,98 @@
+"""Band plan and start-up figures of the VCO from its runs."""
+
+import numpy as np
+
+from tacsyn.measure import MeasureError
+
+
+def _bands(*rows):
+    rows = [np.asarray(row, dtype=float) for row in rows]
+    if any(row.ndim != 1 or row.shape != rows[0].shape for row in rows) or rows[0].size < 2:
+        raise MeasureError("band rows must be equal 1-d arrays of two or more bands")
+    if not all(np.all(np.isfinite(row)) for row in rows):
+        raise MeasureError("band row holds a non-finite value")
+    return rows
+
+
+def band_steps(mid):
+    """Frequency drop from each band to the next at vmid; a higher code must be lower."""
+    (mid,) = _bands(mid)
+    steps = mid[:-1] - mid[1:]
+    if np.any(steps <= 0):
+        raise MeasureError("band frequencies do not fall with the code")
+    return steps
+
+
+def least_overlap(low, mid, top):
+    """Least overlap of bands k and k+1, as a share of their step at vmid.
+
+    low and top are each band's frequency at the bottom and top of the
+    control window, mid at vmid.
+    """
+    low, mid, top = _bands(low, mid, top)
+    if np.any(top <= low):
+        raise MeasureError("a band does not rise with vctrl")
+    return float(((top[1:] - low[:-1]) / band_steps(mid)).min())
+
+
+def reach(low, mid, top):
+    """Least tuning of any band on either side of vmid."""
+    low, mid, top = _bands(low, mid, top)
+    return float(np.minimum(mid - low, top - mid).min())
+
+
+def lock_point(vctrl, frequency, target):
+    """Control voltage at which a band's tuning curve meets target.
+
+    The curve is the parabola through three or more (vctrl, frequency)
+    points. Outside the points' span the nearer end is returned.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.shape != frequency.shape or vctrl.size < 3 or np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("need three or more rising control voltages with a frequency each")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the tuning curve does not rise")
+    if target <= frequency[0]:
+        return float(vctrl[0])
+    if target >= frequency[-1]:
+        return float(vctrl[-1])
+    curve = np.polyfit(vctrl, frequency, 2)
+    curve[-1] -= target
+    roots = np.roots(curve)
+    roots = roots[np.abs(roots.imag) < 1e-12].real
+    roots = roots[(roots >= vctrl[0]) & (roots <= vctrl[-1])]
+    if roots.size == 0:
+        return float(np.interp(target, frequency, vctrl))
+    return float(roots[np.abs(roots - np.interp(target, frequency, vctrl)).argmin()])
+
+
+def startup_margin(frequency, active, passive):
+    """Negative conductance of the core over the loss of the tank.
+
+    active is the differential admittance across the tank with the core
+    biased, passive the same with the tail current off, both complex over
+    the rising frequency sweep. At the frequency where the active
+    susceptance rises through zero the core's conductance is
+    passive.real - active.real, and the margin is that over passive.real.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    active = np.asarray(active, dtype=complex)
+    passive = np.asarray(passive, dtype=complex)
+    if frequency.ndim != 1 or active.shape != frequency.shape or passive.shape != frequency.shape:
+        raise MeasureError("frequency and admittances must be equal 1-d arrays")
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise")
+    if not (np.all(np.isfinite(active)) and np.all(np.isfinite(passive))):
+        raise MeasureError("admittance holds a non-finite value")
+    susceptance = active.imag
+    turns = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if turns.size != 1:
+        raise MeasureError(f"{turns.size} resonances in the sweep, expected one")
+    i = turns[0]
+    share = -susceptance[i] / (susceptance[i + 1] - susceptance[i])
+    loss = passive.real[i] + share * (passive.real[i + 1] - passive.real[i])
+    net = active.real[i] + share * (active.real[i + 1] - active.real[i])
+    if loss <= 0:
+        raise MeasureError(f"tank loss {loss:.3g} S is not positive")
+    return float((loss - net) / loss)

@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from tacsyn.measure import MeasureError
+from tacsyn.measure_divider import divides, division_counts, input_capacitance, passing_range
+
+
+def edges(period, count, start=0.0):
+    return start + period * np.arange(count)
+
+
+def test_counts_of_an_exact_divide_by_32():
+    fast = edges(0.25e-9, 400, 0.1e-9)
+    slow = edges(8e-9, 13, 0.3e-9)
+    counts = division_counts(fast, slow)
+    assert counts.tolist() == [32] * 12
+
+
+def test_slow_edges_outside_the_input_are_dropped():
+    fast = edges(1.0, 20, 5.0)
+    slow = edges(2.0, 20, 0.5)
+    assert division_counts(fast, slow).tolist() == [2] * 8
+
+
+def test_divide_by_2_and_a_wrong_ratio():
+    fast = edges(1.0, 60)
+    assert divides(fast, edges(2.0, 25, 0.5), 2, 20)
+    assert not divides(fast, edges(4.0, 14, 0.5), 2, 10)
+    assert not divides(fast, edges(1.0, 50, 0.5), 2, 10)
+
+
+def test_one_missing_output_edge_fails():
+    fast = edges(1.0, 60)
+    slow = np.delete(edges(2.0, 25, 0.5), 12)
+    assert not divides(fast, slow, 2, 10)
+
+
+def test_too_few_periods_or_a_stuck_output_fail():
+    fast = edges(1.0, 60)
+    assert not divides(fast, edges(2.0, 5, 0.5), 2, 10)
+    assert not divides(fast, np.array([100.0]), 2, 1)
+
+
+def test_garbled_edges_raise():
+    with pytest.raises(MeasureError):
+        division_counts([3.0, 2.0, 4.0], [1.0, 5.0])
+    with pytest.raises(MeasureError):
+        division_counts([1.0, np.nan, 3.0], [1.0, 3.0])
+    with pytest.raises(MeasureError):
+        division_counts([], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        divides(edges(1.0, 10), edges(2.0, 4), 0, 1)
+
+
+def test_passing_range_around_the_centre():
+    freqs = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    passed = [False, True, True, True, True, False, True]
+    assert passing_range(freqs, np.array(passed), 4.0) == (2.0, 5.0)
+    assert passing_range(freqs, np.array(passed[::-1]), 4.0) == (3.0, 6.0)
+
+
+def test_passing_range_to_the_sweep_ends():
+    freqs = [1.0, 2.0, 3.0]
+    assert passing_range(freqs, np.array([True, True, True]), 2.0) == (1.0, 3.0)
+
+
+def test_passing_range_refuses_bad_sweeps():
+    with pytest.raises(MeasureError):
+        passing_range([1.0, 2.0, 3.0], np.array([True, False, True]), 2.0)
+    with pytest.raises(MeasureError):
+        passing_range([1.0, 2.0, 3.0], np.array([True, True, True]), 2.5)
+    with pytest.raises(MeasureError):
+        passing_range([2.0, 1.0, 3.0], np.array([True, True, True]), 2.0)
+    with pytest.raises(MeasureError):
+        passing_range([1.0, 2.0], np.array([1, 1]), 2.0)
+
+
+def test_capacitance_of_a_known_capacitor():
+    frequency = 4e9
+    capacitance = 20e-15
+    voltage = 0.5 + 0.2j
+    current = 2j * np.pi * frequency * capacitance * voltage
+    assert input_capacitance(frequency, current, voltage) == pytest.approx(capacitance, rel=1e-9)
+    lossy = current + voltage / 500.0
+    assert input_capacitance(frequency, lossy, voltage) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_inductive_or_empty_port_raises():
+    with pytest.raises(MeasureError):
+        input_capacitance(4e9, -1e-4j, 1.0)
+    with pytest.raises(MeasureError):
+        input_capacitance(4e9, 1e-4j, 0.0)
+    with pytest.raises(MeasureError):
+        input_capacitance(0.0, 1e-4j, 1.0)
