@@ -9,9 +9,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tacsyn import measure, sim
 from tacsyn.measure_filter import entry_time, fit_filter, settled_value
 
-# vctrl also sees the vco varactor port and the pump output, taken as 0.3 pF
-# until those blocks report their own capacitance
-VCTRL_LOAD_PF = 0.3
+# vctrl also sees the vco varactor port (about 0.6 pF from the vco bench) and
+# the pump output (about 0.1 pF)
+VCTRL_LOAD_PF = 0.7
 
 CML_LOAD = "sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
 UNIT_LOAD = "sky130_fd_pr__nfet_01v8 w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4"

@@ -102,6 +102,55 @@ CML-to-CMOS at slow and cold
    -40 °C and 1.71 V, and the chain did not toggle. The chain uses
    nfet_01v8_lvt throughout.
 
+Phase detector and pump
+-----------------------
+
+Overlap too long
+   The first reset path had seven stages, and UP and DN overlapped 417 ps at
+   tt and 565 ps at slow. q_ref and q_fb (with en) now drive rstb through one
+   gate.
+
+UP stuck high at slow
+   With ref leading, UP stayed high for about 3.9 ns at slow because the
+   master latches cleared after the reset had already released. rst is now an
+   inverter of rstb, so the masters clear a stage earlier. The PFD bench fails
+   on any cycle with more than one pulse.
+
+Lead case off the aligned case
+   The reset gate's single series stack answered one input differently from
+   both, which moved the UP width by 9 ps. Two stacks with the inputs in
+   swapped order fixed it.
+
+Replica amplifier at the top of the window
+   vbp sits near 0.6 V and the NMOS input pair ran out of headroom there. A
+   complementary current-summing amplifier with lvt loads replaced it.
+
+Pass gate for vbp
+   A PMOS pass device could not pass vbp of about 0.6 V, with its threshold
+   near 1 V. It is a transmission gate now.
+
+Replica loop oscillation
+   The replica loop had two high-impedance poles and oscillated with a 30 ns
+   period, rep swinging from 0.2 to 1.5 V. A 2 pF Miller capacitor from rep
+   to vbp and amplifier tails of about 1 µA settle a 0.2 V step on out
+   without ringing at tt, slow and fast.
+
+Static phase error from the steering switches
+   The pump bench read -16 ps at tt and -32 ps at slow. The steering switches
+   act as cascodes and conduct only in the outer 0.3 V of their gate swing,
+   so upb (through a pass gate) and dn (through an inverter) open different
+   windows. A cross-coupled overlap generator and an AND/OR make-before-break
+   used up the 150 ps pulse, 4x skewed drivers did not reach the rails, lvt
+   switches gave -54 ps, cascoded arrays -41 ps, stronger drivers -63 ps and
+   switches sized for equal overdrive -16 ps. The upb driver is skewed
+   (NMOS 1.25 µm, PMOS 1.65 µm), which gives -4.6 to +3.8 ps at tt, slow and
+   fast but +24.7 ps at slow and cold, where the skew overcorrects.
+
+Mismatch of multiplied devices
+   With m= alone the kit draws one mismatch sample for the whole instance,
+   because it scales by 1/sqrt(l·w·mult), and a 20-seed run read 9.6%
+   worst. Every multiplied pump device also carries mult= equal to m.
+
 Loop
 ----
 

@@ -5,7 +5,7 @@
 * bias block moves with it, so the forced swing iunit*r stays near 0.41*vmid.
 xr vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=50.03 $ 11.8 k, same width as rref in the bias block
 xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=24.82 l=24.82 m=20 $ 20 x 1.25 pf, switch junctions make up the rest
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=20.95 l=20.95 $ 0.89 pf, the block totals 0.9 pf and the vco and pump add 0.3 pf
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pf, the vco varactor port adds about 0.6 pf and the pump 0.1 pf
 cwire_zero zero vss 10f $ wire load
 
 * vctrl hold
