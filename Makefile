@@ -2,12 +2,15 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all loop test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean
+.PHONY: all loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean
 
 all: test loop
 
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+tuning:
+	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests

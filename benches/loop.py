@@ -54,6 +54,8 @@ def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None):
     composites = setup.composite(*[name for name in ("tacsyn_divider", "tacsyn_top")
                                    if name[len("tacsyn_"):] not in behavioural])
     kick = "" if "vco" in behavioural else f" v(xtop.tank_p)={vdd + 0.05:.3f}"
+    # a guess for the feedback driver; without it the operating point at fast found no solution
+    nodeset = "" if "divider" in behavioural else f".nodeset v(xtop.xdivider.fb_mid)={vdd} v(fb)=0"
     if ref_delay is None:
         reference = "vref ref_src 0 0\n"
     else:
@@ -86,7 +88,8 @@ xload clk_out 0 0 supply supply clk_buf sky130_fd_sc_hd__clkbuf_8
 cload clk_buf 0 50f
 cfb_load fb 0 2f
 
-.ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.c1node)={vctrl:.4f}{kick}
+.ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
+{nodeset}
 {sim.control(f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
              "wrdata waves.txt v(ref_in) v(fb) v(vctrl) i(vsupply) v(clk_out) "
              "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)")}
@@ -222,7 +225,11 @@ def plot(path, t, vctrl, ref, errors, setup, behavioural):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(t * 1e9, vctrl, linewidth=0.6)
+    top.plot(t * 1e9, vctrl, linewidth=0.4, color="0.75", label="vctrl")
+    bins = np.arange(t[0], t[-1], 1e-9)
+    means = [np.mean(np.interp(np.linspace(a, a + 1e-9, 64), t, vctrl)) for a in bins[:-1]]
+    top.plot((bins[:-1] + 0.5e-9) * 1e9, means, linewidth=0.9, label="mean over 1 ns")
+    top.legend(fontsize=7, loc="upper right")
     top.set_ylabel("vctrl (V)")
     bottom.plot(ref * 1e9, errors * 1e12, ".-", markersize=3, linewidth=0.6)
     bottom.set_ylabel("phase error (ps)")

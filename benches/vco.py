@@ -20,6 +20,9 @@ WINDOW_LOW = 0.45
 WINDOW_TOP = 0.46
 GAIN_DELTA = 0.1
 DRIFT_TEMPS = (-40, 125)
+# the bias networks settle over tens of ns and move a band by up to 5 MHz,
+# which a short run would put into the drift
+DRIFT_STOP = 60e-9
 
 # The varactor and bank bias nodes settle over tens of ns, so a band reads
 # 1 to 5 MHz below its settled frequency at 9 ns. Both temperatures of the
@@ -58,7 +61,7 @@ iibuf{k} vdd ibuf{k} 100u
 """
 
 
-def tran_deck(setup, cases):
+def tran_deck(setup, cases, stop=STOP):
     """Every (band, vctrl) case as its own core in one transient."""
     # the tank starts 0.1 V apart so that every core starts at once
     body = "".join(instance(k, band, vctrl, setup.vdd)
@@ -68,14 +71,14 @@ def tran_deck(setup, cases):
     saves = " ".join(f"v(tp{k}) v(tn{k}) i(vcore{k})" for k in range(len(cases)))
     return (f"tacsyn vco bands at {setup.corner}\n{setup.header}\n{setup.cells}\n"
             f".options method=trap\nvdd vdd 0 {setup.vdd}\n{body}\n.save {saves}\n"
-            + sim.control(f"tran {STEP:.4e} {STOP:.4e} {START:.4e} {STEP:.4e}",
+            + sim.control(f"tran {STEP:.4e} {stop:.4e} {stop - STOP + START:.4e} {STEP:.4e}",
                           f"wrdata waves.txt {names}")
             + ".end\n")
 
 
-def run_tran(setup, name, cases):
+def run_tran(setup, name, cases, stop=STOP):
     """Frequency and core current of each case after start-up."""
-    sim.run(setup.folder / name, name, tran_deck(setup, cases))
+    sim.run(setup.folder / name, name, tran_deck(setup, cases, stop))
     columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
     table = sim.read_wrdata(setup.folder / name / "waves.txt", columns)
     t = table["time"]
@@ -140,9 +143,28 @@ def vctrl_capacitance(setup, band):
     return float(np.mean(-table["susceptance"] / (2 * np.pi * table["time"])))
 
 
+def plot(path, window_points, points, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.4, 4.8))
+    curves = np.array([points["low"], points["mid"], points["top"]]) / 1e9
+    for band in range(BANDS):
+        axes.plot(window_points, curves[:, band], ".-", linewidth=0.8, markersize=3)
+        axes.annotate(str(band), (window_points[-1], curves[-1, band]), fontsize=6,
+                      xytext=(3, -2), textcoords="offset points")
+    axes.axhspan(3.904, 4.096, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"VCO bands at {corner}, control window, transistors (schematic)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--plot", help="write the tuning curves to this PNG")
     args = parser.parse_args()
     setup = sim.Setup("vco", args.corner, CELLS)
     low, mid, top = window(setup.vdd)
@@ -169,7 +191,7 @@ def main():
     drift = {}
     for temp in DRIFT_TEMPS:
         hot_or_cold = sim.Setup("vco", args.corner, CELLS, temp=temp)
-        drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)])[0][0]
+        drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)], DRIFT_STOP)[0][0]
 
     # margin: core conductance over tank loss at the small-signal resonance, above 1 starts
     margins = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
@@ -199,6 +221,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    if args.plot:
+        plot(args.plot, (low, mid, top), points, setup.corner)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")
 

@@ -158,3 +158,20 @@ Behavioural phase integrator at the operating point
    The stand-in oscillator's phase node integrates a constant current, so the
    DC operating point put it at 4e24 cycles and the first step failed. The
    stand-in holds its phase at zero through an initial condition.
+
+Correction sign read on the tank ripple
+   The first transistor loop at tt printed correction = -1 although the loop
+   locked. The tank couples about 60 mV of ripple at 4 and 8 GHz onto vctrl,
+   and single samples before and after the first pump pulse read that ripple.
+   The sign is now taken from means over windows before and after the pulse.
+
+Static phase error of the first transistor loop
+   The loop at tt locked with fb 39 ps ahead of ref (38.6 ps at slow), while
+   the pump bench read +3.8 ps with aligned inputs. Two causes were found by
+   swapping stand-ins. First, the top carried 5 fF wire loads on up and dn
+   but none on upb and dnb, which upset the steering balance that the pump
+   sets with a skewed upb driver; removing them brought the error to 14 ps,
+   and to 0.6 ps with the behavioural divider. Second, fb left the last TSPC
+   stage with a 103 ps edge against the reference's 40 ps, and the detector's
+   delay follows its input edge. The four drive nets now carry equal 2 fF
+   wire loads and the divider drives fb through its own two-inverter driver.

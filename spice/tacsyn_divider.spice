@@ -20,7 +20,17 @@ Chalf half vss 3f $ wire load
 Xt1 half quarter quarter_b vdd vss tacsyn_tspc_div2
 Xt2 quarter eighth eighth_b vdd vss tacsyn_tspc_div2
 Xt3 eighth sixteenth sixteenth_b vdd vss tacsyn_tspc_div2
-Xt4 sixteenth fb fb_b vdd vss tacsyn_tspc_div2
+Xt4 sixteenth fb_raw fb_b vdd vss tacsyn_tspc_div2
+Cfb_raw fb_raw vss 1f $ wire load
+
+* feedback driver
+* The detector's delay follows its input edge, and the reference arrives with
+* 50 ps edges, so fb is driven as sharply to keep the two paths alike.
+Xfb1_n fb_mid fb_raw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the divider
+Xfb1_p fb_mid fb_raw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the divider
+Xfb2_n fb fb_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 ps edge into the detector
+Xfb2_p fb fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 ps edge into the detector
+Cfb_mid fb_mid vss 1f $ wire load
 Cfb fb vss 5f $ wire load
 
 * logic clock at 31.25 MHz

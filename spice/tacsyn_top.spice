@@ -15,8 +15,11 @@ xdivider tank_p tank_n ib_buf ib_div ib_c2c ib_out clk_out fb clk_logic vdd vss 
 
 * detector, pump and filter
 xpfd ref_in fb pfd_en up upb dn dnb vdd vss tacsyn_pfd
-cwire_up up vss 5f $ wire load
-cwire_dn dn vss 5f $ wire load
+* the pump balances its steering on equal loads, so all four drive nets carry the same wire
+cwire_up up vss 2f $ wire load
+cwire_upb upb vss 2f $ wire load
+cwire_dn dn vss 2f $ wire load
+cwire_dnb dnb vss 2f $ wire load
 xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 force_up force_dn vctrl iunit vdd vss tacsyn_pump
 xfilter vctrl vmid hold_ctrl hold_c1 vdd vss tacsyn_filter
 cwire_vctrl vctrl vss 20f $ wire load

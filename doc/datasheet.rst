@@ -1,0 +1,148 @@
+TACSYN datasheet
+================
+
+TACSYN multiplies a 125 MHz reference (122 to 128 MHz) by 32 to a 3.904 to
+4.096 GHz clock from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 °C.
+Every figure here is from the schematic, that is the transistor netlists in
+spice/ with junction areas and estimated wire loads, and names the bench that
+made it. Nothing is drawn or extracted yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_in
+     - input
+     - reference clock, 125 MHz, CMOS levels
+   * - en
+     - input
+     - enables the bias and so every analog block
+   * - pfd_en
+     - input
+     - releases the detector; low holds both flip-flops in reset
+   * - hold_ctrl, hold_c1
+     - input
+     - hold vctrl and the filter's C1 node at vmid
+   * - force_up, force_dn
+     - input
+     - drive four pump units into or out of vctrl for the gain test
+   * - band[3:0]
+     - input
+     - capacitor bank code; a higher code lowers the frequency
+   * - trim[5:0]
+     - input
+     - pump current in units of 7.8 µA; 32 gives 250 µA
+   * - clk_out
+     - output
+     - output clock, rail to rail
+   * - fb
+     - output
+     - divided clock, 125 MHz, into the detector
+   * - clk_logic
+     - output
+     - logic clock, 31.25 MHz
+   * - vctrl
+     - analog
+     - control voltage, observable
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+
+Loop
+----
+
+The loop figures are in the README's table, from the loop bench at each
+corner. The loop starts from preset codes and control voltage with a 200 ps
+phase error and settles in about 250 ns at tt. The static phase error in lock
+is 10.0 ps at tt, 3.1 ps at slow and 6.3 ps at fast, without mismatch.
+
+Blocks at tt
+------------
+
+Each row is from one run of the block's bench at tt
+(``python3 benches/NAME.py --corner tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figures
+     - Current
+   * - VCO core (vco)
+     - 16 bands from 3.556 to 4.434 GHz, step 50.2 MHz near 4 GHz, gain
+       180.5 MHz/V, vctrl port 601 fF, start-up margin 4.38
+     - 4.94 mA
+   * - VCO buffer (vcobuf)
+     - 0.41 V swing each side for a 0.3 V tank, 0.66 V for 1.2 V; input
+       22.7 fF each side
+     - 1.94 mA
+   * - CML ÷2 (cmldiv2)
+     - divides correctly from 0.5 to 11.85 GHz, 0.51 V swing
+     - 2.49 mA
+   * - CML-to-CMOS (cml2cmos)
+     - duty 51.95% at 2 GHz and 51.63% at 4 GHz
+     - 1.43 mA at 2 GHz, 2.46 mA at 4 GHz
+   * - TSPC ÷2 (tspc_div2)
+     - divides correctly to 6.4 GHz
+     - 74 µA at 2 GHz
+   * - divider (divider)
+     - exactly 32 input cycles in every fb cycle and 128 in every
+       clk_logic cycle, fb duty 50.7%
+     - 8.55 mA with its four bias feeds
+   * - PFD (pfd)
+     - UP/DN overlap 147 ps, skew 1.8 ps, UP width 346 ps for a 200 ps lead
+     - 50 µA
+   * - pump (pump)
+     - 251.1 µA up and 251.4 µA down at vmid, mismatch at most 0.15% over the
+       window, force 31.4 µA, trim 1 gives 7.9 µA and trim 63 gives 491 µA,
+       3.8 ps of static phase error with aligned inputs
+     - 0.42 mA
+   * - bias (bias)
+     - 99.9 µA on each bias output, Iunit 31.45 µA, vmid 0.899 V with 14 to
+       21 Ω output resistance, starts from a supply ramp within 1.8 µs
+     - 0.74 mA
+   * - filter (filter)
+     - R 11.8 kΩ, C1 25.05 pF, C2 1.21 pF with the VCO port and pump, hold
+       path 38 Ω with the vmid buffer, forced swing ratio 1.011 up and 0.986
+       down with the real pump
+     -
+
+Start-up margin and output duty
+-------------------------------
+
+The Colpitts core's start-up margin is its negative conductance over the
+tank's loss at the small-signal resonance, taken from two AC runs with the
+tail on and off. At the slow corner its worst band gives 2.56 (vco bench at
+slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
+50 fF is 51.7% at tt, 51.7% at slow and 51.3% at fast in the loop bench. The
+divider bench read 39.3% at slow and cold and 46.1% with slow transistors and
+fast passives at 1.8 V, where the driver's edges become uneven.
+
+Closing order
+-------------
+
+The loop was closed on behavioural stand-ins first (spice/behavioural/, same
+ports as the blocks) and the blocks were then swapped in. Each line is one run
+of the loop bench at tt with the stand-ins named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-ins
+     - Phase error over the last 16 cycles
+   * - bias, VCO, divider, PFD, pump, filter
+     - 3 ps
+   * - VCO, divider
+     - 7 ps (first PFD and pump)
+   * - VCO
+     - 36 ps, then 44 ps with the final PFD and pump
+   * - divider
+     - 25 ps, then 0.6 ps with equal drive-net loads
+   * - none
+     - 39 ps, then 14 ps with equal drive-net loads, then 10 ps with the
+       feedback driver
