@@ -50,42 +50,16 @@ def deck(setup, frequency):
     return setup.header + setup.cells + body + ".options method=trap\n" + control + ".end\n"
 
 
-class Sweep:
-    def __init__(self, setup):
-        self.setup = setup
-        self.results = {}
-        self.waves = {}
-
-    def test(self, ghz):
-        ghz = round(float(ghz), 4)
-        if ghz not in self.results:
-            frequency = ghz * 1e9
-            name = f"div_{ghz:g}ghz".replace(".", "p")
-            sim.run(self.setup.folder, name, deck(self.setup, frequency))
-            wave = sim.read_wrdata(self.setup.folder / "div.txt",
-                                   ["clk_p", "clk_n", "out_p", "out_n", "i_div"])
-            t = wave["time"]
-            clock = measure.crossings(t, wave["clk_p"] - wave["clk_n"], 0.0, "rise")
-            output = measure.crossings(t, wave["out_p"] - wave["out_n"], 0.0, "rise")
-            output = output[output > SETTLE_CYCLES / frequency]
-            self.results[ghz] = measure_divider.divides(clock, output, 2, PERIODS)
-            self.waves[ghz] = wave
-        return self.results[ghz]
-
-    def edge(self, inside, outside):
-        """Bisect between a passing and a failing frequency."""
-        while abs(outside - inside) > RESOLUTION_GHZ * 1.01:
-            middle = round((inside + outside) / 2 / RESOLUTION_GHZ) * RESOLUTION_GHZ
-            if middle in (inside, outside):
-                break
-            if self.test(middle):
-                inside = middle
-            else:
-                outside = middle
-
-    def table(self):
-        frequencies = sorted(self.results)
-        return np.array(frequencies), np.array([self.results[f] for f in frequencies])
+def trial(setup, ghz):
+    frequency = ghz * 1e9
+    name = f"div_{ghz:g}ghz".replace(".", "p")
+    sim.run(setup.folder, name, deck(setup, frequency))
+    wave = sim.read_wrdata(setup.folder / "div.txt", ["clk_p", "clk_n", "out_p", "out_n", "i_div"])
+    t = wave["time"]
+    clock = measure.crossings(t, wave["clk_p"] - wave["clk_n"], 0.0, "rise")
+    output = measure.crossings(t, wave["out_p"] - wave["out_n"], 0.0, "rise")
+    output = output[output > SETTLE_CYCLES / frequency]
+    return measure_divider.divides(clock, output, 2, PERIODS), wave
 
 
 def main():
@@ -93,21 +67,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     corner = parser.parse_args().corner
     setup = sim.Setup("cmldiv2", corner, CELLS)
-    sweep = Sweep(setup)
+    sweep = measure_divider.FrequencySweep(lambda ghz: trial(setup, ghz), RESOLUTION_GHZ)
 
     # upward from the centre until the first failure, then downward
     grid = [round(float(f), 4) for f in GRID_GHZ]
-    centre = grid.index(CENTRE_GHZ)
     if not sweep.test(CENTRE_GHZ):
         raise measure.MeasureError(f"does not divide at {CENTRE_GHZ} GHz")
-    for index in range(centre + 1, len(grid)):
-        if not sweep.test(grid[index]):
-            sweep.edge(grid[index - 1], grid[index])
-            break
-    for index in range(centre - 1, -1, -1):
-        if not sweep.test(grid[index]):
-            sweep.edge(grid[index + 1], grid[index])
-            break
+    sweep.walk(grid, CENTRE_GHZ, +1)
+    sweep.walk(grid, CENTRE_GHZ, -1)
 
     frequencies, passed = sweep.table()
     low, high = measure_divider.passing_range(frequencies, passed, CENTRE_GHZ)

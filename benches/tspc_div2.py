@@ -41,43 +41,20 @@ def deck(setup, frequency):
     return setup.header + setup.cells + body + ".options method=trap\n" + control + ".end\n"
 
 
-class Sweep:
-    def __init__(self, setup):
-        self.setup = setup
-        self.results = {}
-        self.waves = {}
-
-    def test(self, ghz):
-        ghz = round(float(ghz), 4)
-        if ghz not in self.results:
-            frequency = ghz * 1e9
-            name = f"tspc_{ghz:g}ghz".replace(".", "p")
-            sim.run(self.setup.folder, name, deck(self.setup, frequency))
-            wave = sim.read_wrdata(self.setup.folder / "tspc.txt", ["clk", "out", "outb", "i_div"])
-            t = wave["time"]
-            level = self.setup.vdd / 2
-            clock = measure.crossings(t, wave["clk"], level, "rise")
-            settled = t > SETTLE_CYCLES / frequency
-            output = measure.crossings(t[settled], wave["out"][settled], level, "rise")
-            complement = measure.crossings(t[settled], wave["outb"][settled], level, "rise")
-            self.results[ghz] = (measure_divider.divides(clock, output, 2, PERIODS)
-                                 and measure_divider.divides(clock, complement, 2, PERIODS))
-            self.waves[ghz] = wave
-        return self.results[ghz]
-
-    def edge(self, inside, outside):
-        while abs(outside - inside) > RESOLUTION_GHZ * 1.01:
-            middle = round((inside + outside) / 2 / RESOLUTION_GHZ) * RESOLUTION_GHZ
-            if middle in (inside, outside):
-                break
-            if self.test(middle):
-                inside = middle
-            else:
-                outside = middle
-
-    def table(self):
-        frequencies = sorted(self.results)
-        return np.array(frequencies), np.array([self.results[f] for f in frequencies])
+def trial(setup, ghz):
+    frequency = ghz * 1e9
+    name = f"tspc_{ghz:g}ghz".replace(".", "p")
+    sim.run(setup.folder, name, deck(setup, frequency))
+    wave = sim.read_wrdata(setup.folder / "tspc.txt", ["clk", "out", "outb", "i_div"])
+    t = wave["time"]
+    level = setup.vdd / 2
+    clock = measure.crossings(t, wave["clk"], level, "rise")
+    settled = t > SETTLE_CYCLES / frequency
+    output = measure.crossings(t[settled], wave["out"][settled], level, "rise")
+    complement = measure.crossings(t[settled], wave["outb"][settled], level, "rise")
+    passed = (measure_divider.divides(clock, output, 2, PERIODS)
+              and measure_divider.divides(clock, complement, 2, PERIODS))
+    return passed, wave
 
 
 def main():
@@ -85,16 +62,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     corner = parser.parse_args().corner
     setup = sim.Setup("tspc_div2", corner, CELLS)
-    sweep = Sweep(setup)
+    sweep = measure_divider.FrequencySweep(lambda ghz: trial(setup, ghz), RESOLUTION_GHZ)
 
     grid = [round(float(f), 4) for f in GRID_GHZ]
-    start = grid.index(START_GHZ)
     if not sweep.test(START_GHZ):
         raise measure.MeasureError(f"does not divide at {START_GHZ} GHz")
-    for index in range(start + 1, len(grid)):
-        if not sweep.test(grid[index]):
-            sweep.edge(grid[index - 1], grid[index])
-            break
+    sweep.walk(grid, START_GHZ, +1)
     frequencies, passed = sweep.table()
     _, high = measure_divider.passing_range(frequencies, passed, START_GHZ)
 

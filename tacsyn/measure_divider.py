@@ -92,3 +92,49 @@ def input_capacitance(frequency, current, voltage):
     if admittance.imag <= 0:
         raise MeasureError("the port is not capacitive")
     return admittance.imag / (2 * np.pi * frequency)
+
+
+class FrequencySweep:
+    """Pass or fail of a divider at each input frequency, with bisection at each edge.
+
+    trial(ghz) returns (passed, waveform) for one frequency; each frequency
+    is simulated once.
+    """
+
+    def __init__(self, trial, resolution_ghz):
+        self.trial = trial
+        self.resolution = resolution_ghz
+        self.results = {}
+        self.waves = {}
+
+    def test(self, ghz):
+        ghz = round(float(ghz), 4)
+        if ghz not in self.results:
+            passed, wave = self.trial(ghz)
+            self.results[ghz] = bool(passed)
+            self.waves[ghz] = wave
+        return self.results[ghz]
+
+    def edge(self, inside, outside):
+        while abs(outside - inside) > self.resolution * 1.01:
+            middle = round((inside + outside) / 2 / self.resolution) * self.resolution
+            if middle in (inside, outside):
+                break
+            if self.test(middle):
+                inside = middle
+            else:
+                outside = middle
+
+    def walk(self, grid, start, step):
+        """From start along the grid (step +1 upward, -1 downward) to the first failure."""
+        grid = [round(float(f), 4) for f in grid]
+        index = grid.index(round(float(start), 4))
+        stop = len(grid) if step > 0 else -1
+        for k in range(index + step, stop, step):
+            if not self.test(grid[k]):
+                self.edge(grid[k - step], grid[k])
+                return
+
+    def table(self):
+        frequencies = sorted(self.results)
+        return np.array(frequencies), np.array([self.results[f] for f in frequencies])

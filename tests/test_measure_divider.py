@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from tacsyn.measure import MeasureError
+from tacsyn import measure_divider
 from tacsyn.measure_divider import divides, division_counts, input_capacitance, passing_range
 
 
@@ -92,3 +93,28 @@ def test_inductive_or_empty_port_raises():
         input_capacitance(4e9, 1e-4j, 0.0)
     with pytest.raises(MeasureError):
         input_capacitance(0.0, 1e-4j, 1.0)
+
+
+def test_frequency_sweep_finds_both_edges():
+    trials = []
+
+    def trial(ghz):
+        trials.append(ghz)
+        return 1.2 <= ghz <= 5.23, None
+
+    grid = [0.5 * k for k in range(1, 25)]
+    sweep = measure_divider.FrequencySweep(trial, 0.05)
+    assert sweep.test(4.0)
+    sweep.walk(grid, 4.0, +1)
+    sweep.walk(grid, 4.0, -1)
+    frequencies, passed = sweep.table()
+    low, high = measure_divider.passing_range(frequencies, passed, 4.0)
+    assert high == pytest.approx(5.2)
+    assert low == pytest.approx(1.2)
+    assert len(trials) == len(set(trials))
+
+
+def test_frequency_sweep_refuses_a_start_off_the_grid():
+    sweep = measure_divider.FrequencySweep(lambda ghz: (True, None), 0.05)
+    with pytest.raises(ValueError):
+        sweep.walk([1.0, 2.0], 1.5, +1)
