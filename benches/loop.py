@@ -26,6 +26,9 @@ STEP = 5e-12
 SETTLE_CYCLES = 112
 LAST_CYCLES = 16
 PREP_TIME = 40e-9
+# a transient operating point, ngspice's last resort, runs 10 us by default;
+# bounded here so that an unsolved operating point fails in seconds
+OPTRAN = "optran 1 1 1 10p 2n 0"
 WAVES = ["ref", "fb", "vctrl", "supply", "clk_out", "tank", "up", "dn"]
 
 
@@ -43,7 +46,25 @@ def bits(value, width, prefix, vdd):
                    for k in range(width))
 
 
-def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None):
+LATCHES = ["xtop.xdivider.xcml.m_p", "xtop.xdivider.xcml.m_n", "xtop.xdivider.xcml.out_p",
+           "xtop.xdivider.xcml.out_n", "xtop.xdivider.fb_mid", "fb"]
+LATCHES += [f"xtop.xdivider.xt{stage}.q" for stage in range(1, 7)]
+
+
+def latch_states(vdd):
+    """Initial states of the divider's latches, held through the operating point.
+
+    Without them the operating point at slow and fast found no solution by
+    gmin or source stepping, and ngspice fell back to a transient operating
+    point that never ended with the oscillator running.
+    """
+    high = {"xtop.xdivider.xcml.m_p", "xtop.xdivider.xcml.out_p", "xtop.xdivider.fb_mid"}
+    low = {"xtop.xdivider.xcml.m_n", "xtop.xdivider.xcml.out_n"}
+    values = [vdd if node in high else vdd - 0.5 if node in low else 0.0 for node in LATCHES]
+    return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in zip(LATCHES, values))
+
+
+def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None):
     """The top with its bench around it; the detector is off until enable."""
     vdd = setup.vdd
     if behavioural:
@@ -54,8 +75,8 @@ def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None):
     composites = setup.composite(*[name for name in ("tacsyn_divider", "tacsyn_top")
                                    if name[len("tacsyn_"):] not in behavioural])
     kick = "" if "vco" in behavioural else f" v(xtop.tank_p)={vdd + 0.05:.3f}"
-    # a guess for the feedback driver; without it the operating point at fast found no solution
-    nodeset = "" if "divider" in behavioural else f".nodeset v(xtop.xdivider.fb_mid)={vdd} v(fb)=0"
+    nodeset = guess or ""
+    latches = "" if "divider" in behavioural else latch_states(vdd)
     if ref_delay is None:
         reference = "vref ref_src 0 0\n"
     else:
@@ -89,8 +110,9 @@ cload clk_buf 0 50f
 cfb_load fb 0 2f
 
 .ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
+{latches}
 {nodeset}
-{sim.control(f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+{sim.control(OPTRAN, "op", "print all > op.txt", f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
              "wrdata waves.txt v(ref_in) v(fb) v(vctrl) i(vsupply) v(clk_out) "
              "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)")}
 .end
@@ -98,11 +120,38 @@ cfb_load fb 0 2f
 
 
 def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
-    text = deck(setup, behavioural, band, vctrl, stop, **timing)
-    sim.run(setup.folder, name, text)
+    text = deck(setup, behavioural, band, vctrl, stop, guess=setup_guess.get(setup.folder), **timing)
+    log = sim.run(setup.folder, name, text)
+    if "Transient op started" in log:
+        raise sim.SimulationError(f"{name}: no operating point by iteration, gmin or source stepping")
     waves = sim.read_wrdata(setup.folder / "waves.txt", WAVES)
     (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
+    if setup.folder not in setup_guess:
+        setup_guess[setup.folder] = operating_point(setup.folder / "op.txt")
     return waves
+
+
+# nodes that each run sets itself through .ic; the oscillator's own nodes
+# follow the band code, and a guess from another band stopped the solution
+FORCED = {"xtop.xfilter.zero", "xtop.tank_p", *LATCHES}
+
+# the first operating point found at a corner seeds every later run there
+setup_guess = {}
+
+
+def operating_point(path):
+    """A .nodeset of every node voltage of a solved operating point."""
+    values = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if (not value or "#" in name or "." not in name or name in FORCED
+                or name.startswith("xtop.xvco.")):
+            continue
+        values.append(f"v({name})={float(value):.6g}")
+    if not values:
+        raise sim.SimulationError(f"{path}: no node voltages")
+    return ".nodeset " + "\n+ ".join(" ".join(values[k:k + 6]) for k in range(0, len(values), 6))
 
 
 def oscillator(waves, after):

@@ -59,13 +59,13 @@ Loop
 The loop figures are in the README's table, from the loop bench at each
 corner. The loop starts from preset codes and control voltage with a 200 ps
 phase error and settles in about 250 ns at tt. The static phase error in lock
-is 10.0 ps at tt, 3.1 ps at slow and 6.3 ps at fast, without mismatch.
+is 8.4 ps at tt, 4.8 ps at slow and 13.5 ps at fast, without mismatch.
 
 Blocks at tt
 ------------
 
 Each row is from one run of the block's bench at tt
-(``python3 benches/NAME.py --corner tt``).
+(``python3 benches/NAME.py --corner tt``), in ngspice's HSPICE-compatible mode.
 
 .. list-table::
    :header-rows: 1
@@ -74,25 +74,25 @@ Each row is from one run of the block's bench at tt
      - Figures
      - Current
    * - VCO core (vco)
-     - 16 bands from 3.556 to 4.434 GHz, step 50.2 MHz near 4 GHz, gain
-       180.5 MHz/V, vctrl port 601 fF, start-up margin 4.38
-     - 4.94 mA
+     - 16 bands from 3.560 to 4.440 GHz, step 50.4 MHz near 4 GHz, gain
+       181.2 MHz/V, vctrl port 599 fF, start-up margin 4.21
+     - 4.93 mA
    * - VCO buffer (vcobuf)
      - 0.41 V swing each side for a 0.3 V tank, 0.66 V for 1.2 V; input
        22.7 fF each side
-     - 1.94 mA
+     - 1.95 mA
    * - CML ÷2 (cmldiv2)
-     - divides correctly from 0.5 to 11.85 GHz, 0.51 V swing
+     - divides correctly from 0.5 to 11.2 GHz, 0.51 V swing
      - 2.49 mA
    * - CML-to-CMOS (cml2cmos)
-     - duty 51.95% at 2 GHz and 51.63% at 4 GHz
+     - duty 51.8% at 2 GHz and 51.0% at 4 GHz
      - 1.43 mA at 2 GHz, 2.46 mA at 4 GHz
    * - TSPC ÷2 (tspc_div2)
      - divides correctly to 6.4 GHz
-     - 74 µA at 2 GHz
+     - 75 µA at 2 GHz
    * - divider (divider)
      - exactly 32 input cycles in every fb cycle and 128 in every
-       clk_logic cycle, fb duty 50.7%
+       clk_logic cycle, fb duty 50.6%
      - 8.55 mA with its four bias feeds
    * - PFD (pfd)
      - UP/DN overlap 147 ps, skew 1.8 ps, UP width 346 ps for a 200 ps lead
@@ -100,10 +100,10 @@ Each row is from one run of the block's bench at tt
    * - pump (pump)
      - 251.1 µA up and 251.4 µA down at vmid, mismatch at most 0.15% over the
        window, force 31.4 µA, trim 1 gives 7.9 µA and trim 63 gives 491 µA,
-       3.8 ps of static phase error with aligned inputs
+       3.9 ps of static phase error with aligned inputs
      - 0.42 mA
    * - bias (bias)
-     - 99.9 µA on each bias output, Iunit 31.45 µA, vmid 0.899 V with 14 to
+     - 100.0 µA on each bias output, Iunit 31.45 µA, vmid 0.899 V with 14 to
        21 Ω output resistance, starts from a supply ramp within 1.8 µs
      - 0.74 mA
    * - filter (filter)
@@ -117,11 +117,14 @@ Start-up margin and output duty
 
 The Colpitts core's start-up margin is its negative conductance over the
 tank's loss at the small-signal resonance, taken from two AC runs with the
-tail on and off. At the slow corner its worst band gives 2.56 (vco bench at
+tail on and off. At the slow corner its worst band gives 2.52 (vco bench at
 slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
-50 fF is 51.7% at tt, 51.7% at slow and 51.3% at fast in the loop bench. The
-divider bench read 39.3% at slow and cold and 46.1% with slow transistors and
-fast passives at 1.8 V, where the driver's edges become uneven.
+50 fF is 51.3% at tt, 50.6% at slow and 51.4% at fast in the loop bench. In
+the designer's first runs, before the benches ran in ngspice's
+HSPICE-compatible mode, the divider bench read 39.3% at slow and cold and
+46.1% with slow transistors and fast passives at 1.8 V, where the driver's
+edges become uneven. In that mode the divider bench at slow and cold stops
+with "fewer than two periods", which is listed as open.
 
 Closing order
 -------------
@@ -145,4 +148,7 @@ of the loop bench at tt with the stand-ins named.
      - 25 ps, then 0.6 ps with equal drive-net loads
    * - none
      - 39 ps, then 14 ps with equal drive-net loads, then 10 ps with the
-       feedback driver
+       feedback driver (8.4 ps in the HSPICE-compatible mode)
+
+The closing runs were made before the standalone benches ran in the
+HSPICE-compatible mode that signoff uses.

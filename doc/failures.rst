@@ -175,3 +175,14 @@ Static phase error of the first transistor loop
    stage with a 103 ps edge against the reference's 40 ps, and the detector's
    delay follows its input edge. The four drive nets now carry equal 2 fF
    wire loads and the divider drives fb through its own two-inverter driver.
+
+Operating point of the whole top
+   Under signoff, whose netlist lists the blocks in another order, the first
+   free runs at slow and fast found no operating point by gmin or source
+   stepping, and ngspice fell back to its transient operating point, which
+   runs 10 µs by default and never ended with the oscillator running. The
+   direct solution also failed in the designer's order at fast once the
+   feedback driver was added. The loop bench now gives starting guesses for
+   the CML divider's latches, every TSPC stage and the feedback driver, and
+   bounds the transient operating point to 2 ns, so that an unsolved
+   operating point fails at once.

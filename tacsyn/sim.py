@@ -106,6 +106,11 @@ def cell_text(name, behavioural=False):
     return path.read_text()
 
 
+# The kit's models are written for ngspice's HSPICE-compatible mode. Under
+# signoff its own start-up file sets the same, through SPICE_USERINIT_DIR.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -125,6 +130,8 @@ def run(folder, name, deck, allow=()):
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

@@ -50,4 +50,6 @@ def test_run_raises_on_an_ngspice_error(tmp_path):
 def test_run_returns_the_log(tmp_path):
     deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n" + sim.control("op", "print v(b)") + ".end\n"
     log = sim.run(tmp_path, "good", deck)
-    assert "v(b) = 1.000000e+00" in log
+    value = float(log.split("v(b) = ")[1].split()[0])
+    assert value == pytest.approx(1.0)
+    assert "Compatibility modes selected: hs a" in log

@@ -41,21 +41,24 @@ corner; CI repeats both through `signoff run`.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| lowest band frequency in the window (GHz) | at most 3.904 | 3.556 | 3.407 | 3.705 |
-| highest band frequency in the window (GHz) | at least 4.096 | 4.434 | 4.273 | 4.599 |
-| least band overlap (steps) | at least 0.30 | 1.99 | 1.59 | 2.40 |
-| drift from -40 to 125 °C at a fixed band and vctrl (MHz) | at most 25 | 9.5 | 17.5 | 5.5 |
-| start-up margin, worst band (stretch) | none | 4.38 | 2.56 | 6.50 |
-| largest phase error over the last 16 reference cycles (ps) | at most 30 | 10.0 | 3.1 | 6.3 |
+| lowest band frequency in the window (GHz) | at most 3.904 | 3.560 | 3.409 | 3.716 |
+| highest band frequency in the window (GHz) | at least 4.096 | 4.440 | 4.275 | 4.611 |
+| least band overlap (steps) | at least 0.30 | 1.98 | 1.58 | 2.43 |
+| drift from -40 to 125 °C at a fixed band and vctrl (MHz) | at most 25 | 14.4 | 18.4 | 9.2 |
+| start-up margin, worst band (stretch) | none | 4.21 | 2.52 | 6.06 |
+| largest phase error over the last 16 reference cycles (ps) | at most 30 | 8.4 | 4.8 | 13.5 |
 | VCO cycles in each feedback cycle | 32 | 32 | 32 | 32 |
 | correction sign of the first pump pulses | 1 | 1 | 1 | 1 |
-| supply power in lock (mW) | at most 36 at tt | 25.5 | 23.3 | 29.1 |
-| clk_out duty into clkbuf_8 and 50 fF (%, stretch) | none | 51.7 | 51.7 | 51.3 |
-| output period spread in lock, noiseless (ps, stretch) | at most 2 | 0.29 | 0.07 | 0.14 |
+| supply power in lock (mW) | at most 36 at tt | 25.5 | 23.4 | 29.0 |
+| clk_out duty into clkbuf_8 and 50 fF (%, stretch) | none | 51.3 | 50.6 | 51.4 |
+| output period spread in lock, noiseless (ps, stretch) | at most 2 | 0.28 | 0.09 | 0.11 |
 
 The loop runs start from the band and control voltage that the bench finds
 with short free runs of the whole top, with a 200 ps phase error, and run 112
-reference cycles. Each takes about 6.5 minutes of one core. The period spread
+reference cycles. Each takes 7 to 11 minutes of one core. The loop figures
+come from `signoff sim signoff/tacsyn.toml loop --corner C`, the VCO figures
+from the vco bench run by hand; both simulate in ngspice's HSPICE-compatible
+mode, which the kit's models need. The period spread
 is deterministic jitter of a noiseless transient; random jitter and phase
 noise are not estimated yet. The rows of the loop model, the spur bench, the
 pump's mismatch samples, the logic and the flow are not built yet and stand
