@@ -177,12 +177,15 @@ Static phase error of the first transistor loop
    wire loads and the divider drives fb through its own two-inverter driver.
 
 Operating point of the whole top
-   Under signoff, whose netlist lists the blocks in another order, the first
-   free runs at slow and fast found no operating point by gmin or source
-   stepping, and ngspice fell back to its transient operating point, which
-   runs 10 µs by default and never ended with the oscillator running. The
-   direct solution also failed in the designer's order at fast once the
-   feedback driver was added. The loop bench now gives starting guesses for
-   the CML divider's latches, every TSPC stage and the feedback driver, and
-   bounds the transient operating point to 2 ns, so that an unsolved
-   operating point fails at once.
+   Under signoff the first free runs at slow and fast found no operating
+   point by gmin or source stepping, and ngspice fell back to its transient
+   operating point, which runs 10 µs by default and never ended with the
+   oscillator running. Signoff runs ngspice in its HSPICE-compatible mode
+   (ngbehavior=hsa), which the kit's models need, and the standalone runs did
+   not, so they had converged. Every run now sets that mode. The loop bench
+   holds the CML divider's latches, every TSPC stage and the feedback driver
+   at chosen states through the operating point, seeds each later run at a
+   corner with the first solution found there (less the oscillator's own
+   nodes, whose guess from another band stopped the solution), and bounds the
+   transient operating point to 2 ns and fails on it, since once it finished
+   "successfully" with the bias block off.
