@@ -7,9 +7,11 @@ plan's own numbers, the fix that the plan now carries, and the run or test
 that covers it. A second reading of the plan added the cases R2-1 to R2-3.
 Nothing was eased to close a finding.
 
-Coverage is stated as it stands in this tree. "Covered" means that the named
-bench runs in CI and prints the figure; "waits" means that the part that
-carries the test is not built yet and the case stands in signoff/pending.
+Coverage is stated as it stands in this tree. "Covered in CI" means that the
+named bench runs under signoff in CI and prints the figure; "by hand" means
+that a block bench prints it when run with make and is not part of CI;
+"waits" means that the part that carries the test is not built yet and the
+case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +33,7 @@ carries the test is not built yet and the case stands in signoff/pending.
        most 3% over 20 samples.
      - pump bench (static_phase_error, 20 samples at each corner); the PFD
        block bench prints overlap and skew at each corner
-     - PFD bench covered; pump bench waits
+     - PFD bench by hand at tt, slow and fast; pump mismatch bench waits
    * - DR-2
      - Trimming the unity-gain frequency to 4 MHz gives a closed-loop
        bandwidth of 6.65 MHz once the sampling delay is counted.
@@ -51,7 +53,7 @@ carries the test is not built yet and the case stands in signoff/pending.
        4 units.
      - filter bench prints (vctrl - vmid)/(4·Iunit·R) with C1 held, within
        2%; the model's gain-test step
-     - filter bench covered at tt; model waits
+     - filter bench by hand, at tt with the real pump (ratio 1.011 and 0.986), at slow and fast with a bench copy of Iunit; model waits
    * - DR-4
      - A search that keeps the last fast code ends up to a step plus a count
        from the target, which leaves vctrl below the window at 1.71 V.
@@ -95,7 +97,7 @@ carries the test is not built yet and the case stands in signoff/pending.
        is separate.
      - the loop bench prints its run time (cpu_s); the README records CI's
        wall time
-     - covered
+     - covered in CI
    * - R2-1
      - Writing en = 0 stops the VCO and so clk_logic before the sequencer
        sees it; the sequencer keeps its locked state and resumes it after a
@@ -124,4 +126,4 @@ carries the test is not built yet and the case stands in signoff/pending.
      - The VCO bench holds the band and vctrl nearest 4 GHz and reruns at
        -40 and 125 °C; the drift must stay within the 25 MHz margin.
      - vco bench, row temperature_drift at each corner
-     - covered
+     - covered in CI
