@@ -84,8 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, ValueError, OSError) as error:
-        print(f"cml2cmos: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.exit_on_failure(main, "cml2cmos")

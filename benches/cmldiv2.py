@@ -94,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, measure.MeasureError, ValueError, OSError) as error:
-        print(f"cmldiv2: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.exit_on_failure(main, "cmldiv2")

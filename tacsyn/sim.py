@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -180,3 +181,12 @@ def control(*lines):
     """A .control block that runs with one thread."""
     body = "\n".join(lines)
     return f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{body}\n.endc\n"
+
+
+def exit_on_failure(main, name):
+    """Run a bench's main; a failed simulation or measure exits 1 with its reason."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -53,3 +53,13 @@ def test_run_returns_the_log(tmp_path):
     value = float(log.split("v(b) = ")[1].split()[0])
     assert value == pytest.approx(1.0)
     assert "Compatibility modes selected: hs a" in log
+
+
+def test_exit_on_failure_exits_one_with_the_reason(capsys):
+    def failing():
+        raise sim.SimulationError("no operating point")
+
+    with pytest.raises(SystemExit) as stop:
+        sim.exit_on_failure(failing, "bench")
+    assert stop.value.code == 1
+    assert "bench: no operating point" in capsys.readouterr().err
