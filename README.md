@@ -96,7 +96,7 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 676 s on
+CI's wall time is recorded here for each landing. The last run took 706 s on
 8 cores with an empty HOME: the tests, then `signoff run` with the vco and
-loop benches at the three corners side by side, the loop at fast (674 s)
+loop benches at the three corners side by side, the loop at fast (704 s for the spec check)
 being the longest.
