@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tacsyn import measure, measure_divider, sim
+from tacsyn import loads, measure, measure_divider, sim
 
 CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2")
 
@@ -16,14 +16,7 @@ AMPLITUDES = {"min": 0.3, "max": 1.2}
 CYCLES = 32
 SETTLE_CYCLES = 12
 
-# clkbuf_8 input taken as a kit inverter of 15 to 19 fF at 4 GHz, plus 50 fF
-CLK_OUT_LOAD = (
-    "cclk_out clk_out 0 50f\n"
-    "xclk_out_n clk_out_y clk_out 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 "
-    "ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
-    "xclk_out_p clk_out_y clk_out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 "
-    "ad=1.45 as=2.9 pd=10.58 ps=21.16\n"
-)
+CLK_OUT_LOAD = loads.clk_out_load()
 
 
 def loads():
