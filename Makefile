@@ -2,17 +2,20 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean
+.PHONY: all deps loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean
 
 all: test loop
 
-loop:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+loop: deps
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
-tuning:
+tuning: deps
 	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 $(addprefix bench-,$(BLOCKS)): bench-%:
@@ -21,7 +24,7 @@ $(addprefix bench-,$(BLOCKS)): bench-%:
 benches: $(addprefix bench-,$(BLOCKS))
 
 crossings:
-	for corner in slow_cold fast_hot_low fast_passives_slow slow_passives_fast; do \
+	for corner in fast_hot_low slow_hot_high fast_passives_slow slow_passives_fast; do \
 		$(MAKE) --no-print-directory benches CORNER=$$corner || exit 1; \
 	done
 

@@ -16,8 +16,9 @@ COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.
 CORNERS = {
     "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom"),
     "slow": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high"),
+    "cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
     "fast": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
-    "slow_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
+    "slow_hot_high": dict(process="ss", vdd=1.89, temp=125, res="high", cap="high"),
     "fast_hot_low": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
     "fast_passives_slow": dict(process="ff", vdd=1.8, temp=27, res="high", cap="high"),
     "slow_passives_fast": dict(process="ss", vdd=1.8, temp=27, res="low", cap="low"),
