@@ -27,18 +27,21 @@ CORNERS = {
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
-def corner_header(name, temp=None, vdd=None):
-    """Model header for a corner, in the form signoff gives its command benches."""
+def corner_header(name, temp=None, vdd=None, sample=None):
+    """Model header for a corner, in the form signoff gives its command benches.
+
+    A sample number turns device mismatch on and seeds it, as signoff
+    does for a row with samples.
+    """
     corner = dict(CORNERS[name])
     if temp is not None:
         corner["temp"] = temp
     if vdd is not None:
         corner["vdd"] = vdd
     process, res, cap = corner["process"], corner["res"], corner["cap"]
-    lines = [f"* {name}"]
-    lines += [f".param {p}=1" if p.endswith("factor") else f".param {p}=0"
-              for p in ("MC_MM_SWITCH", "MC_PR_SWITCH", "corner_factor",
-                        "process_mc_factor", "mismatch_factor")]
+    lines = [f"* {name}" if sample is None else f"* {name} sample {sample}"]
+    lines += [f".param MC_MM_SWITCH={0 if sample is None else 1}", ".param MC_PR_SWITCH=0"]
+    lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     cont = COMBINED / "continuous"
     lines += [f".include {cont}/parameters_fet_{process}.spice",
               f".include {cont}/parameters_res_{res}.spice",
@@ -50,7 +53,7 @@ def corner_header(name, temp=None, vdd=None):
               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
               f".include {COMBINED}/rescap/{pair}.spice",
               f".include {COMBINED}/rescap/{pair}__lin.spice",
-              ".option seed=1",
+              f".option seed={1 if sample is None else sample}",
               f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
@@ -67,7 +70,8 @@ class Setup:
     environment; otherwise they are made here from the corner name.
     """
 
-    def __init__(self, bench, corner="tt", cells=(), temp=None, vdd=None, behavioural=()):
+    def __init__(self, bench, corner="tt", cells=(), temp=None, vdd=None, behavioural=(),
+                 sample=None):
         self.signoff = "SIGNOFF_HEADER" in os.environ
         if self.signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -82,8 +86,9 @@ class Setup:
                 self.vdd = self.vdd if vdd is None else vdd
         else:
             self.corner = corner
-            self.folder = ROOT / "build" / "bench" / bench / corner
-            self.header = corner_header(corner, temp, vdd)
+            run = corner if sample is None else f"{corner}_sample_{sample}"
+            self.folder = ROOT / "build" / "bench" / bench / run
+            self.header = corner_header(corner, temp, vdd, sample)
             self.vdd = CORNERS[corner]["vdd"] if vdd is None else vdd
             self.temp = CORNERS[corner]["temp"] if temp is None else temp
             self.cells = "".join(cell_text(name, name in behavioural) for name in cells)

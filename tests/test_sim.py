@@ -41,6 +41,15 @@ def test_corner_header_names_the_corner_models():
         sim.corner_header("nokit")
 
 
+def test_corner_header_turns_mismatch_on_for_a_sample():
+    nominal = sim.corner_header("cold")
+    assert ".param MC_MM_SWITCH=0" in nominal and ".option seed=1" in nominal
+    assert ".temp -40" in nominal and "parameters_fet_ss.spice" in nominal
+    sample = sim.corner_header("cold", sample=7)
+    assert ".param MC_MM_SWITCH=1" in sample and ".option seed=7" in sample
+    assert ".param MC_MM_SWITCH=0" not in sample
+
+
 def test_run_raises_on_an_ngspice_error(tmp_path):
     deck = "broken\nv1 a 0 1\nr1 a 0 1k\n" + sim.control("op", "print v(nosuchnode)") + ".end\n"
     with pytest.raises(sim.SimulationError):
