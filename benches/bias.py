@@ -12,14 +12,22 @@ from tacsyn.measure_filter import entry_time
 OUTPUTS = ("ib_vco", "ib_cml0", "ib_cml1", "ib_cml2", "ib_cml3", "iunit")
 
 # receiving diodes, sized like the nmos diodes of the vco, cml blocks and pump
-LOADS = {"iunit": "w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4"}
-CML_LOAD = "w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74"
+LOADS = {
+    "ib_vco": "w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9",
+    "iunit": "w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4",
+}
+CML_LOAD = "w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
 
 STEP_UA = 50
 RAMP_US = 2.0
 EN_LOW_US = (12.0, 16.0)
 STOP_US = 26.0
 SETTLE_MV = 1.0
+
+# enable step: supply up with en low, then en rising with vmid near 0 V
+ENABLE_US = 3.0
+ENABLE_STOP_US = 5.0
+ENABLE_BAND = 0.01
 
 
 def loads():
@@ -37,7 +45,7 @@ def block():
         "xbias en ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 iunit vmid vdd 0 tacsyn_bias\n"
         "xfilter vctrl vmid hold hold vdd 0 tacsyn_filter\n"
         "rhold hold vdd 1k\n"
-        "cload vctrl 0 0.3p\n"
+        "cload vctrl 0 0.7p\n"
     ) + loads()
 
 
@@ -66,24 +74,65 @@ def steady_deck(setup, enabled=True):
             + ".options method=trap maxstep=1n\n" + sim.control(*steps) + ".end\n")
 
 
-def power_up_deck(setup):
-    ramp = RAMP_US * 1e-6
-    off, on = (t * 1e-6 for t in EN_LOW_US)
-    vdd = setup.vdd
+def start_deck(setup, en_points, step, stop, probes, extra=""):
+    """Supply ramp from 0 V with en driven through its own points, all nodes from 0 V."""
+    points = " ".join(f"{time * 1e-6:.6g} {level * setup.vdd:.6g}" for time, level in en_points)
     body = (
-        f"vdd vdd 0 pwl(0 0 {ramp} {vdd})\n"
-        f"ven en_drive 0 pwl(0 0 {ramp} {vdd} {off} {vdd} {off + 1e-9} 0 "
-        f"{on} 0 {on + 1e-9} {vdd})\n"
+        f"vdd vdd 0 pwl(0 0 {RAMP_US * 1e-6} {setup.vdd})\n"
+        f"ven en_drive 0 pwl({points})\n"
         "ren en en_drive 1k\n"
         "iload vmid 0 0\n"
+        + extra
         + block()
     )
-    steps = [
-        f"tran 5n {STOP_US}u uic",
-        "wrdata power_up.txt " + " ".join(f"i(vsense_{pin})" for pin in OUTPUTS),
-    ]
+    steps = [f"tran {step} {stop * 1e-6} uic", "wrdata start.txt " + " ".join(probes)]
+    # trap leaves point-to-point ringing on the mirror currents after the en
+    # steps, which reads as a slow start, so these runs use gear
     return (setup.header + setup.cells + body
-            + ".options method=trap maxstep=5n\n" + sim.control(*steps) + ".end\n")
+            + f".options method=gear maxstep={step}\n" + sim.control(*steps) + ".end\n")
+
+
+def power_up_deck(setup):
+    off, on = EN_LOW_US
+    edge = 1e-3
+    points = [(0, 0), (RAMP_US, 1), (off, 1), (off + edge, 0), (on, 0), (on + edge, 1)]
+    probes = [f"i(vsense_{pin})" for pin in OUTPUTS]
+    return start_deck(setup, points, "5n", STOP_US, probes)
+
+
+def enable_deck(setup):
+    rise = ENABLE_US * 1e-6
+    points = [(0, 0), (ENABLE_US, 0), (ENABLE_US + 1e-3, 1)]
+    probes = ["v(vmid)"] + [f"i(vsense_{pin})" for pin in OUTPUTS]
+    # the output device charges vmid during the supply ramp, so a bench
+    # switch empties vmid and the held filter nodes until en rises
+    clear = (
+        f"vclear clear 0 pwl(0 1 {rise - 20e-9} 1 {rise - 19e-9} 0)\n"
+        "sclear vmid 0 clear 0 discharge\n"
+        ".model discharge sw vt=0.5 vh=0.1 ron=10 roff=1e12\n"
+    )
+    return start_deck(setup, points, "1n", ENABLE_STOP_US, probes, clear)
+
+
+def enable(setup):
+    """Times from en rising until vmid holds within 1% and every output within 10%."""
+    sim.run(setup.folder, "enable", enable_deck(setup))
+    wave = sim.read_wrdata(setup.folder / "start.txt", ["vmid", *OUTPUTS])
+    t = wave["time"]
+    stop = ENABLE_STOP_US * 1e-6
+    if t[-1] < stop * 0.999:
+        raise measure.MeasureError("enable run ended early")
+    rise = ENABLE_US * 1e-6
+    start_vmid = np.interp(rise, t, wave["vmid"])
+    final = np.interp(stop, t, wave["vmid"])
+    vmid_time = entry_time(t, wave["vmid"], final * (1 - ENABLE_BAND),
+                           final * (1 + ENABLE_BAND), rise, stop)
+    output_time = 0.0
+    for pin in OUTPUTS:
+        value = np.interp(stop, t, wave[pin])
+        low, high = sorted((0.9 * value, 1.1 * value))
+        output_time = max(output_time, entry_time(t, wave[pin], low, high, rise, stop))
+    return vmid_time, start_vmid, output_time
 
 
 def operating_point(setup, enabled):
@@ -120,7 +169,7 @@ def steady(setup):
 
 def power_up(setup, dc):
     sim.run(setup.folder, "power_up", power_up_deck(setup))
-    wave = sim.read_wrdata(setup.folder / "power_up.txt", list(OUTPUTS))
+    wave = sim.read_wrdata(setup.folder / "start.txt", list(OUTPUTS))
     t = wave["time"]
     if t[-1] < STOP_US * 1e-6 * 0.999:
         raise measure.MeasureError("power-up run ended early")
@@ -149,6 +198,7 @@ def main():
 
     currents, idd, vmid, r_source, r_sink, settle = steady(setup)
     start_time, start_error, restart_time, restart_error = power_up(setup, currents)
+    vmid_enable, vmid_before, outputs_enable = enable(setup)
     off_currents, off_found = operating_point(setup, enabled=False)
 
     figures = {f"i_{pin}_ua": currents[pin] * 1e6 for pin in OUTPUTS}
@@ -158,6 +208,9 @@ def main():
         "vmid_rout_source_ohm": r_source,
         "vmid_rout_sink_ohm": r_sink,
         "vmid_settle_ns": settle * 1e9,
+        "vmid_enable_ns": vmid_enable * 1e9,
+        "vmid_before_enable_v": vmid_before,
+        "outputs_enable_ns": outputs_enable * 1e9,
         "idd_ma": idd * 1e3,
         "startup_us": start_time * 1e6,
         "startup_error_pct": start_error * 100,
@@ -171,4 +224,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sim.exit_on_failure(main, "bias")

@@ -7,12 +7,13 @@ xoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the core diode
 xoffbuf buf_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the vmid output device
 xoffunit unit_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the iunit mirror
+xoffcml cml_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the cml mirrors
 
 * constant-gm core
 * the cell holds gm constant, so its current follows mobility: the outputs give
 * about 66 ua at ss and -40 c and 160 ua at ff and 125 c (1.71 v)
-xcore1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
-xcore2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 against xcore1
+xcore1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
+xcore2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 against xcore1
 xrs degen vss vss sky130_fd_pr__res_high_po w=1.41 l=16.30 $ sets 25 ua per branch
 xcore3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 25 ua unit, lvt for headroom at 1.71 v
 xcore4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 25 ua unit
@@ -25,12 +26,8 @@ xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from zero
 xstart_clear kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds kick low while disabled
 
-* bias outputs
-xoutvco ib_vco vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
-xoutcml0 ib_cml0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
-xoutcml1 ib_cml1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
-xoutcml2 ib_cml2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
-xoutcml3 ib_cml3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
+* oscillator bias
+xoutvco ib_vco vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 mult=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
 
 * vdd/2 reference
 xdivsw ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drop under 0.1% of the ladder
@@ -39,20 +36,25 @@ xladder2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 xladder3 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 xladder4 ladder3 vref vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 xladder5 vref ladder5 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
-xladder6 ladder5 ladder6 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
-xladder7 ladder6 ladder7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder6 ladder5 vquarter vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
+xladder7 vquarter ladder7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 xladder8 ladder7 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 
 * vmid buffer
-xbuftail buf_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 6.25 ua unit
-xbufinp buf_gate vref buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps the tail out of triode at 0.855 v
-xbufinn buf_mirror vmid buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xbufinp
-xbufloadp buf_gate buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current density as xbufout
-xbufloadn buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current density as xbufout
+* four units through degenerated inputs slew the miller capacitor four times
+* faster than one unit did, at the same bandwidth, so vmid settles within the
+* enable step with the c1 node and vctrl held on it
+xbuftail buf_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
+xbufdegp buf_src_p buf_tail vss sky130_fd_pr__res_high_po w=0.69 l=16.4 $ 8 k
+xbufdegn buf_src_n buf_tail vss sky130_fd_pr__res_high_po w=0.69 l=16.4 $ 8 k
+xbufinp buf_gate vref buf_src_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt and wide keep the tail out of triode at 0.855 v
+xbufinn buf_mirror vmid buf_src_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches xbufinp
+xbufloadp buf_gate buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ same current density as xbufout
+xbufloadn buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ same current density as xbufout
 xbufout vmid buf_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ 100 ua, l = 1 for output resistance
-xbufsink vmid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 ua, still 64 ua at slow and cold for the 50 ua sink
+xbufsink vmid vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 ua, still 64 ua at slow and cold for the 50 ua sink
 xbufrz buf_gate buf_comp vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 k, moves the miller zero into the lhp
-xbufcc vmid buf_comp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pf, stable with 26 pf on vmid
+xbufcc vmid buf_comp sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pf
 cwire_vmid vmid vss 20f $ wire load
 
 * pump unit current
@@ -65,4 +67,27 @@ xunitref unit_ref unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad
 xunitout iunit unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ copies xunitref into the pump
 xrref unit_ref vss vss sky130_fd_pr__res_high_po w=1.41 l=123.84 $ 28.8 k, filter resistor width
 xunitcc unit_gate vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf dominant pole
+
+* cml tail reference
+* the cml loads are res_high_po too, so a tail current of (vdd/4)/rcml keeps
+* every cml swing at a fixed share of vdd. the amplifier drives a follower
+* into rcml and the mirror gate sits on a diode, so only small nodes slew when
+* en rises.
+xcmltail cml_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the 25 ua unit
+xcmlinp cml_first vquarter cml_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, for headroom at 0.43 v input
+xcmlinn cml_mirror cml_ref cml_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches xcmlinp
+xcmlloadp cml_first cml_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth of xcmlgain
+xcmlloadn cml_mirror cml_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth of xcmlgain
+xcmlgain cml_drive cml_first vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second stage, lifts the follower gate near vdd
+xcmlsrc cml_drive vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 25 ua unit
+xcmlcc cml_first cml_drive sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf miller capacitor
+xcmloff cml_drive enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the follower off while disabled
+xcmlfollow cml_gate cml_drive cml_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the mirror diode headroom at 1.71 v
+xrcml cml_ref vss vss sky130_fd_pr__res_high_po w=1.41 l=77.4 $ 18 k, 25 ua at vdd/4
+xcmlref cml_gate cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 25 ua diode
+xoutcml0 ib_cml0 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua, short for a small gate to charge
+xoutcml1 ib_cml1 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
+xoutcml2 ib_cml2 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
+xoutcml3 ib_cml3 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
+cwire_cml_gate cml_gate vss 20f $ wire load
 .ends tacsyn_bias
