@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tacsyn import loads, measure, sim
 
-CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2")
+CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_bias")
 
 FREQUENCY = 4e9
 AMPLITUDE = 0.3
@@ -25,11 +25,9 @@ def deck(setup):
         f"vdd vdd 0 {setup.vdd}\n"
         f"vhalf vhalf 0 {setup.vdd}\n"
         f"vfull vfull 0 {setup.vdd}\n"
-        "iib_buf vdd ib_buf 100u\n"
-        "iib_div vdd ib_div 100u\n"
-        "iib_half vhalf ib_half 100u\n"
-        "iib_full vfull ib_full 100u\n"
-        f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {AMPLITUDE} {FREQUENCY} 0 0 0)\n"
+        + loads.bias_feed({"ib_cml0": "ib_buf", "ib_cml1": "ib_div", "ib_cml2": "ib_half",
+                           "ib_cml3": "ib_full"})
+        + f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {AMPLITUDE} {FREQUENCY} 0 0 0)\n"
         f"vtank_n tank_n 0 dc {setup.vdd} sin({setup.vdd} {AMPLITUDE} {FREQUENCY} 0 0 180)\n"
         f"rtank_p tank_p in_p {SOURCE_OHM}\n"
         f"rtank_n tank_n in_n {SOURCE_OHM}\n"
@@ -47,7 +45,8 @@ def deck(setup):
     control = sim.control(
         f"tran {period / 50} {CYCLES * period} 0 {period / 50}",
         "wrdata c2c.txt v(half) v(clk_out) i(vhalf) i(vfull)")
-    return setup.header + setup.cells + body + ".options method=trap\n" + control + ".end\n"
+    return (setup.header + setup.cells + loads.missing_cells(setup.cells, CELLS) + body
+            + ".options method=trap\n" + control + ".end\n")
 
 
 def main():

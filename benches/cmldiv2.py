@@ -6,9 +6,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tacsyn import measure, measure_divider, sim
+from tacsyn import loads, measure, measure_divider, sim
 
-CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2")
+# the drawn block; its load and its bias are not cells of its configuration
+CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2")
+STAGES = ("tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_bias")
 
 # smallest tank swing, through a source impedance like the tank's
 AMPLITUDE = 0.3
@@ -28,10 +30,8 @@ def deck(setup, frequency):
     body = (
         f"vdd vdd 0 {setup.vdd}\n"
         f"vdiv vdiv 0 {setup.vdd}\n"
-        "iib_buf vdd ib_buf 100u\n"
-        "iib_div vdiv ib_div 100u\n"
-        "iib_c2c vdd ib_c2c 100u\n"
-        f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {AMPLITUDE} {frequency} 0 0 0)\n"
+        + loads.bias_feed({"ib_cml0": "ib_buf", "ib_cml1": "ib_div", "ib_cml2": "ib_c2c"})
+        + f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {AMPLITUDE} {frequency} 0 0 0)\n"
         f"vtank_n tank_n 0 dc {setup.vdd} sin({setup.vdd} {AMPLITUDE} {frequency} 0 0 180)\n"
         f"rtank_p tank_p in_p {SOURCE_OHM}\n"
         f"rtank_n tank_n in_n {SOURCE_OHM}\n"
@@ -47,7 +47,8 @@ def deck(setup, frequency):
     control = sim.control(
         f"tran {period / 50} {CYCLES * period} 0 {period / 50}",
         "wrdata div.txt v(clk_p) v(clk_n) v(out_p) v(out_n) i(vdiv)")
-    return setup.header + setup.cells + body + ".options method=trap\n" + control + ".end\n"
+    return (setup.header + setup.cells + loads.missing_cells(setup.cells, STAGES) + body
+            + ".options method=trap\n" + control + ".end\n")
 
 
 def trial(setup, ghz):

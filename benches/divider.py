@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tacsyn import loads, measure, measure_divider, sim
 
-CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2")
+CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_bias")
 
 FREQUENCY = 4e9
 AMPLITUDE = 0.3
@@ -16,6 +16,9 @@ SOURCE_OHM = 500
 STOP = 140e-9
 RATIO = 32
 LOGIC_RATIO = 128
+# ngspice's transient operating point, its last resort, runs 10 us by
+# default; bounded here so that an unsolved operating point fails in seconds
+OPTRAN = "optran 1 1 1 10p 2n 0"
 
 LOADS = loads.clk_out_load("vload") + (
     "cfb fb 0 10f\n"
@@ -32,11 +35,10 @@ def deck(setup, amplitude, phase):
     body = (
         f"vdd vdd 0 {setup.vdd}\n"
         f"vload vload 0 {setup.vdd}\n"
-        "iib_buf vdd ib_buf 100u\n"
-        "iib_div vdd ib_div 100u\n"
-        "iib_c2c vdd ib_c2c 100u\n"
-        "iib_out vdd ib_out 100u\n"
-        f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 {phase})\n"
+        f"vbias vbias 0 {setup.vdd}\n"
+        + loads.bias_feed({"ib_cml0": "ib_buf", "ib_cml1": "ib_div", "ib_cml2": "ib_c2c",
+                           "ib_cml3": "ib_out"}, supply="vbias")
+        + f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 {phase})\n"
         f"vtank_n tank_n 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 {phase + 180})\n"
         f"rtank_p tank_p in_p {SOURCE_OHM}\n"
         f"rtank_n tank_n in_n {SOURCE_OHM}\n"
@@ -44,9 +46,11 @@ def deck(setup, amplitude, phase):
         + LOADS
     )
     control = sim.control(
+        OPTRAN,
         f"tran {period / 50} {STOP} 0 {period / 50}",
         "wrdata divider.txt v(in_p) v(in_n) v(fb) v(clk_logic) v(clk_out) i(vdd)")
-    return (setup.header + setup.cells + setup.composite("tacsyn_divider") + body
+    return (setup.header + setup.cells + loads.missing_cells(setup.cells, CELLS)
+            + setup.composite("tacsyn_divider") + body + loads.divider_states(setup.vdd)
             + ".options method=trap\n" + control + ".end\n")
 
 
@@ -60,7 +64,9 @@ def main():
     args = parser.parse_args()
     setup = sim.Setup("divider", args.corner, CELLS)
 
-    sim.run(setup.folder, "divider", deck(setup, args.amplitude, args.phase))
+    log = sim.run(setup.folder, "divider", deck(setup, args.amplitude, args.phase))
+    if "Transient op started" in log:
+        raise sim.SimulationError("no operating point by iteration, gmin or source stepping")
     wave = sim.read_wrdata(setup.folder / "divider.txt",
                            ["in_p", "in_n", "fb", "clk_logic", "clk_out", "i_vdd"])
     t = wave["time"]

@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from tacsyn import loads, measure, measure_divider, sim
 
-CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2")
+CELLS = ("tacsyn_vcobuf", "tacsyn_cmldiv2", "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_bias")
 
 FREQUENCY = 4e9
 SOURCE_OHM = 500
@@ -19,7 +19,7 @@ SETTLE_CYCLES = 12
 CLK_OUT_LOAD = loads.clk_out_load()
 
 
-def loads():
+def stages():
     """The buffer's real next stages on their own supply, as placed in the divider."""
     return (
         "cbuf_p out_p 0 10f\n"
@@ -29,9 +29,8 @@ def loads():
         "xtspc half quarter quarter_b vload 0 tacsyn_tspc_div2\n"
         "xout out_p out_n clk_out ib_out vload 0 tacsyn_cml2cmos\n"
         + CLK_OUT_LOAD
-        + "iib_div vload ib_div 100u\n"
-        "iib_c2c vload ib_c2c 100u\n"
-        "iib_out vload ib_out 100u\n"
+        + loads.bias_feed({"ib_cml0": "ib", "ib_cml1": "ib_div", "ib_cml2": "ib_c2c",
+                           "ib_cml3": "ib_out"})
     )
 
 
@@ -41,18 +40,18 @@ def swing_deck(setup, amplitude):
         f"vbuf vbuf 0 {setup.vdd}\n"
         f"vload vload 0 {setup.vdd}\n"
         f"vdd vdd 0 {setup.vdd}\n"
-        "iib vbuf ib 100u\n"
         f"vtank_p tank_p 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 0)\n"
         f"vtank_n tank_n 0 dc {setup.vdd} sin({setup.vdd} {amplitude} {FREQUENCY} 0 0 180)\n"
         f"rtank_p tank_p in_p {SOURCE_OHM}\n"
         f"rtank_n tank_n in_n {SOURCE_OHM}\n"
         "xbuf in_p in_n out_p out_n ib vbuf 0 tacsyn_vcobuf\n"
-        + loads()
+        + stages()
     )
     control = sim.control(
         f"tran {period / 50} {CYCLES * period} 0 {period / 50}",
         "wrdata swing.txt v(out_p) v(out_n) i(vbuf)")
-    return setup.header + setup.cells + body + ".options method=trap\n" + control + ".end\n"
+    return (setup.header + setup.cells + own_cells(setup) + body + ".options method=trap\n"
+            + control + ".end\n")
 
 
 def capacitance_deck(setup):
@@ -60,11 +59,10 @@ def capacitance_deck(setup):
         f"vbuf vbuf 0 {setup.vdd}\n"
         f"vload vload 0 {setup.vdd}\n"
         f"vdd vdd 0 {setup.vdd}\n"
-        "iib vbuf ib 100u\n"
         f"vin_p in_p 0 dc {setup.vdd} ac 0.5\n"
         f"vin_n in_n 0 dc {setup.vdd} ac 0.5 180\n"
         "xbuf in_p in_n out_p out_n ib vbuf 0 tacsyn_vcobuf\n"
-        + loads()
+        + stages()
     )
     control = sim.control(
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
@@ -73,7 +71,11 @@ def capacitance_deck(setup):
         "let volt_re = real(v(in_p))",
         "let volt_im = imag(v(in_p))",
         "print cur_re cur_im volt_re volt_im")
-    return setup.header + setup.cells + body + control + ".end\n"
+    return setup.header + setup.cells + own_cells(setup) + body + control + ".end\n"
+
+
+def own_cells(setup):
+    return loads.missing_cells(setup.cells, CELLS)
 
 
 def printed(log, name):

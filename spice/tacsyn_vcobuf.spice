@@ -28,7 +28,7 @@ Cout_n out_n vss 8f $ wire load
 
 * tail mirror 1:19
 Xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unit of the tail mirror
-Xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=19 $ 1.8 mA, long for output resistance
+Xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=19 mult=19 $ 1.8 mA, long for output resistance
 Cib ib vss 5f $ wire load
 
 .ends tacsyn_vcobuf
