@@ -202,6 +202,8 @@ def main():
     off_currents, off_found = operating_point(setup, enabled=False)
 
     figures = {f"i_{pin}_ua": currents[pin] * 1e6 for pin in OUTPUTS}
+    cml = [currents[pin] * 1e6 for pin in OUTPUTS if pin.startswith("ib_cml")]
+    figures.update({"i_cml_min_ua": min(cml), "i_cml_max_ua": max(cml)})
     figures.update({
         "vmid_v": vmid,
         "vmid_error_mv": (vmid - setup.vdd / 2) * 1e3,

@@ -101,6 +101,10 @@ def main():
     print(f"f_logic_mhz = {measure.frequency(t[settled], wave['clk_logic'][settled], level) / 1e6:.5g}")
     print(f"duty_fb_pct = {measure.duty(t, wave['fb'], level) * 100:.4g}")
     print(f"duty_out_pct = {measure.duty(t[settled], wave['clk_out'][settled], level) * 100:.4g}")
+    # the output buffer's coupling capacitors charge over the first few ns
+    late = t > STOP / 2
+    swing = measure_divider.cycle_swings(t[late], wave["clk_out"][late], level).min()
+    print(f"clk_out_swing_pct = {swing / setup.vdd * 100:.4g}")
     print(f"i_total_ma = {-np.mean(wave['i_vdd'][settled]) * 1e3:.4g}")
 
 

@@ -34,6 +34,35 @@ Unit current loop ringing
    A step test showed 25% overshoot. The compensation capacitor was raised
    from 0.8 pF to 1.6 pF.
 
+CML tails from the constant-gm cell
+   The constant-gm outputs follow mobility and gave 66 µA at ss, 1.71 V and
+   -40 °C, where the first transistor loop lost clk_out. The four CML outputs
+   now come from a V/R reference, (vdd/4)/Rcml with Rcml an 18 kΩ
+   res_high_po, so every CML swing is a fixed share of vdd. The bias bench
+   reads 100.8 µA at tt, 85.1 µA at cold, 80.7 µA at slow and 127.8 µA at fast.
+
+CML reference slew after enable
+   The first V/R loop drove the mirror gates (about 6 pF) from an amplifier
+   with one 6.25 µA tail, and the CML currents took 0.44 µs at tt and
+   0.76 µs at cold to come within 2% of their final value after en rose. The
+   amplifier now drives a follower into Rcml and the mirror gate sits on a
+   diode, which brought the same figure to 50 to 105 ns.
+
+vmid settling after enable
+   One 6.25 µA unit into an 8 pF Miller capacitor slewed at about 0.8 V/µs.
+   With the C1 node and vctrl held, vmid took 1.25 µs at tt to settle within
+   1% after en rose, and had not settled 2 µs after en at cold. The first
+   stage now runs on four units through 8 kΩ of source degeneration into
+   3 pF, which slews four times faster at about the old bandwidth. The
+   degeneration doubled the output resistance to 30 to 60 Ω. Load devices of
+   L 2 µm instead of 1 µm brought it back to 15 to 30 Ω.
+
+Ringing of mirror currents in the start-up runs
+   The bias bench read a restart time of 0.94 µs at cold, where the mirror
+   currents were steady. The trapezoidal method left a point-to-point
+   oscillation of ±5 µA on the sensed currents after the en steps. The
+   start-up runs use gear integration.
+
 Filter
 ------
 
@@ -101,6 +130,25 @@ CML-to-CMOS at slow and cold
    Regular-vt inverters had almost no overdrive at their trip point at ss,
    -40 °C and 1.71 V, and the chain did not toggle. The chain uses
    nfet_01v8_lvt throughout.
+
+CML-to-CMOS at 4 GHz at cold
+   With lvt nfets alone the 4 GHz path still stopped at cold: clk_out reached
+   1.51 V with 14% duty from ideal 100 µA tails, because the regular-vt pfets
+   had about 0.1 V of overdrive at the trip point. Three changes were tried
+   with the cml2cmos bench. Lvt pfets at L 0.35 µm in every stage toggled at
+   cold (42% duty) but stopped at slow, where each stage had a gain of about
+   1 at 4 GHz. A preamplifier at 1.2 mA with half the load passed with ideal
+   tails but not with the 85 µA of the V/R reference at cold, where clk_out
+   peaked at 0.64 V. Lvt pfets in the first self-biased stage only, with the
+   second stage ac coupled and self-biased too, toggle at every corner and
+   crossing: duty 48.7% at tt, 51.4% at cold, 50.8% at slow and 48.0% at fast.
+
+Divider bench operating point
+   At fast the divider bench found no operating point by gmin or source
+   stepping, and ngspice's transient operating point ran for over 10 minutes.
+   The bench holds the CML latches, the TSPC stages and the feedback driver in
+   one state through the operating point, bounds the transient operating
+   point to 2 ns and fails when it starts.
 
 Phase detector and pump
 -----------------------

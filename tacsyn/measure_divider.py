@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from tacsyn import measure
 from tacsyn.measure import MeasureError, cycles_between
 
 
@@ -138,3 +139,22 @@ class FrequencySweep:
     def table(self):
         frequencies = sorted(self.results)
         return np.array(frequencies), np.array([self.results[f] for f in frequencies])
+
+
+def cycle_swings(t, v, level):
+    """Peak-to-peak swing of v in each whole period between rising crossings of level.
+
+    A run with fewer than two whole periods raises, so a clock that does
+    not toggle never reads as a swing.
+    """
+    t, v = measure._checked(t, v)
+    rises = measure.crossings(t, v, level, "rise")
+    if rises.size < 3:
+        raise MeasureError("fewer than two whole periods")
+    swings = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = v[(t >= start) & (t <= stop)]
+        if inside.size < 2:
+            raise MeasureError("a period holds fewer than two points")
+        swings.append(inside.max() - inside.min())
+    return np.array(swings)

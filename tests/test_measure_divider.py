@@ -118,3 +118,28 @@ def test_frequency_sweep_refuses_a_start_off_the_grid():
     sweep = measure_divider.FrequencySweep(lambda ghz: (True, None), 0.05)
     with pytest.raises(ValueError):
         sweep.walk([1.0, 2.0], 1.5, +1)
+
+
+def clock_with_a_short_cycle(short):
+    t = np.linspace(-0.1, 10.05, 20301)
+    amplitude = np.where((t >= short) & (t < short + 1), 0.45, 0.9)
+    return t, 0.9 + amplitude * np.sin(2 * np.pi * t)
+
+
+def test_cycle_swings_find_the_short_cycle_wherever_it_is():
+    for short in (0, 4, 9):
+        t, v = clock_with_a_short_cycle(short)
+        swings = measure_divider.cycle_swings(t, v, 0.9)
+        assert swings.size == 10
+        assert swings[short] == pytest.approx(0.9, abs=0.01)
+        assert np.delete(swings, short) == pytest.approx(1.8, abs=0.01)
+
+
+def test_cycle_swings_of_a_stuck_or_garbled_clock_raise():
+    t = np.linspace(0.0, 10.0, 1001)
+    with pytest.raises(MeasureError):
+        measure_divider.cycle_swings(t, np.full_like(t, 0.2), 0.9)
+    with pytest.raises(MeasureError):
+        measure_divider.cycle_swings(t[::-1], np.sin(t), 0.0)
+    with pytest.raises(MeasureError):
+        measure_divider.cycle_swings(t, np.sin(t)[:-1], 0.0)
