@@ -66,6 +66,7 @@ Blocks at tt
 
 Each row is from one run of the block's bench at tt
 (``python3 benches/NAME.py --corner tt``), in ngspice's HSPICE-compatible mode.
+The divider-path benches take their tail currents from the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -80,20 +81,20 @@ Each row is from one run of the block's bench at tt
    * - VCO buffer (vcobuf)
      - 0.41 V swing each side for a 0.3 V tank, 0.66 V for 1.2 V; input
        22.7 fF each side
-     - 1.95 mA
+     - 1.87 mA
    * - CML ÷2 (cmldiv2)
-     - divides correctly from 0.5 to 11.2 GHz, 0.51 V swing
-     - 2.49 mA
+     - divides correctly from 0.5 to 11.45 GHz, 0.51 V swing
+     - 2.41 mA
    * - CML-to-CMOS (cml2cmos)
-     - duty 51.8% at 2 GHz and 51.0% at 4 GHz
-     - 1.43 mA at 2 GHz, 2.46 mA at 4 GHz
+     - duty 48.7% at 2 GHz and 48.7% at 4 GHz
+     - 1.44 mA at 2 GHz, 2.45 mA at 4 GHz
    * - TSPC ÷2 (tspc_div2)
      - divides correctly to 6.4 GHz
      - 75 µA at 2 GHz
    * - divider (divider)
      - exactly 32 input cycles in every fb cycle and 128 in every
-       clk_logic cycle, fb duty 50.6%
-     - 8.55 mA with its four bias feeds
+       clk_logic cycle, fb duty 48.4%, clk_out duty 48.7%
+     - 8.40 mA, bias block apart
    * - PFD (pfd)
      - UP/DN overlap 147 ps, skew 1.8 ps, UP width 346 ps for a 200 ps lead
      - 50 µA
@@ -103,9 +104,10 @@ Each row is from one run of the block's bench at tt
        3.9 ps of static phase error with aligned inputs
      - 0.42 mA
    * - bias (bias)
-     - 100.0 µA on each bias output, Iunit 31.45 µA, vmid 0.899 V with 14 to
-       21 Ω output resistance, starts from a supply ramp within 1.8 µs
-     - 0.74 mA
+     - 100.8 µA on each CML output, 100.0 µA to the VCO, Iunit 31.45 µA,
+       vmid 0.901 V with 15 to 23 Ω output resistance, vmid within 1% 391 ns
+       after en, starts from a supply ramp within 1.8 µs
+     - 0.82 mA
    * - filter (filter)
      - R 11.8 kΩ, C1 25.05 pF, C2 1.21 pF with the VCO port and pump, hold
        path 38 Ω with the vmid buffer, forced swing ratio 1.011 up and 0.986
@@ -119,12 +121,87 @@ The Colpitts core's start-up margin is its negative conductance over the
 tank's loss at the small-signal resonance, taken from two AC runs with the
 tail on and off. At the slow corner its worst band gives 2.52 (vco bench at
 slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
-50 fF is 51.3% at tt, 50.6% at slow and 51.4% at fast in the loop bench. In
-the designer's first runs, before the benches ran in ngspice's
-HSPICE-compatible mode, the divider bench read 39.3% at slow and cold and
-46.1% with slow transistors and fast passives at 1.8 V, where the driver's
-edges become uneven. In that mode the divider bench at slow and cold stops
-with "fewer than two periods", which is listed as open.
+50 fF is 51.3% at tt, 50.6% at slow and 51.4% at fast in the loop bench,
+from the output path before the CML-to-CMOS change described under "Bias and
+divider path". The divider bench with the present path reads 48.7% at tt,
+51.3% at cold, 51.1% at slow and 48.0% at fast.
+
+Bias and divider path
+---------------------
+
+The CML tails (VCO buffer, CML ÷2 and both CML-to-CMOS converters) take
+(vdd/4)/Rcml from the bias block, with Rcml an 18 kΩ res_high_po. The CML loads
+are res_high_po too, so every CML swing stays a fixed share of vdd while the
+tail current follows the resistor corner. The VCO's bias stays on the
+constant-gm cell. vmid is driven by a two-stage amplifier whose first stage
+runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
+with the filter's C1 node and vctrl held on it within the enable step.
+
+Each figure is from one run of the bench named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - cold
+     - slow
+     - fast
+   * - CML tail current, µA (bias)
+     - 100.8
+     - 85.1
+     - 80.2
+     - 127.1
+   * - vmid within 1% after en from 0 V, ns (bias)
+     - 391
+     - 516
+     - 418
+     - 296
+   * - vmid output resistance, source and sink, Ω (bias)
+     - 15, 23
+     - 15, 30
+     - 19, 32
+     - 13, 18
+   * - every bias output within 10% after en, ns (bias)
+     - 227
+     - 448
+     - 250
+     - 190
+   * - bias supply current, mA (bias)
+     - 0.82
+     - 0.64
+     - 0.71
+     - 0.97
+   * - highest frequency divided, GHz (cmldiv2)
+     - 11.45
+     - 11.05
+     - 8.5
+     - 14 (end of sweep)
+   * - CML-to-CMOS duty at 4 GHz, % (cml2cmos)
+     - 48.7
+     - 51.4
+     - 50.8
+     - 48.0
+   * - tank cycles in every fb cycle (divider)
+     - 32
+     - 32
+     - 32
+     - 32
+   * - smallest clk_out cycle swing, % of vdd (divider)
+     - 106
+     - 105
+     - 102
+     - 106
+   * - divider supply current, mA (divider)
+     - 8.40
+     - 6.71
+     - 6.89
+     - 10.32
+
+The divider bench also counts exactly 32 and 128 at the crossings (fast and
+hot at 1.71 V, slow and hot at 1.89 V, and passives against transistors at
+1.8 V), where the CML tail current runs from 89 to 118 µA and clk_out's duty
+from 48.9% to 50.7%.
 
 Closing order
 -------------

@@ -39,7 +39,7 @@ CML tails from the constant-gm cell
    -40 °C, where the first transistor loop lost clk_out. The four CML outputs
    now come from a V/R reference, (vdd/4)/Rcml with Rcml an 18 kΩ
    res_high_po, so every CML swing is a fixed share of vdd. The bias bench
-   reads 100.8 µA at tt, 85.1 µA at cold, 80.7 µA at slow and 127.8 µA at fast.
+   reads 100.8 µA at tt, 85.1 µA at cold, 80.2 µA at slow and 127.1 µA at fast.
 
 CML reference slew after enable
    The first V/R loop drove the mirror gates (about 6 pF) from an amplifier
