@@ -10,7 +10,7 @@ xoffunit unit_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xoffcml cml_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the cml mirrors
 
 * constant-gm core
-* the cell holds gm constant, so its current follows mobility: the outputs give
+* the cell holds gm constant, so its current follows mobility: ib_vco gives
 * about 66 ua at ss and -40 c and 160 ua at ff and 125 c (1.71 v)
 xcore1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
 xcore2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 against xcore1
@@ -41,9 +41,9 @@ xladder7 vquarter ladder7 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 xladder8 ladder7 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k
 
 * vmid buffer
-* four units through degenerated inputs slew the miller capacitor four times
-* faster than one unit did, at the same bandwidth, so vmid settles within the
-* enable step with the c1 node and vctrl held on it
+* four units through degenerated inputs slew the 3 pf miller capacitor at
+* about 6 v/us with the bandwidth of one plain unit, so vmid settles within
+* the enable step with the c1 node and vctrl held on it
 xbuftail buf_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
 xbufdegp buf_src_p buf_tail vss sky130_fd_pr__res_high_po w=0.69 l=16.4 $ 8 k
 xbufdegn buf_src_n buf_tail vss sky130_fd_pr__res_high_po w=0.69 l=16.4 $ 8 k
@@ -59,7 +59,7 @@ cwire_vmid vmid vss 20f $ wire load
 
 * pump unit current
 xunittail unit_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 6.25 ua unit
-xunitinp unit_gate vref unit_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as in the vmid buffer
+xunitinp unit_gate vref unit_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt keeps the tail out of triode at 0.855 v
 xunitinn unit_mirror unit_ref unit_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xunitinp
 xunitloadp unit_gate unit_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same current density as xunitref
 xunitloadn unit_mirror unit_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same current density as xunitref
@@ -74,7 +74,7 @@ xunitcc unit_gate vdd sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf dominant
 * into rcml and the mirror gate sits on a diode, so only small nodes slew when
 * en rises.
 xcmltail cml_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the 25 ua unit
-xcmlinp cml_first vquarter cml_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, for headroom at 0.43 v input
+xcmlinp cml_first vquarter cml_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide, leaves the tail headroom above a 0.43 v input
 xcmlinn cml_mirror cml_ref cml_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches xcmlinp
 xcmlloadp cml_first cml_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth of xcmlgain
 xcmlloadn cml_mirror cml_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth of xcmlgain
