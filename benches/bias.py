@@ -6,17 +6,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tacsyn import measure, sim
+from tacsyn import loads, measure, sim
 from tacsyn.measure_filter import entry_time
 
-OUTPUTS = ("ib_vco", "ib_cml0", "ib_cml1", "ib_cml2", "ib_cml3", "iunit")
-
-# receiving diodes, sized like the nmos diodes of the vco, cml blocks and pump
-LOADS = {
-    "ib_vco": "w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9",
-    "iunit": "w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4",
-}
-CML_LOAD = "w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
+OUTPUTS = loads.BIAS_OUTPUTS
 
 STEP_UA = 50
 RAMP_US = 2.0
@@ -30,12 +23,12 @@ ENABLE_STOP_US = 5.0
 ENABLE_BAND = 0.01
 
 
-def loads():
+def receivers():
     lines = []
     for pin in OUTPUTS:
-        size = LOADS.get(pin, CML_LOAD)
         lines.append(f"vsense_{pin} {pin} diode_{pin} 0")
-        lines.append(f"xdiode_{pin} diode_{pin} diode_{pin} 0 0 sky130_fd_pr__nfet_01v8 {size}")
+        lines.append(f"xdiode_{pin} diode_{pin} diode_{pin} 0 0 sky130_fd_pr__nfet_01v8 "
+                     f"{loads.receiver(pin)}")
     return "\n".join(lines) + "\n"
 
 
@@ -46,7 +39,7 @@ def block():
         "xfilter vctrl vmid hold hold vdd 0 tacsyn_filter\n"
         "rhold hold vdd 1k\n"
         "cload vctrl 0 0.7p\n"
-    ) + loads()
+    ) + receivers()
 
 
 def steady_deck(setup, enabled=True):
