@@ -203,6 +203,10 @@ hot at 1.71 V, slow and hot at 1.89 V, and passives against transistors at
 1.8 V), where the CML tail current runs from 89 to 118 µA and clk_out's duty
 from 48.9% to 50.7%.
 
+At cold the whole transistor loop (``python3 benches/loop.py --corner cold``)
+locks with 18.5 ps of phase error over its last 16 cycles and clk_out toggles
+with 52.3% duty, where the first transistor loop had lost its output clock.
+
 Closing order
 -------------
 
