@@ -1,0 +1,167 @@
+"""Sampled z-domain model of the charge-pump loop."""
+
+from dataclasses import dataclass
+
+import control
+import numpy as np
+import scipy.linalg
+import scipy.optimize
+
+RATIO = 32
+
+
+@dataclass(frozen=True)
+class Loop:
+    """One loop in SI units.
+
+    c2 is every capacitance on vctrl itself. The varactor sits behind
+    r_port with c_port on its side, and kvco is the gain from that node.
+    delay runs from the reference edge to the pump's charge.
+    """
+
+    icp: float
+    kvco: float
+    r: float
+    c1: float
+    c2: float
+    fref: float
+    ratio: int = RATIO
+    r_port: float = 0.0
+    c_port: float = 0.0
+    delay: float = 0.0
+
+    def __post_init__(self):
+        values = (self.icp, self.kvco, self.r, self.c1, self.c2, self.fref, self.ratio)
+        if not all(np.isfinite(v) and v > 0 for v in values):
+            raise ValueError(f"loop values must be positive: {self}")
+        if self.r_port < 0 or self.c_port < 0 or (self.r_port > 0) != (self.c_port > 0):
+            raise ValueError("the port needs both its resistance and its capacitance, or neither")
+        if not 0 <= self.delay < self.period:
+            raise ValueError("the pump delay must lie within one reference period")
+
+    @property
+    def period(self):
+        return 1 / self.fref
+
+
+def continuous(loop):
+    """State space from pump current to the feedback edge's advance in seconds.
+
+    States are the C1 node, vctrl, the varactor node and the oscillator
+    phase in cycles. N oscillator cycles move the feedback edge by one
+    reference period.
+    """
+    r, c1, c2 = loop.r, loop.c1, loop.c2
+    gain = loop.period / loop.ratio
+    if loop.c_port == 0:
+        a = [[-1 / (r * c1), 1 / (r * c1), 0],
+             [1 / (r * c2), -1 / (r * c2), 0],
+             [0, loop.kvco, 0]]
+        b = [[0], [1 / c2], [0]]
+        c = [[0, 0, gain]]
+    else:
+        rp, cp = loop.r_port, loop.c_port
+        a = [[-1 / (r * c1), 1 / (r * c1), 0, 0],
+             [1 / (r * c2), -1 / (r * c2) - 1 / (rp * c2), 1 / (rp * c2), 0],
+             [0, 1 / (rp * cp), -1 / (rp * cp), 0],
+             [0, 0, loop.kvco, 0]]
+        b = [[0], [1 / c2], [0], [0]]
+        c = [[0, 0, 0, gain]]
+    return np.array(a, float), np.array(b, float), np.array(c, float)
+
+
+def open_loop(loop):
+    """G(z) from the phase error in seconds to the feedback edge's advance.
+
+    The pump's charge icp*e lands as an impulse at the delay after the
+    reference edge, and the state is sampled at the next edge. Exact
+    propagation over the period gives the sampling and hold delay
+    without a continuous-time approximation.
+    """
+    a, b, c = continuous(loop)
+    t = loop.period
+    phi = scipy.linalg.expm(a * t)
+    gamma = scipy.linalg.expm(a * (t - loop.delay)) @ b * loop.icp
+    return control.ss(phi, gamma, c, 0, dt=t)
+
+
+def response(system, freq):
+    """Complex frequency response of a sampled system at freq in Hz."""
+    z = np.exp(2j * np.pi * np.asarray(freq, float) * system.dt)
+    return np.asarray(system(z), complex).reshape(np.shape(freq))
+
+
+def closed_loop(loop):
+    """H(z) = G/(1 + G), from reference phase to feedback phase."""
+    return control.feedback(open_loop(loop), 1)
+
+
+def _grid(loop, points=4000):
+    return np.logspace(np.log10(loop.fref * 1e-5), np.log10(loop.fref * 0.499), points)
+
+
+def _first_crossing(function, freq):
+    """First frequency of the grid where function falls through zero, refined."""
+    values = function(freq)
+    below = np.nonzero((values[:-1] >= 0) & (values[1:] < 0))[0]
+    if below.size == 0:
+        raise ValueError("no crossing below half the reference frequency")
+    k = below[0]
+    return scipy.optimize.brentq(lambda f: function(np.array([f]))[0], freq[k], freq[k + 1],
+                                 xtol=freq[k] * 1e-9)
+
+
+def bandwidth(loop):
+    """Closed-loop -3 dB frequency of the sampled loop, in Hz."""
+    system = closed_loop(loop)
+    return _first_crossing(lambda f: np.abs(response(system, f)) ** 2 - 0.5, _grid(loop))
+
+
+def unity_gain(loop):
+    """Frequency where the sampled open loop's gain falls through 1, in Hz."""
+    system = open_loop(loop)
+    return _first_crossing(lambda f: np.abs(response(system, f)) - 1, _grid(loop))
+
+
+def phase_margin(loop):
+    """180° plus the sampled open loop's phase at its unity-gain frequency."""
+    gain = response(open_loop(loop), np.array([unity_gain(loop)]))[0]
+    return float(np.degrees(np.angle(-gain)))
+
+
+def peaking(loop):
+    """Largest closed-loop gain in dB."""
+    return float(20 * np.log10(np.abs(response(closed_loop(loop), _grid(loop))).max()))
+
+
+def phase_step(loop, step=200e-12, cycles=200):
+    """Phase error after a reference phase step, one value per reference edge.
+
+    The error is the feedback edge minus the reference edge, so a step
+    of +200 ps starts with the feedback 200 ps late. Returns the edge
+    times from the first edge and the error at each.
+    """
+    if cycles < 2 or int(cycles) != cycles:
+        raise ValueError("cycles must be a whole count of two or more")
+    error_system = control.feedback(1, open_loop(loop))
+    times = np.arange(int(cycles)) * loop.period
+    result = control.forced_response(error_system, times, np.full(times.size, step))
+    return times, np.asarray(result.outputs, float).reshape(times.size)
+
+
+def hold_time(capacitance, start, vmid, current_limit, r_out, tolerance=0.01):
+    """Time for a hold to pull capacitance from start to within tolerance*vmid of vmid.
+
+    The vmid amplifier slews at its current limit until the error falls to
+    current_limit*r_out, then settles exponentially through r_out.
+    """
+    if capacitance <= 0 or current_limit <= 0 or r_out <= 0 or not 0 < tolerance < 1:
+        raise ValueError("capacitance, current limit, resistance and tolerance must be positive")
+    error = abs(start - vmid)
+    band = tolerance * vmid
+    if error <= band:
+        return 0.0
+    knee = current_limit * r_out
+    slewing = max(error - knee, 0) * capacitance / current_limit
+    settling = r_out * capacitance * np.log(min(error, knee) / band) if min(error, knee) > band else 0
+    return float(slewing + settling)

@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+import scipy.optimize
+
+from tacsyn import model
+
+# plan loop of the architecture's Loop section
+NOMINAL = dict(icp=250e-6, kvco=180e6, r=11.8e3, c1=25e-12, c2=1.2e-12)
+
+
+def continuous_gain(omega, icp, kvco, r, c1, c2, ratio=32):
+    """Icp*Kvco*Z(s)/(N*s) of the continuous-time loop, written out."""
+    s = 1j * omega
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    return icp * kvco * impedance / (ratio * s)
+
+
+def continuous_answers(**values):
+    def closed(f):
+        gain = continuous_gain(2 * np.pi * f, **values)
+        return np.abs(gain / (1 + gain)) ** 2 - 0.5
+
+    def unity(f):
+        return np.abs(continuous_gain(2 * np.pi * f, **values)) - 1
+
+    return scipy.optimize.brentq(closed, 1e5, 1e8), scipy.optimize.brentq(unity, 1e5, 1e8)
+
+
+def test_bandwidth_is_the_closed_loop_corner_not_the_unity_gain():
+    bandwidth, unity = continuous_answers(**NOMINAL)
+    assert bandwidth / unity > 1.3
+
+    errors = []
+    for fref in (125e6, 1e9, 4e9, 16e9):
+        loop = model.Loop(fref=fref, **NOMINAL)
+        errors.append(abs(model.bandwidth(loop) / bandwidth - 1))
+        assert model.unity_gain(loop) == pytest.approx(unity, rel=0.03)
+    assert errors == sorted(errors, reverse=True)
+    assert errors[-1] < 0.02
+    assert errors[0] > errors[-1]
+
+
+def test_bandwidth_follows_a_doubled_pump_current():
+    single = model.bandwidth(model.Loop(fref=16e9, **NOMINAL))
+    doubled = model.bandwidth(model.Loop(fref=16e9, **dict(NOMINAL, icp=500e-6)))
+    expected = continuous_answers(**dict(NOMINAL, icp=500e-6))[0]
+    assert doubled == pytest.approx(expected, rel=0.02)
+    assert doubled / single > 1.5
+
+
+def sampled_second_order(theta, gain, tau, period):
+    """G on the unit circle for g[k] = gain*(k*T + tau), k >= 1, in closed form."""
+    half = np.sin(theta / 2)
+    return gain * (-period / (4 * half**2) - 1j * tau * np.exp(-1j * theta / 2) / (2 * half))
+
+
+def second_order_loop(fref, delay=0.0, r=11.8e3):
+    """A loop whose C2 is too small to matter: Z = R + 1/(s*C1)."""
+    return model.Loop(icp=250e-6, kvco=180e6, r=r, c1=25e-12, c2=25e-18,
+                      fref=fref, delay=delay)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-9])
+def test_phase_margin_of_the_sampled_second_order_loop(delay):
+    fref = 50e6
+    loop = second_order_loop(fref, delay)
+    period = 1 / fref
+    gain = loop.icp * loop.kvco * period / (loop.ratio * loop.c1)
+    # a delayed charge moves the samples to k*T - delay, so tau shrinks by it
+    tau = loop.r * loop.c1 - delay
+
+    theta = scipy.optimize.brentq(
+        lambda x: np.abs(sampled_second_order(x, gain, tau, period)) - 1, 1e-4, 3.0)
+    expected = np.degrees(np.angle(-sampled_second_order(theta, gain, tau, period)))
+    crossover = theta * fref / (2 * np.pi)
+    continuous = np.degrees(np.arctan(2 * np.pi * crossover * loop.r * loop.c1))
+
+    assert model.unity_gain(loop) == pytest.approx(crossover, rel=1e-4)
+    assert model.phase_margin(loop) == pytest.approx(expected, abs=0.05)
+    assert continuous - expected > 2
+
+
+def test_step_response_of_the_second_order_loop():
+    fref = 16e9
+    # damping of 0.5
+    loop = second_order_loop(fref, r=5.33e3)
+    natural = np.sqrt(loop.icp * loop.kvco / (loop.ratio * loop.c1))
+    damping = natural * loop.r * loop.c1 / 2
+    damped = natural * np.sqrt(1 - damping**2)
+    step = 200e-12
+
+    times, errors = model.phase_step(loop, step, cycles=int(2e-6 * fref))
+    expected = step * np.exp(-damping * natural * times) * (
+        np.cos(damped * times) - damping / np.sqrt(1 - damping**2) * np.sin(damped * times))
+    assert 0.4 < damping < 0.6
+    assert errors[0] == pytest.approx(step)
+    assert np.max(np.abs(errors - expected)) < 0.01 * step
+
+    _, mirrored = model.phase_step(loop, -step, cycles=200)
+    assert mirrored == pytest.approx(-errors[:200])
+
+
+def test_port_pole_and_delay_cost_margin():
+    plain = model.Loop(fref=125e6, **NOMINAL)
+    port = model.Loop(fref=125e6, r_port=20e3, c_port=0.1e-12, **NOMINAL)
+    late = model.Loop(fref=125e6, delay=2e-9, **NOMINAL)
+    assert model.phase_margin(port) < model.phase_margin(plain) - 1
+    assert model.phase_margin(late) < model.phase_margin(plain) - 1
+
+
+def test_loop_refuses_bad_values():
+    with pytest.raises(ValueError):
+        model.Loop(fref=125e6, **dict(NOMINAL, c1=0.0))
+    with pytest.raises(ValueError):
+        model.Loop(fref=125e6, **dict(NOMINAL, r=float("nan")))
+    with pytest.raises(ValueError):
+        model.Loop(fref=125e6, r_port=1e3, **NOMINAL)
+    with pytest.raises(ValueError):
+        model.Loop(fref=125e6, delay=9e-9, **NOMINAL)
+
+
+def test_unstable_or_unreachable_loop_has_no_crossing():
+    # pump current so low that the gain never falls through 1 above the grid's floor
+    weak = model.Loop(fref=125e6, **dict(NOMINAL, icp=1e-15))
+    with pytest.raises(ValueError):
+        model.unity_gain(weak)
+
+
+def test_hold_time_slews_then_settles():
+    # 30 pF from 0 V to 0.9 V at 50 uA: slew to 5 mV, then 100 ohm settling to 9 mV is done
+    time = model.hold_time(30e-12, 0.0, 0.9, 50e-6, 100.0)
+    assert time == pytest.approx((0.9 - 5e-3) * 30e-12 / 50e-6, rel=1e-9)
+    assert model.hold_time(30e-12, 1.8, 0.9, 50e-6, 100.0) == pytest.approx(time)
+    # a weak limit takes twice as long
+    assert model.hold_time(30e-12, 0.0, 0.9, 25e-6, 100.0) == pytest.approx(2 * time, rel=0.01)
+    # a large output resistance settles exponentially
+    slow = model.hold_time(30e-12, 0.0, 0.9, 50e-6, 1e6)
+    assert slow == pytest.approx(1e6 * 30e-12 * np.log(0.9 / 9e-3), rel=1e-9)
+    assert model.hold_time(30e-12, 0.905, 0.9, 50e-6, 100.0) == 0.0
+    with pytest.raises(ValueError):
+        model.hold_time(30e-12, 0.0, 0.9, 0.0, 100.0)
