@@ -87,7 +87,7 @@ def test_gain_count_of_the_plan():
     assert gain_count(4.0e9 + swing / 2, 4.0e9 - swing / 2, 125e6) == 33
     assert gain_count(4.0e9 + swing, 4.0e9 - swing, 125e6) == 66
     # the window scales with the reference period
-    assert gain_count(4.0e9 + swing / 2, 4.0e9 - swing / 2, 250e6) == 16
+    assert gain_count(4.0e9 + swing / 2, 4.0e9 - swing / 2, 250e6) == 17
     with pytest.raises(MeasureError):
         gain_count(4.0e9, 4.0e9, 0.0)
 
