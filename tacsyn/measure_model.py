@@ -67,3 +67,68 @@ def trim_code(constant, delta):
     if delta <= 0:
         raise MeasureError(f"gain count {delta} is not positive")
     return int(np.clip(np.floor(constant / delta + 0.5), *TRIM_CODES))
+
+
+def edge_delays(first, later):
+    """Delay from each edge of first to the next edge of later within one period."""
+    first = np.asarray(first, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if first.size < 2 or later.size < 1:
+        raise MeasureError("need two or more first edges and a later edge")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(later))):
+        raise MeasureError("edge times must be finite")
+    period = np.min(np.diff(first))
+    delays = []
+    for edge in first:
+        after = later[(later >= edge) & (later < edge + period)]
+        if after.size:
+            delays.append(after[0] - edge)
+    if not delays:
+        raise MeasureError("no later edge follows a first edge within a period")
+    return np.array(delays)
+
+
+def capacitance(freq, admittance, tolerance=0.02, low_share=0.01):
+    """Capacitance of a plainly capacitive admittance, refused if it is not one.
+
+    Im(Y)/w must stay within tolerance of its median over the sweep, and
+    the real part below low_share of |Y|. Returns the largest Im(Y)/w.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != admittance.shape or freq.size < 2:
+        raise MeasureError("need equal 1-d arrays of two or more frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))) or np.any(freq <= 0):
+        raise MeasureError("frequencies must be positive and admittances finite")
+    each = admittance.imag / (2 * np.pi * freq)
+    value = float(np.median(each))
+    if value <= 0 or np.max(np.abs(each / value - 1)) > tolerance:
+        raise MeasureError("admittance is not one capacitance over the sweep")
+    if np.max(np.abs(admittance.real) / np.abs(admittance)) > low_share:
+        raise MeasureError("admittance has a real part")
+    return float(each.max())
+
+
+def current_limit(load, v, share):
+    """Load currents at which v leaves its unloaded value by share of it, sourcing and sinking.
+
+    load is the current drawn from the node, rising through zero. A side
+    that stays within the band gives the sweep's end, a lower bound.
+    Also returns the output resistance from the two steps about zero.
+    """
+    load, v = _checked(load, v)
+    if not load[0] < 0 < load[-1]:
+        raise MeasureError("the sweep must run through zero load")
+    rest = float(np.interp(0.0, load, v))
+    centre = int(np.abs(load).argmin())
+    if not 0 < centre < load.size - 1:
+        raise MeasureError("the sweep needs a step on each side of zero")
+    r_out = -(v[centre + 1] - v[centre - 1]) / (load[centre + 1] - load[centre - 1])
+    if r_out <= 0:
+        raise MeasureError(f"output resistance {r_out:.3g} ohm is not positive")
+    limits = []
+    for side in (load > 0, load < 0):
+        currents = np.abs(load[side])
+        moved = np.abs(v[side] - rest) > share * abs(rest)
+        limits.append(currents[moved].min() if moved.any() else currents.max())
+    return float(limits[0]), float(limits[1]), float(r_out)

@@ -14,8 +14,9 @@ RATIO = 32
 class Loop:
     """One loop in SI units.
 
-    c2 is every capacitance on vctrl itself. The varactor sits behind
-    r_port with c_port on its side, and kvco is the gain from that node.
+    c2 is the capacitance on vctrl itself, and r_port with c_port a
+    series branch from vctrl to ground (the varactor port). The varactor
+    follows vctrl through a first-order lag of port_lag seconds.
     delay runs from the reference edge to the pump's charge.
     """
 
@@ -28,6 +29,7 @@ class Loop:
     ratio: int = RATIO
     r_port: float = 0.0
     c_port: float = 0.0
+    port_lag: float = 0.0
     delay: float = 0.0
 
     def __post_init__(self):
@@ -36,6 +38,8 @@ class Loop:
             raise ValueError(f"loop values must be positive: {self}")
         if self.r_port < 0 or self.c_port < 0 or (self.r_port > 0) != (self.c_port > 0):
             raise ValueError("the port needs both its resistance and its capacitance, or neither")
+        if not (np.isfinite(self.port_lag) and self.port_lag >= 0):
+            raise ValueError("the port lag must be zero or positive")
         if not 0 <= self.delay < self.period:
             raise ValueError("the pump delay must lie within one reference period")
 
@@ -47,27 +51,38 @@ class Loop:
 def continuous(loop):
     """State space from pump current to the feedback edge's advance in seconds.
 
-    States are the C1 node, vctrl, the varactor node and the oscillator
-    phase in cycles. N oscillator cycles move the feedback edge by one
-    reference period.
+    States are vctrl, the C1 node, the port's node, the varactor's
+    tuning voltage and the oscillator phase in cycles; the port and the
+    lag drop out when absent. N oscillator cycles move the feedback edge
+    by one reference period.
     """
     r, c1, c2 = loop.r, loop.c1, loop.c2
-    gain = loop.period / loop.ratio
-    if loop.c_port == 0:
-        a = [[-1 / (r * c1), 1 / (r * c1), 0],
-             [1 / (r * c2), -1 / (r * c2), 0],
-             [0, loop.kvco, 0]]
-        b = [[0], [1 / c2], [0]]
-        c = [[0, 0, gain]]
-    else:
-        rp, cp = loop.r_port, loop.c_port
-        a = [[-1 / (r * c1), 1 / (r * c1), 0, 0],
-             [1 / (r * c2), -1 / (r * c2) - 1 / (rp * c2), 1 / (rp * c2), 0],
-             [0, 1 / (rp * cp), -1 / (rp * cp), 0],
-             [0, 0, loop.kvco, 0]]
-        b = [[0], [1 / c2], [0], [0]]
-        c = [[0, 0, 0, gain]]
-    return np.array(a, float), np.array(b, float), np.array(c, float)
+    names = ["vctrl", "c1"] + (["port"] if loop.c_port else []) + (["tune"] if loop.port_lag else [])
+    names.append("phase")
+    at = {name: k for k, name in enumerate(names)}
+    a = np.zeros((len(names), len(names)))
+    b = np.zeros((len(names), 1))
+
+    def conductance(node, other, g, cap):
+        a[at[node], at[node]] -= g / cap
+        a[at[node], at[other]] += g / cap
+
+    conductance("vctrl", "c1", 1 / r, c2)
+    conductance("c1", "vctrl", 1 / r, c1)
+    if loop.c_port:
+        conductance("vctrl", "port", 1 / loop.r_port, c2)
+        conductance("port", "vctrl", 1 / loop.r_port, loop.c_port)
+    b[at["vctrl"], 0] = 1 / c2
+
+    tune = "vctrl"
+    if loop.port_lag:
+        conductance("tune", "vctrl", 1 / loop.port_lag, 1.0)
+        tune = "tune"
+    a[at["phase"], at[tune]] = loop.kvco
+
+    c = np.zeros((1, len(names)))
+    c[0, at["phase"]] = loop.period / loop.ratio
+    return a, b, c
 
 
 def open_loop(loop):

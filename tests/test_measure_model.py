@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from tacsyn.measure import MeasureError
-from tacsyn.measure_model import (final_error, gain_count, overshoot, settling_time,
-                                  trim_code)
+from tacsyn.measure_model import (capacitance, current_limit, edge_delays, final_error,
+                                  gain_count, overshoot, settling_time, trim_code)
 
 STEP = 200e-12
 TIMES = np.arange(400) * 8e-9
@@ -103,3 +103,74 @@ def test_trim_code_rounds_and_clamps():
         trim_code(1056, 0)
     with pytest.raises(MeasureError):
         trim_code(1056, -33)
+
+
+def test_edge_delays_pair_each_edge_with_the_next():
+    first = np.arange(4) * 8e-9
+    later = first + 0.3e-9
+    assert edge_delays(first, later) == pytest.approx(np.full(4, 0.3e-9))
+    # a later edge before the first edge is not its partner
+    assert edge_delays(first, np.concatenate([[-0.1e-9], later])) == pytest.approx(
+        np.full(4, 0.3e-9))
+    with pytest.raises(MeasureError):
+        edge_delays(first, first - 1e-9 - 8e-9 * 4)
+    with pytest.raises(MeasureError):
+        edge_delays(first[:1], later)
+    with pytest.raises(MeasureError):
+        edge_delays(first, np.array([np.nan]))
+
+
+FREQ = np.logspace(6, 8, 21)
+
+
+def test_capacitance_of_a_capacitor():
+    value = capacitance(FREQ, 2j * np.pi * FREQ * 0.12e-12)
+    assert value == pytest.approx(0.12e-12)
+    # the largest value over a loosely flat sweep
+    rising = 2j * np.pi * FREQ * 0.1e-12 * (1 + 0.2 * np.log10(FREQ / 1e6) / 2)
+    assert capacitance(FREQ, rising, tolerance=0.3) == pytest.approx(0.12e-12)
+
+
+def test_capacitance_refuses_what_is_not_one():
+    with pytest.raises(MeasureError):
+        capacitance(FREQ, 2j * np.pi * FREQ * 0.1e-12 * (1 + FREQ / 1e8))
+    with pytest.raises(MeasureError):
+        capacitance(FREQ, 2j * np.pi * FREQ * 0.1e-12 + 1e-4)
+    with pytest.raises(MeasureError):
+        capacitance(FREQ, -2j * np.pi * FREQ * 0.1e-12)
+    with pytest.raises(MeasureError):
+        capacitance(FREQ[:-1], 2j * np.pi * FREQ * 0.1e-12)
+
+
+def amplifier(load, r_out, source, sink, rest=0.9):
+    """An output of r_out that collapses past its source and sink limits."""
+    v = rest - r_out * load
+    v = np.where(load > source, rest - 0.5, v)
+    return np.where(-load > sink, rest + 0.5, v)
+
+
+def test_current_limit_of_each_side():
+    load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
+    source, sink, r_out = current_limit(load, amplifier(load, 30.0, 202e-6, 102e-6), 0.1)
+    assert (source, sink) == pytest.approx((205e-6, 105e-6))
+    assert r_out == pytest.approx(30.0)
+    source, sink, _ = current_limit(load, amplifier(load, 30.0, 102e-6, 202e-6), 0.1)
+    assert (source, sink) == pytest.approx((105e-6, 205e-6))
+
+
+def test_current_limit_of_a_side_that_holds_is_the_sweep_end():
+    load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
+    source, sink, _ = current_limit(load, amplifier(load, 30.0, 1.0, 102e-6), 0.1)
+    assert source == pytest.approx(300e-6)
+    assert sink == pytest.approx(105e-6)
+
+
+def test_current_limit_refuses_a_bad_sweep():
+    load = np.arange(0, 300e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        current_limit(load, amplifier(load, 30.0, 1.0, 1.0), 0.1)
+    load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
+    with pytest.raises(MeasureError):
+        current_limit(load, 0.9 + 30.0 * load, 0.1)
+    with pytest.raises(MeasureError):
+        current_limit(load[:-1], amplifier(load, 30.0, 1.0, 1.0), 0.1)

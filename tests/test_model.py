@@ -101,12 +101,28 @@ def test_step_response_of_the_second_order_loop():
     assert mirrored == pytest.approx(-errors[:200])
 
 
-def test_port_pole_and_delay_cost_margin():
+def test_port_branch_lag_and_delay_cost_margin():
     plain = model.Loop(fref=125e6, **NOMINAL)
-    port = model.Loop(fref=125e6, r_port=20e3, c_port=0.1e-12, **NOMINAL)
+    branch = model.Loop(fref=125e6, r_port=20e3, c_port=0.3e-12, **NOMINAL)
     late = model.Loop(fref=125e6, delay=2e-9, **NOMINAL)
-    assert model.phase_margin(port) < model.phase_margin(plain) - 1
-    assert model.phase_margin(late) < model.phase_margin(plain) - 1
+    margin = model.phase_margin(plain)
+    assert model.phase_margin(branch) < margin - 1
+    assert model.phase_margin(late) < margin - 1
+
+
+def test_lag_costs_its_phase_at_the_crossover():
+    # sampled fast enough, the lag costs atan(w*tau) of the continuous loop
+    plain = model.Loop(fref=16e9, **NOMINAL)
+    lag = model.Loop(fref=16e9, port_lag=2e-9, **NOMINAL)
+    cost = np.degrees(np.arctan(2 * np.pi * model.unity_gain(plain) * 2e-9))
+    assert model.phase_margin(plain) - model.phase_margin(lag) == pytest.approx(cost, rel=0.01)
+
+
+def test_a_branch_of_tiny_resistance_is_a_plain_capacitance():
+    merged = model.Loop(fref=125e6, **dict(NOMINAL, c2=1.5e-12))
+    branch = model.Loop(fref=125e6, r_port=1.0, c_port=0.3e-12, **NOMINAL)
+    assert model.bandwidth(branch) == pytest.approx(model.bandwidth(merged), rel=1e-4)
+    assert model.phase_margin(branch) == pytest.approx(model.phase_margin(merged), abs=0.01)
 
 
 def test_loop_refuses_bad_values():
@@ -118,6 +134,8 @@ def test_loop_refuses_bad_values():
         model.Loop(fref=125e6, r_port=1e3, **NOMINAL)
     with pytest.raises(ValueError):
         model.Loop(fref=125e6, delay=9e-9, **NOMINAL)
+    with pytest.raises(ValueError):
+        model.Loop(fref=125e6, port_lag=-1e-9, **NOMINAL)
 
 
 def test_unstable_or_unreachable_loop_has_no_crossing():

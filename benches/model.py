@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+"""Loop model fitted from block runs at one corner: bandwidth, margin and cold start."""
+
+import argparse
+import pathlib
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import filter as filter_bench  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
+import vco as vco_bench  # noqa: E402
+from tacsyn import measure, measure_filter, measure_model, measure_vco, model, sim  # noqa: E402
+
+LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
+          "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
+REFERENCES = (122e6, 125e6, 128e6)
+RATIO = 32
+BANDS = 16
+WINDOW_LOW = 0.45
+WINDOW_TOP = 0.46
+TRIM_START = 32
+FORCE_UNITS = 4
+
+# Ctrim of the trim step, round(Ctrim/Δ)
+CTRIM = 1120
+
+PFD_CYCLES = 2
+PFD_LAG = 1e-9
+LOCAL_DELTA = 0.05
+PORT_STEP = 0.02
+PORT_START = 8e-9
+PORT_STOP = 18e-9
+VMID_SHARE = 0.1
+LOAD_SWEEP_UA = 300
+LOAD_STEP_UA = 5
+AC_SPAN = ("1meg", "1g")
+LOOP_BAND = 100e6
+OTHER_TOLERANCE = 0.3
+
+# stand-in for the monitor buffer's input until its cell exists: one small gate
+MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def trim_pins(code):
+    return " ".join("vdd" if code >> k & 1 else "0" for k in range(6))
+
+
+def pump_line(tag, up, dn, code, force_up, force_dn, out):
+    """A pump fed from its own bias block's unit current."""
+    level = {True: "vdd", False: "0"}
+    return (filter_bench.bias(tag, iunit_sense=False)
+            + f"vsense_iunit{tag} iunit{tag} iunit_pump{tag} 0\n"
+            f"xpump{tag} {level[up]} {level[not up]} {level[dn]} {level[not dn]} {trim_pins(code)} "
+            f"{level[force_up]} {level[force_dn]} {out} iunit_pump{tag} vdd 0 tacsyn_pump\n")
+
+
+def gain_test(setup):
+    """Force up and force down into R with C1 held."""
+    body = f"vdd vdd 0 {setup.vdd}\n"
+    for tag, up in (("_up", True), ("_dn", False)):
+        body += pump_line(tag, False, False, TRIM_START, up, not up, f"vctrl{tag}")
+        body += f"xfilter{tag} vctrl{tag} vmid{tag} 0 vdd vdd 0 tacsyn_filter\n"
+    steps = [
+        "op",
+        "let swing_up = v(vctrl_up) - v(vmid_up)",
+        "let swing_dn = v(vmid_dn) - v(vctrl_dn)",
+        "let vmid_rest = v(vmid_up)",
+        "let iunit_pin = i(vsense_iunit_up)",
+        "print swing_up swing_dn vmid_rest iunit_pin",
+    ]
+    deck = setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
+    found = sim.measures(sim.run(setup.folder, "gain_test", deck))
+    names = ("swing_up", "swing_dn", "vmid_rest", "iunit_pin")
+    if any(name not in found for name in names):
+        raise measure.MeasureError(f"gain test lacks {[n for n in names if n not in found]}")
+    vmid = found["vmid_rest"]
+    return dict(vmid=vmid, v_up=vmid + found["swing_up"], v_dn=vmid - found["swing_dn"],
+                iunit=found["iunit_pin"])
+
+
+def vmid_drive(setup):
+    """Source and sink limits and output resistance of the vmid amplifier."""
+    body = f"vdd vdd 0 {setup.vdd}\n" + filter_bench.bias("_load") + "iload vmid_load 0 dc 0\n"
+    steps = [f"dc iload -{LOAD_SWEEP_UA}u {LOAD_SWEEP_UA}u {LOAD_STEP_UA}u",
+             "wrdata vmid_load.txt v(vmid_load)"]
+    sim.run(setup.folder, "vmid_load", setup.header + setup.cells + body
+            + sim.control(*steps) + ".end\n")
+    sweep = sim.read_wrdata(setup.folder / "vmid_load.txt", ["vmid"])
+    return measure_model.current_limit(sweep["time"], sweep["vmid"], VMID_SHARE)
+
+
+def band_points(setup, voltages):
+    """Every band at each control voltage, one transient."""
+    cases = [(band, v) for v in voltages for band in range(BANDS)]
+    results = vco_bench.run_tran(setup, "bands", cases)
+    return np.array([f for f, _ in results]).reshape(len(voltages), BANDS)
+
+
+def local_gain(setup, points):
+    """Slope at each (band, vctrl) from two cores LOCAL_DELTA either side."""
+    cases = [(band, v + d) for band, v in points for d in (-LOCAL_DELTA, LOCAL_DELTA)]
+    freq = np.array([f for f, _ in vco_bench.run_tran(setup, "local", cases)])
+    return (freq[1::2] - freq[0::2]) / (2 * LOCAL_DELTA)
+
+
+def running_port(setup, band, vctrl):
+    """Capacitance from vctrl into the running oscillator, from a step of PORT_STEP each way."""
+    vdd = setup.vdd
+    body = ""
+    for k, sign in enumerate((-1, 0, 1)):
+        after = vctrl + sign * PORT_STEP
+        drive = f"pwl(0 {vctrl:.4f} {PORT_START:.4e} {vctrl:.4f} {PORT_START + 50e-12:.4e} {after:.4f})"
+        body += vco_bench.instance(k, band, vctrl, vdd, drive=drive)
+        body += f".ic v(tp{k})={vdd + 0.05:.4f} v(tn{k})={vdd - 0.05:.4f}\n"
+    start = PORT_START - 1e-9
+    deck = (f"tacsyn vco port running at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f".options method=trap\nvdd vdd 0 {vdd}\n{body}\n"
+            + sim.control(f"tran {vco_bench.STEP:.4e} {PORT_STOP:.4e} {start:.4e} {vco_bench.STEP:.4e}",
+                          "wrdata port.txt i(vctrl0) i(vctrl1) i(vctrl2) v(tp1,tn1)")
+            + ".end\n")
+    sim.run(setup.folder / "port", "port", deck)
+    wave = sim.read_wrdata(setup.folder / "port" / "port.txt", ["low", "rest", "high", "tank"])
+    t = wave["time"]
+    if np.ptp(wave["tank"][t > PORT_STOP - 1e-9]) < 0.2:
+        raise measure.MeasureError("the oscillator is not running in the port run")
+    # the source current flows into its positive node, so the port draws its negative
+    charge = {name: -measure.mean_power(t, wave[name], 1.0) * (t[-1] - t[0])
+              for name in ("low", "high")}
+    return (charge["high"] - charge["low"]) / (2 * PORT_STEP)
+
+
+def top_wire_lines(node):
+    """The top's own capacitors on vctrl, moved onto node."""
+    text = (sim.SPICE / "tacsyn_top.spice").read_text()
+    lines = []
+    for match in re.finditer(r"(?im)^(c\w*)\s+(\S+)\s+(\S+)\s+(\S+)", text):
+        name, a, b, value = match.groups()
+        if "vctrl" in (a.lower(), b.lower()):
+            nodes = [node if n.lower() == "vctrl" else "0" if n.lower() == "vss" else n
+                     for n in (a, b)]
+            lines.append(f"{name}_copy {nodes[0]} {nodes[1]} {value}\n")
+    return "".join(lines)
+
+
+def vctrl_loads(setup, band):
+    """Admittance of the vco port and of the other loads on vctrl, at vmid."""
+    mid = setup.vdd / 2
+    monitor = "tacsyn_vmon" in setup.cells.lower()
+    body = (f"vdd vdd 0 {setup.vdd}\n"
+            + vco_bench.instance(0, band, mid, setup.vdd, drive="ac 1")
+            + pump_line("", False, False, TRIM_START, False, False, "other")
+            + top_wire_lines("other")
+            + f"vother other 0 dc {mid} ac 1\n")
+    if not monitor:
+        body += f"xmonitor 0 other 0 0 {MONITOR_GATE}\n"
+    steps = [f"ac dec 20 {AC_SPAN[0]} {AC_SPAN[1]}",
+             "let port_re = real(-i(vctrl0))", "let port_im = imag(-i(vctrl0))",
+             "let other_im = imag(-i(vother))",
+             "wrdata loads.txt port_re port_im other_im"]
+    deck = setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
+    sim.run(setup.folder, "loads", deck)
+    table = sim.read_wrdata(setup.folder / "loads.txt", ["port_re", "port_im", "other_im"])
+    freq = table["time"]
+    port = table["port_re"] + 1j * table["port_im"]
+    # the pump's replica amplifier adds 0.02 to 0.03 pF above 10 MHz
+    loop_band = freq <= LOOP_BAND
+    other = measure_model.capacitance(freq[loop_band], 1j * table["other_im"][loop_band],
+                                      OTHER_TOLERANCE)
+    try:
+        r_port, c_behind, c_direct = measure_filter.fit_filter(freq, port)
+    except measure.MeasureError:
+        r_port, c_behind, c_direct = 0.0, 0.0, measure_model.capacitance(freq, port)
+    return r_port, c_behind, c_direct, other, monitor
+
+
+def pfd_delay(setup):
+    """Reference edge to the rise of UP, with the feedback edge well behind."""
+    stop = pfd_bench.START + PFD_CYCLES * pfd_bench.PERIOD
+    deck = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
+            + pfd_bench.case("a", setup.vdd, PFD_LAG)
+            + ".options method=trap\n"
+            + sim.control(f"tran 2p {stop} 0 2p", "wrdata pfd.txt v(ref_a) v(up_a)")
+            + ".end\n")
+    sim.run(setup.folder, "pfd", deck)
+    wave = sim.read_wrdata(setup.folder / "pfd.txt", ["ref", "up"])
+    half = setup.vdd / 2
+    ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
+    up = measure.crossings(wave["time"], wave["up"], half, "rise")
+    return float(np.mean(measure_model.edge_delays(ref, up)))
+
+
+def pump_currents(setup, cases):
+    """UP and DN current of each (code, vctrl), each pump from its own bias block."""
+    body = f"vdd vdd 0 {setup.vdd}\n"
+    names = []
+    for k, (code, vctrl) in enumerate(cases):
+        for side in ("up", "dn"):
+            tag = f"_{side}{k}"
+            body += pump_line(tag, side == "up", side == "dn", code, False, False, f"out{tag}")
+            body += f"vout{tag} out{tag} 0 {vctrl:.4f}\n"
+            names.append(tag)
+    # the pump sources into out when up, so its source carries that current out of out
+    lets = [f"let cur{tag} = i(vout{tag})" for tag in names]
+    deck = (setup.header + setup.cells + body
+            + sim.control("op", *lets, "print " + " ".join(f"cur{tag}" for tag in names))
+            + ".end\n")
+    found = sim.measures(sim.run(setup.folder, "pump", deck))
+    if any(f"cur{tag}" not in found for tag in names):
+        raise measure.MeasureError("pump currents missing from the log")
+    up = np.array([found[f"cur_up{k}"] for k in range(len(cases))])
+    dn = np.array([-found[f"cur_dn{k}"] for k in range(len(cases))])
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError(f"pump currents have the wrong sign: up {up}, dn {dn}")
+    return (up + dn) / 2
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    args = parser.parse_args()
+    started = time.time()
+    setup = sim.Setup("model", args.corner, LEAVES)
+    vdd = setup.vdd
+    window = (WINDOW_LOW, vdd - WINDOW_TOP)
+
+    bias = gain_test(setup)
+    bias["vmid_source"], bias["vmid_sink"], bias["vmid_rout"] = vmid_drive(setup)
+    vmid = bias["vmid"]
+    voltages = (bias["v_dn"], vmid, bias["v_up"])
+    points = band_points(setup, voltages)
+    chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
+
+    _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
+    delay = pfd_delay(setup)
+
+    cases = []
+    for fref in REFERENCES:
+        target = RATIO * fref
+        band = int(np.abs(points[1] - target).argmin())
+        delta = measure_model.gain_count(points[2, band], points[0, band], fref, RATIO)
+        trim = measure_model.trim_code(CTRIM, delta)
+        lock = measure_vco.lock_point(voltages, points[:, band], target)
+        cases.append(dict(fref=fref, band=band, delta=delta, trim=trim, lock=lock))
+
+    gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
+    currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
+    nearest = cases[1]["band"]
+    r_port, c_behind, c_direct, c_other, monitor = vctrl_loads(setup, nearest)
+    c_running = running_port(setup, nearest, cases[1]["lock"])
+
+    # the running oscillator changes the varactor behind the port's resistor only
+    if r_port > 0:
+        c2 = c2_filter + c_other + c_direct
+        c_port = c_running - c_direct
+    else:
+        c2 = c2_filter + c_other + c_running
+        c_port = 0.0
+    if c_port < 0:
+        raise measure.MeasureError(f"port capacitance {c_port:.3g} F behind its resistor")
+
+    for case, gain, current in zip(cases, gains, currents):
+        loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
+                          r_port=r_port, c_port=c_port, delay=delay)
+        case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop), kvco=gain, icp=current)
+
+    hold_c = c1 + c2 + c_port
+    # from ground the amplifier sources, from vdd it sinks
+    hold_us = max(model.hold_time(hold_c, 0.0, vmid, bias["vmid_source"], bias["vmid_rout"]),
+                  model.hold_time(hold_c, vdd, vmid, bias["vmid_sink"], bias["vmid_rout"])) * 1e6
+
+    if not monitor:
+        print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
+    for case in cases:
+        print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']}, "
+              f"trim {case['trim']}, lock {case['lock']:.3f} V, K {case['kvco'] / 1e6:.1f} MHz/V, "
+              f"Icp {case['icp'] * 1e6:.1f} uA, bw {case['bw'] / 1e6:.3f} MHz, pm {case['pm']:.2f} deg")
+    figures = {
+        "bw_mhz": measure.farthest([c["bw"] for c in cases], 4e6) / 1e6,
+        "pm_deg": min(c["pm"] for c in cases),
+        "delta": cases[1]["delta"],
+        "trim": cases[1]["trim"],
+        "vctrl_low_margin_v": min(c["lock"] for c in cases) - window[0],
+        "vctrl_high_margin_v": window[1] - max(c["lock"] for c in cases),
+        "r_kohm": resistance / 1e3,
+        "c1_pf": c1 * 1e12,
+        "c2_pf": c2 * 1e12,
+        "c2_filter_pf": c2_filter * 1e12,
+        "port_r_kohm": r_port / 1e3,
+        "port_c_pf": c_port * 1e12,
+        "port_running_pf": c_running * 1e12,
+        "vctrl_other_pf": c_other * 1e12,
+        "pfd_delay_ps": delay * 1e12,
+        "iunit_ua": bias["iunit"] * 1e6,
+        "vmid_source_ua": bias["vmid_source"] * 1e6,
+        "vmid_sink_ua": bias["vmid_sink"] * 1e6,
+        "hold_from_rail_us": hold_us,
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time(),
+        "wall_s": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sim.exit_on_failure(main, "model bench failed")
