@@ -42,6 +42,7 @@ LOAD_STEP_UA = 5
 AC_SPAN = ("1meg", "1g")
 LOOP_BAND = 100e6
 OTHER_TOLERANCE = 0.3
+LAG_BAND = 300e6
 
 # stand-in for the monitor buffer's input until its cell exists: one small gate
 MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -149,9 +150,14 @@ def top_wire_lines(node):
 
 
 def vctrl_loads(setup, band):
-    """Admittance of the vco port and of the other loads on vctrl, at vmid."""
+    """The vco port and the other loads on vctrl at vmid, and the varactor's lag behind the port."""
     mid = setup.vdd / 2
     monitor = "tacsyn_vmon" in setup.cells.lower()
+    varactor = measure_model.varactor_nodes(setup.cells)
+    if len(varactor) != 1:
+        raise measure.MeasureError(f"varactors sit on {sorted(varactor)}, expected one node")
+    varactor = varactor.pop()
+    tune = "v(vctrl0)" if varactor == "vctrl" else f"v(xvco0.{varactor})"
     body = (f"vdd vdd 0 {setup.vdd}\n"
             + vco_bench.instance(0, band, mid, setup.vdd, drive="ac 1")
             + pump_line("", False, False, TRIM_START, False, False, "other")
@@ -162,21 +168,27 @@ def vctrl_loads(setup, band):
     steps = [f"ac dec 20 {AC_SPAN[0]} {AC_SPAN[1]}",
              "let port_re = real(-i(vctrl0))", "let port_im = imag(-i(vctrl0))",
              "let other_im = imag(-i(vother))",
-             "wrdata loads.txt port_re port_im other_im"]
+             f"let tune_re = real({tune})", f"let tune_im = imag({tune})",
+             "wrdata loads.txt port_re port_im other_im tune_re tune_im"]
     deck = setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
     sim.run(setup.folder, "loads", deck)
-    table = sim.read_wrdata(setup.folder / "loads.txt", ["port_re", "port_im", "other_im"])
+    columns = ["port_re", "port_im", "other_im", "tune_re", "tune_im"]
+    table = sim.read_wrdata(setup.folder / "loads.txt", columns)
     freq = table["time"]
     port = table["port_re"] + 1j * table["port_im"]
     # the pump's replica amplifier adds 0.02 to 0.03 pF above 10 MHz
     loop_band = freq <= LOOP_BAND
     other = measure_model.capacitance(freq[loop_band], 1j * table["other_im"][loop_band],
                                       OTHER_TOLERANCE)
+    lag_band = freq <= LAG_BAND
+    tune = table["tune_re"] + 1j * table["tune_im"]
+    lag = measure_model.lag(freq[lag_band], tune[lag_band])
     try:
         r_port, c_behind, c_direct = measure_filter.fit_filter(freq, port)
     except measure.MeasureError:
         r_port, c_behind, c_direct = 0.0, 0.0, measure_model.capacitance(freq, port)
-    return r_port, c_behind, c_direct, other, monitor
+    return dict(r_port=r_port, c_behind=c_behind, c_direct=c_direct, other=other, lag=lag,
+                monitor=monitor)
 
 
 def pfd_delay(setup):
@@ -220,9 +232,25 @@ def pump_currents(setup, cases):
     return (up + dn) / 2
 
 
+def write_case(path, corner, values):
+    """The corner's measured parameters for the logic's bench."""
+    lines = [f"# Loop parameters at {corner}, from the schematic (transistor blocks), written by",
+             f"# `python3 benches/model.py --corner {corner} --write-case`; regenerate, never edit.",
+             f'corner = "{corner}"']
+    for name, value in values.items():
+        if isinstance(value, (list, tuple, np.ndarray)):
+            text = "[" + ", ".join(f"{float(v):.6g}" for v in value) + "]"
+        else:
+            text = f"{float(value):.6g}"
+        lines.append(f"{name} = {text}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--write-case", action="store_true",
+                        help="write the measured parameters to tests/cases/corner_CORNER.toml")
     args = parser.parse_args()
     started = time.time()
     setup = sim.Setup("model", args.corner, LEAVES)
@@ -251,22 +279,23 @@ def main():
     gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
     currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
     nearest = cases[1]["band"]
-    r_port, c_behind, c_direct, c_other, monitor = vctrl_loads(setup, nearest)
+    port = vctrl_loads(setup, nearest)
     c_running = running_port(setup, nearest, cases[1]["lock"])
 
-    # the running oscillator changes the varactor behind the port's resistor only
-    if r_port > 0:
-        c2 = c2_filter + c_other + c_direct
-        c_port = c_running - c_direct
+    # what the running oscillator adds is varactor charge, behind the port's lag if it has one
+    c2 = c2_filter + port["other"] + port["c_direct"]
+    c_port = port["c_behind"]
+    extra = c_running - port["c_direct"] - port["c_behind"]
+    if port["lag"] > 0 and port["r_port"] > 0:
+        c_port += extra
     else:
-        c2 = c2_filter + c_other + c_running
-        c_port = 0.0
-    if c_port < 0:
-        raise measure.MeasureError(f"port capacitance {c_port:.3g} F behind its resistor")
+        c2 += extra
+    if c2 <= 0 or c_port < 0:
+        raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
 
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
-                          r_port=r_port, c_port=c_port, delay=delay)
+                          r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
         case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop), kvco=gain, icp=current)
 
     hold_c = c1 + c2 + c_port
@@ -274,7 +303,7 @@ def main():
     hold_us = max(model.hold_time(hold_c, 0.0, vmid, bias["vmid_source"], bias["vmid_rout"]),
                   model.hold_time(hold_c, vdd, vmid, bias["vmid_sink"], bias["vmid_rout"])) * 1e6
 
-    if not monitor:
+    if not port["monitor"]:
         print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
     for case in cases:
         print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']}, "
@@ -291,10 +320,11 @@ def main():
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,
         "c2_filter_pf": c2_filter * 1e12,
-        "port_r_kohm": r_port / 1e3,
+        "port_r_kohm": port["r_port"] / 1e3,
         "port_c_pf": c_port * 1e12,
+        "port_lag_ns": port["lag"] * 1e9,
         "port_running_pf": c_running * 1e12,
-        "vctrl_other_pf": c_other * 1e12,
+        "vctrl_other_pf": port["other"] * 1e12,
         "pfd_delay_ps": delay * 1e12,
         "iunit_ua": bias["iunit"] * 1e6,
         "vmid_source_ua": bias["vmid_source"] * 1e6,
@@ -305,6 +335,23 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    if args.write_case:
+        codes = np.array([c["trim"] for c in cases])
+        write_case(sim.ROOT / "tests" / "cases" / f"corner_{args.corner}.toml", args.corner, {
+            "vdd": vdd, "vmid": vmid, "window": window,
+            "band_mhz": points[1] / 1e6,
+            "gain_mhz_per_v": chord / 1e6,
+            "force_swing_v": (bias["v_up"] - vmid, vmid - bias["v_dn"]),
+            "iunit_ua": bias["iunit"] * 1e6,
+            "icp_per_code_ua": np.mean(currents / codes) * 1e6,
+            "r_kohm": resistance / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+            "port_r_kohm": port["r_port"] / 1e3, "port_c_pf": c_port * 1e12,
+            "port_lag_ns": port["lag"] * 1e9,
+            "pfd_delay_ps": delay * 1e12,
+            "vmid_source_ua": bias["vmid_source"] * 1e6, "vmid_sink_ua": bias["vmid_sink"] * 1e6,
+            "vmid_rout_ohm": bias["vmid_rout"],
+        })
 
 
 if __name__ == "__main__":

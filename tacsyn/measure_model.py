@@ -1,5 +1,7 @@
 """Figures of a phase-step response and of the calibration counts."""
 
+import re
+
 import numpy as np
 
 from tacsyn.measure import MeasureError, _checked
@@ -132,3 +134,47 @@ def current_limit(load, v, share):
         moved = np.abs(v[side] - rest) > share * abs(rest)
         limits.append(currents[moved].min() if moved.any() else currents.max())
     return float(limits[0]), float(limits[1]), float(r_out)
+
+
+def varactor_nodes(netlist, cell="tacsyn_vco"):
+    """Nodes that carry both drain and source of a MOS device in cell: its varactors."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist)
+    if match is None:
+        raise MeasureError(f"no subcircuit {cell}")
+    nodes = set()
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xXmM" and "fet" in fields[5].lower():
+            if fields[1].lower() == fields[3].lower():
+                nodes.add(fields[1].lower())
+    if not nodes:
+        raise MeasureError(f"{cell} has no MOS varactor")
+    return nodes
+
+
+def lag(freq, transfer, tolerance=0.05):
+    """Time constant of a first-order lag 1/(1 + jw*tau) from its transfer.
+
+    1/H must keep a real part of 1 within tolerance, and the time
+    constant, the median of Im(1/H)/w, must hold within tolerance where
+    it is large enough to read.
+    """
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if freq.ndim != 1 or freq.shape != transfer.shape or freq.size < 2:
+        raise MeasureError("need equal 1-d arrays of two or more frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(transfer))) or np.any(freq <= 0):
+        raise MeasureError("frequencies must be positive and the transfer finite")
+    if np.any(transfer == 0):
+        raise MeasureError("the transfer is zero")
+    inverse = 1 / transfer
+    if np.max(np.abs(inverse.real - 1)) > tolerance:
+        raise MeasureError("the transfer is not a lag of unity gain")
+    each = inverse.imag / (2 * np.pi * freq)
+    readable = inverse.imag > tolerance
+    if not readable.any():
+        return 0.0
+    tau = float(np.median(each[readable]))
+    if tau <= 0 or np.max(np.abs(each[readable] / tau - 1)) > tolerance:
+        raise MeasureError("the transfer is not one first-order lag")
+    return tau

@@ -3,7 +3,8 @@ import pytest
 
 from tacsyn.measure import MeasureError
 from tacsyn.measure_model import (capacitance, current_limit, edge_delays, final_error,
-                                  gain_count, overshoot, settling_time, trim_code)
+                                  gain_count, lag, overshoot, settling_time, trim_code,
+                                  varactor_nodes)
 
 STEP = 200e-12
 TIMES = np.arange(400) * 8e-9
@@ -174,3 +175,47 @@ def test_current_limit_refuses_a_bad_sweep():
         current_limit(load, 0.9 + 30.0 * load, 0.1)
     with pytest.raises(MeasureError):
         current_limit(load[:-1], amplifier(load, 30.0, 1.0, 1.0), 0.1)
+
+
+def test_lag_of_a_first_order_transfer():
+    freq = np.logspace(6, 8.5, 26)
+    tau = 1 / (2 * np.pi * 80e6)
+    assert lag(freq, 1 / (1 + 2j * np.pi * freq * tau)) == pytest.approx(tau)
+    assert lag(freq, 1 / (1 + 2j * np.pi * freq * 2 * tau)) == pytest.approx(2 * tau)
+    assert lag(freq, np.ones(freq.size, complex)) == 0.0
+
+
+def test_lag_refuses_gain_or_a_second_pole():
+    freq = np.logspace(6, 8.5, 26)
+    tau = 1 / (2 * np.pi * 80e6)
+    with pytest.raises(MeasureError):
+        lag(freq, 0.5 / (1 + 2j * np.pi * freq * tau))
+    with pytest.raises(MeasureError):
+        lag(freq, 1 / (1 + 2j * np.pi * freq * tau) ** 2)
+    with pytest.raises(MeasureError):
+        lag(freq[:-1], np.ones(freq.size, complex))
+
+
+CELL = """.subckt tacsyn_vco tank_p tank_n vctrl vdd vss
+xsw a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xvar0 {node} g0 {node} vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5
+xvar1 {node} g1 {node} vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
+xcc g0 tank_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends tacsyn_vco
+.subckt other a b
+xvar9 q g q vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+
+
+def test_varactor_nodes_of_the_vco_only():
+    assert varactor_nodes(CELL.format(node="vctrl")) == {"vctrl"}
+    assert varactor_nodes(CELL.format(node="var")) == {"var"}
+
+
+def test_varactor_nodes_refuse_a_missing_cell_or_varactor():
+    with pytest.raises(MeasureError):
+        varactor_nodes(CELL.format(node="vctrl"), cell="tacsyn_pump")
+    with pytest.raises(MeasureError):
+        varactor_nodes(CELL.format(node="vctrl").replace("xvar0 vctrl", "xvar0 d").replace(
+            "xvar1 vctrl", "xvar1 d2"))
