@@ -90,18 +90,23 @@ def edge_delays(first, later):
     return np.array(delays)
 
 
+def _spectrum(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.ndim != 1 or freq.shape != values.shape or freq.size < 2:
+        raise MeasureError("need equal 1-d arrays of two or more frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))) or np.any(freq <= 0):
+        raise MeasureError("frequencies must be positive and the values finite")
+    return freq, values
+
+
 def capacitance(freq, admittance, tolerance=0.02, low_share=0.01):
     """Capacitance of a plainly capacitive admittance, refused if it is not one.
 
     Im(Y)/w must stay within tolerance of its median over the sweep, and
     the real part below low_share of |Y|. Returns the largest Im(Y)/w.
     """
-    freq = np.asarray(freq, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if freq.ndim != 1 or freq.shape != admittance.shape or freq.size < 2:
-        raise MeasureError("need equal 1-d arrays of two or more frequencies")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))) or np.any(freq <= 0):
-        raise MeasureError("frequencies must be positive and admittances finite")
+    freq, admittance = _spectrum(freq, admittance)
     each = admittance.imag / (2 * np.pi * freq)
     value = float(np.median(each))
     if value <= 0 or np.max(np.abs(each / value - 1)) > tolerance:
@@ -159,12 +164,7 @@ def lag(freq, transfer, tolerance=0.05):
     constant, the median of Im(1/H)/w, must hold within tolerance where
     it is large enough to read.
     """
-    freq = np.asarray(freq, dtype=float)
-    transfer = np.asarray(transfer, dtype=complex)
-    if freq.ndim != 1 or freq.shape != transfer.shape or freq.size < 2:
-        raise MeasureError("need equal 1-d arrays of two or more frequencies")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(transfer))) or np.any(freq <= 0):
-        raise MeasureError("frequencies must be positive and the transfer finite")
+    freq, transfer = _spectrum(freq, transfer)
     if np.any(transfer == 0):
         raise MeasureError("the transfer is zero")
     inverse = 1 / transfer
