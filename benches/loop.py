@@ -23,13 +23,18 @@ F_OUT = F_REF * RATIO
 PRESET_ERROR = 200e-12
 TRIM = 32
 STEP = 5e-12
-SETTLE_CYCLES = 112
+FINE_STEP = 1.25e-12
+SETTLE_CYCLES = 56
 LAST_CYCLES = 16
+JITTER_CYCLES = 10
+RIPPLE_CORNER = 1e9
 PREP_TIME = 40e-9
 # a transient operating point, ngspice's last resort, runs 10 us by default;
 # bounded here so that an unsolved operating point fails in seconds
 OPTRAN = "optran 1 1 1 10p 2n 0"
 WAVES = ["ref", "fb", "vctrl", "supply", "clk_out", "tank", "up", "dn"]
+# the specification holds deterministic jitter at the typical corner only
+JITTER_CORNERS = {"tt"}
 
 
 def kit_cell(name):
@@ -64,7 +69,8 @@ def latch_states(vdd):
     return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in zip(LATCHES, values))
 
 
-def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None):
+def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None,
+         step=STEP):
     """The top with its bench around it; the detector is off until enable."""
     vdd = setup.vdd
     if behavioural:
@@ -112,7 +118,7 @@ cfb_load fb 0 2f
 .ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
 {latches}
 {nodeset}
-{sim.control(OPTRAN, "op", "print all > op.txt", f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+{sim.control(OPTRAN, "op", "print all > op.txt", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
              "wrdata waves.txt v(ref_in) v(fb) v(vctrl) i(vsupply) v(clk_out) "
              "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)")}
 .end
@@ -120,6 +126,7 @@ cfb_load fb 0 2f
 
 
 def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
+    """One run of the top; timing holds enable, ref_delay and step."""
     text = deck(setup, behavioural, band, vctrl, stop, guess=setup_guess.get(setup.folder), **timing)
     log = sim.run(setup.folder, name, text)
     if "Transient op started" in log:
@@ -191,6 +198,35 @@ def find_preset(setup, behavioural):
     return band, vctrl, gain
 
 
+def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step):
+    """A free run for the feedback edges, then the loop closed on a reference
+    that leads the next feedback edge by phase_error, for cycles reference cycles.
+
+    Returns the waves, the reference edges after enable, their phase errors
+    and the enable time.
+    """
+    prep = simulate(setup, behavioural, f"{name}_prep", band, vctrl, PREP_TIME)
+    fb_edges = measure.crossings(prep["time"], prep["fb"], setup.vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > PREP_TIME / 2]
+    if fb_edges.size < 2:
+        raise measure.MeasureError("feedback clock is not running in the free run")
+    period = float(np.mean(np.diff(fb_edges)))
+    first_edge = fb_edges[-1] + period
+    enable = first_edge - 2e-9
+    ref_delay = first_edge - phase_error
+    stop = ref_delay + (cycles + 0.5) / F_REF
+
+    waves = simulate(setup, behavioural, name, band, vctrl, stop,
+                     enable=enable, ref_delay=ref_delay, step=step)
+    half = setup.vdd / 2
+    ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
+    fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
+    ref = ref[ref > enable]
+    if ref.size < cycles:
+        raise measure.MeasureError(f"only {ref.size} reference edges after enable")
+    return waves, ref, measure.phase_errors(ref, fb), enable
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -215,33 +251,16 @@ def main():
 
     band, vctrl, gain = find_preset(setup, behavioural)
 
-    # free run with the detector off, for the feedback edges
-    prep = simulate(setup, behavioural, "prep", band, vctrl, PREP_TIME)
-    fb_edges = measure.crossings(prep["time"], prep["fb"], setup.vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > PREP_TIME / 2]
-    if fb_edges.size < 2:
-        raise measure.MeasureError("feedback clock is not running in the free run")
-    period = float(np.mean(np.diff(fb_edges)))
-    first_edge = fb_edges[-1] + period
-    enable = first_edge - 2e-9
-    ref_delay = first_edge - PRESET_ERROR
-    stop = ref_delay + (SETTLE_CYCLES + 0.5) / F_REF
-
-    waves = simulate(setup, behavioural, "loop", band, vctrl, stop,
-                     enable=enable, ref_delay=ref_delay)
+    waves, ref, errors, enable = step_run(setup, behavioural, "loop", band, vctrl,
+                                          PRESET_ERROR, SETTLE_CYCLES, STEP)
     t = waves["time"]
     half = setup.vdd / 2
-    ref = measure.crossings(t, waves["ref"], half, "rise")
-    fb = measure.crossings(t, waves["fb"], half, "rise")
-    ref = ref[ref > enable]
-    if ref.size < SETTLE_CYCLES:
-        raise measure.MeasureError(f"only {ref.size} reference edges after enable")
-    errors = measure.phase_errors(ref, fb)
     last = ref[-LAST_CYCLES - 1:]
     window = (last[0], last[-1])
 
     error_ps = abs(measure.worst_abs(errors[-LAST_CYCLES:])) * 1e12
     power_mw = measure.mean_power(t, waves["supply"], setup.vdd, *window) * 1e3
+    fb = measure.crossings(t, waves["fb"], half, "rise")
     tank_edges = measure.crossings(t, waves["tank"], 0.0, "rise")
     fb_window = fb[(fb >= ref[0] - 1e-9)]
     counts = measure.cycles_between(tank_edges[tank_edges > enable - 1e-9], fb_window)
@@ -249,19 +268,34 @@ def main():
     correction = measure.correction_sign(t, waves["vctrl"], ref[0], errors[0], 1 / F_REF)
     clk = t >= window[0]
     duty_pct = measure.duty(t[clk], waves["clk_out"][clk], half) * 100
-    out_edges = measure.crossings(t[clk], waves["clk_out"][clk], half, "rise")
-    out_periods = measure.periods(out_edges)
-    dj_ps = (out_periods.max() - out_periods.min()) * 1e12
+    # the filter node is read short of the run's end, for the ripple filter's margin
+    ripple_stop = t[-1] - 10 / RIPPLE_CORNER
+    ripple_mv = measure.ripple_above(t, waves["vctrl"], RIPPLE_CORNER, ripple_stop - 4 / F_REF,
+                                     ripple_stop) * 1e3
+    final_error = measure.final_value(errors, LAST_CYCLES)
+    final_vctrl = float(np.mean(waves["vctrl"][clk]))
+    settling_ns = measure.settling_time(ref, errors, errors[0], final_error) * 1e9
+    overshoot_pct = measure.overshoot(errors, errors[0], final_error) * 100
 
     figures = {
         "error_ps": error_ps, "power_mw": power_mw, "count": count,
-        "correction": correction, "duty_pct": duty_pct, "dj_ps": dj_ps,
+        "correction": correction, "duty_pct": duty_pct, "ripple_mv": ripple_mv,
+        "settling_ns": settling_ns, "overshoot_pct": overshoot_pct,
         "band": band, "preset_vctrl_v": vctrl, "gain_mhz_per_v": gain / 1e6,
-        "preset_error_ps": errors[0] * 1e12,
-        "final_vctrl_v": float(np.mean(waves["vctrl"][clk])),
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
-        "wall_s": time.time() - started,
+        "preset_error_ps": errors[0] * 1e12, "final_error_ps": final_error * 1e12,
+        "final_vctrl_v": final_vctrl,
     }
+
+    if setup.corner in JITTER_CORNERS:
+        locked, lock_ref, _, _ = step_run(setup, behavioural, "lock", band, final_vctrl,
+                                          final_error, JITTER_CYCLES, FINE_STEP)
+        keep = locked["time"] >= lock_ref[0]
+        out_edges = measure.crossings(locked["time"][keep], locked["clk_out"][keep], half, "rise")
+        out_periods = measure.periods(out_edges)
+        figures["dj_ps"] = (out_periods.max() - out_periods.min()) * 1e12
+
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -149,3 +149,57 @@ def correction_sign(t, control, first_edge, first_error, period):
     if after == before or first_error == 0:
         raise MeasureError("no control voltage step on the first pump pulse")
     return 1 if np.sign(after - before) == np.sign(first_error) else -1
+
+
+def ripple_above(t, v, corner, start, stop, step=2e-12):
+    """Peak-to-peak of the part of v above corner (Hz) over [start, stop].
+
+    The waveform is resampled on a uniform grid from ten corner periods
+    before start and high-passed forward and backward by a fourth-order
+    Butterworth section, so neither edge of the window rings.
+    """
+    from scipy import signal
+
+    t, v = _checked(t, v)
+    if corner <= 0 or (stop - start) * corner < 4:
+        raise MeasureError("window holds fewer than four periods of the corner frequency")
+    lead = 10 / corner
+    if not t[0] <= start - lead < stop + lead <= t[-1]:
+        raise MeasureError("window and its margins outside the waveform")
+    grid = np.arange(start - lead, stop + lead, step)
+    values = np.interp(grid, t, v)
+    sections = signal.butter(4, corner, "highpass", fs=1 / step, output="sos")
+    high = signal.sosfiltfilt(sections, values - values.mean())
+    high = high[(grid >= start) & (grid <= stop)]
+    return float(high.max() - high.min())
+
+
+def final_value(values, last):
+    values = np.asarray(values, dtype=float)
+    if values.size < last or last < 1 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"fewer than {last} finite values")
+    return float(values[-last:].mean())
+
+
+def settling_time(times, errors, step, final, band=0.1):
+    """Time after times[0] from which errors stay within band * |step| of final."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.size < 2 or step == 0:
+        raise MeasureError("settling needs equal arrays of two or more values and a step")
+    outside = np.nonzero(np.abs(errors - final) > band * abs(step))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == errors.size - 1:
+        raise MeasureError("the last value is still outside the settling band")
+    return float(times[outside[-1] + 1] - times[0])
+
+
+def overshoot(errors, step, final):
+    """Largest excursion past final, against the step's direction, over |step - final|."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or step == final:
+        raise MeasureError("overshoot needs two or more values and a step")
+    direction = np.sign(step - final)
+    past = direction * (final - errors)
+    return float(max(past.max(), 0.0) / abs(step - final))

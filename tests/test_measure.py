@@ -106,3 +106,68 @@ def test_correction_sign_sees_through_fast_ripple():
     step = np.where(t < 5e-9, 0.9, 0.91)
     assert measure.correction_sign(t, step + ripple, 5e-9, 200e-12, 8e-9) == 1
     assert measure.correction_sign(t, step - ripple, 5e-9, -200e-12, 8e-9) == -1
+
+
+def test_ripple_above_keeps_the_fast_tone_only():
+    t = np.arange(0, 60e-9, 1e-12)
+    slow = 0.3 * np.sin(2 * np.pi * 50e6 * t)
+    fast = 0.005 * np.sin(2 * np.pi * 8e9 * t)
+    assert measure.ripple_above(t, 0.9 + slow + fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.010, rel=0.05)
+    assert measure.ripple_above(t, 0.9 + slow, 1e9, 15e-9, 45e-9) < 1e-3
+    assert measure.ripple_above(t, 0.9 + 2 * fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.020, rel=0.05)
+
+
+def test_ripple_above_refuses_a_short_window():
+    t = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_above(t, np.zeros_like(t), 1e9, 1e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_above(t, np.zeros_like(t), 1e9, 1e-9, 9e-9)
+
+
+def damped(zeta=0.5, natural=2 * np.pi * 3e6, step=200e-12, count=120):
+    times = np.arange(count) * 8e-9
+    damped_rate = natural * np.sqrt(1 - zeta ** 2)
+    envelope = np.exp(-zeta * natural * times)
+    shape = np.cos(damped_rate * times) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped_rate * times)
+    return times, step * envelope * shape
+
+
+def test_overshoot_of_a_second_order_step():
+    times, errors = damped(zeta=0.5)
+    expected = np.exp(-np.pi * 0.5 / np.sqrt(1 - 0.25))
+    assert measure.overshoot(errors, 200e-12, 0.0) == pytest.approx(expected, rel=0.03)
+    assert measure.overshoot(-errors, -200e-12, 0.0) == pytest.approx(expected, rel=0.03)
+    assert measure.overshoot(errors + 5e-12, 205e-12, 5e-12) == pytest.approx(expected, rel=0.03)
+
+
+def test_overshoot_is_zero_without_a_crossing():
+    times = np.arange(50) * 8e-9
+    errors = 200e-12 * np.exp(-times / 50e-9)
+    assert measure.overshoot(errors, 200e-12, 0.0) == 0.0
+
+
+def test_settling_time_of_a_second_order_step():
+    times, errors = damped(zeta=0.7)
+    found = measure.settling_time(times, errors, 200e-12, 0.0)
+    # the first sample after which every later one stays inside 10 %
+    inside = np.abs(errors) <= 20e-12
+    last_out = np.nonzero(~inside)[0][-1]
+    assert found == pytest.approx(times[last_out + 1])
+    assert 40e-9 < found < 200e-9
+    slower, slow_errors = damped(zeta=0.7, natural=2 * np.pi * 1.5e6)
+    assert measure.settling_time(slower, slow_errors, 200e-12, 0.0) == pytest.approx(2 * found, rel=0.1)
+
+
+def test_settling_time_refuses_an_unsettled_end():
+    times = np.arange(10) * 8e-9
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, np.full(10, 100e-12), 200e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times[:3], np.zeros(2), 200e-12, 0.0)
+
+
+def test_final_value_refuses_short_input():
+    assert measure.final_value([1.0, 2.0, 3.0, 5.0], 2) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.final_value([1.0], 2)
