@@ -25,12 +25,34 @@ DRIFT_TEMPS = (-40, 125)
 DRIFT_STOP = 60e-9
 
 # The varactor and bank bias nodes settle over tens of ns, so a band reads
-# 1 to 5 MHz below its settled frequency at 9 ns. Both temperatures of the
+# 1 to 5 MHz below its settled frequency at 24 ns. Both temperatures of the
 # drift run share that error.
-STOP = 9e-9
-START = 5e-9
+STOP = 24e-9
 LAST_PERIODS = 12
 STEP = 1 / (50 * F_MAX)
+
+# a swing that ends under either figure counts as a dead oscillator
+LEAST_SWING = 0.2
+HOLD = 0.85
+SWING_WINDOW = 1e-9
+
+# supply pushing at the lock point
+RIPPLE = 10e-3
+RIPPLE_FREQUENCY = 125e6
+SUPPLY_STEP = 50e-3
+SUPPLY_STOP = 60e-9
+SUPPLY_FIT_START = 30e-9
+
+# gate oxide stress, (gate, drain, source) of the core, varactors and bank switches
+OXIDE_DEVICES = {
+    "xm1": ("src_n", "src_p", "tail"),
+    "xm2": ("src_p", "src_n", "tail"),
+    "xm3": ("tank_n", "tank_p", "src_p"),
+    "xm4": ("tank_p", "tank_n", "src_n"),
+    "xmtail": ("ib", "tail", "vss"),
+    **{f"xvar{j}_{side}": (f"vg{j}_{side}", "vtune", "vtune") for j in range(5) for side in "pn"},
+    **{f"xsw{j}": (f"band{j}", f"bx{j}_p", f"bx{j}_n") for j in range(4)},
+}
 
 AC_POINTS = 500
 AC_START = 3.0e9
@@ -45,9 +67,9 @@ def bits(band):
     return " ".join("vdd" if band >> k & 1 else "0" for k in range(4))
 
 
-def instance(k, band, vctrl, vdd, drive="", ib=100e-6):
+def instance(k, band, vctrl, vdd, drive="", ib=100e-6, supply=None):
     """One core with its coil, the top's tank wire loads, and the buffer with its loads."""
-    return f"""vcore{k} core{k} 0 {vdd}
+    return f"""vcore{k} core{k} 0 {supply or vdd}
 vctrl{k} vctrl{k} 0 dc {vctrl:.4f} {drive}
 iib{k} vdd ib{k} {ib:g}
 xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
@@ -61,40 +83,79 @@ iibuf{k} vdd ibuf{k} 100u
 """
 
 
-def tran_deck(setup, cases, stop=STOP):
+def inner_nodes(k, band):
+    """ngspice names of every node that OXIDE_DEVICES uses, for core k."""
+    names = {"tank_p": f"tp{k}", "tank_n": f"tn{k}", "ib": f"ib{k}", "vss": "0"}
+    names.update({f"band{j}": "vdd" if band >> j & 1 else "0" for j in range(4)})
+    for gate, drain, source in OXIDE_DEVICES.values():
+        for node in (gate, drain, source):
+            names.setdefault(node, f"xvco{k}.{node}")
+    return names
+
+
+def probed_nodes(cases):
+    """Inner node names of every case, in the order the deck writes them."""
+    return sorted({node for k, (band, _) in enumerate(cases) for node in inner_nodes(k, band).values()
+                   if node not in ("0", "vdd")})
+
+
+def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False):
     """Every (band, vctrl) case as its own core in one transient."""
+    supplies = supplies or [None] * len(cases)
     # the tank starts 0.1 V apart so that every core starts at once
-    body = "".join(instance(k, band, vctrl, setup.vdd)
+    body = "".join(instance(k, band, vctrl, setup.vdd, supply=supply)
                    + f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
-                   for k, (band, vctrl) in enumerate(cases))
+                   for k, ((band, vctrl), supply) in enumerate(zip(cases, supplies)))
     names = " ".join(f"v(tp{k},tn{k}) i(vcore{k})" for k in range(len(cases)))
     saves = " ".join(f"v(tp{k}) v(tn{k}) i(vcore{k})" for k in range(len(cases)))
+    writes = [f"wrdata waves.txt {names}"]
+    if probe:
+        inner = " ".join(f"v({node})" for node in probed_nodes(cases))
+        saves += " " + inner
+        writes.append("wrdata inner.txt " + inner)
+    start = stop / 2 - SWING_WINDOW
     return (f"tacsyn vco bands at {setup.corner}\n{setup.header}\n{setup.cells}\n"
             f".options method=trap\nvdd vdd 0 {setup.vdd}\n{body}\n.save {saves}\n"
-            + sim.control(f"tran {STEP:.4e} {stop:.4e} {stop - STOP + START:.4e} {STEP:.4e}",
-                          f"wrdata waves.txt {names}")
+            + sim.control(f"tran {STEP:.4e} {stop:.4e} {start:.4e} {STEP:.4e}", *writes)
             + ".end\n")
 
 
-def run_tran(setup, name, cases, stop=STOP):
-    """Frequency and core current of each case after start-up."""
-    sim.run(setup.folder / name, name, tran_deck(setup, cases, stop))
+def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
+    """Frequency, core current and rising tank crossings of each case, once its swing has held.
+
+    With probe set, also the largest gate oxide voltage over every case.
+    """
+    sim.run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe))
     columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
     table = sim.read_wrdata(setup.folder / name / "waves.txt", columns)
     t = table["time"]
     results = []
     for k in range(len(cases)):
         v = table[f"v{k}"]
-        if np.ptp(v[t > t[-1] - 1e-9]) < 0.2:
-            raise measure.MeasureError(f"{name}: case {k} {cases[k]} did not oscillate")
+        try:
+            measure_vco.held_amplitude(t, v, stop / 2, SWING_WINDOW, LEAST_SWING, HOLD)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: case {k} {cases[k]}: {error}") from None
         frequency = measure.frequency(t, v, 0.0, last=LAST_PERIODS)
         if frequency > F_MAX:
             raise measure.MeasureError(f"{name}: case {k} runs above {F_MAX / 1e9} GHz, "
                                        "beyond 50 steps a period")
-        edges = measure.crossings(t, v, 0.0, "rise")[-(LAST_PERIODS + 1):]
-        current = -measure.mean_power(t, table[f"i{k}"], 1.0, edges[0], edges[-1])
-        results.append((frequency, current))
-    return results
+        edges = measure.crossings(t, v, 0.0, "rise")
+        last = edges[-(LAST_PERIODS + 1):]
+        current = -measure.mean_power(t, table[f"i{k}"], 1.0, last[0], last[-1])
+        results.append((frequency, current, edges))
+    if not probe:
+        return results, None
+    stress = (-1.0, "", "", None)
+    waves = sim.read_wrdata(setup.folder / name / "inner.txt", probed_nodes(cases))
+    waves["0"] = np.zeros_like(waves["time"])
+    waves["vdd"] = np.full_like(waves["time"], setup.vdd)
+    for k, (band, _) in enumerate(cases):
+        local = {node: waves[ngspice] for node, ngspice in inner_nodes(k, band).items()}
+        value, device, kind = measure_vco.oxide_stress(OXIDE_DEVICES, local)
+        if value > stress[0]:
+            stress = (value, device, kind, cases[k])
+    return results, stress
 
 
 def ac_deck(setup, cases, ib):
@@ -171,16 +232,20 @@ def main():
 
     # every band at both window ends and vmid
     points = {}
+    stresses = []
     for label, vctrl in (("low", low), ("mid", mid), ("top", top)):
-        results = run_tran(setup, f"bands_{label}", [(band, vctrl) for band in range(BANDS)])
-        points[label] = np.array([frequency for frequency, _ in results])
+        results, stress = run_tran(setup, f"bands_{label}", [(band, vctrl) for band in range(BANDS)],
+                                   probe=True)
+        points[label] = np.array([frequency for frequency, _, _ in results])
+        stresses.append(stress)
         if label == "mid":
-            currents = np.array([current for _, current in results])
+            currents = np.array([current for _, current, _ in results])
+    oxide = max(stresses, key=lambda stress: stress[0])
     steps = measure_vco.band_steps(points["mid"])
 
     # band nearest the target: gain at vmid, step and lock point
     nearest = int(np.abs(points["mid"] - TARGET).argmin())
-    below, above = run_tran(setup, "gain", [(nearest, mid - GAIN_DELTA), (nearest, mid + GAIN_DELTA)])
+    (below, above), _ = run_tran(setup, "gain", [(nearest, mid - GAIN_DELTA), (nearest, mid + GAIN_DELTA)])
     gain = (above[0] - below[0]) / (2 * GAIN_DELTA)
     neighbours = [k for k in (nearest - 1, nearest) if 0 <= k < BANDS - 1]
     curve = ([low, mid - GAIN_DELTA, mid, mid + GAIN_DELTA, top],
@@ -191,7 +256,17 @@ def main():
     drift = {}
     for temp in DRIFT_TEMPS:
         hot_or_cold = sim.Setup("vco", args.corner, CELLS, temp=temp)
-        drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)], DRIFT_STOP)[0][0]
+        drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)], DRIFT_STOP)[0][0][0]
+
+    # supply pushing: a steady step each way, and a ripple against an equal core without it
+    vdd = setup.vdd
+    supplies = [None, f"dc {vdd} sin({vdd} {RIPPLE:g} {RIPPLE_FREQUENCY:g})",
+                f"{vdd - SUPPLY_STEP:.4f}", f"{vdd + SUPPLY_STEP:.4f}"]
+    (steady, rippled, under, over), _ = run_tran(setup, "supply", [(nearest, lock)] * 4, SUPPLY_STOP, supplies)
+    pushing = (over[0] - under[0]) / (2 * SUPPLY_STEP)
+    deviation = measure_vco.phase_deviation(rippled[2], steady[2], RIPPLE_FREQUENCY,
+                                            SUPPLY_FIT_START, SUPPLY_STOP - 1e-9)
+    ripple_pushing = deviation * RIPPLE_FREQUENCY / RIPPLE
 
     # margin: core conductance over tank loss at the small-signal resonance, above 1 starts
     margins = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
@@ -208,6 +283,10 @@ def main():
     print(f"# band {nearest} meets 4.0 GHz at vctrl {lock:.3f} V, {drift[-40] / 1e9:.4f} GHz at -40 C "
           f"and {drift[125] / 1e9:.4f} GHz at 125 C")
     print(f"# least start-up margin at band {worst // 3}, vctrl {('low', 'mid', 'top')[worst % 3]}")
+    print(f"# pushing in band {nearest} at {lock:.3f} V: {pushing / 1e6:.1f} MHz/V steady, "
+          f"{ripple_pushing / 1e6:.1f} MHz/V at {RIPPLE_FREQUENCY / 1e6:g} MHz")
+    print(f"# largest gate oxide voltage: {oxide[0]:.3f} V, {oxide[2]} of {oxide[1]} "
+          f"in band {oxide[3][0]} at vctrl {oxide[3][1]:.3f} V")
     figures = {
         "f_low_ghz": points["low"].min() / 1e9,
         "f_high_ghz": points["top"].max() / 1e9,
@@ -218,6 +297,10 @@ def main():
         "vctrl_cap_ff": vctrl_capacitance(setup, nearest) * 1e15,
         "current_ma": currents.mean() * 1e3,
         "drift_mhz": abs(drift[125] - drift[-40]) / 1e6,
+        "pushing_mhz_per_v": pushing / 1e6,
+        "ripple_pushing_mhz_per_v": ripple_pushing / 1e6,
+        "supply_spur_dbc": measure_vco.sideband_dbc(deviation),
+        "oxide_max_v": oxide[0],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

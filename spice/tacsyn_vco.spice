@@ -26,7 +26,7 @@ cwire_ib ib vss 5f $ wire load
 * sits with its junctions reverse biased at vdd.
 xcb0_p tank_p bx0_p sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81 $ 49 fF
 xcb0_n tank_n bx0_n sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81 $ 49 fF
-xsw0 bx0_p band0 bx0_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsw0 bx0_p band0 bx0_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xrb0_p bx0_p bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb0_n bx0_n bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xinv0_p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,7 +34,7 @@ xinv0_n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 
 xcb1_p tank_p bx1_p sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86 $ 98 fF
 xcb1_n tank_n bx1_n sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86 $ 98 fF
-xsw1 bx1_p band1 bx1_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsw1 bx1_p band1 bx1_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrb1_p bx1_p bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb1_n bx1_n bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xinv1_p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +42,7 @@ xinv1_n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 
 xcb2_p tank_p bx2_p sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77 $ 197 fF
 xcb2_n tank_n bx2_n sky130_fd_pr__cap_mim_m3_1 w=9.77 l=9.77 $ 197 fF
-xsw2 bx2_p band2 bx2_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsw2 bx2_p band2 bx2_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xrb2_p bx2_p bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb2_n bx2_n bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xinv2_p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,7 +50,7 @@ xinv2_n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 
 xcb3_p tank_p bx3_p sky130_fd_pr__cap_mim_m3_1 w=13.88 l=13.88 $ 394 fF
 xcb3_n tank_n bx3_n sky130_fd_pr__cap_mim_m3_1 w=13.88 l=13.88 $ 394 fF
-xsw3 bx3_p band3 bx3_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xsw3 bx3_p band3 bx3_n vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 xrb3_p bx3_p bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb3_n bx3_n bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xinv3_p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,40 +70,47 @@ xrl2 vtap2 vtap1 vss sky130_fd_pr__res_high_po w=0.35 l=24
 xrl3 vtap1 vtap0 vss sky130_fd_pr__res_high_po w=0.35 l=24
 xrl4 vtap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=63
 
-* inversion-mode varactors, source and drain on vctrl so that a higher vctrl lowers the capacitance
+* varactor port filter
+* The varactor channels carry 4 and 8 GHz current, which xrt and xct keep
+* off the loop filter. The pole sits near 130 MHz, over 20 times the loop
+* bandwidth.
+xrt vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.2 kohm
+xct vtune vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+
+* inversion-mode varactors, source and drain on vtune so that a higher vctrl lowers the capacitance
 xcc0_p tank_p vg0_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 321 fF
 xcc0_n tank_n vg0_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 321 fF
 xrv0_p vg0_p vtap0 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrv0_n vg0_n vtap0 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xvar0_p vctrl vg0_p vctrl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xvar0_n vctrl vg0_n vctrl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xvar0_p vtune vg0_p vtune vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xvar0_n vtune vg0_n vtune vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 xcc1_p tank_p vg1_p sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85 $ 162 fF
 xcc1_n tank_n vg1_n sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85 $ 162 fF
 xrv1_p vg1_p vtap1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrv1_n vg1_n vtap1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xvar1_p vctrl vg1_p vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xvar1_n vctrl vg1_n vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xvar1_p vtune vg1_p vtune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xvar1_n vtune vg1_n vtune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 xcc2_p tank_p vg2_p sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85 $ 162 fF
 xcc2_n tank_n vg2_n sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85 $ 162 fF
 xrv2_p vg2_p vtap2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrv2_n vg2_n vtap2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xvar2_p vctrl vg2_p vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xvar2_n vctrl vg2_n vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xvar2_p vtune vg2_p vtune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xvar2_n vtune vg2_n vtune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 xcc3_p tank_p vg3_p sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85 $ 162 fF
 xcc3_n tank_n vg3_n sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85 $ 162 fF
 xrv3_p vg3_p vtap3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrv3_n vg3_n vtap3 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xvar3_p vctrl vg3_p vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xvar3_n vctrl vg3_n vctrl vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xvar3_p vtune vg3_p vtune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xvar3_n vtune vg3_n vtune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 xcc4_p tank_p vg4_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 321 fF
 xcc4_n tank_n vg4_n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 321 fF
 xrv4_p vg4_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrv4_n vg4_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
-xvar4_p vctrl vg4_p vctrl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xvar4_n vctrl vg4_n vctrl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xvar4_p vtune vg4_p vtune vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xvar4_n vtune vg4_n vtune vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 .ends tacsyn_vco

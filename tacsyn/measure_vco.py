@@ -96,3 +96,85 @@ def startup_margin(frequency, active, passive):
     if loss <= 0:
         raise MeasureError(f"tank loss {loss:.3g} S is not positive")
     return float((loss - net) / loss)
+
+
+def held_amplitude(t, v, middle, window, least, hold):
+    """Peak-to-peak swing over the last window, refused if it has died or is dying.
+
+    The swing over the last window must be at least least and at least
+    hold times the swing over the window centred on middle.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise MeasureError("time and swing must be equal finite 1-d arrays")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise")
+    early = (t >= middle - window / 2) & (t <= middle + window / 2)
+    late = t >= t[-1] - window
+    if t[0] > middle - window / 2 or middle + window / 2 > t[-1] - window or early.sum() < 2:
+        raise MeasureError("the middle window is not inside the run before its last window")
+    first, last = np.ptp(v[early]), np.ptp(v[late])
+    if last < least:
+        raise MeasureError(f"swing {last:.3f} V at the end, under {least} V")
+    if last < hold * first:
+        raise MeasureError(f"swing fell from {first:.3f} V to {last:.3f} V")
+    return float(last)
+
+
+def phase_deviation(edges, reference_edges, modulation, start, stop):
+    """Peak phase deviation in radians at the modulation frequency.
+
+    edges are the rising crossings of the modulated oscillator and
+    reference_edges those of an equal one without modulation. Their cycle
+    counts are compared at the reference's edges between start and stop,
+    and the difference is fitted with an offset, a slope and a sinusoid
+    at modulation.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    for row in (edges, reference_edges):
+        if row.ndim != 1 or row.size < 3 or not np.all(np.isfinite(row)) or np.any(np.diff(row) <= 0):
+            raise MeasureError("edges must be rising finite times, three or more")
+    if (stop - start) * modulation < 2:
+        raise MeasureError("fewer than two modulation periods between start and stop")
+    if start < max(edges[0], reference_edges[0]) or stop > min(edges[-1], reference_edges[-1]):
+        raise MeasureError("the fitted span is not covered by both edge rows")
+    inside = (reference_edges >= start) & (reference_edges <= stop)
+    times = reference_edges[inside]
+    counts = np.interp(times, edges, np.arange(edges.size)) - np.nonzero(inside)[0]
+    angle = 2 * np.pi * modulation * times
+    basis = np.column_stack([np.ones_like(times), times - times[0], np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, counts, rcond=None)[0]
+    return float(2 * np.pi * np.hypot(fit[2], fit[3]))
+
+
+def sideband_dbc(deviation):
+    """Each sideband of a small sinusoidal phase modulation, relative to the carrier."""
+    if not deviation > 0:
+        raise MeasureError("phase deviation must be positive")
+    return float(20 * np.log10(deviation / 2))
+
+
+def oxide_stress(devices, voltages):
+    """Largest gate-source or gate-drain voltage magnitude over every device.
+
+    devices maps a name to its (gate, drain, source) nodes, voltages a node
+    to its waveform on a common time grid. Returns the voltage, the device
+    and "vgs" or "vgd".
+    """
+    if not devices:
+        raise MeasureError("no devices")
+    worst = (-1.0, "", "")
+    for name, (gate, drain, source) in devices.items():
+        missing = [node for node in (gate, drain, source) if node not in voltages]
+        if missing:
+            raise MeasureError(f"{name}: no waveform for {', '.join(missing)}")
+        for label, other in (("vgs", source), ("vgd", drain)):
+            difference = np.asarray(voltages[gate], dtype=float) - np.asarray(voltages[other], dtype=float)
+            if difference.size == 0 or not np.all(np.isfinite(difference)):
+                raise MeasureError(f"{name}: empty or non-finite waveform")
+            value = float(np.abs(difference).max())
+            if value > worst[0]:
+                worst = (value, name, label)
+    return worst

@@ -107,3 +107,92 @@ def test_startup_margin_refuses_missing_or_garbled_sweeps():
         measure_vco.startup_margin(frequency, tank(frequency, -1e-3), tank(frequency, -1e-3))
     with pytest.raises(MeasureError):
         measure_vco.startup_margin(frequency[::-1], tank(frequency, 1e-3), tank(frequency, 4e-3))
+
+
+def swing(t, envelope):
+    return envelope * np.sin(2 * np.pi * 4e9 * t)
+
+
+def test_held_amplitude_passes_a_settled_swing_and_refuses_a_dying_one():
+    t = np.linspace(0, 24e-9, 24001)
+    settled = swing(t, 0.6 + 0.3 * np.exp(-t / 3e-9))
+    assert measure_vco.held_amplitude(t, settled, 12e-9, 1e-9, 0.2, 0.85) == pytest.approx(1.2, rel=1e-3)
+    # above the floor at the end, but halving every 12 ns
+    dying = swing(t, 1.0 * 2 ** (-t / 12e-9))
+    with pytest.raises(MeasureError):
+        measure_vco.held_amplitude(t, dying, 12e-9, 1e-9, 0.2, 0.85)
+    # a growing swing passes
+    assert measure_vco.held_amplitude(t, swing(t, 0.2 + t / 24e-9), 12e-9, 1e-9, 0.2, 0.85) > 2
+
+
+def test_held_amplitude_refuses_a_small_swing_and_a_bad_window():
+    t = np.linspace(0, 24e-9, 24001)
+    with pytest.raises(MeasureError):
+        measure_vco.held_amplitude(t, swing(t, 0.05), 12e-9, 1e-9, 0.2, 0.85)
+    with pytest.raises(MeasureError):
+        measure_vco.held_amplitude(t, swing(t, 1.0), 23.8e-9, 1e-9, 0.2, 0.85)
+    broken = swing(t, 1.0)
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure_vco.held_amplitude(t, broken, 12e-9, 1e-9, 0.2, 0.85)
+
+
+def phase_modulated_edges(carrier, deviation, modulation, phase=0.0, stop=60e-9):
+    """Rising crossings of sin(2 pi carrier t + deviation sin(2 pi modulation t + phase))."""
+    t = np.linspace(0, stop, 600001)
+    total = carrier * t + deviation / (2 * np.pi) * np.sin(2 * np.pi * modulation * t + phase)
+    cycles = np.arange(np.ceil(total[0]), np.floor(total[-1]) + 1)
+    return np.interp(cycles, total, t)
+
+
+def test_phase_deviation_of_a_known_modulation():
+    reference = phase_modulated_edges(4.0e9, 0.0, 125e6)
+    modulated = phase_modulated_edges(4.0e9, 0.02, 125e6, phase=0.7)
+    assert measure_vco.phase_deviation(modulated, reference, 125e6, 20e-9, 59e-9) == pytest.approx(0.02, rel=0.02)
+    # a steady offset of 2 MHz between the two is taken out by the slope
+    offset = phase_modulated_edges(4.002e9, 0.005, 125e6)
+    assert measure_vco.phase_deviation(offset, reference, 125e6, 20e-9, 59e-9) == pytest.approx(0.005, rel=0.05)
+    # modulation at another frequency is not counted
+    other = phase_modulated_edges(4.0e9, 0.02, 31.25e6)
+    assert measure_vco.phase_deviation(other, reference, 125e6, 20e-9, 52e-9) < 0.004
+
+
+def test_phase_deviation_refuses_short_or_garbled_edges():
+    reference = phase_modulated_edges(4.0e9, 0.0, 125e6)
+    modulated = phase_modulated_edges(4.0e9, 0.02, 125e6)
+    with pytest.raises(MeasureError):
+        measure_vco.phase_deviation(modulated, reference, 125e6, 20e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        measure_vco.phase_deviation(modulated[:100], reference, 125e6, 20e-9, 59e-9)
+    with pytest.raises(MeasureError):
+        measure_vco.phase_deviation(modulated[::-1], reference, 125e6, 20e-9, 59e-9)
+    broken = modulated.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure_vco.phase_deviation(broken, reference, 125e6, 20e-9, 59e-9)
+
+
+def test_sideband_of_a_known_deviation():
+    # 130 MHz/V and 15 mV at 125 MHz: 0.0156 rad, about -42.2 dBc
+    assert measure_vco.sideband_dbc(130e6 * 15e-3 / 125e6) == pytest.approx(-42.16, abs=0.01)
+    assert measure_vco.sideband_dbc(0.002) == pytest.approx(-60.0)
+    with pytest.raises(MeasureError):
+        measure_vco.sideband_dbc(0.0)
+
+
+def test_oxide_stress_picks_the_largest_in_either_order():
+    voltages = {"g": np.array([0.0, 2.1]), "d": np.array([0.0, 0.1]), "s": np.array([0.0, 0.5]),
+                "h": np.array([1.8, 1.8]), "x": np.array([-0.6, 0.0])}
+    devices = {"first": ("g", "d", "s"), "second": ("h", "s", "x")}
+    assert measure_vco.oxide_stress(devices, voltages) == pytest.approx((2.4, "second", "vgs"))
+    devices = {"second": ("h", "x", "s"), "first": ("g", "d", "s")}
+    assert measure_vco.oxide_stress(devices, voltages) == pytest.approx((2.4, "second", "vgd"))
+    voltages["h"] = np.array([1.0, 1.0])
+    assert measure_vco.oxide_stress(devices, voltages) == pytest.approx((2.0, "first", "vgd"))
+
+
+def test_oxide_stress_refuses_a_missing_node():
+    with pytest.raises(MeasureError):
+        measure_vco.oxide_stress({"m": ("g", "d", "s")}, {"g": np.zeros(2), "d": np.zeros(2)})
+    with pytest.raises(MeasureError):
+        measure_vco.oxide_stress({}, {"g": np.zeros(2)})
