@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all deps loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean
+.PHONY: all deps loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
 
 all: test loop
 
@@ -30,6 +30,19 @@ crossings:
 
 signoff:
 	signoff run signoff/tacsyn.toml
+
+RTL = $(wildcard rtl/*.sv)
+
+# every yosys warning must match a line of rtl/yosys.waivers
+lint:
+	verilator --lint-only -Wall --top-module tacsyn_logic rtl/lint.vlt $(RTL)
+	mkdir -p build/lint
+	yosys -q -l build/lint/yosys.log -s rtl/lint.ys
+	grep -v '^#' rtl/yosys.waivers > build/lint/waivers
+	! grep -i warning build/lint/yosys.log | grep -v -F -x -f build/lint/waivers
+
+logic: deps
+	$(PYTHON) benches/logic.py
 
 lock:
 	signoff lock
