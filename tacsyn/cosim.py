@@ -3,11 +3,13 @@
 import json
 import os
 import pathlib
+import sys
 import xml.etree.ElementTree as ElementTree
 
 import cocotb
 
 from tacsyn import behaviour
+from tacsyn.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -65,14 +67,16 @@ class Harness:
         return self.loop.t
 
     async def start(self):
-        import cocotb
+        """Reset the logic with the reference running, then release it."""
         from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
         dut = self.dut
         for name in ("ref_in", "fb", "clk_logic", "psel", "penable", "pwrite", "paddr", "pwdata"):
             getattr(dut, name).value = 0
         dut.presetn.value = 0
         await Timer(1, "step")
-        self.now = 1
+        self.now = get_sim_time("step")
+        self.loop.t = self.ref_origin = self.now / STEPS
         self.sample()
         self.task = cocotb.start_soon(self._clocks())
         for _ in range(4):
@@ -129,7 +133,7 @@ class Harness:
         inputs = {name: bool(value) if name not in ("band", "trim") else value
                   for name, value in values.items()}
         if not self.trace or self.trace[-1][1] != values:
-            self.trace.append((self.loop.t, values))
+            self.trace.append((self.loop.t, values, self.loop.vctrl))
         self.loop.set_inputs(**inputs)
 
     def status(self):
@@ -221,18 +225,19 @@ def build(ctrim=CTRIM, folder=None):
 def run_tests(module, folder, ctrim=CTRIM, testcase=None, environment=None):
     """Run a cocotb test module; returns {test name: passed} from its results file.
 
-    A results file that is missing or names no test raises RuntimeError.
+    A results file that is missing or names no test raises SimulationError.
     """
     runner, build_folder = build(ctrim, pathlib.Path(folder) / "sim")
     folder = pathlib.Path(folder)
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
-    path = os.pathsep.join(filter(None, [str(ROOT), str(ROOT / "tests" / "logic"),
-                                          os.environ.get("PYTHONPATH", "")]))
+    # the runner hands its own sys.path to the simulator's Python
+    for path in (ROOT, ROOT / "tests" / "logic"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
     runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_folder, test_dir=folder,
                 results_xml=str(results), testcase=testcase, seed=1, timescale=TIMESCALE,
-                extra_env={"PYTHONPATH": path, **(environment or {})},
-                log_file=folder / f"{module}.log")
+                extra_env=environment or {}, log_file=folder / f"{module}.log")
     return read_results(results)
 
 
@@ -240,17 +245,17 @@ def read_results(path):
     """Pass or fail of each test case in a JUnit results file."""
     path = pathlib.Path(path)
     if not path.exists():
-        raise RuntimeError(f"{path}: no results, the simulation did not finish")
+        raise SimulationError(f"{path}: no results, the simulation did not finish")
     try:
         root = ElementTree.parse(path).getroot()
     except ElementTree.ParseError as error:
-        raise RuntimeError(f"{path}: {error}") from error
+        raise SimulationError(f"{path}: {error}") from error
     outcome = {}
     for case in root.iter("testcase"):
         failed = case.find("failure") is not None or case.find("error") is not None
         outcome[case.get("name")] = not failed
     if not outcome:
-        raise RuntimeError(f"{path}: no test cases")
+        raise SimulationError(f"{path}: no test cases")
     return outcome
 
 
@@ -262,7 +267,10 @@ def cold_start(corner, f_ref=125e6, ctrim=CTRIM, folder=None):
     band, and the lock vctrl's distance from the window's low and high
     ends in volts.
     """
-    folder = pathlib.Path(folder or ROOT / "build" / "cosim" / f"cold_{f_ref / 1e6:g}")
+    if folder is None:
+        base = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build"))
+        folder = base / "cosim" / f"cold_{f_ref / 1e6:g}"
+    folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if isinstance(corner, behaviour.Corner):
         path = folder / "corner.toml"
@@ -275,7 +283,7 @@ def cold_start(corner, f_ref=125e6, ctrim=CTRIM, folder=None):
         "TACSYN_CORNER": str(path), "TACSYN_REF_HZ": repr(float(f_ref)),
         "TACSYN_CTRIM": str(ctrim), "TACSYN_RESULT": str(result)})
     if not all(outcome.values()) or not result.exists():
-        raise RuntimeError(f"cold start at {path} and {f_ref / 1e6:g} MHz did not run: see {folder}")
+        raise SimulationError(f"cold start at {path} and {f_ref / 1e6:g} MHz did not run: see {folder}")
     return json.loads(result.read_text())
 
 
