@@ -70,7 +70,7 @@ def latch_states(vdd):
 
 
 def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None,
-         step=STEP):
+         step=STEP, shunt=None):
     """The top with its bench around it; the detector is off until enable."""
     vdd = setup.vdd
     if behavioural:
@@ -98,7 +98,7 @@ def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, gue
 {cells}
 {composites}
 {kit_cell("sky130_fd_sc_hd__clkbuf_8")}
-.options method=trap
+.options method=trap{"" if shunt is None else f" rshunt={shunt:.0e}"}
 vdd vdd 0 {vdd}
 vsupply vdd supply 0
 ven en 0 {vdd}
@@ -126,16 +126,35 @@ cfb_load fb 0 2f
 
 
 def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
-    """One run of the top; timing holds enable, ref_delay and step."""
-    text = deck(setup, behavioural, band, vctrl, stop, guess=setup_guess.get(setup.folder), **timing)
-    log = sim.run(setup.folder, name, text)
-    if "Transient op started" in log:
-        raise sim.SimulationError(f"{name}: no operating point by iteration, gmin or source stepping")
+    """One run of the top; timing holds enable, ref_delay and step.
+
+    The operating point is tried with each way of ATTEMPTS in turn, from
+    the one that last solved at this corner.
+    """
+    first = solved_with.get(setup.folder, 0)
+    for attempt in ATTEMPTS[first:] + ATTEMPTS[:first]:
+        guess = setup_guess.get(setup.folder) if attempt["guess"] else None
+        text = deck(setup, behavioural, band, vctrl, stop, guess=guess, shunt=attempt["shunt"],
+                    **timing)
+        log = sim.run(setup.folder, name, text)
+        if "Transient op started" not in log:
+            solved_with[setup.folder] = ATTEMPTS.index(attempt)
+            break
+    else:
+        raise sim.SimulationError(f"{name}: no operating point by iteration, gmin or source "
+                                  f"stepping in any of {len(ATTEMPTS)} attempts")
     waves = sim.read_wrdata(setup.folder / "waves.txt", WAVES)
     (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
     if setup.folder not in setup_guess:
         setup_guess[setup.folder] = operating_point(setup.folder / "op.txt")
     return waves
+
+
+# A guess from the first solved band, then a shunt to ground on every node,
+# which gmin stepping at fast needed once the varactor port had its own RC.
+ATTEMPTS = [dict(guess=True, shunt=None), dict(guess=True, shunt=1e9),
+            dict(guess=False, shunt=1e9), dict(guess=False, shunt=None)]
+solved_with = {}
 
 
 # nodes that each run sets itself through .ic; the oscillator's own nodes
