@@ -15,10 +15,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import filter as filter_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from tacsyn import measure, measure_filter, measure_model, measure_vco, model, sim  # noqa: E402
+from tacsyn import (behaviour, cosim, measure, measure_filter, measure_model,  # noqa: E402
+                    measure_vco, model, sim)
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
+if (sim.SPICE / "tacsyn_vmon.spice").exists():
+    LEAVES.append("tacsyn_vmon")
 REFERENCES = (122e6, 125e6, 128e6)
 RATIO = 32
 BANDS = 16
@@ -27,8 +30,8 @@ WINDOW_TOP = 0.46
 TRIM_START = 32
 FORCE_UNITS = 4
 
-# Ctrim of the trim step, round(Ctrim/Δ)
-CTRIM = 1120
+# time from en to a running feedback clock, the plan's figure
+VCO_START = 0.5e-6
 
 PFD_CYCLES = 2
 PFD_LAG = 1e-9
@@ -43,6 +46,10 @@ AC_SPAN = ("1meg", "1g")
 LOOP_BAND = 100e6
 OTHER_TOLERANCE = 0.3
 LAG_BAND = 300e6
+# the varactor gates' own bias network bends the port off one R-C branch by about 5%
+PORT_TOLERANCE = 0.08
+# shorter than the vco bench's runs, which read bands 1 to 5 MHz closer to settled
+VCO_STOP = 14e-9
 
 # stand-in for the monitor buffer's input until its cell exists: one small gate
 MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -99,14 +106,15 @@ def vmid_drive(setup):
 def band_points(setup, voltages):
     """Every band at each control voltage, one transient."""
     cases = [(band, v) for v in voltages for band in range(BANDS)]
-    results = vco_bench.run_tran(setup, "bands", cases)
-    return np.array([f for f, _ in results]).reshape(len(voltages), BANDS)
+    results, _ = vco_bench.run_tran(setup, "bands", cases, VCO_STOP)
+    return np.array([result[0] for result in results]).reshape(len(voltages), BANDS)
 
 
 def local_gain(setup, points):
     """Slope at each (band, vctrl) from two cores LOCAL_DELTA either side."""
     cases = [(band, v + d) for band, v in points for d in (-LOCAL_DELTA, LOCAL_DELTA)]
-    freq = np.array([f for f, _ in vco_bench.run_tran(setup, "local", cases)])
+    results, _ = vco_bench.run_tran(setup, "local", cases, VCO_STOP)
+    freq = np.array([result[0] for result in results])
     return (freq[1::2] - freq[0::2]) / (2 * LOCAL_DELTA)
 
 
@@ -163,7 +171,10 @@ def vctrl_loads(setup, band):
             + pump_line("", False, False, TRIM_START, False, False, "other")
             + top_wire_lines("other")
             + f"vother other 0 dc {mid} ac 1\n")
-    if not monitor:
+    if monitor:
+        # enabled, so its input switch adds the sense gate
+        body += "xmonitor other vdd monitor_out vdd 0 tacsyn_vmon\ncmonitor_out monitor_out 0 20f\n"
+    else:
         body += f"xmonitor 0 other 0 0 {MONITOR_GATE}\n"
     steps = [f"ac dec 20 {AC_SPAN[0]} {AC_SPAN[1]}",
              "let port_re = real(-i(vctrl0))", "let port_im = imag(-i(vctrl0))",
@@ -184,7 +195,8 @@ def vctrl_loads(setup, band):
     tune = table["tune_re"] + 1j * table["tune_im"]
     lag = measure_model.lag(freq[lag_band], tune[lag_band])
     try:
-        r_port, c_behind, c_direct = measure_filter.fit_filter(freq, port)
+        r_port, c_behind, c_direct = measure_filter.fit_filter(freq[lag_band], port[lag_band],
+                                                               PORT_TOLERANCE)
     except measure.MeasureError:
         r_port, c_behind, c_direct = 0.0, 0.0, measure_model.capacitance(freq, port)
     return dict(r_port=r_port, c_behind=c_behind, c_direct=c_direct, other=other, lag=lag,
@@ -232,18 +244,35 @@ def pump_currents(setup, cases):
     return (up + dn) / 2
 
 
-def write_case(path, corner, values):
-    """The corner's measured parameters for the logic's bench."""
-    lines = [f"# Loop parameters at {corner}, from the schematic (transistor blocks), written by",
-             f"# `python3 benches/model.py --corner {corner} --write-case`; regenerate, never edit.",
-             f'corner = "{corner}"']
-    for name, value in values.items():
-        if isinstance(value, (list, tuple, np.ndarray)):
-            text = "[" + ", ".join(f"{float(v):.6g}" for v in value) + "]"
-        else:
-            text = f"{float(value):.6g}"
-        lines.append(f"{name} = {text}")
-    path.write_text("\n".join(lines) + "\n")
+def behaviour_corner(setup, measured):
+    """The logic bench's parameter set from this corner's runs."""
+    bias = measured["bias"]
+    # the force cells' unit is taken from the forced swing, so the cosimulated gain test
+    # counts what the transistors would
+    swing = (bias["v_up"] - bias["v_dn"]) / 2
+    unit = swing / (FORCE_UNITS * (measured["r"] + measured["hold_r"]))
+    return behaviour.Corner(
+        name=setup.corner,
+        run=f"benches/model.py at {setup.corner}, schematic transistor blocks",
+        band_hz=[float(f) for f in measured["points"][1]],
+        gain_hz_per_v=[float(k) for k in measured["chord"]],
+        vmid=bias["vmid"], window_low=measured["window"][0], window_high=measured["window"][1],
+        i_unit=unit, r=measured["r"], c1=measured["c1"], c2=measured["c2"],
+        port_r=measured["behaviour_port_r"], port_c=measured["behaviour_port_c"],
+        pfd_delay=measured["delay"], vmid_current=min(bias["vmid_source"], bias["vmid_sink"]),
+        hold_r=measured["hold_r"], vco_start=VCO_START)
+
+
+def cold_starts(setup, corner):
+    """The logic in Icarus around the corner's loop, once at each reference frequency."""
+    results = []
+    for fref in REFERENCES:
+        folder = setup.folder / "cosim" / f"ref_{fref / 1e6:g}"
+        result = cosim.cold_start(corner, fref, cosim.CTRIM, folder)
+        if result["lock_us"] is None:
+            raise measure.MeasureError(f"no lock at {fref / 1e6:g} MHz within the cold start's cycles")
+        results.append(result)
+    return results
 
 
 def main():
@@ -257,30 +286,20 @@ def main():
     vdd = setup.vdd
     window = (WINDOW_LOW, vdd - WINDOW_TOP)
 
+    # blocks
     bias = gain_test(setup)
     bias["vmid_source"], bias["vmid_sink"], bias["vmid_rout"] = vmid_drive(setup)
     vmid = bias["vmid"]
     voltages = (bias["v_dn"], vmid, bias["v_up"])
     points = band_points(setup, voltages)
     chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
-
     _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
+    _, _, hold_r, _ = filter_bench.hold_resistance(setup)
     delay = pfd_delay(setup)
-
-    cases = []
-    for fref in REFERENCES:
-        target = RATIO * fref
-        band = int(np.abs(points[1] - target).argmin())
-        delta = measure_model.gain_count(points[2, band], points[0, band], fref, RATIO)
-        trim = measure_model.trim_code(CTRIM, delta)
-        lock = measure_vco.lock_point(voltages, points[:, band], target)
-        cases.append(dict(fref=fref, band=band, delta=delta, trim=trim, lock=lock))
-
-    gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
-    currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
-    nearest = cases[1]["band"]
+    nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
     port = vctrl_loads(setup, nearest)
-    c_running = running_port(setup, nearest, cases[1]["lock"])
+    lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
+    c_running = running_port(setup, nearest, lock_nearest)
 
     # what the running oscillator adds is varactor charge, behind the port's lag if it has one
     c2 = c2_filter + port["other"] + port["c_direct"]
@@ -293,6 +312,25 @@ def main():
     if c2 <= 0 or c_port < 0:
         raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
 
+    # cold start of the logic at this corner's parameters
+    lag_r = port["lag"] / c_port if port["lag"] > 0 and c_port > 0 else port["r_port"]
+    measured = dict(bias=bias, points=points, chord=chord, window=window, r=resistance, c1=c1,
+                    c2=c2, hold_r=hold_r, delay=delay,
+                    behaviour_port_r=lag_r or 1.0, behaviour_port_c=c_port or 1e-18)
+    corner = behaviour_corner(setup, measured)
+    starts = cold_starts(setup, corner)
+
+    # sampled loop at the band and trim that the logic chose
+    cases = []
+    for fref, start in zip(REFERENCES, starts):
+        target = RATIO * fref
+        lock = measure_vco.lock_point(voltages, points[:, start["band"]], target)
+        cases.append(dict(fref=fref, band=start["band"], delta=start["delta"], trim=start["trim"],
+                          lock=lock, lock_us=start["lock_us"],
+                          own_delta=measure_model.gain_count(points[2, start["band"]],
+                                                             points[0, start["band"]], fref, RATIO)))
+    gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
+    currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
@@ -306,12 +344,15 @@ def main():
     if not port["monitor"]:
         print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
     for case in cases:
-        print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']}, "
-              f"trim {case['trim']}, lock {case['lock']:.3f} V, K {case['kvco'] / 1e6:.1f} MHz/V, "
-              f"Icp {case['icp'] * 1e6:.1f} uA, bw {case['bw'] / 1e6:.3f} MHz, pm {case['pm']:.2f} deg")
+        print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']} "
+              f"(transistor points {case['own_delta']}), trim {case['trim']}, "
+              f"lock {case['lock']:.3f} V in {case['lock_us']:.2f} us, "
+              f"K {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
+              f"bw {case['bw'] / 1e6:.3f} MHz, pm {case['pm']:.2f} deg")
     figures = {
         "bw_mhz": measure.farthest([c["bw"] for c in cases], 4e6) / 1e6,
         "pm_deg": min(c["pm"] for c in cases),
+        "lock_us": max(c["lock_us"] for c in cases),
         "delta": cases[1]["delta"],
         "trim": cases[1]["trim"],
         "vctrl_low_margin_v": min(c["lock"] for c in cases) - window[0],
@@ -337,21 +378,11 @@ def main():
         print(f"{name} = {value:.6g}")
 
     if args.write_case:
-        codes = np.array([c["trim"] for c in cases])
-        write_case(sim.ROOT / "tests" / "cases" / f"corner_{args.corner}.toml", args.corner, {
-            "vdd": vdd, "vmid": vmid, "window": window,
-            "band_mhz": points[1] / 1e6,
-            "gain_mhz_per_v": chord / 1e6,
-            "force_swing_v": (bias["v_up"] - vmid, vmid - bias["v_dn"]),
-            "iunit_ua": bias["iunit"] * 1e6,
-            "icp_per_code_ua": np.mean(currents / codes) * 1e6,
-            "r_kohm": resistance / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
-            "port_r_kohm": port["r_port"] / 1e3, "port_c_pf": c_port * 1e12,
-            "port_lag_ns": port["lag"] * 1e9,
-            "pfd_delay_ps": delay * 1e12,
-            "vmid_source_ua": bias["vmid_source"] * 1e6, "vmid_sink_ua": bias["vmid_sink"] * 1e6,
-            "vmid_rout_ohm": bias["vmid_rout"],
-        })
+        path = sim.ROOT / "tests" / "cases" / f"corner_{args.corner}.toml"
+        path.write_text(behaviour.corner_text(corner, comment=(
+            f"Measured on the schematic by `python3 benches/model.py --corner {args.corner} "
+            "--write-case`,\nwhich wrote this file; vco_start is the plan's figure, not measured "
+            "here.")))
 
 
 if __name__ == "__main__":

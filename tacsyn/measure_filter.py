@@ -5,14 +5,15 @@ import numpy as np
 from tacsyn.measure import MeasureError, _checked, crossings
 
 
-def fit_filter(freq, admittance):
+def fit_filter(freq, admittance, tolerance=0.02):
     """R, C1 and C2 of a series R-C1 branch in parallel with C2.
 
     admittance is the complex input admittance at each frequency in Hz.
     The model Y = jwC2 + jwC1/(1 + jwRC1) is rearranged into
     Y = -jwY*a + jw*b - w^2*c with a = RC1, b = C1 + C2, c = RC1C2,
     which is linear in a, b and c. Each row is weighted by 1/|Y| so
-    every frequency counts by its relative error.
+    every frequency counts by its relative error, and none may miss by
+    more than tolerance.
     """
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
@@ -45,7 +46,7 @@ def fit_filter(freq, admittance):
 
     model = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * resistance * c1)
     residual = np.max(np.abs(model / admittance - 1))
-    if residual > 0.02:
+    if residual > tolerance:
         raise MeasureError(f"fit misses the admittance by {residual:.1%}")
     return float(resistance), float(c1), float(c2)
 

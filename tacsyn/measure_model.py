@@ -157,7 +157,7 @@ def varactor_nodes(netlist, cell="tacsyn_vco"):
     return nodes
 
 
-def lag(freq, transfer, tolerance=0.05):
+def lag(freq, transfer, tolerance=0.15):
     """Time constant of a first-order lag 1/(1 + jw*tau) from its transfer.
 
     1/H must keep a real part of 1 within tolerance, and the time

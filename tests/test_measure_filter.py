@@ -31,6 +31,17 @@ def test_fit_sees_a_doubled_resistor():
     assert resistance == pytest.approx(23.6e3, rel=1e-3)
 
 
+def test_fit_tolerance_admits_a_second_branch():
+    # a further 0.1 pF behind 100 kohm misses one R-C branch by 4%
+    s = 2j * np.pi * FREQ
+    two = admittance(FREQ, 1.2e3, 1e-12, 0.05e-12) + s * 0.1e-12 / (1 + s * 100e3 * 0.1e-12)
+    with pytest.raises(MeasureError):
+        fit_filter(FREQ, two)
+    resistance, c1, _ = fit_filter(FREQ, two, tolerance=0.1)
+    assert 1.2e3 < resistance < 2.0e3
+    assert 0.85e-12 < c1 < 1.1e-12
+
+
 def test_fit_refuses_a_plain_capacitor():
     with pytest.raises(MeasureError):
         fit_filter(FREQ, 2j * np.pi * FREQ * 1e-12 + 1e-3)

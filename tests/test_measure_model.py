@@ -190,6 +190,10 @@ def test_lag_refuses_gain_or_a_second_pole():
     tau = 1 / (2 * np.pi * 80e6)
     with pytest.raises(MeasureError):
         lag(freq, 0.5 / (1 + 2j * np.pi * freq * tau))
+    # a second pole 16 times higher adds a sixteenth, up to the first pole
+    low = freq[freq <= 1e8]
+    second = 1 / ((1 + 2j * np.pi * low * tau) * (1 + 2j * np.pi * low * tau / 16))
+    assert lag(low, second) == pytest.approx(17 / 16 * tau, rel=0.01)
     with pytest.raises(MeasureError):
         lag(freq, 1 / (1 + 2j * np.pi * freq * tau) ** 2)
     with pytest.raises(MeasureError):
