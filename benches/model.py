@@ -35,6 +35,8 @@ VCO_START = 0.5e-6
 
 PFD_CYCLES = 2
 PFD_LAG = 1e-9
+# bands measured at the swing's ends: those within this many steps of the targets
+SEARCH_STEPS = 1.5
 LOCAL_DELTA = 0.05
 PORT_STEP = 0.02
 PORT_START = 8e-9
@@ -104,10 +106,24 @@ def vmid_drive(setup):
 
 
 def band_points(setup, voltages):
-    """Every band at each control voltage, one transient."""
-    cases = [(band, v) for v in voltages for band in range(BANDS)]
-    results, _ = vco_bench.run_tran(setup, "bands", cases, VCO_STOP)
-    return np.array([result[0] for result in results]).reshape(len(voltages), BANDS)
+    """Every band at vmid, then the bands that a search can end on at the forced swing's ends.
+
+    Rows are the voltages; a band left out is NaN.
+    """
+    low, mid, high = voltages
+    results, _ = vco_bench.run_tran(setup, "bands_mid", [(band, mid) for band in range(BANDS)],
+                                    VCO_STOP)
+    at_mid = np.array([result[0] for result in results])
+    step = np.median(measure_vco.band_steps(at_mid))
+    reach = (RATIO * REFERENCES[0] - SEARCH_STEPS * step, RATIO * REFERENCES[-1] + SEARCH_STEPS * step)
+    candidates = [band for band in range(BANDS) if reach[0] <= at_mid[band] <= reach[1]]
+    cases = [(band, v) for v in (low, high) for band in candidates]
+    results, _ = vco_bench.run_tran(setup, "bands_swing", cases, VCO_STOP)
+    points = np.full((3, BANDS), np.nan)
+    points[1] = at_mid
+    swing = np.array([result[0] for result in results]).reshape(2, len(candidates))
+    points[0, candidates], points[2, candidates] = swing
+    return points
 
 
 def local_gain(setup, points):
@@ -255,7 +271,7 @@ def behaviour_corner(setup, measured):
         name=setup.corner,
         run=f"benches/model.py at {setup.corner}, schematic transistor blocks",
         band_hz=[float(f) for f in measured["points"][1]],
-        gain_hz_per_v=[float(k) for k in measured["chord"]],
+        gain_hz_per_v=[float(k) for k in measure_model.fill_nearest(measured["chord"])],
         vmid=bias["vmid"], window_low=measured["window"][0], window_high=measured["window"][1],
         i_unit=unit, r=measured["r"], c1=measured["c1"], c2=measured["c2"],
         port_r=measured["behaviour_port_r"], port_c=measured["behaviour_port_c"],
@@ -264,13 +280,19 @@ def behaviour_corner(setup, measured):
 
 
 def cold_starts(setup, corner):
-    """The logic in Icarus around the corner's loop, once at each reference frequency."""
+    """The logic in Icarus around the corner's loop, once at each reference frequency.
+
+    A start that never locks is given the whole run it had, which the
+    row's limit refuses.
+    """
     results = []
     for fref in REFERENCES:
         folder = setup.folder / "cosim" / f"ref_{fref / 1e6:g}"
         result = cosim.cold_start(corner, fref, cosim.CTRIM, folder)
         if result["lock_us"] is None:
-            raise measure.MeasureError(f"no lock at {fref / 1e6:g} MHz within the cold start's cycles")
+            result["lock_us"] = cosim.COLD_START_CYCLES / fref * 1e6
+            print(f"# no lock at {fref / 1e6:g} MHz within {cosim.COLD_START_CYCLES} reference "
+                  "cycles", file=sys.stderr)
         results.append(result)
     return results
 
@@ -324,11 +346,21 @@ def main():
     cases = []
     for fref, start in zip(REFERENCES, starts):
         target = RATIO * fref
+        if not np.all(np.isfinite(points[:, start["band"]])):
+            raise measure.MeasureError(f"the search ended on band {start['band']}, which was "
+                                       "not measured at the swing's ends")
         lock = measure_vco.lock_point(voltages, points[:, start["band"]], target)
-        cases.append(dict(fref=fref, band=start["band"], delta=start["delta"], trim=start["trim"],
-                          lock=lock, lock_us=start["lock_us"],
-                          own_delta=measure_model.gain_count(points[2, start["band"]],
-                                                             points[0, start["band"]], fref, RATIO)))
+        # the count that the transistors' forced swing gives, which the event-level
+        # loop can miss where the swing leaves the control window
+        delta = measure_model.gain_count(points[2, start["band"]], points[0, start["band"]],
+                                         fref, RATIO)
+        if abs(delta - start["delta"]) > 1:
+            print(f"# {fref / 1e6:g} MHz: the logic counted {start['delta']} on the event-level "
+                  f"loop, the transistors' swing gives {delta}", file=sys.stderr)
+        cases.append(dict(fref=fref, band=start["band"], delta=delta,
+                          trim=cosim.expected_trim(delta, cosim.CTRIM), lock=lock,
+                          lock_us=start["lock_us"], logic_delta=start["delta"],
+                          logic_trim=start["trim"]))
     gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
     currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
     for case, gain, current in zip(cases, gains, currents):
@@ -345,7 +377,7 @@ def main():
         print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
     for case in cases:
         print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']} "
-              f"(transistor points {case['own_delta']}), trim {case['trim']}, "
+              f"(logic {case['logic_delta']}), trim {case['trim']} (logic {case['logic_trim']}), "
               f"lock {case['lock']:.3f} V in {case['lock_us']:.2f} us, "
               f"K {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
               f"bw {case['bw'] / 1e6:.3f} MHz, pm {case['pm']:.2f} deg")
@@ -381,8 +413,9 @@ def main():
         path = sim.ROOT / "tests" / "cases" / f"corner_{args.corner}.toml"
         path.write_text(behaviour.corner_text(corner, comment=(
             f"Measured on the schematic by `python3 benches/model.py --corner {args.corner} "
-            "--write-case`,\nwhich wrote this file; vco_start is the plan's figure, not measured "
-            "here.")))
+            "--write-case`,\nwhich wrote this file. vco_start is the plan's figure, not measured "
+            "here, and\nbands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest "
+            "measured band's gain.")))
 
 
 if __name__ == "__main__":

@@ -42,6 +42,29 @@ Hold switch resistance
    because of body effect at 0.9 V. The switch was widened to an nfet_01v8_lvt
    of 100 µm and a pfet_01v8_lvt of 200 µm.
 
+Loop model
+----------
+
+Varactor port taken as the tuning path
+   The first model bench fitted the whole admittance at vctrl as one series
+   R-C branch and let the oscillator follow the branch's inner node. Before
+   the port RC existed the fit found the varactor gates' own 56 kΩ bias
+   network, which does not tune the oscillator, and the model read a 9 ns lag
+   and a margin of 50.4° at tt. The bench now measures the transfer from vctrl
+   to the node that carries the varactors' sources and drains, and the model
+   keeps the port's branch (a load) apart from the varactor's lag.
+
+Filter capacitance counted twice
+   The same first bench took the filter's C2 from the filter bench's loaded
+   fit, which already adds 0.7 pF for the oscillator and the pump, and then
+   added the measured loads again, so C2 read 1.84 pF at tt. It now takes
+   the filter's own fit (0.51 pF at tt) and adds each measured load once.
+
+vmid load sweep
+   A load sweep of ±1 mA on vmid, run in the deck of the gain test, took four
+   minutes at tt because each step solved both pumps and filters again. It is
+   now a deck of its own with one bias block and ±300 µA, in 2 s.
+
 VCO
 ---
 

@@ -8,7 +8,6 @@ from tacsyn.measure import MeasureError, _checked
 
 BAND = 0.1
 WINDOW_CYCLES = 512
-TRIM_CODES = (1, 63)
 
 
 def _step(step):
@@ -62,13 +61,6 @@ def gain_count(f_up, f_down, fref, ratio=32, cycles=WINDOW_CYCLES):
     if not all(np.isfinite(v) and v > 0 for v in (f_up, f_down, fref)):
         raise MeasureError("frequencies must be positive")
     return int(np.floor(2 * cycles * (f_up - f_down) / (ratio * fref) + 0.5))
-
-
-def trim_code(constant, delta):
-    """round(Ctrim/Δ), clamped to the pump's codes."""
-    if delta <= 0:
-        raise MeasureError(f"gain count {delta} is not positive")
-    return int(np.clip(np.floor(constant / delta + 0.5), *TRIM_CODES))
 
 
 def edge_delays(first, later):
@@ -178,3 +170,14 @@ def lag(freq, transfer, tolerance=0.15):
     if tau <= 0 or np.max(np.abs(each[readable] / tau - 1)) > tolerance:
         raise MeasureError("the transfer is not one first-order lag")
     return tau
+
+
+def fill_nearest(values):
+    """Each NaN replaced by the nearest measured value, the lower one on a tie."""
+    values = np.asarray(values, dtype=float)
+    measured = np.nonzero(np.isfinite(values))[0]
+    if values.ndim != 1 or measured.size == 0:
+        raise MeasureError("no measured value")
+    index = np.arange(values.size)
+    nearest = measured[np.abs(index[:, None] - measured[None, :]).argmin(axis=1)]
+    return values[nearest]

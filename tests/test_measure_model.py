@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from tacsyn.measure import MeasureError
-from tacsyn.measure_model import (capacitance, current_limit, edge_delays, final_error,
-                                  gain_count, lag, overshoot, settling_time, trim_code,
+from tacsyn.measure_model import (capacitance, current_limit, edge_delays, fill_nearest,
+                                  final_error,
+                                  gain_count, lag, overshoot, settling_time,
                                   varactor_nodes)
 
 STEP = 200e-12
@@ -91,19 +92,6 @@ def test_gain_count_of_the_plan():
     assert gain_count(4.0e9 + swing / 2, 4.0e9 - swing / 2, 250e6) == 17
     with pytest.raises(MeasureError):
         gain_count(4.0e9, 4.0e9, 0.0)
-
-
-def test_trim_code_rounds_and_clamps():
-    assert trim_code(1056, 33) == 32
-    assert trim_code(1056, 32) == 33
-    assert trim_code(1056, 34) == 31
-    assert trim_code(1056, 3) == 63
-    assert trim_code(1056, 5000) == 1
-    assert trim_code(100, 8) == 13
-    with pytest.raises(MeasureError):
-        trim_code(1056, 0)
-    with pytest.raises(MeasureError):
-        trim_code(1056, -33)
 
 
 def test_edge_delays_pair_each_edge_with_the_next():
@@ -223,3 +211,12 @@ def test_varactor_nodes_refuse_a_missing_cell_or_varactor():
     with pytest.raises(MeasureError):
         varactor_nodes(CELL.format(node="vctrl").replace("xvar0 vctrl", "xvar0 d").replace(
             "xvar1 vctrl", "xvar1 d2"))
+
+
+def test_fill_nearest_takes_the_closest_measured_value():
+    nan = np.nan
+    filled = fill_nearest([nan, 3.0, nan, nan, 7.0, nan])
+    assert filled == pytest.approx([3.0, 3.0, 3.0, 7.0, 7.0, 7.0])
+    assert fill_nearest([1.0, 2.0]) == pytest.approx([1.0, 2.0])
+    with pytest.raises(MeasureError):
+        fill_nearest([nan, nan])
