@@ -48,6 +48,18 @@ class Loop:
         return 1 / self.fref
 
 
+def from_corner(corner, band, trim, fref):
+    """The loop of a parameter set of the logic bench at a band and trim code.
+
+    The varactor follows the node behind the port's resistor, as in the
+    event-level loop.
+    """
+    return Loop(icp=trim * corner.i_unit, kvco=corner.gain_hz_per_v[band], r=corner.r,
+                c1=corner.c1, c2=corner.c2, fref=fref, r_port=corner.port_r,
+                c_port=corner.port_c, port_lag=corner.port_r * corner.port_c,
+                delay=corner.pfd_delay)
+
+
 def continuous(loop):
     """State space from pump current to the feedback edge's advance in seconds.
 

@@ -1,8 +1,10 @@
+import pathlib
+
 import numpy as np
 import pytest
 import scipy.optimize
 
-from tacsyn import model
+from tacsyn import behaviour, model
 
 # plan loop of the architecture's Loop section
 NOMINAL = dict(icp=250e-6, kvco=180e6, r=11.8e3, c1=25e-12, c2=1.2e-12)
@@ -158,3 +160,12 @@ def test_hold_time_slews_then_settles():
     assert model.hold_time(30e-12, 0.905, 0.9, 50e-6, 100.0) == 0.0
     with pytest.raises(ValueError):
         model.hold_time(30e-12, 0.0, 0.9, 0.0, 100.0)
+
+
+def test_loop_from_a_parameter_set():
+    corner = behaviour.load_corner(pathlib.Path(__file__).parent / "cases" / "corner_tt.toml")
+    loop = model.from_corner(corner, 5, 32, 125e6)
+    assert loop.icp == pytest.approx(32 * corner.i_unit)
+    assert loop.kvco == corner.gain_hz_per_v[5]
+    assert loop.port_lag == pytest.approx(corner.port_r * corner.port_c)
+    assert model.from_corner(corner, 5, 16, 125e6).icp == pytest.approx(loop.icp / 2)
