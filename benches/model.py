@@ -157,7 +157,10 @@ def running_port(setup, band, vctrl):
     # the source current flows into its positive node, so the port draws its negative
     charge = {name: -measure.mean_power(t, wave[name], 1.0) * (t[-1] - t[0])
               for name in ("low", "high")}
-    return (charge["high"] - charge["low"]) / (2 * PORT_STEP)
+    capacitance = (charge["high"] - charge["low"]) / (2 * PORT_STEP)
+    if capacitance <= 0:
+        raise measure.MeasureError(f"the running port took {capacitance:.3g} F")
+    return capacitance
 
 
 def top_wire_lines(node):

@@ -1,20 +1,20 @@
-# Written by `python3 -m tacsyn.behaviour CORNER` from the plan and the vco bench's
-# published window ends, not measured at this corner. The model bench replaces it by
-# measured values.
+# Measured on the schematic by `python3 benches/model.py --corner fast --write-case`,
+# which wrote this file. vco_start is the plan's figure, not measured here, and
+# bands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest measured band's gain.
 corner = "fast"
-run = "plan figures and the vco bench's window ends at fast (schematic)"
-band_hz = [4.48772e+09, 4.42895e+09, 4.37244e+09, 4.31804e+09, 4.26562e+09, 4.21506e+09, 4.16626e+09, 4.11911e+09, 4.07353e+09, 4.02943e+09, 3.98674e+09, 3.94537e+09, 3.90526e+09, 3.86635e+09, 3.82859e+09, 3.7919e+09]
-gain_hz_per_v = [2.54196e+08, 2.44341e+08, 2.35106e+08, 2.26439e+08, 2.18292e+08, 2.10622e+08, 2.03391e+08, 1.96564e+08, 1.90111e+08, 1.84003e+08, 1.78215e+08, 1.72725e+08, 1.67511e+08, 1.62554e+08, 1.57837e+08, 1.53343e+08]
-vmid = 0.945
+run = "benches/model.py at fast, schematic transistor blocks"
+band_hz = [4.44865e+09, 4.39228e+09, 4.33809e+09, 4.28576e+09, 4.23456e+09, 4.18582e+09, 4.13879e+09, 4.09324e+09, 4.04725e+09, 4.00461e+09, 3.96334e+09, 3.92327e+09, 3.88379e+09, 3.84607e+09, 3.80946e+09, 3.77384e+09]
+gain_hz_per_v = [1.75792e+08, 1.75792e+08, 1.75792e+08, 1.75792e+08, 1.75792e+08, 1.75792e+08, 1.75792e+08, 1.7029e+08, 1.65383e+08, 1.60392e+08, 1.55799e+08, 1.51286e+08, 1.47163e+08, 1.43048e+08, 1.43048e+08, 1.43048e+08]
+vmid = 0.946592
 window_low = 0.45
 window_high = 1.43
-i_unit = 9.78409e-06
-r = 9900
-c1 = 2.2125e-11
-c2 = 5.31e-13
-port_r = 1677.97
-port_c = 6e-13
-pfd_delay = 1e-10
-vmid_current = 5e-05
-hold_r = 38
+i_unit = 9.84592e-06
+r = 9857.72
+c1 = 2.21322e-11
+c2 = 6.06499e-13
+port_r = 1158.79
+port_c = 8.76821e-13
+pfd_delay = 2.23289e-10
+vmid_current = 0.00011
+hold_r = 27.3171
 vco_start = 5e-07

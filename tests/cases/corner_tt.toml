@@ -1,20 +1,20 @@
-# Written by `python3 -m tacsyn.behaviour CORNER` from the plan and the vco bench's
-# published window ends, not measured at this corner. The model bench replaces it by
-# measured values.
+# Measured on the schematic by `python3 benches/model.py --corner tt --write-case`,
+# which wrote this file. vco_start is the plan's figure, not measured here, and
+# bands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest measured band's gain.
 corner = "tt"
-run = "plan figures and the vco bench's window ends at tt (schematic)"
-band_hz = [4.33828e+09, 4.2766e+09, 4.21747e+09, 4.16073e+09, 4.10622e+09, 4.0538e+09, 4.00333e+09, 3.9547e+09, 3.90781e+09, 3.86254e+09, 3.81881e+09, 3.77653e+09, 3.73563e+09, 3.69603e+09, 3.65766e+09, 3.62046e+09]
-gain_hz_per_v = [2.31171e+08, 2.21449e+08, 2.1239e+08, 2.03933e+08, 1.96022e+08, 1.8861e+08, 1.81653e+08, 1.75114e+08, 1.68958e+08, 1.63154e+08, 1.57675e+08, 1.52496e+08, 1.47595e+08, 1.4295e+08, 1.38544e+08, 1.3436e+08]
-vmid = 0.9
+run = "benches/model.py at tt, schematic transistor blocks"
+band_hz = [4.28817e+09, 4.2299e+09, 4.17471e+09, 4.12078e+09, 4.06992e+09, 4.0198e+09, 3.97212e+09, 3.92539e+09, 3.88138e+09, 3.83768e+09, 3.79594e+09, 3.75497e+09, 3.71593e+09, 3.6774e+09, 3.64047e+09, 3.60416e+09]
+gain_hz_per_v = [1.87673e+08, 1.87673e+08, 1.87673e+08, 1.87673e+08, 1.81763e+08, 1.75615e+08, 1.70025e+08, 1.64491e+08, 1.59761e+08, 1.59761e+08, 1.59761e+08, 1.59761e+08, 1.59761e+08, 1.59761e+08, 1.59761e+08, 1.59761e+08]
+vmid = 0.901557
 window_low = 0.45
 window_high = 1.34
-i_unit = 7.8178e-06
-r = 11800
-c1 = 2.5e-11
-c2 = 6e-13
-port_r = 2000
-port_c = 6e-13
-pfd_delay = 1.47e-10
-vmid_current = 5e-05
-hold_r = 38
+i_unit = 7.81115e-06
+r = 11800.1
+c1 = 2.50531e-11
+c2 = 6.51119e-13
+port_r = 1303.36
+port_c = 1.00718e-12
+pfd_delay = 2.82213e-10
+vmid_current = 0.000105
+hold_r = 40.2682
 vco_start = 5e-07
