@@ -7,6 +7,8 @@ import numpy as np
 import scipy.linalg
 import scipy.optimize
 
+from tacsyn import measure_model
+
 RATIO = 32
 
 
@@ -174,6 +176,18 @@ def phase_step(loop, step=200e-12, cycles=200):
     times = np.arange(int(cycles)) * loop.period
     result = control.forced_response(error_system, times, np.full(times.size, step))
     return times, np.asarray(result.outputs, float).reshape(times.size)
+
+
+def step_figures(loop, step=200e-12, cycles=200):
+    """Settling time and overshoot of the phase error after a reference phase step.
+
+    Settling is the time until the error stays within a tenth of the step
+    of zero, and overshoot the largest swing past zero over the step, as
+    the loop bench reads its transistor run.
+    """
+    times, errors = phase_step(loop, step, cycles)
+    return (measure_model.settling_time(times, errors, step, 0.0),
+            measure_model.overshoot(errors, step, 0.0))
 
 
 def hold_time(capacitance, start, vmid, current_limit, r_out, tolerance=0.01):

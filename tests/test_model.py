@@ -83,19 +83,24 @@ def test_phase_margin_of_the_sampled_second_order_loop(delay):
     assert continuous - expected > 2
 
 
+def second_order_error(loop, times):
+    """Phase error of the continuous second-order loop after a unit step."""
+    natural = np.sqrt(loop.icp * loop.kvco / (loop.ratio * loop.c1))
+    damping = natural * loop.r * loop.c1 / 2
+    assert 0.4 < damping < 0.6
+    damped = natural * np.sqrt(1 - damping**2)
+    return np.exp(-damping * natural * times) * (
+        np.cos(damped * times) - damping / np.sqrt(1 - damping**2) * np.sin(damped * times))
+
+
 def test_step_response_of_the_second_order_loop():
     fref = 16e9
     # damping of 0.5
     loop = second_order_loop(fref, r=5.33e3)
-    natural = np.sqrt(loop.icp * loop.kvco / (loop.ratio * loop.c1))
-    damping = natural * loop.r * loop.c1 / 2
-    damped = natural * np.sqrt(1 - damping**2)
     step = 200e-12
 
     times, errors = model.phase_step(loop, step, cycles=int(2e-6 * fref))
-    expected = step * np.exp(-damping * natural * times) * (
-        np.cos(damped * times) - damping / np.sqrt(1 - damping**2) * np.sin(damped * times))
-    assert 0.4 < damping < 0.6
+    expected = step * second_order_error(loop, times)
     assert errors[0] == pytest.approx(step)
     assert np.max(np.abs(errors - expected)) < 0.01 * step
 
@@ -169,3 +174,16 @@ def test_loop_from_a_parameter_set():
     assert loop.kvco == corner.gain_hz_per_v[5]
     assert loop.port_lag == pytest.approx(corner.port_r * corner.port_c)
     assert model.from_corner(corner, 5, 16, 125e6).icp == pytest.approx(loop.icp / 2)
+
+
+def test_step_figures_of_the_second_order_loop():
+    fref = 16e9
+    loop = second_order_loop(fref, r=5.33e3)
+    # the continuous loop's error on a fine grid is the known answer
+    times = np.linspace(0, 4e-6, 400001)
+    error = second_order_error(loop, times)
+    outside = np.nonzero(np.abs(error) > 0.1)[0][-1]
+
+    settling, overshoot = model.step_figures(loop, 200e-12, cycles=int(4e-6 * fref))
+    assert overshoot == pytest.approx(-error.min(), rel=0.01)
+    assert settling == pytest.approx(times[outside], rel=0.01)
