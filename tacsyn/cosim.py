@@ -52,6 +52,7 @@ class Harness:
         self.read_only = False
         self.trace = []
         self.fb_edges = 0
+        self.enabled_at = None
         self.task = None
 
     def next_ref(self):
@@ -190,10 +191,10 @@ class Harness:
     async def cold_start(self, control=EN, cycles=COLD_START_CYCLES):
         """Enable and wait for lock; returns the lock time in seconds, or None."""
         await self.write(CTRL, control)
-        started = self.time()
+        self.enabled_at = self.time()
         if await self.wait_for("locked", cycles=cycles) is None:
             return None
-        return self.time() - started
+        return self.time() - self.enabled_at
 
     def window_margins(self):
         """The control voltage's distance from each end of the window."""

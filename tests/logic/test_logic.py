@@ -20,9 +20,37 @@ def corner(name):
     return behaviour.load_corner(CASES / f"corner_{name}.toml")
 
 
+class FirstCounts:
+    """Time and filter voltages each time the sequencer enters the band search."""
+
+    def __init__(self, harness):
+        self.harness = harness
+        self.entries = []
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        harness, previous = self.harness, None
+        while True:
+            await harness.ref_rise()
+            state = int(harness.dut.sequencer.state.value)
+            if state == SEARCH and previous != SEARCH:
+                self.entries.append((harness.time(), harness.loop.vctrl, harness.loop.vc1))
+            previous = state
+
+    def check(self, since):
+        """Holds on and the filter at vmid for the enable step before the last first count."""
+        assert self.entries, "the sequencer never reached the band search"
+        time, vctrl, vc1 = self.entries[-1]
+        assert time - since >= ENABLE_STEP, f"first count {(time - since) * 1e6:.2f} us after the start"
+        vmid = self.harness.loop.corner.vmid
+        for node in (vctrl, vc1):
+            assert abs(node - vmid) <= 0.01 * vmid, f"filter at {node:.3f} V at the first count"
+
+
 async def locked(dut, name="tt", f_ref=125e6, control=EN):
     harness = Harness(dut, corner(name), f_ref)
     await harness.start()
+    harness.first_counts = FirstCounts(harness)
     lock = await harness.cold_start(control)
     assert lock is not None, f"no lock at {name}, {f_ref / 1e6:g} MHz"
     return harness, lock
@@ -41,6 +69,7 @@ async def check_calibrated(harness, lock):
     assert await harness.read(BAND) == band and await harness.read(TRIM) == trim
     low, high = harness.window_margins()
     assert low > 0 and high > 0, f"vctrl {loop.vctrl:.3f} V outside the window"
+    harness.first_counts.check(harness.enabled_at)
 
 
 def rail_offset(loop, target, rail, error):
@@ -120,26 +149,22 @@ async def restart_from(dut, rail):
         await harness.cycles(32)
     assert await harness.wait_for("lost", cycles=2500) is not None, "lost not set"
 
-    # first count of the restart
-    for _ in range(2500):
-        if int(dut.sequencer.state.value) == SEARCH:
-            break
-        await harness.ref_rise()
-    else:
-        raise AssertionError("the restart never reached the band search")
-    changes = [values["hold_ctrl"] and values["hold_c1"] for _, values, _ in harness.trace]
-    last_open = len(changes) - 1 - changes[::-1].index(False)
-    restart, _, vctrl = harness.trace[last_open + 1]
-    end = loop.corner.window_high if rail == "high" else loop.corner.window_low
-    assert abs(vctrl - end) < 0.02, f"restart from {vctrl:.3f} V, not the {rail} rail"
-    hold_time = harness.time() - restart
-    assert hold_time >= ENABLE_STEP, f"holds on for {hold_time * 1e6:.2f} us before the first count"
-    vmid = loop.corner.vmid
-    for node in (loop.vctrl, loop.vc1):
-        assert abs(node - vmid) <= 0.01 * vmid, f"filter at {node:.3f} V, vmid {vmid:.3f} V"
-
     lock = await harness.wait_for("locked", cycles=cosim.COLD_START_CYCLES)
     assert lock is not None, "no lock after the restart"
+
+    # the restart began at the rail, with both holds on from there to the first count
+    assert len(harness.first_counts.entries) == 2, "no band search after the loss of lock"
+    count_time = harness.first_counts.entries[-1][0]
+    restart, held = None, True
+    for time, values, vctrl in harness.trace:
+        if time > count_time:
+            break
+        if values["hold_ctrl"] and values["hold_c1"] and not held:
+            restart = time, vctrl
+        held = values["hold_ctrl"] and values["hold_c1"]
+    end = loop.corner.window_high if rail == "high" else loop.corner.window_low
+    assert abs(restart[1] - end) < 0.02, f"restart from {restart[1]:.3f} V, not the {rail} rail"
+    harness.first_counts.check(restart[0])
     assert harness.status()["lost"] == 1, "lost is not sticky"
     await harness.write(STATUS, cosim.LOST)
     await harness.cycles(2)
