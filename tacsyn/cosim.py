@@ -7,6 +7,9 @@ import sys
 import xml.etree.ElementTree as ElementTree
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+from cocotb_tools.runner import get_runner
 
 from tacsyn import behaviour
 from tacsyn.sim import SimulationError
@@ -69,8 +72,6 @@ class Harness:
 
     async def start(self):
         """Reset the logic with the reference running, then release it."""
-        from cocotb.triggers import Timer
-        from cocotb.utils import get_sim_time
         dut = self.dut
         for name in ("ref_in", "fb", "clk_logic", "psel", "penable", "pwrite", "paddr", "pwdata"):
             getattr(dut, name).value = 0
@@ -87,11 +88,9 @@ class Harness:
             await self.ref_rise()
 
     async def ref_rise(self):
-        from cocotb.triggers import RisingEdge
         await RisingEdge(self.dut.ref_in)
 
     async def _wait_until(self, t):
-        from cocotb.triggers import Timer
         target = round(t * STEPS)
         if target <= self.now:
             if not self.read_only:
@@ -102,7 +101,6 @@ class Harness:
         self.read_only = False
 
     async def _clocks(self):
-        from cocotb.triggers import ReadOnly
         dut, loop = self.dut, self.loop
         while True:
             t_ref = self.next_ref()
@@ -159,7 +157,6 @@ class Harness:
         return error
 
     async def read(self, address):
-        from cocotb.triggers import ReadOnly
         dut = self.dut
         await self.ref_rise()
         dut.paddr.value = address
@@ -202,20 +199,14 @@ class Harness:
         return self.loop.vctrl - corner.window_low, corner.window_high - self.loop.vctrl
 
 
-def nearest_band(corner, target):
-    """The band whose frequency at vmid lies nearest the target."""
-    return min(range(behaviour.BANDS), key=lambda band: abs(corner.band_hz[band] - target))
-
-
 def expected_trim(delta, ctrim=CTRIM):
     """trim = round(Ctrim / delta), halves up, clamped to 1..63."""
     return min(63, max(1, (ctrim + delta // 2) // delta))
 
 
-def build(ctrim=CTRIM, folder=None):
-    """Compile the logic for Icarus once for a Ctrim; returns the runner and its folder."""
-    from cocotb_tools.runner import get_runner
-    folder = pathlib.Path(folder or ROOT / "build" / "cosim" / f"ctrim_{ctrim}")
+def build(folder, ctrim=CTRIM):
+    """Compile the logic for Icarus with a Ctrim; returns the runner and its folder."""
+    folder = pathlib.Path(folder)
     runner = get_runner("icarus")
     runner.build(sources=[RTL / f"{name}.sv" for name in SOURCES], hdl_toplevel=TOP,
                  parameters={"CTRIM": ctrim}, build_dir=folder, timescale=TIMESCALE,
@@ -228,7 +219,7 @@ def run_tests(module, folder, ctrim=CTRIM, testcase=None, environment=None):
 
     A results file that is missing or names no test raises SimulationError.
     """
-    runner, build_folder = build(ctrim, pathlib.Path(folder) / "sim")
+    runner, build_folder = build(pathlib.Path(folder) / "sim", ctrim)
     folder = pathlib.Path(folder)
     results = folder / "results.xml"
     results.unlink(missing_ok=True)

@@ -160,15 +160,6 @@ def test_expected_trim():
     assert cosim.expected_trim(3000) == 1
 
 
-def test_nearest_band():
-    parameters = corner()
-    below = parameters.band_hz[7] + 10e6
-    above = parameters.band_hz[7] - 10e6
-    assert cosim.nearest_band(parameters, below) == 7
-    assert cosim.nearest_band(parameters, above) == 7
-    assert cosim.nearest_band(parameters, parameters.band_hz[6] - 10e6) == 6
-
-
 def test_results_read(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text('<testsuites><testsuite><testcase name="a"/>'
