@@ -249,6 +249,8 @@ the run that made them.
      - no_clock and cal_fail, never locked
    * - dead_tank_divider_running
      - cal_fail from a count out of range, never locked
+   * - gain_too_low
+     - a sixth of the VCO gain gives Δ under 8, so cal_fail, never locked
    * - registers
      - reset values, read back, manual codes on the outputs, MODE read-only,
        pslverr on an unmapped address
@@ -262,8 +264,8 @@ counts the outputs that were ever X or Z.
 Results
 -------
 
-One run of ``python3 benches/logic.py`` passed all 24 cases with no unknown
-output, in 34 s of one core. The cold starts below come from
+One run of ``python3 benches/logic.py`` passed all 25 cases with no unknown
+output, in 33 s of one core. The cold starts below come from
 ``tacsyn.cosim.cold_start`` on the same logic, with the corner parameter
 sets as committed. Those sets are taken from the plan and the vco bench's
 published window ends on the schematic, not measured at each corner, and

@@ -219,6 +219,18 @@ async def dead_tank_divider_running(dut):
 
 
 @cocotb.test()
+async def gain_too_low(dut):
+    """A sixth of the VCO gain gives a gain count near 6, under 8."""
+    harness = Harness(dut, corner("tt"))
+    harness.loop.corner.gain_hz_per_v = [gain / 6 for gain in harness.loop.corner.gain_hz_per_v]
+    await harness.start()
+    await harness.write(CTRL, EN)
+    await never_locks(harness, "cal_fail", cycles=3000)
+    delta = await harness.read(GAIN)
+    assert 0 < delta < 8, f"gain count {delta}"
+
+
+@cocotb.test()
 async def registers(dut):
     harness = Harness(dut, corner("tt"))
     await harness.start()
