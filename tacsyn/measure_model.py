@@ -1,5 +1,7 @@
 """Figures of a phase-step response and of the calibration counts."""
 
+import re
+
 import numpy as np
 
 from tacsyn.measure import MeasureError, _checked
@@ -67,3 +69,112 @@ def trim_code(constant, delta):
     if delta <= 0:
         raise MeasureError(f"gain count {delta} is not positive")
     return int(np.clip(np.floor(constant / delta + 0.5), *TRIM_CODES))
+
+
+def edge_delays(first, later):
+    """Delay from each edge of first to the next edge of later within one period."""
+    first = np.asarray(first, dtype=float)
+    later = np.asarray(later, dtype=float)
+    if first.size < 2 or later.size < 1:
+        raise MeasureError("need two or more first edges and a later edge")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(later))):
+        raise MeasureError("edge times must be finite")
+    period = np.min(np.diff(first))
+    delays = []
+    for edge in first:
+        after = later[(later >= edge) & (later < edge + period)]
+        if after.size:
+            delays.append(after[0] - edge)
+    if not delays:
+        raise MeasureError("no later edge follows a first edge within a period")
+    return np.array(delays)
+
+
+def _spectrum(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.ndim != 1 or freq.shape != values.shape or freq.size < 2:
+        raise MeasureError("need equal 1-d arrays of two or more frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))) or np.any(freq <= 0):
+        raise MeasureError("frequencies must be positive and the values finite")
+    return freq, values
+
+
+def capacitance(freq, admittance, tolerance=0.02, low_share=0.01):
+    """Capacitance of a plainly capacitive admittance, refused if it is not one.
+
+    Im(Y)/w must stay within tolerance of its median over the sweep, and
+    the real part below low_share of |Y|. Returns the largest Im(Y)/w.
+    """
+    freq, admittance = _spectrum(freq, admittance)
+    each = admittance.imag / (2 * np.pi * freq)
+    value = float(np.median(each))
+    if value <= 0 or np.max(np.abs(each / value - 1)) > tolerance:
+        raise MeasureError("admittance is not one capacitance over the sweep")
+    if np.max(np.abs(admittance.real) / np.abs(admittance)) > low_share:
+        raise MeasureError("admittance has a real part")
+    return float(each.max())
+
+
+def current_limit(load, v, share):
+    """Load currents at which v leaves its unloaded value by share of it, sourcing and sinking.
+
+    load is the current drawn from the node, rising through zero. A side
+    that stays within the band gives the sweep's end, a lower bound.
+    Also returns the output resistance from the two steps about zero.
+    """
+    load, v = _checked(load, v)
+    if not load[0] < 0 < load[-1]:
+        raise MeasureError("the sweep must run through zero load")
+    rest = float(np.interp(0.0, load, v))
+    centre = int(np.abs(load).argmin())
+    if not 0 < centre < load.size - 1:
+        raise MeasureError("the sweep needs a step on each side of zero")
+    r_out = -(v[centre + 1] - v[centre - 1]) / (load[centre + 1] - load[centre - 1])
+    if r_out <= 0:
+        raise MeasureError(f"output resistance {r_out:.3g} ohm is not positive")
+    limits = []
+    for side in (load > 0, load < 0):
+        currents = np.abs(load[side])
+        moved = np.abs(v[side] - rest) > share * abs(rest)
+        limits.append(currents[moved].min() if moved.any() else currents.max())
+    return float(limits[0]), float(limits[1]), float(r_out)
+
+
+def varactor_nodes(netlist, cell="tacsyn_vco"):
+    """Nodes that carry both drain and source of a MOS device in cell: its varactors."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist)
+    if match is None:
+        raise MeasureError(f"no subcircuit {cell}")
+    nodes = set()
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xXmM" and "fet" in fields[5].lower():
+            if fields[1].lower() == fields[3].lower():
+                nodes.add(fields[1].lower())
+    if not nodes:
+        raise MeasureError(f"{cell} has no MOS varactor")
+    return nodes
+
+
+def lag(freq, transfer, tolerance=0.15):
+    """Time constant of a first-order lag 1/(1 + jw*tau) from its transfer.
+
+    1/H must keep a real part of 1 within tolerance, and the time
+    constant, the median of Im(1/H)/w, must hold within tolerance where
+    it is large enough to read.
+    """
+    freq, transfer = _spectrum(freq, transfer)
+    if np.any(transfer == 0):
+        raise MeasureError("the transfer is zero")
+    inverse = 1 / transfer
+    if np.max(np.abs(inverse.real - 1)) > tolerance:
+        raise MeasureError("the transfer is not a lag of unity gain")
+    each = inverse.imag / (2 * np.pi * freq)
+    readable = inverse.imag > tolerance
+    if not readable.any():
+        return 0.0
+    tau = float(np.median(each[readable]))
+    if tau <= 0 or np.max(np.abs(each[readable] / tau - 1)) > tolerance:
+        raise MeasureError("the transfer is not one first-order lag")
+    return tau

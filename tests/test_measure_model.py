@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from tacsyn.measure import MeasureError
-from tacsyn.measure_model import (final_error, gain_count, overshoot, settling_time,
-                                  trim_code)
+from tacsyn.measure_model import (capacitance, current_limit, edge_delays, final_error,
+                                  gain_count, lag, overshoot, settling_time, trim_code,
+                                  varactor_nodes)
 
 STEP = 200e-12
 TIMES = np.arange(400) * 8e-9
@@ -103,3 +104,122 @@ def test_trim_code_rounds_and_clamps():
         trim_code(1056, 0)
     with pytest.raises(MeasureError):
         trim_code(1056, -33)
+
+
+def test_edge_delays_pair_each_edge_with_the_next():
+    first = np.arange(4) * 8e-9
+    later = first + 0.3e-9
+    assert edge_delays(first, later) == pytest.approx(np.full(4, 0.3e-9))
+    # a later edge before the first edge is not its partner
+    assert edge_delays(first, np.concatenate([[-0.1e-9], later])) == pytest.approx(
+        np.full(4, 0.3e-9))
+    with pytest.raises(MeasureError):
+        edge_delays(first, first - 1e-9 - 8e-9 * 4)
+    with pytest.raises(MeasureError):
+        edge_delays(first[:1], later)
+    with pytest.raises(MeasureError):
+        edge_delays(first, np.array([np.nan]))
+
+
+FREQ = np.logspace(6, 8, 21)
+
+
+def test_capacitance_of_a_capacitor():
+    value = capacitance(FREQ, 2j * np.pi * FREQ * 0.12e-12)
+    assert value == pytest.approx(0.12e-12)
+    # the largest value over a loosely flat sweep
+    rising = 2j * np.pi * FREQ * 0.1e-12 * (1 + 0.2 * np.log10(FREQ / 1e6) / 2)
+    assert capacitance(FREQ, rising, tolerance=0.3) == pytest.approx(0.12e-12)
+
+
+def test_capacitance_refuses_what_is_not_one():
+    with pytest.raises(MeasureError):
+        capacitance(FREQ, 2j * np.pi * FREQ * 0.1e-12 * (1 + FREQ / 1e8))
+    with pytest.raises(MeasureError):
+        capacitance(FREQ, 2j * np.pi * FREQ * 0.1e-12 + 1e-4)
+    with pytest.raises(MeasureError):
+        capacitance(FREQ, -2j * np.pi * FREQ * 0.1e-12)
+    with pytest.raises(MeasureError):
+        capacitance(FREQ[:-1], 2j * np.pi * FREQ * 0.1e-12)
+
+
+def amplifier(load, r_out, source, sink, rest=0.9):
+    """An output of r_out that collapses past its source and sink limits."""
+    v = rest - r_out * load
+    v = np.where(load > source, rest - 0.5, v)
+    return np.where(-load > sink, rest + 0.5, v)
+
+
+def test_current_limit_of_each_side():
+    load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
+    source, sink, r_out = current_limit(load, amplifier(load, 30.0, 202e-6, 102e-6), 0.1)
+    assert (source, sink) == pytest.approx((205e-6, 105e-6))
+    assert r_out == pytest.approx(30.0)
+    source, sink, _ = current_limit(load, amplifier(load, 30.0, 102e-6, 202e-6), 0.1)
+    assert (source, sink) == pytest.approx((105e-6, 205e-6))
+
+
+def test_current_limit_of_a_side_that_holds_is_the_sweep_end():
+    load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
+    source, sink, _ = current_limit(load, amplifier(load, 30.0, 1.0, 102e-6), 0.1)
+    assert source == pytest.approx(300e-6)
+    assert sink == pytest.approx(105e-6)
+
+
+def test_current_limit_refuses_a_bad_sweep():
+    load = np.arange(0, 300e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        current_limit(load, amplifier(load, 30.0, 1.0, 1.0), 0.1)
+    load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
+    with pytest.raises(MeasureError):
+        current_limit(load, 0.9 + 30.0 * load, 0.1)
+    with pytest.raises(MeasureError):
+        current_limit(load[:-1], amplifier(load, 30.0, 1.0, 1.0), 0.1)
+
+
+def test_lag_of_a_first_order_transfer():
+    freq = np.logspace(6, 8.5, 26)
+    tau = 1 / (2 * np.pi * 80e6)
+    assert lag(freq, 1 / (1 + 2j * np.pi * freq * tau)) == pytest.approx(tau)
+    assert lag(freq, 1 / (1 + 2j * np.pi * freq * 2 * tau)) == pytest.approx(2 * tau)
+    assert lag(freq, np.ones(freq.size, complex)) == 0.0
+
+
+def test_lag_refuses_gain_or_a_second_pole():
+    freq = np.logspace(6, 8.5, 26)
+    tau = 1 / (2 * np.pi * 80e6)
+    with pytest.raises(MeasureError):
+        lag(freq, 0.5 / (1 + 2j * np.pi * freq * tau))
+    # a second pole 16 times higher adds a sixteenth, up to the first pole
+    low = freq[freq <= 1e8]
+    second = 1 / ((1 + 2j * np.pi * low * tau) * (1 + 2j * np.pi * low * tau / 16))
+    assert lag(low, second) == pytest.approx(17 / 16 * tau, rel=0.01)
+    with pytest.raises(MeasureError):
+        lag(freq, 1 / (1 + 2j * np.pi * freq * tau) ** 2)
+    with pytest.raises(MeasureError):
+        lag(freq[:-1], np.ones(freq.size, complex))
+
+
+CELL = """.subckt tacsyn_vco tank_p tank_n vctrl vdd vss
+xsw a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xvar0 {node} g0 {node} vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5
+xvar1 {node} g1 {node} vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
+xcc g0 tank_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends tacsyn_vco
+.subckt other a b
+xvar9 q g q vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+
+
+def test_varactor_nodes_of_the_vco_only():
+    assert varactor_nodes(CELL.format(node="vctrl")) == {"vctrl"}
+    assert varactor_nodes(CELL.format(node="var")) == {"var"}
+
+
+def test_varactor_nodes_refuse_a_missing_cell_or_varactor():
+    with pytest.raises(MeasureError):
+        varactor_nodes(CELL.format(node="vctrl"), cell="tacsyn_pump")
+    with pytest.raises(MeasureError):
+        varactor_nodes(CELL.format(node="vctrl").replace("xvar0 vctrl", "xvar0 d").replace(
+            "xvar1 vctrl", "xvar1 d2"))
