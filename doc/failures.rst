@@ -189,3 +189,30 @@ Operating point of the whole top
    nodes, whose guess from another band stopped the solution), and bounds the
    transient operating point to 2 ns and fails on it, since once it finished
    "successfully" with the bias block off.
+
+Loop run time
+   In CI the loop bench took 13.4 minutes at tt and slow and 23.5 minutes at
+   fast, against 20, with 112 reference cycles after the phase step. The
+   step settles within 88 ns at tt and fast, so the run now holds 56 cycles
+   and judges the last 16. The loop bench then took 14.1 minutes of one core
+   at tt, with the jitter run, and 17.3 minutes at fast, with the retried
+   operating points below (standalone runs, schematic).
+
+Operating point at fast after the varactor port RC
+   The first free run at fast after the varactor port gained its RC (band 12,
+   seeded with the band 8 solution) found no operating point by gmin or
+   source stepping. The bench now tries the seeded solution, then a 1 GΩ
+   shunt on every node, then both without the seed, and keeps the first way
+   that solved at that corner for the later runs.
+
+Deterministic jitter on a coarse step
+   The period spread was read from the settling run's 5 ps step, 50 points a
+   VCO cycle. It now comes from a second run of ten reference cycles started
+   in lock (the settled control voltage and phase error of the first run) at
+   a 1.25 ps step, at tt only, where the row is held. It read 0.71 ps.
+
+Ripple at the filter node
+   With the varactor channel on vctrl the filter node carried 64.6 mV peak to
+   peak above 1 GHz at tt. Behind the port RC it read 24.1 mV at fast, of
+   which 6.4 mV lies away from the reference edges; the rest is one spike
+   about 280 ps after each reference edge, at the end of the pump pulses.
