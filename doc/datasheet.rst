@@ -46,9 +46,13 @@ Ports
    * - clk_logic
      - output
      - logic clock, 31.25 MHz
-   * - vctrl
-     - analog
-     - control voltage, observable
+   * - mon_en
+     - input
+     - enables the control-voltage monitor; low turns it off with no supply
+       current and holds vctrl_mon at vss
+   * - vctrl_mon
+     - output
+     - vctrl through the unity-gain monitor, for a load of up to 1 pF
    * - vdd, vss
      - supply
      - 1.8 V supply and ground

@@ -189,3 +189,27 @@ Operating point of the whole top
    nodes, whose guess from another band stopped the solution), and bounds the
    transient operating point to 2 ns and fails on it, since once it finished
    "successfully" with the bias block off.
+
+Control-voltage monitor
+-----------------------
+
+Tracking error from the input pair's common mode
+   With a native pair of L 1 µm the output read vctrl plus 11.0 mV at the
+   bottom of the window and minus 1.3 mV at the top (gain 0.986, tt),
+   because the diode side's drain-source voltage moves with vctrl and the
+   pair's intrinsic gain was only about 70. L of 4 µm brought the error to
+   4.5 mV at tt and 6.3 mV at slow.
+
+Supply current while disabled
+   The disabled monitor drew 243 nA at fast and hot with 1.71 V (53 nA at
+   slow). A minimum-length bias switch leaked into the resistor, and the lvt
+   loads leaked into the output pull-down. The bias switch is now L 1 µm,
+   and a regular-vt header of L 0.5 µm cuts the loads off, which leaves
+   0.14 nA.
+
+Gate load on vctrl while disabled
+   With the loads cut off, the native input's channel coupled vctrl to the
+   floating mirror node and its 0.3 pF of load gates, so the disabled
+   monitor loaded vctrl with 33 to 39 fF at slow. A transmission gate of
+   L 0.5 µm now takes the input off vctrl and a pull-down parks the gate,
+   which leaves 1.1 to 1.4 fF disabled and at most 18.8 fF enabled.

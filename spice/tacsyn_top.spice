@@ -1,7 +1,7 @@
 * tacsyn_top: the whole IP; the logic appears as its ports
 .subckt tacsyn_top ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5
-+ clk_out fb clk_logic vctrl vdd vss
++ clk_out fb clk_logic mon_en vctrl_mon vdd vss
 
 xbias en ib_vco ib_buf ib_div ib_c2c ib_out iunit vmid vdd vss tacsyn_bias
 
@@ -23,4 +23,8 @@ cwire_dnb dnb vss 2f $ wire load
 xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 force_up force_dn vctrl iunit vdd vss tacsyn_pump
 xfilter vctrl vmid hold_ctrl hold_c1 vdd vss tacsyn_filter
 cwire_vctrl vctrl vss 20f $ wire load
+
+* vctrl is seen only through its monitor
+xvmon vctrl mon_en vctrl_mon vdd vss tacsyn_vmon
+cwire_vctrl_mon vctrl_mon vss 20f $ wire load
 .ends tacsyn_top

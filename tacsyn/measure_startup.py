@@ -1,0 +1,61 @@
+"""Start-up figures of the whole top from one transient."""
+
+import numpy as np
+
+from tacsyn.measure import MeasureError
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError(f"fewer than two {name} edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges must be finite and rise strictly")
+    return edges
+
+
+def first_counted_run(fast_edges, slow_edges, ratio, cycles):
+    """Slow edge that opens the first `cycles` successive slow cycles of exactly `ratio` fast ones.
+
+    A slow cycle is counted only where fast edges exist on both sides of
+    it, so a divider running before the oscillator cannot pass.
+    """
+    fast = _edges(fast_edges, "fast")
+    slow = _edges(slow_edges, "slow")
+    if ratio < 1 or cycles < 1:
+        raise MeasureError("ratio and cycles must be positive")
+    inside = slow[(slow >= fast[0]) & (slow <= fast[-1])]
+    counts = np.searchsorted(fast, inside[1:]) - np.searchsorted(fast, inside[:-1])
+    good = np.concatenate([[0], np.cumsum(counts == ratio)])
+    runs = np.nonzero(good[cycles:] - good[:-cycles] == cycles)[0] if counts.size >= cycles else []
+    if len(runs) == 0:
+        raise MeasureError(f"no {cycles} successive slow cycles of exactly {ratio} fast cycles")
+    return float(inside[runs[0]])
+
+
+def settling_time(t, v, start, final, band):
+    """Time from start until v last enters final ± band.
+
+    A run that ends outside the band has not settled, and fails.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-d arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("waveform must be finite, in rising time")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError("start outside the waveform")
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    times, values = t[t >= start], v[t >= start]
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == values.size - 1:
+        raise MeasureError("not settled by the end of the run")
+    # entry into the band between the last sample outside and the next
+    edge = final + np.sign(values[last] - final) * band
+    t0, t1, v0, v1 = times[last], times[last + 1], values[last], values[last + 1]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
