@@ -14,7 +14,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tacsyn import measure, sim  # noqa: E402
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
-          "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
+          "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
+          "tacsyn_vmon"]
 STAND_INS = {"bias", "vco", "divider", "pfd", "pump", "filter"}
 
 F_REF = 125e6
@@ -108,18 +109,19 @@ vforce_up force_up 0 0
 vforce_dn force_dn 0 0
 {bits(band, 4, "band", vdd)}{bits(TRIM, 6, "trim", vdd)}{pfd_en}{reference}rsource ref_src ref_in 50
 xtop ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic vctrl supply 0 tacsyn_top
++ trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic mon_en vctrl_mon supply 0 tacsyn_top
+vmon_en mon_en 0 0
 
 * output load: clock buffer and its wire
 xload clk_out 0 0 supply supply clk_buf sky130_fd_sc_hd__clkbuf_8
 cload clk_buf 0 50f
 cfb_load fb 0 2f
 
-.ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
+.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
 {latches}
 {nodeset}
 {sim.control(OPTRAN, "op", "print all > op.txt", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-             "wrdata waves.txt v(ref_in) v(fb) v(vctrl) i(vsupply) v(clk_out) "
+             "wrdata waves.txt v(ref_in) v(fb) v(xtop.vctrl) i(vsupply) v(clk_out) "
              "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)")}
 .end
 """
@@ -159,7 +161,7 @@ solved_with = {}
 
 # nodes that each run sets itself through .ic; the oscillator's own nodes
 # follow the band code, and a guess from another band stopped the solution
-FORCED = {"xtop.xfilter.zero", "xtop.tank_p", *LATCHES}
+FORCED = {"xtop.vctrl", "xtop.xfilter.zero", "xtop.tank_p", *LATCHES}
 
 # the first operating point found at a corner seeds every later run there
 setup_guess = {}
