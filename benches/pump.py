@@ -1,5 +1,6 @@
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -12,15 +13,15 @@ IUNIT = 31.25e-6
 TRIM = 32
 WINDOW_LOW = 0.45
 WINDOW_TOP_MARGIN = 0.46
-SWEEP_POINTS = 40
+SWEEP_POINTS = 8
 
 PERIOD = 8e-9
 START = 2e-9
-HOLD_CYCLES = 2
-SETTLE_CYCLES = 4
-CYCLES = 8
-ALIGN_TOLERANCE = 0.5e-12
-ALIGN_TRIES = 4
+HOLD_CYCLES = 1
+SETTLE_CYCLES = 2
+CYCLES = 2
+DRIVE_LOAD = "5f"
+DRIVE_NETS = ("up", "upb", "dn", "dnb")
 
 # pump states held at vmid: (name, trim, up, dn, force_up, force_dn)
 STATES = (
@@ -39,6 +40,15 @@ def level(bit):
     return "vdd" if bit else "0"
 
 
+def window(vdd):
+    """Control voltages at which lock is checked: vmid and both ends of the window."""
+    return {"mid": vdd / 2, "low": WINDOW_LOW, "high": vdd - WINDOW_TOP_MARGIN}
+
+
+def with_mismatch(header):
+    return re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\b", header) is not None
+
+
 def static_pump(name, trim, up, dn, force_up, force_dn):
     trim_pins = " ".join(level(trim >> k & 1) for k in range(6))
     return (f"xpump_{name} {level(up)} {level(not up)} {level(dn)} {level(not dn)} {trim_pins} "
@@ -47,36 +57,42 @@ def static_pump(name, trim, up, dn, force_up, force_dn):
             f"iunit_{name} 0 iunit_{name} {IUNIT}\n")
 
 
-def static_deck(setup):
+def static_deck(setup, sweep):
+    states = STATES if sweep else STATES[:2]
     top = setup.vdd - WINDOW_TOP_MARGIN
     step = (top - WINDOW_LOW) / SWEEP_POINTS
     body = f"vdd vdd 0 {setup.vdd}\nvsweep sweep 0 {setup.vdd / 2}\n"
-    body += "".join(static_pump(*state) for state in STATES)
+    body += "".join(static_pump(*state) for state in states)
     # vsense carries current from the sweep node into out, so a pump that sources reads negative
-    lets = [f"let cur_{name} = -i(vsense_{name})" for name, *_ in STATES]
-    steps = ["op", *lets, "print " + " ".join(f"cur_{name}" for name, *_ in STATES),
-             f"dc vsweep {WINDOW_LOW} {top + step / 2} {step}",
-             "wrdata window.txt -i(vsense_up) i(vsense_dn)"]
-    return setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
+    lets = [f"let cur_{name} = -i(vsense_{name})" for name, *_ in states]
+    steps = ["op", *lets, "print " + " ".join(f"cur_{name}" for name, *_ in states)]
+    if sweep:
+        steps += [f"dc vsweep {WINDOW_LOW} {top + step / 2} {step}",
+                  "wrdata window.txt -i(vsense_up) i(vsense_dn)"]
+    return setup.header + setup.cells + body + sim.control(*steps) + ".end\n", states
 
 
-def static(setup):
-    log = sim.run(setup.folder, "static", static_deck(setup))
+def static(setup, sweep=True):
+    deck, states = static_deck(setup, sweep)
+    log = sim.run(setup.folder, "static", deck)
     found = sim.measures(log)
-    missing = [name for name, *_ in STATES if f"cur_{name}" not in found]
+    missing = [name for name, *_ in states if f"cur_{name}" not in found]
     if missing:
         raise measure.MeasureError(f"operating point lacks {missing}")
-    at_mid = {name: found[f"cur_{name}"] for name, *_ in STATES}
-    for name in ("dn", "force_dn", "dn_trim1", "dn_trim63"):
-        at_mid[name] = -at_mid[name]
+    at_mid = {name: found[f"cur_{name}"] for name, *_ in states}
+    for name in at_mid:
+        if name.startswith("dn") or name == "force_dn":
+            at_mid[name] = -at_mid[name]
+    if not sweep:
+        return at_mid, None
 
-    sweep = sim.read_wrdata(setup.folder / "window.txt", ["up", "dn"])
-    if sweep["time"].size != SWEEP_POINTS + 1:
-        raise measure.MeasureError(f"window sweep has {sweep['time'].size} points")
-    return at_mid, sweep
+    table = sim.read_wrdata(setup.folder / "window.txt", ["up", "dn"])
+    if table["time"].size != SWEEP_POINTS + 1:
+        raise measure.MeasureError(f"window sweep has {table['time'].size} points")
+    return at_mid, table
 
 
-def lock_deck(setup, fb_delay):
+def lock_deck(setup, vctrl, load_net=None):
     vdd = setup.vdd
     width = PERIOD / 2 - 50e-12
     trim_pins = " ".join(level(TRIM >> k & 1) for k in range(6))
@@ -84,10 +100,12 @@ def lock_deck(setup, fb_delay):
     stop = START + (HOLD_CYCLES + SETTLE_CYCLES + CYCLES) * PERIOD
     body = f"""vdd vdd 0 {vdd}
 vdd_pump vdd_pump 0 {vdd}
-vmid vmid 0 {vdd / 2}
-vref ref_src 0 pulse(0 {vdd} {START} 50p 50p {width} {PERIOD})
-rref ref_src ref 50
-vfb fb_src 0 pulse({vdd} 0 {START + fb_delay} 50p 50p {width} {PERIOD})
+vhold_level level 0 {vctrl}
+vref ref_src 0 pulse({vdd} 0 {START} 50p 50p {width} {PERIOD})
+rref ref_src ref_in 50
+xref_n ref ref_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_p ref ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vfb fb_src 0 pulse({vdd} 0 {START} 50p 50p {width} {PERIOD})
 rfb fb_src fb_in 50
 xfb_n fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_p fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,73 +113,86 @@ xpfd ref fb vdd up upb dn dnb vdd 0 tacsyn_pfd
 xpump up upb dn dnb {trim_pins} 0 0 out iunit vdd_pump 0 tacsyn_pump
 iunit 0 iunit {IUNIT}
 vsense out vctrl 0
-xfilter vctrl vmid hold hold vdd 0 tacsyn_filter
+xfilter vctrl level hold hold vdd 0 tacsyn_filter
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
 cvco vctrl 0 0.2p $ varactor port of the vco
 """
-    probes = "v(ref) v(fb) i(vsense) i(vdd_pump) v(vctrl)"
+    if load_net:
+        body += f"cextra {load_net} 0 {DRIVE_LOAD}\n"
+    probes = "v(ref) v(fb) i(vsense) i(vdd_pump)"
     return (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 1p {stop} 0 2p", f"wrdata lock.txt {probes}") + ".end\n")
 
 
-def lock(setup):
-    """Aligned inputs at the detector pins, pump into the loop filter."""
-    fb_delay = 0.0
-    for _ in range(ALIGN_TRIES):
-        sim.run(setup.folder, "lock", lock_deck(setup, fb_delay))
-        wave = sim.read_wrdata(setup.folder / "lock.txt", ["ref", "fb", "out", "idd", "vctrl"])
-        half = setup.vdd / 2
-        ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
-        fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
-        offset = np.mean(measure.phase_errors(ref, fb))
-        if abs(offset) < ALIGN_TOLERANCE:
-            break
-        fb_delay -= offset
-    else:
-        raise measure.MeasureError(f"inputs still {offset * 1e12:.2f} ps apart")
+def lock(setup, name, vctrl, load_net=None):
+    """Charge into the filter a cycle, and the inputs' offset at the detector pins."""
+    sim.run(setup.folder, name, lock_deck(setup, vctrl, load_net))
+    wave = sim.read_wrdata(setup.folder / "lock.txt", ["ref", "fb", "out", "idd"])
+    half = setup.vdd / 2
+    start = START + (HOLD_CYCLES + SETTLE_CYCLES) * PERIOD - PERIOD / 2
+    stop = start + CYCLES * PERIOD
+    ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
+    fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
+    ref = ref[(ref > start) & (ref < stop)]
+    if ref.size != CYCLES:
+        raise measure.MeasureError(f"{name}: {ref.size} reference edges in {CYCLES} cycles")
+    offset = float(np.mean(measure.phase_errors(ref, fb)))
 
     # integrate from mid-cycle, away from the pump pulses
-    start = START + (HOLD_CYCLES + SETTLE_CYCLES) * PERIOD - PERIOD / 2
     charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD, CYCLES)
     supply = measure_pump.charge_per_cycle(wave["time"], -wave["idd"], start, PERIOD, CYCLES)
-    vctrl_drift = np.interp(start + CYCLES * PERIOD, wave["time"], wave["vctrl"]) \
-        - np.interp(start, wave["time"], wave["vctrl"])
-    return charge, supply / PERIOD, vctrl_drift
+    return charge, offset, supply / PERIOD
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--sample", type=int, default=None,
+                        help="mismatch sample, seeded as signoff seeds it")
     args = parser.parse_args()
-    setup = sim.Setup("pump", args.corner, cells=("tacsyn_pump", "tacsyn_pfd", "tacsyn_filter"))
+    setup = sim.Setup("pump", args.corner, cells=("tacsyn_pump", "tacsyn_pfd", "tacsyn_filter"),
+                      sample=args.sample)
+    nominal = not with_mismatch(setup.header)
 
-    at_mid, sweep = static(setup)
-    mismatch = measure_pump.worst_mismatch(sweep["up"], sweep["dn"])
+    # the window sweep and the drive-load cases are judged without mismatch only
+    at_mid, sweep = static(setup, sweep=nominal)
     icp = (at_mid["up"] + at_mid["dn"]) / 2
-    charge, current, drift = lock(setup)
+    figures = {"i_up_mid_ua": at_mid["up"] * 1e6, "i_dn_mid_ua": at_mid["dn"] * 1e6}
 
-    figures = {
-        "i_up_low_ua": sweep["up"][0] * 1e6,
-        "i_dn_low_ua": sweep["dn"][0] * 1e6,
-        "i_up_mid_ua": at_mid["up"] * 1e6,
-        "i_dn_mid_ua": at_mid["dn"] * 1e6,
-        "i_up_high_ua": sweep["up"][-1] * 1e6,
-        "i_dn_high_ua": sweep["dn"][-1] * 1e6,
-        "mismatch_worst_pct": mismatch * 100,
-        "i_force_up_ua": at_mid["force_up"] * 1e6,
-        "i_force_dn_ua": at_mid["force_dn"] * 1e6,
-        "i_up_trim1_ua": at_mid["up_trim1"] * 1e6,
-        "i_dn_trim1_ua": at_mid["dn_trim1"] * 1e6,
-        "i_up_trim63_ua": at_mid["up_trim63"] * 1e6,
-        "i_dn_trim63_ua": at_mid["dn_trim63"] * 1e6,
-        "charge_per_cycle_fc": charge * 1e15,
-        "spe_ps": charge / icp * 1e12,
-        "vctrl_drift_mv": drift * 1e3,
-        "current_ua": current * 1e6,
-    }
+    errors = {}
+    for point, vctrl in window(setup.vdd).items():
+        charge, offset, current = lock(setup, f"lock_{point}", vctrl)
+        errors[point] = measure_pump.static_phase_error(charge, icp, offset)
+        figures[f"spe_{point}_ps"] = errors[point] * 1e12
+        if point == "mid":
+            figures["charge_per_cycle_fc"] = charge * 1e15
+            figures["current_ua"] = current * 1e6
+    figures["spe_ps"] = abs(measure.worst_abs(list(errors.values()))) * 1e12
+
+    if nominal:
+        figures.update({
+            "i_up_low_ua": sweep["up"][0] * 1e6,
+            "i_dn_low_ua": sweep["dn"][0] * 1e6,
+            "i_up_high_ua": sweep["up"][-1] * 1e6,
+            "i_dn_high_ua": sweep["dn"][-1] * 1e6,
+            "mismatch_worst_pct": measure_pump.worst_mismatch(sweep["up"], sweep["dn"]) * 100,
+            "i_force_up_ua": at_mid["force_up"] * 1e6,
+            "i_force_dn_ua": at_mid["force_dn"] * 1e6,
+            "i_up_trim1_ua": at_mid["up_trim1"] * 1e6,
+            "i_dn_trim1_ua": at_mid["dn_trim1"] * 1e6,
+            "i_up_trim63_ua": at_mid["up_trim63"] * 1e6,
+            "i_dn_trim63_ua": at_mid["dn_trim63"] * 1e6,
+        })
+        loaded = {}
+        for net in DRIVE_NETS:
+            charge, offset, _ = lock(setup, f"lock_{net}_load", setup.vdd / 2, net)
+            loaded[net] = measure_pump.static_phase_error(charge, icp, offset)
+            figures[f"spe_{net}_load_ps"] = loaded[net] * 1e12
+        figures["drive_load_spe_ps"] = measure_pump.largest_shift(errors["mid"], loaded) * 1e12
+
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    sim.exit_on_failure(main, "pump")

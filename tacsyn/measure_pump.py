@@ -83,3 +83,28 @@ def _pulse_rows(rows):
     if not np.all(np.isfinite(rows)) or np.any(rows[:, 1] <= rows[:, 0]):
         raise MeasureError("each pulse must fall after it rises")
     return rows
+
+
+def static_phase_error(charge, current, offset):
+    """Input offset at which the pump would put no net charge into the filter.
+
+    charge is the net charge a cycle with the feedback lagging the reference
+    by offset at the detector pins. A lag widens UP by the same time, so it
+    is taken off.
+    """
+    values = np.array([charge, current, offset], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite charge, current or offset")
+    if current <= 0:
+        raise MeasureError("pump current must be positive")
+    return float(charge / current - offset)
+
+
+def largest_shift(base, loaded):
+    """Largest magnitude of loaded[net] - base over the loaded cases."""
+    if not loaded:
+        raise MeasureError("no loaded cases")
+    shifts = np.array([value - base for value in loaded.values()], dtype=float)
+    if not np.all(np.isfinite(shifts)):
+        raise MeasureError("non-finite static phase error")
+    return float(np.max(np.abs(shifts)))

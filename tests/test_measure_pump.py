@@ -94,3 +94,35 @@ def test_worst_mismatch_refuses_bad_input():
         measure_pump.worst_mismatch([1e-6], [1e-6, 1e-6])
     with pytest.raises(MeasureError):
         measure_pump.worst_mismatch([-1e-6], [1e-6])
+
+
+def test_static_phase_error_takes_off_the_input_lag():
+    # 2.5 fC at 250 uA is 10 ps; a feedback lag of 4 ps accounts for 4 of them
+    assert measure_pump.static_phase_error(2.5e-15, 250e-6, 4e-12) == pytest.approx(6e-12)
+    assert measure_pump.static_phase_error(-2.5e-15, 250e-6, 4e-12) == pytest.approx(-14e-12)
+    assert measure_pump.static_phase_error(2.5e-15, 125e-6, -4e-12) == pytest.approx(24e-12)
+
+
+def test_static_phase_error_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure_pump.static_phase_error(1e-15, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure_pump.static_phase_error(1e-15, -250e-6, 0.0)
+    with pytest.raises(MeasureError):
+        measure_pump.static_phase_error(np.nan, 250e-6, 0.0)
+
+
+def test_largest_shift_in_either_order():
+    loaded = {"up": 3e-12, "upb": -4e-12, "dn": 1e-12}
+    assert measure_pump.largest_shift(1e-12, loaded) == pytest.approx(5e-12)
+    reordered = dict(reversed(list(loaded.items())))
+    assert measure_pump.largest_shift(1e-12, reordered) == pytest.approx(5e-12)
+    assert measure_pump.largest_shift(-2e-12, {"up": 4e-12, "dn": -5e-12}) == pytest.approx(6e-12)
+    assert measure_pump.largest_shift(-2e-12, {"dn": -5e-12, "up": 4e-12}) == pytest.approx(6e-12)
+
+
+def test_largest_shift_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure_pump.largest_shift(0.0, {})
+    with pytest.raises(MeasureError):
+        measure_pump.largest_shift(0.0, {"up": np.inf})
