@@ -15,7 +15,7 @@ LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_c
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
           "tacsyn_vmon"]
 
-# the highest code has the least tank swing and the least start-up margin (vco bench)
+# the highest code has the least start-up margin at vmid at every corner (vco bench)
 BAND = 15
 TRIM = 32
 RATIO = 32
@@ -27,10 +27,10 @@ STEP = 1 / (50 * F_MAX)
 RAMP = 20e-9
 ENABLE = 30e-9
 EDGE = 100e-12
-# The run ends 0.85 us after en. That judges vmid over the whole 0.8 us enable
-# step, but fb only up to 0.72 us, because 16 counted cycles must follow; a
-# later start fails the bench.
-AFTER_ENABLE = 0.85e-6
+# The run ends 0.7 us after en to stay near 10 minutes of one core. vmid is
+# judged up to 0.7 us and fb up to 0.57 us, since 16 counted cycles must
+# follow; a later start fails the bench although it might fit in 0.8 us.
+AFTER_ENABLE = 0.7e-6
 STOP = ENABLE + AFTER_ENABLE
 VMID_TOLERANCE = 0.01
 WAVES = ["fb", "tank", "vmid"]
@@ -111,6 +111,9 @@ def main():
     fb = measure.crossings(t, waves["fb"], setup.vdd / 2, "rise")
     fb = fb[fb > enable]
     start = measure_startup.first_counted_run(tank, fb, RATIO, CYCLES)
+    starts, counts = measure_startup.cycle_counts(tank, fb)
+    if np.any(np.round(counts[starts >= start]) != RATIO):
+        raise measure.MeasureError(f"fb leaves {RATIO} cycles after its first correct count")
     frequency = measure.frequency(t, waves["tank"], 0.0, last=64)
     if frequency > F_MAX:
         raise measure.MeasureError(f"tank runs at {frequency / 1e9:.3f} GHz, beyond 50 steps a cycle")
@@ -126,6 +129,7 @@ def main():
         "fb_us": (start - enable) * 1e6,
         "vmid_us": vmid_us * 1e6,
         "vmid_v": vmid,
+        "vmid_at_enable_v": float(np.interp(enable, t, waves["vmid"])),
         "tank_ghz": frequency / 1e9,
         "cpu_s": children.ru_utime + children.ru_stime,
     }

@@ -116,6 +116,41 @@ Each row is from one run of the block's bench at tt
        down with the real pump
      -
 
+Control-voltage monitor
+-----------------------
+
+vctrl stays inside the top and is observed at vctrl_mon through tacsyn_vmon,
+a unity-gain amplifier for a load of up to 1 pF. Its input pair is native
+(nfet_05v0_nvt, W 4 µm, L 4 µm), so the tail stays in saturation with vctrl
+at 0.45 V, and its lvt PMOS mirror loads leave room for the top of the
+window. A res_xhigh_po from vdd sets its bias of about 4 µA. The input
+reaches vctrl through a transmission gate that is closed only while mon_en
+is high. With mon_en low the input gate is parked at vss, the bias branch
+and a header above the loads are open, and vctrl_mon is pulled to vss.
+
+Each column is one run of the monitor bench at that corner
+(``python3 benches/vmon.py --corner C``), on the schematic. The error is
+taken over the control window, 0.45 V to vdd - 0.46 V, and the input
+capacitance at both ends of the window and at vmid.
+
+MONITOR_TABLE
+
+Start-up
+--------
+
+The start-up bench (``python3 benches/startup.py --corner C``) powers the
+whole top from 0 V with no initial condition and no node set. The supply and
+every input that is set rise together over 20 ns with en low, pfd_en low,
+both holds on, trim 32 and band 15, the band with the least start-up
+margin. en rises 10 ns later. fb counts correctly from the first of 16
+feedback cycles that each hold 32 tank cycles, counted from the tank's
+differential zero crossings with the phase interpolated between them. vmid
+has settled when it last enters 1% of the bias block's own operating point.
+The run ends 0.85 µs after en, with steps of 5 ps (53 to 58 points a tank
+cycle).
+
+STARTUP_TABLE
+
 Start-up margin and output duty
 -------------------------------
 

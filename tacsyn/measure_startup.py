@@ -14,23 +14,36 @@ def _edges(edges, name):
     return edges
 
 
-def first_counted_run(fast_edges, slow_edges, ratio, cycles):
-    """Slow edge that opens the first `cycles` successive slow cycles of exactly `ratio` fast ones.
+def cycle_counts(fast_edges, slow_edges):
+    """Fast cycles in each slow cycle, from the fast phase interpolated between its edges.
 
-    A slow cycle is counted only where fast edges exist on both sides of
-    it, so a divider running before the oscillator cannot pass.
+    Only slow cycles with fast edges on both sides are counted. Returns the
+    slow edges that open them and the counts. Because the phase is
+    interpolated, a slow edge whose delay drifts across a fast edge moves
+    the count by a fraction, not by a whole cycle.
     """
     fast = _edges(fast_edges, "fast")
     slow = _edges(slow_edges, "slow")
+    inside = slow[(slow >= fast[0]) & (slow <= fast[-1])]
+    phase = np.interp(inside, fast, np.arange(fast.size))
+    return inside[:-1], np.diff(phase)
+
+
+def first_counted_run(fast_edges, slow_edges, ratio, cycles):
+    """Slow edge that opens the first `cycles` successive slow cycles of `ratio` fast ones.
+
+    A slow cycle holds ratio fast cycles when its count rounds to ratio,
+    so a divider running before the oscillator or one that swallows a
+    cycle cannot pass.
+    """
     if ratio < 1 or cycles < 1:
         raise MeasureError("ratio and cycles must be positive")
-    inside = slow[(slow >= fast[0]) & (slow <= fast[-1])]
-    counts = np.searchsorted(fast, inside[1:]) - np.searchsorted(fast, inside[:-1])
-    good = np.concatenate([[0], np.cumsum(counts == ratio)])
+    starts, counts = cycle_counts(fast_edges, slow_edges)
+    good = np.concatenate([[0], np.cumsum(np.round(counts) == ratio)])
     runs = np.nonzero(good[cycles:] - good[:-cycles] == cycles)[0] if counts.size >= cycles else []
     if len(runs) == 0:
-        raise MeasureError(f"no {cycles} successive slow cycles of exactly {ratio} fast cycles")
-    return float(inside[runs[0]])
+        raise MeasureError(f"no {cycles} successive slow cycles of {ratio} fast cycles")
+    return float(starts[runs[0]])
 
 
 def settling_time(t, v, start, final, band):

@@ -41,6 +41,26 @@ def test_first_counted_run_ignores_slow_edges_before_the_oscillator():
         measure_startup.first_counted_run(fast, slow, 32, 17)
 
 
+def test_cycle_counts_ride_over_a_drifting_divider_delay():
+    fast = np.arange(3000) * PERIOD + 1e-9
+    index = np.arange(32, 2900, 32)
+    # the divider's delay grows by 0.2 ns, and its edge passes a fast edge
+    delay = np.linspace(-0.1e-9, 0.1e-9, index.size)
+    slow = fast[index] + delay
+    starts, counts = measure_startup.cycle_counts(fast, slow)
+    assert counts == pytest.approx(32 + np.diff(delay) / PERIOD, abs=1e-6)
+    assert starts == pytest.approx(slow[:-1])
+    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[0])
+
+
+def test_cycle_counts_of_a_known_ratio():
+    fast = np.arange(2000) * PERIOD
+    slow = np.arange(1, 100) * 16 * PERIOD + 0.3 * PERIOD
+    assert measure_startup.cycle_counts(fast, slow)[1] == pytest.approx(np.full(98, 16.0))
+    slow = np.arange(1, 40) * 40 * PERIOD + 0.3 * PERIOD
+    assert measure_startup.cycle_counts(fast, slow)[1] == pytest.approx(np.full(38, 40.0))
+
+
 @pytest.mark.parametrize("fast, slow", [
     ([], [1.0, 2.0]),
     ([0.0, 1.0], [1.0]),
