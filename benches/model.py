@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+"""Loop model fitted from block runs at one corner: bandwidth, margin and cold start."""
+
+import argparse
+import pathlib
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import filter as filter_bench  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
+import vco as vco_bench  # noqa: E402
+from tacsyn import (behaviour, cosim, measure, measure_filter, measure_model,  # noqa: E402
+                    measure_vco, model, sim)
+
+LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
+          "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
+if (sim.SPICE / "tacsyn_vmon.spice").exists():
+    LEAVES.append("tacsyn_vmon")
+REFERENCES = (122e6, 125e6, 128e6)
+RATIO = 32
+BANDS = 16
+WINDOW_LOW = 0.45
+WINDOW_TOP = 0.46
+TRIM_START = 32
+FORCE_UNITS = 4
+
+# time from en to a running feedback clock, the plan's figure
+VCO_START = 0.5e-6
+
+PFD_CYCLES = 2
+PFD_LAG = 1e-9
+LOCAL_DELTA = 0.05
+PORT_STEP = 0.02
+PORT_START = 8e-9
+PORT_STOP = 18e-9
+VMID_SHARE = 0.1
+LOAD_SWEEP_UA = 300
+LOAD_STEP_UA = 5
+AC_SPAN = ("1meg", "1g")
+LOOP_BAND = 100e6
+OTHER_TOLERANCE = 0.3
+LAG_BAND = 300e6
+# the varactor gates' own bias network bends the port off one R-C branch by about 5%
+PORT_TOLERANCE = 0.08
+# shorter than the vco bench's runs, which read bands 1 to 5 MHz closer to settled
+VCO_STOP = 14e-9
+
+# stand-in for the monitor buffer's input until its cell exists: one small gate
+MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def trim_pins(code):
+    return " ".join("vdd" if code >> k & 1 else "0" for k in range(6))
+
+
+def pump_line(tag, up, dn, code, force_up, force_dn, out):
+    """A pump fed from its own bias block's unit current."""
+    level = {True: "vdd", False: "0"}
+    return (filter_bench.bias(tag, iunit_sense=False)
+            + f"vsense_iunit{tag} iunit{tag} iunit_pump{tag} 0\n"
+            f"xpump{tag} {level[up]} {level[not up]} {level[dn]} {level[not dn]} {trim_pins(code)} "
+            f"{level[force_up]} {level[force_dn]} {out} iunit_pump{tag} vdd 0 tacsyn_pump\n")
+
+
+def gain_test(setup):
+    """Force up and force down into R with C1 held."""
+    body = f"vdd vdd 0 {setup.vdd}\n"
+    for tag, up in (("_up", True), ("_dn", False)):
+        body += pump_line(tag, False, False, TRIM_START, up, not up, f"vctrl{tag}")
+        body += f"xfilter{tag} vctrl{tag} vmid{tag} 0 vdd vdd 0 tacsyn_filter\n"
+    steps = [
+        "op",
+        "let swing_up = v(vctrl_up) - v(vmid_up)",
+        "let swing_dn = v(vmid_dn) - v(vctrl_dn)",
+        "let vmid_rest = v(vmid_up)",
+        "let iunit_pin = i(vsense_iunit_up)",
+        "print swing_up swing_dn vmid_rest iunit_pin",
+    ]
+    deck = setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
+    found = sim.measures(sim.run(setup.folder, "gain_test", deck))
+    names = ("swing_up", "swing_dn", "vmid_rest", "iunit_pin")
+    if any(name not in found for name in names):
+        raise measure.MeasureError(f"gain test lacks {[n for n in names if n not in found]}")
+    vmid = found["vmid_rest"]
+    return dict(vmid=vmid, v_up=vmid + found["swing_up"], v_dn=vmid - found["swing_dn"],
+                iunit=found["iunit_pin"])
+
+
+def vmid_drive(setup):
+    """Source and sink limits and output resistance of the vmid amplifier."""
+    body = f"vdd vdd 0 {setup.vdd}\n" + filter_bench.bias("_load") + "iload vmid_load 0 dc 0\n"
+    steps = [f"dc iload -{LOAD_SWEEP_UA}u {LOAD_SWEEP_UA}u {LOAD_STEP_UA}u",
+             "wrdata vmid_load.txt v(vmid_load)"]
+    sim.run(setup.folder, "vmid_load", setup.header + setup.cells + body
+            + sim.control(*steps) + ".end\n")
+    sweep = sim.read_wrdata(setup.folder / "vmid_load.txt", ["vmid"])
+    return measure_model.current_limit(sweep["time"], sweep["vmid"], VMID_SHARE)
+
+
+def band_points(setup, voltages):
+    """Every band at each control voltage, one transient."""
+    cases = [(band, v) for v in voltages for band in range(BANDS)]
+    results, _ = vco_bench.run_tran(setup, "bands", cases, VCO_STOP)
+    return np.array([result[0] for result in results]).reshape(len(voltages), BANDS)
+
+
+def local_gain(setup, points):
+    """Slope at each (band, vctrl) from two cores LOCAL_DELTA either side."""
+    cases = [(band, v + d) for band, v in points for d in (-LOCAL_DELTA, LOCAL_DELTA)]
+    results, _ = vco_bench.run_tran(setup, "local", cases, VCO_STOP)
+    freq = np.array([result[0] for result in results])
+    return (freq[1::2] - freq[0::2]) / (2 * LOCAL_DELTA)
+
+
+def running_port(setup, band, vctrl):
+    """Capacitance from vctrl into the running oscillator, from a step of PORT_STEP each way."""
+    vdd = setup.vdd
+    body = ""
+    for k, sign in enumerate((-1, 0, 1)):
+        after = vctrl + sign * PORT_STEP
+        drive = f"pwl(0 {vctrl:.4f} {PORT_START:.4e} {vctrl:.4f} {PORT_START + 50e-12:.4e} {after:.4f})"
+        body += vco_bench.instance(k, band, vctrl, vdd, drive=drive)
+        body += f".ic v(tp{k})={vdd + 0.05:.4f} v(tn{k})={vdd - 0.05:.4f}\n"
+    start = PORT_START - 1e-9
+    deck = (f"tacsyn vco port running at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f".options method=trap\nvdd vdd 0 {vdd}\n{body}\n"
+            + sim.control(f"tran {vco_bench.STEP:.4e} {PORT_STOP:.4e} {start:.4e} {vco_bench.STEP:.4e}",
+                          "wrdata port.txt i(vctrl0) i(vctrl1) i(vctrl2) v(tp1,tn1)")
+            + ".end\n")
+    sim.run(setup.folder / "port", "port", deck)
+    wave = sim.read_wrdata(setup.folder / "port" / "port.txt", ["low", "rest", "high", "tank"])
+    t = wave["time"]
+    if np.ptp(wave["tank"][t > PORT_STOP - 1e-9]) < 0.2:
+        raise measure.MeasureError("the oscillator is not running in the port run")
+    # the source current flows into its positive node, so the port draws its negative
+    charge = {name: -measure.mean_power(t, wave[name], 1.0) * (t[-1] - t[0])
+              for name in ("low", "high")}
+    return (charge["high"] - charge["low"]) / (2 * PORT_STEP)
+
+
+def top_wire_lines(node):
+    """The top's own capacitors on vctrl, moved onto node."""
+    text = (sim.SPICE / "tacsyn_top.spice").read_text()
+    lines = []
+    for match in re.finditer(r"(?im)^(c\w*)\s+(\S+)\s+(\S+)\s+(\S+)", text):
+        name, a, b, value = match.groups()
+        if "vctrl" in (a.lower(), b.lower()):
+            nodes = [node if n.lower() == "vctrl" else "0" if n.lower() == "vss" else n
+                     for n in (a, b)]
+            lines.append(f"{name}_copy {nodes[0]} {nodes[1]} {value}\n")
+    return "".join(lines)
+
+
+def vctrl_loads(setup, band):
+    """The vco port and the other loads on vctrl at vmid, and the varactor's lag behind the port."""
+    mid = setup.vdd / 2
+    monitor = "tacsyn_vmon" in setup.cells.lower()
+    varactor = measure_model.varactor_nodes(setup.cells)
+    if len(varactor) != 1:
+        raise measure.MeasureError(f"varactors sit on {sorted(varactor)}, expected one node")
+    varactor = varactor.pop()
+    tune = "v(vctrl0)" if varactor == "vctrl" else f"v(xvco0.{varactor})"
+    body = (f"vdd vdd 0 {setup.vdd}\n"
+            + vco_bench.instance(0, band, mid, setup.vdd, drive="ac 1")
+            + pump_line("", False, False, TRIM_START, False, False, "other")
+            + top_wire_lines("other")
+            + f"vother other 0 dc {mid} ac 1\n")
+    if monitor:
+        # enabled, so its input switch adds the sense gate
+        body += "xmonitor other vdd monitor_out vdd 0 tacsyn_vmon\ncmonitor_out monitor_out 0 20f\n"
+    else:
+        body += f"xmonitor 0 other 0 0 {MONITOR_GATE}\n"
+    steps = [f"ac dec 20 {AC_SPAN[0]} {AC_SPAN[1]}",
+             "let port_re = real(-i(vctrl0))", "let port_im = imag(-i(vctrl0))",
+             "let other_im = imag(-i(vother))",
+             f"let tune_re = real({tune})", f"let tune_im = imag({tune})",
+             "wrdata loads.txt port_re port_im other_im tune_re tune_im"]
+    deck = setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
+    sim.run(setup.folder, "loads", deck)
+    columns = ["port_re", "port_im", "other_im", "tune_re", "tune_im"]
+    table = sim.read_wrdata(setup.folder / "loads.txt", columns)
+    freq = table["time"]
+    port = table["port_re"] + 1j * table["port_im"]
+    # the pump's replica amplifier adds 0.02 to 0.03 pF above 10 MHz
+    loop_band = freq <= LOOP_BAND
+    other = measure_model.capacitance(freq[loop_band], 1j * table["other_im"][loop_band],
+                                      OTHER_TOLERANCE)
+    lag_band = freq <= LAG_BAND
+    tune = table["tune_re"] + 1j * table["tune_im"]
+    lag = measure_model.lag(freq[lag_band], tune[lag_band])
+    try:
+        r_port, c_behind, c_direct = measure_filter.fit_filter(freq[lag_band], port[lag_band],
+                                                               PORT_TOLERANCE)
+    except measure.MeasureError:
+        r_port, c_behind, c_direct = 0.0, 0.0, measure_model.capacitance(freq, port)
+    return dict(r_port=r_port, c_behind=c_behind, c_direct=c_direct, other=other, lag=lag,
+                monitor=monitor)
+
+
+def pfd_delay(setup):
+    """Reference edge to the rise of UP, with the feedback edge well behind."""
+    stop = pfd_bench.START + PFD_CYCLES * pfd_bench.PERIOD
+    deck = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
+            + pfd_bench.case("a", setup.vdd, PFD_LAG)
+            + ".options method=trap\n"
+            + sim.control(f"tran 2p {stop} 0 2p", "wrdata pfd.txt v(ref_a) v(up_a)")
+            + ".end\n")
+    sim.run(setup.folder, "pfd", deck)
+    wave = sim.read_wrdata(setup.folder / "pfd.txt", ["ref", "up"])
+    half = setup.vdd / 2
+    ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
+    up = measure.crossings(wave["time"], wave["up"], half, "rise")
+    return float(np.mean(measure_model.edge_delays(ref, up)))
+
+
+def pump_currents(setup, cases):
+    """UP and DN current of each (code, vctrl), each pump from its own bias block."""
+    body = f"vdd vdd 0 {setup.vdd}\n"
+    names = []
+    for k, (code, vctrl) in enumerate(cases):
+        for side in ("up", "dn"):
+            tag = f"_{side}{k}"
+            body += pump_line(tag, side == "up", side == "dn", code, False, False, f"out{tag}")
+            body += f"vout{tag} out{tag} 0 {vctrl:.4f}\n"
+            names.append(tag)
+    # the pump sources into out when up, so its source carries that current out of out
+    lets = [f"let cur{tag} = i(vout{tag})" for tag in names]
+    deck = (setup.header + setup.cells + body
+            + sim.control("op", *lets, "print " + " ".join(f"cur{tag}" for tag in names))
+            + ".end\n")
+    found = sim.measures(sim.run(setup.folder, "pump", deck))
+    if any(f"cur{tag}" not in found for tag in names):
+        raise measure.MeasureError("pump currents missing from the log")
+    up = np.array([found[f"cur_up{k}"] for k in range(len(cases))])
+    dn = np.array([-found[f"cur_dn{k}"] for k in range(len(cases))])
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError(f"pump currents have the wrong sign: up {up}, dn {dn}")
+    return (up + dn) / 2
+
+
+def behaviour_corner(setup, measured):
+    """The logic bench's parameter set from this corner's runs."""
+    bias = measured["bias"]
+    # the force cells' unit is taken from the forced swing, so the cosimulated gain test
+    # counts what the transistors would
+    swing = (bias["v_up"] - bias["v_dn"]) / 2
+    unit = swing / (FORCE_UNITS * (measured["r"] + measured["hold_r"]))
+    return behaviour.Corner(
+        name=setup.corner,
+        run=f"benches/model.py at {setup.corner}, schematic transistor blocks",
+        band_hz=[float(f) for f in measured["points"][1]],
+        gain_hz_per_v=[float(k) for k in measured["chord"]],
+        vmid=bias["vmid"], window_low=measured["window"][0], window_high=measured["window"][1],
+        i_unit=unit, r=measured["r"], c1=measured["c1"], c2=measured["c2"],
+        port_r=measured["behaviour_port_r"], port_c=measured["behaviour_port_c"],
+        pfd_delay=measured["delay"], vmid_current=min(bias["vmid_source"], bias["vmid_sink"]),
+        hold_r=measured["hold_r"], vco_start=VCO_START)
+
+
+def cold_starts(setup, corner):
+    """The logic in Icarus around the corner's loop, once at each reference frequency."""
+    results = []
+    for fref in REFERENCES:
+        folder = setup.folder / "cosim" / f"ref_{fref / 1e6:g}"
+        result = cosim.cold_start(corner, fref, cosim.CTRIM, folder)
+        if result["lock_us"] is None:
+            raise measure.MeasureError(f"no lock at {fref / 1e6:g} MHz within the cold start's cycles")
+        results.append(result)
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--write-case", action="store_true",
+                        help="write the measured parameters to tests/cases/corner_CORNER.toml")
+    args = parser.parse_args()
+    started = time.time()
+    setup = sim.Setup("model", args.corner, LEAVES)
+    vdd = setup.vdd
+    window = (WINDOW_LOW, vdd - WINDOW_TOP)
+
+    # blocks
+    bias = gain_test(setup)
+    bias["vmid_source"], bias["vmid_sink"], bias["vmid_rout"] = vmid_drive(setup)
+    vmid = bias["vmid"]
+    voltages = (bias["v_dn"], vmid, bias["v_up"])
+    points = band_points(setup, voltages)
+    chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
+    _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
+    _, _, hold_r, _ = filter_bench.hold_resistance(setup)
+    delay = pfd_delay(setup)
+    nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
+    port = vctrl_loads(setup, nearest)
+    lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
+    c_running = running_port(setup, nearest, lock_nearest)
+
+    # what the running oscillator adds is varactor charge, behind the port's lag if it has one
+    c2 = c2_filter + port["other"] + port["c_direct"]
+    c_port = port["c_behind"]
+    extra = c_running - port["c_direct"] - port["c_behind"]
+    if port["lag"] > 0 and port["r_port"] > 0:
+        c_port += extra
+    else:
+        c2 += extra
+    if c2 <= 0 or c_port < 0:
+        raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
+
+    # cold start of the logic at this corner's parameters
+    lag_r = port["lag"] / c_port if port["lag"] > 0 and c_port > 0 else port["r_port"]
+    measured = dict(bias=bias, points=points, chord=chord, window=window, r=resistance, c1=c1,
+                    c2=c2, hold_r=hold_r, delay=delay,
+                    behaviour_port_r=lag_r or 1.0, behaviour_port_c=c_port or 1e-18)
+    corner = behaviour_corner(setup, measured)
+    starts = cold_starts(setup, corner)
+
+    # sampled loop at the band and trim that the logic chose
+    cases = []
+    for fref, start in zip(REFERENCES, starts):
+        target = RATIO * fref
+        lock = measure_vco.lock_point(voltages, points[:, start["band"]], target)
+        cases.append(dict(fref=fref, band=start["band"], delta=start["delta"], trim=start["trim"],
+                          lock=lock, lock_us=start["lock_us"],
+                          own_delta=measure_model.gain_count(points[2, start["band"]],
+                                                             points[0, start["band"]], fref, RATIO)))
+    gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
+    currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
+    for case, gain, current in zip(cases, gains, currents):
+        loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
+                          r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
+        case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop), kvco=gain, icp=current)
+
+    hold_c = c1 + c2 + c_port
+    # from ground the amplifier sources, from vdd it sinks
+    hold_us = max(model.hold_time(hold_c, 0.0, vmid, bias["vmid_source"], bias["vmid_rout"]),
+                  model.hold_time(hold_c, vdd, vmid, bias["vmid_sink"], bias["vmid_rout"])) * 1e6
+
+    if not port["monitor"]:
+        print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
+    for case in cases:
+        print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']} "
+              f"(transistor points {case['own_delta']}), trim {case['trim']}, "
+              f"lock {case['lock']:.3f} V in {case['lock_us']:.2f} us, "
+              f"K {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
+              f"bw {case['bw'] / 1e6:.3f} MHz, pm {case['pm']:.2f} deg")
+    figures = {
+        "bw_mhz": measure.farthest([c["bw"] for c in cases], 4e6) / 1e6,
+        "pm_deg": min(c["pm"] for c in cases),
+        "lock_us": max(c["lock_us"] for c in cases),
+        "delta": cases[1]["delta"],
+        "trim": cases[1]["trim"],
+        "vctrl_low_margin_v": min(c["lock"] for c in cases) - window[0],
+        "vctrl_high_margin_v": window[1] - max(c["lock"] for c in cases),
+        "r_kohm": resistance / 1e3,
+        "c1_pf": c1 * 1e12,
+        "c2_pf": c2 * 1e12,
+        "c2_filter_pf": c2_filter * 1e12,
+        "port_r_kohm": port["r_port"] / 1e3,
+        "port_c_pf": c_port * 1e12,
+        "port_lag_ns": port["lag"] * 1e9,
+        "port_running_pf": c_running * 1e12,
+        "vctrl_other_pf": port["other"] * 1e12,
+        "pfd_delay_ps": delay * 1e12,
+        "iunit_ua": bias["iunit"] * 1e6,
+        "vmid_source_ua": bias["vmid_source"] * 1e6,
+        "vmid_sink_ua": bias["vmid_sink"] * 1e6,
+        "hold_from_rail_us": hold_us,
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time(),
+        "wall_s": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if args.write_case:
+        path = sim.ROOT / "tests" / "cases" / f"corner_{args.corner}.toml"
+        path.write_text(behaviour.corner_text(corner, comment=(
+            f"Measured on the schematic by `python3 benches/model.py --corner {args.corner} "
+            "--write-case`,\nwhich wrote this file; vco_start is the plan's figure, not measured "
+            "here.")))
+
+
+if __name__ == "__main__":
+    sim.exit_on_failure(main, "model bench failed")
