@@ -11,7 +11,7 @@ window_high = 1.25
 i_unit = 6.66558e-06
 r = 12954.1
 c1 = 2.8139e-11
-c2 = 7.09459e-13
+c2 = 7.16702e-13
 port_r = 1602.37
 port_c = 9.35586e-13
 pfd_delay = 3.59776e-10

@@ -11,7 +11,7 @@ window_high = 1.43
 i_unit = 9.84592e-06
 r = 9857.72
 c1 = 2.21322e-11
-c2 = 6.06499e-13
+c2 = 6.15534e-13
 port_r = 1158.79
 port_c = 8.76821e-13
 pfd_delay = 2.23289e-10

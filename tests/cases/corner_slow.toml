@@ -11,7 +11,7 @@ window_high = 1.25
 i_unit = 6.18996e-06
 r = 14131.1
 c1 = 2.8142e-11
-c2 = 7.0678e-13
+c2 = 7.19719e-13
 port_r = 1572.42
 port_c = 1.08518e-12
 pfd_delay = 3.67084e-10

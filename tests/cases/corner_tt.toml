@@ -11,7 +11,7 @@ window_high = 1.34
 i_unit = 7.81115e-06
 r = 11800.1
 c1 = 2.50531e-11
-c2 = 6.51119e-13
+c2 = 6.62117e-13
 port_r = 1303.36
 port_c = 1.00718e-12
 pfd_delay = 2.82213e-10

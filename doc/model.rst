@@ -1,0 +1,219 @@
+Loop model
+==========
+
+The loop model (tacsyn/model.py) is a sampled z-domain model of the type-II
+third-order loop. Each reference edge the PFD and pump deliver a charge
+Icp·e onto vctrl, where e is the feedback edge's delay behind the reference
+edge. The charge lands as an impulse one PFD delay after the reference
+edge, and the filter and oscillator states are carried exactly over the
+rest of the period (a matrix exponential) and sampled at the next edge. The
+open loop G(z) therefore holds the sampling and hold delay of the PFD
+without a continuous-time approximation, and it approaches the continuous
+loop as the reference frequency grows.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Element
+   * - vctrl
+     - C2, every capacitance on the node itself, fed by the pump
+   * - C1 node
+     - C1 through R
+   * - port node
+     - the varactor port's branch, r_port in series with c_port
+   * - tuning voltage
+     - vctrl through a first-order lag of port_lag, which tunes the oscillator
+   * - oscillator phase
+     - integrator of Kvco times the tuning voltage, in cycles
+
+The output is the feedback edge's advance, the phase times Tref/N with
+N = 32. The port's branch loads vctrl and the lag delays the tuning; both
+are measured, so a port whose varactor sits behind its resistor and one
+whose bias network merely hangs on vctrl are told apart.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Figure
+   * - bandwidth
+     - closed-loop -3 dB frequency of H = G/(1 + G) on the unit circle
+   * - unity_gain, phase_margin
+     - frequency where \|G\| falls through 1, and 180° plus the phase of G there
+   * - phase_step
+     - phase error at each reference edge after a reference phase step
+   * - step_figures
+     - settling time (the error stays within 10% of the step about its final
+       value) and overshoot (the largest swing past the final value over the
+       step)
+   * - hold_time
+     - time for a hold to pull C1 and vctrl to vmid within 1%, slewing at the
+       vmid amplifier's current limit and then settling through its output
+       resistance
+   * - from_corner
+     - the loop of a parameter set of the logic bench at a band and trim code
+
+Model bench
+-----------
+
+benches/model.py measures every parameter at its corner through the
+sign-off's header and netlist, with every block on transistors, then runs
+the logic and the model. Each step is one short ngspice run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+   * - gain_test
+     - vmid, both ends of the forced swing (four units into R with C1 held),
+       unit current; each pump is fed by its own bias block
+   * - vmid_load
+     - source and sink limits of the vmid amplifier (load at which vmid moves
+       by 10%) and its output resistance
+   * - bands_mid, bands_swing
+     - every band at vmid, then the bands within 1.5 steps of 3.904 to
+       4.096 GHz at both ends of the forced swing (running cores, 14 ns)
+   * - small_signal, holds
+     - R, C1 and the filter's own C2 from its admittance; hold resistance
+   * - pfd
+     - reference edge to the rise of UP
+   * - loads
+     - at vmid: the oscillator port fitted as a branch with a direct
+       capacitance, the transfer from vctrl to the varactors' node (the lag),
+       and the pump, the enabled monitor buffer and the top's wire as one
+       capacitance
+   * - port
+     - the port's capacitance on a running oscillator, from three cores with
+       vctrl stepped by -20, 0 and +20 mV
+   * - cosim
+     - cold start of the logic in Icarus around the event-level loop at the
+       measured parameter set, at 122, 125 and 128 MHz
+   * - local, pump
+     - oscillator gain ±50 mV about the lock point, and the mean of the UP
+       and DN currents at the trim code and lock point
+
+The running oscillator adds varactor charge that the operating point does
+not show, and it is placed behind the port's resistor. The trim is the
+logic's rule, round(Ctrim/Δ) clamped to 1..63, with Δ counted from the
+transistors' frequencies at the ends of the forced swing. The cold start
+gives the band and the lock time. A start that never locks is printed as
+the whole cold start it was given, which the specification's limit refuses.
+``--write-case`` writes the parameter set to tests/cases/corner_CORNER.toml
+for the logic bench.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - bw_mhz
+     - bandwidth at 122, 125 and 128 MHz, the one farthest from 4 MHz
+   * - pm_deg
+     - least phase margin at the three reference frequencies
+   * - lock_us
+     - longest cold start at the three reference frequencies
+   * - delta, trim
+     - gain count and trim code at 125 MHz
+   * - vctrl_low_margin_v, vctrl_high_margin_v
+     - least distance of the lock point from each end of the control window
+   * - hold_from_rail_us
+     - longer hold_time from either rail
+
+Results
+-------
+
+Each column is one run of ``python3 benches/model.py --corner C
+--write-case`` on the schematic (transistor blocks with junction areas and
+estimated wire loads, nothing drawn), with the monitor buffer enabled on
+vctrl and Ctrim of 1056. ``signoff sim signoff/tacsyn.toml model --corner
+C`` gives the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - cold
+     - fast
+   * - bw_mhz
+     - 3 to 5
+     - 3.70
+     - 3.81
+     - 3.76
+     - 3.62
+   * - pm_deg
+     - at least 55
+     - 60.3
+     - 58.7
+     - 60.5
+     - 60.1
+   * - lock_us
+     - at most 20
+     - 17.77
+     - 18.19
+     - 18.16
+     - 17.77
+   * - delta, trim at 125 MHz
+     -
+     - 33, 32
+     - 34, 31
+     - 33, 32
+     - 32, 33
+   * - vctrl_low_margin_v
+     -
+     - 0.32
+     - 0.30
+     - 0.37
+     - 0.37
+   * - vctrl_high_margin_v
+     -
+     - 0.55
+     - 0.28
+     - 0.28
+     - 0.47
+   * - C2 on vctrl (pF)
+     -
+     - 0.66
+     - 0.72
+     - 0.72
+     - 0.62
+   * - capacitance behind the port (pF)
+     -
+     - 1.01
+     - 1.09
+     - 0.94
+     - 0.88
+   * - port lag (ns)
+     -
+     - 1.31
+     - 1.71
+     - 1.50
+     - 1.02
+   * - hold_from_rail_us
+     -
+     - 0.23
+     - 0.24
+     - 0.36
+     - 0.20
+   * - CPU (s)
+     -
+     - 103
+     - 106
+     - 96
+     - 142
+
+The plan's C1 of 25 pF keeps a margin of 58.7° or more, so C1 was not
+enlarged. The bandwidth runs from 3.62 MHz (fast, 122 MHz) to 4.18 MHz
+(cold, 128 MHz) over the corners and reference frequencies, and a Ctrim of
+about 1090 would centre it on 4 MHz. The integrated jitter (jitter_ps) is
+not estimated yet.
