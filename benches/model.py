@@ -369,7 +369,8 @@ def main():
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
-        case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop), kvco=gain, icp=current)
+        case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop),
+                    peaking=model.peaking(loop), kvco=gain, icp=current)
 
     hold_c = c1 + c2 + c_port
     # from ground the amplifier sources, from vdd it sinks
@@ -387,6 +388,7 @@ def main():
     figures = {
         "bw_mhz": measure.farthest([c["bw"] for c in cases], 4e6) / 1e6,
         "pm_deg": min(c["pm"] for c in cases),
+        "peaking_db": max(c["peaking"] for c in cases),
         "lock_us": max(c["lock_us"] for c in cases),
         "delta": cases[1]["delta"],
         "trim": cases[1]["trim"],

@@ -118,6 +118,8 @@ for the logic bench.
      - bandwidth at 122, 125 and 128 MHz, the one farthest from 4 MHz
    * - pm_deg
      - least phase margin at the three reference frequencies
+   * - peaking_db
+     - largest closed-loop peaking at the three reference frequencies
    * - lock_us
      - longest cold start at the three reference frequencies
    * - delta, trim

@@ -182,8 +182,7 @@ def step_figures(loop, step=200e-12, cycles=200):
     """Settling time and overshoot of the phase error after a reference phase step.
 
     Settling is the time until the error stays within a tenth of the step
-    of zero, and overshoot the largest swing past zero over the step, as
-    the loop bench reads its transistor run.
+    of zero, and overshoot the largest swing past zero over the step.
     """
     times, errors = phase_step(loop, step, cycles)
     return (measure_model.settling_time(times, errors, step, 0.0),
