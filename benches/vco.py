@@ -25,9 +25,9 @@ DRIFT_TEMPS = (-40, 125)
 DRIFT_STOP = 60e-9
 
 # The varactor and bank bias nodes settle over tens of ns, so a band reads
-# 1 to 5 MHz below its settled frequency at 24 ns. Both temperatures of the
+# 1 to 5 MHz below its settled frequency at 16 ns. Both temperatures of the
 # drift run share that error.
-STOP = 24e-9
+STOP = 16e-9
 LAST_PERIODS = 12
 STEP = 1 / (50 * F_MAX)
 
@@ -43,18 +43,31 @@ SUPPLY_STEP = 50e-3
 SUPPLY_STOP = 60e-9
 SUPPLY_FIT_START = 30e-9
 
-# gate oxide stress, (gate, drain, source) of the core, varactors and bank switches
-OXIDE_DEVICES = {
-    "xm1": ("src_n", "src_p", "tail"),
-    "xm2": ("src_p", "src_n", "tail"),
-    "xm3": ("tank_n", "tank_p", "src_p"),
-    "xm4": ("tank_p", "tank_n", "src_n"),
-    "xmtail": ("ib", "tail", "vss"),
-    **{f"xvar{j}_{side}": (f"vg{j}_{side}", "vtune", "vtune") for j in range(5) for side in "pn"},
-    **{f"xsw{j}": (f"band{j}", f"bx{j}_p", f"bx{j}_n") for j in range(4)},
+# gate oxide stress, (gate, drain, source) of each device
+OXIDE_GROUPS = {
+    "core": {
+        "xm1": ("src_n", "src_p", "tail"),
+        "xm2": ("src_p", "src_n", "tail"),
+        "xm3": ("tank_n", "tank_p", "src_p"),
+        "xm4": ("tank_p", "tank_n", "src_n"),
+        "xmtail": ("ib", "tail", "vss"),
+    },
+    "varactors": {f"xvar{j}_{side}": (f"vg{j}_{side}", "vtune", "vtune") for j in range(5) for side in "pn"},
+    "bank switches": {f"xsw{j}": (f"band{j}", f"bx{j}_p", f"bx{j}_n") for j in range(4)},
 }
 
-AC_POINTS = 500
+# latched tail pair: one source node low, the other near vdd with its side off
+LATCHED_LOW = 0.9
+LATCHED_DROP = 0.15
+RELEASE = 0.6e-9
+RAMP = 0.4e-9
+HOLD_CONDUCTANCE = 20e-3
+KICK = 60e-6
+LATCHED_STOP = 3.5e-9
+LATCHED_SETTLE = RELEASE + RAMP + 0.15e-9
+SMALL_SIGNAL = 0.1
+
+AC_POINTS = 200
 AC_START = 3.0e9
 AC_STOP = 8.0e9
 
@@ -84,12 +97,13 @@ iibuf{k} vdd ibuf{k} 100u
 
 
 def inner_nodes(k, band):
-    """ngspice names of every node that OXIDE_DEVICES uses, for core k."""
+    """ngspice names of every node that OXIDE_GROUPS uses, for core k."""
     names = {"tank_p": f"tp{k}", "tank_n": f"tn{k}", "ib": f"ib{k}", "vss": "0"}
     names.update({f"band{j}": "vdd" if band >> j & 1 else "0" for j in range(4)})
-    for gate, drain, source in OXIDE_DEVICES.values():
-        for node in (gate, drain, source):
-            names.setdefault(node, f"xvco{k}.{node}")
+    for devices in OXIDE_GROUPS.values():
+        for terminals in devices.values():
+            for node in terminals:
+                names.setdefault(node, f"xvco{k}.{node}")
     return names
 
 
@@ -123,7 +137,7 @@ def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False):
 def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
     """Frequency, core current and rising tank crossings of each case, once its swing has held.
 
-    With probe set, also the largest gate oxide voltage over every case.
+    With probe set, also the largest gate oxide voltage of each device group over every case.
     """
     sim.run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe))
     columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
@@ -146,15 +160,16 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
         results.append((frequency, current, edges))
     if not probe:
         return results, None
-    stress = (-1.0, "", "", None)
+    stress = {group: (-1.0, "", "", None) for group in OXIDE_GROUPS}
     waves = sim.read_wrdata(setup.folder / name / "inner.txt", probed_nodes(cases))
     waves["0"] = np.zeros_like(waves["time"])
     waves["vdd"] = np.full_like(waves["time"], setup.vdd)
     for k, (band, _) in enumerate(cases):
         local = {node: waves[ngspice] for node, ngspice in inner_nodes(k, band).items()}
-        value, device, kind = measure_vco.oxide_stress(OXIDE_DEVICES, local)
-        if value > stress[0]:
-            stress = (value, device, kind, cases[k])
+        for group, devices in OXIDE_GROUPS.items():
+            value, device, kind = measure_vco.oxide_stress(devices, local)
+            if value > stress[group][0]:
+                stress[group] = (value, device, kind, cases[k])
     return results, stress
 
 
@@ -170,12 +185,55 @@ def ac_deck(setup, cases, ib):
             + ".end\n")
 
 
+def latched_deck(setup, cases, latched=True):
+    """Every case from the tail pair's latched state.
+
+    A conductance across each tank holds it while the core settles and is
+    then ramped away, slowly enough to leave no kick of its own. A short
+    current pulse then starts the swing at about 2 mV.
+    """
+    kick = RELEASE + RAMP
+    body = "".join(instance(k, band, vctrl, setup.vdd)
+                   + f"bhold{k} tp{k} tn{k} i=v(tp{k},tn{k})*v(hold)*{HOLD_CONDUCTANCE:g}\n"
+                   + f"ikick{k} tn{k} tp{k} pwl(0 0 {kick:.4e} 0 {kick + 10e-12:.4e} {KICK:g} "
+                   f"{kick + 60e-12:.4e} {KICK:g} {kick + 70e-12:.4e} 0)\n"
+                   + (f".ic v(xvco{k}.src_p)={LATCHED_LOW:.3f} v(xvco{k}.src_n)={setup.vdd - LATCHED_DROP:.3f}\n"
+                      if latched else "")
+                   for k, (band, vctrl) in enumerate(cases))
+    names = " ".join(f"v(tp{k},tn{k})" for k in range(len(cases)))
+    saves = " ".join(f"v(tp{k}) v(tn{k})" for k in range(len(cases)))
+    return (f"tacsyn vco latched start at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f".options method=trap\nvdd vdd 0 {setup.vdd}\n"
+            f"vhold hold 0 pwl(0 1 {RELEASE:.4e} 1 {RELEASE + RAMP:.4e} 0)\n{body}\n.save {saves}\n"
+            + sim.control(f"tran {STEP:.4e} {LATCHED_STOP:.4e} {kick:.4e} {STEP:.4e}",
+                          f"wrdata latched.txt {names}")
+            + ".end\n")
+
+
+def latched_margins(setup, cases, passive):
+    """Start-up margin of each case from the small-signal growth of its swing in the latched state."""
+    sim.run(setup.folder / "latched", "latched", latched_deck(setup, cases))
+    table = sim.read_wrdata(setup.folder / "latched" / "latched.txt", [f"v{k}" for k in range(len(cases))])
+    t = table["time"]
+    margins = []
+    for k in range(len(cases)):
+        v = table[f"v{k}"]
+        growth = measure_vco.growth_rate(t, v, LATCHED_SETTLE, t[-1], SMALL_SIGNAL)
+        frequency = measure.frequency(t, v - np.median(v), 0.0, last=LAST_PERIODS)
+        margins.append(measure_vco.margin_from_growth(growth, frequency, passive[k][0], passive[k][1]))
+    return margins
+
+
 def startup_margins(setup, cases):
-    """Start-up margin of each case.
+    """Start-up margin of each case at the balanced operating point, and latched at the window's bottom.
 
     With the tail off the transistors add no gain, so that admittance is
-    the loss of the coil, bank, varactors and loads alone. The core's
-    conductance is the drop from it to the admittance with the tail on.
+    the loss of the coil, bank, varactors and loads alone. At the balanced
+    operating point the core's conductance is the drop from it to the
+    admittance with the tail on. The tail pair can also rest latched, with
+    one side off, where ngspice finds no operating point, so that margin
+    comes from the swing's growth in a transient started there. To save
+    run time that is run only where the tank capacitance is largest.
     """
     tables = {}
     for label, ib in (("on", 100e-6), ("off", 0.0)):
@@ -188,20 +246,27 @@ def startup_margins(setup, cases):
         active, passive = (1 / (tables[label][f"re{k}"] + 1j * tables[label][f"im{k}"])
                            for label in ("on", "off"))
         margins.append(measure_vco.startup_margin(tables["on"]["time"], active, passive))
-    return margins
+    bottom = [k for k, (_, vctrl) in enumerate(cases) if vctrl == min(vctrl for _, vctrl in cases)]
+    passives = [(tables["off"]["time"], 1 / (tables["off"][f"re{k}"] + 1j * tables["off"][f"im{k}"]))
+                for k in bottom]
+    latched = latched_margins(setup, [cases[k] for k in bottom], passives)
+    return margins, dict(zip(bottom, latched))
 
 
-def vctrl_capacitance(setup, band):
-    """Capacitance seen from vctrl at vmid, at the DC operating point."""
+def control_port(setup, band):
+    """Capacitance seen from vctrl and the pole from vctrl to the varactors, at vmid."""
     body = instance(0, band, setup.vdd / 2, setup.vdd, drive="ac 1")
     deck = (f"tacsyn vco control port at {setup.corner}\n{setup.header}\n{setup.cells}\n"
             f"vdd vdd 0 {setup.vdd}\n{body}\n"
-            + sim.control("ac lin 3 1e6 3e6", "wrdata port.txt imag(i(vctrl0))")
+            + sim.control("ac dec 20 1e6 4e9", "wrdata port.txt imag(i(vctrl0)) vm(xvco0.vtune)")
             + ".end\n")
     sim.run(setup.folder / "port", "port", deck)
-    table = sim.read_wrdata(setup.folder / "port" / "port.txt", ["susceptance"])
+    table = sim.read_wrdata(setup.folder / "port" / "port.txt", ["susceptance", "varactors"])
+    frequency = table["time"]
+    low = frequency < 3.1e6
     # the source's current flows in at its positive node, so the port draws its negative
-    return float(np.mean(-table["susceptance"] / (2 * np.pi * table["time"])))
+    capacitance = float(np.mean(-table["susceptance"][low] / (2 * np.pi * frequency[low])))
+    return capacitance, measure_vco.corner_frequency(frequency, table["varactors"])
 
 
 def plot(path, window_points, points, corner):
@@ -240,7 +305,8 @@ def main():
         stresses.append(stress)
         if label == "mid":
             currents = np.array([current for _, current, _ in results])
-    oxide = max(stresses, key=lambda stress: stress[0])
+    oxide = {group: max((stress[group] for stress in stresses), key=lambda worst: worst[0])
+             for group in OXIDE_GROUPS}
     steps = measure_vco.band_steps(points["mid"])
 
     # band nearest the target: gain at vmid, step and lock point
@@ -269,9 +335,12 @@ def main():
     ripple_pushing = deviation * RIPPLE_FREQUENCY / RIPPLE
 
     # margin: core conductance over tank loss at the small-signal resonance, above 1 starts
-    margins = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
-                                      for vctrl in (low, mid, top)])
-    worst = int(np.argmin(margins))
+    balanced, latched = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
+                                                for vctrl in (low, mid, top)])
+    worst = int(np.argmin(balanced))
+    worst_latched = min(latched, key=latched.get)
+
+    port_capacitance, port_pole = control_port(setup, nearest)
 
     for label in ("low", "mid", "top"):
         print(f"# {label} GHz: " + " ".join(f"{f / 1e9:.4f}" for f in points[label]))
@@ -282,25 +351,29 @@ def main():
           f"{reach_nearest / 1e6:.1f} MHz in band {nearest}")
     print(f"# band {nearest} meets 4.0 GHz at vctrl {lock:.3f} V, {drift[-40] / 1e9:.4f} GHz at -40 C "
           f"and {drift[125] / 1e9:.4f} GHz at 125 C")
-    print(f"# least start-up margin at band {worst // 3}, vctrl {('low', 'mid', 'top')[worst % 3]}")
+    print(f"# least start-up margin {balanced[worst]:.2f} balanced at band {worst // 3}, "
+          f"vctrl {('low', 'mid', 'top')[worst % 3]}, and {latched[worst_latched]:.2f} latched "
+          f"at band {worst_latched // 3}, vctrl low")
     print(f"# pushing in band {nearest} at {lock:.3f} V: {pushing / 1e6:.1f} MHz/V steady, "
           f"{ripple_pushing / 1e6:.1f} MHz/V at {RIPPLE_FREQUENCY / 1e6:g} MHz")
-    print(f"# largest gate oxide voltage: {oxide[0]:.3f} V, {oxide[2]} of {oxide[1]} "
-          f"in band {oxide[3][0]} at vctrl {oxide[3][1]:.3f} V")
+    for group, (value, device, kind, (band, vctrl)) in oxide.items():
+        print(f"# largest gate oxide voltage of the {group}: {value:.3f} V, {kind} of {device} "
+              f"in band {band} at vctrl {vctrl:.3f} V")
     figures = {
         "f_low_ghz": points["low"].min() / 1e9,
         "f_high_ghz": points["top"].max() / 1e9,
         "overlap_min": measure_vco.least_overlap(points["low"], points["mid"], points["top"]),
-        "startup_margin": min(margins),
+        "startup_margin": min(min(balanced), latched[worst_latched]),
         "gain_mhz_per_v": gain / 1e6,
         "band_step_mhz": steps[neighbours].mean() / 1e6,
-        "vctrl_cap_ff": vctrl_capacitance(setup, nearest) * 1e15,
+        "vctrl_cap_ff": port_capacitance * 1e15,
+        "port_pole_mhz": port_pole / 1e6,
         "current_ma": currents.mean() * 1e3,
         "drift_mhz": abs(drift[125] - drift[-40]) / 1e6,
         "pushing_mhz_per_v": pushing / 1e6,
         "ripple_pushing_mhz_per_v": ripple_pushing / 1e6,
         "supply_spur_dbc": measure_vco.sideband_dbc(deviation),
-        "oxide_max_v": oxide[0],
+        "oxide_max_v": max(value for value, _, _, _ in oxide.values()),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -62,8 +62,50 @@ Tail headroom at slow
 
 Start-up at low bias
    With 45 to 60 µA into ib the kicked oscillation died and restarted after
-   about 60 ns. It does not happen at the nominal 100 µA, and the start-up
-   margin at slow is 2.56.
+   about 60 ns. It does not happen at the nominal 100 µA.
+
+Bank switch loss at slow
+   With switches of 8, 16, 32 and 64 µm the swing of band 15 at the bottom of
+   the window at slow fell from 0.89 V at 10 ns to 0.70 V at 20 ns and 0.57 V
+   at 55 ns, because the closed switches dominate the tank's loss there. The
+   bench then read the swing after 9 ns only and passed it. Every switch was
+   doubled (16, 32, 64 and 128 µm) and the bench now fails a case whose swing
+   over the last nanosecond of a 24 ns run is under 0.85 of its swing at
+   12 ns.
+
+Latched tail pair
+   The tail pair has a second resting state with one source node near vdd and
+   that side off. With the tank shorted it held for 400 ns at tt, and the
+   kicked oscillator runs lopsided in it (source nodes at 1.01 and 1.41 V in
+   band 3 at tt). ngspice finds only the balanced operating point, where the
+   AC start-up margin of band 15 at tt is 4.81, while the swing's growth from
+   the latched state gives 1.46. Coupling each gate to the opposite drain
+   through 1 pF, with 20 kΩ to its own drain, removed the latched state at dc
+   but made the core flip between its two lopsided states several times in
+   30 ns at slow, so it was not kept. The bench reports the lesser margin.
+
+Temperature drift with the varactor port filter
+   With the port filter of 1.2 kΩ and 0.4 pF to vss the drift in band 2 at
+   0.753 V at slow rose from 22.0 to 25.6 MHz (25.2 MHz at cold), because
+   the bench's vctrl source no longer holds the varactor channels free of
+   ripple. These attempts followed, each at slow in the same band and at the
+   same control voltage.
+
+   - 0.5 pF to vdd, which takes the place of the filter's own 0.5 pF, with
+     0.8 pF on each ladder tap gave 25.0 MHz.
+   - 1.8 pF in the same place gave 23.1 MHz but is larger than the whole
+     filter C2.
+   - The upper three ladder resistors in res_generic_nd, whose positive
+     temperature coefficient lowers the taps as the varactors' threshold
+     falls, gave 20.5 MHz. This is kept.
+
+Supply pushing
+   At cold the ripple pushing at 125 MHz was 183 MHz/V with the port filter
+   capacitor to vss and the ladder taps undecoupled, a sideband of -42.7 dBc
+   for 10 mV of ripple. At 125 MHz the varactor gates follow the tank's common
+   mode, which the coil's centre tap holds at vdd. Decoupling the ladder taps
+   to vss gave 168 MHz/V (-43.4 dBc), the port filter capacitor to vdd
+   146 MHz/V (-44.7 dBc), and both 122 MHz/V (-46.2 dBc).
 
 Divider path
 ------------

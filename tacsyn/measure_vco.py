@@ -178,3 +178,77 @@ def oxide_stress(devices, voltages):
             if value > worst[0]:
                 worst = (value, name, label)
     return worst
+
+
+def growth_rate(t, v, start, stop, ceiling=np.inf):
+    """Exponential growth rate (1/s) of a swing's envelope between start and stop.
+
+    The envelope is half the step between successive extremes, so a steady
+    offset is ignored, and it is fitted up to its first value above
+    ceiling. A decaying swing gives a negative rate.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("time and swing must be equal finite 1-d arrays over rising time")
+    inside = (t >= start) & (t <= stop)
+    tw, vw = t[inside], v[inside]
+    slope = np.sign(np.diff(vw))
+    turns = np.nonzero(slope[1:] * slope[:-1] < 0)[0] + 1
+    if turns.size < 7:
+        raise MeasureError(f"{turns.size} extremes between start and stop, seven or more needed")
+    halves = np.abs(np.diff(vw[turns])) / 2
+    times = (tw[turns][1:] + tw[turns][:-1]) / 2
+    above = np.nonzero(halves > ceiling)[0]
+    if above.size:
+        halves, times = halves[:above[0]], times[:above[0]]
+    if halves.size < 6:
+        raise MeasureError(f"{halves.size} envelope points under the ceiling, six or more needed")
+    if np.any(halves <= 0):
+        raise MeasureError("envelope touches zero")
+    return float(np.polyfit(times, np.log(halves), 1)[0])
+
+
+def margin_from_growth(growth, frequency, passive_frequency, passive):
+    """Start-up margin from the small-signal growth rate of the swing.
+
+    passive is the differential admittance across the tank with the tail
+    off over passive_frequency. Near resonance the envelope grows at
+    (G_core - G) / (dB/domega), so the margin G_core / G is
+    1 + growth * (dB/domega) / G, both read at the oscillation frequency.
+    """
+    passive_frequency = np.asarray(passive_frequency, dtype=float)
+    passive = np.asarray(passive, dtype=complex)
+    if passive_frequency.ndim != 1 or passive.shape != passive_frequency.shape or passive.size < 3:
+        raise MeasureError("frequency and admittance must be equal 1-d arrays of three or more points")
+    if np.any(np.diff(passive_frequency) <= 0) or not np.all(np.isfinite(passive)):
+        raise MeasureError("frequency must rise and the admittance be finite")
+    if not passive_frequency[0] < frequency < passive_frequency[-1] or not np.isfinite(growth):
+        raise MeasureError("oscillation frequency outside the admittance sweep")
+    loss = np.interp(frequency, passive_frequency, passive.real)
+    slope = np.interp(frequency, passive_frequency, np.gradient(passive.imag, 2 * np.pi * passive_frequency))
+    if loss <= 0 or slope <= 0:
+        raise MeasureError("the passive tank has no loss or no rising susceptance there")
+    return float(1 + growth * slope / loss)
+
+
+def corner_frequency(frequency, gain):
+    """Frequency at which a low-pass magnitude first falls 3 dB under its first value.
+
+    Interpolated on log frequency and dB between the sweep points.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(gain, dtype=float))
+    if frequency.ndim != 1 or gain.shape != frequency.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain must be equal 1-d arrays of two or more points")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(gain)):
+        raise MeasureError("frequency must be positive and rise, and the gain finite")
+    if gain[0] <= 0:
+        raise MeasureError("no gain at the first frequency")
+    level = 20 * np.log10(np.maximum(gain, 1e-300) / gain[0])
+    below = np.nonzero(level <= -10 * np.log10(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the gain does not fall 3 dB inside the sweep")
+    i = below[0]
+    share = (-10 * np.log10(2) - level[i - 1]) / (level[i] - level[i - 1])
+    return float(10 ** (np.log10(frequency[i - 1]) + share * np.log10(frequency[i] / frequency[i - 1])))

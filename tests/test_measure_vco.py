@@ -196,3 +196,59 @@ def test_oxide_stress_refuses_a_missing_node():
         measure_vco.oxide_stress({"m": ("g", "d", "s")}, {"g": np.zeros(2), "d": np.zeros(2)})
     with pytest.raises(MeasureError):
         measure_vco.oxide_stress({}, {"g": np.zeros(2)})
+
+
+def test_growth_rate_of_known_envelopes_and_refusals():
+    t = np.linspace(0, 4e-9, 40001)
+    assert measure_vco.growth_rate(t, swing(t, 1e-3 * np.exp(2e9 * t)), 0.5e-9, 3.5e-9) == pytest.approx(2e9, rel=0.01)
+    assert measure_vco.growth_rate(t, swing(t, np.exp(-0.5e9 * t)), 0.5e-9, 3.5e-9) == pytest.approx(-0.5e9, rel=0.01)
+    # only the envelope under the ceiling counts, here until it saturates at 10 mV
+    clipped = swing(t, np.minimum(1e-3 * np.exp(2e9 * t), 10e-3))
+    assert measure_vco.growth_rate(t, clipped, 0.2e-9, 4e-9, 8e-3) == pytest.approx(2e9, rel=0.02)
+    with pytest.raises(MeasureError):
+        measure_vco.growth_rate(t, clipped, 0.2e-9, 4e-9, 1.1e-3)
+    # a steady offset larger than the swing is ignored
+    offset = 0.02 + swing(t, 1e-3 * np.exp(2e9 * t))
+    assert measure_vco.growth_rate(t, offset, 0.5e-9, 3.5e-9) == pytest.approx(2e9, rel=0.01)
+    with pytest.raises(MeasureError):
+        measure_vco.growth_rate(t, swing(t, 1.0), 0.5e-9, 0.9e-9)
+    broken = swing(t, 1.0)
+    broken[10] = np.inf
+    with pytest.raises(MeasureError):
+        measure_vco.growth_rate(t, broken, 0.5e-9, 3.5e-9)
+
+
+def test_margin_from_growth_of_a_known_tank():
+    frequency = np.linspace(3e9, 5e9, 2001)
+    capacitance = 1.6e-12
+    resonance = 1 / (2 * np.pi * np.sqrt(capacitance * 1e-9))
+    passive = tank(frequency, 4e-3, capacitance)
+    # a core of 10 mS against 4 mS of loss grows at 6 mS / 2C
+    growth = 6e-3 / (2 * capacitance)
+    assert measure_vco.margin_from_growth(growth, resonance, frequency, passive) == pytest.approx(2.5, rel=1e-3)
+    assert measure_vco.margin_from_growth(-growth / 3, resonance, frequency, passive) == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure_vco.margin_from_growth(growth, 6e9, frequency, passive)
+    with pytest.raises(MeasureError):
+        measure_vco.margin_from_growth(growth, resonance, frequency, tank(frequency, -4e-3, capacitance))
+
+
+def test_corner_frequency_of_one_and_two_poles():
+    frequency = np.logspace(6, 9.6, 73)
+    assert measure_vco.corner_frequency(frequency, np.abs(1 / (1 + 1j * frequency / 130e6))) == pytest.approx(
+        130e6, rel=0.01)
+    # two poles at 130 MHz fall 3 dB at 0.644 of it
+    two = np.abs(1 / (1 + 1j * frequency / 130e6) ** 2)
+    assert measure_vco.corner_frequency(frequency, two) == pytest.approx(0.6436 * 130e6, rel=0.01)
+
+
+def test_corner_frequency_refuses_a_flat_or_garbled_sweep():
+    frequency = np.logspace(6, 9, 61)
+    with pytest.raises(MeasureError):
+        measure_vco.corner_frequency(frequency, np.ones_like(frequency))
+    with pytest.raises(MeasureError):
+        measure_vco.corner_frequency(frequency[::-1], 1 / (1 + frequency / 1e8))
+    broken = 1 / (1 + frequency / 1e8)
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure_vco.corner_frequency(frequency, broken)
