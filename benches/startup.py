@@ -27,10 +27,10 @@ STEP = 1 / (50 * F_MAX)
 RAMP = 20e-9
 ENABLE = 30e-9
 EDGE = 100e-12
-# The run ends 0.7 us after en to stay near 10 minutes of one core. vmid is
-# judged up to 0.7 us and fb up to 0.57 us, since 16 counted cycles must
+# The run ends 0.5 us after en to stay under 12 minutes of one core. vmid is
+# judged up to 0.5 us and fb up to 0.37 us, since 16 counted cycles must
 # follow; a later start fails the bench although it might fit in 0.8 us.
-AFTER_ENABLE = 0.7e-6
+AFTER_ENABLE = 0.5e-6
 STOP = ENABLE + AFTER_ENABLE
 VMID_TOLERANCE = 0.01
 WAVES = ["fb", "tank", "vmid"]

@@ -240,3 +240,15 @@ Gate load on vctrl while disabled
    monitor loaded vctrl with 33 to 39 fF at slow. A transmission gate of
    L 0.5 µm now takes the input off vctrl and a pull-down parks the gate,
    which leaves 1.1 to 1.4 fF disabled and at most 18.8 fF enabled.
+
+Start-up
+--------
+
+A count of 33 while the divider ran correctly
+   The first start-up runs counted whole tank edges between fb edges and
+   read one cycle of 33 at tt about 150 ns after en, so fb_us came out as
+   0.173 µs. fb's period stayed at 8.89 ns throughout. The divider's delay
+   drifted while the bias settled and its edge passed a tank crossing, which
+   moves a whole-edge count by one with no cycle lost. The tank's phase is
+   now interpolated between its crossings and each count rounded, which gives
+   0.029 µs on the same waveform, while a swallowed cycle still reads 33.
