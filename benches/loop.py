@@ -11,7 +11,9 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tacsyn import measure, sim  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model as model_bench  # noqa: E402
+from tacsyn import measure, measure_model, model, sim  # noqa: E402
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
@@ -25,7 +27,7 @@ PRESET_ERROR = 200e-12
 TRIM = 32
 STEP = 5e-12
 FINE_STEP = 1.25e-12
-SETTLE_CYCLES = 56
+SETTLE_CYCLES = 48
 LAST_CYCLES = 16
 JITTER_CYCLES = 10
 RIPPLE_CORNER = 1e9
@@ -219,6 +221,15 @@ def find_preset(setup, behavioural):
     return band, vctrl, gain
 
 
+def relative_error(predicted, measured):
+    """|predicted - measured| / measured in percent; none at all when both are zero."""
+    if predicted == measured:
+        return 0.0
+    if measured == 0:
+        raise measure.MeasureError("the transistor figure is zero and the model's is not")
+    return abs(predicted - measured) / abs(measured) * 100
+
+
 def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step):
     """A free run for the feedback edges, then the loop closed on a reference
     that leads the next feedback edge by phase_error, for cycles reference cycles.
@@ -293,15 +304,25 @@ def main():
     ripple_stop = t[-1] - 10 / RIPPLE_CORNER
     ripple_mv = measure.ripple_above(t, waves["vctrl"], RIPPLE_CORNER, ripple_stop - 4 / F_REF,
                                      ripple_stop) * 1e3
-    final_error = measure.final_value(errors, LAST_CYCLES)
+    final_error = measure_model.final_error(errors, LAST_CYCLES)
     final_vctrl = float(np.mean(waves["vctrl"][clk]))
-    settling_ns = measure.settling_time(ref, errors, errors[0], final_error) * 1e9
-    overshoot_pct = measure.overshoot(errors, errors[0], final_error) * 100
+    settling = measure_model.settling_time(ref, errors, errors[0], final_error)
+    overshoot = measure_model.overshoot(errors, errors[0], final_error)
+
+    # the same step through the model, at this corner's blocks around the lock point
+    network = model_bench.vctrl_network(setup, band, final_vctrl)
+    sampled = model_bench.sampled_loop(setup, network, band, final_vctrl, TRIM, F_REF)
+    model_times, model_errors = model.phase_step(sampled, errors[0], SETTLE_CYCLES)
+    model_settling, model_overshoot = model.step_figures(sampled, errors[0], SETTLE_CYCLES)
 
     figures = {
         "error_ps": error_ps, "power_mw": power_mw, "count": count,
         "correction": correction, "duty_pct": duty_pct, "ripple_mv": ripple_mv,
-        "settling_ns": settling_ns, "overshoot_pct": overshoot_pct,
+        "settling_ns": settling * 1e9, "overshoot_pct": overshoot * 100,
+        "model_settling_ns": model_settling * 1e9, "model_overshoot_pct": model_overshoot * 100,
+        "settling_error_pct": relative_error(model_settling, settling),
+        "overshoot_error_pct": relative_error(model_overshoot, overshoot),
+        "model_bw_mhz": model.bandwidth(sampled) / 1e6, "model_pm_deg": model.phase_margin(sampled),
         "band": band, "preset_vctrl_v": vctrl, "gain_mhz_per_v": gain / 1e6,
         "preset_error_ps": errors[0] * 1e12, "final_error_ps": final_error * 1e12,
         "final_vctrl_v": final_vctrl,
@@ -321,10 +342,11 @@ def main():
         print(f"{name} = {value:.6g}")
 
     if args.plot:
-        plot(args.plot, t, waves["vctrl"], ref, errors, setup, behavioural)
+        plot(args.plot, t, waves["vctrl"], ref, errors, setup, behavioural,
+             ref[0] + model_times, model_errors)
 
 
-def plot(path, t, vctrl, ref, errors, setup, behavioural):
+def plot(path, t, vctrl, ref, errors, setup, behavioural, model_times, model_errors):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -335,7 +357,10 @@ def plot(path, t, vctrl, ref, errors, setup, behavioural):
     top.plot((bins[:-1] + 0.5e-9) * 1e9, means, linewidth=0.9, label="mean over 1 ns")
     top.legend(fontsize=7, loc="upper right")
     top.set_ylabel("vctrl (V)")
-    bottom.plot(ref * 1e9, errors * 1e12, ".-", markersize=3, linewidth=0.6)
+    bottom.plot(ref * 1e9, errors * 1e12, ".-", markersize=3, linewidth=0.6, label="transistors")
+    bottom.plot(model_times * 1e9, model_errors * 1e12, "-", linewidth=0.9,
+                label="sampled model, same corner's blocks")
+    bottom.legend(fontsize=7, loc="upper right")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")
     kind = f"stand-ins for {', '.join(sorted(behavioural))}" if behavioural else "transistors"

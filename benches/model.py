@@ -263,6 +263,37 @@ def pump_currents(setup, cases):
     return (up + dn) / 2
 
 
+def vctrl_network(setup, band, vctrl):
+    """Filter, other loads and the running varactor port at a band and control voltage."""
+    _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
+    port = vctrl_loads(setup, band)
+    c_running = running_port(setup, band, vctrl)
+
+    # what the running oscillator adds is varactor charge, behind the port's lag if it has one
+    c2 = c2_filter + port["other"] + port["c_direct"]
+    c_port = port["c_behind"]
+    extra = c_running - port["c_direct"] - port["c_behind"]
+    if port["lag"] > 0 and port["r_port"] > 0:
+        c_port += extra
+    else:
+        c2 += extra
+    if c2 <= 0 or c_port < 0:
+        raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
+    return dict(r=resistance, c1=c1, c2=c2, c2_filter=c2_filter, c_port=c_port,
+                c_running=c_running, port=port)
+
+
+def sampled_loop(setup, network, band, vctrl, trim, fref):
+    """The model at one band, control voltage and trim code, every figure measured here."""
+    delay = pfd_delay(setup)
+    gain = local_gain(setup, [(band, vctrl)])[0]
+    current = pump_currents(setup, [(trim, vctrl)])[0]
+    port = network["port"]
+    return model.Loop(icp=current, kvco=gain, r=network["r"], c1=network["c1"], c2=network["c2"],
+                      fref=fref, r_port=port["r_port"], c_port=network["c_port"],
+                      port_lag=port["lag"], delay=delay)
+
+
 def behaviour_corner(setup, measured):
     """The logic bench's parameter set from this corner's runs."""
     bias = measured["bias"]
@@ -318,24 +349,13 @@ def main():
     voltages = (bias["v_dn"], vmid, bias["v_up"])
     points = band_points(setup, voltages)
     chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
-    _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
     _, _, hold_r, _ = filter_bench.hold_resistance(setup)
     delay = pfd_delay(setup)
     nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
-    port = vctrl_loads(setup, nearest)
     lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
-    c_running = running_port(setup, nearest, lock_nearest)
-
-    # what the running oscillator adds is varactor charge, behind the port's lag if it has one
-    c2 = c2_filter + port["other"] + port["c_direct"]
-    c_port = port["c_behind"]
-    extra = c_running - port["c_direct"] - port["c_behind"]
-    if port["lag"] > 0 and port["r_port"] > 0:
-        c_port += extra
-    else:
-        c2 += extra
-    if c2 <= 0 or c_port < 0:
-        raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
+    network = vctrl_network(setup, nearest, lock_nearest)
+    resistance, c1, c2, c_port = (network[name] for name in ("r", "c1", "c2", "c_port"))
+    c2_filter, c_running, port = network["c2_filter"], network["c_running"], network["port"]
 
     # cold start of the logic at this corner's parameters
     lag_r = port["lag"] / c_port if port["lag"] > 0 and c_port > 0 else port["r_port"]

@@ -173,33 +173,3 @@ def ripple_above(t, v, corner, start, stop, step=2e-12):
     high = high[(grid >= start) & (grid <= stop)]
     return float(high.max() - high.min())
 
-
-def final_value(values, last):
-    values = np.asarray(values, dtype=float)
-    if values.size < last or last < 1 or not np.all(np.isfinite(values)):
-        raise MeasureError(f"fewer than {last} finite values")
-    return float(values[-last:].mean())
-
-
-def settling_time(times, errors, step, final, band=0.1):
-    """Time after times[0] from which errors stay within band * |step| of final."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.shape != errors.shape or times.size < 2 or step == 0:
-        raise MeasureError("settling needs equal arrays of two or more values and a step")
-    outside = np.nonzero(np.abs(errors - final) > band * abs(step))[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == errors.size - 1:
-        raise MeasureError("the last value is still outside the settling band")
-    return float(times[outside[-1] + 1] - times[0])
-
-
-def overshoot(errors, step, final):
-    """Largest excursion past final, against the step's direction, over |step - final|."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 or step == final:
-        raise MeasureError("overshoot needs two or more values and a step")
-    direction = np.sign(step - final)
-    past = direction * (final - errors)
-    return float(max(past.max(), 0.0) / abs(step - final))
