@@ -32,6 +32,10 @@ LAST_CYCLES = 16
 JITTER_CYCLES = 10
 RIPPLE_CORNER = 1e9
 PREP_TIME = 40e-9
+RELEASE_AHEAD = 1e-9
+# the held oscillator settles to 0.1 MHz within about 12 ns of its kick
+FREE_START = 12e-9
+FREE_STOP = 20e-9
 # a transient operating point, ngspice's last resort, runs 10 us by default;
 # bounded here so that an unsolved operating point fails in seconds
 OPTRAN = "optran 1 1 1 10p 2n 0"
@@ -92,6 +96,14 @@ def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, gue
         half = 0.5 / F_REF
         reference = (f"vref ref_src 0 pulse(0 {vdd} {ref_delay - 25e-12:.6e} 50p 50p "
                      f"{half - 50e-12:.6e} {1 / F_REF:.6e})\n")
+    # the bench holds vctrl and the C1 node at the preset until just before
+    # enable, so the varactor's charge as the tank starts does not move them
+    release = stop + 1e-9 if enable is None else enable - RELEASE_AHEAD
+    fixture = (f"vpreset preset 0 {vctrl:.4f}\n"
+               f"vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)\n"
+               "shold_vctrl xtop.vctrl preset release 0 preset_hold\n"
+               "shold_c1 xtop.xfilter.zero preset release 0 preset_hold\n"
+               ".model preset_hold sw vt=0.5 vh=0 ron=1 roff=1e12\n")
     if enable is None:
         pfd_en = "vpfd_en pfd_en 0 0\n"
     else:
@@ -109,7 +121,7 @@ vhold_ctrl hold_ctrl 0 0
 vhold_c1 hold_c1 0 0
 vforce_up force_up 0 0
 vforce_dn force_dn 0 0
-{bits(band, 4, "band", vdd)}{bits(TRIM, 6, "trim", vdd)}{pfd_en}{reference}rsource ref_src ref_in 50
+{bits(band, 4, "band", vdd)}{bits(TRIM, 6, "trim", vdd)}{pfd_en}{fixture}{reference}rsource ref_src ref_in 50
 xtop ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic mon_en vctrl_mon supply 0 tacsyn_top
 vmon_en mon_en 0 0
@@ -195,8 +207,8 @@ def find_preset(setup, behavioural):
     found = {}
 
     def free_run(band, vctrl):
-        waves = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, 12e-9)
-        return oscillator(waves, 6e-9)
+        waves = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, FREE_STOP)
+        return oscillator(waves, FREE_START)
 
     band, low, high = 8, 0, 15
     for _ in range(4):
@@ -218,6 +230,7 @@ def find_preset(setup, behavioural):
     if gain <= 0:
         raise measure.MeasureError(f"oscillator gain {gain:.3e} Hz/V is not positive")
     vctrl = vmid + (F_OUT - found[band]) / gain
+    vctrl += (F_OUT - free_run(band, vctrl)) / gain
     return band, vctrl, gain
 
 
