@@ -33,7 +33,8 @@ JITTER_CYCLES = 10
 RIPPLE_CORNER = 1e9
 PREP_TIME = 40e-9
 RELEASE_AHEAD = 1e-9
-# the held oscillator settles to 0.1 MHz within about 12 ns of its kick
+# the held oscillator at tt moved 2.8 MHz from 5 to 15 ns after its kick and
+# 0.1 MHz from 15 to 25 ns
 FREE_START = 12e-9
 FREE_STOP = 20e-9
 # a transient operating point, ngspice's last resort, runs 10 us by default;
