@@ -149,58 +149,64 @@ C`` gives the same figures.
      - fast
    * - bw_mhz
      - 3 to 5
+     - 3.79
+     - 3.83
+     - 3.68
      - 3.70
-     - 3.81
-     - 3.76
-     - 3.62
    * - pm_deg
      - at least 55
-     - 60.3
-     - 58.7
-     - 60.5
-     - 60.1
+     - 59.4
+     - 57.7
+     - 59.5
+     - 59.5
+   * - peaking_db
+     -
+     - 1.53
+     - 1.28
+     - 1.32
+     - 1.29
    * - lock_us
      - at most 20
-     - 17.77
+     - 17.74
      - 18.19
      - 18.16
-     - 17.77
+     - 17.74
    * - delta, trim at 125 MHz
      -
+     - 35, 30
+     - 35, 30
+     - 35, 30
      - 33, 32
-     - 34, 31
-     - 33, 32
-     - 32, 33
    * - vctrl_low_margin_v
      -
-     - 0.32
-     - 0.30
-     - 0.37
-     - 0.37
+     - 0.35
+     - 0.33
+     - 0.42
+     - 0.40
    * - vctrl_high_margin_v
      -
-     - 0.55
-     - 0.28
-     - 0.28
-     - 0.47
+     - 0.52
+     - 0.26
+     - 0.25
+     - 0.44
    * - C2 on vctrl (pF)
      -
-     - 0.66
+     - 0.67
      - 0.72
      - 0.72
-     - 0.62
+     - 0.63
    * - capacitance behind the port (pF)
      -
-     - 1.01
-     - 1.09
-     - 0.94
-     - 0.88
+     - 1.12
+     - 1.21
+     - 1.06
+     - 0.97
    * - port lag (ns)
      -
-     - 1.31
-     - 1.71
+     - 1.16
      - 1.50
-     - 1.02
+     - 1.33
+     - 0.89
    * - hold_from_rail_us
      -
      - 0.23
@@ -209,16 +215,17 @@ C`` gives the same figures.
      - 0.20
    * - CPU (s)
      -
-     - 103
-     - 106
-     - 96
-     - 142
+     - 80
+     - 78
+     - 95
+     - 138
 
-The plan's C1 of 25 pF keeps a margin of 58.7° or more, so C1 was not
-enlarged. The bandwidth runs from 3.62 MHz (fast, 122 MHz) to 4.18 MHz
-(cold, 128 MHz) over the corners and reference frequencies, and a Ctrim of
-about 1090 would centre it on 4 MHz. The integrated jitter (jitter_ps) is
-not estimated yet.
+The bandwidth runs from 3.68 MHz (cold, 122 MHz) to 4.21 MHz (cold,
+128 MHz) over the corners and reference frequencies, centred within 2% of
+4 MHz. The margin is least at slow and 128 MHz. There the port's lag and
+the C2 pole cost more than the zero gives back, so a C1 20% larger would
+add only 1.3° (model at the slow figures), and the plan's C1 of 25 pF was
+kept. The integrated jitter (jitter_ps) is not estimated yet.
 
 Planted fault
 -------------
