@@ -425,6 +425,8 @@ def main():
         "vctrl_other_pf": port["other"] * 1e12,
         "pfd_delay_ps": delay * 1e12,
         "iunit_ua": bias["iunit"] * 1e6,
+        "force_up_ua": (bias["v_up"] - vmid) / (resistance + hold_r) * 1e6,
+        "force_dn_ua": (vmid - bias["v_dn"]) / (resistance + hold_r) * 1e6,
         "vmid_source_ua": bias["vmid_source"] * 1e6,
         "vmid_sink_ua": bias["vmid_sink"] * 1e6,
         "hold_from_rail_us": hold_us,

@@ -126,6 +126,8 @@ for the logic bench.
      - gain count and trim code at 125 MHz
    * - vctrl_low_margin_v, vctrl_high_margin_v
      - least distance of the lock point from each end of the control window
+   * - force_up_ua, force_dn_ua
+     - the four force units' current, from the forced swing over R and the hold
    * - hold_from_rail_us
      - longer hold_time from either rail
 
