@@ -74,9 +74,10 @@ Each row is from one run of the block's bench at tt
      - Figures
      - Current
    * - VCO core (vco)
-     - 16 bands from 3.560 to 4.440 GHz, step 50.4 MHz near 4 GHz, gain
-       181.2 MHz/V, vctrl port 599 fF, start-up margin 4.21
-     - 4.93 mA
+     - 16 bands from 3.543 to 4.375 GHz, step 48.7 MHz near 4 GHz, gain
+       192.9 MHz/V, vctrl port 1115 fF, start-up margin 4.81 balanced and
+       1.46 latched
+     - 4.89 mA
    * - VCO buffer (vcobuf)
      - 0.41 V swing each side for a 0.3 V tank, 0.66 V for 1.2 V; input
        22.7 fF each side
@@ -112,13 +113,174 @@ Each row is from one run of the block's bench at tt
        down with the real pump
      -
 
+VCO
+---
+
+The oscillator is the gm-enhanced differential Colpitts core (gm-enhanced
+differential Colpitts VCO, section III) on a centre-tapped coil of 2 × 1.0 nH
+and Q 10, whose tap is at vdd. A binary bank of MIM pairs with switches of 16
+to 128 µm sets sixteen bands, and five groups of inversion-mode varactors
+tune within a band. The varactor channels are fed from vctrl through
+1.06 kΩ with 0.5 pF to vdd inside the block, which keeps their 4 and 8 GHz
+current off the loop filter. The vctrl port therefore presents about 1.1 pF
+at low frequency, and the loop filter's C2 must count it.
+
+Each column is from one run of ``python3 benches/vco.py --corner C`` on the
+schematic. The drift is taken at the band and control voltage that meet
+4.0 GHz at the corner's own temperature, with the process and supply of the
+corner at -40 and 125 °C. Pushing and the supply sideband are taken at the same
+point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - lowest frequency in the window (GHz)
+     - 3.543
+     - 3.391
+     - 3.395
+     - 3.706
+   * - highest frequency in the window (GHz)
+     - 4.375
+     - 4.210
+     - 4.237
+     - 4.548
+   * - least overlap of adjacent bands (step)
+     - 2.17
+     - 1.69
+     - 1.79
+     - 2.61
+   * - gain at vmid near 4 GHz (MHz/V)
+     - 192.9
+     - 203.8
+     - 213.0
+     - 172.2
+   * - band step near 4 GHz (MHz)
+     - 48.7
+     - 55.2
+     - 53.7
+     - 41.8
+   * - band and vctrl at 4.0 GHz
+     - 5, 0.820 V
+     - 2, 0.783 V
+     - 3, 0.957 V
+     - 9, 0.943 V
+   * - drift from -40 to 125 °C (MHz)
+     - 16.5
+     - 21.3
+     - 22.4
+     - 12.9
+   * - steady supply pushing (MHz/V)
+     - -138.0
+     - -143.4
+     - -164.5
+     - -134.4
+   * - supply pushing at 125 MHz, magnitude (MHz/V)
+     - 122.1
+     - 94.2
+     - 144.7
+     - 144.5
+   * - sideband from 10 mV of supply ripple at 125 MHz (dBc)
+     - -46.2
+     - -48.5
+     - -44.7
+     - -44.8
+   * - start-up margin at the balanced operating point
+     - 4.81
+     - 2.90
+     - 3.82
+     - 6.82
+   * - start-up margin from the latched state
+     - 1.46
+     - 1.12
+     - 1.45
+     - 1.81
+   * - vctrl port capacitance at vmid (fF)
+     - 1115
+     - 1207
+     - 1156
+     - 1036
+   * - port filter pole at vmid (MHz)
+     - 136
+     - 105
+     - 118
+     - 176
+   * - core current at vmid (mA)
+     - 4.89
+     - 4.85
+     - 4.78
+     - 4.93
+   * - bench CPU time (s)
+     - 134
+     - 138
+     - 184
+     - 291
+
+The supply sideband comes from a transient in which the core's supply carries
+10 mV of ripple at 125 MHz, compared with an equal core without it. The loop
+corrects pushing only within its bandwidth, and at 125 MHz the varactor gates
+follow the tank's common mode, which the coil holds at vdd. The port filter's
+capacitor therefore goes to vdd, so that the varactor channels follow the
+gates, and the ladder taps are decoupled to vss. The supply_spur row holds the
+sideband to -42 dBc at every corner.
+
+Start-up margin
+~~~~~~~~~~~~~~~
+
+The start-up margin is the core's negative conductance over the tank's loss at
+the small-signal resonance. At the balanced operating point it comes from two
+AC runs with the tail on and off. The tail pair can also rest latched, with one
+source node near vdd and that side off, a state that ngspice does not find as
+an operating point. From that state the margin comes from the growth of a
+2 mV kick in a transient, over the loss and susceptance slope of the passive
+tank. Run once from the balanced point of band 15 at tt, that transient
+method read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
+start runs at the bottom of the window only, where the balanced margin is
+least at every corner. The worst case is band 15 at the bottom of the window
+at every corner, and from the latched state at slow its margin is 1.12.
+
+Gate oxide voltage
+~~~~~~~~~~~~~~~~~~
+
+The tank swings about vdd, so the devices on it see more than vdd across their
+gate oxide. The bench takes the largest gate-source or gate-drain voltage over
+every band at both window ends and vmid. Every transistor in the block is a
+1.8 V device (nfet_01v8 or nfet_01v8_lvt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - tt
+     - fast
+     - Worst at fast
+   * - core (xm1 to xm4, tail mirror)
+     - 1.70 V
+     - 1.78 V
+     - gate-source of xm3, band 0, vctrl 1.43 V
+   * - varactors
+     - 1.87 V
+     - 1.98 V
+     - gate-source of xvar4_p, band 0, vctrl 0.45 V
+   * - bank switches
+     - 2.50 V
+     - 2.65 V
+     - gate-drain of xsw1, band 0, vctrl 1.43 V
+
+The core stays within the 1.8 V rating at every corner. The varactors exceed
+it by up to 0.18 V and the open bank switches by up to 0.85 V, at tt as well
+as at fast. This is open.
+
 Start-up margin and output duty
 -------------------------------
 
-The Colpitts core's start-up margin is its negative conductance over the
-tank's loss at the small-signal resonance, taken from two AC runs with the
-tail on and off. At the slow corner its worst band gives 2.52 (vco bench at
-slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
+The Colpitts core's start-up margin is described under VCO. At the slow
+corner its worst band gives 2.90 at the balanced operating point and 1.12
+from the latched state (vco bench at slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
 50 fF is 51.3% at tt, 50.6% at slow and 51.4% at fast in the loop bench. In
 the designer's first runs, before the benches ran in ngspice's
 HSPICE-compatible mode, the divider bench read 39.3% at slow and cold and

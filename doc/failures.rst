@@ -69,9 +69,9 @@ Bank switch loss at slow
    the window at slow fell from 0.89 V at 10 ns to 0.70 V at 20 ns and 0.57 V
    at 55 ns, because the closed switches dominate the tank's loss there. The
    bench then read the swing after 9 ns only and passed it. Every switch was
-   doubled (16, 32, 64 and 128 µm) and the bench now fails a case whose swing
-   over the last nanosecond of a 24 ns run is under 0.85 of its swing at
-   12 ns.
+   doubled (16, 32, 64 and 128 µm), after which band 15 swings 1.53 V at 8 ns
+   and 1.46 V at 16 ns at slow. The bench now fails a case whose swing over the
+   last nanosecond of a 16 ns run is under 0.85 of its swing at 8 ns.
 
 Latched tail pair
    The tail pair has a second resting state with one source node near vdd and

@@ -62,24 +62,28 @@ cwire_tank_p tank_p vss 15f $ wire load, bank and varactor bus
 cwire_tank_n tank_n vss 15f $ wire load, bank and varactor bus
 
 * varactor bias ladder
-* The five varactor groups are biased from 0.42 vdd up to vdd so that their
-* transitions overlap, which keeps the summed slope within 6% over vmid +/- 0.36 V.
-xrl0n vdd vtap3 vss sky130_fd_pr__res_generic_nd w=0.5 l=60
+* The five varactor groups are biased from about 0.4 vdd up to vdd so that
+* their transitions overlap and the summed slope stays nearly flat.
+* The upper three resistors are n-diffusion. Against the poly below, their
+* positive temperature coefficient lowers the taps as the varactors'
+* threshold falls, which takes about 4.5 MHz off the drift at slow.
+xrl0 vdd vtap3 vss sky130_fd_pr__res_generic_nd w=0.5 l=60
 xrl1 vtap3 vtap2 vss sky130_fd_pr__res_generic_nd w=0.5 l=94
 xrl2 vtap2 vtap1 vss sky130_fd_pr__res_generic_nd w=0.5 l=94
 xrl3 vtap1 vtap0 vss sky130_fd_pr__res_high_po w=0.35 l=24
 xrl4 vtap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=63
-xcl0 vtap0 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+xcl0 vtap0 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, keeps supply ripple off the taps
 xcl1 vtap1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xcl2 vtap2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xcl3 vtap3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * varactor port filter
 * The varactor channels carry 4 and 8 GHz current, which xrt and xct keep
-* off the loop filter. The pole sits near 130 MHz, over 20 times the loop
-* bandwidth.
+* off the loop filter. The pole is 105 MHz at slow, over 20 times the loop
+* bandwidth. xct goes to vdd because at the reference frequency the
+* varactor gates follow the tank's common mode, which the coil holds at vdd.
 xrt vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ 1.06 kohm at tt
-xct vtune vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+xct vtune vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, the loop filter's C2 counts it
 
 * inversion-mode varactors, source and drain on vtune so that a higher vctrl lowers the capacitance
 xcc0_p tank_p vg0_p sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 321 fF
