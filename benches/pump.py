@@ -17,6 +17,9 @@ SWEEP_POINTS = 8
 
 PERIOD = 8e-9
 START = 2e-9
+# the detector is held in reset through the operating point, whose flip-flops could
+# otherwise settle set
+ENABLE = 1e-9
 HOLD_CYCLES = 1
 SETTLE_CYCLES = 2
 CYCLES = 2
@@ -109,7 +112,8 @@ vfb fb_src 0 pulse({vdd} 0 {START} 50p 50p {width} {PERIOD})
 rfb fb_src fb_in 50
 xfb_n fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_p fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfd ref fb vdd up upb dn dnb vdd 0 tacsyn_pfd
+ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
 xpump up upb dn dnb {trim_pins} 0 0 out iunit vdd_pump 0 tacsyn_pump
 iunit 0 iunit {IUNIT}
 vsense out vctrl 0

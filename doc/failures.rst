@@ -146,6 +146,47 @@ Static phase error from the steering switches
    (NMOS 1.25 µm, PMOS 1.65 µm), which gives -4.6 to +3.8 ps at tt, slow and
    fast but +24.7 ps at slow and cold, where the skew overcorrects.
 
+Static phase error without a skewed driver
+   The skewed upb driver gave way to drive nets made alike: up and dn each
+   come from their flip-flop output through four inverters, upb and dnb
+   through a pass gate and three inverters, tapered 0.65, 1.5, 3 and 6 µm.
+   The pump bench now reads the error at vmid and at both ends of the
+   window. Each attempt below is the schematic without mismatch at cold
+   (mid, low, high) unless a sample is named.
+
+   1. The upb driver made equal to dnb on the old pump gave -0.2, -41.4 and
+      +3.0 ps. The arrays' drain capacitance sits on the steering pairs'
+      common nodes, which settle over nanoseconds, so the balance moves with
+      vctrl.
+   2. Cascodes between the arrays and the steering pairs, lvt pairs of equal
+      gate area (W 16 µm, L 0.35 µm, both types) and 2.5/5 µm final drivers
+      gave -25, -13 and -47 ps. With ideal 40 ps ramps the pump alone read
+      -6 ps, but dn and dnb rose and fell in 74 to 78 ps against 46 to 49 ps
+      on up and upb. Loading every drive net with one gate of each type
+      matched the pairs' crossings within 1.5 ps but slowed the edges to
+      100 to 120 ps, and the error grew to -54, -93 and +11 ps.
+   3. Kept: the cascoded pump with an lvt PMOS pair of 16 µm by 0.35 µm, a
+      regular NMOS pair of 8 µm by 0.15 µm and the tapered drivers above. It
+      reads -15.7, -10.7 and -24.8 ps (24.75 ps worst) at cold, 17.5 ps at
+      slow, 13.5 ps at tt and 9.0 ps at fast. Three mismatch samples at cold
+      read 34.2 to 37.5 ps at the top of the window, over the 25 ps limit.
+      With ideal 25 ps ramps in the same deck the pump reads -2.7 ps at vmid,
+      and the pairs' crossings under the real drivers differ by only 0.7 ps
+      in width, so about 13 ps comes from the shape of the driven edges
+      around the switches' thresholds and is not yet understood.
+
+   5 fF on any one drive net now moves the error by at most 1.3 ps at cold.
+   The cascode of the PMOS array has little headroom at the top of the window
+   with twice the current, so trim 63 gives 420.6 µA up against 478.1 µA
+   down at cold (474.9 and 485.1 µA before).
+
+Detector set at the operating point
+   Under mismatch the DC operating point could settle with the reference
+   flip-flop set, so UP steered into out and the dummy buffer railed to
+   0.03 V. It took tens of nanoseconds to recover and the pump bench read
+   -434 ps at cold, sample 1. The bench holds en low through the operating
+   point and the first nanosecond.
+
 Mismatch of multiplied devices
    With m= alone the kit draws one mismatch sample for the whole instance,
    because it scales by 1/sqrt(l·w·mult), and a 20-seed run read 9.6%
