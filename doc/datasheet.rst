@@ -146,8 +146,10 @@ margin. en rises 10 ns later. fb counts correctly from the first of 16
 feedback cycles that each hold 32 tank cycles, counted from the tank's
 differential zero crossings with the phase interpolated between them. vmid
 has settled when it last enters 1% of the bias block's own operating point.
-The run ends 0.85 µs after en, with steps of 5 ps (53 to 58 points a tank
-cycle).
+The run ends 0.5 µs after en with steps of 5 ps, at least 50 points a tank
+cycle. It therefore judges vmid up to 0.5 µs and fb up to 0.37 µs, because
+16 counted cycles must follow, and a later start fails the bench even where
+it would fit the 0.8 µs enable step.
 
 STARTUP_TABLE
 
