@@ -35,6 +35,8 @@ VCO_START = 0.5e-6
 
 PFD_CYCLES = 2
 PFD_LAG = 1e-9
+# bands measured at the swing's ends: those within this many steps of the targets
+SEARCH_STEPS = 1.5
 LOCAL_DELTA = 0.05
 PORT_STEP = 0.02
 PORT_START = 8e-9
@@ -104,10 +106,24 @@ def vmid_drive(setup):
 
 
 def band_points(setup, voltages):
-    """Every band at each control voltage, one transient."""
-    cases = [(band, v) for v in voltages for band in range(BANDS)]
-    results, _ = vco_bench.run_tran(setup, "bands", cases, VCO_STOP)
-    return np.array([result[0] for result in results]).reshape(len(voltages), BANDS)
+    """Every band at vmid, then the bands that a search can end on at the forced swing's ends.
+
+    Rows are the voltages; a band left out is NaN.
+    """
+    low, mid, high = voltages
+    results, _ = vco_bench.run_tran(setup, "bands_mid", [(band, mid) for band in range(BANDS)],
+                                    VCO_STOP)
+    at_mid = np.array([result[0] for result in results])
+    step = np.median(measure_vco.band_steps(at_mid))
+    reach = (RATIO * REFERENCES[0] - SEARCH_STEPS * step, RATIO * REFERENCES[-1] + SEARCH_STEPS * step)
+    candidates = [band for band in range(BANDS) if reach[0] <= at_mid[band] <= reach[1]]
+    cases = [(band, v) for v in (low, high) for band in candidates]
+    results, _ = vco_bench.run_tran(setup, "bands_swing", cases, VCO_STOP)
+    points = np.full((3, BANDS), np.nan)
+    points[1] = at_mid
+    swing = np.array([result[0] for result in results]).reshape(2, len(candidates))
+    points[0, candidates], points[2, candidates] = swing
+    return points
 
 
 def local_gain(setup, points):
@@ -141,7 +157,10 @@ def running_port(setup, band, vctrl):
     # the source current flows into its positive node, so the port draws its negative
     charge = {name: -measure.mean_power(t, wave[name], 1.0) * (t[-1] - t[0])
               for name in ("low", "high")}
-    return (charge["high"] - charge["low"]) / (2 * PORT_STEP)
+    capacitance = (charge["high"] - charge["low"]) / (2 * PORT_STEP)
+    if capacitance <= 0:
+        raise measure.MeasureError(f"the running port took {capacitance:.3g} F")
+    return capacitance
 
 
 def top_wire_lines(node):
@@ -244,6 +263,37 @@ def pump_currents(setup, cases):
     return (up + dn) / 2
 
 
+def vctrl_network(setup, band, vctrl):
+    """Filter, other loads and the running varactor port at a band and control voltage."""
+    _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
+    port = vctrl_loads(setup, band)
+    c_running = running_port(setup, band, vctrl)
+
+    # what the running oscillator adds is varactor charge, behind the port's lag if it has one
+    c2 = c2_filter + port["other"] + port["c_direct"]
+    c_port = port["c_behind"]
+    extra = c_running - port["c_direct"] - port["c_behind"]
+    if port["lag"] > 0 and port["r_port"] > 0:
+        c_port += extra
+    else:
+        c2 += extra
+    if c2 <= 0 or c_port < 0:
+        raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
+    return dict(r=resistance, c1=c1, c2=c2, c2_filter=c2_filter, c_port=c_port,
+                c_running=c_running, port=port)
+
+
+def sampled_loop(setup, network, band, vctrl, trim, fref):
+    """The model at one band, control voltage and trim code, every figure measured here."""
+    delay = pfd_delay(setup)
+    gain = local_gain(setup, [(band, vctrl)])[0]
+    current = pump_currents(setup, [(trim, vctrl)])[0]
+    port = network["port"]
+    return model.Loop(icp=current, kvco=gain, r=network["r"], c1=network["c1"], c2=network["c2"],
+                      fref=fref, r_port=port["r_port"], c_port=network["c_port"],
+                      port_lag=port["lag"], delay=delay)
+
+
 def behaviour_corner(setup, measured):
     """The logic bench's parameter set from this corner's runs."""
     bias = measured["bias"]
@@ -255,7 +305,7 @@ def behaviour_corner(setup, measured):
         name=setup.corner,
         run=f"benches/model.py at {setup.corner}, schematic transistor blocks",
         band_hz=[float(f) for f in measured["points"][1]],
-        gain_hz_per_v=[float(k) for k in measured["chord"]],
+        gain_hz_per_v=[float(k) for k in measure_model.fill_nearest(measured["chord"])],
         vmid=bias["vmid"], window_low=measured["window"][0], window_high=measured["window"][1],
         i_unit=unit, r=measured["r"], c1=measured["c1"], c2=measured["c2"],
         port_r=measured["behaviour_port_r"], port_c=measured["behaviour_port_c"],
@@ -264,13 +314,19 @@ def behaviour_corner(setup, measured):
 
 
 def cold_starts(setup, corner):
-    """The logic in Icarus around the corner's loop, once at each reference frequency."""
+    """The logic in Icarus around the corner's loop, once at each reference frequency.
+
+    A start that never locks is given the whole run it had, which the
+    row's limit refuses.
+    """
     results = []
     for fref in REFERENCES:
         folder = setup.folder / "cosim" / f"ref_{fref / 1e6:g}"
         result = cosim.cold_start(corner, fref, cosim.CTRIM, folder)
         if result["lock_us"] is None:
-            raise measure.MeasureError(f"no lock at {fref / 1e6:g} MHz within the cold start's cycles")
+            result["lock_us"] = cosim.COLD_START_CYCLES / fref * 1e6
+            print(f"# no lock at {fref / 1e6:g} MHz within {cosim.COLD_START_CYCLES} reference "
+                  "cycles", file=sys.stderr)
         results.append(result)
     return results
 
@@ -293,24 +349,13 @@ def main():
     voltages = (bias["v_dn"], vmid, bias["v_up"])
     points = band_points(setup, voltages)
     chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
-    _, (resistance, c1, c2_filter) = filter_bench.small_signal(setup)
     _, _, hold_r, _ = filter_bench.hold_resistance(setup)
     delay = pfd_delay(setup)
     nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
-    port = vctrl_loads(setup, nearest)
     lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
-    c_running = running_port(setup, nearest, lock_nearest)
-
-    # what the running oscillator adds is varactor charge, behind the port's lag if it has one
-    c2 = c2_filter + port["other"] + port["c_direct"]
-    c_port = port["c_behind"]
-    extra = c_running - port["c_direct"] - port["c_behind"]
-    if port["lag"] > 0 and port["r_port"] > 0:
-        c_port += extra
-    else:
-        c2 += extra
-    if c2 <= 0 or c_port < 0:
-        raise measure.MeasureError(f"vctrl loads of {c2:.3g} F and {c_port:.3g} F behind the port")
+    network = vctrl_network(setup, nearest, lock_nearest)
+    resistance, c1, c2, c_port = (network[name] for name in ("r", "c1", "c2", "c_port"))
+    c2_filter, c_running, port = network["c2_filter"], network["c_running"], network["port"]
 
     # cold start of the logic at this corner's parameters
     lag_r = port["lag"] / c_port if port["lag"] > 0 and c_port > 0 else port["r_port"]
@@ -324,17 +369,28 @@ def main():
     cases = []
     for fref, start in zip(REFERENCES, starts):
         target = RATIO * fref
+        if not np.all(np.isfinite(points[:, start["band"]])):
+            raise measure.MeasureError(f"the search ended on band {start['band']}, which was "
+                                       "not measured at the swing's ends")
         lock = measure_vco.lock_point(voltages, points[:, start["band"]], target)
-        cases.append(dict(fref=fref, band=start["band"], delta=start["delta"], trim=start["trim"],
-                          lock=lock, lock_us=start["lock_us"],
-                          own_delta=measure_model.gain_count(points[2, start["band"]],
-                                                             points[0, start["band"]], fref, RATIO)))
+        # the count that the transistors' forced swing gives, which the event-level
+        # loop can miss where the swing leaves the control window
+        delta = measure_model.gain_count(points[2, start["band"]], points[0, start["band"]],
+                                         fref, RATIO)
+        if abs(delta - start["delta"]) > 1:
+            print(f"# {fref / 1e6:g} MHz: the logic counted {start['delta']} on the event-level "
+                  f"loop, the transistors' swing gives {delta}", file=sys.stderr)
+        cases.append(dict(fref=fref, band=start["band"], delta=delta,
+                          trim=cosim.expected_trim(delta, cosim.CTRIM), lock=lock,
+                          lock_us=start["lock_us"], logic_delta=start["delta"],
+                          logic_trim=start["trim"]))
     gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
     currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
-        case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop), kvco=gain, icp=current)
+        case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop),
+                    peaking=model.peaking(loop), kvco=gain, icp=current)
 
     hold_c = c1 + c2 + c_port
     # from ground the amplifier sources, from vdd it sinks
@@ -345,13 +401,14 @@ def main():
         print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
     for case in cases:
         print(f"# {case['fref'] / 1e6:.0f} MHz: band {case['band']}, delta {case['delta']} "
-              f"(transistor points {case['own_delta']}), trim {case['trim']}, "
+              f"(logic {case['logic_delta']}), trim {case['trim']} (logic {case['logic_trim']}), "
               f"lock {case['lock']:.3f} V in {case['lock_us']:.2f} us, "
               f"K {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA, "
               f"bw {case['bw'] / 1e6:.3f} MHz, pm {case['pm']:.2f} deg")
     figures = {
         "bw_mhz": measure.farthest([c["bw"] for c in cases], 4e6) / 1e6,
         "pm_deg": min(c["pm"] for c in cases),
+        "peaking_db": max(c["peaking"] for c in cases),
         "lock_us": max(c["lock_us"] for c in cases),
         "delta": cases[1]["delta"],
         "trim": cases[1]["trim"],
@@ -381,8 +438,9 @@ def main():
         path = sim.ROOT / "tests" / "cases" / f"corner_{args.corner}.toml"
         path.write_text(behaviour.corner_text(corner, comment=(
             f"Measured on the schematic by `python3 benches/model.py --corner {args.corner} "
-            "--write-case`,\nwhich wrote this file; vco_start is the plan's figure, not measured "
-            "here.")))
+            "--write-case`,\nwhich wrote this file. vco_start is the plan's figure, not measured "
+            "here, and\nbands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest "
+            "measured band's gain.")))
 
 
 if __name__ == "__main__":

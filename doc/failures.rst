@@ -34,6 +34,35 @@ Unit current loop ringing
    A step test showed 25% overshoot. The compensation capacitor was raised
    from 0.8 pF to 1.6 pF.
 
+CML tails from the constant-gm cell
+   The constant-gm outputs follow mobility and gave 66 µA at ss, 1.71 V and
+   -40 °C, where the first transistor loop lost clk_out. The four CML outputs
+   now come from a V/R reference, (vdd/4)/Rcml with Rcml an 18 kΩ
+   res_high_po, so every CML swing is a fixed share of vdd. The bias bench
+   reads 100.8 µA at tt, 85.1 µA at cold, 80.2 µA at slow and 127.1 µA at fast.
+
+CML reference slew after enable
+   The first V/R loop drove the mirror gates (about 6 pF) from an amplifier
+   with one 6.25 µA tail, and the CML currents took 0.44 µs at tt and
+   0.76 µs at cold to come within 2% of their final value after en rose. The
+   amplifier now drives a follower into Rcml and the mirror gate sits on a
+   diode, which brought the same figure to 50 to 105 ns.
+
+vmid settling after enable
+   One 6.25 µA unit into an 8 pF Miller capacitor slewed at about 0.8 V/µs.
+   With the C1 node and vctrl held, vmid took 1.25 µs at tt to settle within
+   1% after en rose, and had not settled 2 µs after en at cold. The first
+   stage now runs on four units through 8 kΩ of source degeneration into
+   3 pF, which slews four times faster at about the old bandwidth. The
+   degeneration doubled the output resistance to 30 to 60 Ω. Load devices of
+   L 2 µm instead of 1 µm brought it back to 15 to 30 Ω.
+
+Ringing of mirror currents in the start-up runs
+   The bias bench read a restart time of 0.94 µs at cold, where the mirror
+   currents were steady. The trapezoidal method left a point-to-point
+   oscillation of ±5 µA on the sensed currents after the en steps. The
+   start-up runs use gear integration.
+
 Filter
 ------
 
@@ -41,6 +70,29 @@ Hold switch resistance
    The first hold_c1 switch had 108 Ω at tt, and 125 Ω with the vmid buffer,
    because of body effect at 0.9 V. The switch was widened to an nfet_01v8_lvt
    of 100 µm and a pfet_01v8_lvt of 200 µm.
+
+Loop model
+----------
+
+Varactor port taken as the tuning path
+   The first model bench fitted the whole admittance at vctrl as one series
+   R-C branch and let the oscillator follow the branch's inner node. Before
+   the port RC existed the fit found the varactor gates' own 56 kΩ bias
+   network, which does not tune the oscillator, and the model read a 9 ns lag
+   and a margin of 50.4° at tt. The bench now measures the transfer from vctrl
+   to the node that carries the varactors' sources and drains, and the model
+   keeps the port's branch (a load) apart from the varactor's lag.
+
+Filter capacitance counted twice
+   The same first bench took the filter's C2 from the filter bench's loaded
+   fit, which already adds 0.7 pF for the oscillator and the pump, and then
+   added the measured loads again, so C2 read 1.84 pF at tt. It now takes
+   the filter's own fit (0.51 pF at tt) and adds each measured load once.
+
+vmid load sweep
+   A load sweep of ±1 mA on vmid, run in the deck of the gain test, took four
+   minutes at tt because each step solved both pumps and filters again. It is
+   now a deck of its own with one bias block and ±300 µA, in 2 s.
 
 VCO
 ---
@@ -62,8 +114,50 @@ Tail headroom at slow
 
 Start-up at low bias
    With 45 to 60 µA into ib the kicked oscillation died and restarted after
-   about 60 ns. It does not happen at the nominal 100 µA, and the start-up
-   margin at slow is 2.56.
+   about 60 ns. It does not happen at the nominal 100 µA.
+
+Bank switch loss at slow
+   With switches of 8, 16, 32 and 64 µm the swing of band 15 at the bottom of
+   the window at slow fell from 0.89 V at 10 ns to 0.70 V at 20 ns and 0.57 V
+   at 55 ns, because the closed switches dominate the tank's loss there. The
+   bench then read the swing after 9 ns only and passed it. Every switch was
+   doubled (16, 32, 64 and 128 µm) and the bench now fails a case whose swing
+   over the last nanosecond of a 24 ns run is under 0.85 of its swing at
+   12 ns.
+
+Latched tail pair
+   The tail pair has a second resting state with one source node near vdd and
+   that side off. With the tank shorted it held for 400 ns at tt, and the
+   kicked oscillator runs lopsided in it (source nodes at 1.01 and 1.41 V in
+   band 3 at tt). ngspice finds only the balanced operating point, where the
+   AC start-up margin of band 15 at tt is 4.81, while the swing's growth from
+   the latched state gives 1.46. Coupling each gate to the opposite drain
+   through 1 pF, with 20 kΩ to its own drain, removed the latched state at dc
+   but made the core flip between its two lopsided states several times in
+   30 ns at slow, so it was not kept. The bench reports the lesser margin.
+
+Temperature drift with the varactor port filter
+   With the port filter of 1.2 kΩ and 0.4 pF to vss the drift in band 2 at
+   0.753 V at slow rose from 22.0 to 25.6 MHz (25.2 MHz at cold), because
+   the bench's vctrl source no longer holds the varactor channels free of
+   ripple. These attempts followed, each at slow in the same band and at the
+   same control voltage.
+
+   - 0.5 pF to vdd, which takes the place of the filter's own 0.5 pF, with
+     0.8 pF on each ladder tap gave 25.0 MHz.
+   - 1.8 pF in the same place gave 23.1 MHz but is larger than the whole
+     filter C2.
+   - The upper three ladder resistors in res_generic_nd, whose positive
+     temperature coefficient lowers the taps as the varactors' threshold
+     falls, gave 20.5 MHz. This is kept.
+
+Supply pushing
+   At cold the ripple pushing at 125 MHz was 183 MHz/V with the port filter
+   capacitor to vss and the ladder taps undecoupled, a sideband of -42.7 dBc
+   for 10 mV of ripple. At 125 MHz the varactor gates follow the tank's common
+   mode, which the coil's centre tap holds at vdd. Decoupling the ladder taps
+   to vss gave 168 MHz/V (-43.4 dBc), the port filter capacitor to vdd
+   146 MHz/V (-44.7 dBc), and both 122 MHz/V (-46.2 dBc).
 
 Divider path
 ------------
@@ -101,6 +195,25 @@ CML-to-CMOS at slow and cold
    Regular-vt inverters had almost no overdrive at their trip point at ss,
    -40 °C and 1.71 V, and the chain did not toggle. The chain uses
    nfet_01v8_lvt throughout.
+
+CML-to-CMOS at 4 GHz at cold
+   With lvt nfets alone the 4 GHz path still stopped at cold: clk_out reached
+   1.51 V with 14% duty from ideal 100 µA tails, because the regular-vt pfets
+   had about 0.1 V of overdrive at the trip point. Three changes were tried
+   with the cml2cmos bench. Lvt pfets at L 0.35 µm in every stage toggled at
+   cold (42% duty) but stopped at slow, where each stage had a gain of about
+   1 at 4 GHz. A preamplifier at 1.2 mA with half the load passed with ideal
+   tails but not with the 85 µA of the V/R reference at cold, where clk_out
+   peaked at 0.64 V. Lvt pfets in the first self-biased stage only, with the
+   second stage ac coupled and self-biased too, toggle at every corner and
+   crossing: duty 48.7% at tt, 51.4% at cold, 50.8% at slow and 48.0% at fast.
+
+Divider bench operating point
+   At fast the divider bench found no operating point by gmin or source
+   stepping, and ngspice's transient operating point ran for over 10 minutes.
+   The bench holds the CML latches, the TSPC stages and the feedback driver in
+   one state through the operating point, bounds the transient operating
+   point to 2 ns and fails when it starts.
 
 Phase detector and pump
 -----------------------

@@ -7,6 +7,8 @@ import numpy as np
 import scipy.linalg
 import scipy.optimize
 
+from tacsyn import measure_model
+
 RATIO = 32
 
 
@@ -46,6 +48,18 @@ class Loop:
     @property
     def period(self):
         return 1 / self.fref
+
+
+def from_corner(corner, band, trim, fref):
+    """The loop of a parameter set of the logic bench at a band and trim code.
+
+    The varactor follows the node behind the port's resistor, as in the
+    event-level loop.
+    """
+    return Loop(icp=trim * corner.i_unit, kvco=corner.gain_hz_per_v[band], r=corner.r,
+                c1=corner.c1, c2=corner.c2, fref=fref, r_port=corner.port_r,
+                c_port=corner.port_c, port_lag=corner.port_r * corner.port_c,
+                delay=corner.pfd_delay)
 
 
 def continuous(loop):
@@ -162,6 +176,17 @@ def phase_step(loop, step=200e-12, cycles=200):
     times = np.arange(int(cycles)) * loop.period
     result = control.forced_response(error_system, times, np.full(times.size, step))
     return times, np.asarray(result.outputs, float).reshape(times.size)
+
+
+def step_figures(loop, step=200e-12, cycles=200):
+    """Settling time and overshoot of the phase error after a reference phase step.
+
+    Settling is the time until the error stays within a tenth of the step
+    of zero, and overshoot the largest swing past zero over the step.
+    """
+    times, errors = phase_step(loop, step, cycles)
+    return (measure_model.settling_time(times, errors, step, 0.0),
+            measure_model.overshoot(errors, step, 0.0))
 
 
 def hold_time(capacitance, start, vmid, current_limit, r_out, tolerance=0.01):
