@@ -27,7 +27,7 @@ PRESET_ERROR = 200e-12
 TRIM = 32
 STEP = 5e-12
 FINE_STEP = 1.25e-12
-SETTLE_CYCLES = 48
+SETTLE_CYCLES = 40
 LAST_CYCLES = 16
 JITTER_CYCLES = 10
 RIPPLE_CORNER = 1e9
@@ -337,6 +337,8 @@ def main():
         "settling_error_pct": relative_error(model_settling, settling),
         "overshoot_error_pct": relative_error(model_overshoot, overshoot),
         "model_bw_mhz": model.bandwidth(sampled) / 1e6, "model_pm_deg": model.phase_margin(sampled),
+        "model_icp_ua": sampled.icp * 1e6, "model_kvco_mhz_per_v": sampled.kvco / 1e6,
+        "model_c2_pf": sampled.c2 * 1e12, "model_port_pf": sampled.c_port * 1e12,
         "band": band, "preset_vctrl_v": vctrl, "gain_mhz_per_v": gain / 1e6,
         "preset_error_ps": errors[0] * 1e12, "final_error_ps": final_error * 1e12,
         "final_vctrl_v": final_vctrl,

@@ -16,7 +16,7 @@ import filter as filter_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from tacsyn import (behaviour, cosim, measure, measure_filter, measure_model,  # noqa: E402
-                    measure_vco, model, sim)
+                    measure_pump, measure_vco, model, sim)
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
@@ -38,6 +38,8 @@ PFD_LAG = 1e-9
 # bands measured at the swing's ends: those within this many steps of the targets
 SEARCH_STEPS = 1.5
 LOCAL_DELTA = 0.05
+PUMP_OFFSET = 100e-12
+PUMP_CYCLES = 4
 PORT_STEP = 0.02
 PORT_START = 8e-9
 PORT_STOP = 18e-9
@@ -238,6 +240,38 @@ def pfd_delay(setup):
     return float(np.mean(measure_model.edge_delays(ref, up)))
 
 
+def pump_gain(setup, vctrl, trim):
+    """Charge a reference cycle per second of phase error, detector and pump on transistors.
+
+    The feedback edge lags and then leads by PUMP_OFFSET; the slope takes
+    out the feedback inverter's own delay. The model's pump gain is this
+    pulsed slope, not the static current, because the arrays' switching
+    charge made it 1.14 times the static current at tt and 1.44 times at
+    slow (100 ps each side, trim 32).
+    """
+    body = f"vdd vdd 0 {setup.vdd}\n"
+    for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
+        body += pfd_bench.case(name, setup.vdd, offset)
+    body = body.replace(f"{setup.vdd / 2}\n", f"{vctrl:.4f}\n")
+    body = re.sub(r"(xpump_\w+ \S+ \S+ \S+ \S+) vdd vdd 0 0 0 vdd 0 0",
+                  lambda m: m.group(1) + " " + " ".join(
+                      "vdd" if trim >> k & 1 else "0" for k in range(6)) + " 0 0", body)
+    stop = pfd_bench.START + PUMP_CYCLES * pfd_bench.PERIOD
+    deck = (setup.header + setup.cells + body + ".options method=trap\n"
+            + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
+            + ".end\n")
+    sim.run(setup.folder, "pump_gain", deck)
+    wave = sim.read_wrdata(setup.folder / "pump_gain.txt", ["lag", "lead"])
+    start = stop - pfd_bench.PERIOD * 1.5
+    charge = {name: measure_pump.charge_per_cycle(wave["time"], wave[name], start,
+                                                  pfd_bench.PERIOD, 1)
+              for name in ("lag", "lead")}
+    gain = (charge["lag"] - charge["lead"]) / (2 * PUMP_OFFSET)
+    if gain <= 0:
+        raise measure.MeasureError(f"the pump's charge falls with a lagging feedback: {charge}")
+    return gain
+
+
 def pump_currents(setup, cases):
     """UP and DN current of each (code, vctrl), each pump from its own bias block."""
     body = f"vdd vdd 0 {setup.vdd}\n"
@@ -287,7 +321,7 @@ def sampled_loop(setup, network, band, vctrl, trim, fref):
     """The model at one band, control voltage and trim code, every figure measured here."""
     delay = pfd_delay(setup)
     gain = local_gain(setup, [(band, vctrl)])[0]
-    current = pump_currents(setup, [(trim, vctrl)])[0]
+    current = pump_gain(setup, vctrl, trim)
     port = network["port"]
     return model.Loop(icp=current, kvco=gain, r=network["r"], c1=network["c1"], c2=network["c2"],
                       fref=fref, r_port=port["r_port"], c_port=network["c_port"],
@@ -385,7 +419,8 @@ def main():
                           lock_us=start["lock_us"], logic_delta=start["delta"],
                           logic_trim=start["trim"]))
     gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
-    currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
+    currents = [pump_gain(setup, c["lock"], c["trim"]) for c in cases]
+    static_currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
@@ -425,6 +460,8 @@ def main():
         "vctrl_other_pf": port["other"] * 1e12,
         "pfd_delay_ps": delay * 1e12,
         "iunit_ua": bias["iunit"] * 1e6,
+        "icp_ua": cases[1]["icp"] * 1e6,
+        "icp_static_ua": static_currents[1] * 1e6,
         "force_up_ua": (bias["v_up"] - vmid) / (resistance + hold_r) * 1e6,
         "force_dn_ua": (vmid - bias["v_dn"]) / (resistance + hold_r) * 1e6,
         "vmid_source_ua": bias["vmid_source"] * 1e6,
