@@ -253,9 +253,11 @@ def pump_gain(setup, vctrl, trim):
     for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
         body += pfd_bench.case(name, setup.vdd, offset)
     body = body.replace(f"{setup.vdd / 2}\n", f"{vctrl:.4f}\n")
-    body = re.sub(r"(xpump_\w+ \S+ \S+ \S+ \S+) vdd vdd 0 0 0 vdd 0 0",
-                  lambda m: m.group(1) + " " + " ".join(
-                      "vdd" if trim >> k & 1 else "0" for k in range(6)) + " 0 0", body)
+    pins = " ".join("vdd" if pfd_bench.TRIM >> k & 1 else "0" for k in range(6))
+    wanted = " ".join("vdd" if trim >> k & 1 else "0" for k in range(6))
+    if body.count(f" {pins} 0 0 out_") != 2:
+        raise measure.MeasureError("the detector bench's pump line has changed its trim pins")
+    body = body.replace(f" {pins} 0 0 out_", f" {wanted} 0 0 out_")
     stop = pfd_bench.START + PUMP_CYCLES * pfd_bench.PERIOD
     deck = (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
