@@ -185,20 +185,19 @@ def ac_deck(setup, cases, ib):
             + ".end\n")
 
 
-def latched_deck(setup, cases, latched=True):
+def latched_deck(setup, cases):
     """Every case from the tail pair's latched state.
 
     A conductance across each tank holds it while the core settles and is
     then ramped away, slowly enough to leave no kick of its own. A short
-    current pulse then starts the swing at about 2 mV.
+    current pulse then starts the swing at a few mV.
     """
     kick = RELEASE + RAMP
     body = "".join(instance(k, band, vctrl, setup.vdd)
                    + f"bhold{k} tp{k} tn{k} i=v(tp{k},tn{k})*v(hold)*{HOLD_CONDUCTANCE:g}\n"
                    + f"ikick{k} tn{k} tp{k} pwl(0 0 {kick:.4e} 0 {kick + 10e-12:.4e} {KICK:g} "
                    f"{kick + 60e-12:.4e} {KICK:g} {kick + 70e-12:.4e} 0)\n"
-                   + (f".ic v(xvco{k}.src_p)={LATCHED_LOW:.3f} v(xvco{k}.src_n)={setup.vdd - LATCHED_DROP:.3f}\n"
-                      if latched else "")
+                   + f".ic v(xvco{k}.src_p)={LATCHED_LOW:.3f} v(xvco{k}.src_n)={setup.vdd - LATCHED_DROP:.3f}\n"
                    for k, (band, vctrl) in enumerate(cases))
     names = " ".join(f"v(tp{k},tn{k})" for k in range(len(cases)))
     saves = " ".join(f"v(tp{k}) v(tn{k})" for k in range(len(cases)))

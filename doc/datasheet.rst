@@ -235,10 +235,10 @@ The start-up margin is the core's negative conductance over the tank's loss at
 the small-signal resonance. At the balanced operating point it comes from two
 AC runs with the tail on and off. The tail pair can also rest latched, with one
 source node near vdd and that side off, a state that ngspice does not find as
-an operating point. From that state the margin comes from the growth of a
-2 mV kick in a transient, over the loss and susceptance slope of the passive
-tank. Run once from the balanced point of band 15 at tt, that transient
-method read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
+an operating point. From that state the margin comes from the growth of a kick
+of a few mV in a transient, over the loss and susceptance slope of the passive
+tank. Run once from the balanced point of band 15 at tt, that transient method
+read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
 start runs at the bottom of the window only, where the balanced margin is
 least at every corner. The worst case is band 15 at the bottom of the window
 at every corner, and from the latched state at slow its margin is 1.12.

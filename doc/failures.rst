@@ -49,9 +49,9 @@ Kit varactor
    sky130_fd_pr__cap_var_lvt aborted the transient at an early operating
    point with "out of range for cosh", and where it converged it drifted 38 to
    40 MHz over -40 to 125 °C, against the 25 MHz margin. The tuning element is
-   an inversion-mode nfet_01v8_lvt with source and drain on vctrl, split in
-   five groups biased from 0.42 vdd to vdd, which keeps the gain within about
-   ±6% over vmid ± 0.36 V and the drift at 4 to 19 MHz.
+   an inversion-mode nfet_01v8_lvt with source and drain on the control node,
+   split in five groups biased from about 0.4 vdd to vdd, which kept the gain
+   within about ±6% over vmid ± 0.36 V and the drift at 4 to 19 MHz.
 
 Tail headroom at slow
    At the DC operating point at slow the tail node sits at 0.13 V, under the
@@ -85,7 +85,7 @@ Latched tail pair
    30 ns at slow, so it was not kept. The bench reports the lesser margin.
 
 Temperature drift with the varactor port filter
-   With the port filter of 1.2 kΩ and 0.4 pF to vss the drift in band 2 at
+   With a port filter capacitor of 0.4 pF to vss the drift in band 2 at
    0.753 V at slow rose from 22.0 to 25.6 MHz (25.2 MHz at cold), because
    the bench's vctrl source no longer holds the varactor channels free of
    ripple. These attempts followed, each at slow in the same band and at the
@@ -97,15 +97,18 @@ Temperature drift with the varactor port filter
      filter C2.
    - The upper three ladder resistors in res_generic_nd, whose positive
      temperature coefficient lowers the taps as the varactors' threshold
-     falls, gave 20.5 MHz. This is kept.
+     falls, gave 20.5 MHz. This is kept, and the bench reads 16.5, 21.3,
+     22.4 and 12.9 MHz at tt, slow, cold and fast.
 
 Supply pushing
-   At cold the ripple pushing at 125 MHz was 183 MHz/V with the port filter
-   capacitor to vss and the ladder taps undecoupled, a sideband of -42.7 dBc
-   for 10 mV of ripple. At 125 MHz the varactor gates follow the tank's common
-   mode, which the coil's centre tap holds at vdd. Decoupling the ladder taps
-   to vss gave 168 MHz/V (-43.4 dBc), the port filter capacitor to vdd
-   146 MHz/V (-44.7 dBc), and both 122 MHz/V (-46.2 dBc).
+   In band 2 at 0.75 V at cold the ripple pushing at 125 MHz was 183 MHz/V
+   with the port filter capacitor to vss and the ladder taps undecoupled, a
+   sideband of -42.7 dBc for 10 mV of ripple. At 125 MHz the varactor gates
+   follow the tank's common mode, which the coil's centre tap holds at vdd.
+   Decoupling the ladder taps to vss gave 168 MHz/V (-43.4 dBc), the port
+   filter capacitor to vdd 146 MHz/V (-44.7 dBc), and both 122 MHz/V
+   (-46.2 dBc). Both are kept, and the bench reads -46.2, -48.5, -44.7 and
+   -44.8 dBc at tt, slow, cold and fast.
 
 Divider path
 ------------

@@ -67,6 +67,8 @@ cwire_tank_n tank_n vss 15f $ wire load, bank and varactor bus
 * The upper three resistors are n-diffusion. Against the poly below, their
 * positive temperature coefficient lowers the taps as the varactors'
 * threshold falls, which takes about 4.5 MHz off the drift at slow.
+* ngspice ignores the kit's tref for res_generic_nd and refers its
+* coefficient to 27 C instead of 30 C.
 xrl0 vdd vtap3 vss sky130_fd_pr__res_generic_nd w=0.5 l=60
 xrl1 vtap3 vtap2 vss sky130_fd_pr__res_generic_nd w=0.5 l=94
 xrl2 vtap2 vtap1 vss sky130_fd_pr__res_generic_nd w=0.5 l=94
