@@ -103,12 +103,13 @@ Temperature drift with the varactor port filter
 Filter node ripple with the port filter
    In the loop bench at tt, with the filter's own 0.5 pF still on vctrl, the
    loop locked to 5.3 ps. Over its last 16 reference cycles the part of vctrl
-   above 1 GHz was 14.2 mV peak to peak, against 15 to 22 mV without the port
-   filter. The 4 GHz line was 1.9 mV and the 8 GHz line 0.5 mV in amplitude,
-   and away from the pump pulses the ripple was 5.2 mV. The largest excursions
-   fall from 0.07 to 0.63 ns after each reference edge, around the 0.15 ns
-   UP and DN pulses, so the pump's switching now sets the figure. This was taken from the bench's
-   waveform by a separate analysis, since the loop bench does not yet print it.
+   above 1 GHz was 14.2 mV peak to peak, over the 10 mV that the design review
+   asks. The 4 GHz line was 1.9 mV and the 8 GHz line 0.5 mV in amplitude, and
+   away from the pump pulses the ripple was 5.2 mV. The largest excursions fall
+   from 0.07 to 0.63 ns after each reference edge, around the 0.15 ns UP and DN
+   pulses, so the pump's switching now sets the figure. This was taken from the
+   bench's waveform by a separate analysis, since the loop bench does not yet
+   print it.
 
 Supply pushing
    In band 2 at 0.75 V at cold the ripple pushing at 125 MHz was 183 MHz/V
