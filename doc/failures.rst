@@ -71,6 +71,29 @@ Hold switch resistance
    because of body effect at 0.9 V. The switch was widened to an nfet_01v8_lvt
    of 100 µm and a pfet_01v8_lvt of 200 µm.
 
+Loop model
+----------
+
+Varactor port taken as the tuning path
+   The first model bench fitted the whole admittance at vctrl as one series
+   R-C branch and let the oscillator follow the branch's inner node. Before
+   the port RC existed the fit found the varactor gates' own 56 kΩ bias
+   network, which does not tune the oscillator, and the model read a 9 ns lag
+   and a margin of 50.4° at tt. The bench now measures the transfer from vctrl
+   to the node that carries the varactors' sources and drains, and the model
+   keeps the port's branch (a load) apart from the varactor's lag.
+
+Filter capacitance counted twice
+   The same first bench took the filter's C2 from the filter bench's loaded
+   fit, which already adds 0.7 pF for the oscillator and the pump, and then
+   added the measured loads again, so C2 read 1.84 pF at tt. It now takes
+   the filter's own fit (0.51 pF at tt) and adds each measured load once.
+
+vmid load sweep
+   A load sweep of ±1 mA on vmid, run in the deck of the gain test, took four
+   minutes at tt because each step solved both pumps and filters again. It is
+   now a deck of its own with one bias block and ±300 µA, in 2 s.
+
 VCO
 ---
 
@@ -78,9 +101,9 @@ Kit varactor
    sky130_fd_pr__cap_var_lvt aborted the transient at an early operating
    point with "out of range for cosh", and where it converged it drifted 38 to
    40 MHz over -40 to 125 °C, against the 25 MHz margin. The tuning element is
-   an inversion-mode nfet_01v8_lvt with source and drain on vctrl, split in
-   five groups biased from 0.42 vdd to vdd, which keeps the gain within about
-   ±6% over vmid ± 0.36 V and the drift at 4 to 19 MHz.
+   an inversion-mode nfet_01v8_lvt with source and drain on the control node,
+   split in five groups biased from about 0.4 vdd to vdd, which kept the gain
+   within about ±6% over vmid ± 0.36 V and the drift at 4 to 19 MHz.
 
 Tail headroom at slow
    At the DC operating point at slow the tail node sits at 0.13 V, under the
@@ -91,8 +114,64 @@ Tail headroom at slow
 
 Start-up at low bias
    With 45 to 60 µA into ib the kicked oscillation died and restarted after
-   about 60 ns. It does not happen at the nominal 100 µA, and the start-up
-   margin at slow is 2.56.
+   about 60 ns. It does not happen at the nominal 100 µA.
+
+Bank switch loss at slow
+   With switches of 8, 16, 32 and 64 µm the swing of band 15 at the bottom of
+   the window at slow fell from 0.89 V at 10 ns to 0.70 V at 20 ns and 0.57 V
+   at 55 ns, because the closed switches dominate the tank's loss there. The
+   bench then read the swing after 9 ns only and passed it. Every switch was
+   doubled (16, 32, 64 and 128 µm), after which band 15 swings 1.53 V at 8 ns
+   and 1.46 V at 16 ns at slow. The bench now fails a case whose swing over the
+   last nanosecond of a 16 ns run is under 0.85 of its swing at 8 ns.
+
+Latched tail pair
+   The tail pair has a second resting state with one source node near vdd and
+   that side off. With the tank shorted it held for 400 ns at tt, and the
+   kicked oscillator runs lopsided in it (source nodes at 1.01 and 1.41 V in
+   band 3 at tt). ngspice finds only the balanced operating point, where the
+   AC start-up margin of band 15 at tt is 4.81, while the swing's growth from
+   the latched state gives 1.46. Coupling each gate to the opposite drain
+   through 1 pF, with 20 kΩ to its own drain, removed the latched state at dc
+   but made the core flip between its two lopsided states several times in
+   30 ns at slow, so it was not kept. The bench reports the lesser margin.
+
+Temperature drift with the varactor port filter
+   With a port filter capacitor of 0.4 pF to vss the drift in band 2 at
+   0.753 V at slow rose from 22.0 to 25.6 MHz (25.2 MHz at cold), because
+   the bench's vctrl source no longer holds the varactor channels free of
+   ripple. These attempts followed, each at slow in the same band and at the
+   same control voltage.
+
+   - 0.5 pF to vdd, which takes the place of the filter's own 0.5 pF, with
+     0.8 pF on each ladder tap gave 25.0 MHz.
+   - 1.8 pF in the same place gave 23.1 MHz but is larger than the whole
+     filter C2.
+   - The upper three ladder resistors in res_generic_nd, whose positive
+     temperature coefficient lowers the taps as the varactors' threshold
+     falls, gave 20.5 MHz. This is kept, and the bench reads 16.5, 21.3,
+     22.4 and 12.9 MHz at tt, slow, cold and fast.
+
+Filter node ripple with the port filter
+   In the loop bench at tt, with the filter's own 0.5 pF still on vctrl, the
+   loop locked to 5.3 ps. Over its last 16 reference cycles the part of vctrl
+   above 1 GHz was 14.2 mV peak to peak, over the 10 mV that the design review
+   asks. The 4 GHz line was 1.9 mV and the 8 GHz line 0.5 mV in amplitude, and
+   away from the pump pulses the ripple was 5.2 mV. The largest excursions fall
+   from 0.07 to 0.63 ns after each reference edge, around the 0.15 ns UP and DN
+   pulses, so the pump's switching now sets the figure. This was taken from the
+   bench's waveform by a separate analysis, since the loop bench does not yet
+   print it.
+
+Supply pushing
+   In band 2 at 0.75 V at cold the ripple pushing at 125 MHz was 183 MHz/V
+   with the port filter capacitor to vss and the ladder taps undecoupled, a
+   sideband of -42.7 dBc for 10 mV of ripple. At 125 MHz the varactor gates
+   follow the tank's common mode, which the coil's centre tap holds at vdd.
+   Decoupling the ladder taps to vss gave 168 MHz/V (-43.4 dBc), the port
+   filter capacitor to vdd 146 MHz/V (-44.7 dBc), and both 122 MHz/V
+   (-46.2 dBc). Both are kept, and the bench reads -46.2, -48.5, -44.7 and
+   -44.8 dBc at tt, slow, cold and fast.
 
 Divider path
 ------------
@@ -194,6 +273,47 @@ Static phase error from the steering switches
    (NMOS 1.25 µm, PMOS 1.65 µm), which gives -4.6 to +3.8 ps at tt, slow and
    fast but +24.7 ps at slow and cold, where the skew overcorrects.
 
+Static phase error without a skewed driver
+   The skewed upb driver gave way to drive nets made alike: up and dn each
+   come from their flip-flop output through four inverters, upb and dnb
+   through a pass gate and three inverters, tapered 0.65, 1.5, 3 and 6 µm.
+   The pump bench now reads the error at vmid and at both ends of the
+   window. Each attempt below is the schematic without mismatch at cold
+   (mid, low, high) unless a sample is named.
+
+   1. The upb driver made equal to dnb on the old pump gave -0.2, -41.4 and
+      +3.0 ps. The arrays' drain capacitance sits on the steering pairs'
+      common nodes, which settle over nanoseconds, so the balance moves with
+      vctrl.
+   2. Cascodes between the arrays and the steering pairs, lvt pairs of equal
+      gate area (W 16 µm, L 0.35 µm, both types) and 2.5/5 µm final drivers
+      gave -25, -13 and -47 ps. With ideal 40 ps ramps the pump alone read
+      -6 ps, but dn and dnb rose and fell in 74 to 78 ps against 46 to 49 ps
+      on up and upb. Loading every drive net with one gate of each type
+      matched the pairs' crossings within 1.5 ps but slowed the edges to
+      100 to 120 ps, and the error grew to -54, -93 and +11 ps.
+   3. Kept: the cascoded pump with an lvt PMOS pair of 16 µm by 0.35 µm, a
+      regular NMOS pair of 8 µm by 0.15 µm and the tapered drivers above. It
+      reads -15.7, -10.7 and -24.8 ps (24.75 ps worst) at cold, 17.5 ps at
+      slow, 13.5 ps at tt and 9.0 ps at fast. Three mismatch samples at cold
+      read 34.2 to 37.5 ps at the top of the window, over the 25 ps limit.
+      With ideal 25 ps ramps in the same deck the pump reads -2.7 ps at vmid,
+      and the pairs' crossings under the real drivers differ by only 0.7 ps
+      in width, so about 13 ps comes from the shape of the driven edges
+      around the switches' thresholds and is not yet understood.
+
+   5 fF on any one drive net now moves the error by at most 1.3 ps at cold.
+   The cascode of the PMOS array has little headroom at the top of the window
+   with twice the current, so trim 63 gives 420.6 µA up against 478.1 µA
+   down at cold (474.9 and 485.1 µA before).
+
+Detector set at the operating point
+   Under mismatch the DC operating point could settle with the reference
+   flip-flop set, so UP steered into out and the dummy buffer railed to
+   0.03 V. It took tens of nanoseconds to recover and the pump bench read
+   -434 ps at cold, sample 1. The bench holds en low through the operating
+   point and the first nanosecond.
+
 Mismatch of multiplied devices
    With m= alone the kit draws one mismatch sample for the whole instance,
    because it scales by 1/sqrt(l·w·mult), and a 20-seed run read 9.6%
@@ -237,3 +357,66 @@ Operating point of the whole top
    nodes, whose guess from another band stopped the solution), and bounds the
    transient operating point to 2 ns and fails on it, since once it finished
    "successfully" with the bias block off.
+
+Loop run time
+   In CI the loop bench took 13.4 minutes at tt and slow and 23.5 minutes at
+   fast, against 20, with 112 reference cycles after the phase step. The
+   step settles within 88 ns at tt and fast, so the run now holds 56 cycles
+   and judges the last 16. The loop bench then took 14.1 minutes of one core
+   at tt, with the jitter run, and 17.3 minutes at fast, with the retried
+   operating points below (standalone runs, schematic).
+
+Operating point at fast after the varactor port RC
+   The first free run at fast after the varactor port gained its RC (band 12,
+   seeded with the band 8 solution) found no operating point by gmin or
+   source stepping. The bench now tries the seeded solution, then a 1 GΩ
+   shunt on every node, then both without the seed, and keeps the first way
+   that solved at that corner for the later runs.
+
+Deterministic jitter on a coarse step
+   The period spread was read from the settling run's 5 ps step, 50 points a
+   VCO cycle. It now comes from a second run of ten reference cycles started
+   in lock (the settled control voltage and phase error of the first run) at
+   a 1.25 ps step, at tt only, where the row is held. It read 0.71 ps.
+
+Ripple at the filter node
+   With the varactor channel on vctrl the filter node carried 64.6 mV peak to
+   peak above 1 GHz at tt. Behind the port RC it read 24.1 mV at fast, of
+   which 6.4 mV lies away from the reference edges; the rest is one spike
+   about 280 ps after each reference edge, at the end of the pump pulses.
+
+Control-voltage monitor
+-----------------------
+
+Tracking error from the input pair's common mode
+   With a native pair of L 1 µm the output read vctrl plus 11.0 mV at the
+   bottom of the window and minus 1.3 mV at the top (gain 0.986, tt),
+   because the diode side's drain-source voltage moves with vctrl and the
+   pair's intrinsic gain was only about 70. L of 4 µm brought the error to
+   4.5 mV at tt and 6.3 mV at slow.
+
+Supply current while disabled
+   The disabled monitor drew 243 nA at fast and hot with 1.71 V (53 nA at
+   slow). A minimum-length bias switch leaked into the resistor, and the lvt
+   loads leaked into the output pull-down. The bias switch is now L 1 µm,
+   and a regular-vt header of L 0.5 µm cuts the loads off, which leaves
+   0.14 nA.
+
+Gate load on vctrl while disabled
+   With the loads cut off, the native input's channel coupled vctrl to the
+   floating mirror node and its 0.3 pF of load gates, so the disabled
+   monitor loaded vctrl with 33 to 39 fF at slow. A transmission gate of
+   L 0.5 µm now takes the input off vctrl and a pull-down parks the gate,
+   which leaves 1.1 to 1.4 fF disabled and at most 18.8 fF enabled.
+
+Start-up
+--------
+
+A count of 33 while the divider ran correctly
+   The first start-up runs counted whole tank edges between fb edges and
+   read one cycle of 33 at tt about 150 ns after en, so fb_us came out as
+   0.173 µs. fb's period stayed at 8.89 ns throughout. The divider's delay
+   drifted while the bias settled and its edge passed a tank crossing, which
+   moves a whole-edge count by one with no cycle lost. The tank's phase is
+   now interpolated between its crossings and each count rounded, which gives
+   0.029 µs on the same waveform, while a swallowed cycle still reads 33.

@@ -149,3 +149,27 @@ def correction_sign(t, control, first_edge, first_error, period):
     if after == before or first_error == 0:
         raise MeasureError("no control voltage step on the first pump pulse")
     return 1 if np.sign(after - before) == np.sign(first_error) else -1
+
+
+def ripple_above(t, v, corner, start, stop, step=2e-12):
+    """Peak-to-peak of the part of v above corner (Hz) over [start, stop].
+
+    The waveform is resampled on a uniform grid from ten corner periods
+    before start and high-passed forward and backward by a fourth-order
+    Butterworth section, so neither edge of the window rings.
+    """
+    from scipy import signal
+
+    t, v = _checked(t, v)
+    if corner <= 0 or (stop - start) * corner < 4:
+        raise MeasureError("window holds fewer than four periods of the corner frequency")
+    lead = 10 / corner
+    if not t[0] <= start - lead < stop + lead <= t[-1]:
+        raise MeasureError("window and its margins outside the waveform")
+    grid = np.arange(start - lead, stop + lead, step)
+    values = np.interp(grid, t, v)
+    sections = signal.butter(4, corner, "highpass", fs=1 / step, output="sos")
+    high = signal.sosfiltfilt(sections, values - values.mean())
+    high = high[(grid >= start) & (grid <= stop)]
+    return float(high.max() - high.min())
+

@@ -106,3 +106,21 @@ def test_correction_sign_sees_through_fast_ripple():
     step = np.where(t < 5e-9, 0.9, 0.91)
     assert measure.correction_sign(t, step + ripple, 5e-9, 200e-12, 8e-9) == 1
     assert measure.correction_sign(t, step - ripple, 5e-9, -200e-12, 8e-9) == -1
+
+
+def test_ripple_above_keeps_the_fast_tone_only():
+    t = np.arange(0, 60e-9, 1e-12)
+    slow = 0.3 * np.sin(2 * np.pi * 50e6 * t)
+    fast = 0.005 * np.sin(2 * np.pi * 8e9 * t)
+    assert measure.ripple_above(t, 0.9 + slow + fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.010, rel=0.05)
+    assert measure.ripple_above(t, 0.9 + slow, 1e9, 15e-9, 45e-9) < 1e-3
+    assert measure.ripple_above(t, 0.9 + 2 * fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.020, rel=0.05)
+
+
+def test_ripple_above_refuses_a_short_window():
+    t = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_above(t, np.zeros_like(t), 1e9, 1e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_above(t, np.zeros_like(t), 1e9, 1e-9, 9e-9)
+
