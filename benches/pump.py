@@ -21,8 +21,9 @@ START = 2e-9
 # otherwise settle set
 ENABLE = 1e-9
 HOLD_CYCLES = 1
-SETTLE_CYCLES = 2
-CYCLES = 2
+SETTLE_CYCLES = 1
+CYCLES = 1
+MAX_STEP = "5p"
 DRIVE_LOAD = "5f"
 DRIVE_NETS = ("up", "upb", "dn", "dnb")
 
@@ -125,7 +126,7 @@ cvco vctrl 0 0.2p $ varactor port of the vco
         body += f"cextra {load_net} 0 {DRIVE_LOAD}\n"
     probes = "v(ref) v(fb) i(vsense) i(vdd_pump)"
     return (setup.header + setup.cells + body + ".options method=trap\n"
-            + sim.control(f"tran 1p {stop} 0 2p", f"wrdata lock.txt {probes}") + ".end\n")
+            + sim.control(f"tran 1p {stop} 0 {MAX_STEP}", f"wrdata lock.txt {probes}") + ".end\n")
 
 
 def lock(setup, name, vctrl, load_net=None):

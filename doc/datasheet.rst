@@ -95,13 +95,16 @@ Each row is from one run of the block's bench at tt
        clk_logic cycle, fb duty 50.6%
      - 8.55 mA with its four bias feeds
    * - PFD (pfd)
-     - UP/DN overlap 147 ps, skew 1.8 ps, UP width 346 ps for a 200 ps lead
-     - 50 µA
+     - UP/DN overlap 149 ps, skew 3.7 ps, complement skew 5.5 ps, UP width
+       349 ps for a 200 ps lead
+     - 110 µA
    * - pump (pump)
-     - 251.1 µA up and 251.4 µA down at vmid, mismatch at most 0.15% over the
-       window, force 31.4 µA, trim 1 gives 7.9 µA and trim 63 gives 491 µA,
-       3.9 ps of static phase error with aligned inputs
-     - 0.42 mA
+     - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
+       force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
+       gives 436 µA up and 476 µA down, static phase error -13.1 ps at vmid,
+       -3.7 ps at 0.45 V and -14.1 ps at 1.34 V with the PFD driving it, 5 fF
+       on one drive net moves it by at most 1.0 ps
+     - 0.44 mA
    * - bias (bias)
      - 100.0 µA on each bias output, Iunit 31.45 µA, vmid 0.899 V with 14 to
        21 Ω output resistance, starts from a supply ramp within 1.8 µs

@@ -165,20 +165,32 @@ Static phase error without a skewed driver
       on up and upb. Loading every drive net with one gate of each type
       matched the pairs' crossings within 1.5 ps but slowed the edges to
       100 to 120 ps, and the error grew to -54, -93 and +11 ps.
-   3. Kept: the cascoded pump with an lvt PMOS pair of 16 µm by 0.35 µm, a
-      regular NMOS pair of 8 µm by 0.15 µm and the tapered drivers above. It
-      reads -15.7, -10.7 and -24.8 ps (24.75 ps worst) at cold, 17.5 ps at
-      slow, 13.5 ps at tt and 9.0 ps at fast. Three mismatch samples at cold
-      read 34.2 to 37.5 ps at the top of the window, over the 25 ps limit.
-      With ideal 25 ps ramps in the same deck the pump reads -2.7 ps at vmid,
-      and the pairs' crossings under the real drivers differ by only 0.7 ps
-      in width, so about 13 ps comes from the shape of the driven edges
-      around the switches' thresholds and is not yet understood.
+   3. Kept: the cascoded pump with an lvt PMOS pair of 16 µm by 0.35 µm and
+      the tapered drivers above. With an NMOS pair of 8 µm by 0.15 µm it
+      read -15.7, -10.7 and -24.8 ps, and three mismatch samples at cold
+      read 34.2 to 37.5 ps at the top of the window. up, loaded by the larger
+      PMOS gates, then rose 9.5 ps after dn at fast and 10.6 ps at slow in
+      the PFD bench, so the NMOS pair now has the PMOS pair's gate area
+      (16 µm by 0.35 µm). The skew is 4.3 ps at fast and 3.0 ps at slow, and
+      the error reads -15.5, -10.2 and -26.2 ps at cold, 16.2 ps worst at
+      slow, 14.1 ps at tt and 8.7 ps at fast. The limit is still missed at
+      cold. With ideal 25 ps ramps in the same deck the pump with the 8 µm
+      NMOS pair read -2.7 ps at vmid, and the pairs' crossings under the real
+      drivers differ by only 0.5 ps in width, so about 13 ps comes from the
+      shape of the driven edges around the switches' thresholds, which is
+      not yet understood. The pass-gate paths still trail or lead their
+      inverter paths: the complement skew is 12.9 ps at slow and 4.6 ps at
+      fast. Mismatch sample 1 at cold reads 35.4 ps at the top of the window.
 
-   5 fF on any one drive net now moves the error by at most 1.3 ps at cold.
-   The cascode of the PMOS array has little headroom at the top of the window
-   with twice the current, so trim 63 gives 420.6 µA up against 478.1 µA
-   down at cold (474.9 and 485.1 µA before).
+   These figures come from the pump bench with two settling and two measured
+   cycles at a 2 ps step. It now uses one of each at a 5 ps step, which takes
+   a mismatch sample at cold from 84 s to 26 s of one core and moves the
+   error by 0.5 ps.
+
+   5 fF on any one drive net now moves the error by at most 1.0 ps at tt and
+   slow and 1.3 ps at fast. The cascode of the PMOS array has little
+   headroom with twice the current, so trim 63 gives 406.8 µA up against
+   478.7 µA down at slow (474.9 and 485.1 µA at cold before).
 
 Detector set at the operating point
    Under mismatch the DC operating point could settle with the reference

@@ -73,19 +73,18 @@ Xdn_off5 vss trim5_b dn_gate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 * steering switches
 Xup_to_out out upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ lvt leaves the cascode its headroom at the top of the window
 Xup_to_dummy dummy up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ copy of the out side
-Xdn_to_out out dn dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ same gate area as the pmos pair, so all four drive nets see one load
-Xdn_to_dummy dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ copy of the out side
+Xdn_to_out out dn dn_common vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ same gate area as the pmos pair, so all four drive nets see one load
+Xdn_to_dummy dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ copy of the out side
 
 * cascodes
-* the steering pairs see both gates cross mid-rail, where neither conducts. The cascodes keep
-* the arrays' drain capacitance off the common nodes, which then settle within the pulse, so the
-* charge delivered no longer depends on the gate edge rate.
+* both gates of a steering pair cross mid-rail, where neither switch conducts. The cascodes keep
+* the arrays' drain capacitance off the common nodes, which then settle within the pulse.
 Xup_cas up_common vcasp up_array vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ four replica cascodes
 Xdn_cas dn_common vcasn dn_array vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ four replica cascodes
 Xcasp_sink vcasp iunit vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit
-Xcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=1 as=1 pd=4 ps=4 $ sets about 0.25 v across the array
+Xcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves 0.18 to 0.23 v across the array
 Xcasn_src vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-Xcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=1 as=1 pd=4 ps=4 $ sets about 0.25 v across the array
+Xcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leaves 0.2 to 0.32 v across the array
 Xcasp_cap vdd vcasp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the gate against drain kicks
 Xcasn_cap vcasn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the gate against drain kicks
 
@@ -103,7 +102,7 @@ Xforce_dn_dummy dummy force_dn_b force_dn_common vss sky130_fd_pr__nfet_01v8 w=1
 Xrep_up_src rep_up_array vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ eight units for matching
 Xrep_up_cas rep_up vcasp rep_up_array vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the main cascode
 Xrep_up_sw rep vss rep_up vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the main switch
-Xrep_dn_sw rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the main switch
+Xrep_dn_sw rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the main switch
 Xrep_dn_cas rep_dn vcasn rep_dn_array vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of the main cascode
 Xrep_dn_src rep_dn_array iunit vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ eight units for matching
 
