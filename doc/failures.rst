@@ -180,7 +180,8 @@ Static phase error without a skewed driver
       shape of the driven edges around the switches' thresholds, which is
       not yet understood. The pass-gate paths still trail or lead their
       inverter paths: the complement skew is 12.9 ps at slow and 4.6 ps at
-      fast. Mismatch sample 1 at cold reads 35.4 ps at the top of the window.
+      fast. With the shorter bench below, signoff sim at cold reads 25.9 ps without
+      mismatch and 35.4 to 38.3 ps in mismatch samples 1 to 3.
 
    These figures come from the pump bench with two settling and two measured
    cycles at a 2 ps step. It now uses one of each at a 5 ps step, which takes
