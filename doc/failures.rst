@@ -433,3 +433,16 @@ A count of 33 while the divider ran correctly
    moves a whole-edge count by one with no cycle lost. The tank's phase is
    now interpolated between its crossings and each count rounded, which gives
    0.029 µs on the same waveform, while a swallowed cycle still reads 33.
+
+Pump gain in pulses
+   The model first took the pump's gain from its static current at the trim
+   code. The detector and pump on transistors deliver more charge per
+   second of phase error in 100 ps pulses than that: 287 µA against 252 µA
+   static at tt and 287 µA against 200 µA at slow, at trim 32 (model bench
+   helper deck, before the cascoded arrays). With the pulsed gain the model
+   at slow read 5.67 MHz and 52.5° at the logic's trim, against 5 MHz and 55°.
+   The pulsed gain hardly follows the unit current, so the trim, which
+   scales with the static count, cannot take it out over the corners. Ctrim
+   was lowered from 1056 to 800, which gives trim 22 to 25 and, on the
+   cascoded pump, 3.29, 4.63, 4.49 and 2.63 MHz at tt, slow, cold and fast
+   (model bench, schematic). Fast stays under 3 MHz.

@@ -1,5 +1,5 @@
 module tacsyn_logic #(
-    parameter int CTRIM = 1056
+    parameter int CTRIM = 800
 ) (
     input  logic ref_in,
     input  logic fb,
