@@ -33,7 +33,8 @@ case stands in signoff/pending.
        most 3% over 20 samples.
      - pump bench (static_phase_error, 20 samples at each corner); the PFD
        block bench prints overlap and skew at each corner
-     - PFD bench by hand at tt, slow and fast; pump mismatch bench waits
+     - pump bench in CI, 20 samples at each corner; open at cold (see the
+       pending list)
    * - DR-2
      - Trimming the unity-gain frequency to 4 MHz gives a closed-loop
        bandwidth of 6.65 MHz once the sampling delay is counted.
@@ -42,7 +43,7 @@ case stands in signoff/pending.
        K 180 MHz/V, R 11.8 kΩ, C1 25 pF, C2 1.2 pF give 4.0 MHz with 62°.
      - model bench (loop_bandwidth at 122, 125 and 128 MHz); a model test on
        a loop whose -3 dB and unity-gain frequencies differ
-     - waits (model)
+     - covered in CI (model bench)
    * - DR-3
      - The gain test pushes the unit current through R into the vmid ladder,
        so the count reads 38 instead of 27 and the trimmed bandwidth falls to
@@ -53,7 +54,8 @@ case stands in signoff/pending.
        4 units.
      - filter bench prints (vctrl - vmid)/(4·Iunit·R) with C1 held, within
        2%; the model's gain-test step
-     - filter bench by hand, at tt with the real pump (ratio 1.011 and 0.986), at slow and fast with a bench copy of Iunit; model waits
+     - filter bench by hand; the model bench in CI runs the gain test on the
+       transistor pump, filter and bias at each corner
    * - DR-4
      - A search that keeps the last fast code ends up to a step plus a count
        from the target, which leaves vctrl below the window at 1.71 V.
@@ -62,7 +64,8 @@ case stands in signoff/pending.
        the window's centre; 72 MHz of reach each side at 1.71 V.
      - logic case 12 MHz above a band boundary; model cold start printing the
        lock vctrl's distance from the window's ends
-     - waits (logic, model)
+     - covered in CI (logic case nearer_code; model bench prints the lock
+       vctrl's margins)
    * - DR-5
      - A lock test on lone 128-cycle windows misses offsets under 32 MHz, so
        a railed loop slips while STATUS reads locked.
@@ -71,7 +74,7 @@ case stands in signoff/pending.
        across windows, lost when it leaves ±3.
      - logic cases: 0.3% offset sets lost within 10 µs; no offset never sets
        it in 100 µs
-     - waits (logic)
+     - covered in CI (logic cases slow_slip and steady_lock)
    * - DR-6
      - The lock step was booked at 1 µs for two 1.02 µs windows, so the cold
        start ran past its budget.
@@ -79,7 +82,7 @@ case stands in signoff/pending.
      - 2.05 µs for lock, 1 µs for the closed-loop wait, 64-cycle windows for
        the first two search steps, 15.8 to 17.3 µs in all.
      - model bench, cold_start_lock at each corner and at 122 and 128 MHz
-     - waits (model)
+     - covered in CI (model bench, cold_start_lock)
    * - DR-7
      - The bandwidth budget added terms that multiply, so 128 MHz with a 5%
        high gain gives 5.21 MHz.
@@ -88,7 +91,7 @@ case stands in signoff/pending.
        test swing, 6-bit trim at code 32.
      - model bench, loop_bandwidth at each corner and reference frequency,
        printing the count and the trim code
-     - waits (model)
+     - covered in CI (model bench); loop_bandwidth open at fast
    * - DR-8
      - The CPU budget left out the fault reruns and the drawn block, and the
        transistor lock run must then run at every corner.
@@ -107,7 +110,7 @@ case stands in signoff/pending.
        asynchronously, with synchronised release.
      - logic case: disable with the model's clocks really stopped, change the
        reference from 122 to 128 MHz, re-enable, expect a full cold start
-     - waits (logic)
+     - covered in CI (logic case disable_and_reenable)
    * - R2-2
      - An automatic recalibration counts the first band while the vmid
        amplifier (50 µA into 26 pF) is still pulling vctrl back from the
@@ -117,7 +120,8 @@ case stands in signoff/pending.
        least 0.8 µs before the first count.
      - model with the amplifier's current limit; logic and model cases of a
        restart from each rail
-     - waits (logic, model)
+     - covered in CI (logic cases restart_from_low_rail and
+       restart_from_high_rail; the model bench prints the hold time from a rail)
    * - R2-3
      - No run carries a band chosen at one temperature to the other, so a
        VCO that drifts 40 MHz over temperature passes every row and loses
@@ -126,4 +130,113 @@ case stands in signoff/pending.
      - The VCO bench holds the band and vctrl nearest 4 GHz and reruns at
        -40 and 125 °C; the drift must stay within the 25 MHz margin.
      - vco bench, row temperature_drift at each corner
+     - covered in CI
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was reviewed from its netlists, its plots, a CI
+run on a clean clone and one loop run at ss, 1.71 V and -40 °C. Each finding
+below names the run that now covers it; the state is that of the CI run
+recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - RV-1
+     - At ss, 1.71 V and -40 °C the loop locked but clk_out stayed at ground,
+       and the divider bench stopped there.
+     - serious
+     - The CML tails take (vdd/4)/18 kΩ from a V/R reference in the bias
+       block. The output CML-to-CMOS chain has lvt PMOS devices in its first
+       self-biased stage and an AC-coupled second stage. Block benches feed
+       their block from tacsyn_bias.
+     - loop bench at every corner (duty_pct, count); divider and bias
+       benches in CI (divider_feedback, clk_out_swing, cml_tail_low,
+       cml_tail_high)
+     - covered in CI
+   * - RV-2
+     - The pump's UP/DN balance rested on a skewed upb driver, and 5 fF on
+       one drive net moved the loop's error by 25 ps.
+     - serious
+     - up and dn leave the detector through four inverters, upb and dnb
+       through a pass gate and three inverters, tapered alike. The current
+       arrays are cascoded and the NMOS steering pair has the PMOS pair's
+       gate area. Static phase error is taken at vmid and at both window
+       ends, as a magnitude.
+     - pump bench in CI: static_phase_error (20 samples at each corner) and
+       drive_load_spe
+     - drive_load_spe met; static_phase_error open at cold
+   * - RV-3
+     - vmid took 1.9 to 3 µs to settle, against the 0.8 µs enable step.
+     - serious
+     - The buffer's first stage runs four units through 8 kΩ degeneration
+       into 3 pF.
+     - bias bench (vmid_enable) and start-up bench (startup_vmid) at every
+       corner
+     - covered in CI
+   * - RV-4
+     - No run showed the IP starting by itself.
+     - serious
+     - A start-up bench powers the top from 0 V with no initial condition,
+       holds on and the detector off, at band 15.
+     - start-up bench at every corner (startup_feedback, startup_vmid)
+     - covered in CI
+   * - RV-5
+     - The varactor gates followed the supply through an undecoupled ladder,
+       about -130 MHz/V of pushing.
+     - serious
+     - The varactor port's capacitor goes to vdd, where the tank's common
+       mode sits, and every ladder tap has 0.8 pF to vss.
+     - vco bench: pushing, and supply_spur (10 mV at 125 MHz) at every corner
+     - covered in CI
+   * - RV-6
+     - About 60 mV of 4 and 8 GHz ripple sat on vctrl.
+     - moderate
+     - 1.06 kΩ and 0.5 pF inside tacsyn_vco, a pole of 105 to 176 MHz, which
+       the model carries as the port's resistance, capacitance and lag.
+     - loop bench: control_ripple at every corner
+     - see the pending list
+   * - RV-7
+     - With a dead tank the CML divider runs by itself and the search would
+       count it.
+     - moderate
+     - Calibration fails when a count lies outside what any band can reach.
+     - logic cases dead_tank_no_fb, dead_tank_divider_running,
+       target_above_every_band and target_below_every_band
+     - covered in CI
+   * - RV-8
+     - Only the pump carried mult, so other blocks drew one mismatch sample
+       per instance.
+     - moderate
+     - mult equals m on every multiplied device.
+     - the pump bench's mismatch samples
+     - covered in CI
+   * - RV-9
+     - vctrl left the top bare, and a probe would halve C1/C2.
+     - moderate
+     - vctrl stays inside, observed through tacsyn_vmon, which mon_en turns
+       off.
+     - vmon bench rows; the model bench counts the monitor's input load
+     - covered in CI
+   * - RV-10
+     - The tank swings about vdd, so gates in the core see more than vdd.
+     - moderate
+     - The vco bench prints the largest gate-source and gate-drain voltage
+       at fast. The core's devices reach 1.78 V, the varactors 1.98 V and the
+       open bank switches 2.65 V, against the 1.8 V rating.
+     - vco bench at fast
+     - open: varactors and bank switches over the rating
+   * - RV-11
+     - Deterministic jitter was read on a 5 ps step.
+     - moderate
+     - Ten reference cycles started in lock at a 1.25 ps step.
+     - loop bench at tt (deterministic_jitter)
      - covered in CI
