@@ -21,48 +21,37 @@ ref_in ──► PFD ──► pump ──► filter ──vctrl──► VCO co
             │                                    ▼
            fb ◄── TSPC ÷2 ×4 ◄── CML-to-CMOS ◄── CML ÷2
             │
-            └──► TSPC ÷2 ×2 ──► clk_logic (31.25 MHz) ──► logic (not built yet)
+            └──► TSPC ÷2 ×2 ──► clk_logic (31.25 MHz) ──► logic (rtl/)
 bias (constant-gm, buffered vmid, pump unit current) feeds every analog block
 ```
 
 Every block is one hand-written SPICE subcircuit in spice/, on the kit's
 devices, with junction areas and estimated wire loads. The composite levels
-are tacsyn_divider and tacsyn_top. The calibration logic, the loop model and
-the layout are not built yet; they stand in signoff/pending with every row
-that they carry.
+are tacsyn_divider and tacsyn_top. vctrl stays inside the top and is seen
+only through the monitor tacsyn_vmon. The calibration logic (start-up
+sequencer, band search, gain test and trim, lock detector and APB3
+registers) is synthesisable SystemVerilog in rtl/, described in
+doc/logic.rst. The sampled z-domain loop model is tacsyn/model.py, described
+in doc/model.rst. Nothing is drawn yet.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction
-areas and estimated wire loads; nothing is drawn yet). The VCO figures come
-from the vco bench (`python3 benches/vco.py --corner C`) and the loop figures
-from the loop bench (`python3 benches/loop.py --corner C`), one run at each
-corner; CI repeats both through `signoff run`.
+The table is written by doc/results.py from the figures of the CI run named
+above it; every figure there is from the schematic (transistor netlists with
+junction areas and estimated wire loads). Each column is the worst over that
+corner's runs, and a row with samples is the worst of its 20 mismatch
+samples. Rows marked stretch gate nothing. What is not met stands in
+signoff/pending with its reason, and CI prints that list. The benches are
+the vco bench (bands, drift, pushing, supply sideband, oxide stress), the
+loop bench (the whole transistor loop from preset codes with a 200 ps phase
+step, then the same step through the model at that corner's blocks, and at
+tt ten reference cycles started in lock at a 1.25 ps step), the model bench
+(the loop model with the logic's cold start in cocotb around it), the pump
+bench (static phase error at vmid and both window ends), the start-up bench
+(the top from 0 V), and the logic, bias, divider and monitor benches.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| lowest band frequency in the window (GHz) | at most 3.904 | 3.560 | 3.409 | 3.716 |
-| highest band frequency in the window (GHz) | at least 4.096 | 4.440 | 4.275 | 4.611 |
-| least band overlap (steps) | at least 0.30 | 1.98 | 1.58 | 2.43 |
-| drift from -40 to 125 °C at a fixed band and vctrl (MHz) | at most 25 | 14.4 | 18.4 | 9.2 |
-| start-up margin, worst band (stretch) | none | 4.21 | 2.52 | 6.06 |
-| largest phase error over the last 16 reference cycles (ps) | at most 30 | 8.4 | 4.8 | 13.5 |
-| VCO cycles in each feedback cycle | 32 | 32 | 32 | 32 |
-| correction sign of the first pump pulses | 1 | 1 | 1 | 1 |
-| supply power in lock (mW) | at most 36 at tt | 25.5 | 23.4 | 29.0 |
-| clk_out duty into clkbuf_8 and 50 fF (%, stretch) | none | 51.3 | 50.6 | 51.4 |
-| output period spread in lock, noiseless (ps, stretch) | at most 2 | 0.28 | 0.09 | 0.11 |
-
-The loop runs start from the band and control voltage that the bench finds
-with short free runs of the whole top, with a 200 ps phase error, and run 112
-reference cycles. Each takes 7 to 11 minutes of one core. The loop figures
-come from `signoff sim signoff/tacsyn.toml loop --corner C`, the VCO figures
-from the vco bench run by hand; both simulate in ngspice's HSPICE-compatible
-mode, which the kit's models need. The period spread
-is deterministic jitter of a noiseless transient; random jitter and phase
-noise are not estimated yet. The rows of the loop model, the spur bench, the
-pump's mismatch samples, the logic and the flow are not built yet and stand
-in signoff/pending. The block benches' figures are in doc/datasheet.rst.
+<!-- results: written by doc/results.py -->
+<!-- results end -->
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -73,9 +62,14 @@ its lock transient into doc/plots/lock_tt.png:
 
     make loop
 
-The tests (measurement code and the simulation helpers):
+The tests (measurement code, the model, the simulation helpers and the
+logic's cocotb harness):
 
     make test
+
+Both targets install requirements.txt first. `make lint` runs Verilator and
+Yosys over rtl/, and `make logic` runs the logic bench (cocotb on Icarus
+around the event-level loop, and the reset test).
 
 The tuning curves in doc/plots/tuning_tt.png come from `make tuning`.
 
@@ -89,14 +83,13 @@ cold, fast and hot at 1.71 V, and passives against transistors).
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design
-machines, and ngspice. `signoff run signoff/tacsyn.toml` runs the benches at
-the typical, slow and fast corners and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off. While rows or
+machines, ngspice, Icarus Verilog, Verilator and Yosys.
+`signoff run signoff/tacsyn.toml` runs the benches at the four corners (tt,
+slow, cold and fast) and holds each figure to the specification;
+`signoff run signoff/cmldiv2.toml` holds the CML divide-by-2 and its buffer
+to their own row, on the schematic until they are drawn. Only a last line of SIGNOFF PASS is signed off. While rows or
 parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 706 s on
-8 cores with an empty HOME: the tests, then `signoff run` with the vco and
-loop benches at the three corners side by side, the loop at fast (704 s for the spec check)
-being the longest.
+CI's wall time is recorded here for each landing.
