@@ -151,22 +151,22 @@ C`` gives the same figures.
      - fast
    * - bw_mhz
      - 3 to 5
-     - 3.79
-     - 3.83
-     - 3.68
-     - 3.70
+     - 3.80
+     - 3.86
+     - 3.72
+     - 3.69
    * - pm_deg
      - at least 55
+     - 59.3
+     - 57.3
+     - 59.3
      - 59.4
-     - 57.7
-     - 59.5
-     - 59.5
    * - peaking_db
      -
      - 1.53
      - 1.28
-     - 1.32
-     - 1.29
+     - 1.31
+     - 1.89
    * - lock_us
      - at most 20
      - 17.74
@@ -175,8 +175,8 @@ C`` gives the same figures.
      - 17.74
    * - delta, trim at 125 MHz
      -
-     - 35, 30
-     - 35, 30
+     - 34, 31
+     - 34, 31
      - 35, 30
      - 33, 32
    * - vctrl_low_margin_v
@@ -194,7 +194,7 @@ C`` gives the same figures.
    * - C2 on vctrl (pF)
      -
      - 0.67
-     - 0.72
+     - 0.73
      - 0.72
      - 0.63
    * - capacitance behind the port (pF)
@@ -209,6 +209,12 @@ C`` gives the same figures.
      - 1.50
      - 1.33
      - 0.89
+   * - pfd_delay_ps
+     -
+     - 350
+     - 458
+     - 437
+     - 276
    * - hold_from_rail_us
      -
      - 0.23
@@ -217,13 +223,13 @@ C`` gives the same figures.
      - 0.20
    * - CPU (s)
      -
-     - 80
-     - 78
-     - 95
-     - 138
+     - 102
+     - 87
+     - 103
+     - 153
 
-The bandwidth runs from 3.68 MHz (cold, 122 MHz) to 4.21 MHz (cold,
-128 MHz) over the corners and reference frequencies, centred within 2% of
+The bandwidth runs from 3.69 MHz (fast, 122 MHz) to 4.27 MHz (cold,
+128 MHz) over the corners and reference frequencies, centred within 1% of
 4 MHz. The margin is least at slow and 128 MHz. There the port's lag and
 the C2 pole cost more than the zero gives back, so a C1 20% larger would
 add only 1.3° (model at the slow figures), and the plan's C1 of 25 pF was
