@@ -240,8 +240,8 @@ Planted fault
 
 The fault fault_circuit_model (tests/faults/filter_resistor_width.patch)
 draws R at the kit's minimum width of 0.35 µm, which gives 50.7 kΩ at tt.
-The gain test sees the larger swing (Δ of 63 at tt) and the trim halves the
-pump current, so the bandwidth stays at 4.92 MHz at tt. The zero and the C2
-pole move, and the phase margin falls to 28.1° at tt, 24.6° at slow, 26.6°
-at cold and 30.7° at fast, so phase_margin catches it. Each figure is one
-run of the model bench on a patched copy.
+The gain test sees the larger swing (Δ of 62 at tt) and the trim halves the
+pump current, so the bandwidth only rises to 5.12 MHz at tt. The zero and
+the C2 pole move, and the phase margin falls to 27.0° at tt, 24.4° at slow,
+26.1° at cold and 30.6° at fast, so phase_margin catches it at every
+corner. Each figure is one run of the model bench on a patched copy.
