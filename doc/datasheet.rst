@@ -278,10 +278,10 @@ The start-up margin is the core's negative conductance over the tank's loss at
 the small-signal resonance. At the balanced operating point it comes from two
 AC runs with the tail on and off. The tail pair can also rest latched, with one
 source node near vdd and that side off, a state that ngspice does not find as
-an operating point. From that state the margin comes from the growth of a
-2 mV kick in a transient, over the loss and susceptance slope of the passive
-tank. Run once from the balanced point of band 15 at tt, that transient
-method read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
+an operating point. From that state the margin comes from the growth of a kick
+of a few mV in a transient, over the loss and susceptance slope of the passive
+tank. Run once from the balanced point of band 15 at tt, that transient method
+read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
 start runs at the bottom of the window only, where the balanced margin is
 least at every corner. The worst case is band 15 at the bottom of the window
 at every corner, and from the latched state at slow its margin is 1.12.
@@ -321,14 +321,14 @@ as at fast. This is open.
 Start-up margin and output duty
 -------------------------------
 
-The Colpitts core's start-up margin is its negative conductance over the
-tank's loss at the small-signal resonance, taken from two AC runs with the
-tail on and off. At the slow corner its worst band gives 2.52 (vco bench at
-slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
-50 fF is 51.3% at tt, 50.6% at slow and 51.4% at fast in the loop bench,
-from the output path before the CML-to-CMOS change described under "Bias and
-divider path". The divider bench with the present path reads 48.7% at tt,
-51.3% at cold, 51.1% at slow and 48.0% at fast.
+The Colpitts core's start-up margin is described under VCO. At the slow
+corner its worst band gives 2.90 at the balanced operating point and 1.12
+from the latched state (vco bench at slow). The output buffer's duty cycle
+into sky130_fd_sc_hd__clkbuf_8 and 50 fF is 51.3% at tt, 50.6% at slow and
+51.4% at fast in the loop bench, from the output path before the CML-to-CMOS
+change described under "Bias and divider path". The divider bench with the
+present path reads 48.7% at tt, 51.3% at cold, 51.1% at slow and 48.0% at
+fast.
 
 Bias and divider path
 ---------------------
@@ -407,15 +407,9 @@ hot at 1.71 V, slow and hot at 1.89 V, and passives against transistors at
 1.8 V), where the CML tail current runs from 89 to 118 µA and clk_out's duty
 from 48.9% to 50.7%.
 
-The Colpitts core's start-up margin is described under VCO. At the slow
-corner its worst band gives 2.90 at the balanced operating point and 1.12
-from the latched state (vco bench at slow). The output buffer's duty cycle into sky130_fd_sc_hd__clkbuf_8 and
-50 fF is 51.3% at tt, 50.6% at slow and 51.4% at fast in the loop bench. In
-the designer's first runs, before the benches ran in ngspice's
-HSPICE-compatible mode, the divider bench read 39.3% at slow and cold and
-46.1% with slow transistors and fast passives at 1.8 V, where the driver's
-edges become uneven. In that mode the divider bench at slow and cold stops
-with "fewer than two periods", which is listed as open.
+At cold the whole transistor loop (``python3 benches/loop.py --corner cold``)
+locks with 18.5 ps of phase error over its last 16 cycles and clk_out toggles
+with 52.3% duty, where the first transistor loop had lost its output clock.
 
 Closing order
 -------------
