@@ -89,6 +89,20 @@ Filter capacitance counted twice
    added the measured loads again, so C2 read 1.84 pF at tt. It now takes
    the filter's own fit (0.51 pF at tt) and adds each measured load once.
 
+Bandwidth and margin at slow with the pulsed pump gain
+   Once the model took the pump's gain from pulsed charge per cycle instead
+   of the static current, the model bench at slow read 5.67 MHz and 52.5° at
+   128 MHz (python3 benches/model.py --corner slow, schematic), against 5 MHz
+   and 55°. At slow the pulsed gain is 278 µA at trim 31, 1.43 times the
+   static 194 µA, against 1.14 times at tt (4.54 MHz and 58.5°), 1.37 at
+   cold (5.72 MHz) and 0.91 at fast (3.35 MHz). The gain
+   test counts K·Iunit·R through the static force cells, so the trim cannot
+   see the switching charge. At the slow figures the model gives 4.95 MHz
+   and 54.9° with 15% less pump current and 4.43 MHz and 56.4° with 25% less,
+   while a C1 40% larger adds only 1.3°. The spread of the pulsed to static
+   ratio over the corners is wider than the bandwidth's tolerance, so no
+   Ctrim fits every corner. Still open.
+
 vmid load sweep
    A load sweep of ±1 mA on vmid, run in the deck of the gain test, took four
    minutes at tt because each step solved both pumps and filters again. It is

@@ -137,8 +137,7 @@ Results
 Each column is one run of ``python3 benches/model.py --corner C
 --write-case`` on the schematic (transistor blocks with junction areas and
 estimated wire loads, nothing drawn), with the monitor buffer enabled on
-vctrl and Ctrim of 1056. ``signoff sim signoff/tacsyn.toml model --corner
-C`` gives the same figures.
+vctrl and Ctrim of 1056.
 
 .. list-table::
    :header-rows: 1
@@ -151,22 +150,22 @@ C`` gives the same figures.
      - fast
    * - bw_mhz
      - 3 to 5
-     - 3.80
-     - 3.86
-     - 3.72
-     - 3.69
+     - 4.54
+     - 5.67
+     - 5.72
+     - 3.35
    * - pm_deg
      - at least 55
-     - 59.3
-     - 57.3
-     - 59.3
-     - 59.4
+     - 58.5
+     - 52.5
+     - 55.6
+     - 59.1
    * - peaking_db
      -
-     - 1.53
-     - 1.28
-     - 1.31
-     - 1.89
+     - 1.43
+     - 1.36
+     - 1.14
+     - 2.01
    * - lock_us
      - at most 20
      - 17.74
@@ -179,6 +178,12 @@ C`` gives the same figures.
      - 34, 31
      - 35, 30
      - 33, 32
+   * - pulsed and static pump current at 125 MHz (µA)
+     -
+     - 279, 244
+     - 278, 194
+     - 281, 205
+     - 287, 317
    * - vctrl_low_margin_v
      -
      - 0.35
@@ -223,17 +228,20 @@ C`` gives the same figures.
      - 0.20
    * - CPU (s)
      -
-     - 102
-     - 87
-     - 103
-     - 153
+     - 255
+     - 236
+     - 240
+     - 294
 
-The bandwidth runs from 3.69 MHz (fast, 122 MHz) to 4.27 MHz (cold,
-128 MHz) over the corners and reference frequencies, centred within 1% of
-4 MHz. The margin is least at slow and 128 MHz. There the port's lag and
-the C2 pole cost more than the zero gives back, so a C1 20% larger would
-add only 1.3° (model at the slow figures), and the plan's C1 of 25 pF was
-kept. The integrated jitter (jitter_ps) is not estimated yet.
+The pump's gain is its pulsed charge per cycle, which the switching charge
+makes 1.14 times the static current at tt, 1.43 at slow, 1.37 at cold and
+0.91 at fast. The gain test cannot see that charge, so the bandwidth runs
+from 3.35 MHz (fast) to 5.72 MHz (cold), and loop_bandwidth fails at slow
+and cold and phase_margin at slow (doc/failures.rst, Loop model). The
+margin is least at slow and 128 MHz, where the port's lag and the C2 pole
+cost more than the zero gives back, so a C1 40% larger would add only 1.3°
+(model at the slow figures). The integrated jitter (jitter_ps) is not
+estimated yet.
 
 Planted fault
 -------------
@@ -244,4 +252,5 @@ The gain test sees the larger swing (Δ of 62 at tt) and the trim halves the
 pump current, so the bandwidth only rises to 5.12 MHz at tt. The zero and
 the C2 pole move, and the phase margin falls to 27.0° at tt, 24.4° at slow,
 26.1° at cold and 30.6° at fast, so phase_margin catches it at every
-corner. Each figure is one run of the model bench on a patched copy.
+corner. Each figure is one run of the model bench on a patched copy, made
+while the model still took the static pump current.
