@@ -103,6 +103,15 @@ Bandwidth and margin at slow with the pulsed pump gain
    ratio over the corners is wider than the bandwidth's tolerance, so no
    Ctrim fits every corner. Still open.
 
+Ctrim for the pulsed pump gain
+   With the pulsed gain 1.14 to 1.43 times the static current (the entry
+   above), Ctrim was lowered from 1056 to 800, which gives trim 22 to 25.
+   On the cascoded pump the model bench then read 3.29, 4.63, 4.49 and
+   2.63 MHz at tt, slow, cold and fast, with at least 55.9° (python3
+   benches/model.py --corner C, schematic, before the NMOS steering pair was
+   resized). Fast stays under 3 MHz, because the pulsed gain falls below
+   the static current there.
+
 vmid load sweep
    A load sweep of ±1 mA on vmid, run in the deck of the gain test, took four
    minutes at tt because each step solved both pumps and filters again. It is
@@ -448,15 +457,3 @@ A count of 33 while the divider ran correctly
    now interpolated between its crossings and each count rounded, which gives
    0.029 µs on the same waveform, while a swallowed cycle still reads 33.
 
-Pump gain in pulses
-   The model first took the pump's gain from its static current at the trim
-   code. The detector and pump on transistors deliver more charge per
-   second of phase error in 100 ps pulses than that: 287 µA against 252 µA
-   static at tt and 287 µA against 200 µA at slow, at trim 32 (model bench
-   helper deck, before the cascoded arrays). With the pulsed gain the model
-   at slow read 5.67 MHz and 52.5° at the logic's trim, against 5 MHz and 55°.
-   The pulsed gain hardly follows the unit current, so the trim, which
-   scales with the static count, cannot take it out over the corners. Ctrim
-   was lowered from 1056 to 800, which gives trim 22 to 25 and, on the
-   cascoded pump, 3.29, 4.63, 4.49 and 2.63 MHz at tt, slow, cold and fast
-   (model bench, schematic). Fast stays under 3 MHz.

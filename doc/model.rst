@@ -137,7 +137,9 @@ Results
 Each column is one run of ``python3 benches/model.py --corner C
 --write-case`` on the schematic (transistor blocks with junction areas and
 estimated wire loads, nothing drawn), with the monitor buffer enabled on
-vctrl and Ctrim of 1056.
+vctrl and Ctrim of 1056, before Ctrim was lowered to 800 for the pump's
+pulsed gain (see the failure log, Ctrim for the pulsed pump gain). The
+README's table holds the CI run's figures at Ctrim 800.
 
 .. list-table::
    :header-rows: 1
