@@ -126,7 +126,8 @@ vctrl stays inside the top and is observed at vctrl_mon through tacsyn_vmon,
 a unity-gain amplifier for a load of up to 1 pF. Its input pair is native
 (nfet_05v0_nvt, W 4 µm, L 4 µm), so the tail stays in saturation with vctrl
 at 0.45 V, and its lvt PMOS mirror loads leave room for the top of the
-window. A res_xhigh_po from vdd sets its bias of about 4 µA. The input
+window. A res_xhigh_po from vdd sets a bias branch of about 2.5 µA at tt,
+which the tail copies 1:1. The input
 reaches vctrl through a transmission gate that is closed only while mon_en
 is high. With mon_en low the input gate is parked at vss, the bias branch
 and a header above the loads are open, and vctrl_mon is pulled to vss.
@@ -155,6 +156,10 @@ cycle. It therefore judges vmid up to 0.5 µs and fb up to 0.37 µs, because
 it would fit the 0.8 µs enable step.
 
 STARTUP_TABLE
+
+vmid does not start from 0 V in this run. While en is still low the supply
+ramp leaves it at the level in the table, so a start after vmid has leaked
+to 0 V is not covered by this bench.
 
 VCO
 ---

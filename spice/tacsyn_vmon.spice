@@ -7,7 +7,7 @@ xinvn mon_enb mon_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 
 * bias, vdd over a resistor
 xbiassw bias_top mon_enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for leakage while disabled
-xrbias bias_top nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 290 k, 4 ua at tt
+xrbias bias_top nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 370 k, 2.5 ua at tt
 xbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xtail
 xbiasoff nbias mon_enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tail off
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the bias 1:1, long for output resistance
