@@ -137,7 +137,59 @@ Each column is one run of the monitor bench at that corner
 taken over the control window, 0.45 V to vdd - 0.46 V, and the input
 capacitance at both ends of the window and at vmid.
 
-MONITOR_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - largest error over the window (mV), at most 10
+     - 4.53
+     - 6.26
+     - 2.81
+     - 4.02
+   * - error at vmid (mV)
+     - 2.08
+     - 3.15
+     - 0.70
+     - 1.74
+   * - gain
+     - 0.9944
+     - 0.9927
+     - 0.9945
+     - 0.9952
+   * - input load enabled (fF), at most 24
+     - 17.6
+     - 18.8
+     - 17.3
+     - 16.7
+   * - input load disabled (fF), at most 6
+     - 1.25
+     - 1.38
+     - 1.34
+     - 1.13
+   * - supply current enabled (µA)
+     - 4.91
+     - 3.95
+     - 3.84
+     - 6.25
+   * - supply current disabled (nA), at most 10
+     - 0.016
+     - 0.125
+     - 0.014
+     - 0.017
+   * - vctrl_mon disabled (mV), at most 10
+     - 0.0000
+     - 0.0002
+     - 0.0000
+     - 0.0000
+   * - 50 mV step settled to 0.5 mV (ns), at most 1000
+     - 203
+     - 307
+     - 192
+     - 137
 
 Start-up
 --------
@@ -155,7 +207,44 @@ cycle. It therefore judges vmid up to 0.5 µs and fb up to 0.37 µs, because
 16 counted cycles must follow, and a later start fails the bench even where
 it would fit the 0.8 µs enable step.
 
-STARTUP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - en to 16 correct fb cycles (µs), at most 0.8
+     - 0.035
+     - 0.047
+     - 0.042
+     - 0.029
+   * - en to vmid within 1% (µs), at most 0.8
+     - 0.223
+     - 0.282
+     - 0.165
+     - 0.174
+   * - vmid operating point (V)
+     - 0.9009
+     - 0.8558
+     - 0.8555
+     - 0.9459
+   * - vmid when en rises (V)
+     - 0.378
+     - 0.351
+     - 0.295
+     - 0.441
+   * - band 15 at vmid (GHz)
+     - 3.600
+     - 3.441
+     - 3.457
+     - 3.764
+   * - CPU of one core (s)
+     - 491
+     - 458
+     - 501
+     - 534
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked
