@@ -135,9 +135,9 @@ cfb_load fb 0 2f
 .ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
 {latches}
 {nodeset}
-{sim.control(OPTRAN, "op", "print all > op.txt", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+{sim.control(OPTRAN, f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
              "wrdata waves.txt v(ref_in) v(fb) v(xtop.vctrl) i(vsupply) v(clk_out) "
-             "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)")}
+             "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)", "op", "print all > op.txt")}
 .end
 """
 
@@ -154,7 +154,8 @@ def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
         text = deck(setup, behavioural, band, vctrl, stop, guess=guess, shunt=attempt["shunt"],
                     **timing)
         log = sim.run(setup.folder, name, text)
-        if "Transient op started" not in log:
+        transient, _, after = log.partition("No. of Data Rows")
+        if "Transient op started" not in transient:
             solved_with[setup.folder] = ATTEMPTS.index(attempt)
             break
     else:
@@ -162,7 +163,9 @@ def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
                                   f"stepping in any of {len(ATTEMPTS)} attempts")
     waves = sim.read_wrdata(setup.folder / "waves.txt", WAVES)
     (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
-    if setup.folder not in setup_guess:
+    # the separate op runs without the latches' initial states, and its
+    # solution seeds later runs only where it converged without a transient
+    if setup.folder not in setup_guess and "Transient op started" not in after:
         setup_guess[setup.folder] = operating_point(setup.folder / "op.txt")
     return waves
 
