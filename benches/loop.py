@@ -30,6 +30,7 @@ FINE_STEP = 1.25e-12
 SETTLE_CYCLES = 40
 LAST_CYCLES = 16
 JITTER_CYCLES = 10
+MODEL_CYCLES = 400
 RIPPLE_CORNER = 1e9
 PREP_TIME = 40e-9
 RELEASE_AHEAD = 1e-9
@@ -330,7 +331,8 @@ def main():
     network = model_bench.vctrl_network(setup, band, final_vctrl)
     sampled = model_bench.sampled_loop(setup, network, band, final_vctrl, TRIM, F_REF)
     model_times, model_errors = model.phase_step(sampled, errors[0], SETTLE_CYCLES)
-    model_settling, model_overshoot = model.step_figures(sampled, errors[0], SETTLE_CYCLES)
+    # the model runs on until it settles, past the transistor run's end
+    model_settling, model_overshoot = model.step_figures(sampled, errors[0], MODEL_CYCLES)
 
     figures = {
         "error_ps": error_ps, "power_mw": power_mw, "count": count,
