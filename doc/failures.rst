@@ -416,10 +416,22 @@ Deterministic jitter on a coarse step
    a 1.25 ps step, at tt only, where the row is held. It read 0.71 ps.
 
 Ripple at the filter node
-   With the varactor channel on vctrl the filter node carried 64.6 mV peak to
-   peak above 1 GHz at tt. Behind the port RC it read 24.1 mV at fast, of
-   which 6.4 mV lies away from the reference edges; the rest is one spike
-   about 280 ps after each reference edge, at the end of the pump pulses.
+   The row holds the filter node to 10 mV peak to peak above 1 GHz in lock
+   (loop bench, schematic, standalone runs). Four attempts so far:
+
+   1. No port RC, the varactor channel on vctrl: 64.6 mV at tt.
+   2. 1.2 kΩ and 0.4 pF to vss inside tacsyn_vco: 24.1 mV at fast and
+      13.1 mV at cold, of which 6.4 mV at fast lies away from the reference
+      edges. The rest is one spike about 280 ps after each reference edge,
+      at the end of the pump pulses.
+   3. 1.06 kΩ and 0.5 pF to vdd, ladder taps decoupled: 14.4 mV at tt and
+      14.3 mV at slow, 5.2 mV away from the pump pulses at tt.
+   4. The cascoded pump with matched drive: 7.3 mV at slow before the NMOS
+      steering pair was resized, then 14.2 mV at slow and 20.5 mV at cold
+      after it.
+
+   The varactor's own ripple behind the port RC is about 5 to 6 mV, so the
+   pump's switching sets the figure. Still open.
 
 Control-voltage monitor
 -----------------------
@@ -457,3 +469,34 @@ A count of 33 while the divider ran correctly
    now interpolated between its crossings and each count rounded, which gives
    0.029 µs on the same waveform, while a swallowed cycle still reads 33.
 
+
+Model against the transistor loop
+   The loop bench runs the 200 ps phase step on the whole transistor loop
+   and through the model at the same corner's measured blocks, and the rows
+   hold settling and overshoot to 20% of the transistors' figure. Each
+   attempt below is a standalone loop bench run on the schematic, figures
+   as transistors against model.
+
+   1. Static pump current in the model, vctrl free before enable, slow:
+      settling 199 against 311 ns (56.5%), overshoot 19.2 against 17.1%
+      (11.0%). vctrl drifted by 10 mV in the free run as the varactor
+      charge of the starting tank spread from C2 into C1, which puts a
+      frequency step on top of the phase step.
+   2. vctrl and the C1 node held at the preset by a bench switch until
+      enable, and the preset refined once: slow 202 against 311 ns (54.1%),
+      20.7 against 17.1% (17.1%); tt 164 against 340 ns (107%), 16.4 against
+      17.4% (5.6%). The model's tail decays with R·C1 (about 400 ns), the
+      transistors' faster, which pointed at the pump's gain.
+   3. Pulsed pump gain (charge per reference cycle, see the loop model's
+      entries), cascoded pump, trim 32: slow 101 against 206 ns (103%), 9.3
+      against 20.1% (116%).
+   4. The same at Ctrim 800, trim 24, after the NMOS steering pair was
+      resized: slow 136 against 278 ns (104%), 3.3 against 17.7% (437%);
+      cold 110 against 279 ns (153%), 5.9 against 16.9% (185%).
+
+   After the pump's redesign the transistor loop is far better damped than
+   the model predicts, so some gain or damping term of the cascoded pump is
+   still missing from the model. An earlier version of the bench and blocks,
+   whose code was not kept, came within 20% at single corners only (settling
+   3.2% and overshoot 19.3% at cold, settling 12.9% and overshoot 10.3% at
+   tt, in separate runs). Still open.
