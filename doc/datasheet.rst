@@ -60,10 +60,26 @@ Ports
 Loop
 ----
 
-The loop figures are in the README's table, from the loop bench at each
-corner. The loop starts from preset codes and control voltage with a 200 ps
-phase error and settles in about 250 ns at tt. The static phase error in lock
-is 8.4 ps at tt, 4.8 ps at slow and 13.5 ps at fast, without mismatch.
+The loop is a type-II third-order charge-pump loop: R 11.8 kΩ and C1 25 pF
+in series, about 0.7 pF on vctrl itself, and the varactor behind its own
+1.06 kΩ and 0.5 pF inside tacsyn_vco. The calibration logic (doc/logic.rst)
+holds vctrl and C1 at vmid for 104 reference cycles after en, searches the
+band, counts the gain test and sets trim = round(Ctrim/Δ) with Ctrim 800,
+which gives trim 22 to 25 over the corners, then releases the holds and
+watches lock. The sampled model (doc/model.rst) takes each parameter from
+the blocks at the corner, the pump's gain as charge per reference cycle in
+100 ps pulses.
+
+The loop bench runs the whole top on transistors from the band and control
+voltage found by short free runs, with both held at the preset by a bench
+switch until the detector is enabled 2 ns before a feedback edge that the
+reference leads by 200 ps, at trim 24. It runs 40 reference cycles and
+judges the last 16. The same step then runs through the model at the
+corner's measured blocks, and at tt a second run of ten reference cycles
+started in lock at a 1.25 ps step gives the period spread. Every figure is
+in the README's table, from the CI run named there. The transistor loop
+settles faster and with less overshoot than the model predicts, which
+stands open in the pending list with the attempts in the failure log.
 
 Blocks at tt
 ------------
@@ -421,11 +437,9 @@ Start-up margin and output duty
 The Colpitts core's start-up margin is described under VCO. At the slow
 corner its worst band gives 2.90 at the balanced operating point and 1.12
 from the latched state (vco bench at slow). The output buffer's duty cycle
-into sky130_fd_sc_hd__clkbuf_8 and 50 fF is 51.3% at tt, 50.6% at slow and
-51.4% at fast in the loop bench, from the output path before the CML-to-CMOS
-change described under "Bias and divider path". The divider bench with the
-present path reads 48.7% at tt, 51.3% at cold, 51.1% at slow and 48.0% at
-fast.
+into sky130_fd_sc_hd__clkbuf_8 and 50 fF is printed by the loop bench at
+every corner (duty_pct in the README's table). The divider bench reads
+48.7% at tt, 51.3% at cold, 51.1% at slow and 48.0% at fast.
 
 Bias and divider path
 ---------------------
