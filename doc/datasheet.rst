@@ -72,8 +72,8 @@ the blocks at the corner, the pump's gain as charge per reference cycle in
 
 The loop bench runs the whole top on transistors from the band and control
 voltage found by short free runs, with both held at the preset by a bench
-switch until the detector is enabled 2 ns before a feedback edge that the
-reference leads by 200 ps, at trim 24. It runs 40 reference cycles and
+switch until 1 ns before the detector is enabled. The detector is enabled
+2 ns before a feedback edge that the reference leads by 200 ps, at trim 24. It runs 40 reference cycles and
 judges the last 16. The same step then runs through the model at the
 corner's measured blocks, and at tt a second run of ten reference cycles
 started in lock at a 1.25 ps step gives the period spread. Every figure is
