@@ -55,6 +55,10 @@ bench (static phase error at vmid and both window ends), the start-up bench
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
+The lock transient is from `make loop` (the loop bench at tt, standalone, on
+the schematic) on the tree of the CI run above: the transistor loop's phase
+error against the sampled model's at the same corner's measured blocks.
+
 ## Running
 
 The main job runs the whole transistor loop at the typical corner and draws
