@@ -79,7 +79,7 @@ def latch_states(vdd):
 
 
 def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None,
-         step=STEP, shunt=None):
+         step=STEP, shunt=None, optran=None):
     """The top with its bench around it; the detector is off until enable."""
     vdd = setup.vdd
     if behavioural:
@@ -136,7 +136,7 @@ cfb_load fb 0 2f
 .ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
 {latches}
 {nodeset}
-{sim.control(OPTRAN, f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+{sim.control(optran or OPTRAN, f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
              "wrdata waves.txt v(ref_in) v(fb) v(xtop.vctrl) i(vsupply) v(clk_out) "
              "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)", "op", "print all > op.txt")}
 .end
@@ -153,11 +153,13 @@ def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
     for attempt in ATTEMPTS[first:] + ATTEMPTS[:first]:
         guess = setup_guess.get(setup.folder) if attempt["guess"] else None
         text = deck(setup, behavioural, band, vctrl, stop, guess=guess, shunt=attempt["shunt"],
-                    **timing)
+                    optran=attempt.get("optran"), **timing)
         log = sim.run(setup.folder, name, text)
         transient, _, after = log.partition("No. of Data Rows")
-        if "Transient op started" not in transient:
+        if "optran" in attempt or "Transient op started" not in transient:
             solved_with[setup.folder] = ATTEMPTS.index(attempt)
+            if "optran" in attempt:
+                transient_starts.append(name)
             break
     else:
         raise sim.SimulationError(f"{name}: no operating point by iteration, gmin or source "
@@ -173,8 +175,13 @@ def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
 
 # A guess from the first solved band, then a shunt to ground on every node,
 # which gmin stepping at fast needed once the varactor port had its own RC.
+# Last, a transient operating point of 60 ns, which the whole top at fast
+# needed for some presets. The bias has then nearly settled (vmid 0.960 V
+# against 0.945 V at fast); the run is counted in transient_starts, and a
+# start with the bias off cannot pass, because the tank and fb then stay still.
 ATTEMPTS = [dict(guess=True, shunt=None), dict(guess=True, shunt=1e9),
-            dict(guess=False, shunt=1e9), dict(guess=False, shunt=None)]
+            dict(guess=False, shunt=1e9, optran="optran 1 1 1 100p 60n 0")]
+transient_starts = []
 solved_with = {}
 
 
@@ -357,6 +364,7 @@ def main():
         out_periods = measure.periods(out_edges)
         figures["dj_ps"] = (out_periods.max() - out_periods.min()) * 1e12
 
+    figures["transient_starts"] = len(transient_starts)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():
