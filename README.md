@@ -51,6 +51,62 @@ bench (static phase error at vmid and both window ends), the start-up bench
 (the top from 0 V), and the logic, bias, divider and monitor benches.
 
 <!-- results: written by doc/results.py -->
+
+Configuration tacsyn, .ci/run on a clean clone of commit a2f3368 with an empty HOME, 2026-12-22 (schematic):
+
+| Row | Bench | Limit | Unit | tt | slow | cold | fast |
+|---|---|---|---|---|---|---|---|
+| band_low | vco | ≤ 3.904 | GHz | 3.543 | 3.39 | 3.395 | 3.705 |
+| band_high | vco | ≥ 4.096 | GHz | 4.375 | 4.21 | 4.237 | 4.548 |
+| band_overlap | vco | ≥ 0.3 | step | 2.173 | 1.691 | 1.793 | 2.605 |
+| reference_spur | spur | ≤ -42 | dBc | not run |  |  |  |
+| static_phase_error | pump | ≤ 25 | ps | 25.56 | 32.81 | 42.02 | 31.27 |
+| loop_bandwidth | model | 3 to 5 | MHz | 3.294 | 4.666 | 4.475 | 2.645 |
+| phase_margin | model | ≥ 55 | deg | 59.7 | 55.68 | 58.73 | 57.23 |
+| cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 18.16 | 17.74 |
+| integrated_jitter | model | ≤ 1.5 | ps | not run |  |  |  |
+| lock_typical | loop | ≤ 30 | ps | 10.16 |  |  |  |
+| power | loop | ≤ 36 | mW | 26.15 |  |  |  |
+| lock_corners | loop | ≤ 30 | ps | 10.16 | 16.96 | 18.22 | 14.32 |
+| feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
+| correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
+| model_settling | loop | ≤ 20 | % | 203.3 | 104.3 | 153.1 | 253 |
+| model_overshoot | loop | ≤ 20 | % | 810.6 | 437.3 | 185.4 | 1720 |
+| logic_bench | logic | ≤ 0 | tests | 0 |  |  |  |
+| logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  |
+| flow_violations | flow | ≤ 0 | violations | not run |  |  |  |
+| flow_setup_slack | flow | ≥ 0 | ns | not run |  |  |  |
+| flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
+| logic_power (stretch) | flow | none | mW | not run |  |  |  |
+| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | not run |  |  |  |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.6459 |  |  |  |
+| startup_margin (stretch) | vco | none | x | 1.461 | 1.117 | 1.449 | 1.812 |
+| output_duty (stretch) | loop | none | % | 48.7 | 50.7 | 51.81 | 48.14 |
+| temperature_drift | vco | ≤ 25 | MHz | 16.51 | 21.29 | 22.41 | 12.92 |
+| control_ripple | loop | ≤ 10 | mV | 24.7 | 14.25 | 20.53 | 24.38 |
+| startup_feedback | startup | ≤ 0.8 | us | 0.0354 | 0.0466 | 0.0423 | 0.0285 |
+| startup_vmid | startup | ≤ 0.8 | us | 0.2231 | 0.282 | 0.165 | 0.1742 |
+| monitor_error | vmon | ≤ 10 | mV | 4.534 | 6.265 | 2.809 | 4.019 |
+| monitor_load_disabled | vmon | ≤ 6 | fF | 1.254 | 1.378 | 1.336 | 1.125 |
+| monitor_load_enabled | vmon | ≤ 24 | fF | 17.59 | 18.77 | 17.25 | 16.67 |
+| monitor_off_current | vmon | ≤ 10 | nA | 0.0157 | 0.1247 | 0.0138 | 0.0167 |
+| monitor_off_level | vmon | ≤ 10 | mV | 0 | 0.0002 | 0 | 0 |
+| monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
+| cml_tail_low | bias | ≥ 70 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
+| cml_tail_high | bias | ≤ 140 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
+| vmid_enable | bias | ≤ 800 | ns | 391.4 | 417.6 | 515.8 | 296.3 |
+| divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
+| divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
+| clk_out_swing | divider | ≥ 90 | % | 106.1 | 101.7 | 104.8 | 106.1 |
+| drive_load_spe | pump | ≤ 5 | ps | 0.9635 | 0.9358 | 1.036 | 1.22 |
+| supply_spur | vco | ≤ -42 | dBc | -46.22 | -48.48 | -44.75 | -44.76 |
+
+Configuration cmldiv2, .ci/run on a clean clone of commit a2f3368 with an empty HOME, 2026-12-22 (schematic):
+
+| Row | Bench | Limit | Unit | tt | slow | cold | fast |
+|---|---|---|---|---|---|---|---|
+| divide_fmax | cmldiv2 | ≥ 5 | GHz | 11.45 | 8.5 | 11.05 | 14 |
+
 <!-- results end -->
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
@@ -96,4 +152,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing.
+CI's wall time is recorded here for each landing. The last run took 2488 s (41 minutes) on 8 cores with an empty HOME, on a clean clone of commit a2f3368: the tests and the logic's lint, then `signoff run` of both configurations, with the verdicts OPEN cmldiv2,OPEN tacsyn. The loop bench at fast, which fell back to transient operating points, was the longest run.
