@@ -247,17 +247,11 @@ def pump_gain(setup, vctrl, trim):
     out the feedback inverter's own delay. The model's pump gain is this
     pulsed slope, not the static current, because the arrays' switching
     charge made it 1.14 times the static current at tt and 1.44 times at
-    slow (100 ps each side, trim 32).
+    slow (100 ps each side, trim 32, before the arrays were cascoded).
     """
     body = f"vdd vdd 0 {setup.vdd}\n"
     for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
-        body += pfd_bench.case(name, setup.vdd, offset)
-    body = body.replace(f"{setup.vdd / 2}\n", f"{vctrl:.4f}\n")
-    pins = " ".join("vdd" if pfd_bench.TRIM >> k & 1 else "0" for k in range(6))
-    wanted = " ".join("vdd" if trim >> k & 1 else "0" for k in range(6))
-    if body.count(f" {pins} 0 0 out_") != 2:
-        raise measure.MeasureError("the detector bench's pump line has changed its trim pins")
-    body = body.replace(f" {pins} 0 0 out_", f" {wanted} 0 0 out_")
+        body += pfd_bench.case(name, setup.vdd, offset, trim=trim, out=vctrl)
     stop = pfd_bench.START + PUMP_CYCLES * pfd_bench.PERIOD
     deck = (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")

@@ -21,10 +21,14 @@ COLUMNS = ("ref_a", "fb_a", "up_a", "upb_a", "dn_a", "dnb_a",
            "ref_b", "fb_b", "up_b", "dn_b", "idd_a")
 
 
-def case(name, vdd, fb_delay):
-    """One detector driven by the reference and a feedback inverter, loaded by a pump."""
+def case(name, vdd, fb_delay, trim=TRIM, out=None):
+    """One detector driven by the reference and a feedback inverter, loaded by a pump.
+
+    The pump's output is held at out, vdd/2 unless given.
+    """
     width = PERIOD / 2 - 50e-12
-    trim = " ".join("vdd" if TRIM >> k & 1 else "0" for k in range(6))
+    out = vdd / 2 if out is None else out
+    pins = " ".join("vdd" if trim >> k & 1 else "0" for k in range(6))
     return f"""
 vdd_pfd_{name} vdd_pfd_{name} 0 {vdd}
 vref_{name} ref_src_{name} 0 pulse(0 {vdd} {START} 50p 50p {width} {PERIOD})
@@ -34,8 +38,8 @@ rfb_{name} fb_src_{name} fb_in_{name} 50
 xfb_n_{name} fb_{name} fb_in_{name} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_p_{name} fb_{name} fb_in_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd_{name} ref_{name} fb_{name} vdd up_{name} upb_{name} dn_{name} dnb_{name} vdd_pfd_{name} 0 tacsyn_pfd
-xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} {trim} 0 0 out_{name} iunit_{name} vdd 0 tacsyn_pump
-vout_{name} out_{name} 0 {vdd / 2}
+xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} {pins} 0 0 out_{name} iunit_{name} vdd 0 tacsyn_pump
+vout_{name} out_{name} 0 {out:.4f}
 iunit_{name} 0 iunit_{name} 31.25u
 """
 
