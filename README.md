@@ -152,4 +152,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 2488 s (41 minutes) on 8 cores with an empty HOME, on a clean clone of commit a2f3368: the tests and the logic's lint, then `signoff run` of both configurations, with the verdicts OPEN cmldiv2,OPEN tacsyn. The loop bench at fast, which fell back to transient operating points, was the longest run.
+CI's wall time is recorded here for each landing. The last run took 2488 s (41 minutes) on 8 cores with an empty HOME, on a clean clone of commit a2f3368: the tests and the logic's lint, then `signoff run` of both configurations, with the verdicts OPEN cmldiv2,OPEN tacsyn. The loop bench at fast, which fell back to transient operating points, was the longest run. A later run on a clean clone of commit 1b6d6dc, which differs only in how the model bench builds its pump-gain deck, took 2012 s with the same verdicts.
