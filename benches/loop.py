@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
-from tacsyn import measure, measure_model, model, sim  # noqa: E402
+import vco as vco_bench  # noqa: E402
+from tacsyn import cosim, measure, measure_model, model, sim  # noqa: E402
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
@@ -24,10 +25,15 @@ F_REF = 125e6
 RATIO = 32
 F_OUT = F_REF * RATIO
 PRESET_ERROR = 200e-12
-TRIM = 24
+# the pump idles in the free runs, whose detector is off; the step runs take
+# the trim that the gain test gives at the corner
+FREE_TRIM = 24
+BANDS = 16
+# the control window: from 0.45 V to vdd - 0.46 V
+WINDOW = (0.45, 0.46)
 STEP = 5e-12
 FINE_STEP = 1.25e-12
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 34
 LAST_CYCLES = 16
 JITTER_CYCLES = 10
 MODEL_CYCLES = 400
@@ -79,7 +85,7 @@ def latch_states(vdd):
 
 
 def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None,
-         step=STEP, shunt=None, optran=None):
+         step=STEP, shunt=None, optran=None, trim=FREE_TRIM):
     """The top with its bench around it; the detector is off until enable."""
     vdd = setup.vdd
     if behavioural:
@@ -123,7 +129,7 @@ vhold_ctrl hold_ctrl 0 0
 vhold_c1 hold_c1 0 0
 vforce_up force_up 0 0
 vforce_dn force_dn 0 0
-{bits(band, 4, "band", vdd)}{bits(TRIM, 6, "trim", vdd)}{pfd_en}{fixture}{reference}rsource ref_src ref_in 50
+{bits(band, 4, "band", vdd)}{bits(trim, 6, "trim", vdd)}{pfd_en}{fixture}{reference}rsource ref_src ref_in 50
 xtop ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic mon_en vctrl_mon supply 0 tacsyn_top
 vmon_en mon_en 0 0
@@ -144,7 +150,7 @@ cfb_load fb 0 2f
 
 
 def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
-    """One run of the top; timing holds enable, ref_delay and step.
+    """One run of the top; timing holds enable, ref_delay, step and trim.
 
     The operating point is tried with each way of ATTEMPTS in turn, from
     the one that last solved at this corner.
@@ -214,17 +220,52 @@ def oscillator(waves, after):
 
 
 def find_preset(setup, behavioural):
-    """Band nearest the target at vmid, then the control voltage for the target."""
+    """Band nearest the target at vmid, the control voltage for the target, and the trim.
+
+    With the oscillator on transistors the band and its gain come from the
+    oscillator bench's cores, the trim from the gain test at that band (a
+    delta of -1 where a stand-in leaves no gain test), and two free runs
+    of the top set the control voltage; the top's frequency sits a few MHz
+    from the bench's.
+    """
+    if "vco" in behavioural:
+        return search_preset(setup, behavioural) + (-1, FREE_TRIM)
+    vmid = setup.vdd / 2
+    results, _ = vco_bench.run_tran(setup, "bands", [(band, vmid) for band in range(BANDS)],
+                                    model_bench.VCO_STOP)
+    bands = np.array([result[0] for result in results])
+    for band in np.argsort(np.abs(bands - F_OUT))[:2]:
+        band = int(band)
+        gain = model_bench.local_gain(setup, [(band, vmid)])[0]
+        if gain <= 0:
+            raise measure.MeasureError(f"oscillator gain {gain:.3e} Hz/V is not positive")
+        # every run of the top takes the same trim, so that one operating point seeds them all
+        if behavioural & {"bias", "pump", "filter"}:
+            delta, trim = -1, FREE_TRIM
+        else:
+            delta, trim = calibrated_trim(setup, band)
+        vctrl = vmid + (F_OUT - free_run(setup, behavioural, band, vmid, trim)) / gain
+        vctrl += (F_OUT - free_run(setup, behavioural, band, vctrl, trim)) / gain
+        if WINDOW[0] <= vctrl <= setup.vdd - WINDOW[1]:
+            return band, vctrl, gain, delta, trim
+    raise measure.MeasureError(f"no band of the two nearest reaches {F_OUT / 1e9:g} GHz "
+                               "inside the control window")
+
+
+def free_run(setup, behavioural, band, vctrl, trim=FREE_TRIM):
+    """The top's oscillator frequency, detector off, at a band and control voltage."""
+    waves = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, FREE_STOP,
+                     trim=trim)
+    return oscillator(waves, FREE_START)
+
+
+def search_preset(setup, behavioural):
+    """A search of the top's own free runs, for a behavioural oscillator."""
     vmid = setup.vdd / 2
     found = {}
-
-    def free_run(band, vctrl):
-        waves = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, FREE_STOP)
-        return oscillator(waves, FREE_START)
-
     band, low, high = 8, 0, 15
     for _ in range(4):
-        found[band] = free_run(band, vmid)
+        found[band] = free_run(setup, behavioural, band, vmid)
         if found[band] > F_OUT:
             low = band + 1
         else:
@@ -234,16 +275,29 @@ def find_preset(setup, behavioural):
         band = (low + high) // 2
     for neighbour in (min(found, key=lambda b: abs(found[b] - F_OUT)) + d for d in (-1, 1)):
         if 0 <= neighbour <= 15 and neighbour not in found:
-            found[neighbour] = free_run(neighbour, vmid)
+            found[neighbour] = free_run(setup, behavioural, neighbour, vmid)
     band = min(found, key=lambda b: abs(found[b] - F_OUT))
 
-    upper = free_run(band, vmid + 0.15)
+    upper = free_run(setup, behavioural, band, vmid + 0.15)
     gain = (upper - found[band]) / 0.15
     if gain <= 0:
         raise measure.MeasureError(f"oscillator gain {gain:.3e} Hz/V is not positive")
     vctrl = vmid + (F_OUT - found[band]) / gain
-    vctrl += (F_OUT - free_run(band, vctrl)) / gain
+    vctrl += (F_OUT - free_run(setup, behavioural, band, vctrl)) / gain
     return band, vctrl, gain
+
+
+def calibrated_trim(setup, band):
+    """The gain test as the logic counts it at this band, and the trim it sets.
+
+    The forced swing's ends come from the pumps' force cells into the
+    filter, and the band's frequency at each end from the oscillator bench.
+    """
+    swing = model_bench.gain_test(setup)
+    cases = [(band, swing["v_dn"]), (band, swing["v_up"])]
+    results, _ = vco_bench.run_tran(setup, "gain_count", cases, model_bench.VCO_STOP)
+    delta = measure_model.gain_count(results[1][0], results[0][0], F_REF, RATIO)
+    return delta, cosim.expected_trim(delta)
 
 
 def relative_error(predicted, measured):
@@ -255,14 +309,14 @@ def relative_error(predicted, measured):
     return abs(predicted - measured) / abs(measured) * 100
 
 
-def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step):
+def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, trim):
     """A free run for the feedback edges, then the loop closed on a reference
     that leads the next feedback edge by phase_error, for cycles reference cycles.
 
     Returns the waves, the reference edges after enable, their phase errors
     and the enable time.
     """
-    prep = simulate(setup, behavioural, f"{name}_prep", band, vctrl, PREP_TIME)
+    prep = simulate(setup, behavioural, f"{name}_prep", band, vctrl, PREP_TIME, trim=trim)
     fb_edges = measure.crossings(prep["time"], prep["fb"], setup.vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > PREP_TIME / 2]
     if fb_edges.size < 2:
@@ -274,7 +328,7 @@ def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step):
     stop = ref_delay + (cycles + 0.5) / F_REF
 
     waves = simulate(setup, behavioural, name, band, vctrl, stop,
-                     enable=enable, ref_delay=ref_delay, step=step)
+                     enable=enable, ref_delay=ref_delay, step=step, trim=trim)
     half = setup.vdd / 2
     ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
     fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
@@ -306,10 +360,10 @@ def main():
     folder = "loop" + "".join(f"_{name}" for name in sorted(behavioural))
     setup = sim.Setup(folder, args.corner, leaves)
 
-    band, vctrl, gain = find_preset(setup, behavioural)
+    band, vctrl, gain, delta, trim = find_preset(setup, behavioural)
 
     waves, ref, errors, enable = step_run(setup, behavioural, "loop", band, vctrl,
-                                          PRESET_ERROR, SETTLE_CYCLES, STEP)
+                                          PRESET_ERROR, SETTLE_CYCLES, STEP, trim)
     t = waves["time"]
     half = setup.vdd / 2
     last = ref[-LAST_CYCLES - 1:]
@@ -336,7 +390,7 @@ def main():
 
     # the same step through the model, at this corner's blocks around the lock point
     network = model_bench.vctrl_network(setup, band, final_vctrl)
-    sampled = model_bench.sampled_loop(setup, network, band, final_vctrl, TRIM, F_REF)
+    sampled = model_bench.sampled_loop(setup, network, band, final_vctrl, trim, F_REF)
     model_times, model_errors = model.phase_step(sampled, errors[0], SETTLE_CYCLES)
     # the model runs on until it settles, past the transistor run's end
     model_settling, model_overshoot = model.step_figures(sampled, errors[0], MODEL_CYCLES)
@@ -351,14 +405,15 @@ def main():
         "model_bw_mhz": model.bandwidth(sampled) / 1e6, "model_pm_deg": model.phase_margin(sampled),
         "model_icp_ua": sampled.icp * 1e6, "model_kvco_mhz_per_v": sampled.kvco / 1e6,
         "model_c2_pf": sampled.c2 * 1e12, "model_port_pf": sampled.c_port * 1e12,
-        "band": band, "preset_vctrl_v": vctrl, "gain_mhz_per_v": gain / 1e6,
+        "band": band, "delta": delta, "trim": trim, "preset_vctrl_v": vctrl,
+        "gain_mhz_per_v": gain / 1e6,
         "preset_error_ps": errors[0] * 1e12, "final_error_ps": final_error * 1e12,
         "final_vctrl_v": final_vctrl,
     }
 
     if setup.corner in JITTER_CORNERS:
         locked, lock_ref, _, _ = step_run(setup, behavioural, "lock", band, final_vctrl,
-                                          final_error, JITTER_CYCLES, FINE_STEP)
+                                          final_error, JITTER_CYCLES, FINE_STEP, trim)
         keep = locked["time"] >= lock_ref[0]
         out_edges = measure.crossings(locked["time"][keep], locked["clk_out"][keep], half, "rise")
         out_periods = measure.periods(out_edges)

@@ -39,7 +39,8 @@ PFD_LAG = 1e-9
 SEARCH_STEPS = 1.5
 LOCAL_DELTA = 0.05
 PUMP_OFFSET = 100e-12
-PUMP_CYCLES = 4
+# the charge of the second cycle, before the replica amplifier follows the moved output
+PUMP_CYCLES = 2
 PORT_STEP = 0.02
 PORT_START = 8e-9
 PORT_STOP = 18e-9
@@ -240,18 +241,25 @@ def pfd_delay(setup):
     return float(np.mean(measure_model.edge_delays(ref, up)))
 
 
-def pump_gain(setup, vctrl, trim):
+def pump_gain(setup, vctrl, trim, network):
     """Charge a reference cycle per second of phase error, detector and pump on transistors.
 
     The feedback edge lags and then leads by PUMP_OFFSET; the slope takes
-    out the feedback inverter's own delay. The model's pump gain is this
-    pulsed slope, not the static current, because the arrays' switching
-    charge made it 1.14 times the static current at tt and 1.44 times at
-    slow (100 ps each side, trim 32, before the arrays were cascoded).
+    out the feedback inverter's own delay. The pump drives the loop's own
+    network (R, C1, C2 and the varactor port as measured here) from vctrl,
+    because its steering pairs' common nodes follow the output's jump in
+    each pulse and keep some of the charge: into the network it gave 0.91
+    of its charge into a held output (tt, trim 24, second cycle, standalone
+    run on the schematic). The model's pump gain is this
+    pulsed slope, not the static current: with the pump fed from its bias
+    block it read 1.15 to 1.19 times the static current over the corners
+    (trim 24, vctrl at vmid).
     """
+    load = dict(r=network["r"], c1=network["c1"], c2=network["c2"],
+                r_port=network["port"]["r_port"], c_port=network["c_port"])
     body = f"vdd vdd 0 {setup.vdd}\n"
     for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
-        body += pfd_bench.case(name, setup.vdd, offset, trim=trim, out=vctrl)
+        body += pfd_bench.case(name, setup.vdd, offset, trim=trim, out=vctrl, load=load)
     stop = pfd_bench.START + PUMP_CYCLES * pfd_bench.PERIOD
     deck = (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
@@ -317,7 +325,7 @@ def sampled_loop(setup, network, band, vctrl, trim, fref):
     """The model at one band, control voltage and trim code, every figure measured here."""
     delay = pfd_delay(setup)
     gain = local_gain(setup, [(band, vctrl)])[0]
-    current = pump_gain(setup, vctrl, trim)
+    current = pump_gain(setup, vctrl, trim, network)
     port = network["port"]
     return model.Loop(icp=current, kvco=gain, r=network["r"], c1=network["c1"], c2=network["c2"],
                       fref=fref, r_port=port["r_port"], c_port=network["c_port"],
@@ -415,7 +423,7 @@ def main():
                           lock_us=start["lock_us"], logic_delta=start["delta"],
                           logic_trim=start["trim"]))
     gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
-    currents = [pump_gain(setup, c["lock"], c["trim"]) for c in cases]
+    currents = [pump_gain(setup, c["lock"], c["trim"], network) for c in cases]
     static_currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],

@@ -6,7 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tacsyn import measure, measure_pump, sim
+import filter as filter_bench  # noqa: E402
+from tacsyn import measure, measure_pump, sim  # noqa: E402
 
 PERIOD = 8e-9
 START = 2e-9
@@ -21,10 +22,14 @@ COLUMNS = ("ref_a", "fb_a", "up_a", "upb_a", "dn_a", "dnb_a",
            "ref_b", "fb_b", "up_b", "dn_b", "idd_a")
 
 
-def case(name, vdd, fb_delay, trim=TRIM, out=None):
+def case(name, vdd, fb_delay, trim=TRIM, out=None, load=None):
     """One detector driven by the reference and a feedback inverter, loaded by a pump.
 
-    The pump's output is held at out, vdd/2 unless given.
+    The pump's output is held at out, vdd/2 unless given; with load, a
+    dict of the loop's r, c1, c2, r_port and c_port, it drives that network
+    instead, which starts at out. i(vout_NAME) is the pump's current either
+    way. Its unit current comes from a bias block of its own, as in the
+    top, so the pump's current follows the corner as the loop's does.
     """
     width = PERIOD / 2 - 50e-12
     out = vdd / 2 if out is None else out
@@ -39,9 +44,26 @@ xfb_n_{name} fb_{name} fb_in_{name} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 
 xfb_p_{name} fb_{name} fb_in_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd_{name} ref_{name} fb_{name} vdd up_{name} upb_{name} dn_{name} dnb_{name} vdd_pfd_{name} 0 tacsyn_pfd
 xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} {pins} 0 0 out_{name} iunit_{name} vdd 0 tacsyn_pump
-vout_{name} out_{name} 0 {out:.4f}
-iunit_{name} 0 iunit_{name} 31.25u
-"""
+vsense_unit_{name} iunit_bias_{name} iunit_{name} 0
+""" + held_or_loaded(name, out, load) + filter_bench.bias(f"_bias_{name}", iunit_sense=False)
+
+
+def held_or_loaded(name, out, load):
+    """The pump output's source, or its sense into the loop's filter network."""
+    if load is None:
+        return f"vout_{name} out_{name} 0 {out:.4f}\n"
+    node, zero, port = f"net_{name}", f"net_zero_{name}", f"net_port_{name}"
+    lines = [f"vout_{name} out_{name} {node} 0",
+             f"c2_{name} {node} 0 {load['c2']:.6e}",
+             f"r_{name} {node} {zero} {load['r']:.6e}",
+             f"c1_{name} {zero} 0 {load['c1']:.6e}"]
+    nodes = [node, zero]
+    if load["r_port"] > 0:
+        lines += [f"rport_{name} {node} {port} {load['r_port']:.6e}",
+                  f"cport_{name} {port} 0 {load['c_port']:.6e}"]
+        nodes.append(port)
+    lines.append(".ic " + " ".join(f"v({n})={out:.4f}" for n in nodes))
+    return "\n".join(lines) + "\n"
 
 
 def deck(setup, skew_in):
@@ -120,7 +142,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
     args = parser.parse_args()
-    setup = sim.Setup("pfd", args.corner, cells=("tacsyn_pfd", "tacsyn_pump"))
+    setup = sim.Setup("pfd", args.corner, cells=("tacsyn_bias", "tacsyn_pfd", "tacsyn_pump"))
     for name, value in figures(setup, simulate(setup)).items():
         print(f"{name} = {value:.4g}")
 

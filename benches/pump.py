@@ -7,10 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from tacsyn import measure, measure_pump, sim
+import filter as filter_bench  # noqa: E402
+from tacsyn import measure, measure_pump, sim  # noqa: E402
 
-IUNIT = 31.25e-6
-TRIM = 32
+# the trim that the gain test sets at tt (delta 34, Ctrim 990)
+TRIM = 29
 WINDOW_LOW = 0.45
 WINDOW_TOP_MARGIN = 0.46
 SWEEP_POINTS = 8
@@ -53,12 +54,18 @@ def with_mismatch(header):
     return re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\b", header) is not None
 
 
+def unit_current(name):
+    """The pump's unit current from a bias block of its own, as in the top."""
+    return (filter_bench.bias(f"_bias_{name}", iunit_sense=False)
+            + f"vsense_unit_{name} iunit_bias_{name} iunit_{name} 0\n")
+
+
 def static_pump(name, trim, up, dn, force_up, force_dn):
     trim_pins = " ".join(level(trim >> k & 1) for k in range(6))
     return (f"xpump_{name} {level(up)} {level(not up)} {level(dn)} {level(not dn)} {trim_pins} "
             f"{level(force_up)} {level(force_dn)} out_{name} iunit_{name} vdd 0 tacsyn_pump\n"
             f"vsense_{name} sweep out_{name} 0\n"
-            f"iunit_{name} 0 iunit_{name} {IUNIT}\n")
+            + unit_current(name))
 
 
 def static_deck(setup, sweep):
@@ -115,9 +122,8 @@ xfb_n fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xfb_p fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
 xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
-xpump up upb dn dnb {trim_pins} 0 0 out iunit vdd_pump 0 tacsyn_pump
-iunit 0 iunit {IUNIT}
-vsense out vctrl 0
+xpump up upb dn dnb {trim_pins} 0 0 out iunit_lock vdd_pump 0 tacsyn_pump
+{unit_current("lock")}vsense out vctrl 0
 xfilter vctrl level hold hold vdd 0 tacsyn_filter
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
 cvco vctrl 0 0.2p $ varactor port of the vco
@@ -155,7 +161,8 @@ def main():
     parser.add_argument("--sample", type=int, default=None,
                         help="mismatch sample, seeded as signoff seeds it")
     args = parser.parse_args()
-    setup = sim.Setup("pump", args.corner, cells=("tacsyn_pump", "tacsyn_pfd", "tacsyn_filter"),
+    setup = sim.Setup("pump", args.corner, cells=("tacsyn_bias", "tacsyn_pump", "tacsyn_pfd",
+                                                    "tacsyn_filter"),
                       sample=args.sample)
     nominal = not with_mismatch(setup.header)
 

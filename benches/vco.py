@@ -10,9 +10,11 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import filter as filter_bench  # noqa: E402
 from tacsyn import measure, measure_vco, sim  # noqa: E402
 
-CELLS = ("tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf")
+CELLS = ("tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf")
 BANDS = 16
 TARGET = 4.0e9
 F_MAX = 4.7e9
@@ -80,19 +82,38 @@ def bits(band):
     return " ".join("vdd" if band >> k & 1 else "0" for k in range(4))
 
 
-def instance(k, band, vctrl, vdd, drive="", ib=100e-6, supply=None):
-    """One core with its coil, the top's tank wire loads, and the buffer with its loads."""
+def bias_block(k):
+    """A bias block of the core's own, whose first two outputs feed the core and buffer as in the top.
+
+    Its other outputs sink into diodes like their receivers.
+    """
+    spare = [f"ib_cml{j}_x{k}" for j in (1, 2, 3)]
+    lines = [f"xbias{k} vdd ib{k} ibuf{k} {' '.join(spare)} iunit_x{k} vmid_x{k} vdd 0 tacsyn_bias"]
+    lines += [f"xdiode_{pin} {pin} {pin} 0 0 {filter_bench.CML_LOAD}" for pin in spare]
+    lines.append(f"xdiode_iunit_x{k} iunit_x{k} iunit_x{k} 0 0 {filter_bench.UNIT_LOAD}")
+    return "\n".join(lines) + "\n"
+
+
+def instance(k, band, vctrl, vdd, drive="", ib=None, supply=None):
+    """One core with its coil, the top's tank wire loads, and the buffer with its loads.
+
+    The core and buffer currents come from a bias block as in the top;
+    a given ib feeds the core that ideal current instead (0 turns the tail
+    off), and the buffer 100 uA.
+    """
+    if ib is None:
+        currents = bias_block(k)
+    else:
+        currents = f"iib{k} vdd ib{k} {ib:g}\niibuf{k} vdd ibuf{k} 100u\n"
     return f"""vcore{k} core{k} 0 {supply or vdd}
 vctrl{k} vctrl{k} 0 dc {vctrl:.4f} {drive}
-iib{k} vdd ib{k} {ib:g}
-xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
+{currents}xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
 xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} core{k} 0 tacsyn_vco
 cwire_tank_p{k} tp{k} 0 10f
 cwire_tank_n{k} tn{k} 0 10f
 xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} vdd 0 tacsyn_vcobuf
 cload_p{k} bp{k} 0 50f
 cload_n{k} bn{k} 0 50f
-iibuf{k} vdd ibuf{k} 100u
 """
 
 
@@ -235,7 +256,7 @@ def startup_margins(setup, cases):
     run time that is run only where the tank capacitance is largest.
     """
     tables = {}
-    for label, ib in (("on", 100e-6), ("off", 0.0)):
+    for label, ib in (("on", None), ("off", 0.0)):
         name = f"startup_{label}"
         sim.run(setup.folder / name, name, ac_deck(setup, cases, ib))
         columns = [f"{part}{k}" for k in range(len(cases)) for part in ("re", "im")]

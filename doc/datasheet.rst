@@ -64,17 +64,19 @@ The loop is a type-II third-order charge-pump loop: R 11.8 kΩ and C1 25 pF
 in series, about 0.7 pF on vctrl itself, and the varactor behind its own
 1.06 kΩ and 0.5 pF inside tacsyn_vco. The calibration logic (doc/logic.rst)
 holds vctrl and C1 at vmid for 104 reference cycles after en, searches the
-band, counts the gain test and sets trim = round(Ctrim/Δ) with Ctrim 800,
-which gives trim 22 to 25 over the corners, then releases the holds and
-watches lock. The sampled model (doc/model.rst) takes each parameter from
-the blocks at the corner, the pump's gain as charge per reference cycle in
-100 ps pulses.
+band, counts the gain test and sets trim = round(Ctrim/Δ) with Ctrim 990,
+which gives trim 27 to 31 over the corners and reference frequencies, then
+releases the holds and watches lock. The sampled model (doc/model.rst) takes
+each parameter from the blocks at the corner, the pump's gain as charge per
+reference cycle in 100 ps pulses into the loop's own filter network.
 
-The loop bench runs the whole top on transistors from the band and control
-voltage found by short free runs, with both held at the preset by a bench
-switch until 1 ns before the detector is enabled. The detector is enabled
-2 ns before a feedback edge that the reference leads by 200 ps, at trim 24. It runs 40 reference cycles and
-judges the last 16. The same step then runs through the model at the
+The loop bench runs the whole top on transistors. The band nearest 4 GHz
+and its gain come from the oscillator bench's cores, the trim from the gain
+test at that band as the logic computes it, and the control voltage from
+two short free runs of the top; vctrl and C1 are held at the preset by a
+bench switch until 1 ns before the detector is enabled. The detector is
+enabled 2 ns before a feedback edge that the reference leads by 200 ps. It
+runs 34 reference cycles and judges the last 16. The same step then runs through the model at the
 corner's measured blocks, and at tt a second run of ten reference cycles
 started in lock at a 1.25 ps step gives the period spread. Every figure is
 in the README's table, from the CI run named there. The transistor loop
@@ -86,7 +88,7 @@ Blocks at tt
 
 Each row is from one run of the block's bench at tt
 (``python3 benches/NAME.py --corner tt``), in ngspice's HSPICE-compatible mode.
-The divider-path benches take their tail currents from the bias block.
+Every block bench takes its currents from a bias block of its own, as the top does.
 
 .. list-table::
    :header-rows: 1
@@ -447,8 +449,10 @@ Bias and divider path
 The CML tails (VCO buffer, CML ÷2 and both CML-to-CMOS converters) take
 (vdd/4)/Rcml from the bias block, with Rcml an 18 kΩ res_high_po. The CML loads
 are res_high_po too, so every CML swing stays a fixed share of vdd while the
-tail current follows the resistor corner. The VCO's bias stays on the
-constant-gm cell. vmid is driven by a two-stage amplifier whose first stage
+tail current follows the resistor corner. The VCO's tail takes a fifth
+copy of the same reference, 100 µA at tt: the constant-gm copy it had moved
+about 50% from -40 to 125 °C and the band with it (failure log, Oscillator
+tail from the constant-gm cell). vmid is driven by a two-stage amplifier whose first stage
 runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
 with the filter's C1 node and vctrl held on it within the enable step.
 

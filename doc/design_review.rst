@@ -156,8 +156,10 @@ recorded in the README.
      - serious
      - The CML tails take (vdd/4)/18 kΩ from a V/R reference in the bias
        block. The output CML-to-CMOS chain has lvt PMOS devices in its first
-       self-biased stage and an AC-coupled second stage. Block benches feed
-       their block from tacsyn_bias.
+       self-biased stage and an AC-coupled second stage. Every block bench,
+       the oscillator's, detector's and pump's included, feeds its block
+       from tacsyn_bias, and the oscillator's tail takes the same V/R
+       reference.
      - loop bench at every corner (duty_pct, count); divider and bias
        benches in CI (divider_feedback, clk_out_swing, cml_tail_low,
        cml_tail_high)

@@ -101,7 +101,8 @@ Bandwidth and margin at slow with the pulsed pump gain
    and 54.9° with 15% less pump current and 4.43 MHz and 56.4° with 25% less,
    while a C1 40% larger adds only 1.3°. The spread of the pulsed to static
    ratio over the corners is wider than the bandwidth's tolerance, so no
-   Ctrim fits every corner. Still open.
+   Ctrim fits every corner. The cause was the deck, not the pump (Pump gain
+   from an ideal unit current, below).
 
 Ctrim for the pulsed pump gain
    With the pulsed gain 1.14 to 1.43 times the static current (the entry
@@ -109,8 +110,26 @@ Ctrim for the pulsed pump gain
    On the cascoded pump the model bench then read 3.29, 4.63, 4.49 and
    2.63 MHz at tt, slow, cold and fast, with at least 55.9° (python3
    benches/model.py --corner C, schematic, before the NMOS steering pair was
-   resized). Fast stays under 3 MHz, because the pulsed gain falls below
-   the static current there.
+   resized). Fast stayed under 3 MHz, because the deck's pump then ran from
+   an ideal unit current (next entry).
+
+Pump gain from an ideal unit current
+   The two entries above rest on a deck fault. The detector case that the
+   model bench's pump-gain and delay decks share fed the pump an ideal
+   31.25 µA unit, while the static currents and the top take the unit from
+   tacsyn_bias, which moves with the corner. So the pulsed gain read about
+   220 µA at every corner (trim 24, vctrl at vmid: 220.1, 219.5, 226.1 and
+   220.9 µA at tt, slow, cold and fast) while the static current read 190.6,
+   151.4, 165.0 and 239.6 µA. Fed from its own bias block, the pump's pulsed
+   gain read 221.4, 173.6, 196.2 and 278.0 µA, 1.15 to 1.19 times the static
+   current at every corner (standalone runs of the pump-gain deck, schematic),
+   so the trim that the gain test sets follows it. With that deck the model
+   bench read 3.31, 3.36, 3.49 and 3.26 MHz and at least 58.2° at Ctrim 800
+   (python3 benches/model.py --corner C, schematic), and at Ctrim 900 3.70,
+   3.74, 3.76 and 3.61 MHz. The pump's gain then went into the loop's own
+   network (Model against the transistor loop, attempt 5), which took tt to
+   3.37 MHz and fast to 3.31 MHz, so Ctrim is now 990. The pump bench and
+   the oscillator bench now feed their blocks from tacsyn_bias as well.
 
 vmid load sweep
    A load sweep of ±1 mA on vmid, run in the deck of the gain test, took four
@@ -185,6 +204,17 @@ Filter node ripple with the port filter
    pulses, so the pump's switching now sets the figure. This was taken from the
    bench's waveform by a separate analysis, since the loop bench does not yet
    print it.
+
+Oscillator tail from the constant-gm cell
+   Until the oscillator bench fed its core from tacsyn_bias it used an ideal
+   100 µA, while the top fed the core from a constant-gm copy that gives
+   66 µA at ss, 1.71 V and -40 °C and about 100 µA at 125 °C. Fed from the
+   bias block, the bench at cold read a drift of 59.9 MHz against 25 MHz
+   and its bands 40 to 50 MHz higher, since each 1% less tail current
+   raises a band by about 1.2 MHz (python3 benches/vco.py --corner cold,
+   schematic). The core now takes a fifth copy of the CML tails' V/R
+   reference, which moves about 6% over temperature; the same run then read
+   22.1 MHz.
 
 Supply pushing
    In band 2 at 0.75 V at cold the ripple pushing at 125 MHz was 183 MHz/V
@@ -493,6 +523,25 @@ Model against the transistor loop
    4. The same at Ctrim 800, trim 24, after the NMOS steering pair was
       resized: slow 136 against 278 ns (104%), 3.3 against 17.7% (437%);
       cold 110 against 279 ns (153%), 5.9 against 16.9% (185%).
+
+   5. Three terms measured against the tt run of attempt 4 (CI run, loop
+      bench, schematic), each by a standalone deck or by reading the run's
+      waves. (a) The pump's charge into the loop's own network is 0.90 of
+      its charge into a held output in the first cycle and 0.91 in the
+      second (trim 24, 100 ps each side): its steering pairs' common nodes
+      follow the output's jump in each pulse and keep that charge. The
+      network fed with the run's own UP and DN pulses at the model's pump
+      gain read 1.25 to 1.34 times the run's vctrl. (b) The oscillator's
+      frequency at the preset read 0.76 MHz low at enable and drifted a
+      further 0.5 MHz down over the 320 ns run (tank period per reference
+      cycle less the gain times the cycle's mean vctrl). (c) A 1 MΩ, 2 pF
+      low-pass on the replica amplifier's input, which slows the replica
+      loop about twentyfold, left the transistor step unchanged (settling
+      144 ns, overshoot 0.97%, standalone loop bench at tt). With (a) and (b)
+      in the model, its error follows the transistors' within 4 ps for
+      18 cycles and then swings to -22 ps where the transistors turn at
+      -9 ps. The model now takes the pump's gain into the network (a); the
+      drift (b) and the fast tail are not modelled.
 
    After the pump's redesign the transistor loop is far better damped than
    the model predicts, so some gain or damping term of the cascoded pump is

@@ -93,7 +93,7 @@ them with the 4-slot counts. Code 0 is never a trial, so it gets its own
 count when every trial was slow.
 
 Δ is the force_up count less the force_dn count. Ctrim is the parameter
-CTRIM of tacsyn_logic, 800 by default, which gives trim 24 at Δ = 33. The
+CTRIM of tacsyn_logic, 990 by default, which gives trim 30 at Δ = 33. The
 loop model sets its value for a 4 MHz bandwidth. Rounding is half up, by a
 restoring division.
 

@@ -99,6 +99,11 @@ the logic and the model. Each step is one short ngspice run.
    * - local, pump
      - oscillator gain ±50 mV about the lock point, and the mean of the UP
        and DN currents at the trim code and lock point
+   * - pump_gain
+     - the pump's gain: the slope of its charge per reference cycle between
+       feedback edges 100 ps late and 100 ps early, detector and pump on
+       transistors fed by a bias block, the pump driving R, C1, C2 and the
+       port as measured here from the lock point, in the second cycle
 
 The running oscillator adds varactor charge that the operating point does
 not show, and it is placed behind the port's resistor. The trim is the
@@ -137,9 +142,10 @@ Results
 Each column is one run of ``python3 benches/model.py --corner C
 --write-case`` on the schematic (transistor blocks with junction areas and
 estimated wire loads, nothing drawn), with the monitor buffer enabled on
-vctrl and Ctrim of 1056, before Ctrim was lowered to 800 for the pump's
-pulsed gain (see the failure log, Ctrim for the pulsed pump gain). The
-README's table holds the CI run's figures at Ctrim 800.
+vctrl, Ctrim 990, every block fed from its own bias block and the pump's
+gain taken into the loop's network. bw_mhz is the figure farthest from
+4 MHz and pm_deg the least over 122, 125 and 128 MHz. The README's table
+holds the CI run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -152,98 +158,52 @@ README's table holds the CI run's figures at Ctrim 800.
      - fast
    * - bw_mhz
      - 3 to 5
-     - 4.54
-     - 5.67
-     - 5.72
-     - 3.35
+     - 3.93
+     - 3.56
+     - 4.38
+     - 4.27
    * - pm_deg
      - at least 55
+     - 59.3
+     - 58.3
      - 58.5
-     - 52.5
-     - 55.6
-     - 59.1
+     - 59.2
    * - peaking_db
      -
-     - 1.43
-     - 1.36
-     - 1.14
-     - 2.01
+     - 1.50
+     - 1.30
+     - 1.25
+     - 1.88
    * - lock_us
      - at most 20
-     - 17.74
+     - 17.77
      - 18.19
-     - 18.16
+     - 17.74
      - 17.74
    * - delta, trim at 125 MHz
      -
-     - 34, 31
-     - 34, 31
-     - 35, 30
-     - 33, 32
-   * - pulsed and static pump current at 125 MHz (µA)
+     - 34, 29
+     - 34, 29
+     - 37, 27
+     - 32, 31
+   * - pump gain into the network and static current at 125 MHz (µA)
      -
-     - 279, 244
-     - 278, 194
-     - 281, 205
-     - 287, 317
+     - 240, 229
+     - 190, 182
+     - 204, 185
+     - 324, 308
    * - vctrl_low_margin_v
      -
+     - 0.36
+     - 0.29
+     - 0.32
      - 0.35
-     - 0.33
-     - 0.42
-     - 0.40
    * - vctrl_high_margin_v
      -
-     - 0.52
-     - 0.26
-     - 0.25
-     - 0.44
-   * - C2 on vctrl (pF)
-     -
-     - 0.67
-     - 0.73
-     - 0.72
-     - 0.63
-   * - capacitance behind the port (pF)
-     -
-     - 1.12
-     - 1.21
-     - 1.06
-     - 0.97
-   * - port lag (ns)
-     -
-     - 1.16
-     - 1.50
-     - 1.33
-     - 0.89
-   * - pfd_delay_ps
-     -
-     - 350
-     - 458
-     - 437
-     - 276
-   * - hold_from_rail_us
-     -
-     - 0.23
-     - 0.24
-     - 0.36
-     - 0.20
-   * - CPU (s)
-     -
-     - 255
-     - 236
-     - 240
-     - 294
-
-The pump's gain is its pulsed charge per cycle, which the switching charge
-makes 1.14 times the static current at tt, 1.43 at slow, 1.37 at cold and
-0.91 at fast. The gain test cannot see that charge, so the bandwidth runs
-from 3.35 MHz (fast) to 5.72 MHz (cold), and loop_bandwidth fails at slow
-and cold and phase_margin at slow (doc/failures.rst, Loop model). The
-margin is least at slow and 128 MHz, where the port's lag and the C2 pole
-cost more than the zero gives back, so a C1 40% larger would add only 1.3°
-(model at the slow figures). The integrated jitter (jitter_ps) is not
-estimated yet.
+     - 0.27
+     - 0.28
+     - 0.34
+     - 0.49
 
 Planted fault
 -------------

@@ -1,5 +1,5 @@
 module tacsyn_logic #(
-    parameter int CTRIM = 800
+    parameter int CTRIM = 990
 ) (
     input  logic ref_in,
     input  logic fb,

@@ -1,7 +1,7 @@
 module tacsyn_sequencer #(
     parameter int COUNT_WIDTH = 11,
     parameter int SLOT_TARGET = 64,
-    parameter int CTRIM = 800,
+    parameter int CTRIM = 990,
     parameter int REACH = 4,
     parameter int MIN_GAIN = 8
 ) (

@@ -10,8 +10,9 @@ xoffunit unit_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xoffcml cml_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the cml mirrors
 
 * constant-gm core
-* the cell holds gm constant, so its current follows mobility: ib_vco gives
-* about 66 ua at ss and -40 c and 160 ua at ff and 125 c (1.71 v)
+* the cell holds gm constant, so its current follows mobility: a copy gave
+* about 66 ua at ss and -40 c and 160 ua at ff and 125 c (1.71 v), so it
+* biases only the amplifiers here and the pump's unit tail
 xcore1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four 6.25 ua units
 xcore2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 4 against xcore1
 xrs degen vss vss sky130_fd_pr__res_high_po w=1.41 l=16.30 $ sets 25 ua per branch
@@ -26,8 +27,6 @@ xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from zero
 xstart_clear kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds kick low while disabled
 
-* oscillator bias
-xoutvco ib_vco vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 m=4 mult=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, 100 ua
 
 * vdd/2 reference
 xdivsw ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drop under 0.1% of the ladder
@@ -89,5 +88,9 @@ xoutcml0 ib_cml0 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 m
 xoutcml1 ib_cml1 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
 xoutcml2 ib_cml2 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
 xoutcml3 ib_cml3 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
+* oscillator bias: the v/r reference moves 6% from -40 to 125 c where the
+* constant-gm copy moved 50%, and each 1% less tail current raises a band by
+* about 1.2 mhz
+xoutvco ib_vco cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua, as a cml tail
 cwire_cml_gate cml_gate vss 20f $ wire load
 .ends tacsyn_bias

@@ -20,7 +20,7 @@ SOURCES = ("tacsyn_reset_sync", "tacsyn_sync", "tacsyn_ref_timer", "tacsyn_watch
            "tacsyn_edge_window", "tacsyn_edge_counter", "tacsyn_lock_detector", "tacsyn_sequencer", "tacsyn_regs",
            "tacsyn_logic")
 TOP = "tacsyn_logic"
-CTRIM = 800
+CTRIM = 990
 # a step of the simulator is 1 fs
 TIMESCALE = ("1ns", "1fs")
 STEPS = 1e15

@@ -155,7 +155,7 @@ def test_free_running_divider():
 def test_expected_trim():
     assert cosim.expected_trim(33, ctrim=1056) == 32
     assert cosim.expected_trim(34, ctrim=1056) == 31
-    assert cosim.expected_trim(33) == 24
+    assert cosim.expected_trim(33) == 30
     assert cosim.expected_trim(8, ctrim=100) == 13
     assert cosim.expected_trim(8) == 63
     assert cosim.expected_trim(3000) == 1
