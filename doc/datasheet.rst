@@ -97,10 +97,11 @@ Every block bench takes its currents from a bias block of its own, as the top do
      - Figures
      - Current
    * - VCO core (vco)
-     - 16 bands from 3.543 to 4.375 GHz, step 48.7 MHz near 4 GHz, gain
-       192.9 MHz/V, vctrl port 1115 fF, start-up margin 4.81 balanced and
-       1.46 latched
-     - 4.89 mA
+     - 16 bands from 3.542 to 4.373 GHz, step 48.6 MHz near 4 GHz, gain
+       192.5 MHz/V, vctrl port 1115 fF, start-up margin 4.84 balanced and
+       1.46 latched (the vco bench at tt in the CI run named in the README,
+       core fed from its bias block)
+     - 4.96 mA
    * - VCO buffer (vcobuf)
      - 0.41 V swing each side for a 0.3 V tank, 0.66 V for 1.2 V; input
        22.7 fF each side
@@ -407,7 +408,9 @@ Gate oxide voltage
 The tank swings about vdd, so the devices on it see more than vdd across their
 gate oxide. The bench takes the largest gate-source or gate-drain voltage over
 every band at both window ends and vmid. Every transistor in the block is a
-1.8 V device (nfet_01v8 or nfet_01v8_lvt).
+1.8 V device (nfet_01v8 or nfet_01v8_lvt). The figures are from the vco bench
+in the CI run named in the README, with the core's tail from the bias
+block's V/R reference (100 µA at tt, 127 µA at fast).
 
 .. list-table::
    :header-rows: 1
@@ -417,21 +420,22 @@ every band at both window ends and vmid. Every transistor in the block is a
      - fast
      - Worst at fast
    * - core (xm1 to xm4, tail mirror)
-     - 1.70 V
-     - 1.78 V
+     - 1.71 V
+     - 2.13 V
      - gate-source of xm3, band 0, vctrl 1.43 V
    * - varactors
-     - 1.87 V
-     - 1.98 V
+     - 1.88 V
+     - 2.11 V
      - gate-source of xvar4_p, band 0, vctrl 0.45 V
    * - bank switches
-     - 2.50 V
-     - 2.65 V
-     - gate-drain of xsw1, band 0, vctrl 1.43 V
+     - 2.51 V
+     - 2.84 V
+     - gate-drain of xsw2, band 0, vctrl 1.43 V
 
-The core stays within the 1.8 V rating at every corner. The varactors exceed
-it by up to 0.18 V and the open bank switches by up to 0.85 V, at tt as well
-as at fast. This is open.
+At tt the core stays within the 1.8 V rating; at fast, with 27% more tail
+current than at tt, it exceeds it by 0.33 V. The varactors exceed it by up
+to 0.31 V and the open bank switches by up to 1.04 V, at tt as well as at
+fast. This is open.
 
 Start-up margin and output duty
 -------------------------------

@@ -232,10 +232,11 @@ recorded in the README.
      - The tank swings about vdd, so gates in the core see more than vdd.
      - moderate
      - The vco bench prints the largest gate-source and gate-drain voltage
-       at fast. The core's devices reach 1.78 V, the varactors 1.98 V and the
-       open bank switches 2.65 V, against the 1.8 V rating.
+       at fast. With the tail on the V/R reference (127 µA at fast) the
+       core's devices reach 2.13 V, the varactors 2.11 V and the open bank
+       switches 2.84 V, against the 1.8 V rating.
      - vco bench at fast
-     - open: varactors and bank switches over the rating
+     - open: core, varactors and bank switches over the rating at fast
    * - RV-11
      - Deterministic jitter was read on a 5 ps step.
      - moderate

@@ -368,6 +368,11 @@ Static phase error without a skewed driver
    a mismatch sample at cold from 84 s to 26 s of one core and moves the
    error by 0.5 ps.
 
+   Fed from its own bias block at trim 29, the trim that the gain test sets
+   at tt with Ctrim 990, the pump bench read 11.5, 12.8, 18.9 and 9.4 ps
+   without mismatch at tt, slow, cold and fast, and 40.6 ps worst in the
+   mismatch samples, cold sample 8 (CI run on a clean clone of 26af708).
+
    5 fF on any one drive net now moves the error by at most 1.0 ps at tt and
    slow and 1.3 ps at fast. The cascode of the PMOS array has little
    headroom with twice the current, so trim 63 gives 406.8 µA up against

@@ -22,7 +22,7 @@ ref_in ──► PFD ──► pump ──► filter ──vctrl──► VCO co
            fb ◄── TSPC ÷2 ×4 ◄── CML-to-CMOS ◄── CML ÷2
             │
             └──► TSPC ÷2 ×2 ──► clk_logic (31.25 MHz) ──► logic (rtl/)
-bias (constant-gm, buffered vmid, pump unit current) feeds every analog block
+bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog block
 ```
 
 Every block is one hand-written SPICE subcircuit in spice/, on the kit's
@@ -52,26 +52,26 @@ bench (static phase error at vmid and both window ends), the start-up bench
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, .ci/run on a clean clone of commit a2f3368 with an empty HOME, 2026-12-22 (schematic):
+Configuration tacsyn, .ci/run on a clean clone of commit 26af708 with an empty HOME, 2026-12-22 (schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
-| band_low | vco | ≤ 3.904 | GHz | 3.543 | 3.39 | 3.395 | 3.705 |
-| band_high | vco | ≥ 4.096 | GHz | 4.375 | 4.21 | 4.237 | 4.548 |
-| band_overlap | vco | ≥ 0.3 | step | 2.173 | 1.691 | 1.793 | 2.605 |
+| band_low | vco | ≤ 3.904 | GHz | 3.542 | 3.396 | 3.399 | 3.678 |
+| band_high | vco | ≥ 4.096 | GHz | 4.373 | 4.239 | 4.265 | 4.495 |
+| band_overlap | vco | ≥ 0.3 | step | 2.166 | 1.752 | 1.864 | 2.453 |
 | reference_spur | spur | ≤ -42 | dBc | not run |  |  |  |
-| static_phase_error | pump | ≤ 25 | ps | 25.56 | 32.81 | 42.02 | 31.27 |
-| loop_bandwidth | model | 3 to 5 | MHz | 3.294 | 4.666 | 4.475 | 2.645 |
-| phase_margin | model | ≥ 55 | deg | 59.7 | 55.68 | 58.73 | 57.23 |
-| cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 18.16 | 17.74 |
+| static_phase_error | pump | ≤ 25 | ps | 27.4 | 36.89 | 40.55 | 21.73 |
+| loop_bandwidth | model | 3 to 5 | MHz | 3.933 | 3.556 | 4.375 | 4.27 |
+| phase_margin | model | ≥ 55 | deg | 59.26 | 58.33 | 58.52 | 59.18 |
+| cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 17.74 | 17.74 |
 | integrated_jitter | model | ≤ 1.5 | ps | not run |  |  |  |
-| lock_typical | loop | ≤ 30 | ps | 10.16 |  |  |  |
-| power | loop | ≤ 36 | mW | 26.15 |  |  |  |
-| lock_corners | loop | ≤ 30 | ps | 10.16 | 16.96 | 18.22 | 14.32 |
+| lock_typical | loop | ≤ 30 | ps | 11.99 |  |  |  |
+| power | loop | ≤ 36 | mW | 26.34 |  |  |  |
+| lock_corners | loop | ≤ 30 | ps | 11.99 | 24.2 | 16.57 | 9.793 |
 | feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
 | correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
-| model_settling | loop | ≤ 20 | % | 203.3 | 104.3 | 153.1 | 253 |
-| model_overshoot | loop | ≤ 20 | % | 810.6 | 437.3 | 185.4 | 1720 |
+| model_settling | loop | ≤ 20 | % | 224.8 | 184.5 | 188.2 | 229.4 |
+| model_overshoot | loop | ≤ 20 | % | 519.4 | 313.9 | 302.1 | 973.8 |
 | logic_bench | logic | ≤ 0 | tests | 0 |  |  |  |
 | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  |
 | flow_violations | flow | ≤ 0 | violations | not run |  |  |  |
@@ -79,13 +79,13 @@ Configuration tacsyn, .ci/run on a clean clone of commit a2f3368 with an empty H
 | flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | logic_power (stretch) | flow | none | mW | not run |  |  |  |
 | vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | not run |  |  |  |
-| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.6459 |  |  |  |
-| startup_margin (stretch) | vco | none | x | 1.461 | 1.117 | 1.449 | 1.812 |
-| output_duty (stretch) | loop | none | % | 48.7 | 50.7 | 51.81 | 48.14 |
-| temperature_drift | vco | ≤ 25 | MHz | 16.51 | 21.29 | 22.41 | 12.92 |
-| control_ripple | loop | ≤ 10 | mV | 24.7 | 14.25 | 20.53 | 24.38 |
-| startup_feedback | startup | ≤ 0.8 | us | 0.0354 | 0.0466 | 0.0423 | 0.0285 |
-| startup_vmid | startup | ≤ 0.8 | us | 0.2231 | 0.282 | 0.165 | 0.1742 |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.6877 |  |  |  |
+| startup_margin (stretch) | vco | none | x | 1.464 | 1.071 | 1.409 | 1.874 |
+| output_duty (stretch) | loop | none | % | 48.7 | 50.8 | 51.23 | 48.16 |
+| temperature_drift | vco | ≤ 25 | MHz | 8.665 | 23.96 | 22.11 | 0.9113 |
+| control_ripple | loop | ≤ 10 | mV | 24.07 | 10.57 | 19.55 | 22.87 |
+| startup_feedback | startup | ≤ 0.8 | us | 0.0465 | 0.068 | 0.0617 | 0.0413 |
+| startup_vmid | startup | ≤ 0.8 | us | 0.2118 | 0.2538 | 0.1703 | 0.1697 |
 | monitor_error | vmon | ≤ 10 | mV | 4.534 | 6.265 | 2.809 | 4.019 |
 | monitor_load_disabled | vmon | ≤ 6 | fF | 1.254 | 1.378 | 1.336 | 1.125 |
 | monitor_load_enabled | vmon | ≤ 24 | fF | 17.59 | 18.77 | 17.25 | 16.67 |
@@ -94,14 +94,14 @@ Configuration tacsyn, .ci/run on a clean clone of commit a2f3368 with an empty H
 | monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
 | cml_tail_low | bias | ≥ 70 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
 | cml_tail_high | bias | ≤ 140 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
-| vmid_enable | bias | ≤ 800 | ns | 391.4 | 417.6 | 515.8 | 296.3 |
+| vmid_enable | bias | ≤ 800 | ns | 392.8 | 417.2 | 518.4 | 300.3 |
 | divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
 | divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
 | clk_out_swing | divider | ≥ 90 | % | 106.1 | 101.7 | 104.8 | 106.1 |
-| drive_load_spe | pump | ≤ 5 | ps | 0.9635 | 0.9358 | 1.036 | 1.22 |
-| supply_spur | vco | ≤ -42 | dBc | -46.22 | -48.48 | -44.75 | -44.76 |
+| drive_load_spe | pump | ≤ 5 | ps | 0.9955 | 1.029 | 1.286 | 1.073 |
+| supply_spur | vco | ≤ -42 | dBc | -46.2 | -48.69 | -45.68 | -45.66 |
 
-Configuration cmldiv2, .ci/run on a clean clone of commit a2f3368 with an empty HOME, 2026-12-22 (schematic):
+Configuration cmldiv2, .ci/run on a clean clone of commit 26af708 with an empty HOME, 2026-12-22 (schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
