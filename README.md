@@ -52,7 +52,7 @@ bench (static phase error at vmid and both window ends), the start-up bench
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, .ci/run on a clean clone of commit 26af708 with an empty HOME, 2026-12-22 (schematic):
+Configuration tacsyn, .ci/run on a clean clone of commit 04f508f with an empty HOME, 2026-12-22 (schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Configuration tacsyn, .ci/run on a clean clone of commit 26af708 with an empty H
 | drive_load_spe | pump | ≤ 5 | ps | 0.9955 | 1.029 | 1.286 | 1.073 |
 | supply_spur | vco | ≤ -42 | dBc | -46.2 | -48.69 | -45.68 | -45.66 |
 
-Configuration cmldiv2, .ci/run on a clean clone of commit 26af708 with an empty HOME, 2026-12-22 (schematic):
+Configuration cmldiv2, .ci/run on a clean clone of commit 04f508f with an empty HOME, 2026-12-22 (schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -152,4 +152,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 2488 s (41 minutes) on 8 cores with an empty HOME, on a clean clone of commit a2f3368: the tests and the logic's lint, then `signoff run` of both configurations, with the verdicts OPEN cmldiv2,OPEN tacsyn. The loop bench at fast, which fell back to transient operating points, was the longest run. A later run on a clean clone of commit 1b6d6dc, which differs only in how the model bench builds its pump-gain deck, took 2012 s with the same verdicts.
+CI's wall time is recorded here for each landing. The last run took 2871 s (48 minutes) on 8 cores with an empty HOME, on a clean clone of commit 04f508f: the tests and the logic's lint, then `signoff run` of both configurations, with the verdicts OPEN cmldiv2 and OPEN tacsyn and faults 3 of 3. The loop bench at tt, whose second run steps at 1.25 ps, was the longest run (1081 s of one core); a standalone `make loop` ran beside it on the same machine. The run before, on commit 26af708, took 2611 s.
