@@ -45,6 +45,12 @@ def bias(tag, iunit_sense=True):
     return "\n".join(lines) + "\n"
 
 
+def unit_current(name):
+    """A pump's unit current on iunit_NAME, from a bias block of its own, as in the top."""
+    return (bias(f"_bias_{name}", iunit_sense=False)
+            + f"vsense_unit_{name} iunit_bias_{name} iunit_{name} 0\n")
+
+
 def small_signal(setup):
     """Admittance at vctrl with both holds open, with and without the stated load."""
     mid = setup.vdd / 2

@@ -28,9 +28,6 @@ PRESET_ERROR = 200e-12
 # the pump idles in the free runs, whose detector is off; the step runs take
 # the trim that the gain test gives at the corner
 FREE_TRIM = 24
-BANDS = 16
-# the control window: from 0.45 V to vdd - 0.46 V
-WINDOW = (0.45, 0.46)
 STEP = 5e-12
 FINE_STEP = 1.25e-12
 SETTLE_CYCLES = 34
@@ -231,8 +228,8 @@ def find_preset(setup, behavioural):
     if "vco" in behavioural:
         return search_preset(setup, behavioural) + (-1, FREE_TRIM)
     vmid = setup.vdd / 2
-    results, _ = vco_bench.run_tran(setup, "bands", [(band, vmid) for band in range(BANDS)],
-                                    model_bench.VCO_STOP)
+    cases = [(band, vmid) for band in range(vco_bench.BANDS)]
+    results, _ = vco_bench.run_tran(setup, "bands", cases, model_bench.VCO_STOP)
     bands = np.array([result[0] for result in results])
     for band in np.argsort(np.abs(bands - F_OUT))[:2]:
         band = int(band)
@@ -246,7 +243,7 @@ def find_preset(setup, behavioural):
             delta, trim = calibrated_trim(setup, band)
         vctrl = vmid + (F_OUT - free_run(setup, behavioural, band, vmid, trim)) / gain
         vctrl += (F_OUT - free_run(setup, behavioural, band, vctrl, trim)) / gain
-        if WINDOW[0] <= vctrl <= setup.vdd - WINDOW[1]:
+        if model_bench.WINDOW_LOW <= vctrl <= setup.vdd - model_bench.WINDOW_TOP:
             return band, vctrl, gain, delta, trim
     raise measure.MeasureError(f"no band of the two nearest reaches {F_OUT / 1e9:g} GHz "
                                "inside the control window")

@@ -44,8 +44,7 @@ xfb_n_{name} fb_{name} fb_in_{name} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 
 xfb_p_{name} fb_{name} fb_in_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd_{name} ref_{name} fb_{name} vdd up_{name} upb_{name} dn_{name} dnb_{name} vdd_pfd_{name} 0 tacsyn_pfd
 xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} {pins} 0 0 out_{name} iunit_{name} vdd 0 tacsyn_pump
-vsense_unit_{name} iunit_bias_{name} iunit_{name} 0
-""" + held_or_loaded(name, out, load) + filter_bench.bias(f"_bias_{name}", iunit_sense=False)
+""" + held_or_loaded(name, out, load) + filter_bench.unit_current(name)
 
 
 def held_or_loaded(name, out, load):

@@ -54,18 +54,12 @@ def with_mismatch(header):
     return re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1\b", header) is not None
 
 
-def unit_current(name):
-    """The pump's unit current from a bias block of its own, as in the top."""
-    return (filter_bench.bias(f"_bias_{name}", iunit_sense=False)
-            + f"vsense_unit_{name} iunit_bias_{name} iunit_{name} 0\n")
-
-
 def static_pump(name, trim, up, dn, force_up, force_dn):
     trim_pins = " ".join(level(trim >> k & 1) for k in range(6))
     return (f"xpump_{name} {level(up)} {level(not up)} {level(dn)} {level(not dn)} {trim_pins} "
             f"{level(force_up)} {level(force_dn)} out_{name} iunit_{name} vdd 0 tacsyn_pump\n"
             f"vsense_{name} sweep out_{name} 0\n"
-            + unit_current(name))
+            + filter_bench.unit_current(name))
 
 
 def static_deck(setup, sweep):
@@ -123,7 +117,7 @@ xfb_p fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
 xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
 xpump up upb dn dnb {trim_pins} 0 0 out iunit_lock vdd_pump 0 tacsyn_pump
-{unit_current("lock")}vsense out vctrl 0
+{filter_bench.unit_current("lock")}vsense out vctrl 0
 xfilter vctrl level hold hold vdd 0 tacsyn_filter
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
 cvco vctrl 0 0.2p $ varactor port of the vco

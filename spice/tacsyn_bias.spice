@@ -27,7 +27,6 @@ xstart_sense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the pmos gates down from zero
 xstart_clear kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds kick low while disabled
 
-
 * vdd/2 reference
 xdivsw ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drop under 0.1% of the ladder
 xladder1 ladder_top ladder1 vss sky130_fd_pr__res_high_po w=0.69 l=30.73 $ 15 k segments, 7.5 ua
