@@ -10,11 +10,6 @@ Xmc_h msh in_n mtail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as
 Xmrl_p vdd m_p vss sky130_fd_pr__res_high_po w=5.73 l=6.1 $ 417 ohm, 0.5 V swing at 1.2 mA
 Xmrl_n vdd m_n vss sky130_fd_pr__res_high_po w=5.73 l=6.1 $ 417 ohm, 0.5 V swing at 1.2 mA
 Xmtail mtail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=12 mult=12 $ 1.2 mA from the 100 uA unit
-Cm_p m_p vss 6f $ wire load
-Cm_n m_n vss 6f $ wire load
-Cmst mst vss 3f $ wire load
-Cmsh msh vss 3f $ wire load
-Cmtail mtail vss 3f $ wire load
 
 * start-up offset
 * from a dc operating point both latches sit balanced, and a symmetric
@@ -32,14 +27,8 @@ Xsc_h ssh in_p stail vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as
 Xsrl_p vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=6.1 $ 417 ohm, 0.5 V swing at 1.2 mA
 Xsrl_n vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=6.1 $ 417 ohm, 0.5 V swing at 1.2 mA
 Xstail stail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=12 mult=12 $ 1.2 mA from the 100 uA unit
-Cs_p out_p vss 6f $ wire load
-Cs_n out_n vss 6f $ wire load
-Csst sst vss 3f $ wire load
-Cssh ssh vss 3f $ wire load
-Cstail stail vss 3f $ wire load
 
 * bias
 Xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unit of both tail mirrors
-Cib ib vss 5f $ wire load
 
 .ends tacsyn_cmldiv2
