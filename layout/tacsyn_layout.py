@@ -205,21 +205,22 @@ def mim(d, x, y, w, l):
     d.box("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
 
 
+def tap(d, x1, y1, x2, y2, inset=0.12):
+    """p+ substrate tap, strapped in li and met1."""
+    d.box("tap", x1, y1, x2, y2)
+    d.box("psdm", x1 - 0.13, y1 - 0.13, x2 + 0.13, y2 + 0.13)
+    d.box("li", x1, y1, x2, y2)
+    d.box("met1", x1, y1, x2, y2)
+    d.cuts("licon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, 0.17, 0.17)
+    d.cuts("mcon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, 0.17, 0.19)
+
+
 def guard_ring(d, x1, y1, x2, y2, width=0.6):
-    """p+ substrate tap ring, strapped in li and met1."""
-    sides = ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
-             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width))
-    for left, bottom, right, top in sides:
-        d.box("tap", left, bottom, right, top)
-        d.box("psdm", left - 0.13, bottom - 0.13, right + 0.13, top + 0.13)
-        d.box("li", left, bottom, right, top)
-        d.box("met1", left, bottom, right, top)
-    for left, bottom, right, top in sides[:2]:
-        d.cuts("licon", left + 0.12, bottom + 0.12, right - 0.12, top - 0.12, 0.17, 0.17)
-        d.cuts("mcon", left + 0.12, bottom + 0.12, right - 0.12, top - 0.12, 0.17, 0.19)
-    for left, bottom, right, top in sides[2:]:
-        d.cuts("licon", left + 0.12, bottom + 0.3, right - 0.12, top - 0.3, 0.17, 0.17)
-        d.cuts("mcon", left + 0.12, bottom + 0.3, right - 0.12, top - 0.3, 0.17, 0.19)
+    """p+ substrate tap ring; the cuts of the sides stop short of the corners."""
+    tap(d, x1, y1, x2, y1 + width)
+    tap(d, x1, y2 - width, x2, y2)
+    tap(d, x1, y1 + width, x1 + width, y2 - width, inset=0.3)
+    tap(d, x2 - width, y1 + width, x2, y2 - width, inset=0.3)
 
 
 def serpentine(d, x, y, w, length, segments, step, first="bottom"):
@@ -339,8 +340,101 @@ def vcobuf():
     return d
 
 
+def cmldiv2():
+    d = Drawing("tacsyn_cmldiv2")
+
+    # both tail mirrors in one row, common centroid about the diode
+    fingers, columns = pairs("MS" * 6 + "D" + "SM" * 6, "vss", {"M": "mtail", "S": "stail", "D": "ib"},
+                             {"M": "ib", "S": "ib", "D": "ib"})
+    span = width(fingers, 0.5)
+    mirror = transistors(d, -span / 2, 0, 4, 0.5, False, fingers, columns, ["mtail", "stail"], ["ib", "vss"],
+                         ["ib"], {"ib": ["right"]}, reach={"vss": (3.4, 3.4), "ib": (0, 0.8)})
+    x, y = mirror["pickup"]["ib", "right"]
+    strap(d, x - 0.2, mirror["bus"]["ib"][0], x + 0.2, y + 0.2, mirror["bus"]["ib"])
+    d.label("met1", x, y, "ib")
+    for side in (-1, 1):
+        d.via(side * 25.9, mirror["bus"]["vss"][0], side * 25.45, mirror["bus"]["vss"][1], "met1", "met2")
+
+    # clock pairs; their sources reach the mirror's drain buses through jumpers on mirror columns
+    def drain_x(k):
+        return mirror["x"][0] + SD / 2 + (2 + 2 * k) * 0.86
+
+    span = width(pairs("ABBA", "", {"A": "", "B": ""}, {"A": "", "B": ""})[0], 0.15)
+    clock = {}
+    for centre, name, source, drains, gates, jumpers in (
+            (-11.0, "master", "mtail", ("mst", "msh"), ("in_p", "in_n"), (2, 8)),
+            (11.0, "slave", "stail", ("sst", "ssh"), ("in_n", "in_p"), (15, 21))):
+        fingers, columns = pairs("ABBA", source, dict(zip("AB", drains)), dict(zip("AB", gates)))
+        left, right = (drain_x(k) for k in jumpers)
+        x0 = centre - span / 2
+        reach = {net: (4.0, 4.0) for net in drains}
+        reach[source] = (x0 - left + 0.2, right + 0.2 - x0 - span)
+        clock[name] = transistors(d, x0, 8.8, 7, 0.15, True, fingers, columns, list(drains), [source],
+                                  ["in_p", "in_n"], {"in_p": ["left"], "in_n": ["right"]}, reach=reach)
+        for x in (left, right):
+            strap(d, x - 0.2, mirror["bus"][source][0], x + 0.2, clock[name]["bus"][source][1],
+                  clock[name]["bus"][source])
+
+    for net, level in (("in_p", 0), ("in_n", 1)):
+        ends = [clock[name]["pickup"][net, side] for name in clock for side in ("left", "right")
+                if (net, side) in clock[name]["pickup"]]
+        y = ends[0][1]
+        d.box("met2", -25.0, y - 0.2, max(x for x, _ in ends) + 0.2, y + 0.2)
+        for x, _ in ends:
+            d.via(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "met1", "met2")
+        d.label("met2", -24.6, y, net)
+
+    # track and hold pairs over each clock pair; four output buses over all of them
+    buses = ["m_n", "m_p", "out_n", "out_p"]
+    top = 26.15
+    bus_y = {net: (top + k * BUS_PITCH, top + k * BUS_PITCH + BUS) for k, net in enumerate(buses)}
+    for net in buses:
+        d.box("met2", -21.0, bus_y[net][0], 21.0, bus_y[net][1])
+    rows = (
+        (-17.71, 6, "msh", ("m_n", "m_p"), ("m_p", "m_n"), ["msh"], ["m_n", "m_p"]),
+        (-9.65, 3, "mst", ("m_n", "m_p"), ("out_n", "out_p"), [None, "mst"], ["m_n", "m_p"]),
+        (4.19, 3, "sst", ("out_n", "out_p"), ("m_p", "m_n"), [None, "sst"], [None, None, "out_n", "out_p"]),
+        (12.25, 6, "ssh", ("out_n", "out_p"), ("out_p", "out_n"), ["ssh"], [None, None, "out_n", "out_p"]),
+    )
+    for x0, w, source, drains, gates, down, up in rows:
+        fingers, columns = pairs("ABBA", source, dict(zip("AB", drains)), dict(zip("AB", gates)))
+        row = transistors(d, x0, 19.75, w, 0.15, True, fingers, columns, up, down, list(gates),
+                          {gates[0]: ["left"], gates[1]: ["right"]}, up_at=top)
+        for (net, side), (x, y) in row["pickup"].items():
+            strap(d, x - 0.2, y - 0.2, x + 0.2, bus_y[net][1], bus_y[net])
+
+    # loads and the start-up bleed in one bank
+    base = 32.05
+    loads = {"m_n": -21.0, "m_p": -14.77, "out_p": 9.04, "out_n": 15.27}
+    taps = {"m_n": -19.3, "m_p": -9.7, "out_p": 9.1, "out_n": 18.7}
+    for net, x in loads.items():
+        resistor(d, x, base, 5.73, 6.1)
+        strap(d, taps[net], bus_y[net][0], taps[net] + 0.6, base - 1.0, bus_y[net])
+    bleed, grounded = serpentine(d, -7.075, base, 0.35, 99.5, 15, 1.0)
+    strap(d, bleed[0], bus_y["m_n"][0], bleed[2], bleed[3] - 1.0, bus_y["m_n"])
+    resistor_implants(d, -21.0, base - 2.16, 21.0, base + 6.635 + 2.16)
+    vdd = (41.3, 41.8)
+    d.box("met2", -21.0, vdd[0], 21.0, vdd[1])
+    d.label("met2", 0, sum(vdd) / 2, "vdd")
+    for x in loads.values():
+        strap(d, x + 2.5, base + 6.1 + 1.16, x + 3.23, vdd[1], vdd)
+    d.box("met1", grounded[0], grounded[3] - 1.0, grounded[2], 43.0)
+
+    # substrate tap between the latches, within latch-up reach of the track pairs
+    tap(d, -0.3, 7.0, 0.3, 28.9)
+    d.via(-0.3, 23.0, 0.3, 23.6, "met1", "met3")
+    d.via(-26.0, 23.0, -25.4, 23.6, "met1", "met3")
+    d.box("met3", -26.0, 23.0, 0.3, 23.6)
+
+    guard_ring(d, -26.0, -4.2, 26.0, 43.0)
+    d.label("met1", 0, -3.9, "vss")
+    d.label("met2", -20.6, sum(bus_y["out_p"]) / 2, "out_p")
+    d.label("met2", -20.6, sum(bus_y["out_n"]) / 2, "out_n")
+    return d
+
+
 def main():
-    for build in (vcobuf,):
+    for build in (vcobuf, cmldiv2):
         d = build()
         d.write(ROOT / "build/gds" / f"{d.cell.name}.gds")
 
