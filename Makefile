@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all deps loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
+.PHONY: all deps loop tuning test signoff lock layout $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
 
 all: test loop
 
@@ -30,6 +30,12 @@ crossings:
 
 signoff:
 	signoff run signoff/tacsyn.toml
+
+# the drawn buffer and divider: build/gds/{tacsyn_vcobuf,tacsyn_cmldiv2}.gds, and doc/plots/layout.png from the same script
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+layout:
+	$(LAYOUT_PYTHON) layout/tacsyn_layout.py
 
 RTL = $(wildcard rtl/*.sv)
 

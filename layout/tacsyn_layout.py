@@ -1,10 +1,11 @@
 import math
+import os
 import pathlib
-import sys
 
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
@@ -433,10 +434,36 @@ def cmldiv2():
     return d
 
 
+def picture(drawings, path):
+    """Both cells side by side in the kit's layer colours."""
+    import klayout.lay as lay
+
+    sheet = db.Layout()
+    sheet.dbu = 0.001
+    top = sheet.create_cell("sheet")
+    x = 0
+    for d in drawings:
+        cell = sheet.create_cell(d.cell.name)
+        cell.copy_tree(d.cell)
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + 5000
+    sheet_path = ROOT / "build/gds/sheet.gds"
+    sheet.write(str(sheet_path))
+    view = lay.LayoutView()
+    view.load_layout(str(sheet_path))
+    view.load_layer_props(str(KIT / "libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(path), 1400, 650)
+
+
 def main():
-    for build in (vcobuf, cmldiv2):
-        d = build()
+    drawings = [vcobuf(), cmldiv2()]
+    for d in drawings:
         d.write(ROOT / "build/gds" / f"{d.cell.name}.gds")
+    picture(drawings, ROOT / "doc/plots/layout.png")
 
 
 if __name__ == "__main__":
