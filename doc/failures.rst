@@ -554,3 +554,55 @@ Model against the transistor loop
    whose code was not kept, came within 20% at single corners only (settling
    3.2% and overshoot 19.3% at cold, settling 12.9% and overshoot 10.3% at
    tt, in separate runs). Still open.
+
+Layout
+------
+
+The entries below are from the drawn buffer and divider, judged by the
+sign-off's DRC (the kit's KLayout deck and Magic's full rules) and its LVS
+match on the extracted layout.
+
+Resistor ends taken from a joined head
+   The first match of the buffer read the bias resistors short (Xrg_p 12.87
+   against 19.3 µm, Xrb_top 5.85 against 11.7 µm). Each resistor is drawn
+   as segments joined head to head, and the free end of the last segment was
+   placed on the wrong side for odd and even counts, so a strap shorted one
+   segment. The free end now follows the count of segments.
+
+Corner cuts in the tap ring
+   The ring's sides overlapped at the corners and so did their licon and
+   mcon cuts (licon.1, licon.2, ct.1). The side cuts now stop 0.3 µm short
+   of the corners.
+
+Dummy gate without end cap
+   A dummy finger tied upward to its pad ended flush with the diffusion on
+   the other side (poly.8 in Magic). Every finger now passes the diffusion
+   by 0.13 µm on both sides.
+
+Via stacks
+   Stacks drawn from right to left put their cuts outside the metal (via.4a,
+   m2.4), and the 0.4 µm met3 pads of the stacks to the MIM top plates were
+   under the minimum area (m3.6). Coordinates are now sorted and met3 and
+   met4 pads are at least 0.5 µm square.
+
+Tail jumper beside a mirror column
+   The buffer's first tail jumpers dropped their own via1 0.08 µm from a
+   mirror column's via (via.2). The jumpers now land on mirror tail columns,
+   whose vias they share.
+
+Clock-pair sources shorted to the other tail
+   The divider's first match found mtail and stail joined. The clock pairs'
+   source columns ran down into the mirror's buses, where they crossed the
+   mirror's own drain columns of the other tail. The clock pairs now have
+   their own source buses above the mirror's, joined to them by jumpers on
+   mirror columns of the same tail outside each pair.
+
+Overlapping vias on a shared source bus
+   Where the track pair's source columns met the clock pair's drain columns
+   on the shared mst and sst buses, two via1 cuts overlapped (via.1a). The
+   track pairs were moved 0.1 µm so that those columns coincide.
+
+Latch-up distance
+   The track pairs were more than 15 µm from the tap ring (LU.2 in Magic).
+   A tap strip between the two latches, tied to the ring in met3, brings
+   every device within reach.
