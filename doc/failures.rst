@@ -606,3 +606,9 @@ Latch-up distance
    The track pairs were more than 15 µm from the tap ring (LU.2 in Magic).
    A tap strip between the two latches, tied to the ring in met3, brings
    every device within reach.
+
+Supply strap into the ring
+   When the tap ring was widened to 1 µm, the divider's load straps to the
+   vdd line reached the ring's met1, and LVS found vdd shorted to vss (the
+   substrate's net). The vdd line was lowered so that the straps end 0.2 µm
+   inside the ring.

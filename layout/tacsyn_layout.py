@@ -216,7 +216,7 @@ def tap(d, x1, y1, x2, y2, inset=0.12):
     d.cuts("mcon", x1 + 0.12, y1 + inset, x2 - 0.12, y2 - inset, 0.17, 0.19)
 
 
-def guard_ring(d, x1, y1, x2, y2, width=0.6):
+def guard_ring(d, x1, y1, x2, y2, width=1.0):
     """p+ substrate tap ring; the cuts of the sides stop short of the corners."""
     tap(d, x1, y1, x2, y1 + width)
     tap(d, x1, y2 - width, x2, y2)
@@ -303,7 +303,7 @@ def vcobuf():
     resistor_implants(d, -13.45, base - 2.16, 11.45, base + 7.5 + 2.16)
 
     # vbias and vdd lines over the bank
-    vbias, vdd = (27.3, 27.8), (28.2, 28.7)
+    vbias, vdd = (27.3, 27.8), (28.2, 29.2)
     d.box("met2", -13.45, vbias[0], 11.45, vbias[1])
     d.box("met2", -6.23, vdd[0], 11.45, vdd[1])
     d.label("met2", 0, sum(vdd) / 2, "vdd")
@@ -414,7 +414,7 @@ def cmldiv2():
     bleed, grounded = serpentine(d, -7.075, base, 0.35, 99.5, 15, 1.0)
     strap(d, bleed[0], bus_y["m_n"][0], bleed[2], bleed[3] - 1.0, bus_y["m_n"])
     resistor_implants(d, -21.0, base - 2.16, 21.0, base + 6.635 + 2.16)
-    vdd = (41.3, 41.8)
+    vdd = (40.95, 41.8)
     d.box("met2", -21.0, vdd[0], 21.0, vdd[1])
     d.label("met2", 0, sum(vdd) / 2, "vdd")
     for x in loads.values():
