@@ -12,7 +12,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
-    "capm": (89, 44), "boundary": (235, 4),
+    "capm": (89, 44),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -315,8 +315,8 @@ def vcobuf():
     d.box("met1", -20.9, vss_bot[1] + 0.2, vss_bot[2], vss_bot[1] + 0.8)
 
     # ac coupling capacitors and the gate lines
-    for side, net, pickup, head in ((-1, "gate_p", pair["pickup"]["gate_p", "left"], gate_p),
-                                    (1, "gate_n", pair["pickup"]["gate_n", "right"], gate_n)):
+    for side, pickup, head in ((-1, pair["pickup"]["gate_p", "left"], gate_p),
+                               (1, pair["pickup"]["gate_n", "right"], gate_n)):
         x, y = pickup
         d.via(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "met1", "met2")
         d.box("met2", x, y - 0.2, side * 8.1, y + 0.2)
@@ -326,7 +326,7 @@ def vcobuf():
         d.box("met4", side * 7.7, y - 0.2, side * 9.8, y + 0.2)
         d.label("met3", side * 11.75, 5.0, "in_p" if side < 0 else "in_n")
 
-    # vbias reservoir over the top of the ring
+    # vbias reservoir, its bottom plate tied down to the ring
     mim(d, -5.0, 30.5, 10, 10)
     d.via(-7.0, vbias[0], -6.6, vbias[1], "met2", "met4")
     d.box("met4", -7.0, vbias[0], -6.6, 31.5)
