@@ -376,11 +376,12 @@ def cmldiv2():
             strap(d, x - 0.2, mirror["bus"][source][0], x + 0.2, clock[name]["bus"][source][1],
                   clock[name]["bus"][source])
 
-    for net, level in (("in_p", 0), ("in_n", 1)):
-        ends = [clock[name]["pickup"][net, side] for name in clock for side in ("left", "right")
-                if (net, side) in clock[name]["pickup"]]
+    # clock lines of equal length, so both phases carry the same load
+    end = max(x for row in clock.values() for x, _ in row["pickup"].values()) + 0.2
+    for net in ("in_p", "in_n"):
+        ends = [xy for row in clock.values() for (name, _), xy in row["pickup"].items() if name == net]
         y = ends[0][1]
-        d.box("met2", -25.0, y - 0.2, max(x for x, _ in ends) + 0.2, y + 0.2)
+        d.box("met2", -25.0, y - 0.2, end, y + 0.2)
         for x, _ in ends:
             d.via(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "met1", "met2")
         d.label("met2", -24.6, y, net)
