@@ -2,23 +2,23 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all deps loop tuning test signoff lock layout $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
+.PHONY: all deps loop tuning test signoff lock layout extract $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
 
 all: test loop
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-loop: deps
+loop: deps extract
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
-tuning: deps
+tuning: deps extract
 	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-$(addprefix bench-,$(BLOCKS)): bench-%:
+$(addprefix bench-,$(BLOCKS)): bench-%: extract
 	$(PYTHON) benches/$*.py --corner $(CORNER)
 
 benches: $(addprefix bench-,$(BLOCKS))
@@ -28,7 +28,7 @@ crossings:
 		$(MAKE) --no-print-directory benches CORNER=$$corner || exit 1; \
 	done
 
-signoff:
+signoff: layout
 	signoff run signoff/tacsyn.toml
 
 # the drawn buffer and divider: build/gds/{tacsyn_vcobuf,tacsyn_cmldiv2}.gds, and doc/plots/layout.png from the same script
@@ -36,6 +36,10 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
 layout:
 	$(LAYOUT_PYTHON) layout/tacsyn_layout.py
+
+# standalone benches take the drawn blocks from build/extracted
+extract: layout
+	signoff extract signoff/tacsyn.toml tacsyn_vcobuf tacsyn_cmldiv2
 
 RTL = $(wildcard rtl/*.sv)
 

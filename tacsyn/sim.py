@@ -10,6 +10,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = ("tacsyn_vcobuf", "tacsyn_cmldiv2")
 COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 # corners of the limits file, then the crossings run outside CI
@@ -108,9 +110,20 @@ def retarget(header, temp=None, vdd=None):
 
 
 def cell_text(name, behavioural=False):
-    """A block's subcircuit, or its behavioural stand-in of the same ports."""
-    path = SPICE / "behavioural" / f"{name}.spice" if behavioural else SPICE / f"{name}.spice"
-    return path.read_text()
+    """A block's subcircuit, or its behavioural stand-in of the same ports.
+
+    A drawn block is taken from its extracted netlist once `make extract`
+    has written it; its schematic has no wire loads of its own.
+    """
+    if behavioural:
+        return (SPICE / "behavioural" / f"{name}.spice").read_text()
+    extracted = EXTRACTED / f"{name}.spice"
+    if name in DRAWN:
+        if extracted.exists():
+            return extracted.read_text()
+        print(f"{name}: schematic without wire loads, `make extract` gives its extracted netlist",
+              file=sys.stderr)
+    return (SPICE / f"{name}.spice").read_text()
 
 
 # The kit's models are written for ngspice's HSPICE-compatible mode. Under

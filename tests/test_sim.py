@@ -72,3 +72,14 @@ def test_exit_on_failure_exits_one_with_the_reason(capsys):
         sim.exit_on_failure(failing, "bench")
     assert stop.value.code == 1
     assert "bench: no operating point" in capsys.readouterr().err
+
+
+def test_drawn_cells_come_from_their_extracted_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
+    schematic = sim.cell_text("tacsyn_vcobuf")
+    assert ".subckt tacsyn_vcobuf" in schematic
+    (tmp_path / "tacsyn_vcobuf.spice").write_text("* extracted\n.subckt tacsyn_vcobuf a\n.ends\n")
+    (tmp_path / "tacsyn_pump.spice").write_text("* extracted\n.subckt tacsyn_pump a\n.ends\n")
+    assert sim.cell_text("tacsyn_vcobuf").startswith("* extracted")
+    assert not sim.cell_text("tacsyn_pump").startswith("* extracted")
+    assert not sim.cell_text("tacsyn_cmldiv2").startswith("* extracted")
