@@ -3,9 +3,10 @@ TACSYN datasheet
 
 TACSYN multiplies a 125 MHz reference (122 to 128 MHz) by 32 to a 3.904 to
 4.096 GHz clock from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 °C.
-Every figure here is from the schematic, that is the transistor netlists in
-spice/ with junction areas and estimated wire loads, and names the bench that
-made it. Nothing is drawn or extracted yet.
+Every figure names the bench that made it. The VCO buffer and the CML ÷2
+are drawn and simulated from their extracted layout (section Layout), and
+every other block from its schematic, the transistor netlist in spice/ with
+junction areas and estimated wire loads.
 
 Ports
 -----
@@ -96,33 +97,49 @@ Every block bench takes its currents from a bias block of its own, as the top do
    * - Block
      - Figures
      - Current
+     - Area, µm²
+     - Wiring, fF
    * - VCO core (vco)
      - 16 bands from 3.542 to 4.373 GHz, step 48.6 MHz near 4 GHz, gain
        192.5 MHz/V, vctrl port 1115 fF, start-up margin 4.84 balanced and
        1.46 latched (the vco bench at tt in the CI run named in the README,
        core fed from its bias block)
      - 4.96 mA
+     - not drawn
+     -
    * - VCO buffer (vcobuf)
-     - 0.41 V swing each side for a 0.3 V tank, 0.66 V for 1.2 V; input
-       22.7 fF each side
-     - 1.87 mA
+     - 0.38 V swing each side for a 0.3 V tank, 0.69 V for 1.2 V; input
+       23.4 fF each side (extracted)
+     - 1.86 mA
+     - 2014
+     - 108.9
    * - CML ÷2 (cmldiv2)
-     - divides correctly from 0.5 to 11.45 GHz, 0.51 V swing
+     - divides correctly from 0.5 to 8.9 GHz, 0.49 V swing (extracted)
      - 2.41 mA
+     - 2480
+     - 213.2
    * - CML-to-CMOS (cml2cmos)
      - duty 48.7% at 2 GHz and 48.7% at 4 GHz
      - 1.44 mA at 2 GHz, 2.45 mA at 4 GHz
+     - not drawn
+     -
    * - TSPC ÷2 (tspc_div2)
      - divides correctly to 6.4 GHz
      - 75 µA at 2 GHz
+     - not drawn
+     -
    * - divider (divider)
      - exactly 32 input cycles in every fb cycle and 128 in every
        clk_logic cycle, fb duty 48.4%, clk_out duty 48.7%
      - 8.40 mA, bias block apart
+     - not drawn
+     -
    * - PFD (pfd)
      - UP/DN overlap 149 ps, skew 3.7 ps, complement skew 5.5 ps, UP width
        349 ps for a 200 ps lead
      - 110 µA
+     - not drawn
+     -
    * - pump (pump)
      - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
        force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
@@ -130,15 +147,21 @@ Every block bench takes its currents from a bias block of its own, as the top do
        -3.7 ps at 0.45 V and -14.1 ps at 1.34 V with the PFD driving it, 5 fF
        on one drive net moves it by at most 1.0 ps
      - 0.44 mA
+     - not drawn
+     -
    * - bias (bias)
      - 100.8 µA on each CML output, 100.0 µA to the VCO, Iunit 31.45 µA,
        vmid 0.901 V with 15 to 23 Ω output resistance, vmid within 1% 391 ns
        after en, starts from a supply ramp within 1.8 µs
      - 0.82 mA
+     - not drawn
+     -
    * - filter (filter)
      - R 11.8 kΩ, C1 25.05 pF, C2 1.21 pF with the VCO port and pump, hold
        path 38 Ω with the vmid buffer, forced swing ratio 1.011 up and 0.986
        down with the real pump
+     -
+     - not drawn
      -
 
 Control-voltage monitor
@@ -495,11 +518,6 @@ Each figure is from one run of the bench named, on the schematic.
      - 0.64
      - 0.71
      - 0.97
-   * - highest frequency divided, GHz (cmldiv2)
-     - 11.45
-     - 11.05
-     - 8.5
-     - 14 (end of sweep)
    * - CML-to-CMOS duty at 4 GHz, % (cml2cmos)
      - 48.7
      - 51.4
@@ -529,6 +547,61 @@ from 48.9% to 50.7%.
 At cold the whole transistor loop (``python3 benches/loop.py --corner cold``)
 locks with 18.5 ps of phase error over its last 16 cycles and clk_out toggles
 with 52.3% duty, where the first transistor loop had lost its output clock.
+
+Layout
+------
+
+The VCO buffer (tacsyn_vcobuf) and the CML ÷2 (tacsyn_cmldiv2) are drawn by
+layout/tacsyn_layout.py, a klayout.db script that ``make layout`` runs. It
+writes build/gds/ and the picture below, and every device keeps its
+schematic's W, L, nf and m. The buffer's input pair is interdigitated
+(ABBAABBA) with dummies, and its 1:19 tail mirror is one row with the diode
+near the middle. In the divider the clock, track and hold pairs are each
+ABBA with dummies, both tail mirrors share one common-centroid row around
+their diode, and the two clock lines have the same length. Loads and bias
+resistors sit in one bank in each cell, MIMs beside it, and each cell is
+enclosed by a 1 µm p+ tap ring on vss. The estimated wire loads of these two
+cells were removed from their schematics, and every bench now simulates
+their capacitance-only extraction (``make extract`` gives the same netlists
+to standalone runs). The other blocks are not drawn and keep their estimated
+wire loads.
+
+Figures are from ``signoff run signoff/cmldiv2.toml`` on the extracted
+layout. The divider is driven from a 0.3 V tank-like source through 500 Ω and
+loaded by tacsyn_cml2cmos; the sweep starts at 0.5 GHz, so the lowest
+frequency divided lies at or below it. Area and wiring capacitance are in
+the block table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - highest frequency divided, extracted, GHz
+     - 8.9
+     - 6.55
+     - 8.55
+     - 11.45
+   * - the same on the schematic with estimated wire loads, GHz
+     - 11.45
+     - 8.5
+     - 11.05
+     - 14
+   * - lowest frequency divided, extracted, GHz
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+
+The extracted buffer moves the slow corner's top band by 2.4 MHz (vco bench
+at slow, 4.2366 against 4.239 GHz on the schematic), so the tank barely
+feels its wiring.
+
+.. image:: plots/layout.png
+   :alt: Layout of tacsyn_vcobuf (left) and tacsyn_cmldiv2 (right)
 
 Closing order
 -------------
