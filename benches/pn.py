@@ -30,7 +30,7 @@ KICK_START = 10e-9
 KICK_SPACING = 10.618
 KICK_FLAT = 10e-12
 KICK_EDGE = 3e-12
-WINDOW = 0.8e-9
+WINDOW = 1.2e-9
 STEPS_PER_PERIOD = 100
 HARMONICS = 6
 # kick charge and dc current of each node. A kick is about 1% of a side's
@@ -116,20 +116,20 @@ def spice_number(text):
 def search(setup):
     """Band and control voltage that meet 4.0 GHz, from a few cores."""
     mid = setup.vdd / 2
-    results, _ = vco.run_tran(setup, "search", [(band, mid) for band in SEARCH_BANDS])
+    results, _ = vco.run_tran(setup, "pn_search", [(band, mid) for band in SEARCH_BANDS])
     frequencies = np.array([frequency for frequency, _, _ in results])
     # the frequency falls nearly evenly with the code
     band = int(np.clip(round(np.interp(vco.TARGET, frequencies[::-1], SEARCH_BANDS[::-1])), 0, vco.BANDS - 1))
     for attempt in range(SEARCH_TRIES):
         points = (mid - SEARCH_DELTA, mid, mid + SEARCH_DELTA)
-        results, _ = vco.run_tran(setup, f"tune_{attempt}", [(band, vctrl) for vctrl in points])
+        results, _ = vco.run_tran(setup, f"pn_tune_{attempt}", [(band, vctrl) for vctrl in points])
         curve = [frequency for frequency, _, _ in results]
         if curve[0] <= vco.TARGET <= curve[-1]:
             return band, measure_vco.lock_point(points, curve, vco.TARGET)
         band += 1 if vco.TARGET < curve[0] else -1
         if not 0 <= band < vco.BANDS:
             break
-    raise measure.MeasureError("no band meets 4.0 GHz within 0.2 V of vmid")
+    raise measure.MeasureError(f"no band meets 4.0 GHz within {SEARCH_DELTA} V of vmid")
 
 
 def kick_times():
@@ -179,14 +179,18 @@ def isf_run(setup, band, vctrl):
                           f"wrdata kicks.txt {differential}",
                           "wrdata inner.txt " + " ".join(f"v({node})" for node in inner))
             + ".end\n")
-    folder = setup.folder / "isf"
+    folder = setup.folder / "pn_isf"
     sim.run(folder, "isf", deck)
     table = sim.read_wrdata(folder / "kicks.txt", [f"v{k}" for k in range(len(charges) + 1)])
     t = table["time"]
     edges = [measure.crossings(t, table[f"v{k}"], 0.0, "both") for k in range(len(charges) + 1)]
     carrier = measure.frequency(t, table["v0"], 0.0)
     rising = measure.crossings(t, table["v0"], 0.0, "rise")
+    for k in range(len(charges) + 1):
+        measure_vco.held_amplitude(t, table[f"v{k}"], (start + stop) / 2, vco.SWING_WINDOW,
+                                   vco.LEAST_SWING, vco.HOLD)
 
+    # q_max from a side's swing and the capacitance that tunes the coil's side
     waves = sim.read_wrdata(folder / "inner.txt", reference_nodes(band))
     swing = waves["tank_p"][waves["time"] >= rising[-2]]
     amplitude = np.ptp(swing) / 2
@@ -264,7 +268,7 @@ def frozen_deck(setup, band, sources, voltages):
 
 
 def copy_index(key, copies):
-    """The (device, phase) of a noise key, from the copy name it holds as one of its parts."""
+    """Source, group and phase of a noise key, from the copy name that is one of its parts."""
     for part in key.split("."):
         if part in copies:
             return copies[part]
@@ -278,7 +282,7 @@ def frozen_noise(setup, band, sources, voltages, offsets, carrier):
             + frozen_deck(setup, band, sources, voltages)
             + sim.control(f"noise v(sum) vin {NOISE_SWEEP} 1", "setplot noise1", "wrdata frozen.txt all")
             + ".end\n")
-    folder = setup.folder / "frozen"
+    folder = setup.folder / "pn_frozen"
     sim.run(folder, "frozen", deck)
     frequency, rows = phase_noise.read_noise(folder / "frozen.txt")
 
@@ -337,7 +341,7 @@ def dc_sensitivity(setup, band, vctrl, q_max):
             + sim.control(f"tran {vco.STEP:.4e} {DC_STOP:.4e} {DC_FIT_START - 1e-9:.4e} {vco.STEP:.4e}",
                           f"wrdata dc.txt {differential} {' '.join(probes)}")
             + ".end\n")
-    folder = setup.folder / "dc"
+    folder = setup.folder / "pn_dc"
     sim.run(folder, "dc", deck)
     names = [f"v{k}" for k in range(len(nodes) + 1)]
     names += [f"{kind}{k}" for k in range(1, len(nodes) + 1) for kind in ("node", "reference")]
@@ -379,7 +383,7 @@ def slow_noise(setup, band, vctrl, gains, offsets):
             + sim.control(f"noise v({previous}) vin {NOISE_SWEEP} 1", "setplot noise1",
                           "wrdata slow_noise.txt all")
             + ".end\n")
-    folder = setup.folder / "slow_noise"
+    folder = setup.folder / "pn_slow_noise"
     sim.run(folder, "slow_noise", deck)
     frequency, rows = phase_noise.read_noise(folder / "slow_noise.txt")
     total = np.zeros(offsets.size)
@@ -398,8 +402,15 @@ def vco_noise(setup, offsets):
     """
     offsets = np.asarray(offsets, dtype=float)
     band, vctrl = search(setup)
-    carrier, q_max, fits, _, voltages = isf_run(setup, band, vctrl)
+    carrier, q_max, fits, residuals, voltages = isf_run(setup, band, vctrl)
     gamma_dc, gains = dc_sensitivity(setup, band, vctrl, q_max)
+    print(f"# band {band} at vctrl {vctrl:.3f} V, {carrier / 1e9:.4f} GHz, q_max {q_max * 1e12:.3f} pC")
+    for node, fit in fits.items():
+        print(f"# {node}: Gamma rms {phase_noise.fourier_rms(fit):.3f} from the kicks, "
+              f"fit residual {residuals[node]:.3f}, dc {fit[0]:.3f} from the kicks "
+              f"and {gamma_dc[node]:.3f} from a dc current")
+    for node, gain in gains.items():
+        print(f"# {node}: {gain / 1e6:.1f} MHz/V")
     # the kicks see only the fast part of the dc value
     for node, value in gamma_dc.items():
         fits[node][0] = value

@@ -554,3 +554,39 @@ Model against the transistor loop
    whose code was not kept, came within 20% at single corners only (settling
    3.2% and overshoot 19.3% at cold, settling 12.9% and overshoot 10.3% at
    tt, in separate runs). Still open.
+
+Phase noise
+-----------
+
+The phase noise bench is an estimate from the impulse sensitivity function
+and .noise at frozen phases of the cycle. Figures are from the schematic at
+tt, band 5 at vctrl 0.835 V (4.002 GHz).
+
+Drift after each kick
+   Kicks on the tail, the source nodes and the bank plates left a phase
+   that kept drifting for tens of ns, because the bank plates float on
+   about 100 kΩ and the swing moves the varactor gate bias. Taking each
+   kick's step as the mean phase before the next kick folded that drift
+   into the steps, and Gamma's dc value read 0.44 on bank plate 2 where the
+   step alone is 0.03. Each step is now read between two fitted lines at
+   the kick, and Gamma's dc value comes from a dc current into the node
+   against an unkicked core (0.42 on bank plate 2, 0.19 on the tail).
+
+Bank plate injection
+   100 µA into a bank plate moved it by 1.34 V, far outside a small signal.
+   The plates now take 0.1 µA, which moves them by 1.2 mV.
+
+Tail current noise
+   The estimate reads -91.9 dBc/Hz at 1 MHz, 21 dB above the
+   specification's -113 dBc/Hz. The tail mirror (-94.3 dBc/Hz) and the bias
+   block (-95.7 dBc/Hz) set it through flicker noise near dc, and the
+   varactor bias network follows at -116.3 dBc/Hz. The blocking capacitor
+   keeps the mirror's noise out near twice the carrier, but the frequency
+   moves with the tail current itself (Gamma's dc value 0.19 at the tail,
+   about 27 MHz/mA), so noise below the offset still reaches the phase. At
+   1 MHz the tail's noise is 1.0e-18 A²/Hz from the reference device xmref
+   and 0.74e-18 A²/Hz from the bias block, both multiplied by the 1:50
+   mirror, against 0.02e-18 A²/Hz from xmtail itself. A low-pass between
+   the mirror's gates, or a smaller mirror ratio with a larger, longer
+   reference device, would take most of it away. The core is unchanged so
+   far, and the row stays unmet.
