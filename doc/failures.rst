@@ -559,8 +559,11 @@ Phase noise
 -----------
 
 The phase noise bench is an estimate from the impulse sensitivity function
-and .noise at frozen phases of the cycle. Figures are from the schematic at
-tt, band 5 at vctrl 0.835 V (4.002 GHz).
+and .noise at frozen phases of the cycle. On an ideal tank with one noisy
+resistor it reads -121.95 dBc/Hz at 1 MHz from 5.03 GHz, 0.28 dB above
+Leeson's result (the phase noise test). Figures below are from the pn
+bench run by signoff sim at tt on the schematic, band 5 at vctrl 0.835 V
+(4.002 GHz).
 
 Drift after each kick
    Kicks on the tail, the source nodes and the bank plates left a phase
@@ -568,7 +571,7 @@ Drift after each kick
    about 100 kΩ and the swing moves the varactor gate bias. Taking each
    kick's step as the mean phase before the next kick folded that drift
    into the steps, and Gamma's dc value read 0.44 on bank plate 2 where the
-   step alone is 0.03. Each step is now read between two fitted lines at
+   step alone is 0.02. Each step is now read between two fitted lines at
    the kick, and Gamma's dc value comes from a dc current into the node
    against an unkicked core (0.42 on bank plate 2, 0.19 on the tail).
 
