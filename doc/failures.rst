@@ -589,7 +589,8 @@ Tail current noise
    about 27 MHz/mA), so noise below the offset still reaches the phase. At
    1 MHz the tail's noise is 1.0e-18 A²/Hz from the reference device xmref
    and 0.74e-18 A²/Hz from the bias block, both multiplied by the 1:50
-   mirror, against 0.02e-18 A²/Hz from xmtail itself. A low-pass between
-   the mirror's gates, or a smaller mirror ratio with a larger, longer
-   reference device, would take most of it away. The core is unchanged so
-   far, and the row stays unmet.
+   mirror, against 0.02e-18 A²/Hz from xmtail itself. The mirror's input
+   noise must be filtered before xmtail's gate, by a filter whose own
+   resistor noise (4kTR times the square of xmtail's transconductance)
+   stays below it, or the mirror ratio lowered with a larger reference
+   device. The core is unchanged so far, and the row stays unmet.
