@@ -612,3 +612,43 @@ Supply strap into the ring
    vdd line reached the ring's met1, and LVS found vdd shorted to vss (the
    substrate's net). The vdd line was lowered so that the straps end 0.2 µm
    inside the ring.
+
+Phase noise
+-----------
+
+The phase noise bench is an estimate from the impulse sensitivity function
+and .noise at frozen phases of the cycle. On an ideal tank with one noisy
+resistor it reads -121.95 dBc/Hz at 1 MHz from 5.03 GHz, 0.28 dB above
+Leeson's result (the phase noise test). Figures below are from the pn
+bench run by signoff sim at tt on the schematic, band 5 at vctrl 0.835 V
+(4.002 GHz).
+
+Drift after each kick
+   Kicks on the tail, the source nodes and the bank plates left a phase
+   that kept drifting for tens of ns, because the bank plates float on
+   about 100 kΩ and the swing moves the varactor gate bias. Taking each
+   kick's step as the mean phase before the next kick folded that drift
+   into the steps, and Gamma's dc value read 0.44 on bank plate 2 where the
+   step alone is 0.02. Each step is now read between two fitted lines at
+   the kick, and Gamma's dc value comes from a dc current into the node
+   against an unkicked core (0.42 on bank plate 2, 0.19 on the tail).
+
+Bank plate injection
+   100 µA into a bank plate moved it by 1.34 V, far outside a small signal.
+   The plates now take 0.1 µA, which moves them by 1.2 mV.
+
+Tail current noise
+   The estimate reads -91.9 dBc/Hz at 1 MHz, 21 dB above the
+   specification's -113 dBc/Hz. The tail mirror (-94.3 dBc/Hz) and the bias
+   block (-95.7 dBc/Hz) set it through flicker noise near dc, and the
+   varactor bias network follows at -116.3 dBc/Hz. The blocking capacitor
+   keeps the mirror's noise out near twice the carrier, but the frequency
+   moves with the tail current itself (Gamma's dc value 0.19 at the tail,
+   about 27 MHz/mA), so noise below the offset still reaches the phase. At
+   1 MHz the tail's noise is 1.0e-18 A²/Hz from the reference device xmref
+   and 0.74e-18 A²/Hz from the bias block, both multiplied by the 1:50
+   mirror, against 0.02e-18 A²/Hz from xmtail itself. The mirror's input
+   noise must be filtered before xmtail's gate, by a filter whose own
+   resistor noise (4kTR times the square of xmtail's transconductance)
+   stays below it, or the mirror ratio lowered with a larger reference
+   device. The core is unchanged so far, and the row stays unmet.
