@@ -433,6 +433,12 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
     args = parser.parse_args()
     setup = sim.Setup("pn", args.corner, CELLS)
+
+    # the row stands at tt only, and the model bench reruns the method there
+    if setup.corner != "tt":
+        print(f"# phase noise is estimated at tt only, not at {setup.corner}")
+        print("estimated = 0")
+        return
     offsets = np.unique(np.concatenate([np.geomspace(*SPAN, 25), list(REPORT.values())]))
     carrier, sources = vco_noise(setup, offsets)
     total = phase_noise.dbc(sum(10 ** (value / 10) for value in sources.values()))
@@ -447,6 +453,7 @@ def main():
             figures[f"pn_{label}_{group.replace('-', '_').replace(' ', '_')}_dbc"] = float(value[index])
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
+    print("estimated = 1")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")
 
