@@ -27,12 +27,14 @@ bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog blo
 
 Every block is one hand-written SPICE subcircuit in spice/, on the kit's
 devices, with junction areas and estimated wire loads. The composite levels
-are tacsyn_divider and tacsyn_top. vctrl stays inside the top and is seen
+are tacsyn_divider and tacsyn_top. The VCO buffer and the CML ÷2 are drawn
+by layout/tacsyn_layout.py, a klayout.db script, and every bench simulates
+their capacitance-only extraction in place of their schematics. vctrl stays inside the top and is seen
 only through the monitor tacsyn_vmon. The calibration logic (start-up
 sequencer, band search, gain test and trim, lock detector and APB3
 registers) is synthesisable SystemVerilog in rtl/, described in
 doc/logic.rst. The sampled z-domain loop model is tacsyn/model.py, described
-in doc/model.rst. Nothing is drawn yet.
+in doc/model.rst.
 
 ## Results
 
@@ -46,9 +48,14 @@ the vco bench (bands, drift, pushing, supply sideband, oxide stress), the
 loop bench (the whole transistor loop from preset codes with a 200 ps phase
 step, then the same step through the model at that corner's blocks, and at
 tt ten reference cycles started in lock at a 1.25 ps step), the model bench
-(the loop model with the logic's cold start in cocotb around it), the pump
-bench (static phase error at vmid and both window ends), the start-up bench
-(the top from 0 V), and the logic, bias, divider and monitor benches.
+(the loop model with the logic's cold start in cocotb around it, and at tt
+the integrated jitter estimate), the pump bench (static phase error at vmid
+and both window ends), the spur bench (the detector, pump and filter in lock
+with the oscillator's gain at its worst band), the phase-noise bench (an
+estimate from the impulse sensitivity function and .noise, at tt), the
+start-up bench (the top from 0 V), and the logic, bias, divider and monitor
+benches. Jitter and phase noise are estimates from device noise and
+simulated sensitivities, never from a noiseless transient.
 
 <!-- results: written by doc/results.py -->
 
@@ -133,6 +140,11 @@ around the event-level loop, and the reset test).
 
 The tuning curves in doc/plots/tuning_tt.png come from `make tuning`.
 
+`make layout` draws the two drawn cells into build/gds/ and writes
+doc/plots/layout.png, and `make extract` leaves their extracted netlists in
+build/extracted/, which the standalone benches then take in place of the
+schematics. The loop, tuning and block-bench targets make both first.
+
 One block bench at one corner, for example the VCO at slow:
 
     make bench-vco CORNER=slow
@@ -146,8 +158,8 @@ The project needs `signoff`, the sign-off tool installed on the design
 machines, ngspice, Icarus Verilog, Verilator and Yosys.
 `signoff run signoff/tacsyn.toml` runs the benches at the four corners (tt,
 slow, cold and fast) and holds each figure to the specification;
-`signoff run signoff/cmldiv2.toml` holds the CML divide-by-2 and its buffer
-to their own row, on the schematic until they are drawn. Only a last line of SIGNOFF PASS is signed off. While rows or
+`signoff run signoff/cmldiv2.toml` holds the drawn CML divide-by-2 and its
+buffer to DRC, LVS and their own rows after extraction. Only a last line of SIGNOFF PASS is signed off. While rows or
 parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
