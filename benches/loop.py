@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from tacsyn import cosim, measure, measure_model, model, sim  # noqa: E402
+from tacsyn import cosim, measure, measure_model, measure_spur, measure_vco, model, sim  # noqa: E402
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
@@ -33,6 +33,8 @@ FINE_STEP = 1.25e-12
 SETTLE_CYCLES = 34
 LAST_CYCLES = 16
 JITTER_CYCLES = 10
+# the output's phase at the reference frequency over the lock run's last cycles
+SPUR_CYCLES = 8
 MODEL_CYCLES = 400
 RIPPLE_CORNER = 1e9
 PREP_TIME = 40e-9
@@ -415,6 +417,9 @@ def main():
         out_edges = measure.crossings(locked["time"][keep], locked["clk_out"][keep], half, "rise")
         out_periods = measure.periods(out_edges)
         figures["dj_ps"] = (out_periods.max() - out_periods.min()) * 1e12
+        deviation = measure_spur.phase_deviation(out_edges, RATIO, F_REF,
+                                                 lock_ref[-1] - SPUR_CYCLES / F_REF, SPUR_CYCLES)
+        figures["spur_dbc"] = measure_vco.sideband_dbc(deviation)
 
     figures["transient_starts"] = len(transient_starts)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+
+from tacsyn import measure_spur
+from tacsyn.measure import MeasureError
+
+PERIOD = 8e-9
+FREF = 1 / PERIOD
+
+
+def ripple(amplitudes, drift=0.0, stop=6 * PERIOD, step=5e-12):
+    t = np.arange(0, stop, step)
+    v = 0.9 + drift * t
+    for n, amplitude in amplitudes.items():
+        v += amplitude * np.cos(2 * np.pi * n * t / PERIOD + 0.3 * n)
+    return t, v
+
+
+def test_harmonic_amplitude_of_known_tones():
+    t, v = ripple({1: 2e-3, 2: 0.5e-3, 4: 0.1e-3})
+    found = measure_spur.harmonic_amplitudes(t, v, PERIOD, PERIOD, 4, (1, 2, 3, 4))
+    assert found == pytest.approx([2e-3, 0.5e-3, 0.0, 0.1e-3], abs=2e-6)
+
+
+def test_harmonic_amplitude_ignores_a_steady_drift():
+    t, v = ripple({1: 1e-3}, drift=1e5)
+    assert measure_spur.harmonic_amplitude(t, v, PERIOD, PERIOD, 4, 1) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_harmonic_amplitude_of_a_narrow_pulse_train():
+    index = np.arange(5 * 8000)
+    t = index * 1e-12
+    v = np.where(index % 8000 < 100, 1.0, 0.0)
+    # a pulse of width w repeating at T has harmonics 2 w / T sinc(n w / T)
+    expected = 2 * 100e-12 / PERIOD * np.sinc(2 * 100e-12 / PERIOD)
+    assert measure_spur.harmonic_amplitude(t, v, 0.5 * PERIOD, PERIOD, 4, 2) == pytest.approx(
+        expected, rel=1e-4)
+
+
+def test_harmonic_amplitude_refuses_bad_windows():
+    t, v = ripple({1: 1e-3})
+    with pytest.raises(MeasureError):
+        measure_spur.harmonic_amplitude(t, v, PERIOD, PERIOD, 6, 1)
+    with pytest.raises(MeasureError):
+        measure_spur.harmonic_amplitude(t, v, PERIOD, PERIOD, 1, 1)
+    with pytest.raises(MeasureError):
+        measure_spur.harmonic_amplitude(t, v, PERIOD, PERIOD, 4, 0)
+    with pytest.raises(MeasureError):
+        measure_spur.harmonic_amplitude(t[:1], v[:1], 0, PERIOD, 2, 1)
+    garbled = v.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure_spur.harmonic_amplitude(t, garbled, PERIOD, PERIOD, 4, 1)
+
+
+def test_fm_spur_of_a_known_ripple():
+    # 1 mV at 125 MHz on 200 MHz/V: beta 1.6e-3, sideband 8e-4, -61.94 dBc
+    assert measure_spur.fm_spur_dbc(200e6, 1e-3, 1, FREF) == pytest.approx(-61.94, abs=0.01)
+    # the second harmonic has half the index of the same amplitude
+    assert measure_spur.fm_spur_dbc(200e6, 1e-3, 2, FREF) == pytest.approx(-67.96, abs=0.01)
+
+
+def test_fm_spur_refuses_a_missing_gain_or_ripple():
+    for gain, amplitude in ((0.0, 1e-3), (-200e6, 1e-3), (200e6, 0.0), (np.nan, 1e-3)):
+        with pytest.raises(MeasureError):
+            measure_spur.fm_spur_dbc(gain, amplitude, 1, FREF)
+
+
+def test_lock_offset_of_a_known_pump():
+    # 250 uA, charge zero with the feedback 12 ps ahead
+    charges = [250e-6 * (offset + 12e-12) for offset in (0.0, 40e-12)]
+    assert measure_spur.lock_offset([0.0, 40e-12], charges) == pytest.approx(-12e-12, abs=1e-15)
+    assert measure_spur.lock_offset([40e-12, 0.0], charges[::-1]) == pytest.approx(-12e-12, abs=1e-15)
+
+
+def test_lock_offset_refuses_a_reversed_pump():
+    charges = [-250e-6 * (offset + 12e-12) for offset in (0.0, 40e-12)]
+    with pytest.raises(MeasureError):
+        measure_spur.lock_offset([0.0, 40e-12], charges)
+
+
+def test_lock_offset_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        measure_spur.lock_offset([0.0], [1e-15])
+    with pytest.raises(MeasureError):
+        measure_spur.lock_offset([0.0, 0.0], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        measure_spur.lock_offset([0.0, 1e-12], [1e-15, np.nan])
+
+
+def test_worst_gain_picks_the_highest_in_either_order():
+    assert measure_spur.worst_gain({4: 190e6, 5: 180e6}) == (4, 190e6)
+    assert measure_spur.worst_gain({5: 180e6, 4: 190e6}) == (4, 190e6)
+
+
+def test_worst_gain_refuses_missing_or_bad_gains():
+    for gains in ({}, {4: -1e6}, {4: np.nan, 5: 180e6}):
+        with pytest.raises(MeasureError):
+            measure_spur.worst_gain(gains)
+
+
+def test_bank_curves_follow_one_over_f_squared():
+    # tank of 1 nH with 1.4 pF fixed, 60 fF a code and the varactor's 0.1 pF a volt
+    def frequency(code, vctrl):
+        return 1 / (2 * np.pi * np.sqrt(1e-9 * (1.4e-12 + 60e-15 * code - 0.1e-12 * vctrl)))
+
+    volts = np.array([0.45, 0.9, 1.34])
+    curves = measure_spur.bank_curves(0, 15, frequency(0, volts), frequency(15, volts), [4, 5])
+    assert curves == pytest.approx(np.array([frequency(4, volts), frequency(5, volts)]), rel=1e-9)
+
+
+def test_bank_curves_refuse_bad_rows():
+    with pytest.raises(MeasureError):
+        measure_spur.bank_curves(0, 15, [4.3e9, 4.4e9], [3.5e9], [4])
+    with pytest.raises(MeasureError):
+        measure_spur.bank_curves(0, 0, [4.3e9], [3.5e9], [4])
+    with pytest.raises(MeasureError):
+        measure_spur.bank_curves(0, 15, [4.3e9], [0.0], [4])
+
+
+def test_reaching_bands_keep_those_that_span_the_target():
+    curves = [[4.10e9, 4.20e9], [3.98e9, 4.06e9], [3.90e9, 3.99e9], [3.80e9, 3.89e9]]
+    assert measure_spur.reaching_bands(curves, 4.0e9, 0.0) == [1]
+    assert measure_spur.reaching_bands(curves, 4.0e9, 20e6) == [1, 2]
+    with pytest.raises(MeasureError):
+        measure_spur.reaching_bands([4.0e9, 4.1e9], 4.0e9, 0.0)
+
+
+def modulated_edges(deviation, ratio=32, cycles=8, lead=0.3):
+    """Rising edges of ratio * FREF carrying a phase deviation at FREF."""
+    f0 = ratio * FREF
+    count = int((cycles + 1) * ratio)
+    edges = []
+    for k in range(count):
+        time = k / f0
+        for _ in range(20):
+            time = (k - deviation / (2 * np.pi) * np.sin(2 * np.pi * FREF * time + lead)) / f0
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_phase_deviation_of_a_known_modulation():
+    edges = modulated_edges(2e-3)
+    found = measure_spur.phase_deviation(edges, 32, FREF, 0.5 * PERIOD, 6)
+    assert found == pytest.approx(2e-3, rel=0.01)
+    assert 20 * np.log10(found / 2) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_phase_deviation_ignores_a_frequency_offset():
+    edges = modulated_edges(1e-3) * (1 + 20e-6)
+    assert measure_spur.phase_deviation(edges, 32, FREF, 0.5 * PERIOD, 6) == pytest.approx(
+        1e-3, rel=0.02)
+
+
+def test_phase_deviation_refuses_short_or_garbled_edges():
+    edges = modulated_edges(1e-3)
+    with pytest.raises(MeasureError):
+        measure_spur.phase_deviation(edges, 32, FREF, 0.5 * PERIOD, 9)
+    with pytest.raises(MeasureError):
+        measure_spur.phase_deviation(edges[::-1], 32, FREF, 0.5 * PERIOD, 6)
+    with pytest.raises(MeasureError):
+        measure_spur.phase_deviation(edges[:2], 32, FREF, 0.0, 1)
