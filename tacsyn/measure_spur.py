@@ -5,8 +5,8 @@ import numpy as np
 from tacsyn.measure import MeasureError, _checked
 
 
-def harmonic_amplitude(t, v, start, period, cycles, harmonic):
-    """Peak amplitude of the harmonic-th multiple of 1/period in v over whole periods from start.
+def harmonic(t, v, start, period, cycles, order):
+    """Complex peak amplitude of the order-th multiple of 1/period in v over whole periods from start.
 
     A straight line through the first and last periods' means is taken off
     first, so a steady drift of the node (charge left over each cycle)
@@ -15,8 +15,8 @@ def harmonic_amplitude(t, v, start, period, cycles, harmonic):
     t, v = _checked(t, v)
     if not period > 0 or cycles < 2 or int(cycles) != cycles:
         raise MeasureError("period must be positive and cycles a whole count of two or more")
-    if harmonic < 1 or int(harmonic) != harmonic:
-        raise MeasureError("harmonic must be a whole number from 1")
+    if order < 1 or int(order) != order:
+        raise MeasureError("the harmonic's order must be a whole number from 1")
     stop = start + cycles * period
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError("cycles run outside the waveform")
@@ -30,15 +30,38 @@ def harmonic_amplitude(t, v, start, period, cycles, harmonic):
     values = values - slope * (knots - start)
 
     # the waveform is linear between knots, so each piece integrates exactly
-    omega = 2 * np.pi * harmonic / period
+    omega = 2 * np.pi * order / period
     turn = np.exp(-1j * omega * (knots - start))
     rise = np.diff(values) / np.diff(knots)
     pieces = (np.diff(values * turn) / (-1j * omega) + rise * np.diff(turn) / omega ** 2)
-    return float(2 * np.abs(pieces.sum()) / (cycles * period))
+    return complex(2 * pieces.sum() / (cycles * period))
 
 
-def harmonic_amplitudes(t, v, start, period, cycles, harmonics):
-    return np.array([harmonic_amplitude(t, v, start, period, cycles, n) for n in harmonics])
+def harmonic_amplitude(t, v, start, period, cycles, order):
+    return abs(harmonic(t, v, start, period, cycles, order))
+
+
+def harmonics(t, v, start, period, cycles, orders):
+    return np.array([harmonic(t, v, start, period, cycles, n) for n in orders])
+
+
+def at_zero_charge(charges, values):
+    """values (rows of complex harmonics) taken linearly to where the net charge a cycle is zero.
+
+    Two runs at unequal feedback lags give the rows; the pump's charge and
+    each harmonic of the ripple follow the lag in proportion over a few tens
+    of ps.
+    """
+    charges = np.asarray(charges, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if charges.shape != (2,) or values.ndim != 2 or values.shape[0] != 2:
+        raise MeasureError("need two runs, each with a charge and a row of values")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite charge or value")
+    if charges[0] == charges[1]:
+        raise MeasureError("the two runs put the same charge into the filter")
+    share = charges[0] / (charges[0] - charges[1])
+    return values[0] + share * (values[1] - values[0])
 
 
 def fm_spur_dbc(gain, amplitude, harmonic, fref):

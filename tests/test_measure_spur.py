@@ -18,7 +18,7 @@ def ripple(amplitudes, drift=0.0, stop=6 * PERIOD, step=5e-12):
 
 def test_harmonic_amplitude_of_known_tones():
     t, v = ripple({1: 2e-3, 2: 0.5e-3, 4: 0.1e-3})
-    found = measure_spur.harmonic_amplitudes(t, v, PERIOD, PERIOD, 4, (1, 2, 3, 4))
+    found = np.abs(measure_spur.harmonics(t, v, PERIOD, PERIOD, 4, (1, 2, 3, 4)))
     assert found == pytest.approx([2e-3, 0.5e-3, 0.0, 0.1e-3], abs=2e-6)
 
 
@@ -51,6 +51,33 @@ def test_harmonic_amplitude_refuses_bad_windows():
     garbled[10] = np.nan
     with pytest.raises(MeasureError):
         measure_spur.harmonic_amplitude(t, garbled, PERIOD, PERIOD, 4, 1)
+
+
+def test_harmonic_keeps_the_phase():
+    t, v = ripple({1: 1e-3})
+    found = measure_spur.harmonic(t, v, 0.0, PERIOD, 4, 1)
+    assert found == pytest.approx(1e-3 * np.exp(0.3j), abs=1e-7)
+    # a start a quarter period later turns it a quarter turn
+    later = measure_spur.harmonic(t, v, PERIOD / 4, PERIOD, 4, 1)
+    assert later == pytest.approx(1e-3 * np.exp(0.3j + 0.5j * np.pi), abs=1e-7)
+
+
+def test_at_zero_charge_of_known_runs():
+    rows = [[1e-3 + 1e-4j, 2e-4], [3e-3 - 1e-4j, 6e-4]]
+    # 1 fC and -1 fC: halfway, in either order
+    assert measure_spur.at_zero_charge([1e-15, -1e-15], rows) == pytest.approx([2e-3, 4e-4])
+    assert measure_spur.at_zero_charge([-1e-15, 1e-15], rows[::-1]) == pytest.approx([2e-3, 4e-4])
+    # 1 fC and 3 fC: a step back beyond the first
+    assert measure_spur.at_zero_charge([1e-15, 3e-15], rows) == pytest.approx([0.0 + 2e-4j, 0.0])
+
+
+def test_at_zero_charge_refuses_garbled_runs():
+    with pytest.raises(MeasureError):
+        measure_spur.at_zero_charge([1e-15, 1e-15], [[1e-3], [2e-3]])
+    with pytest.raises(MeasureError):
+        measure_spur.at_zero_charge([1e-15], [[1e-3]])
+    with pytest.raises(MeasureError):
+        measure_spur.at_zero_charge([1e-15, np.nan], [[1e-3], [2e-3]])
 
 
 def test_fm_spur_of_a_known_ripple():
