@@ -30,14 +30,16 @@ HARMONICS = (1, 2, 3, 4)
 # control voltage, so that the gain count's two ends share their start drift.
 END_BANDS = (0, 15)
 END_STOP = 10e-9
-REACH_MARGIN = 15e6
+# a band that only just reaches 4.0 GHz locks at a window end, where the
+# varactor's slope and so the gain are lowest, so no margin is kept
+REACH_MARGIN = 0.0
 GAIN_DELTA = 0.1
 # the first level runs on from the kick, the second reads 6.5 to 8 ns after its
 # step, five times the port's RC; a level's start drift reads 0.5 MHz over 20 ns
 FIRST_LEVEL = 12e-9
 LEVEL = 8e-9
 READ = 1.5e-9
-MOST_CANDIDATES = 4
+MOST_CANDIDATES = 5
 
 # lock: a run with fb aligned at the sources, then a run at the lag that its
 # charge and the static pump current put at zero net charge; the harmonics
@@ -133,7 +135,7 @@ def worst_band(setup, swing):
     # the logic's gain count at that band, from its curve between the end bands
     delta = measure_model.gain_count(curves[band, 1], curves[band, 0], F_REF, RATIO)
     return dict(band=band, gain=gain, lock=locks[band], delta=delta,
-                trim=cosim.expected_trim(delta), gains=gains)
+                trim=cosim.expected_trim(delta), gains=gains, candidates=candidates)
 
 
 def port_load(band):
@@ -269,6 +271,7 @@ def main():
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time(),
         "wall_s": time.time() - started,
     })
+    figures["candidates"] = len(worst["candidates"])
     for candidate, gain in worst["gains"].items():
         figures[f"gain_band{candidate}_mhz_per_v"] = gain / 1e6
     for name, value in figures.items():
