@@ -554,3 +554,44 @@ Model against the transistor loop
    whose code was not kept, came within 20% at single corners only (settling
    3.2% and overshoot 19.3% at cold, settling 12.9% and overshoot 10.3% at
    tt, in separate runs). Still open.
+
+Spur bench
+----------
+
+Lock condition from short runs
+   The first bench found the lag of zero net charge from two runs of one
+   measured cycle each and then ran four cycles there. The longer run still
+   put 0.19 fC a cycle into the filter at a 5 ps step and 0.71 fC at 20 ps,
+   because the balance of the UP and DN pulse charges shifts with the cycle
+   measured and with the time step. That moved the 162 µV fundamental at the
+   varactor port by 2% and 26% (tt, standalone runs, schematic). The bench
+   now makes two runs of equal length, one with fb
+   aligned and one at the lag that the first run's charge and the static
+   pump current give, and takes each complex harmonic linearly to zero
+   charge between them. With second runs at 10.4 and 12.7 ps lag the
+   fundamental read 161.5 and 159.8 µV.
+
+Oscillator gain read too early after a step
+   A three-level control staircase read each level 4.5 to 7 ns after its
+   step and gave 175.9 MHz/V for band 5 at tt, and staircases of the end
+   bands gave a gain count of 32 or 33 against the model bench's 34. The
+   port's RC of 1.3 ns and a slower tail leave 2 to 3% of the step at that
+   time. The gain is now read 6.5 to 8 ns after
+   a single step (179.5 MHz/V), and the end bands are cores of their own
+   at each end of the forced swing, which share their start drift, so the
+   count reads 34 at tt.
+
+Candidate bands at fast
+   At fast, with a 15 MHz margin on the predicted reach, five bands (6 to
+   10) were candidates and the bench stopped at its limit of four. Bands 6
+   and 10 only just reach 4.0 GHz at the window's ends, where the varactor's
+   slope is lowest. The margin is now zero, and every candidate whose
+   measured lock point falls outside the window is dropped.
+
+Cross-check against the transistor loop
+   The loop bench's ten-cycle run at tt (standalone, schematic) reads
+   -55.4 dBc from the output's phase at 125 MHz, against -78.8 dBc from
+   this bench at the same corner. That run is not in steady lock: fb leads
+   ref by 58 to 80 ps over its ten cycles and vctrl falls by 29 mV, so each
+   cycle carries a DN pulse of about 17 fC. Its figure is the acquisition's
+   ripple, not the spur in lock.
