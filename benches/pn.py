@@ -261,7 +261,10 @@ def frozen_deck(setup, band, sources, voltages):
             if device == "xmtail":
                 reference = device_line(setup.cells, "tacsyn_vco", "xmref")
                 lines.append(" ".join([f"xmref_{k}", f"ib{100 + k}", f"ib{100 + k}", "0", "0", *reference[5:]]))
-                diode = device_line(setup.cells, "tacsyn_vcobuf", "xdiode")
+                # the drawn buffer's extraction renames its devices, and its
+                # schematic holds the same diode
+                buffer = (sim.SPICE / "tacsyn_vcobuf.spice").read_text()
+                diode = device_line(buffer, "tacsyn_vcobuf", "xdiode")
                 lines.append(" ".join([f"xdiode_{k}", f"ibuf{100 + k}", f"ibuf{100 + k}", "0", "0", *diode[5:]]))
                 lines.append(vco.bias_block(100 + k).rstrip())
     return "\n".join(lines) + "\n"
