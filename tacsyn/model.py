@@ -205,3 +205,98 @@ def hold_time(capacitance, start, vmid, current_limit, r_out, tolerance=0.01):
     slewing = max(error - knee, 0) * capacitance / current_limit
     settling = r_out * capacitance * np.log(min(error, knee) / band) if min(error, knee) > band else 0
     return float(slewing + settling)
+
+
+def reference_transfer(loop, freq):
+    """Output edge time per reference edge time, H of the sampled loop.
+
+    The detector's and the divider's edge jitter enter here too, and the
+    output's phase is N times the reference's at this transfer.
+    """
+    return response(closed_loop(loop), freq)
+
+
+def vco_transfer(loop, freq):
+    """Output phase per free-running oscillator phase, 1 - H."""
+    return 1 - reference_transfer(loop, freq)
+
+
+def pump_transfer(loop, freq):
+    """Output edge time per ampere of pump noise current, in s/A.
+
+    The pump's noise flows only while its switches conduct, as charge at
+    the same instant as its correction, so it enters like a reference
+    error of T/icp seconds per ampere averaged over the period.
+    """
+    return reference_transfer(loop, freq) * loop.period / loop.icp
+
+
+def _continuous_response(loop, freq, inputs):
+    a, _, c = continuous(loop)
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(freq, float))
+    eye = np.eye(a.shape[0])
+    values = [(c @ np.linalg.solve(1j * w * eye - a, inputs))[0, 0] for w in omega]
+    return np.asarray(values, complex).reshape(np.shape(freq))
+
+
+def resistor_transfer(loop, freq):
+    """Output edge time per volt of noise in series with the filter resistor, in s/V.
+
+    The resistor's noise reaches the oscillator without sampling, and the
+    loop corrects it like the oscillator's own noise.
+    """
+    names = ["vctrl", "c1"]
+    a, _, _ = continuous(loop)
+    inputs = np.zeros((a.shape[0], 1))
+    inputs[names.index("vctrl"), 0] = -1 / (loop.r * loop.c2)
+    inputs[names.index("c1"), 0] = 1 / (loop.r * loop.c1)
+    return _continuous_response(loop, freq, inputs) * vco_transfer(loop, freq)
+
+
+def _spectrum(freq, values):
+    freq = np.asarray(freq, float)
+    values = np.asarray(values, float)
+    if freq.ndim != 1 or freq.size < 2 or values.shape != freq.shape:
+        raise ValueError("a spectrum needs two or more offsets and one value at each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise ValueError("a spectrum holds a non-finite value")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("offsets must be positive and rising")
+    return freq, values
+
+
+def phase_noise(time_density, carrier):
+    """L in dBc/Hz of a carrier whose edges move by time_density (s^2/Hz, one-sided)."""
+    density = np.asarray(time_density, float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)) or carrier <= 0:
+        raise ValueError("a time jitter density must be finite and not negative")
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10((2 * np.pi * carrier) ** 2 * density / 2)
+
+
+def time_density(l_dbc, carrier):
+    """Edge time density in s^2/Hz (one-sided) of L in dBc/Hz on a carrier."""
+    if carrier <= 0:
+        raise ValueError("the carrier must be positive")
+    return 2 * 10 ** (np.asarray(l_dbc, float) / 10) / (2 * np.pi * carrier) ** 2
+
+
+def edge_density(sigma, fref):
+    """One-sided time density of independent edge errors of sigma rms, one per period."""
+    if not (np.isfinite(sigma) and sigma >= 0 and fref > 0):
+        raise ValueError("edge jitter must be finite and not negative")
+    return 2 * sigma**2 / fref
+
+
+def integrated_jitter(freq, l_dbc, carrier):
+    """rms jitter in seconds of L(f) in dBc/Hz over the offsets given.
+
+    sigma = sqrt(2 * integral of 10^(L/10) df) / (2 pi f0), by the
+    trapezoid rule on the offsets as given.
+    """
+    freq, l_dbc = _spectrum(freq, l_dbc)
+    if carrier <= 0:
+        raise ValueError("the carrier must be positive")
+    power = 10 ** (l_dbc / 10)
+    area = np.sum((power[1:] + power[:-1]) / 2 * np.diff(freq))
+    return float(np.sqrt(2 * area) / (2 * np.pi * carrier))

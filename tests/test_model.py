@@ -187,3 +187,77 @@ def test_step_figures_of_the_second_order_loop():
     settling, overshoot = model.step_figures(loop, 200e-12, cycles=int(4e-6 * fref))
     assert overshoot == pytest.approx(-error.min(), rel=0.01)
     assert settling == pytest.approx(times[outside], rel=0.01)
+
+
+def test_flat_phase_noise_integrates_to_its_known_jitter():
+    freq = np.linspace(10e3, 62.5e6, 50)
+    sigma = model.integrated_jitter(freq, np.full(freq.size, -120.0), 4e9)
+    expected = np.sqrt(2 * 1e-12 * (62.5e6 - 10e3)) / (2 * np.pi * 4e9)
+    assert sigma == pytest.approx(expected, rel=1e-9)
+    # 3 dB more noise is a factor of sqrt(2), a carrier twice as fast halves the time
+    assert model.integrated_jitter(freq, np.full(freq.size, -120 + 10 * np.log10(2)),
+                                   4e9) == pytest.approx(np.sqrt(2) * expected, rel=1e-9)
+    assert model.integrated_jitter(freq, np.full(freq.size, -120.0), 8e9) == pytest.approx(
+        expected / 2, rel=1e-9)
+
+
+def test_phase_noise_and_time_density_are_inverse():
+    l_dbc = np.array([-150.0, -120.0, -90.0])
+    density = model.time_density(l_dbc, 125e6)
+    assert model.phase_noise(density, 125e6) == pytest.approx(l_dbc)
+    # -150 dBc/Hz at 125 MHz is 2e-15 rad^2/Hz
+    assert density[0] == pytest.approx(2e-15 / (2 * np.pi * 125e6) ** 2, rel=1e-9)
+    # 1 ps rms per edge at 125 MHz spreads 1.6e-32 s^2/Hz over the half band
+    assert model.edge_density(1e-12, 125e6) == pytest.approx(1.6e-32, rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, values", [
+    ([1e4], [-100.0]),
+    ([1e4, 1e5], [-100.0]),
+    ([1e5, 1e4], [-100.0, -100.0]),
+    ([0.0, 1e4], [-100.0, -100.0]),
+    ([1e4, 1e5], [-100.0, float("nan")]),
+    ([[1e4, 1e5]], [[-100.0, -100.0]]),
+])
+def test_garbled_spectrum_is_refused(freq, values):
+    with pytest.raises(ValueError):
+        model.integrated_jitter(freq, values, 4e9)
+
+
+def test_reference_noise_passes_in_band_and_oscillator_noise_is_corrected():
+    loop = model.Loop(fref=125e6, **NOMINAL)
+    low = np.array([1e3, 10e3])
+    assert np.abs(model.reference_transfer(loop, low)) == pytest.approx(1, abs=2e-3)
+    assert np.all(np.abs(model.vco_transfer(loop, low)) < 1e-3)
+    # the reference reaches the output N^2 stronger in phase within the band
+    density = model.time_density(-150.0, loop.fref)
+    output = model.phase_noise(np.abs(model.reference_transfer(loop, low)) ** 2 * density,
+                               loop.ratio * loop.fref)
+    assert output == pytest.approx(-150 + 20 * np.log10(32), abs=0.02)
+    # well above the bandwidth the loop leaves the oscillator alone
+    high = np.array([40e6])
+    assert np.abs(model.vco_transfer(loop, high)) == pytest.approx(1, abs=0.15)
+    assert np.abs(model.reference_transfer(loop, high)) < 0.2
+
+
+def test_pump_noise_enters_as_a_reference_error_of_t_over_icp():
+    loop = model.Loop(fref=125e6, **NOMINAL)
+    transfer = model.pump_transfer(loop, np.array([10e3]))
+    assert np.abs(transfer) == pytest.approx(loop.period / loop.icp, rel=2e-3)
+    doubled = model.Loop(fref=125e6, **dict(NOMINAL, icp=500e-6))
+    assert np.abs(model.pump_transfer(doubled, np.array([10e3]))) == pytest.approx(
+        np.abs(transfer) / 2, rel=5e-3)
+
+
+def test_resistor_noise_above_the_band_tunes_the_free_oscillator():
+    # with C2 negligible the resistor's voltage sits on vctrl above the R-C1 corner
+    fref = 16e9
+    loop = second_order_loop(fref)
+    offset = 20 * model.unity_gain(loop)
+    expected = loop.kvco * loop.period / (loop.ratio * 2 * np.pi * offset)
+    transfer = model.resistor_transfer(loop, np.array([offset]))[0]
+    assert np.abs(transfer) == pytest.approx(expected, rel=0.1)
+    # inside the band the loop takes it out
+    inside = model.unity_gain(loop) / 100
+    free = loop.kvco * loop.period / (loop.ratio * 2 * np.pi * inside)
+    assert np.abs(model.resistor_transfer(loop, np.array([inside]))[0]) < 0.01 * free
