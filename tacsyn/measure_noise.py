@@ -271,14 +271,24 @@ def stage_density(freq, density, window, current, fref):
     return freq, excess + 2 * sigma**2 / fref
 
 
-def duty_density(density, on_time, period):
-    """Average density of a noise current that flows for on_time in each period."""
+def duty_density(freq, density, on_time, period):
+    """Average density of a noise current that flows for on_time in each period.
+
+    The window's harmonics fold the density around every multiple of the
+    reference onto each offset: d^2 S(f) from the window's mean, and
+    (d - d^2) times the density above the reference frequency from the
+    rest, so white noise comes out as d S and slow noise as d^2 S.
+    """
+    freq, density = _checked(freq, density)
     if not 0 < on_time <= period:
         raise MeasureError(f"on-time {on_time:.3g} s outside one period of {period:.3g} s")
-    density = np.asarray(density, float)
-    if np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise MeasureError("noise densities must be finite and positive")
-    return density * on_time / period
+    if np.any(density < 0):
+        raise MeasureError("noise densities must be positive")
+    above = density[freq >= 1 / period]
+    if above.size == 0:
+        raise MeasureError("the noise sweep stops below the reference frequency")
+    duty = on_time / period
+    return duty**2 * density + (duty - duty**2) * np.mean(above)
 
 
 def series_density(current_density, freq, r, c1):

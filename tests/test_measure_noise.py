@@ -194,14 +194,19 @@ def test_stage_density_samples_white_noise_once_a_period_and_moves_slow_noise_wh
         measure_noise.stage_density(freq[::-1], density, 20e-12, 100e-6, 125e6)
 
 
-def test_duty_scales_the_density_by_the_on_time():
-    density = np.array([2e-22, 1e-22])
-    assert measure_noise.duty_density(density, 200e-12, 8e-9) == pytest.approx(density / 40)
-    assert measure_noise.duty_density(density, 400e-12, 8e-9) == pytest.approx(density / 20)
+def test_duty_passes_white_noise_by_d_and_slow_noise_by_d_squared():
+    freq = np.array([1e4, 1e6, 2e8, 1e9])
+    white = np.full(4, 1e-22)
+    assert measure_noise.duty_density(freq, white, 200e-12, 8e-9) == pytest.approx(white / 40)
+    assert measure_noise.duty_density(freq, white, 400e-12, 8e-9) == pytest.approx(white / 20)
+    slow = np.array([1e-20, 1e-21, 0.0, 0.0])
+    assert measure_noise.duty_density(freq, slow, 200e-12, 8e-9) == pytest.approx(slow / 1600)
     with pytest.raises(MeasureError):
-        measure_noise.duty_density(density, 9e-9, 8e-9)
+        measure_noise.duty_density(freq, white, 9e-9, 8e-9)
     with pytest.raises(MeasureError):
-        measure_noise.duty_density(-density, 200e-12, 8e-9)
+        measure_noise.duty_density(freq, -white, 200e-12, 8e-9)
+    with pytest.raises(MeasureError):
+        measure_noise.duty_density(freq[:2], white[:2], 200e-12, 8e-9)
 
 
 def test_series_density_undoes_the_branch_impedance():
