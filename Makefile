@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all deps loop tuning test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
+.PHONY: all deps loop tuning noise test signoff lock $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
 
 all: test loop
 
@@ -14,6 +14,9 @@ loop: deps
 
 tuning: deps
 	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
+
+noise: deps
+	$(PYTHON) benches/model.py --corner tt --plot doc/plots/phase_noise_tt.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests

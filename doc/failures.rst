@@ -136,6 +136,25 @@ vmid load sweep
    minutes at tt because each step solved both pumps and filters again. It is
    now a deck of its own with one bias block and ±300 µA, in 2 s.
 
+Jitter estimate
+---------------
+
+Noise run without an input
+   The first pump noise deck named its sense source as the noise input
+   without an ac value. ngspice ran the operating point, skipped the noise
+   analysis without an error line and wrote no spectrum. The sense source
+   now carries ac 1, and a missing spectrum file fails the bench.
+
+Pump noise scaled by the plain duty
+   The pump's noise current with both switches on, times ton/Tref, gave
+   jitter_pump_ps 0.416 at tt (model bench, schematic, on-time 135 ps). Its
+   density is flat near 40 pA/√Hz from 0.3 to 10 MHz and falls to 10 pA/√Hz
+   at 1 GHz, so most of it is bias and mirror noise far slower than the
+   pulse. Slow noise flows through each pulse as a steady current and
+   scales by d², not d. The window's harmonics now fold the spectrum
+   (d² S(f) plus (d - d²) times the density above the reference
+   frequency), which gave 0.123 ps in the same run.
+
 VCO
 ---
 

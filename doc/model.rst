@@ -205,6 +205,87 @@ holds the CI run's figures.
      - 0.34
      - 0.49
 
+Jitter estimate
+---------------
+
+At tt the model bench estimates the output's random jitter from 10 kHz to
+62.5 MHz (row integrated_jitter). ngspice has no periodic noise analysis,
+so every source is an estimate from .noise at operating points and, for
+the oscillator, from the impulse sensitivity function of the phase-noise
+bench (benches/pn.py, rerun inside the model bench). Each source passes
+through its own transfer of the sampled loop at 125 MHz, with the trim,
+band and lock point of the 125 MHz cold start. The other corners skip the
+estimate and print a note, because the row is held at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise
+     - Transfer to the output edge
+   * - reference
+     - a -150 dBc/Hz floor at 125 MHz, listed apart from the IP's own noise
+     - H, so N² H² in phase
+   * - pfd, divider
+     - edge jitter of each stage from the rising reference input to upb and
+       from fb to dn, and from the CML ÷2 to fb
+     - H, referred to the reference input
+   * - pump
+     - output noise current with both steering switches on, over the on-time
+     - H·Tref/Icp
+   * - filter
+     - short-circuit noise current of the filter at vctrl, holds open, turned
+       into a voltage in series with R through R + 1/(sC1)
+     - the continuous path from that voltage to the phase, times 1 - H
+   * - vco
+     - free-running L(f) by source from the phase-noise bench
+     - 1 - H
+
+The tank buffer is common to clk_out and fb and is counted with the
+oscillator. The pulse's end is set by the common reset and moves UP and DN
+alike, so only the rising edges are counted.
+
+The pump's density is taken at its lock voltage and trim. Its window of
+duty d = ton/Tref folds the spectrum about every harmonic of the
+reference, which gives d² S(f) plus (d - d²) times the density above the
+reference frequency. White noise therefore scales by d and noise slower
+than the pulse by d². The on-time is the overlap of UP (upb low) and DN
+in the detector run with aligned inputs.
+
+Each logic or current-mode stage on an edge's path is frozen at the
+instant its output crosses the middle of its swing (a pair at its
+crossing). The transient gives every gate, port and output voltage at
+that instant. A copy of the cell's devices has those nodes held by
+sources, stack nodes left to the operating point, and the output held by
+a source whose current is read through a noiseless current-controlled
+source. Its operating-point current I is the stage's charging current,
+and .noise gives the noise current S into the output. The white part of S
+(its value at 1 GHz) gathered over the edge's window Δt, from a tenth of
+the swing to the crossing, moves the crossing by σ² = S·Δt/(2I²). One
+edge a period spreads 2σ²/fref over the half band, and the excess of S at
+low offsets moves every edge alike by (Δt/I)² times that excess.
+
+.. list-table:: Printed figures (tt only)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - jitter_ps
+     - total rms jitter of every source, reference included, estimate
+   * - jitter_reference_ps, jitter_pfd_ps, jitter_divider_ps,
+       jitter_pump_ps, jitter_filter_ps, jitter_vco_ps
+     - each source's own rms jitter over the same band, estimate
+   * - pn_out_1mhz_dbc
+     - total output phase noise at 1 MHz in lock
+   * - pump_on_ps
+     - overlap of UP and DN in lock
+   * - pfd_reference_edge_fs, pfd_feedback_edge_fs, divider_edge_fs
+     - white rms jitter of one edge along each path
+
+``make noise`` runs the bench at tt and plots the output phase noise by
+source with the total in lock and the free-running oscillator
+(doc/plots/phase_noise_tt.png).
+
 Planted fault
 -------------
 
