@@ -677,13 +677,19 @@ def main():
                   model.hold_time(hold_c, vdd, vmid, bias["vmid_sink"], bias["vmid_rout"])) * 1e6
 
     # jitter estimate at 125 MHz
-    noise = {}
+    # a failed estimate fails the bench only after the other figures are printed
+    noise, noise_error = {}, None
     if setup.corner in NOISE_CORNERS:
         nominal = cases[1]
-        densities, free, noise = jitter_estimate(setup, nominal["loop"], nominal["trim"],
-                                                 nominal["lock"], network)
-        if args.plot:
-            plot_noise(args.plot, OFFSETS, densities, free, RATIO * nominal["fref"], setup.corner)
+        try:
+            densities, free, noise = jitter_estimate(setup, nominal["loop"], nominal["trim"],
+                                                     nominal["lock"], network)
+        except (sim.SimulationError, ValueError, OSError) as error:
+            noise_error = error
+        else:
+            if args.plot:
+                plot_noise(args.plot, OFFSETS, densities, free, RATIO * nominal["fref"],
+                           setup.corner)
     else:
         print(f"# jitter estimate not run at {setup.corner}: integrated_jitter is held at tt only")
 
@@ -736,6 +742,8 @@ def main():
             "--write-case`,\nwhich wrote this file. vco_start is the plan's figure, not measured "
             "here, and\nbands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest "
             "measured band's gain.")))
+    if noise_error is not None:
+        raise measure.MeasureError(f"jitter estimate: {noise_error}")
 
 
 if __name__ == "__main__":

@@ -155,6 +155,15 @@ Pump noise scaled by the plain duty
    (d² S(f) plus (d - d²) times the density above the reference
    frequency), which gave 0.123 ps in the same run.
 
+Oscillator noise on the extracted buffer
+   With the drawn VCO buffer's extracted netlist (make noise after make
+   extract), the phase-noise bench stopped because it copies a named device
+   of the buffer's schematic, which the extraction renames. The model bench
+   then failed at tt with no figure at all. The estimate's failure now
+   leaves the other figures printed, and the bench still exits 1 after
+   them, so integrated_jitter fails. The figures of the model description
+   come from a run with the buffer's schematic.
+
 VCO
 ---
 

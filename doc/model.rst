@@ -282,6 +282,40 @@ low offsets moves every edge alike by (Δt/I)² times that excess.
    * - pfd_reference_edge_fs, pfd_feedback_edge_fs, divider_edge_fs
      - white rms jitter of one edge along each path
 
+The figures below are one run of ``python3 benches/model.py --corner tt
+--plot doc/plots/phase_noise_tt.png`` (model, estimate). The blocks are
+schematic transistors except the CML ÷2, which is its extracted netlist.
+The VCO buffer stayed schematic in that run, because the phase-noise bench
+stops on the extracted buffer (Design failures, Jitter estimate). The
+model bench took 634 s of one core at tt, about 300 s of it in the
+phase-noise bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - rms jitter (ps)
+   * - reference
+     - 0.130
+   * - pfd
+     - 0.113
+   * - divider
+     - 0.078
+   * - pump
+     - 0.123
+   * - filter
+     - 0.081
+   * - vco
+     - 1.060
+   * - total (jitter_ps), limit 1.5
+     - 1.087
+
+The oscillator dominates. Its free-running estimate is about -92 dBc/Hz
+at 1 MHz, mostly flicker noise of the bias and the tail mirror, which the
+loop leaves in from about 1 to 4 MHz, where the total peaks at -99 dBc/Hz.
+The pump's on-time in lock is 135 ps. One edge carries 0.30 ps (reference
+path to upb), 0.16 ps (fb to dn) and 0.26 ps (divider) of white jitter.
+
 ``make noise`` runs the bench at tt and plots the output phase noise by
 source with the total in lock and the free-running oscillator
 (doc/plots/phase_noise_tt.png).
