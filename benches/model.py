@@ -677,7 +677,8 @@ def main():
                   model.hold_time(hold_c, vdd, vmid, bias["vmid_sink"], bias["vmid_rout"])) * 1e6
 
     # jitter estimate at 125 MHz
-    # a failed estimate fails the bench only after the other figures are printed
+    # signoff drops every figure of a bench that exits 1, so a failed estimate prints no
+    # jitter figure and its row fails as unmeasured while the other rows are still judged
     noise, noise_error = {}, None
     if setup.corner in NOISE_CORNERS:
         nominal = cases[1]
@@ -743,7 +744,7 @@ def main():
             "here, and\nbands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest "
             "measured band's gain.")))
     if noise_error is not None:
-        raise measure.MeasureError(f"jitter estimate: {noise_error}")
+        print(f"# jitter estimate failed, so no jitter figure is printed: {noise_error}")
 
 
 if __name__ == "__main__":

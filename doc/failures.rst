@@ -159,10 +159,12 @@ Oscillator noise on the extracted buffer
    With the drawn VCO buffer's extracted netlist (make noise after make
    extract), the phase-noise bench stopped because it copies a named device
    of the buffer's schematic, which the extraction renames. The model bench
-   then failed at tt with no figure at all. The estimate's failure now
-   leaves the other figures printed, and the bench still exits 1 after
-   them, so integrated_jitter fails. The figures of the model description
-   come from a run with the buffer's schematic.
+   then exited 1 at tt, and signoff dropped every figure, so loop_bandwidth,
+   phase_margin and cold_start_lock went unmeasured with integrated_jitter
+   (signoff sim of the model bench at tt). A failed estimate now prints a
+   note and no jitter figure, so integrated_jitter fails as unmeasured and
+   the other rows are judged. The figures of the model description come
+   from a run with the buffer's schematic.
 
 VCO
 ---
