@@ -163,8 +163,11 @@ Oscillator noise on the extracted buffer
    phase_margin and cold_start_lock went unmeasured with integrated_jitter
    (signoff sim of the model bench at tt). A failed estimate now prints a
    note and no jitter figure, so integrated_jitter fails as unmeasured and
-   the other rows are judged. The figures of the model description come
-   from a run with the buffer's schematic.
+   the other rows are judged. The phase-noise bench now takes the buffer's
+   mirror diode from the buffer's schematic, which holds the same device,
+   and reads -91.84 dBc/Hz at 1 MHz on the extracted buffer (signoff sim of
+   the pn bench at tt). The figures of the model description come from a
+   run with the buffer's schematic.
 
 VCO
 ---
