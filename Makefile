@@ -31,7 +31,7 @@ crossings:
 		$(MAKE) --no-print-directory benches CORNER=$$corner || exit 1; \
 	done
 
-signoff: layout
+signoff: extract
 	signoff run signoff/tacsyn.toml
 
 # the drawn buffer and divider: build/gds/{tacsyn_vcobuf,tacsyn_cmldiv2}.gds, and doc/plots/layout.png from the same script
@@ -40,9 +40,12 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 layout:
 	$(LAYOUT_PYTHON) layout/tacsyn_layout.py
 
-# standalone benches take the drawn blocks from build/extracted
+# Magic's netlists in build/extracted, with their fingers merged in build/merged
 extract: layout
-	signoff extract signoff/tacsyn.toml tacsyn_vcobuf tacsyn_cmldiv2
+	signoff extract signoff/cmldiv2.toml tacsyn_vcobuf tacsyn_cmldiv2
+	for cell in tacsyn_vcobuf tacsyn_cmldiv2; do \
+		$(PYTHON) -m tacsyn.extraction build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 RTL = $(wildcard rtl/*.sv)
 

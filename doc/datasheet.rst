@@ -562,8 +562,9 @@ their diode, and the two clock lines have the same length. Loads and bias
 resistors sit in one bank in each cell, MIMs beside it, and each cell is
 enclosed by a 1 µm p+ tap ring on vss. The estimated wire loads of these two
 cells were removed from their schematics, and every bench now simulates
-their capacitance-only extraction (``make extract`` gives the same netlists
-to standalone runs). The other blocks are not drawn and keep their estimated
+their capacitance-only extraction, with the fingers of each transistor
+merged into one device of the same total size and junctions
+(tacsyn/extraction.py, run by ``make extract``). The other blocks are not drawn and keep their estimated
 wire loads.
 
 Figures are from ``signoff run signoff/cmldiv2.toml`` on the extracted

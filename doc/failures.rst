@@ -646,6 +646,18 @@ Supply strap into the ring
    substrate's net). The vdd line was lowered so that the straps end 0.2 µm
    inside the ring.
 
+Benches slowed by the extracted fingers
+   Magic writes every finger as its own transistor, which took the buffer
+   from 4 transistor lines to 60 and the divider from 15 to 112. With
+   these netlists in the loop the oscillator bench at slow ran 17 minutes
+   of one core in a CI run where the schematic had taken 8, because each of
+   its sixteen cores carries a buffer, and the loop bench at tt took 1386 s
+   against 1090 s. tacsyn/extraction.py now merges the fingers of one gate
+   between the same two nets into one device with m and mult equal to
+   their count and the same junction totals on each net, which leaves 8
+   and 29 transistors with their dummies, and the tacsyn configuration
+   simulates that netlist.
+
 Phase noise
 -----------
 

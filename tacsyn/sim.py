@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
-EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED = ROOT / "build" / "merged"
 DRAWN = ("tacsyn_vcobuf", "tacsyn_cmldiv2")
 COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 

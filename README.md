@@ -39,8 +39,12 @@ in doc/model.rst.
 ## Results
 
 The table is written by doc/results.py from the figures of the CI run named
-above it; every figure there is from the schematic (transistor netlists with
-junction areas and estimated wire loads). Each column is the worst over that
+above it. In every bench of that run the VCO buffer and the CML ÷2 are their
+extracted layout (capacitance only), and every other block is its schematic
+(transistor netlists with junction areas and estimated wire loads). The
+model bench's rows come from the sampled model fitted to those blocks, and
+integrated_jitter and vco_phase_noise are estimates from device noise and
+the impulse sensitivity function. Each column is the worst over that
 corner's runs, and a row with samples is the worst of its 20 mismatch
 samples. Rows marked stretch gate nothing. What is not met stands in
 signoff/pending with its reason, and CI prints that list. The benches are
@@ -141,9 +145,10 @@ around the event-level loop, and the reset test).
 The tuning curves in doc/plots/tuning_tt.png come from `make tuning`.
 
 `make layout` draws the two drawn cells into build/gds/ and writes
-doc/plots/layout.png, and `make extract` leaves their extracted netlists in
-build/extracted/, which the standalone benches then take in place of the
-schematics. The loop, tuning and block-bench targets make both first.
+doc/plots/layout.png. `make extract` leaves Magic's netlists of them in
+build/extracted/ and the same netlists with each transistor's fingers merged
+in build/merged/, which the sign-off and the standalone benches simulate in
+place of the schematics. The loop, tuning and block-bench targets make both first.
 
 One block bench at one corner, for example the VCO at slow:
 
