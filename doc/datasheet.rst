@@ -100,10 +100,10 @@ Every block bench takes its currents from a bias block of its own, as the top do
      - Area, µm²
      - Wiring, fF
    * - VCO core (vco)
-     - 16 bands from 3.542 to 4.373 GHz, step 48.6 MHz near 4 GHz, gain
-       192.5 MHz/V, vctrl port 1115 fF, start-up margin 4.84 balanced and
-       1.46 latched (the vco bench at tt in the CI run named in the README,
-       core fed from its bias block)
+     - 16 bands from 3.541 to 4.370 GHz, step 48.5 MHz near 4 GHz, gain
+       192.2 MHz/V, vctrl port 1115 fF, start-up margin 4.84 balanced and
+       1.47 latched (the vco bench at tt in the CI run named in the README,
+       core fed from its bias block, extracted buffer as its load)
      - 4.96 mA
      - not drawn
      -
@@ -547,6 +547,140 @@ from 48.9% to 50.7%.
 At cold the whole transistor loop (``python3 benches/loop.py --corner cold``)
 locks with 18.5 ps of phase error over its last 16 cycles and clk_out toggles
 with 52.3% duty, where the first transistor loop had lost its output clock.
+
+Reference spur, phase noise and jitter
+--------------------------------------
+
+The spur bench (benches/spur.py) runs the PFD, the pump and the filter in
+lock on transistors, fed from their own bias block and loaded by the VCO's
+varactor port with its RC and the disabled monitor. fb is placed where the
+net charge per reference cycle is zero, at the trim that a short gain test
+in the same run gives. The oscillator's gain is measured in the same run on
+transistor cores stepped by ±0.1 V about their lock point, for every band
+that reaches 4.0 GHz inside the control window, and the highest is used. That
+is the band that locks nearest vmid, because the varactor's slope falls off
+at the window's ends. The spur is 20 log10(K·A/(2·fref)) by narrowband FM,
+with A the 125 MHz component of the ripple at the varactor port. The pump's
+up/down mismatch and its overlap are in the ripple, and each corner runs 20
+mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (spur bench)
+     - tt
+     - slow
+     - cold
+     - fast
+   * - reference spur, worst of 20 samples, dBc
+     - -77.4
+     - -81.5
+     - -73.0
+     - -79.4
+   * - band and its gain, MHz/V (sample 1)
+     - 5, 180
+     - 3, 197
+     - 3, 215
+     - 8, 165
+   * - 125 MHz ripple at the varactor port, µV (sample 1)
+     - 138
+     - 31
+     - 184
+     - 123
+
+The loop bench prints the same sideband from the transistor loop's own
+output edges over the last cycles of its ten-cycle run at tt (loop.spur_dbc
+in the README's run). That run starts from the first run's final vctrl and
+phase error, not from a settled loop, and its feedback edge still moves by
+tens of picoseconds with vctrl falling by about 30 mV, so it shows the
+remaining settling and bounds the spur from above (-55.4 dBc at tt in the
+README's run).
+
+Phase noise and jitter are estimates. ngspice has no periodic noise
+analysis, and a noiseless transient shows only deterministic jitter. The
+phase-noise bench (benches/pn.py) takes the impulse sensitivity function of
+each noisy node from 30 small charge kicks in one transient, and each
+device's noise at 16 frozen phases of the cycle from .noise. It agrees with
+Leeson's result within 0.3 dB on an ideal tank with one noisy resistor
+(tests/test_phase_noise.py). At tt, band 5 and 4.0 GHz, the free-running VCO
+reads the figures below (pn bench in the README's run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 100 kHz, dBc/Hz
+     - 1 MHz, dBc/Hz
+     - 10 MHz, dBc/Hz
+   * - total
+     - -64.5
+     - -91.8
+     - -117.4
+   * - tail mirror
+     - -66.2
+     - -94.2
+     - -120.9
+   * - bias block
+     - -69.5
+     - -95.7
+     - -120.0
+   * - varactor bias network
+     - -95.2
+     - -116.4
+     - -142.7
+   * - gm-enhanced pair
+     - -101.2
+     - -123.7
+     - -143.9
+   * - tail pair
+     - -106.2
+     - -126.0
+     - -145.8
+   * - coil
+     - -106.3
+     - -126.3
+     - -146.3
+   * - bank
+     - -111.0
+     - -131.0
+     - -151.0
+
+The stretch row of -113 dBc/Hz at 1 MHz is missed by 21 dB. Flicker noise
+of the tail mirror's reference device and of the bias block sets it through
+the tail current, which moves the frequency by about 27 MHz/mA. The
+blocking capacitor keeps the mirror's noise away from twice the carrier
+but not from near dc.
+
+The model bench integrates the output's jitter from 10 kHz to 62.5 MHz at
+tt, each source through its own transfer of the sampled loop (doc/model.rst,
+Jitter estimate). The reference is taken at a -150 dBc/Hz floor and is
+listed apart. Figures are from the model bench at tt in the README's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - rms jitter, ps
+   * - VCO
+     - 1.056
+   * - reference
+     - 0.130
+   * - pump
+     - 0.123
+   * - PFD
+     - 0.114
+   * - filter resistor
+     - 0.082
+   * - divider
+     - 0.079
+   * - total, estimate (limit 1.5)
+     - 1.083
+
+.. image:: plots/phase_noise_tt.png
+   :alt: Output phase noise at tt by source, with the closed-loop total
+
+The plot is from ``make noise`` on the schematic buffer before the drawn
+cells entered the loop, and its total is within 0.01 ps of the figure above.
 
 Layout
 ------

@@ -63,40 +63,40 @@ simulated sensitivities, never from a noiseless transient.
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, .ci/run on a clean clone of commit 04f508f with an empty HOME, 2026-12-22 (schematic):
+Configuration tacsyn, .ci/run on a clean clone of commit 23141b5 with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
-| band_low | vco | ≤ 3.904 | GHz | 3.542 | 3.396 | 3.399 | 3.678 |
-| band_high | vco | ≥ 4.096 | GHz | 4.373 | 4.239 | 4.265 | 4.495 |
-| band_overlap | vco | ≥ 0.3 | step | 2.166 | 1.752 | 1.864 | 2.453 |
-| reference_spur | spur | ≤ -42 | dBc | not run |  |  |  |
+| band_low | vco | ≤ 3.904 | GHz | 3.541 | 3.395 | 3.398 | 3.677 |
+| band_high | vco | ≥ 4.096 | GHz | 4.37 | 4.237 | 4.262 | 4.492 |
+| band_overlap | vco | ≥ 0.3 | step | 2.167 | 1.754 | 1.865 | 2.457 |
+| reference_spur | spur | ≤ -42 | dBc | -77.43 | -81.52 | -72.99 | -79.43 |
 | static_phase_error | pump | ≤ 25 | ps | 27.4 | 36.89 | 40.55 | 21.73 |
-| loop_bandwidth | model | 3 to 5 | MHz | 3.933 | 3.556 | 4.375 | 4.27 |
-| phase_margin | model | ≥ 55 | deg | 59.26 | 58.33 | 58.52 | 59.18 |
-| cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 17.74 | 17.74 |
-| integrated_jitter | model | ≤ 1.5 | ps | not run |  |  |  |
-| lock_typical | loop | ≤ 30 | ps | 11.99 |  |  |  |
-| power | loop | ≤ 36 | mW | 26.34 |  |  |  |
-| lock_corners | loop | ≤ 30 | ps | 11.99 | 24.2 | 16.57 | 9.793 |
+| loop_bandwidth | model | 3 to 5 | MHz | 3.765 | 3.573 | 4.39 | 4.267 |
+| phase_margin | model | ≥ 55 | deg | 59.3 | 58.36 | 58.55 | 59.33 |
+| cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 17.77 | 17.74 |
+| integrated_jitter | model | ≤ 1.5 | ps | 1.083 |  |  |  |
+| lock_typical | loop | ≤ 30 | ps | 11.64 |  |  |  |
+| power | loop | ≤ 36 | mW | 26.33 |  |  |  |
+| lock_corners | loop | ≤ 30 | ps | 11.64 | 24.68 | 16.21 | 9.512 |
 | feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
 | correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
-| model_settling | loop | ≤ 20 | % | 224.8 | 184.5 | 188.2 | 229.4 |
-| model_overshoot | loop | ≤ 20 | % | 519.4 | 313.9 | 302.1 | 973.8 |
+| model_settling | loop | ≤ 20 | % | 225.1 | 184.5 | 188.5 | 229.4 |
+| model_overshoot | loop | ≤ 20 | % | 513.7 | 315.1 | 299.9 | 1021 |
 | logic_bench | logic | ≤ 0 | tests | 0 |  |  |  |
 | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  |
 | flow_violations | flow | ≤ 0 | violations | not run |  |  |  |
 | flow_setup_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | logic_power (stretch) | flow | none | mW | not run |  |  |  |
-| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | not run |  |  |  |
-| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.6877 |  |  |  |
-| startup_margin (stretch) | vco | none | x | 1.464 | 1.071 | 1.409 | 1.874 |
-| output_duty (stretch) | loop | none | % | 48.7 | 50.8 | 51.23 | 48.16 |
-| temperature_drift | vco | ≤ 25 | MHz | 8.665 | 23.96 | 22.11 | 0.9113 |
-| control_ripple | loop | ≤ 10 | mV | 24.07 | 10.57 | 19.55 | 22.87 |
-| startup_feedback | startup | ≤ 0.8 | us | 0.0465 | 0.068 | 0.0617 | 0.0413 |
-| startup_vmid | startup | ≤ 0.8 | us | 0.2118 | 0.2538 | 0.1703 | 0.1697 |
+| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -91.84 |  |  |  |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.5541 |  |  |  |
+| startup_margin (stretch) | vco | none | x | 1.465 | 1.071 | 1.41 | 1.875 |
+| output_duty (stretch) | loop | none | % | 48.72 | 50.92 | 51.68 | 48.16 |
+| temperature_drift | vco | ≤ 25 | MHz | 8.398 | 23.53 | 21.86 | 0.7258 |
+| control_ripple | loop | ≤ 10 | mV | 23.74 | 11.23 | 18.37 | 23.81 |
+| startup_feedback | startup | ≤ 0.8 | us | 0.0514 | 0.0635 | 0.0565 | 0.0402 |
+| startup_vmid | startup | ≤ 0.8 | us | 0.2119 | 0.2539 | 0.1703 | 0.1696 |
 | monitor_error | vmon | ≤ 10 | mV | 4.534 | 6.265 | 2.809 | 4.019 |
 | monitor_load_disabled | vmon | ≤ 6 | fF | 1.254 | 1.378 | 1.336 | 1.125 |
 | monitor_load_enabled | vmon | ≤ 24 | fF | 17.59 | 18.77 | 17.25 | 16.67 |
@@ -108,23 +108,31 @@ Configuration tacsyn, .ci/run on a clean clone of commit 04f508f with an empty H
 | vmid_enable | bias | ≤ 800 | ns | 392.8 | 417.2 | 518.4 | 300.3 |
 | divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
 | divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
-| clk_out_swing | divider | ≥ 90 | % | 106.1 | 101.7 | 104.8 | 106.1 |
+| clk_out_swing | divider | ≥ 90 | % | 106 | 101.1 | 103.6 | 106.1 |
 | drive_load_spe | pump | ≤ 5 | ps | 0.9955 | 1.029 | 1.286 | 1.073 |
-| supply_spur | vco | ≤ -42 | dBc | -46.2 | -48.69 | -45.68 | -45.66 |
+| supply_spur | vco | ≤ -42 | dBc | -46.1 | -48.61 | -45.57 | -45.57 |
 
-Configuration cmldiv2, .ci/run on a clean clone of commit 04f508f with an empty HOME, 2026-12-22 (schematic):
+Configuration cmldiv2, .ci/run on a clean clone of commit 23141b5 with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
-| divide_fmax | cmldiv2 | ≥ 5 | GHz | 11.45 | 8.5 | 11.05 | 14 |
+| divide_fmax | cmldiv2 | ≥ 5 | GHz | 8.9 | 6.55 | 8.55 | 11.45 |
+| divide_fmin | cmldiv2 | ≤ 3 | GHz | 0.5 | 0.5 | 0.5 | 0.5 |
 
 <!-- results end -->
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock transient is from `make loop` (the loop bench at tt, standalone, on
-the schematic) on the tree of the CI run above: the transistor loop's phase
-error against the sampled model's at the same corner's measured blocks.
+The lock transient is from `make loop` (the loop bench at tt, standalone)
+on the tree of commit 04f508f, before the buffer and divider were drawn, so
+every block in it is schematic: the transistor loop's phase error against
+the sampled model's at the same corner's measured blocks. With the drawn
+cells extracted the CI run above reads 11.64 ps at tt where that tree read
+11.99 ps.
+
+![Layout of the VCO buffer and the CML ÷2](doc/plots/layout.png)
+
+The layout picture is written by `make layout` (layout/tacsyn_layout.py).
 
 ## Running
 
@@ -169,4 +177,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 2871 s (48 minutes) on 8 cores with an empty HOME, on a clean clone of commit 04f508f: the tests and the logic's lint, then `signoff run` of both configurations, with the verdicts OPEN cmldiv2 and OPEN tacsyn and faults 3 of 3. The loop bench at tt, whose second run steps at 1.25 ps, was the longest run (1081 s of one core); a standalone `make loop` ran beside it on the same machine. The run before, on commit 26af708, took 2611 s.
+CI's wall time is recorded here for each landing. The last run took 3577 s (60 minutes less 23 s) on 8 cores with an empty HOME, on a clean clone of commit 23141b5: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn and faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2. That is over the 40 minutes aimed at, and stands in signoff/pending. The sign-off ran the reference spur's and the static phase error's 160 mismatch samples before the loop bench, which started 22 minutes in and took 1063 s of one core at tt; the fault on the filter resistor reran the model bench at every corner, 712 s at tt with the jitter estimate. The run before, on commit a9fd5d1 with every block schematic, took 2734 s.
