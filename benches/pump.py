@@ -97,24 +97,26 @@ def static(setup, sweep=True):
     return at_mid, table
 
 
+def clock_drive(name, vdd, delay):
+    """A reference-rate clock through 50 ohm and a kit inverter, falling at delay at its source."""
+    width = PERIOD / 2 - 50e-12
+    return (f"v{name} {name}_src 0 pulse({vdd} 0 {delay} 50p 50p {width} {PERIOD})\n"
+            f"r{name} {name}_src {name}_in 50\n"
+            f"x{name}_n {name} {name}_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 "
+            "pd=2.58 ps=2.58\n"
+            f"x{name}_p {name} {name}_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 "
+            "as=0.58 pd=4.58 ps=4.58\n")
+
+
 def lock_deck(setup, vctrl, load_net=None):
     vdd = setup.vdd
-    width = PERIOD / 2 - 50e-12
     trim_pins = " ".join(level(TRIM >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
     stop = START + (HOLD_CYCLES + SETTLE_CYCLES + CYCLES) * PERIOD
     body = f"""vdd vdd 0 {vdd}
 vdd_pump vdd_pump 0 {vdd}
 vhold_level level 0 {vctrl}
-vref ref_src 0 pulse({vdd} 0 {START} 50p 50p {width} {PERIOD})
-rref ref_src ref_in 50
-xref_n ref ref_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_p ref ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vfb fb_src 0 pulse({vdd} 0 {START} 50p 50p {width} {PERIOD})
-rfb fb_src fb_in 50
-xfb_n fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfb_p fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+{clock_drive("ref", vdd, START)}{clock_drive("fb", vdd, START)}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
 xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
 xpump up upb dn dnb {trim_pins} 0 0 out iunit_lock vdd_pump 0 tacsyn_pump
 {filter_bench.unit_current("lock")}vsense out vctrl 0

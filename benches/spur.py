@@ -155,21 +155,12 @@ def port_load(band):
 def lock_deck(setup, band, vctrl, trim, lag, cycles, tune):
     """Detector, pump and filter at a control voltage, fb lagging ref by lag at the sources."""
     vdd = setup.vdd
-    width = PERIOD / 2 - 50e-12
     trim_pins = " ".join(pump_bench.level(trim >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
     stop = START + (HOLD_CYCLES + cycles) * PERIOD
-    inverter = ("xNAME_n NAME NAME_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 "
-                "pd=2.58 ps=2.58\n"
-                "xNAME_p NAME NAME_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 "
-                "pd=4.58 ps=4.58\n")
     body = f"""vdd vdd 0 {vdd}
 vhold_level level 0 {vctrl:.4f}
-vref ref_src 0 pulse({vdd} 0 {START} 50p 50p {width} {PERIOD})
-rref ref_src ref_in 50
-{inverter.replace("NAME", "ref")}vfb fb_src 0 pulse({vdd} 0 {START + lag:.6e} 50p 50p {width} {PERIOD})
-rfb fb_src fb_in 50
-{inverter.replace("NAME", "fb")}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+{pump_bench.clock_drive("ref", vdd, START)}{pump_bench.clock_drive("fb", vdd, f"{START + lag:.6e}")}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
 xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
 cwire_up up 0 2f
 cwire_upb upb 0 2f

@@ -26,7 +26,7 @@ def parameters(tokens):
 def merge(text):
     """The netlist text with parallel transistor fingers merged."""
     lines = text.splitlines()
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         tokens = line.split()
         if not tokens or not tokens[0].upper().startswith("X") or "fet" not in line:
@@ -46,7 +46,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "count": 0, "area": {low: 0.0, high: 0.0},
                            "perimeter": {low: 0.0, high: 0.0}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
