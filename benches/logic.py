@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tacsyn import cosim, sim  # noqa: E402
 
 # a run that reports fewer cases than this has lost some
-CASES = 25
+CASES = 28
 
 
 def main():

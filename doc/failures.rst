@@ -738,3 +738,24 @@ Cross-check against the transistor loop
    ref by 58 to 80 ps over its ten cycles and vctrl falls by 29 mV, so each
    cycle carries a DN pulse of about 17 fC. Its figure is the acquisition's
    ripple, not the spur in lock.
+
+Logic
+-----
+
+Relock on a slipping loop
+   In a held-out cocotb case of the design review, with auto_recal low and
+   the loop railed 0.3% short of its target, lost was set after 5.4 µs, but
+   two good 4-slot windows fit between slips, so locked was set again and
+   read 1 in about two thirds of a 50 µs run while the output slipped a
+   cycle every 2.7 µs. The logic bench's slow_slip_no_relock case saw the
+   same relock on that detector. After a loss the detector now needs the
+   running count to stay within ±1 for 16 successive slots, which a 0.3%
+   offset (3.1 counts in 16 slots) never passes.
+
+Trim clamped at a low gain
+   In a held-out cocotb case of the design review, a third of the VCO gain
+   gave a gain count of 11, and round(990/11) = 90 was clamped to trim 63,
+   so cal_done was set and the loop locked near 2.7 MHz of bandwidth. The
+   logic bench's gain_saturates_trim case saw no cal_fail on that
+   sequencer. A quotient above 63 now fails calibration instead, which at
+   Ctrim 990 covers every gain count of 15 or less.

@@ -286,12 +286,13 @@ module tacsyn_sequencer #(
                     end
                 end
 
-                // trim = round(CTRIM / delta) by restoring division
+                // trim = round(CTRIM / delta) by restoring division; a
+                // quotient over 63 fails, since a clamped trim leaves the
+                // bandwidth low
                 DIVIDE: begin
                     if (divide_bit == 3'd6) begin
                         if (remainder >= divisor) begin
-                            trim <= 6'd63;
-                            close_loop();
+                            fail();
                         end else begin
                             divide_bit <= 3'd5;
                         end

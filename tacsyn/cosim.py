@@ -12,6 +12,7 @@ from cocotb.utils import get_sim_time
 from cocotb_tools.runner import get_runner
 
 from tacsyn import behaviour
+from tacsyn.measure import MeasureError
 from tacsyn.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -21,6 +22,9 @@ SOURCES = ("tacsyn_reset_sync", "tacsyn_sync", "tacsyn_ref_timer", "tacsyn_watch
            "tacsyn_logic")
 TOP = "tacsyn_logic"
 CTRIM = 990
+# the sequencer's MIN_GAIN and the largest trim code
+MIN_GAIN = 8
+TRIM_MAX = 63
 # a step of the simulator is 1 fs
 TIMESCALE = ("1ns", "1fs")
 STEPS = 1e15
@@ -199,16 +203,32 @@ class Harness:
         return self.loop.vctrl - corner.window_low, corner.window_high - self.loop.vctrl
 
 
+class CalibrationFailure(MeasureError):
+    """A gain count at which the logic sets cal_fail instead of a trim."""
+
+
 def expected_trim(delta, ctrim=CTRIM):
-    """trim = round(Ctrim / delta), halves up, clamped to 1..63."""
-    return min(63, max(1, (ctrim + delta // 2) // delta))
+    """The logic's trim for a gain count: round(Ctrim / delta), halves up, at least 1.
+
+    Raises CalibrationFailure where the logic fails calibration instead,
+    for a count under MIN_GAIN or a quotient over TRIM_MAX.
+    """
+    if delta < MIN_GAIN:
+        raise CalibrationFailure(f"gain count {delta} is under {MIN_GAIN}, so calibration fails")
+    trim = (ctrim + delta // 2) // delta
+    if trim > TRIM_MAX:
+        raise CalibrationFailure(f"round({ctrim}/{delta}) = {trim} exceeds {TRIM_MAX}, "
+                                 "so calibration fails")
+    return max(1, trim)
 
 
 def build(folder, ctrim=CTRIM):
     """Compile the logic for Icarus with a Ctrim; returns the runner and its folder."""
     folder = pathlib.Path(folder)
     runner = get_runner("icarus")
-    runner.build(sources=[RTL / f"{name}.sv" for name in SOURCES], hdl_toplevel=TOP,
+    # the runner's own up-to-date check sees the sources' times but not a new
+    # CTRIM, so every build compiles afresh
+    runner.build(always=True, sources=[RTL / f"{name}.sv" for name in SOURCES], hdl_toplevel=TOP,
                  parameters={"CTRIM": ctrim}, build_dir=folder, timescale=TIMESCALE,
                  log_file=folder / "build.log")
     return runner, folder

@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from tacsyn import behaviour, cosim
+from tacsyn import behaviour, cosim, measure
 from tacsyn.sim import SimulationError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -157,8 +157,20 @@ def test_expected_trim():
     assert cosim.expected_trim(34, ctrim=1056) == 31
     assert cosim.expected_trim(33) == 30
     assert cosim.expected_trim(8, ctrim=100) == 13
-    assert cosim.expected_trim(8) == 63
+    assert cosim.expected_trim(16) == 62
     assert cosim.expected_trim(3000) == 1
+
+
+@pytest.mark.parametrize("delta, ctrim", [(15, 990), (11, 990), (7, 990), (7, 40), (0, 990), (-3, 990),
+                                          (8, 1100)])
+def test_expected_trim_where_calibration_fails(delta, ctrim):
+    with pytest.raises(cosim.CalibrationFailure):
+        cosim.expected_trim(delta, ctrim)
+
+
+def test_calibration_failure_is_a_measure_error():
+    assert issubclass(cosim.CalibrationFailure, measure.MeasureError)
+    assert issubclass(cosim.CalibrationFailure, ValueError)
 
 
 def test_results_read(tmp_path):
@@ -175,3 +187,20 @@ def test_results_bad(tmp_path, text):
         path.write_text(text)
     with pytest.raises(SimulationError):
         cosim.read_results(path)
+
+
+def test_build_follows_a_new_ctrim(tmp_path):
+    for ctrim in (990, 500):
+        _, folder = cosim.build(tmp_path, ctrim)
+        lines = [line for line in (folder / "sim.vvp").read_text(errors="replace").splitlines()
+                 if '.param/l "CTRIM"' in line]
+        assert len(lines) == 2, lines
+        assert all(line.endswith(f"+C4<{ctrim:032b}>;") for line in lines), f"CTRIM {ctrim}: {lines}"
+
+
+def test_trim_limits_match_the_logic():
+    rtl = cosim.RTL
+    assert f"parameter int CTRIM = {cosim.CTRIM}" in (rtl / "tacsyn_logic.sv").read_text()
+    sequencer = (rtl / "tacsyn_sequencer.sv").read_text()
+    assert f"parameter int MIN_GAIN = {cosim.MIN_GAIN}" in sequencer
+    assert "output logic [5:0] trim" in sequencer and cosim.TRIM_MAX == 2 ** 6 - 1

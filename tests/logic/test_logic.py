@@ -14,6 +14,9 @@ BAND_ERROR = 46e6
 ENABLE_STEP = 0.8e-6
 DRIFT_STEPS = 60
 SEARCH = 1
+LOCK_STATE = 10
+RELOCK_SLOTS = 16
+SLOT_CYCLES = 32
 
 
 def corner(name):
@@ -97,12 +100,43 @@ async def nearer_code(dut):
     await check_calibrated(harness, lock)
 
 
-@cocotb.test()
-async def slow_slip(dut):
-    """A loop railed 0.3% short of the target must set lost within 10 us."""
+async def slipping(dut):
+    """Lock, then rail the loop 0.3% short of the target; returns once lost is set."""
     harness, _ = await locked(dut)
     harness.loop.offset_hz = rail_offset(harness.loop, behaviour.N * harness.f_ref, "high", -0.003)
     assert await harness.wait_for("lost", cycles=1250) is not None, "lost not set within 10 us"
+    return harness
+
+
+@cocotb.test()
+async def slow_slip(dut):
+    """A loop railed 0.3% short of the target must set lost within 10 us."""
+    await slipping(dut)
+
+
+@cocotb.test()
+async def slow_slip_no_relock(dut):
+    """With auto_recal low, the loop railed 0.3% short keeps locked low for 50 us after lost."""
+    harness = await slipping(dut)
+    lost = harness.time()
+    await harness.cycles(4)
+    assert harness.status()["locked"] == 0, "locked still set after lost"
+    timer = Timer(round(50e-6 * STEPS), "step")
+    fired = await First(RisingEdge(dut.locked), timer)
+    assert fired is timer, f"locked again {(harness.time() - lost) * 1e6:.2f} us after lost"
+    assert harness.status()["lost"] == 1, "lost is not sticky"
+
+
+@cocotb.test()
+async def relock_after_slip(dut):
+    """Once the offset is gone, locked returns after the running count holds for 16 slots."""
+    harness = await slipping(dut)
+    harness.loop.offset_hz = 0.0
+    restored = harness.time()
+    assert await harness.wait_for("locked", cycles=2500, step=1) is not None, "no relock within 20 us"
+    relock = harness.time() - restored
+    assert relock >= RELOCK_SLOTS * SLOT_CYCLES / harness.f_ref, f"relocked {relock * 1e6:.2f} us after"
+    assert harness.status()["lost"] == 1 and int(dut.sequencer.state.value) == LOCK_STATE
 
 
 @cocotb.test()
@@ -218,16 +252,29 @@ async def dead_tank_divider_running(dut):
     assert harness.status()["no_clock"] == 0
 
 
-@cocotb.test()
-async def gain_too_low(dut):
-    """A sixth of the VCO gain gives a gain count near 6, under 8."""
+async def failed_gain_count(dut, divisor):
+    """The gain count of a failed calibration with the VCO gain divided."""
     harness = Harness(dut, corner("tt"))
-    harness.loop.corner.gain_hz_per_v = [gain / 6 for gain in harness.loop.corner.gain_hz_per_v]
+    harness.loop.corner.gain_hz_per_v = [gain / divisor for gain in harness.loop.corner.gain_hz_per_v]
     await harness.start()
     await harness.write(CTRL, EN)
     await never_locks(harness, "cal_fail", cycles=3000)
-    delta = await harness.read(GAIN)
+    assert harness.status()["cal_done"] == 0, "cal_done set on a failed calibration"
+    return await harness.read(GAIN)
+
+
+@cocotb.test()
+async def gain_too_low(dut):
+    """A sixth of the VCO gain gives a gain count near 6, under 8."""
+    delta = await failed_gain_count(dut, 6)
     assert 0 < delta < 8, f"gain count {delta}"
+
+
+@cocotb.test()
+async def gain_saturates_trim(dut):
+    """A third of the VCO gain gives a gain count near 11, where round(Ctrim / count) exceeds 63."""
+    delta = await failed_gain_count(dut, 3)
+    assert 8 <= delta and (cosim.CTRIM + delta // 2) // delta > 63, f"gain count {delta}"
 
 
 @cocotb.test()
