@@ -16,7 +16,7 @@ tuning: deps extract
 	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
 
 noise: deps extract
-	$(PYTHON) benches/model.py --corner tt --plot doc/plots/phase_noise_tt.png
+	$(PYTHON) benches/pn.py --corner tt --plot doc/plots/phase_noise_tt.png
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,6 @@
 """Loop model fitted from block runs at one corner: bandwidth, margin and cold start."""
 
 import argparse
-import copy
 import pathlib
 import re
 import resource
@@ -13,13 +12,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import divider as divider_bench  # noqa: E402
 import filter as filter_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
-import pn as pn_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from tacsyn import (behaviour, cosim, measure, measure_filter, measure_model,  # noqa: E402
-                    measure_noise, measure_pump, measure_vco, model, sim)
+                    measure_pump, measure_vco, model, sim)
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
@@ -38,6 +35,8 @@ VCO_START = 0.5e-6
 
 PFD_CYCLES = 2
 PFD_LAG = 1e-9
+# the runs stop this long after the last reference edge that they measure
+CYCLE_TAIL = 0.5e-9
 # bands measured at the swing's ends: those within this many steps of the targets
 SEARCH_STEPS = 1.5
 LOCAL_DELTA = 0.05
@@ -58,31 +57,6 @@ LAG_BAND = 300e6
 PORT_TOLERANCE = 0.08
 # shorter than the vco bench's runs, which read bands 1 to 5 MHz closer to settled
 VCO_STOP = 14e-9
-
-# jitter estimate, tt only
-NOISE_CORNERS = ("tt",)
-OFFSETS = np.logspace(4, np.log10(62.5e6), 600)
-NOISE_SWEEP = "dec 10 10k 1g"
-REFERENCE_FLOOR = -150.0
-EDGE_REACH = 0.5e-9
-EDGE_STEP = 2e-12
-PFD_STOP_CYCLES = 3
-# the pump's up switch follows upb, its down switch dn, and the reset edge moves both alike
-PFD_PATHS = {
-    "reference": ("fall", [("xpfd_a", (node,)) for node in (
-        "ref_buf", "clk_ref", "qb_ref", "q_ref", "up_tg", "upb_s1", "upb_s2", "upb")]),
-    "feedback": ("rise", [("xpfd_a", (node,)) for node in (
-        "fb_buf", "clk_fb", "qb_fb", "q_fb", "dn_pre", "dn_s1", "dn_s2", "dn")]),
-}
-# from the buffered tank to fb; the tank buffer is common to clk_out and fb, so it
-# belongs with the oscillator
-DIVIDER_PATH = ("rise", [("xdivider.xcml", ("out_p", "out_n")),
-                         ("xdivider.xc2c", ("pre_p", "pre_n"))]
-                + [("xdivider.xc2c", (node,)) for node in ("side_a", "mid_a", "drive", "out")]
-                + [(f"xdivider.xt{k}", (node,)) for k in range(1, 5) for node in ("q", "out")]
-                + [("xdivider", (node,)) for node in ("fb_mid", "fb")])
-DIVIDER_STOP = 30e-9
-DIVIDER_SAVE = 18e-9
 
 # stand-in for the monitor buffer's input until its cell exists: one small gate
 MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -136,20 +110,29 @@ def vmid_drive(setup):
     return measure_model.current_limit(sweep["time"], sweep["vmid"], VMID_SHARE)
 
 
+def core_runs(setup, name, cases):
+    """vco_bench.run_tran's results for each (band, vctrl), one core a deck.
+
+    A deck of many cores costs more than its cores apart: the 16 bands at
+    vmid took 86 s of one core at tt as one deck and 34 s as 16.
+    """
+    return [vco_bench.run_tran(setup, f"{name}_{k}", [case], VCO_STOP)[0][0]
+            for k, case in enumerate(cases)]
+
+
 def band_points(setup, voltages):
     """Every band at vmid, then the bands that a search can end on at the forced swing's ends.
 
     Rows are the voltages; a band left out is NaN.
     """
     low, mid, high = voltages
-    results, _ = vco_bench.run_tran(setup, "bands_mid", [(band, mid) for band in range(BANDS)],
-                                    VCO_STOP)
+    results = core_runs(setup, "bands_mid", [(band, mid) for band in range(BANDS)])
     at_mid = np.array([result[0] for result in results])
     step = np.median(measure_vco.band_steps(at_mid))
     reach = (RATIO * REFERENCES[0] - SEARCH_STEPS * step, RATIO * REFERENCES[-1] + SEARCH_STEPS * step)
     candidates = [band for band in range(BANDS) if reach[0] <= at_mid[band] <= reach[1]]
     cases = [(band, v) for v in (low, high) for band in candidates]
-    results, _ = vco_bench.run_tran(setup, "bands_swing", cases, VCO_STOP)
+    results = core_runs(setup, "bands_swing", cases)
     points = np.full((3, BANDS), np.nan)
     points[1] = at_mid
     swing = np.array([result[0] for result in results]).reshape(2, len(candidates))
@@ -160,7 +143,7 @@ def band_points(setup, voltages):
 def local_gain(setup, points):
     """Slope at each (band, vctrl) from two cores LOCAL_DELTA either side."""
     cases = [(band, v + d) for band, v in points for d in (-LOCAL_DELTA, LOCAL_DELTA)]
-    results, _ = vco_bench.run_tran(setup, "local", cases, VCO_STOP)
+    results = core_runs(setup, "local", cases)
     freq = np.array([result[0] for result in results])
     return (freq[1::2] - freq[0::2]) / (2 * LOCAL_DELTA)
 
@@ -255,7 +238,7 @@ def vctrl_loads(setup, band):
 
 def pfd_delay(setup):
     """Reference edge to the rise of UP, with the feedback edge well behind."""
-    stop = pfd_bench.START + PFD_CYCLES * pfd_bench.PERIOD
+    stop = pfd_bench.START + (PFD_CYCLES - 1) * pfd_bench.PERIOD + PFD_LAG + CYCLE_TAIL
     deck = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
             + pfd_bench.case("a", setup.vdd, PFD_LAG)
             + ".options method=trap\n"
@@ -288,13 +271,14 @@ def pump_gain(setup, vctrl, trim, network):
     body = f"vdd vdd 0 {setup.vdd}\n"
     for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
         body += pfd_bench.case(name, setup.vdd, offset, trim=trim, out=vctrl, load=load)
-    stop = pfd_bench.START + PUMP_CYCLES * pfd_bench.PERIOD
+    # the charge from half a period before the measured cycle's reference edge
+    start = pfd_bench.START + (PUMP_CYCLES - 1.5) * pfd_bench.PERIOD
+    stop = start + pfd_bench.PERIOD + CYCLE_TAIL
     deck = (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
             + ".end\n")
     sim.run(setup.folder, "pump_gain", deck)
     wave = sim.read_wrdata(setup.folder / "pump_gain.txt", ["lag", "lead"])
-    start = stop - pfd_bench.PERIOD * 1.5
     charge = {name: measure_pump.charge_per_cycle(wave["time"], wave[name], start,
                                                   pfd_bench.PERIOD, 1)
               for name in ("lag", "lead")}
@@ -397,223 +381,11 @@ def cold_starts(setup, corner):
     return results
 
 
-def sensed_noise(setup, name, body):
-    """Noise current density (A^2/Hz) into a node held by vsense, with its frequencies.
-
-    A current-controlled source turns vsense's current into a noiseless
-    voltage that .noise can read.
-    """
-    steps = ["op", "print i(vsense)", f"noise v(sense) vsense {NOISE_SWEEP}", "setplot noise1",
-             f"wrdata {name}.txt onoise_spectrum"]
-    deck = (setup.header + setup.cells + body + "hsense sense 0 vsense 1\n"
-            + sim.control(*steps) + ".end\n")
-    log = sim.run(setup.folder / "noise", name, deck)
-    if "i(vsense)" not in log.lower():
-        raise measure.MeasureError(f"{name}: no operating point")
-    table = sim.read_wrdata(setup.folder / "noise" / f"{name}.txt", ["density"])
-    return table["time"], table["density"] ** 2
-
-
-def on_offsets(freq, density, offsets):
-    """A density on the offsets, by log-log interpolation within its sweep."""
-    if freq[0] > offsets[0] * 1.001 or freq[-1] < offsets[-1] * 0.999 or np.any(density <= 0):
-        raise measure.MeasureError("the noise sweep does not cover the offsets")
-    return np.exp(np.interp(np.log(offsets), np.log(freq), np.log(density)))
-
-
-def pump_noise(setup, trim, vctrl):
-    """Output noise current of the pump with both steering switches on, out held at vctrl."""
-    body = (f"vdd vdd 0 {setup.vdd}\n"
-            + pump_line("", True, True, trim, False, False, "out")
-            + f"vsense out 0 dc {vctrl:.4f} ac 1\n")
-    return sensed_noise(setup, "pump_noise", body)
-
-
-def filter_noise(setup, vctrl):
-    """Short-circuit noise current at vctrl of the filter with both holds open."""
-    body = (f"vdd vdd 0 {setup.vdd}\n" + filter_bench.bias("")
-            + "xfilter vctrl vmid 0 0 vdd 0 tacsyn_filter\n"
-            + f"vsense vctrl 0 dc {vctrl:.4f} ac 1\n")
-    return sensed_noise(setup, "filter_noise", body)
-
-
-def edge_noise(setup, name, netlist, tran, chains, offsets, fref, extra=()):
-    """Time density (s^2/Hz) of each chain's last edge from its stages frozen at their crossings.
-
-    netlist is the deck without its control and tran its transient's
-    commands. chains maps a name to (last edge, stages), with stages
-    (instance path, outputs) in path order. Returns each chain's density
-    and rms white jitter per edge, and the transient with the extra
-    vectors.
-    """
-    cells, top = measure_noise.parse(netlist)
-    plans = []
-    for chain, (edge, stages) in chains.items():
-        for path, outputs in stages:
-            cell = measure_noise.cell_of(cells, top, path)
-            nodes = measure_noise.held_nodes(cell, outputs)
-            plans.append((chain, cell, outputs,
-                          {n: measure_noise.vector(cells, top, path, n) for n in nodes}))
-    probes = sorted({v for *_, vectors in plans for v in vectors.values() if v is not None}
-                    | set(extra))
-    folder = setup.folder / "noise"
-    sim.run(folder, f"{name}_tran", netlist + sim.control(
-        *tran, f"wrdata {name}_tran.txt " + " ".join(f"v({v})" for v in probes)) + ".end\n")
-    wave = sim.read_wrdata(folder / f"{name}_tran.txt", probes)
-    t = wave["time"]
-
-    signals = [measure_noise.signal({n: wave[vectors[n]] for n in outputs}, outputs)
-               for _, _, outputs, vectors in plans]
-    pairs = [len(outputs) == 2 for _, _, outputs, _ in plans]
-    times = np.zeros(len(plans))
-    for chain, (edge, _) in chains.items():
-        index = [k for k, plan in enumerate(plans) if plan[0] == chain]
-        times[index] = measure_noise.edge_chain(t, [signals[k] for k in index],
-                                                [pairs[k] for k in index], edge, EDGE_REACH)
-
-    body, steps, windows = "", ["op"], []
-    for k, ((_, cell, outputs, vectors), crossing) in enumerate(zip(plans, times)):
-        held = {n: None if v is None else float(np.interp(crossing, t, wave[v]))
-                for n, v in vectors.items()}
-        body += measure_noise.stage_lines(k, cell, outputs, held)
-        windows.append(measure_noise.edge_window(t, signals[k], crossing, pairs[k]))
-        steps += [f"let current{k} = v(sense{k})", f"print current{k}"]
-    for k in range(len(plans)):
-        steps += [f"noise v(sense{k}) vsense{k}_0 {NOISE_SWEEP}", f"setplot noise{2 * k + 1}",
-                  f"wrdata {name}_{k}.txt onoise_spectrum"]
-    log = sim.run(folder, f"{name}_frozen", setup.header + body + sim.control(*steps) + ".end\n")
-    found = sim.measures(log)
-
-    results = {chain: [np.zeros(len(offsets)), 0.0] for chain in chains}
-    for k, ((chain, *_), window) in enumerate(zip(plans, windows)):
-        if f"current{k}" not in found:
-            raise measure.MeasureError(f"{name}: stage {k} has no charging current in the log")
-        current = found[f"current{k}"]
-        table = sim.read_wrdata(folder / f"{name}_{k}.txt", ["density"])
-        freq, density = measure_noise.stage_density(table["time"], table["density"] ** 2,
-                                                    window, current, fref)
-        results[chain][0] += on_offsets(freq, density, offsets)
-        results[chain][1] += measure_noise.stage_sigma(table["density"][-1] ** 2, window,
-                                                       current) ** 2
-    return {chain: (density, float(np.sqrt(variance)))
-            for chain, (density, variance) in results.items()}, wave
-
-
-def pfd_noise(setup, trim, vctrl, offsets, fref):
-    """Edge time density of both detector paths, and the steering switches' common on-time."""
-    netlist = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
-               + pfd_bench.case("a", setup.vdd, 0.0, trim=trim, out=vctrl)
-               + ".options method=trap\n")
-    start = pfd_bench.START + pfd_bench.PERIOD
-    stop = pfd_bench.START + PFD_STOP_CYCLES * pfd_bench.PERIOD
-    tran = [f"tran {EDGE_STEP} {stop} {start} {EDGE_STEP}"]
-    results, wave = edge_noise(setup, "pfd", netlist, tran, PFD_PATHS, offsets, fref,
-                               extra=("upb_a", "dn_a"))
-    half = setup.vdd / 2
-    up = measure_pump.pulses(wave["time"], setup.vdd - wave["upb_a"], half)
-    dn = measure_pump.pulses(wave["time"], wave["dn_a"], half)
-    on_time = float(np.mean(measure_pump.overlaps(up, dn)))
-    return results, on_time
-
-
-def divider_noise(setup, offsets, fref):
-    """Edge time density of fb from the buffered tank through the divider."""
-    full = divider_bench.deck(setup, divider_bench.AMPLITUDE, 0.0)
-    netlist = full[:full.lower().index(".control")]
-    period = 1 / divider_bench.FREQUENCY
-    tran = [divider_bench.OPTRAN,
-            f"tran {period / 50:.4e} {DIVIDER_STOP:.4e} {DIVIDER_SAVE:.4e} {period / 50:.4e}"]
-    results, _ = edge_noise(setup, "divider", netlist, tran, {"divider": DIVIDER_PATH},
-                            offsets, fref)
-    return results["divider"]
-
-
-def jitter_estimate(setup, loop, trim, vctrl, network):
-    """Output phase noise of each source through the sampled loop at the lock point, an estimate.
-
-    Returns each source's time density at the output (s^2/Hz on
-    OFFSETS), the free-running oscillator's, and the figures that the
-    run adds.
-    """
-    offsets = OFFSETS
-    reference = np.abs(model.reference_transfer(loop, offsets)) ** 2
-
-    edges, on_time = pfd_noise(setup, trim, vctrl, offsets, loop.fref)
-    divider, divider_sigma = divider_noise(setup, offsets, loop.fref)
-    freq, density = pump_noise(setup, trim, vctrl)
-    pump = on_offsets(freq, measure_noise.duty_density(freq, density, on_time, loop.period),
-                      offsets)
-    freq, density = filter_noise(setup, vctrl)
-    resistor = measure_noise.series_density(on_offsets(freq, density, offsets), offsets,
-                                            network["r"], network["c1"])
-
-    pn_setup = copy.copy(setup)
-    pn_setup.folder = setup.folder / "pn"
-    pn_setup.folder.mkdir(parents=True, exist_ok=True)
-    carrier, vco_sources = pn_bench.vco_noise(pn_setup, offsets)
-    free = {name: model.time_density(level, carrier) for name, level in vco_sources.items()}
-    free_total = sum(free.values())
-
-    densities = {
-        "reference": reference * model.time_density(REFERENCE_FLOOR, loop.fref),
-        "pfd": reference * (edges["reference"][0] + edges["feedback"][0]),
-        "divider": reference * divider,
-        "pump": np.abs(model.pump_transfer(loop, offsets)) ** 2 * pump,
-        "filter": np.abs(model.resistor_transfer(loop, offsets)) ** 2 * resistor,
-        "vco": np.abs(model.vco_transfer(loop, offsets)) ** 2 * free_total,
-    }
-    carrier_out = loop.ratio * loop.fref
-    print("# jitter figures are estimates: device noise from .noise at frozen operating points, "
-          "the oscillator's from its impulse sensitivity")
-    figures = {}
-    for name, density in densities.items():
-        level = model.phase_noise(density, carrier_out)
-        figures[f"jitter_{name}_ps"] = model.integrated_jitter(offsets, level, carrier_out) * 1e12
-    total = model.phase_noise(sum(densities.values()), carrier_out)
-    figures["jitter_ps"] = model.integrated_jitter(offsets, total, carrier_out) * 1e12
-    for name, density in free.items():
-        level = model.phase_noise(np.abs(model.vco_transfer(loop, offsets)) ** 2 * density,
-                                  carrier_out)
-        sigma = model.integrated_jitter(offsets, level, carrier_out)
-        print(f"# oscillator source {name}: {sigma * 1e12:.4f} ps in lock")
-    figures.update({
-        "pn_out_1mhz_dbc": float(np.interp(np.log(1e6), np.log(offsets), total)),
-        "pump_on_ps": on_time * 1e12,
-        "pfd_reference_edge_fs": edges["reference"][1] * 1e15,
-        "pfd_feedback_edge_fs": edges["feedback"][1] * 1e15,
-        "divider_edge_fs": divider_sigma * 1e15,
-    })
-    return densities, free_total, figures
-
-
-def plot_noise(path, offsets, densities, free, carrier, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(7, 4.5))
-    for name, density in densities.items():
-        axes.semilogx(offsets, model.phase_noise(density, carrier), label=name)
-    axes.semilogx(offsets, model.phase_noise(sum(densities.values()), carrier), "k",
-                  linewidth=2, label="total in lock")
-    axes.semilogx(offsets, model.phase_noise(free, carrier), "k--", label="free-running VCO")
-    axes.set_xlabel("offset from 4 GHz (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Output phase noise at {corner} by source (model, estimate)")
-    axes.set_xlim(offsets[0], offsets[-1])
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
     parser.add_argument("--write-case", action="store_true",
                         help="write the measured parameters to tests/cases/corner_CORNER.toml")
-    parser.add_argument("--plot", type=pathlib.Path,
-                        help="plot the output phase noise by source (tt only) to this file")
     args = parser.parse_args()
     started = time.time()
     setup = sim.Setup("model", args.corner, LEAVES)
@@ -669,30 +441,12 @@ def main():
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
         case.update(bw=model.bandwidth(loop), pm=model.phase_margin(loop),
-                    peaking=model.peaking(loop), kvco=gain, icp=current, loop=loop)
+                    peaking=model.peaking(loop), kvco=gain, icp=current)
 
     hold_c = c1 + c2 + c_port
     # from ground the amplifier sources, from vdd it sinks
     hold_us = max(model.hold_time(hold_c, 0.0, vmid, bias["vmid_source"], bias["vmid_rout"]),
                   model.hold_time(hold_c, vdd, vmid, bias["vmid_sink"], bias["vmid_rout"])) * 1e6
-
-    # jitter estimate at 125 MHz
-    # signoff drops every figure of a bench that exits 1, so a failed estimate prints no
-    # jitter figure and its row fails as unmeasured while the other rows are still judged
-    noise, noise_error = {}, None
-    if setup.corner in NOISE_CORNERS:
-        nominal = cases[1]
-        try:
-            densities, free, noise = jitter_estimate(setup, nominal["loop"], nominal["trim"],
-                                                     nominal["lock"], network)
-        except (sim.SimulationError, ValueError, OSError) as error:
-            noise_error = error
-        else:
-            if args.plot:
-                plot_noise(args.plot, OFFSETS, densities, free, RATIO * nominal["fref"],
-                           setup.corner)
-    else:
-        print(f"# jitter estimate not run at {setup.corner}: integrated_jitter is held at tt only")
 
     if not port["monitor"]:
         print("# monitor buffer cell absent: one nfet_01v8 gate (2/0.5 um) stands in", file=sys.stderr)
@@ -729,7 +483,6 @@ def main():
         "vmid_source_ua": bias["vmid_source"] * 1e6,
         "vmid_sink_ua": bias["vmid_sink"] * 1e6,
         "hold_from_rail_us": hold_us,
-        **noise,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time(),
         "wall_s": time.time() - started,
     }
@@ -743,8 +496,6 @@ def main():
             "--write-case`,\nwhich wrote this file. vco_start is the plan's figure, not measured "
             "here, and\nbands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest "
             "measured band's gain.")))
-    if noise_error is not None:
-        print(f"# jitter estimate failed, so no jitter figure is printed: {noise_error}")
 
 
 if __name__ == "__main__":

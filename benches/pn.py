@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""VCO phase noise at 4.0 GHz, an estimate from the impulse sensitivity function and .noise."""
+"""VCO phase noise and integrated jitter at 4.0 GHz, estimates from the ISF and .noise."""
 
 import argparse
+import io
 import pathlib
 import resource
 import sys
@@ -11,10 +12,15 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import divider as divider_bench  # noqa: E402
+import filter as filter_bench  # noqa: E402
+import model as model_bench  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
 import vco  # noqa: E402
-from tacsyn import measure, measure_vco, phase_noise, sim  # noqa: E402
+from tacsyn import (cosim, measure, measure_model, measure_noise, measure_pump, measure_vco,  # noqa: E402
+                    model, phase_noise, sim)
 
-CELLS = vco.CELLS
+CELLS = model_bench.LEAVES
 SEARCH_BANDS = (3, 7, 11)
 SEARCH_DELTA = 0.2
 SEARCH_TRIES = 3
@@ -57,6 +63,31 @@ SOURCES = [
     ("coil", "tacsyn_coil", "r_p", "loss_p", "ct", 2),
 ]
 GROUNDS = ("vss", "vdd", "ct")
+
+# jitter estimate at 125 MHz through the sampled loop
+REFERENCE = 125e6
+OFFSETS = np.logspace(4, np.log10(62.5e6), 600)
+EDGE_SWEEP = "dec 10 10k 1g"
+REFERENCE_FLOOR = -150.0
+EDGE_REACH = 0.5e-9
+EDGE_STEP = 2e-12
+PFD_STOP_CYCLES = 3
+# the pump's up switch follows upb, its down switch dn, and the reset edge moves both alike
+PFD_PATHS = {
+    "reference": ("fall", [("xpfd_a", (node,)) for node in (
+        "ref_buf", "clk_ref", "qb_ref", "q_ref", "up_tg", "upb_s1", "upb_s2", "upb")]),
+    "feedback": ("rise", [("xpfd_a", (node,)) for node in (
+        "fb_buf", "clk_fb", "qb_fb", "q_fb", "dn_pre", "dn_s1", "dn_s2", "dn")]),
+}
+# from the buffered tank to fb; the tank buffer is common to clk_out and fb, so it
+# belongs with the oscillator
+DIVIDER_PATH = ("rise", [("xdivider.xcml", ("out_p", "out_n")),
+                         ("xdivider.xc2c", ("pre_p", "pre_n"))]
+                + [("xdivider.xc2c", (node,)) for node in ("side_a", "mid_a", "drive", "out")]
+                + [(f"xdivider.xt{k}", (node,)) for k in range(1, 5) for node in ("q", "out")]
+                + [("xdivider", (node,)) for node in ("fb_mid", "fb")])
+DIVIDER_STOP = 30e-9
+DIVIDER_SAVE = 18e-9
 
 
 def bank_sources(band):
@@ -397,14 +428,13 @@ def slow_noise(setup, band, vctrl, gains, offsets):
     return total * 1e12
 
 
-def vco_noise(setup, offsets):
+def vco_noise(setup, offsets, band, vctrl):
     """Carrier (Hz) and single-sideband phase noise (dBc/Hz) of the free-running VCO by source, at offsets.
 
-    An estimate: the core runs at the band and control voltage that meet
+    An estimate: the core runs at a band and control voltage that meet
     4.0 GHz, with its own bias block and buffer load.
     """
     offsets = np.asarray(offsets, dtype=float)
-    band, vctrl = search(setup)
     carrier, q_max, fits, residuals, voltages = isf_run(setup, band, vctrl)
     gamma_dc, gains = dc_sensitivity(setup, band, vctrl, q_max)
     print(f"# band {band} at vctrl {vctrl:.3f} V, {carrier / 1e9:.4f} GHz, q_max {q_max * 1e12:.3f} pC")
@@ -431,23 +461,260 @@ def vco_noise(setup, offsets):
     return carrier, {group: phase_noise.dbc(value) for group, value in result.items()}
 
 
+def sensed_noise(setup, name, body):
+    """Noise current density (A^2/Hz) into a node held by vsense, with its frequencies.
+
+    A current-controlled source turns vsense's current into a noiseless
+    voltage that .noise can read.
+    """
+    steps = ["op", "print i(vsense)", f"noise v(sense) vsense {EDGE_SWEEP}", "setplot noise1",
+             f"wrdata {name}.txt onoise_spectrum"]
+    deck = (setup.header + setup.cells + body + "hsense sense 0 vsense 1\n"
+            + sim.control(*steps) + ".end\n")
+    log = sim.run(setup.folder / "noise", name, deck)
+    if "i(vsense)" not in log.lower():
+        raise measure.MeasureError(f"{name}: no operating point")
+    table = sim.read_wrdata(setup.folder / "noise" / f"{name}.txt", ["density"])
+    return table["time"], table["density"] ** 2
+
+
+def pump_noise(setup, trim, vctrl):
+    """Output noise current of the pump with both steering switches on, out held at vctrl."""
+    body = (f"vdd vdd 0 {setup.vdd}\n"
+            + model_bench.pump_line("", True, True, trim, False, False, "out")
+            + f"vsense out 0 dc {vctrl:.4f} ac 1\n")
+    return sensed_noise(setup, "pump_noise", body)
+
+
+def filter_noise(setup, vctrl):
+    """Short-circuit noise current at vctrl of the filter with both holds open."""
+    body = (f"vdd vdd 0 {setup.vdd}\n" + filter_bench.bias("")
+            + "xfilter vctrl vmid 0 0 vdd 0 tacsyn_filter\n"
+            + f"vsense vctrl 0 dc {vctrl:.4f} ac 1\n")
+    return sensed_noise(setup, "filter_noise", body)
+
+
+def edge_noise(setup, name, netlist, tran, chains, offsets, fref, extra=()):
+    """Time density (s^2/Hz) of each chain's last edge from its stages frozen at their crossings.
+
+    netlist is the deck without its control and tran its transient's
+    commands. chains maps a name to (last edge, stages), with stages
+    (instance path, outputs) in path order. Returns each chain's density
+    and rms white jitter per edge, and the transient with the extra
+    vectors.
+    """
+    cells, top = measure_noise.parse(netlist)
+    plans = []
+    for chain, (edge, stages) in chains.items():
+        for path, outputs in stages:
+            cell = measure_noise.cell_of(cells, top, path)
+            nodes = measure_noise.held_nodes(cell, outputs)
+            plans.append((chain, cell, outputs,
+                          {n: measure_noise.vector(cells, top, path, n) for n in nodes}))
+    probes = sorted({v for *_, vectors in plans for v in vectors.values() if v is not None}
+                    | set(extra))
+    folder = setup.folder / "noise"
+    sim.run(folder, f"{name}_tran", netlist + sim.control(
+        *tran, f"wrdata {name}_tran.txt " + " ".join(f"v({v})" for v in probes)) + ".end\n")
+    wave = sim.read_wrdata(folder / f"{name}_tran.txt", probes)
+    t = wave["time"]
+
+    signals = [measure_noise.signal({n: wave[vectors[n]] for n in outputs}, outputs)
+               for _, _, outputs, vectors in plans]
+    pairs = [len(outputs) == 2 for _, _, outputs, _ in plans]
+    times = np.zeros(len(plans))
+    for chain, (edge, _) in chains.items():
+        index = [k for k, plan in enumerate(plans) if plan[0] == chain]
+        times[index] = measure_noise.edge_chain(t, [signals[k] for k in index],
+                                                [pairs[k] for k in index], edge, EDGE_REACH)
+
+    body, steps, windows = "", ["op"], []
+    for k, ((_, cell, outputs, vectors), crossing) in enumerate(zip(plans, times)):
+        held = {n: None if v is None else float(np.interp(crossing, t, wave[v]))
+                for n, v in vectors.items()}
+        body += measure_noise.stage_lines(k, cell, outputs, held)
+        windows.append(measure_noise.edge_window(t, signals[k], crossing, pairs[k]))
+        steps += [f"let current{k} = v(sense{k})", f"print current{k}"]
+    for k in range(len(plans)):
+        steps += [f"noise v(sense{k}) vsense{k}_0 {EDGE_SWEEP}", f"setplot noise{2 * k + 1}",
+                  f"wrdata {name}_{k}.txt onoise_spectrum"]
+    log = sim.run(folder, f"{name}_frozen", setup.header + body + sim.control(*steps) + ".end\n")
+    found = sim.measures(log)
+
+    results = {chain: [np.zeros(len(offsets)), 0.0] for chain in chains}
+    for k, ((chain, *_), window) in enumerate(zip(plans, windows)):
+        if f"current{k}" not in found:
+            raise measure.MeasureError(f"{name}: stage {k} has no charging current in the log")
+        current = found[f"current{k}"]
+        table = sim.read_wrdata(folder / f"{name}_{k}.txt", ["density"])
+        freq, density = measure_noise.stage_density(table["time"], table["density"] ** 2,
+                                                    window, current, fref)
+        results[chain][0] += measure_noise.on_offsets(freq, density, offsets)
+        results[chain][1] += measure_noise.stage_sigma(table["density"][-1] ** 2, window,
+                                                       current) ** 2
+    return {chain: (density, float(np.sqrt(variance)))
+            for chain, (density, variance) in results.items()}, wave
+
+
+def pfd_noise(setup, trim, vctrl, offsets, fref):
+    """Edge time density of both detector paths, and the steering switches' common on-time."""
+    netlist = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
+               + pfd_bench.case("a", setup.vdd, 0.0, trim=trim, out=vctrl)
+               + ".options method=trap\n")
+    start = pfd_bench.START + pfd_bench.PERIOD
+    stop = pfd_bench.START + PFD_STOP_CYCLES * pfd_bench.PERIOD
+    tran = [f"tran {EDGE_STEP} {stop} {start} {EDGE_STEP}"]
+    results, wave = edge_noise(setup, "pfd", netlist, tran, PFD_PATHS, offsets, fref,
+                               extra=("upb_a", "dn_a"))
+    half = setup.vdd / 2
+    up = measure_pump.pulses(wave["time"], setup.vdd - wave["upb_a"], half)
+    dn = measure_pump.pulses(wave["time"], wave["dn_a"], half)
+    on_time = float(np.mean(measure_pump.overlaps(up, dn)))
+    return results, on_time
+
+
+def divider_noise(setup, offsets, fref):
+    """Edge time density of fb from the buffered tank through the divider."""
+    full = divider_bench.deck(setup, divider_bench.AMPLITUDE, 0.0)
+    netlist = full[:full.lower().index(".control")]
+    period = 1 / divider_bench.FREQUENCY
+    tran = [divider_bench.OPTRAN,
+            f"tran {period / 50:.4e} {DIVIDER_STOP:.4e} {DIVIDER_SAVE:.4e} {period / 50:.4e}"]
+    results, _ = edge_noise(setup, "divider", netlist, tran, {"divider": DIVIDER_PATH},
+                            offsets, fref)
+    return results["divider"]
+
+
+def jitter_estimate(setup, loop, trim, vctrl, network, carrier, vco_sources):
+    """Output phase noise of each source through the sampled loop at the lock point, an estimate.
+
+    vco_sources is the free-running oscillator's L (dBc/Hz) by source on
+    OFFSETS at its carrier. Returns each source's time density at the
+    output (s^2/Hz on OFFSETS), the free-running oscillator's, and the
+    figures.
+    """
+    offsets = OFFSETS
+    reference = np.abs(model.reference_transfer(loop, offsets)) ** 2
+
+    edges, on_time = pfd_noise(setup, trim, vctrl, offsets, loop.fref)
+    divider, divider_sigma = divider_noise(setup, offsets, loop.fref)
+    freq, density = pump_noise(setup, trim, vctrl)
+    pump = measure_noise.on_offsets(
+        freq, measure_noise.duty_density(freq, density, on_time, loop.period), offsets)
+    freq, density = filter_noise(setup, vctrl)
+    resistor = measure_noise.series_density(measure_noise.on_offsets(freq, density, offsets),
+                                            offsets, network["r"], network["c1"])
+
+    free = {name: model.time_density(level, carrier) for name, level in vco_sources.items()}
+    free_total = sum(free.values())
+
+    densities = {
+        "reference": reference * model.time_density(REFERENCE_FLOOR, loop.fref),
+        "pfd": reference * (edges["reference"][0] + edges["feedback"][0]),
+        "divider": reference * divider,
+        "pump": np.abs(model.pump_transfer(loop, offsets)) ** 2 * pump,
+        "filter": np.abs(model.resistor_transfer(loop, offsets)) ** 2 * resistor,
+        "vco": np.abs(model.vco_transfer(loop, offsets)) ** 2 * free_total,
+    }
+    carrier_out = loop.ratio * loop.fref
+    print("# jitter figures are estimates: device noise from .noise at frozen operating points, "
+          "the oscillator's from its impulse sensitivity")
+    figures = {}
+    for name, density in densities.items():
+        level = model.phase_noise(density, carrier_out)
+        figures[f"jitter_{name}_ps"] = model.integrated_jitter(offsets, level, carrier_out) * 1e12
+    total = model.phase_noise(sum(densities.values()), carrier_out)
+    figures["jitter_ps"] = model.integrated_jitter(offsets, total, carrier_out) * 1e12
+    for name, density in free.items():
+        level = model.phase_noise(np.abs(model.vco_transfer(loop, offsets)) ** 2 * density,
+                                  carrier_out)
+        sigma = model.integrated_jitter(offsets, level, carrier_out)
+        print(f"# oscillator source {name}: {sigma * 1e12:.4f} ps in lock")
+    figures.update({
+        "pn_out_1mhz_dbc": float(np.interp(np.log(1e6), np.log(offsets), total)),
+        "pump_on_ps": on_time * 1e12,
+        "pfd_reference_edge_fs": edges["reference"][1] * 1e15,
+        "pfd_feedback_edge_fs": edges["feedback"][1] * 1e15,
+        "divider_edge_fs": divider_sigma * 1e15,
+    })
+    return densities, free_total, figures
+
+
+def plot_noise(path, offsets, densities, free, carrier, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image, PngImagePlugin
+
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for name, density in densities.items():
+        axes.semilogx(offsets, model.phase_noise(density, carrier), label=name)
+    axes.semilogx(offsets, model.phase_noise(sum(densities.values()), carrier), "k",
+                  linewidth=2, label="total in lock")
+    axes.semilogx(offsets, model.phase_noise(free, carrier), "k--", label="free-running VCO")
+    axes.set_xlabel("offset from 4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Output phase noise at {corner} by source, estimate")
+    axes.set_xlim(offsets[0], offsets[-1])
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    # a 64-colour palette keeps the committed picture small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Description", f"written by benches/pn.py --corner {corner} --plot (make noise), "
+                  "an estimate from device noise and the impulse sensitivity function through the "
+                  "sampled loop model")
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=info)
+
+
+def lock_loop(setup, band):
+    """The sampled loop at 125 MHz in a band, measured as the model bench measures it.
+
+    The trim is the logic's for the gain count that the forced swing gives
+    in that band, and the lock point is where the band meets 4.0 GHz.
+    """
+    bias = model_bench.gain_test(setup)
+    voltages = (bias["v_dn"], bias["vmid"], bias["v_up"])
+    results = model_bench.core_runs(setup, "loop_band", [(band, v) for v in voltages])
+    curve = [frequency for frequency, _, _ in results]
+    target = model_bench.RATIO * REFERENCE
+    lock = measure_vco.lock_point(voltages, curve, target)
+    delta = measure_model.gain_count(curve[2], curve[0], REFERENCE, model_bench.RATIO)
+    trim = cosim.expected_trim(delta, cosim.CTRIM)
+    network = model_bench.vctrl_network(setup, band, lock)
+    loop = model_bench.sampled_loop(setup, network, band, lock, trim, REFERENCE)
+    print(f"# loop at 125 MHz: band {band}, delta {delta}, trim {trim}, lock {lock:.3f} V, "
+          f"K {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.1f} uA, "
+          f"bw {model.bandwidth(loop) / 1e6:.3f} MHz, pm {model.phase_margin(loop):.2f} deg")
+    return loop, trim, lock, network
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--plot", type=pathlib.Path,
+                        help="plot the output phase noise by source to this file")
     args = parser.parse_args()
     setup = sim.Setup("pn", args.corner, CELLS)
 
-    # the row stands at tt only, and the model bench reruns the method there
+    # both rows stand at tt only
     if setup.corner != "tt":
-        print(f"# phase noise is estimated at tt only, not at {setup.corner}")
+        print(f"# phase noise and jitter are estimated at tt only, not at {setup.corner}")
         print("estimated = 0")
         return
-    offsets = np.unique(np.concatenate([np.geomspace(*SPAN, 25), list(REPORT.values())]))
-    carrier, sources = vco_noise(setup, offsets)
+
+    # free-running oscillator
+    band, vctrl = search(setup)
+    listed = np.unique(np.concatenate([np.geomspace(*SPAN, 25), list(REPORT.values())]))
+    offsets = np.unique(np.concatenate([listed, OFFSETS]))
+    carrier, sources = vco_noise(setup, offsets, band, vctrl)
     total = phase_noise.dbc(sum(10 ** (value / 10) for value in sources.values()))
     print(f"# estimate at {carrier / 1e9:.4f} GHz from the ISF and .noise, transistors (schematic)")
     for offset, value in zip(offsets, total):
-        print(f"# L({offset / 1e3:.4g} kHz) = {value:.1f} dBc/Hz")
+        if offset in listed:
+            print(f"# L({offset / 1e3:.4g} kHz) = {value:.1f} dBc/Hz")
     figures = {"pn_1mhz_dbc": float(np.interp(1e6, offsets, total))}
     for label, offset in REPORT.items():
         index = int(np.argmin(np.abs(offsets - offset)))
@@ -456,6 +723,16 @@ def main():
             figures[f"pn_{label}_{group.replace('-', '_').replace(' ', '_')}_dbc"] = float(value[index])
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
+
+    # the loop's jitter in the same band
+    loop, trim, lock, network = lock_loop(setup, band)
+    on_grid = np.isin(offsets, OFFSETS)
+    densities, free, jitter = jitter_estimate(setup, loop, trim, lock, network, carrier,
+                                              {name: value[on_grid] for name, value in sources.items()})
+    for name, value in jitter.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot_noise(args.plot, OFFSETS, densities, free, model_bench.RATIO * REFERENCE, setup.corner)
     print("estimated = 1")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")

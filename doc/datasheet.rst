@@ -679,8 +679,11 @@ listed apart. Figures are from the model bench at tt in the README's run.
 .. image:: plots/phase_noise_tt.png
    :alt: Output phase noise at tt by source, with the closed-loop total
 
-The plot is from ``make noise`` on the schematic buffer before the drawn
-cells entered the loop, and its total is within 0.01 ps of the figure above.
+The plot is written by ``make noise``, a standalone run of the phase-noise
+bench at tt (``python3 benches/pn.py --corner tt --plot
+doc/plots/phase_noise_tt.png``) with the VCO buffer and the CML ÷2 extracted
+and the other blocks schematic. That run gave 1.083 ps in total, an
+estimate.
 
 Layout
 ------

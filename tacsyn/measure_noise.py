@@ -291,6 +291,19 @@ def duty_density(freq, density, on_time, period):
     return duty**2 * density + (duty - duty**2) * np.mean(above)
 
 
+def on_offsets(freq, density, offsets):
+    """A density on the offsets, by log-log interpolation within its sweep."""
+    freq, density = _checked(freq, density)
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or offsets.size == 0 or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must be rising")
+    if freq[0] > offsets[0] * 1.001 or freq[-1] < offsets[-1] * 0.999:
+        raise MeasureError("the noise sweep does not cover the offsets")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density is not positive")
+    return np.exp(np.interp(np.log(offsets), np.log(freq), np.log(density)))
+
+
 def series_density(current_density, freq, r, c1):
     """Voltage density in series with r from the short-circuit current of r in series with c1."""
     freq = np.asarray(freq, float)

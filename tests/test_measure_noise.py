@@ -221,6 +221,30 @@ def test_series_density_undoes_the_branch_impedance():
         measure_noise.series_density(np.full(2, current), freq, 0.0, c1)
 
 
+def test_on_offsets_follows_a_power_law_between_sweep_points():
+    freq = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+    flicker = 1e-10 / freq
+    result = measure_noise.on_offsets(freq, flicker, np.array([2e3, 3.16e4, 5e7]))
+    assert result == pytest.approx(1e-10 / np.array([2e3, 3.16e4, 5e7]), rel=1e-9)
+
+
+def test_on_offsets_refuses_a_short_sweep_and_garbage():
+    freq = np.array([1e4, 1e5, 1e6])
+    density = np.full(3, 1e-22)
+    with pytest.raises(MeasureError):
+        measure_noise.on_offsets(freq, density, np.array([1e3, 1e5]))
+    with pytest.raises(MeasureError):
+        measure_noise.on_offsets(freq, density, np.array([1e5, 1e7]))
+    with pytest.raises(MeasureError):
+        measure_noise.on_offsets(freq, np.array([1e-22, 0.0, 1e-22]), np.array([2e4, 5e5]))
+    with pytest.raises(MeasureError):
+        measure_noise.on_offsets(freq, np.array([1e-22, np.nan, 1e-22]), np.array([2e4, 5e5]))
+    with pytest.raises(MeasureError):
+        measure_noise.on_offsets(freq[::-1], density, np.array([2e4, 5e5]))
+    with pytest.raises(MeasureError):
+        measure_noise.on_offsets(freq, density, np.array([5e5, 2e4]))
+
+
 def test_an_unknown_instance_path_is_refused(parsed):
     cells, top = parsed
     with pytest.raises(MeasureError):
