@@ -69,9 +69,24 @@ LATCHED_STOP = 3.5e-9
 LATCHED_SETTLE = RELEASE + RAMP + 0.15e-9
 SMALL_SIGNAL = 0.1
 
+# KLU factors and solves these decks in under half of Sparse's time, but .noise needs Sparse
+OPTIONS = ".options method=trap klu"
+
 AC_POINTS = 200
+AC_GROUP = 16
 AC_START = 3.0e9
 AC_STOP = 8.0e9
+
+
+# CPU seconds of each deck run by this process, by deck name
+SPENT = {}
+
+
+def run(folder, name, deck):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.run(folder, name, deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    SPENT[name] = SPENT.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def window(vdd):
@@ -94,6 +109,38 @@ def bias_block(k):
     return "\n".join(lines) + "\n"
 
 
+def shared_bias(first, second):
+    """One bias block feeding two cores and their buffers.
+
+    The block's five 100 uA outputs are equal mirrors of its V/R reference.
+    ib_vco and ib_cml0 feed the first core and buffer as in the top, ib_cml1
+    and ib_cml2 the second's, and ib_cml3 and iunit sink into diodes like
+    their receivers.
+    """
+    k = first
+    lines = [f"xbias{k} vdd ib{first} ibuf{first} ib{second} ibuf{second} ib_cml3_x{k} iunit_x{k} "
+             f"vmid_x{k} vdd 0 tacsyn_bias",
+             f"xdiode_ib_cml3_x{k} ib_cml3_x{k} ib_cml3_x{k} 0 0 {filter_bench.CML_LOAD}",
+             f"xdiode_iunit_x{k} iunit_x{k} iunit_x{k} 0 0 {filter_bench.UNIT_LOAD}"]
+    return "\n".join(lines) + "\n"
+
+
+def sources(k, vctrl, vdd, drive="", supply=None):
+    return f"vcore{k} core{k} 0 {supply or vdd}\nvctrl{k} vctrl{k} 0 dc {vctrl:.4f} {drive}\n"
+
+
+def core(k, band):
+    """The core with its coil and the top's tank wire loads, and the buffer with its loads."""
+    return f"""xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
+xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} core{k} 0 tacsyn_vco
+cwire_tank_p{k} tp{k} 0 10f
+cwire_tank_n{k} tn{k} 0 10f
+xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} vdd 0 tacsyn_vcobuf
+cload_p{k} bp{k} 0 50f
+cload_n{k} bn{k} 0 50f
+"""
+
+
 def instance(k, band, vctrl, vdd, drive="", ib=None, supply=None):
     """One core with its coil, the top's tank wire loads, and the buffer with its loads.
 
@@ -105,16 +152,64 @@ def instance(k, band, vctrl, vdd, drive="", ib=None, supply=None):
         currents = bias_block(k)
     else:
         currents = f"iib{k} vdd ib{k} {ib:g}\niibuf{k} vdd ibuf{k} 100u\n"
-    return f"""vcore{k} core{k} 0 {supply or vdd}
-vctrl{k} vctrl{k} 0 dc {vctrl:.4f} {drive}
-{currents}xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
-xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} core{k} 0 tacsyn_vco
-cwire_tank_p{k} tp{k} 0 10f
-cwire_tank_n{k} tn{k} 0 10f
-xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} vdd 0 tacsyn_vcobuf
-cload_p{k} bp{k} 0 50f
-cload_n{k} bn{k} 0 50f
-"""
+    return sources(k, vctrl, vdd, drive, supply) + currents + core(k, band)
+
+
+def cores(cases, vdd, supplies=None):
+    """Every (band, vctrl) case as its own core, two cores to a bias block, and the blocks' names.
+
+    A bias block holds more transistors than a core and its buffer (45
+    against 36), so sharing one takes 30% of the transistors out of a deck.
+    """
+    supplies = supplies or [None] * len(cases)
+    body = ""
+    blocks = []
+    for k, ((band, vctrl), supply) in enumerate(zip(cases, supplies)):
+        body += sources(k, vctrl, vdd, supply=supply)
+        if k % 2 == 0:
+            body += shared_bias(k, k + 1) if k + 1 < len(cases) else bias_block(k)
+            blocks.append(f"xbias{k}")
+        body += core(k, band)
+    return body, blocks
+
+
+# operating points of a lone bias block, by corner, temperature and supply
+GUESSES = {}
+
+
+def bias_guess(setup):
+    """Inner node voltages of a bias block whose outputs sink into diodes, at the setup's corner."""
+    key = (setup.header, setup.cells, setup.vdd)
+    if key not in GUESSES:
+        loads = "".join(f"xdiode_{pin} {pin} {pin} 0 0 {filter_bench.CML_LOAD}\n"
+                        for pin in ("ib0", "ibuf0", "ib1", "ibuf1"))
+        deck = (f"tacsyn vco bias guess at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+                f"vdd vdd 0 {setup.vdd}\n{shared_bias(0, 1)}{loads}\n"
+                + sim.control("op", "print all > guess.txt") + ".end\n")
+        folder = setup.folder / f"bias_guess_{len(GUESSES)}"
+        run(folder, "bias_guess", deck)
+        text = (folder / "guess.txt").read_text()
+        GUESSES[key] = measure_vco.operating_point(text, "xbias0")
+    return GUESSES[key]
+
+
+def nodesets(setup, cases, blocks):
+    """.nodeset lines that start each bias block at its lone operating point and each bank plate at its bias.
+
+    From zero ngspice finds a bias block's operating point, and at -40 C
+    that of an open bank plate (a reverse-biased junction behind its bias
+    resistor), only after hundreds of iterations of gmin stepping, the
+    longest part of a short run. The guess only starts the iteration,
+    which then converges on the whole deck.
+    """
+    lines = [".nodeset " + " ".join(f"v(xvco{k}.bx{j}_{side})={0.0 if band >> j & 1 else setup.vdd:.4f}"
+                                    for j in range(4) for side in "pn")
+             for k, (band, _) in enumerate(cases)]
+    if blocks:
+        guess = bias_guess(setup)
+        lines += [".nodeset " + " ".join(f"v({block}.{node})={value:.5f}" for node, value in guess.items())
+                  for block in blocks]
+    return "\n".join(lines) + "\n"
 
 
 def inner_nodes(k, band):
@@ -136,11 +231,10 @@ def probed_nodes(cases):
 
 def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False):
     """Every (band, vctrl) case as its own core in one transient."""
-    supplies = supplies or [None] * len(cases)
+    body, blocks = cores(cases, setup.vdd, supplies)
     # the tank starts 0.1 V apart so that every core starts at once
-    body = "".join(instance(k, band, vctrl, setup.vdd, supply=supply)
-                   + f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
-                   for k, ((band, vctrl), supply) in enumerate(zip(cases, supplies)))
+    body += "".join(f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
+                    for k in range(len(cases)))
     names = " ".join(f"v(tp{k},tn{k}) i(vcore{k})" for k in range(len(cases)))
     saves = " ".join(f"v(tp{k}) v(tn{k}) i(vcore{k})" for k in range(len(cases)))
     writes = [f"wrdata waves.txt {names}"]
@@ -150,7 +244,7 @@ def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False):
         writes.append("wrdata inner.txt " + inner)
     start = stop / 2 - SWING_WINDOW
     return (f"tacsyn vco bands at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap\nvdd vdd 0 {setup.vdd}\n{body}\n.save {saves}\n"
+            f"{OPTIONS}\nvdd vdd 0 {setup.vdd}\n{body}{nodesets(setup, cases, blocks)}\n.save {saves}\n"
             + sim.control(f"tran {STEP:.4e} {stop:.4e} {start:.4e} {STEP:.4e}", *writes)
             + ".end\n")
 
@@ -160,7 +254,7 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
 
     With probe set, also the largest gate oxide voltage of each device group over every case.
     """
-    sim.run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe))
+    run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe))
     columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
     table = sim.read_wrdata(setup.folder / name / "waves.txt", columns)
     t = table["time"]
@@ -196,11 +290,15 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
 
 def ac_deck(setup, cases, ib):
     """A differential test current across each tank at the DC operating point."""
-    body = "".join(instance(k, band, vctrl, setup.vdd, ib=ib) + f"iac{k} tn{k} tp{k} dc 0 ac 1\n"
-                   for k, (band, vctrl) in enumerate(cases))
+    if ib is None:
+        body, blocks = cores(cases, setup.vdd)
+    else:
+        body = "".join(instance(k, band, vctrl, setup.vdd, ib=ib) for k, (band, vctrl) in enumerate(cases))
+        blocks = []
+    body += "".join(f"iac{k} tn{k} tp{k} dc 0 ac 1\n" for k in range(len(cases)))
     names = [f"v(tp{k},tn{k})" for k in range(len(cases))]
     return (f"tacsyn vco start-up at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f"vdd vdd 0 {setup.vdd}\n{body}\n"
+            f".options klu\nvdd vdd 0 {setup.vdd}\n{body}{nodesets(setup, cases, blocks)}\n"
             + sim.control(f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}",
                           "wrdata ac.txt " + " ".join(f"real({n}) imag({n})" for n in names))
             + ".end\n")
@@ -214,17 +312,18 @@ def latched_deck(setup, cases):
     current pulse then starts the swing at a few mV.
     """
     kick = RELEASE + RAMP
-    body = "".join(instance(k, band, vctrl, setup.vdd)
-                   + f"bhold{k} tp{k} tn{k} i=v(tp{k},tn{k})*v(hold)*{HOLD_CONDUCTANCE:g}\n"
-                   + f"ikick{k} tn{k} tp{k} pwl(0 0 {kick:.4e} 0 {kick + 10e-12:.4e} {KICK:g} "
-                   f"{kick + 60e-12:.4e} {KICK:g} {kick + 70e-12:.4e} 0)\n"
-                   + f".ic v(xvco{k}.src_p)={LATCHED_LOW:.3f} v(xvco{k}.src_n)={setup.vdd - LATCHED_DROP:.3f}\n"
-                   for k, (band, vctrl) in enumerate(cases))
+    body, blocks = cores(cases, setup.vdd)
+    body += "".join(f"bhold{k} tp{k} tn{k} i=v(tp{k},tn{k})*v(hold)*{HOLD_CONDUCTANCE:g}\n"
+                    + f"ikick{k} tn{k} tp{k} pwl(0 0 {kick:.4e} 0 {kick + 10e-12:.4e} {KICK:g} "
+                    f"{kick + 60e-12:.4e} {KICK:g} {kick + 70e-12:.4e} 0)\n"
+                    + f".ic v(xvco{k}.src_p)={LATCHED_LOW:.3f} v(xvco{k}.src_n)={setup.vdd - LATCHED_DROP:.3f}\n"
+                    for k in range(len(cases)))
     names = " ".join(f"v(tp{k},tn{k})" for k in range(len(cases)))
     saves = " ".join(f"v(tp{k}) v(tn{k})" for k in range(len(cases)))
     return (f"tacsyn vco latched start at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap\nvdd vdd 0 {setup.vdd}\n"
-            f"vhold hold 0 pwl(0 1 {RELEASE:.4e} 1 {RELEASE + RAMP:.4e} 0)\n{body}\n.save {saves}\n"
+            f"{OPTIONS}\nvdd vdd 0 {setup.vdd}\n"
+            f"vhold hold 0 pwl(0 1 {RELEASE:.4e} 1 {RELEASE + RAMP:.4e} 0)\n"
+            f"{body}{nodesets(setup, cases, blocks)}\n.save {saves}\n"
             + sim.control(f"tran {STEP:.4e} {LATCHED_STOP:.4e} {kick:.4e} {STEP:.4e}",
                           f"wrdata latched.txt {names}")
             + ".end\n")
@@ -232,7 +331,7 @@ def latched_deck(setup, cases):
 
 def latched_margins(setup, cases, passive):
     """Start-up margin of each case from the small-signal growth of its swing in the latched state."""
-    sim.run(setup.folder / "latched", "latched", latched_deck(setup, cases))
+    run(setup.folder / "latched", "latched", latched_deck(setup, cases))
     table = sim.read_wrdata(setup.folder / "latched" / "latched.txt", [f"v{k}" for k in range(len(cases))])
     t = table["time"]
     margins = []
@@ -242,6 +341,29 @@ def latched_margins(setup, cases, passive):
         frequency = measure.frequency(t, v - np.median(v), 0.0, last=LAST_PERIODS)
         margins.append(measure_vco.margin_from_growth(growth, frequency, passive[k][0], passive[k][1]))
     return margins
+
+
+def sweeps(setup, cases):
+    """Frequency and each case's admittance across the tank, with the tail on and off.
+
+    ngspice reads a deck in a time that grows faster than its size, so the
+    cases go AC_GROUP to a deck.
+    """
+    admittances = {"on": [], "off": []}
+    frequency = None
+    for label, ib in (("on", None), ("off", 0.0)):
+        for start in range(0, len(cases), AC_GROUP):
+            group = cases[start:start + AC_GROUP]
+            name = f"startup_{label}_{start // AC_GROUP}"
+            run(setup.folder / name, name, ac_deck(setup, group, ib))
+            columns = [f"{part}{k}" for k in range(len(group)) for part in ("re", "im")]
+            table = sim.read_wrdata(setup.folder / name / "ac.txt", columns)
+            if frequency is None:
+                frequency = table["time"]
+            elif not np.array_equal(frequency, table["time"]):
+                raise measure.MeasureError(f"{name}: its sweep differs from the first deck's")
+            admittances[label] += [1 / (table[f"re{k}"] + 1j * table[f"im{k}"]) for k in range(len(group))]
+    return frequency, admittances
 
 
 def startup_margins(setup, cases):
@@ -255,20 +377,11 @@ def startup_margins(setup, cases):
     comes from the swing's growth in a transient started there. To save
     run time that is run only where the tank capacitance is largest.
     """
-    tables = {}
-    for label, ib in (("on", None), ("off", 0.0)):
-        name = f"startup_{label}"
-        sim.run(setup.folder / name, name, ac_deck(setup, cases, ib))
-        columns = [f"{part}{k}" for k in range(len(cases)) for part in ("re", "im")]
-        tables[label] = sim.read_wrdata(setup.folder / name / "ac.txt", columns)
-    margins = []
-    for k in range(len(cases)):
-        active, passive = (1 / (tables[label][f"re{k}"] + 1j * tables[label][f"im{k}"])
-                           for label in ("on", "off"))
-        margins.append(measure_vco.startup_margin(tables["on"]["time"], active, passive))
+    frequency, admittances = sweeps(setup, cases)
+    margins = [measure_vco.startup_margin(frequency, active, passive)
+               for active, passive in zip(admittances["on"], admittances["off"])]
     bottom = [k for k, (_, vctrl) in enumerate(cases) if vctrl == min(vctrl for _, vctrl in cases)]
-    passives = [(tables["off"]["time"], 1 / (tables["off"][f"re{k}"] + 1j * tables["off"][f"im{k}"]))
-                for k in bottom]
+    passives = [(frequency, admittances["off"][k]) for k in bottom]
     latched = latched_margins(setup, [cases[k] for k in bottom], passives)
     return margins, dict(zip(bottom, latched))
 
@@ -280,7 +393,7 @@ def control_port(setup, band):
             f"vdd vdd 0 {setup.vdd}\n{body}\n"
             + sim.control("ac dec 20 1e6 4e9", "wrdata port.txt imag(i(vctrl0)) vm(xvco0.vtune)")
             + ".end\n")
-    sim.run(setup.folder / "port", "port", deck)
+    run(setup.folder / "port", "port", deck)
     table = sim.read_wrdata(setup.folder / "port" / "port.txt", ["susceptance", "varactors"])
     frequency = table["time"]
     low = frequency < 3.1e6
@@ -399,8 +512,10 @@ def main():
         print(f"{name} = {value:.4f}")
     if args.plot:
         plot(args.plot, (low, mid, top), points, setup.corner)
+    for name, seconds in SPENT.items():
+        print(f"# cpu {name} {seconds:.1f} s")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")
+    print(f"cpu_s = {time.process_time() + children.ru_utime + children.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Band plan and start-up figures of the VCO from its runs."""
 
+import re
+
 import numpy as np
 
 from tacsyn.measure import MeasureError
@@ -252,3 +254,31 @@ def corner_frequency(frequency, gain):
     i = below[0]
     share = (-10 * np.log10(2) - level[i - 1]) / (level[i] - level[i - 1])
     return float(10 ** (np.log10(frequency[i - 1]) + share * np.log10(frequency[i] / frequency[i - 1])))
+
+
+def operating_point(text, instance):
+    """Voltages of one subcircuit instance's own nodes, from ngspice's `print all` of an operating point.
+
+    Nodes of the devices and subcircuits inside it are left out. A line of
+    the instance that does not read as `name = value`, a value that is not
+    finite, and an instance with no nodes are refused.
+    """
+    prefix = instance.lower() + "."
+    nodes = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.lower().startswith(prefix):
+            continue
+        match = re.fullmatch(r"(\S+)\s*=\s*(\S+)", line)
+        try:
+            value = float(match.group(2)) if match else np.nan
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise MeasureError(f"unread operating point line: {line}")
+        name = match.group(1).lower()[len(prefix):]
+        if "." not in name and "#" not in name:
+            nodes[name] = value
+    if not nodes:
+        raise MeasureError(f"no node of {instance} in the operating point")
+    return nodes

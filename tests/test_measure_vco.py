@@ -1,3 +1,7 @@
+import pathlib
+import sys
+import types
+
 import numpy as np
 import pytest
 
@@ -252,3 +256,66 @@ def test_corner_frequency_refuses_a_flat_or_garbled_sweep():
     broken[3] = np.nan
     with pytest.raises(MeasureError):
         measure_vco.corner_frequency(frequency, broken)
+
+
+PRINTED = """ib0 = 7.8250625329e-01
+xbias0.cml_gate = 1.0130864803e+00
+xbias0.vbn = 7.8874469582e-01
+xbias0.xladder1.rb = 1.7926218303e+00
+m.xbias0.xcore1.msky130_fd_pr__nfet_01v8#body = 9.8918724730e-12
+XBIAS0.VBP = 9.8687866945e-01
+xbias01.vbn = 0.5
+"""
+
+
+def test_operating_point_keeps_the_instance_own_nodes():
+    nodes = measure_vco.operating_point(PRINTED, "xbias0")
+    assert nodes == pytest.approx({"cml_gate": 1.0130864803, "vbn": 0.78874469582, "vbp": 0.98687866945})
+    assert measure_vco.operating_point(PRINTED, "xbias01") == {"vbn": 0.5}
+
+
+def test_operating_point_refuses_garbled_or_missing_values():
+    with pytest.raises(MeasureError):
+        measure_vco.operating_point(PRINTED + "xbias0.kick = nan\n", "xbias0")
+    with pytest.raises(MeasureError):
+        measure_vco.operating_point(PRINTED + "xbias0.kick = 0.0.5\n", "xbias0")
+    with pytest.raises(MeasureError):
+        measure_vco.operating_point(PRINTED + "xbias0.kick 0.05\n", "xbias0")
+    with pytest.raises(MeasureError):
+        measure_vco.operating_point(PRINTED, "xbias3")
+    with pytest.raises(MeasureError):
+        measure_vco.operating_point("", "xbias0")
+
+
+def vco_bench():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+    import vco
+    return vco
+
+
+def test_cores_feed_every_core_and_buffer_from_a_bias_output():
+    vco = vco_bench()
+    body, blocks = vco.cores([(band, 0.9) for band in range(5)], 1.8)
+    assert blocks == ["xbias0", "xbias2", "xbias4"]
+    outputs = {}
+    for line in body.splitlines():
+        ports = line.split()
+        assert not ports[0].startswith("i"), "an ideal current in place of the bias block"
+        if ports[-1] == "tacsyn_bias":
+            for pin, node in zip(("ib_vco", "ib_cml0", "ib_cml1", "ib_cml2", "ib_cml3"), ports[2:7]):
+                assert node not in outputs
+                outputs[node] = (ports[0], pin)
+    assert outputs["ib0"] == ("xbias0", "ib_vco") and outputs["ibuf0"] == ("xbias0", "ib_cml0")
+    assert outputs["ib1"] == ("xbias0", "ib_cml1") and outputs["ibuf1"] == ("xbias0", "ib_cml2")
+    assert outputs["ib4"] == ("xbias4", "ib_vco") and outputs["ibuf4"] == ("xbias4", "ib_cml0")
+    assert all(f"ib{k}" in outputs and f"ibuf{k}" in outputs for k in range(5))
+
+
+def test_bank_plates_start_at_the_inverted_bit():
+    vco = vco_bench()
+    text = vco.nodesets(types.SimpleNamespace(vdd=1.8), [(5, 0.9), (10, 0.9)], [])
+    values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    assert len(values) == 16
+    # band 5 sets bits 0 and 2, which close those switches and pull their plates low
+    assert [float(values[f"v(xvco0.bx{j}_p)"]) for j in range(4)] == [0.0, 1.8, 0.0, 1.8]
+    assert [float(values[f"v(xvco1.bx{j}_n)"]) for j in range(4)] == [1.8, 0.0, 1.8, 0.0]
