@@ -51,9 +51,14 @@ RIPPLE_CYCLES = 2
 # the pump's unit reference takes iunit into four unit cells
 UNITS_PER_REFERENCE = 4
 LEAST_SPACING = 3e-12
-# against 5 ps, 10 ps moved the port's harmonics by under 0.1% and the lock lag
-# by 0.1 ps at tt, and 20 ps took 3% off the fundamental
-MAX_STEP = "10p"
+# The step follows the truncation error at trtol 0.25 (ngspice's default is 7)
+# and runs long between the pulses. Against fixed 2 ps steps the port's
+# harmonics read within 0.2% and the lock lag within 0.1 ps at tt and fast,
+# where fixed 10 ps steps left the lag 0.8 ps out at fast.
+SOLVER = "klu trtol=0.25"
+MAX_STEP = "100p"
+# a run ends just after its measured cycles
+TAIL = 0.1e-9
 
 
 def staircase(setup, name, cases, first=FIRST_LEVEL, level=LEVEL):
@@ -77,7 +82,7 @@ def staircase(setup, name, cases, first=FIRST_LEVEL, level=LEVEL):
     saves = " ".join(f"v(tp{k}) v(tn{k})" for k in range(len(cases)))
     begin = first - READ
     deck = (f"tacsyn vco staircase at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap\nvdd vdd 0 {vdd}\n{body}\n.save {saves}\n"
+            f".options method=trap klu\nvdd vdd 0 {vdd}\n{body}\n.save {saves}\n"
             + sim.control(f"tran {vco_bench.STEP:.4e} {stop:.4e} {begin:.4e} {vco_bench.STEP:.4e}",
                           f"wrdata waves.txt {names}")
             + ".end\n")
@@ -157,7 +162,7 @@ def lock_deck(setup, band, vctrl, trim, lag, cycles, tune):
     vdd = setup.vdd
     trim_pins = " ".join(pump_bench.level(trim >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
-    stop = START + (HOLD_CYCLES + cycles) * PERIOD
+    stop = START + (HOLD_CYCLES + cycles) * PERIOD - PERIOD / 2 + TAIL
     body = f"""vdd vdd 0 {vdd}
 vhold_level level 0 {vctrl:.4f}
 {pump_bench.clock_drive("ref", vdd, START)}{pump_bench.clock_drive("fb", vdd, f"{START + lag:.6e}")}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
@@ -175,8 +180,9 @@ xvmon vctrl 0 vctrl_mon vdd 0 tacsyn_vmon
 cwire_vctrl_mon vctrl_mon 0 20f
 {port_load(band)}"""
     probes = f"v(ref) v(fb) i(vsense) v(vctrl) v(xvco.{tune})"
-    return (setup.header + setup.cells + body + ".options method=trap\n"
-            + sim.control(f"tran 1p {stop} 0 {MAX_STEP}", f"wrdata lock.txt {probes}") + ".end\n")
+    return (setup.header + setup.cells + body + f".options method=trap {SOLVER}\n"
+            + sim.control(f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata lock.txt {probes}")
+            + ".end\n")
 
 
 def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune):
@@ -244,6 +250,7 @@ def main():
     spurs = [measure_spur.fm_spur_dbc(worst["gain"], amplitude, n, F_REF)
              for n, amplitude in zip(HARMONICS, ripple)]
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"spur_dbc": spurs[0]}
     figures.update({f"spur_{n}_dbc": spur for n, spur in zip(HARMONICS[1:], spurs[1:])})
     figures.update({f"ripple_{n}_uv": a * 1e6 for n, a in zip(HARMONICS, ripple)})
@@ -259,7 +266,7 @@ def main():
         "lock_run_lag_ps": step * 1e12,
         "lock_run_charge_fc": locked["charge"] * 1e15,
         "lock_run_ripple_1_uv": abs(locked["port"][0]) * 1e6,
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time(),
+        "cpu_s": children.ru_utime + children.ru_stime + time.process_time(),
         "wall_s": time.time() - started,
     })
     figures["candidates"] = len(worst["candidates"])

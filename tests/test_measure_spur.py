@@ -37,6 +37,31 @@ def test_harmonic_amplitude_of_a_narrow_pulse_train():
         expected, rel=1e-4)
 
 
+def triangles(height, width, cycles, spacing):
+    """Triangle pulses of the given base half-width every period, sampled at their corners.
+
+    Between pulses the samples lie spacing apart, as a step that follows
+    the truncation error leaves them.
+    """
+    times = [np.arange(0, cycles * PERIOD, spacing)]
+    for k in range(cycles):
+        centre = (k + 0.5) * PERIOD
+        times.append([centre - width, centre, centre + width])
+    t = np.unique(np.concatenate(times))
+    phase = (t % PERIOD) - PERIOD / 2
+    return t, height * np.clip(1 - np.abs(phase) / width, 0, None)
+
+
+def test_harmonics_of_triangle_pulses_on_uneven_steps():
+    # a triangle of height A and half-width w gives 2 A w / T sinc^2(n w / T)
+    width = 150e-12
+    t, v = triangles(1e-3, width, 5, 100e-12)
+    orders = (1, 2, 3, 4)
+    expected = [2 * 1e-3 * width / PERIOD * np.sinc(n * width / PERIOD) ** 2 for n in orders]
+    found = np.abs(measure_spur.harmonics(t, v, 0.0, PERIOD, 4, orders))
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
 def test_harmonic_amplitude_refuses_bad_windows():
     t, v = ripple({1: 1e-3})
     with pytest.raises(MeasureError):
