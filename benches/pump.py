@@ -1,7 +1,9 @@
 import argparse
 import pathlib
 import re
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -24,7 +26,14 @@ ENABLE = 1e-9
 HOLD_CYCLES = 1
 SETTLE_CYCLES = 1
 CYCLES = 1
-MAX_STEP = "5p"
+# The step follows the truncation error at trtol 0.01 (ngspice's default is 7)
+# and runs long between the pulses. Against fixed 1 ps steps the static phase
+# error reads within 0.03 ps at tt and fast, where fixed 5 ps steps were up to
+# 0.22 ps out.
+SOLVER = "klu trtol=0.01"
+MAX_STEP = "100p"
+# a lock run ends just after its measured cycle
+TAIL = 0.1e-9
 DRIVE_LOAD = "5f"
 DRIVE_NETS = ("up", "upb", "dn", "dnb")
 
@@ -62,25 +71,25 @@ def static_pump(name, trim, up, dn, force_up, force_dn):
             + filter_bench.unit_current(name))
 
 
-def static_deck(setup, sweep):
-    states = STATES if sweep else STATES[:2]
+def static_deck(setup, states, sweep):
+    """Operating point of each state at vmid, or a sweep of up and dn across the window."""
     top = setup.vdd - WINDOW_TOP_MARGIN
     step = (top - WINDOW_LOW) / SWEEP_POINTS
     body = f"vdd vdd 0 {setup.vdd}\nvsweep sweep 0 {setup.vdd / 2}\n"
     body += "".join(static_pump(*state) for state in states)
-    # vsense carries current from the sweep node into out, so a pump that sources reads negative
-    lets = [f"let cur_{name} = -i(vsense_{name})" for name, *_ in states]
-    steps = ["op", *lets, "print " + " ".join(f"cur_{name}" for name, *_ in states)]
     if sweep:
-        steps += [f"dc vsweep {WINDOW_LOW} {top + step / 2} {step}",
-                  "wrdata window.txt -i(vsense_up) i(vsense_dn)"]
-    return setup.header + setup.cells + body + sim.control(*steps) + ".end\n", states
+        steps = [f"dc vsweep {WINDOW_LOW} {top + step / 2} {step}",
+                 "wrdata window.txt -i(vsense_up) i(vsense_dn)"]
+    else:
+        # vsense carries current from the sweep node into out, so a pump that sources reads negative
+        lets = [f"let cur_{name} = -i(vsense_{name})" for name, *_ in states]
+        steps = ["op", *lets, "print " + " ".join(f"cur_{name}" for name, *_ in states)]
+    return setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
 
 
 def static(setup, sweep=True):
-    deck, states = static_deck(setup, sweep)
-    log = sim.run(setup.folder, "static", deck)
-    found = sim.measures(log)
+    states = STATES if sweep else STATES[:2]
+    found = sim.measures(sim.run(setup.folder, "static", static_deck(setup, states, False)))
     missing = [name for name, *_ in states if f"cur_{name}" not in found]
     if missing:
         raise measure.MeasureError(f"operating point lacks {missing}")
@@ -91,6 +100,9 @@ def static(setup, sweep=True):
     if not sweep:
         return at_mid, None
 
+    # the sweep holds up and dn alone, because every point needs gmin stepping
+    # and the other six states took it from 6 s to 53 s of one core
+    sim.run(setup.folder, "window", static_deck(setup, STATES[:2], True))
     table = sim.read_wrdata(setup.folder / "window.txt", ["up", "dn"])
     if table["time"].size != SWEEP_POINTS + 1:
         raise measure.MeasureError(f"window sweep has {table['time'].size} points")
@@ -112,7 +124,7 @@ def lock_deck(setup, vctrl, load_net=None):
     vdd = setup.vdd
     trim_pins = " ".join(level(TRIM >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
-    stop = START + (HOLD_CYCLES + SETTLE_CYCLES + CYCLES) * PERIOD
+    stop = START + (HOLD_CYCLES + SETTLE_CYCLES + CYCLES) * PERIOD - PERIOD / 2 + TAIL
     body = f"""vdd vdd 0 {vdd}
 vdd_pump vdd_pump 0 {vdd}
 vhold_level level 0 {vctrl}
@@ -127,8 +139,9 @@ cvco vctrl 0 0.2p $ varactor port of the vco
     if load_net:
         body += f"cextra {load_net} 0 {DRIVE_LOAD}\n"
     probes = "v(ref) v(fb) i(vsense) i(vdd_pump)"
-    return (setup.header + setup.cells + body + ".options method=trap\n"
-            + sim.control(f"tran 1p {stop} 0 {MAX_STEP}", f"wrdata lock.txt {probes}") + ".end\n")
+    return (setup.header + setup.cells + body + f".options method=trap {SOLVER}\n"
+            + sim.control(f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata lock.txt {probes}")
+            + ".end\n")
 
 
 def lock(setup, name, vctrl, load_net=None):
@@ -198,6 +211,8 @@ def main():
             figures[f"spe_{net}_load_ps"] = loaded[net] * 1e12
         figures["drive_load_spe_ps"] = measure_pump.largest_shift(errors["mid"], loaded) * 1e12
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime + time.process_time()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -67,6 +67,18 @@ def test_charge_per_cycle_of_a_known_current():
     assert measure_pump.charge_per_cycle(t, -current, 0.5e-9, 8e-9, 4) == pytest.approx(-charge)
 
 
+def test_charge_per_cycle_on_uneven_steps():
+    # a 300 uA triangle of 100 ps half-width carries 30 fC, sampled at its
+    # corners and 100 ps apart elsewhere
+    period, width = 8e-9, 100e-12
+    corners = [(k + 0.5) * period + d for k in range(3) for d in (-width, 0.0, width)]
+    t = np.unique(np.concatenate([np.arange(0, 3 * period, 100e-12), corners]))
+    phase = (t % period) - period / 2
+    current = 300e-6 * np.clip(1 - np.abs(phase) / width, 0, None) - 20e-9
+    charge = measure_pump.charge_per_cycle(t, current, 0.0, period, 2)
+    assert charge == pytest.approx(30e-15 - 20e-9 * period, rel=1e-9)
+
+
 def test_charge_per_cycle_refuses_a_short_wave():
     t, up = pulse_train(1e-9, 100e-12)
     with pytest.raises(MeasureError):
