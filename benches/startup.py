@@ -5,6 +5,7 @@ import argparse
 import pathlib
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -27,10 +28,12 @@ STEP = 1 / (50 * F_MAX)
 RAMP = 20e-9
 ENABLE = 30e-9
 EDGE = 100e-12
-# The run ends 0.5 us after en to stay under 12 minutes of one core. vmid is
-# judged up to 0.5 us and fb up to 0.37 us, since 16 counted cycles must
-# follow; a later start fails the bench although it might fit in 0.8 us.
-AFTER_ENABLE = 0.5e-6
+# The run ends 0.4 us after en, which takes a corner to about 5 minutes of
+# one core. vmid is judged up to 0.4 us and fb up to 0.27 us, since 16
+# counted cycles must follow, so a later start fails the bench although it
+# might fit in 0.8 us. At cold vmid enters its band 0.17 us after en and
+# peaks 0.7% high 80 ns later, which the run must still see.
+AFTER_ENABLE = 0.4e-6
 STOP = ENABLE + AFTER_ENABLE
 VMID_TOLERANCE = 0.01
 WAVES = ["fb", "tank", "vmid"]
@@ -50,7 +53,7 @@ def deck(setup):
 {setup.header}
 {setup.cells}
 {setup.composite("tacsyn_divider", "tacsyn_top")}
-.options method=trap
+.options method=trap klu
 vsupply supply 0 pwl(0 0 {RAMP:.4e} {vdd})
 ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {vdd})
 vpfd_en pfd_en 0 0
@@ -131,7 +134,7 @@ def main():
         "vmid_v": vmid,
         "vmid_at_enable_v": float(np.interp(enable, t, waves["vmid"])),
         "tank_ghz": frequency / 1e9,
-        "cpu_s": children.ru_utime + children.ru_stime,
+        "cpu_s": children.ru_utime + children.ru_stime + time.process_time(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
