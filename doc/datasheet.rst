@@ -247,10 +247,13 @@ margin. en rises 10 ns later. fb counts correctly from the first of 16
 feedback cycles that each hold 32 tank cycles, counted from the tank's
 differential zero crossings with the phase interpolated between them. vmid
 has settled when it last enters 1% of the bias block's own operating point.
-The run ends 0.5 µs after en with steps of 5 ps, at least 50 points a tank
-cycle. It therefore judges vmid up to 0.5 µs and fb up to 0.37 µs, because
+The run ends 0.4 µs after en with steps of 5 ps, at least 50 points a tank
+cycle. It therefore judges vmid up to 0.4 µs and fb up to 0.27 µs, because
 16 counted cycles must follow, and a later start fails the bench even where
-it would fit the 0.8 µs enable step.
+it would fit the 0.8 µs enable step. The figures below are from standalone
+runs of the bench with the VCO buffer and CML ÷2 extracted and the other
+blocks schematic. fb and vmid equal those of the README's CI run, which
+ended 0.5 µs after en.
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +264,15 @@ it would fit the 0.8 µs enable step.
      - cold
      - fast
    * - en to 16 correct fb cycles (µs), at most 0.8
-     - 0.035
-     - 0.047
-     - 0.042
-     - 0.029
+     - 0.051
+     - 0.064
+     - 0.057
+     - 0.040
    * - en to vmid within 1% (µs), at most 0.8
-     - 0.223
-     - 0.282
-     - 0.165
-     - 0.174
+     - 0.212
+     - 0.254
+     - 0.170
+     - 0.170
    * - vmid operating point (V)
      - 0.9009
      - 0.8558
@@ -281,15 +284,15 @@ it would fit the 0.8 µs enable step.
      - 0.295
      - 0.441
    * - band 15 at vmid (GHz)
-     - 3.600
-     - 3.441
-     - 3.457
-     - 3.764
+     - 3.598
+     - 3.445
+     - 3.453
+     - 3.738
    * - CPU of one core (s)
-     - 491
-     - 458
-     - 501
-     - 534
+     - 299
+     - 345
+     - 274
+     - 394
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked

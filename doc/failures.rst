@@ -423,6 +423,22 @@ Mismatch of multiplied devices
    because it scales by 1/sqrt(l·w·mult), and a 20-seed run read 9.6%
    worst. Every multiplied pump device also carries mult= equal to m.
 
+Lock runs on a fixed step
+   At a fixed 5 ps step the static phase error at vmid read -15.86 ps at
+   fast, mismatch sample 1, against -15.65 ps at a fixed 1 ps step, because
+   the balance of the UP and DN pulse charges follows the step at the pulse
+   edges. The lock runs now take their step from the truncation error with
+   trtol 0.01 and at most 100 ps between the pulses, which reads -15.67 ps,
+   and end with their measured cycle. A mismatch sample takes 16 to 20 s of
+   one core where it took about 33 s (standalone runs, schematic).
+
+Window sweep of every pump state
+   Every point of the window sweep needs gmin stepping, and the deck swept
+   all eight pump states although only up and dn are read across the
+   window. The run without mismatch spent 54 s of its 119 s there at tt. The
+   sweep now holds up and dn alone (6 s), and the other states are read at
+   the operating point.
+
 Loop
 ----
 
@@ -738,3 +754,12 @@ Cross-check against the transistor loop
    ref by 58 to 80 ps over its ten cycles and vctrl falls by 29 mV, so each
    cycle carries a DN pulse of about 17 fC. Its figure is the acquisition's
    ripple, not the spur in lock.
+
+Lock lag on a fixed step
+   At a fixed 10 ps step the lag of zero net charge read 13.52 ps at fast,
+   mismatch sample 1, against 12.69 ps at a fixed 2 ps step. The
+   interpolation to zero charge kept the fundamental at the varactor port
+   within 0.4% (122.6 against 122.2 µV). The lock runs now take their step
+   from the truncation error with trtol 0.25, which reads 12.68 ps and
+   122.2 µV, and end after their measured cycles. The two runs take 10 to
+   12 s of one core where they took 20 to 22 s (standalone runs, schematic).
