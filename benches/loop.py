@@ -2,6 +2,8 @@
 """Whole loop on transistors: preset codes and control voltage, a phase error, and its settling."""
 
 import argparse
+import concurrent.futures
+import copy
 import os
 import pathlib
 import resource
@@ -14,7 +16,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from tacsyn import cosim, measure, measure_model, measure_spur, measure_vco, model, sim  # noqa: E402
+from tacsyn import (cosim, measure, measure_model, measure_noise, measure_spur,  # noqa: E402
+                    measure_vco, model, sim)
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
@@ -39,6 +42,12 @@ MODEL_CYCLES = 400
 RIPPLE_CORNER = 1e9
 PREP_TIME = 40e-9
 RELEASE_AHEAD = 1e-9
+# The varactor gates rectify the starting tank's swing, and their bias taps
+# recover over about 100 ns, so the top's oscillator drifted by -1 MHz over
+# 140 ns after its kick (free run at tt, schematic). The step run's detector
+# waits for that, and the frequency is read over the windows before enable.
+STEP_ENABLE = 150e-9
+DRIFT_WINDOW = 8e-9
 # the held oscillator at tt moved 2.8 MHz from 5 to 15 ns after its kick and
 # 0.1 MHz from 15 to 25 ns
 FREE_START = 12e-9
@@ -49,6 +58,20 @@ OPTRAN = "optran 1 1 1 10p 2n 0"
 WAVES = ["ref", "fb", "vctrl", "supply", "clk_out", "tank", "up", "dn"]
 # the specification holds deterministic jitter at the typical corner only
 JITTER_CORNERS = {"tt"}
+
+# settling run: the model's settling time stretched by these, for a slower
+# transistor loop, then the cycles its settled value is taken over; the
+# frequency step's period errors carry the pump's cycle ripple, so they run longer
+SETTLING_MARGINS = (1.5, 2.0)
+SETTLING_START = 16e-9
+# at 20 ps the trapezoidal run stopped on a reference edge at slow; gear at
+# 20 ps read up to 3.4 ps off trapezoidal at 10 ps
+SETTLING_STEP = 10e-12
+F_REF_MOVED = 125.5e6
+MOVE = 1 / F_REF - 1 / F_REF_MOVED
+# the top's feedback driver gives fb 30 ps edges
+FB_EDGE = 30e-12
+REPLACED = ("xcoil", "xvco", "xdivider", "cwire_tank_p", "cwire_tank_n")
 
 
 def kit_cell(name):
@@ -64,6 +87,15 @@ def bits(value, width, prefix, vdd):
     return "".join(f"v{prefix}{k} {prefix}{k} 0 {vdd if value >> k & 1 else 0}\n"
                    for k in range(width))
 
+
+# tank to fb, each stage's output in path order, for the divider's delay
+DIVIDER_CHAIN = [("xtop.tank_p", "xtop.tank_n"), ("xtop.xdivider.buf_p", "xtop.xdivider.buf_n"),
+                 ("xtop.xdivider.half_p", "xtop.xdivider.half_n")]
+DIVIDER_CHAIN += [(f"xtop.xdivider.{node}",) for node in
+                  ("half", "quarter", "eighth", "sixteenth", "fb_raw", "fb_mid")]
+DIVIDER_CHAIN.append(("fb",))
+# a stage's output follows its input by less than this
+CHAIN_REACH = 0.5e-9
 
 LATCHES = ["xtop.xdivider.xcml.m_p", "xtop.xdivider.xcml.m_n", "xtop.xdivider.xcml.out_p",
            "xtop.xdivider.xcml.out_n", "xtop.xdivider.fb_mid", "fb"]
@@ -83,8 +115,46 @@ def latch_states(vdd):
     return ".ic " + " ".join(f"v({node})={value:.3f}" for node, value in zip(LATCHES, values))
 
 
+def bench(setup, band, vctrl, stop, enable, reference, trim):
+    """Supply, codes, controls, reference, holds and output load around the top.
+
+    The detector is off until enable. The bench holds vctrl and the C1
+    node at the preset until just before enable, so the varactor's charge
+    as the tank starts does not move them.
+    """
+    vdd = setup.vdd
+    release = stop + 1e-9 if enable is None else enable - RELEASE_AHEAD
+    fixture = (f"vpreset preset 0 {vctrl:.4f}\n"
+               f"vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)\n"
+               "shold_vctrl xtop.vctrl preset release 0 preset_hold\n"
+               "shold_c1 xtop.xfilter.zero preset release 0 preset_hold\n"
+               ".model preset_hold sw vt=0.5 vh=0 ron=1 roff=1e12\n")
+    if enable is None:
+        pfd_en = "vpfd_en pfd_en 0 0\n"
+    else:
+        pfd_en = f"vpfd_en pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd})\n"
+    return f"""{kit_cell("sky130_fd_sc_hd__clkbuf_8")}
+vdd vdd 0 {vdd}
+vsupply vdd supply 0
+ven en 0 {vdd}
+vhold_ctrl hold_ctrl 0 0
+vhold_c1 hold_c1 0 0
+vforce_up force_up 0 0
+vforce_dn force_dn 0 0
+{bits(band, 4, "band", vdd)}{bits(trim, 6, "trim", vdd)}{pfd_en}{fixture}{reference}rsource ref_src ref_in 50
+xtop ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic mon_en vctrl_mon supply 0 tacsyn_top
+vmon_en mon_en 0 0
+
+* output load: clock buffer and its wire
+xload clk_out 0 0 supply supply clk_buf sky130_fd_sc_hd__clkbuf_8
+cload clk_buf 0 50f
+cfb_load fb 0 2f
+"""
+
+
 def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, guess=None,
-         step=STEP, shunt=None, optran=None, trim=FREE_TRIM):
+         step=STEP, shunt=None, optran=None, trim=FREE_TRIM, chain=False):
     """The top with its bench around it; the detector is off until enable."""
     vdd = setup.vdd
     if behavioural:
@@ -103,53 +173,27 @@ def deck(setup, behavioural, band, vctrl, stop, enable=None, ref_delay=None, gue
         half = 0.5 / F_REF
         reference = (f"vref ref_src 0 pulse(0 {vdd} {ref_delay - 25e-12:.6e} 50p 50p "
                      f"{half - 50e-12:.6e} {1 / F_REF:.6e})\n")
-    # the bench holds vctrl and the C1 node at the preset until just before
-    # enable, so the varactor's charge as the tank starts does not move them
-    release = stop + 1e-9 if enable is None else enable - RELEASE_AHEAD
-    fixture = (f"vpreset preset 0 {vctrl:.4f}\n"
-               f"vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)\n"
-               "shold_vctrl xtop.vctrl preset release 0 preset_hold\n"
-               "shold_c1 xtop.xfilter.zero preset release 0 preset_hold\n"
-               ".model preset_hold sw vt=0.5 vh=0 ron=1 roff=1e12\n")
-    if enable is None:
-        pfd_en = "vpfd_en pfd_en 0 0\n"
-    else:
-        pfd_en = f"vpfd_en pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd})\n"
+    probes = " ".join(f"v({node})" for stage in DIVIDER_CHAIN for node in stage) if chain else ""
     return f"""tacsyn loop at {setup.corner}
 {setup.header}
 {cells}
 {composites}
-{kit_cell("sky130_fd_sc_hd__clkbuf_8")}
+{bench(setup, band, vctrl, stop, enable, reference, trim)}
 .options method=trap{"" if shunt is None else f" rshunt={shunt:.0e}"}
-vdd vdd 0 {vdd}
-vsupply vdd supply 0
-ven en 0 {vdd}
-vhold_ctrl hold_ctrl 0 0
-vhold_c1 hold_c1 0 0
-vforce_up force_up 0 0
-vforce_dn force_dn 0 0
-{bits(band, 4, "band", vdd)}{bits(trim, 6, "trim", vdd)}{pfd_en}{fixture}{reference}rsource ref_src ref_in 50
-xtop ref_in en pfd_en hold_ctrl hold_c1 force_up force_dn band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 trim4 trim5 clk_out fb clk_logic mon_en vctrl_mon supply 0 tacsyn_top
-vmon_en mon_en 0 0
-
-* output load: clock buffer and its wire
-xload clk_out 0 0 supply supply clk_buf sky130_fd_sc_hd__clkbuf_8
-cload clk_buf 0 50f
-cfb_load fb 0 2f
-
 .ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}{kick}
 {latches}
 {nodeset}
 {sim.control(optran or OPTRAN, f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
              "wrdata waves.txt v(ref_in) v(fb) v(xtop.vctrl) i(vsupply) v(clk_out) "
-             "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)", "op", "print all > op.txt")}
+             "v(xtop.tank_p)-v(xtop.tank_n) v(xtop.up) v(xtop.dn)",
+             *([f"wrdata chain.txt {probes}"] if probes else []), "op", "print all > op.txt")}
 .end
 """
 
 
 def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
-    """One run of the top; timing holds enable, ref_delay, step and trim.
+    """One run of the top and, with chain set, the divider chain's waves; timing holds
+    enable, ref_delay, step, trim and chain.
 
     The operating point is tried with each way of ATTEMPTS in turn, from
     the one that last solved at this corner.
@@ -171,11 +215,15 @@ def simulate(setup, behavioural, name, band, vctrl, stop, **timing):
                                   f"stepping in any of {len(ATTEMPTS)} attempts")
     waves = sim.read_wrdata(setup.folder / "waves.txt", WAVES)
     (setup.folder / "waves.txt").rename(setup.folder / f"{name}.txt")
+    chain = None
+    if timing.get("chain"):
+        chain = sim.read_wrdata(setup.folder / "chain.txt",
+                                [node for stage in DIVIDER_CHAIN for node in stage])
     # the separate op runs without the latches' initial states, and its
     # solution seeds later runs only where it converged without a transient
     if setup.folder not in setup_guess and "Transient op started" not in after:
         setup_guess[setup.folder] = operating_point(setup.folder / "op.txt")
-    return waves
+    return waves, chain
 
 
 # A guess from the first solved band, then a shunt to ground on every node,
@@ -253,8 +301,8 @@ def find_preset(setup, behavioural):
 
 def free_run(setup, behavioural, band, vctrl, trim=FREE_TRIM):
     """The top's oscillator frequency, detector off, at a band and control voltage."""
-    waves = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, FREE_STOP,
-                     trim=trim)
+    waves, _ = simulate(setup, behavioural, f"free_b{band}_{vctrl:.3f}", band, vctrl, FREE_STOP,
+                        trim=trim)
     return oscillator(waves, FREE_START)
 
 
@@ -299,42 +347,164 @@ def calibrated_trim(setup, band):
     return delta, cosim.expected_trim(delta)
 
 
-def relative_error(predicted, measured):
-    """|predicted - measured| / measured in percent; none at all when both are zero."""
-    if predicted == measured:
-        return 0.0
-    if measured == 0:
-        raise measure.MeasureError("the transistor figure is zero and the model's is not")
-    return abs(predicted - measured) / abs(measured) * 100
+def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, trim,
+             enable_after=PREP_TIME, gain=None, alongside=None):
+    """A free run up to enable_after for the feedback edges, then the loop closed on a
+    reference that leads the next feedback edge by phase_error, for cycles reference cycles.
 
-
-def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, trim):
-    """A free run for the feedback edges, then the loop closed on a reference
-    that leads the next feedback edge by phase_error, for cycles reference cycles.
-
-    Returns the waves, the reference edges after enable, their phase errors
-    and the enable time.
+    With gain given, the control voltage is first moved by the free run's
+    frequency error over its last DRIFT_WINDOW, so the closed run starts at
+    the target frequency, and the feedback edges are carried on with that
+    move. The run's own first error is measured, not assumed. alongside,
+    given the free run's divider chain, runs in a second ngspice beside the
+    closed run. Returns the waves, the reference edges after enable, their
+    phase errors, the enable time, the control voltage and what alongside
+    returned.
     """
-    prep = simulate(setup, behavioural, f"{name}_prep", band, vctrl, PREP_TIME, trim=trim)
-    fb_edges = measure.crossings(prep["time"], prep["fb"], setup.vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > PREP_TIME / 2]
+    prep, chain = simulate(setup, behavioural, f"{name}_prep", band, vctrl, enable_after,
+                           trim=trim, chain="divider" not in behavioural)
+    t = prep["time"]
+    fb_edges = measure.crossings(t, prep["fb"], setup.vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > enable_after - DRIFT_WINDOW * 2]
     if fb_edges.size < 2:
         raise measure.MeasureError("feedback clock is not running in the free run")
     period = float(np.mean(np.diff(fb_edges)))
-    first_edge = fb_edges[-1] + period
+    last = fb_edges[-1]
+    if gain is not None:
+        late = t >= enable_after - DRIFT_WINDOW
+        offset = F_OUT - measure.frequency(t[late], prep["tank"][late], 0.0)
+        vctrl += offset / gain
+        # the moved oscillator runs ahead by offset/F_OUT of each second since the start
+        last -= last * offset / F_OUT
+        period /= 1 + offset / F_OUT
+    first_edge = last + period * 2
     enable = first_edge - 2e-9
     ref_delay = first_edge - phase_error
     stop = ref_delay + (cycles + 0.5) / F_REF
 
-    waves = simulate(setup, behavioural, name, band, vctrl, stop,
-                     enable=enable, ref_delay=ref_delay, step=step, trim=trim)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        beside = pool.submit(alongside, chain, vctrl) if alongside else None
+        waves, _ = simulate(setup, behavioural, name, band, vctrl, stop,
+                            enable=enable, ref_delay=ref_delay, step=step, trim=trim)
+        other = beside.result() if beside else None
     half = setup.vdd / 2
     ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
     fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
     ref = ref[ref > enable]
     if ref.size < cycles:
         raise measure.MeasureError(f"only {ref.size} reference edges after enable")
-    return waves, ref, measure.phase_errors(ref, fb), enable
+    return waves, ref, measure.phase_errors(ref, fb), enable, vctrl, other
+
+
+def free_drift(waves, enable):
+    """The top's frequency over the window before enable, and its move from the window before."""
+    t = waves["time"]
+    late, early = ((t >= enable - k * DRIFT_WINDOW) & (t < enable - (k - 1) * DRIFT_WINDOW)
+                   for k in (1, 2))
+    now, before = (measure.frequency(t[keep], waves["tank"][keep], 0.0) for keep in (late, early))
+    return now, now - before
+
+
+def divider_delay(chain):
+    """Tank rising crossing to the feedback edge it starts, through every divider stage."""
+    t = chain["time"]
+    signals = [chain[stage[0]] - chain[stage[1]] if len(stage) == 2 else chain[stage[0]]
+               for stage in DIVIDER_CHAIN]
+    times = measure_noise.edge_chain(t, signals, [len(stage) == 2 for stage in DIVIDER_CHAIN],
+                                     "rise", CHAIN_REACH)
+    tank = measure.crossings(t, signals[0], 0.0, "rise")
+    tank = tank[tank <= times[0]]
+    if tank.size == 0:
+        raise measure.MeasureError("no rising tank crossing before the divider's first stage")
+    return float(times[-1] - tank[-1])
+
+
+def settling_top(setup, fit):
+    """The top with its coil, oscillator and divider replaced by the fitted stand-in."""
+    parameters = " ".join(f"{name}={value:.6g}" for name, value in fit.items())
+    lines, found = [], set()
+    for line in setup.composite("tacsyn_top").splitlines():
+        name = line.split()[0].lower() if line.split() else ""
+        if name in REPLACED:
+            found.add(name)
+            if name == "xvco":
+                lines.append("xvcodiv vctrl ib_vco ib_buf ib_div ib_c2c ib_out clk_out fb clk_logic "
+                             f"vdd vss tacsyn_vcodiv {parameters}")
+            continue
+        lines.append(line)
+    if found != set(REPLACED):
+        raise sim.SimulationError(f"the top has no {sorted(set(REPLACED) - found)} to replace")
+    return "\n".join(lines) + "\n"
+
+
+def reference_pwl(edges, vdd):
+    """A reference whose rising edges cross vdd/2 at edges, high for half of each period."""
+    points = ["0 0"]
+    for rise, fall in zip(edges[:-1], edges[:-1] + np.diff(edges) / 2):
+        for time, level in ((rise - 25e-12, 0), (rise + 25e-12, vdd),
+                            (fall - 25e-12, vdd), (fall + 25e-12, 0)):
+            points.append(f"{time:.9e} {level}")
+    lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return "vref ref_src 0 pwl(" + "\n+ ".join(lines) + ")\n"
+
+
+def settling_deck(setup, fit, band, vctrl, trim, edges, enable):
+    """The settling run: detector, pump, filter, bias and monitor on transistors, the
+    oscillator and divider fitted, on a reference with the given rising edges."""
+    stop = edges[-1] - 0.5 / F_REF
+    return f"""tacsyn settling run at {setup.corner}
+{setup.header}
+{setup.cells}
+{sim.cell_text("tacsyn_vcodiv", True)}
+{settling_top(setup, fit)}
+{bench(setup, band, vctrl, stop, enable, reference_pwl(edges, setup.vdd), trim)}
+.options method=trap
+.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}
+{sim.control(OPTRAN, f"tran {SETTLING_STEP:.3e} {stop:.6e} 0 {SETTLING_STEP:.3e}",
+             "wrdata settling.txt v(ref_in) v(fb) v(xtop.vctrl)")}
+.end
+"""
+
+
+def settling_run(setup, fit, band, vctrl, trim, sampled):
+    """The phase step, then the reference's move, on the fitted oscillator, and the model beside it.
+
+    Both responses go through the same functions over the same cycles,
+    each about its own settled value. Returns the figures and the
+    responses for the plot.
+    """
+    phase_cycles, frequency_cycles = model.settling_cycles(
+        sampled, PRESET_ERROR, MOVE, SETTLING_MARGINS, LAST_CYCLES, MODEL_CYCLES)
+    ratio_period = fit["ratio"] / fit["fpreset"]
+    first_edge = fit["delay"] + ratio_period * np.ceil((SETTLING_START - fit["delay"]) / ratio_period)
+    periods = np.r_[np.full(phase_cycles, 1 / F_REF), np.full(frequency_cycles + 1, 1 / F_REF_MOVED)]
+    edges = first_edge - PRESET_ERROR + np.r_[0.0, np.cumsum(periods)]
+    enable = first_edge - 2e-9
+
+    run = copy.copy(setup)
+    run.folder = setup.folder / "settling"
+    sim.run(run.folder, "settling", settling_deck(run, fit, band, vctrl, trim, edges, enable))
+    waves = sim.read_wrdata(run.folder / "settling.txt", ["ref", "fb", "vctrl"])
+    half = setup.vdd / 2
+    ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
+    ref = ref[ref > enable]
+    count = phase_cycles + frequency_cycles + 1
+    if ref.size != count:
+        raise measure.MeasureError(f"{ref.size} reference edges in the settling run, expected {count}")
+    errors = measure.phase_errors(ref, measure.crossings(waves["time"], waves["fb"], half, "rise"))
+
+    lateness = errors[0] + np.maximum(np.arange(count) - phase_cycles, 0) * MOVE
+    responses = dict(run=errors, model=model.error_response(sampled, lateness))
+    figures = {kind: measure_model.settling_figures(ref, response, phase_cycles, MOVE, LAST_CYCLES)
+               for kind, response in responses.items()}
+    return figures, ref, responses, phase_cycles
+
+
+def trace_difference(sampled, errors, settled):
+    """Largest difference of the transistor run's errors from the model's over the same
+    cycles, the model started from the same first error about the settled error."""
+    predicted = settled + model.error_response(sampled, np.full(errors.size, errors[0] - settled))
+    return float(np.max(np.abs(errors - predicted))), predicted
 
 
 def main():
@@ -343,6 +513,7 @@ def main():
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks run as behavioural stand-ins")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--settling-plot", help="write the settling run's responses to this PNG")
     args = parser.parse_args()
     behavioural = {name for name in args.behavioural.split(",") if name}
     if behavioural - STAND_INS:
@@ -361,12 +532,35 @@ def main():
 
     band, vctrl, gain, delta, trim = find_preset(setup, behavioural)
 
-    waves, ref, errors, enable = step_run(setup, behavioural, "loop", band, vctrl,
-                                          PRESET_ERROR, SETTLE_CYCLES, STEP, trim)
+    # the model at this corner's blocks, at the preset
+    network = model_bench.vctrl_network(setup, band, vctrl)
+    sampled = model_bench.sampled_loop(setup, network, band, vctrl, trim, F_REF)
+
+    # Settling run: the oscillator and divider fitted at the preset, where the
+    # step run moves the oscillator to the target, the rest on transistors.
+    port = network["port"]
+    fit = dict(fpreset=F_OUT, vpreset=vctrl, kvco=sampled.kvco,
+               ratio=RATIO, delay=0.0, cdirect=network["c2"] - network["c2_filter"] - port["other"],
+               rport=max(port["r_port"], 1.0), cport=max(network["c_port"], 1e-18),
+               lag=max(port["lag"], 1e-15), edge=FB_EDGE)
+
+    def settle(chain, moved):
+        fit.update(vpreset=moved, delay=divider_delay(chain))
+        return settling_run(setup, fit, band, moved, trim, sampled)
+
+    # the fit needs the transistor divider's delay, so stand-ins leave the settling run out
+    waves, ref, errors, enable, vctrl, settled_run = step_run(
+        setup, behavioural, "loop", band, vctrl, PRESET_ERROR, SETTLE_CYCLES, STEP, trim,
+        STEP_ENABLE, sampled.kvco, None if behavioural else settle)
+    if settled_run is None:
+        parser.exit(message=f"# stand-ins for {sorted(behavioural)}: no settling run, so no model "
+                    f"rows; transistor run error {np.max(np.abs(errors[-LAST_CYCLES:])) * 1e12:.2f} ps\n")
+    settled, settling_ref, responses, split = settled_run
     t = waves["time"]
     half = setup.vdd / 2
     last = ref[-LAST_CYCLES - 1:]
     window = (last[0], last[-1])
+    free_frequency, drift = free_drift(waves, enable)
 
     error_ps = abs(measure.worst_abs(errors[-LAST_CYCLES:])) * 1e12
     power_mw = measure.mean_power(t, waves["supply"], setup.vdd, *window) * 1e3
@@ -384,35 +578,44 @@ def main():
                                      ripple_stop) * 1e3
     final_error = measure_model.final_error(errors, LAST_CYCLES)
     final_vctrl = float(np.mean(waves["vctrl"][clk]))
-    settling = measure_model.settling_time(ref, errors, errors[0], final_error)
-    overshoot = measure_model.overshoot(errors, errors[0], final_error)
 
-    # the same step through the model, at this corner's blocks around the lock point
-    network = model_bench.vctrl_network(setup, band, final_vctrl)
-    sampled = model_bench.sampled_loop(setup, network, band, final_vctrl, trim, F_REF)
-    model_times, model_errors = model.phase_step(sampled, errors[0], SETTLE_CYCLES)
-    # the model runs on until it settles, past the transistor run's end
-    model_settling, model_overshoot = model.step_figures(sampled, errors[0], MODEL_CYCLES)
+    run, predicted = settled["run"], settled["model"]
+    trace_ps, trace = trace_difference(sampled, errors, run["final"])
 
     figures = {
         "error_ps": error_ps, "power_mw": power_mw, "count": count,
         "correction": correction, "duty_pct": duty_pct, "ripple_mv": ripple_mv,
-        "settling_ns": settling * 1e9, "overshoot_pct": overshoot * 100,
-        "model_settling_ns": model_settling * 1e9, "model_overshoot_pct": model_overshoot * 100,
-        "settling_error_pct": relative_error(model_settling, settling),
-        "overshoot_error_pct": relative_error(model_overshoot, overshoot),
+        "settling_error_pct": measure_model.relative_error(predicted["settling"], run["settling"]),
+        "overshoot_error_pct": measure_model.relative_error(predicted["overshoot"],
+                                                            run["overshoot"]),
+        "settling_ns": run["settling"] * 1e9, "overshoot_pct": run["overshoot"] * 100,
+        "model_settling_ns": predicted["settling"] * 1e9,
+        "model_overshoot_pct": predicted["overshoot"] * 100,
+        "settled_error_ps": run["final"] * 1e12, "model_settled_error_ps": predicted["final"] * 1e12,
+        "frequency_settling_ns": run["frequency_settling"] * 1e9,
+        "frequency_overshoot_pct": run["frequency_overshoot"] * 100,
+        "model_frequency_settling_ns": predicted["frequency_settling"] * 1e9,
+        "model_frequency_overshoot_pct": predicted["frequency_overshoot"] * 100,
+        "settling_cycles": len(settling_ref), "trace_ps": trace_ps,
+        "fit_frequency_ghz": fit["fpreset"] / 1e9, "fit_gain_mhz_per_v": fit["kvco"] / 1e6,
+        "fit_vctrl_v": fit["vpreset"], "divider_delay_ps": fit["delay"] * 1e12,
+        "fit_port_direct_pf": fit["cdirect"] * 1e12, "fit_port_r_kohm": port["r_port"] / 1e3,
+        "fit_port_behind_pf": network["c_port"] * 1e12, "fit_port_lag_ns": port["lag"] * 1e9,
         "model_bw_mhz": model.bandwidth(sampled) / 1e6, "model_pm_deg": model.phase_margin(sampled),
         "model_icp_ua": sampled.icp * 1e6, "model_kvco_mhz_per_v": sampled.kvco / 1e6,
         "model_c2_pf": sampled.c2 * 1e12, "model_port_pf": sampled.c_port * 1e12,
         "band": band, "delta": delta, "trim": trim, "preset_vctrl_v": vctrl,
-        "gain_mhz_per_v": gain / 1e6,
+        "gain_mhz_per_v": gain / 1e6, "enable_ns": enable * 1e9,
+        "free_offset_mhz": (free_frequency - F_OUT) / 1e6, "free_drift_mhz": drift / 1e6,
         "preset_error_ps": errors[0] * 1e12, "final_error_ps": final_error * 1e12,
+        "error_sum_ns": float(np.sum(errors)) * 1e9,
+        "model_error_sum_ns": float(np.sum(trace)) * 1e9,
         "final_vctrl_v": final_vctrl,
     }
 
     if setup.corner in JITTER_CORNERS:
-        locked, lock_ref, _, _ = step_run(setup, behavioural, "lock", band, final_vctrl,
-                                          final_error, JITTER_CYCLES, FINE_STEP, trim)
+        locked, lock_ref, _, _, _, _ = step_run(setup, behavioural, "lock", band, final_vctrl,
+                                             final_error, JITTER_CYCLES, FINE_STEP, trim)
         keep = locked["time"] >= lock_ref[0]
         out_edges = measure.crossings(locked["time"][keep], locked["clk_out"][keep], half, "rise")
         out_periods = measure.periods(out_edges)
@@ -424,12 +627,17 @@ def main():
     figures["transient_starts"] = len(transient_starts)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["wall_s"] = time.time() - started
+    print(f"# settling run fit: band {band} at {fit['fpreset'] / 1e9:.6f} GHz and "
+          f"{fit['kvco'] / 1e6:.1f} MHz/V at {vctrl:.4f} V, divider delay {fit['delay'] * 1e12:.1f} ps")
+    print(f"# free run before enable at {enable * 1e9:.1f} ns: {free_frequency / 1e9:.6f} GHz, "
+          f"moved {drift / 1e6:+.3f} MHz over the {DRIFT_WINDOW * 1e9:g} ns before")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     if args.plot:
-        plot(args.plot, t, waves["vctrl"], ref, errors, setup, behavioural,
-             ref[0] + model_times, model_errors)
+        plot(args.plot, t, waves["vctrl"], ref, errors, setup, behavioural, ref, trace)
+    if args.settling_plot:
+        plot_settling(args.settling_plot, settling_ref, responses, split, setup)
 
 
 def plot(path, t, vctrl, ref, errors, setup, behavioural, model_times, model_errors):
@@ -450,10 +658,35 @@ def plot(path, t, vctrl, ref, errors, setup, behavioural, model_times, model_err
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")
     kind = f"stand-ins for {', '.join(sorted(behavioural))}" if behavioural else "transistors"
-    top.set_title(f"Lock transient at {setup.corner}, {kind} (schematic)", fontsize=10)
+    top.set_title(f"Lock transient at {setup.corner}, {kind}, drawn cells extracted", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def plot_settling(path, ref, responses, split, setup):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (phase, frequency) = plt.subplots(2, 1, figsize=(6.4, 4.8))
+    start = ref[0]
+    for kind, style, label in (("run", ".-", "settling run"), ("model", "-", "sampled model")):
+        response = responses[kind]
+        phase.plot((ref[:split] - start) * 1e9, response[:split] * 1e12, style, markersize=3,
+                   linewidth=0.8, label=label)
+        moved = RATIO / (1 / F_REF_MOVED + np.diff(response[split:])) - RATIO * F_REF
+        frequency.plot((ref[split + 1:] - ref[split]) * 1e9, moved / 1e6, style, markersize=3,
+                       linewidth=0.8, label=label)
+    phase.set_ylabel("phase error (ps)")
+    phase.set_xlabel("time from the 200 ps phase step (ns)")
+    frequency.set_ylabel("output frequency - 4 GHz (MHz)")
+    frequency.set_xlabel("time from the reference's move to 125.5 MHz (ns)")
+    for axes in (phase, frequency):
+        axes.legend(fontsize=7, loc="upper right")
+    phase.set_title(f"Settling run at {setup.corner}: fitted oscillator and divider, "
+                    "other blocks on transistors", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
 if __name__ == "__main__":
-    main()
+    sim.exit_on_failure(main, "loop bench failed")

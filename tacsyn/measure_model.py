@@ -7,6 +7,7 @@ import numpy as np
 from tacsyn.measure import MeasureError, _checked
 
 BAND = 0.1
+SMOOTHING = 4
 WINDOW_CYCLES = 512
 
 
@@ -54,6 +55,62 @@ def overshoot(errors, step, final):
         raise MeasureError("need two or more finite phase errors")
     past = np.sign(step) * (final - errors)
     return float(max(past.max(), 0.0) / abs(step))
+
+
+def settled_figures(times, errors, step, last=16, band=BAND):
+    """Settling time, overshoot and settled value of a step response, about its own settled value.
+
+    The settled value is the mean of the last `last` errors. A run that
+    ended before its response had settled is refused: the mean of every
+    SMOOTHING successive errors among those must stay within a quarter of
+    the band, and the response must enter the band before them. A run cut
+    short in its undershoot can sit within the band of its own mean, so
+    the spread of the last errors is the test that catches it; the means
+    keep cycle-to-cycle ripple out of it.
+    """
+    times, errors = _checked(times, errors)
+    final = final_error(errors, last)
+    means = np.convolve(errors[-last:], np.full(SMOOTHING, 1 / SMOOTHING), "valid")
+    spread = float(np.ptp(means))
+    if spread > band * abs(_step(step)) / 4:
+        raise MeasureError(f"the last {last} errors spread over {spread:.3g} s, so the run "
+                           "ended before the response had settled")
+    settling = settling_time(times, errors, step, final, band)
+    if settling > times[-last] - times[0]:
+        raise MeasureError(f"the response settles at {settling:.4g} s, inside its last {last} "
+                           "errors, so the run ended before it had settled")
+    return settling, overshoot(errors, step, final), final
+
+
+def settling_figures(times, errors, split, move, last=16):
+    """Figures of a settling run's response: a phase step over its first split edges, then a
+    step of the reference period by move.
+
+    The phase step's size is the first error. After the move each feedback
+    period less the new reference period is the response, so move is its
+    step. Each part is taken about its own settled value.
+    """
+    times, errors = _checked(times, errors)
+    if not last < split < times.size - last - 1:
+        raise MeasureError(f"{split} edges of phase step in {times.size} leave a part "
+                           f"shorter than {last} edges")
+    settling, overshoot_share, final = settled_figures(times[:split], errors[:split], errors[0],
+                                                       last)
+    moved_settling, moved_overshoot, _ = settled_figures(times[split + 1:],
+                                                         np.diff(errors[split:]), move, last)
+    return dict(settling=settling, overshoot=overshoot_share, final=final,
+                frequency_settling=moved_settling, frequency_overshoot=moved_overshoot)
+
+
+def relative_error(predicted, measured):
+    """|predicted - measured| / measured in percent; none at all when both are zero."""
+    if not (np.isfinite(predicted) and np.isfinite(measured)):
+        raise MeasureError("figures must be finite")
+    if predicted == measured:
+        return 0.0
+    if measured == 0:
+        raise MeasureError("the measured figure is zero and the predicted one is not")
+    return float(abs(predicted - measured) / abs(measured) * 100)
 
 
 def gain_count(f_up, f_down, fref, ratio=32, cycles=WINDOW_CYCLES):

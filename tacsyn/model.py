@@ -163,6 +163,21 @@ def peaking(loop):
     return float(20 * np.log10(np.abs(response(closed_loop(loop), _grid(loop))).max()))
 
 
+def error_response(loop, lateness):
+    """Phase error at each reference edge for a feedback made late by lateness[k] at edge k.
+
+    lateness is what the error would be with the loop open: a constant
+    for a phase step, a ramp for a step of the reference frequency.
+    """
+    lateness = np.asarray(lateness, dtype=float)
+    if lateness.ndim != 1 or lateness.size < 2 or not np.all(np.isfinite(lateness)):
+        raise ValueError("lateness needs two or more finite values")
+    error_system = control.feedback(1, open_loop(loop))
+    times = np.arange(lateness.size) * loop.period
+    result = control.forced_response(error_system, times, lateness)
+    return np.asarray(result.outputs, float).reshape(times.size)
+
+
 def phase_step(loop, step=200e-12, cycles=200):
     """Phase error after a reference phase step, one value per reference edge.
 
@@ -172,10 +187,8 @@ def phase_step(loop, step=200e-12, cycles=200):
     """
     if cycles < 2 or int(cycles) != cycles:
         raise ValueError("cycles must be a whole count of two or more")
-    error_system = control.feedback(1, open_loop(loop))
     times = np.arange(int(cycles)) * loop.period
-    result = control.forced_response(error_system, times, np.full(times.size, step))
-    return times, np.asarray(result.outputs, float).reshape(times.size)
+    return times, error_response(loop, np.full(times.size, step))
 
 
 def step_figures(loop, step=200e-12, cycles=200):
@@ -187,6 +200,21 @@ def step_figures(loop, step=200e-12, cycles=200):
     times, errors = phase_step(loop, step, cycles)
     return (measure_model.settling_time(times, errors, step, 0.0),
             measure_model.overshoot(errors, step, 0.0))
+
+
+def settling_cycles(loop, step, move, margins, last, cycles):
+    """Reference cycles for a phase step to settle, then for a move of the reference period.
+
+    Each is the loop's own settling time about zero over `cycles` cycles,
+    stretched by its margin for a slower loop, plus the `last` cycles that
+    a settled value is taken over and one more.
+    """
+    phase, _ = step_figures(loop, step, cycles)
+    times = np.arange(cycles) * loop.period
+    moved = np.diff(error_response(loop, np.arange(cycles) * move))
+    frequency = measure_model.settling_time(times[1:], moved, move, 0.0)
+    return [int(np.ceil(margin * value / loop.period)) + last + 1
+            for margin, value in zip(margins, (phase, frequency))]
 
 
 def hold_time(capacitance, start, vmid, current_limit, r_out, tolerance=0.01):

@@ -2,12 +2,14 @@ import numpy as np
 import pytest
 
 from tacsyn.measure import MeasureError
+from tacsyn import measure_model
 from tacsyn.measure_model import (capacitance, current_limit, edge_delays, fill_nearest,
                                   final_error,
                                   gain_count, lag, overshoot, settling_time,
                                   varactor_nodes)
 
 STEP = 200e-12
+BAND_PS = 20
 TIMES = np.arange(400) * 8e-9
 
 
@@ -220,3 +222,66 @@ def test_fill_nearest_takes_the_closest_measured_value():
     assert fill_nearest([1.0, 2.0]) == pytest.approx([1.0, 2.0])
     with pytest.raises(MeasureError):
         fill_nearest([nan, nan])
+
+
+
+def ringing(count, step=STEP, settled=4e-12, tau=60e-9, period=100e-9):
+    """A damped phase step response about a settled error, one value per 8 ns edge."""
+    t = np.arange(count) * 8e-9
+    return t, settled + (step - settled) * np.exp(-t / tau) * np.cos(2 * np.pi * t / period)
+
+
+def test_settled_figures_about_the_own_settled_value():
+    times, errors = ringing(120)
+    settling, share, final = measure_model.settled_figures(times, errors, STEP)
+    assert final == pytest.approx(4e-12, abs=0.05e-12)
+    # the first swing past the settled value, where tan(wt) = -1/(w tau)
+    w = 2 * np.pi / 100e-9
+    t = (np.pi - np.arctan(1 / (w * 60e-9))) / w
+    deepest = -np.exp(-t / 60e-9) * np.cos(w * t)
+    assert share == pytest.approx((STEP - 4e-12) * deepest / STEP, rel=0.02)
+    assert settling == settling_time(times, errors, STEP, final)
+    mirrored = measure_model.settled_figures(times, -errors, -STEP)
+    assert mirrored[0] == pytest.approx(settling) and mirrored[1] == pytest.approx(share)
+
+
+def test_settled_figures_take_cycle_ripple_in_a_settled_response():
+    times, errors = ringing(120)
+    ripple = np.where(np.arange(120) % 2, 1, -1) * 0.3 * BAND_PS * 1e-12
+    settling, _, final = measure_model.settled_figures(times, errors + ripple, STEP)
+    assert final == pytest.approx(4e-12, abs=0.5e-12)
+
+
+def test_settled_figures_refuse_a_run_that_ends_before_settling():
+    times, errors = ringing(34, tau=200e-9)
+    with pytest.raises(MeasureError):
+        measure_model.settled_figures(times, errors, STEP)
+    times, errors = ringing(120)
+    errors[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure_model.settled_figures(times, errors, STEP)
+
+
+def test_settling_figures_split_the_phase_step_from_the_move():
+    times, phase = ringing(100)
+    move = 31.9e-12
+    lateness = np.cumsum(move * np.exp(-np.arange(100) * 8e-9 / 40e-9))
+    errors = np.r_[phase, phase[-1] + lateness]
+    times = np.arange(errors.size) * 8e-9
+    figures = measure_model.settling_figures(times, errors, 100, move)
+    assert figures["final"] == pytest.approx(4e-12, abs=0.05e-12)
+    # the period error decays as exp(-t/40 ns) from the move, so settles at 40 ns ln 10
+    assert figures["frequency_settling"] == pytest.approx(40e-9 * np.log(10), rel=0.1)
+    assert figures["frequency_overshoot"] == pytest.approx(0, abs=1e-4)
+    with pytest.raises(MeasureError):
+        measure_model.settling_figures(times, errors, 10, move)
+
+
+def test_relative_error_either_way_round():
+    assert measure_model.relative_error(110.0, 100.0) == pytest.approx(10.0)
+    assert measure_model.relative_error(100.0, 110.0) == pytest.approx(100 / 11)
+    assert measure_model.relative_error(0.0, 0.0) == 0.0
+    with pytest.raises(MeasureError):
+        measure_model.relative_error(1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure_model.relative_error(np.nan, 1.0)

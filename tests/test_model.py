@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import scipy.optimize
 
-from tacsyn import behaviour, model
+from tacsyn import behaviour, measure, measure_model, model
 
 # plan loop of the architecture's Loop section
 NOMINAL = dict(icp=250e-6, kvco=180e6, r=11.8e3, c1=25e-12, c2=1.2e-12)
@@ -261,3 +261,42 @@ def test_resistor_noise_above_the_band_tunes_the_free_oscillator():
     inside = model.unity_gain(loop) / 100
     free = loop.kvco * loop.period / (loop.ratio * 2 * np.pi * inside)
     assert np.abs(model.resistor_transfer(loop, np.array([inside]))[0]) < 0.01 * free
+
+
+def settling_loop():
+    return model.Loop(icp=241e-6, kvco=190.6e6, r=11.8e3, c1=25.05e-12, c2=0.679e-12, fref=125e6,
+                      r_port=1.19e3, c_port=1.1e-12, port_lag=1.16e-9, delay=350e-12)
+
+
+def test_settling_cycles_cover_the_model_and_its_settled_value():
+    loop = settling_loop()
+    move = 1 / 125e6 - 1 / 125.5e6
+    phase, frequency = model.settling_cycles(loop, 200e-12, move, (1.5, 2.0), 16, 400)
+    settling, _ = model.step_figures(loop, 200e-12, 400)
+    assert phase == int(np.ceil(1.5 * settling * 125e6)) + 17
+    assert 60 < phase < 120 and 60 < frequency < 120
+
+
+def test_the_model_against_itself_through_the_bench_rule_reads_no_error():
+    loop = settling_loop()
+    move = 1 / 125e6 - 1 / 125.5e6
+    phase, frequency = model.settling_cycles(loop, 200e-12, move, (1.5, 2.0), 16, 400)
+    count = phase + frequency + 1
+    lateness = 200e-12 + np.maximum(np.arange(count) - phase, 0) * move
+    errors = model.error_response(loop, lateness)
+    periods = np.r_[np.full(phase, 1 / 125e6), np.full(frequency, 1 / 125.5e6)]
+    ref = 20e-9 + np.r_[0.0, np.cumsum(periods)]
+    # the errors as the bench reads them, from edges
+    measured = measure.phase_errors(ref, ref + errors)
+    ran = measure_model.settling_figures(ref, measured, phase, move)
+    predicted = measure_model.settling_figures(ref, errors, phase, move)
+    for name in ("settling", "overshoot", "frequency_settling", "frequency_overshoot"):
+        assert measure_model.relative_error(predicted[name], ran[name]) == pytest.approx(0, abs=1e-6)
+    assert ran["overshoot"] > 0.1 and ran["settling"] > 200e-9
+
+
+def test_a_response_cut_short_of_settling_is_refused():
+    loop = settling_loop()
+    times, errors = model.phase_step(loop, 200e-12, 34)
+    with pytest.raises(measure.MeasureError):
+        measure_model.settled_figures(times, errors, 200e-12)
