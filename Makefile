@@ -10,7 +10,8 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 loop: deps extract
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png \
+		--settling-plot doc/plots/settling_$(CORNER).png
 
 tuning: deps extract
 	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png

@@ -66,8 +66,9 @@ in series, about 0.7 pF on vctrl itself, and the varactor behind its own
 1.06 kΩ and 0.5 pF inside tacsyn_vco. The calibration logic (doc/logic.rst)
 holds vctrl and C1 at vmid for 104 reference cycles after en, searches the
 band, counts the gain test and sets trim = round(Ctrim/Δ) with Ctrim 990,
-which gives trim 27 to 31 over the corners and reference frequencies, then
-releases the holds and watches lock. The sampled model (doc/model.rst) takes
+which gives trim 26 to 32 over the corners and reference frequencies in the
+logic's cold starts (doc/logic.rst), then releases the holds and watches
+lock. Calibration fails where the quotient exceeds 63. The sampled model (doc/model.rst) takes
 each parameter from the blocks at the corner, the pump's gain as charge per
 reference cycle in 100 ps pulses into the loop's own filter network.
 
@@ -75,14 +76,89 @@ The loop bench runs the whole top on transistors. The band nearest 4 GHz
 and its gain come from the oscillator bench's cores, the trim from the gain
 test at that band as the logic computes it, and the control voltage from
 two short free runs of the top; vctrl and C1 are held at the preset by a
-bench switch until 1 ns before the detector is enabled. The detector is
-enabled 2 ns before a feedback edge that the reference leads by 200 ps. It
-runs 34 reference cycles and judges the last 16. The same step then runs through the model at the
-corner's measured blocks, and at tt a second run of ten reference cycles
-started in lock at a 1.25 ps step gives the period spread. Every figure is
-in the README's table, from the CI run named there. The transistor loop
-settles faster and with less overshoot than the model predicts, which
-stands open in the pending list with the attempts in the failure log.
+bench switch until 1 ns before the detector is enabled. The oscillator's
+varactor taps recover from the tank's start over about 100 ns, so the top
+runs free until 150 ns, the preset is moved by the frequency error of its
+last 8 ns, and the detector is enabled 2 ns before a feedback edge that
+the reference leads by 200 ps. The step run lasts 34 reference cycles and
+its last 16 give the lock figures. At tt a second run of ten reference
+cycles started in lock at a 1.25 ps step gives the period spread.
+
+Settling run
+~~~~~~~~~~~~
+
+A transistor run that settles would take over 30 minutes a corner, so the
+model is judged on the settling run. The coil, oscillator and divider are
+one phase-domain stand-in (spice/behavioural/tacsyn_vcodiv.spice), fitted
+in the same bench run at that corner: the frequency at the preset, the
+oscillator's gain there from the oscillator bench's cores, the varactor
+port's network from the model bench's port runs and the divider's delay
+from the tank to fb through every divider stage of the top's free run. The
+detector, pump, filter, bias and monitor are on transistors with the top's
+own wiring and loads. The run takes the same preset and 200 ps phase step,
+lasts 1.5 times the model's settling time plus 17 cycles, and then the
+reference moves from 125 to 125.5 MHz for twice the model's settling time
+of that move plus 17 cycles. The model runs the same cycles from the same
+first error. Settling is the time until the error stays within a tenth of
+the step of its settled value, the mean of the last 16 errors, and
+overshoot the largest swing past that value over the step. After the move
+each feedback period less the new reference period is the response.
+
+The figures below are from standalone runs of the loop bench
+(``python3 benches/loop.py --corner C``, at tt ``make loop``) on this tree,
+with the VCO buffer and the CML ÷2 extracted. The README's table holds the
+CI run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - phase step settling, run / model (ns)
+     - 218 / 295
+     - 222 / 234
+     - 196 / 221
+     - 248 / 322
+   * - phase step overshoot, run / model (%)
+     - 13.1 / 14.3
+     - 13.6 / 11.6
+     - 12.3 / 11.7
+     - 13.7 / 17.7
+   * - settled error of the run (ps)
+     - 6.7
+     - 6.7
+     - 5.0
+     - 7.5
+   * - move to 125.5 MHz, settling, run / model (ns)
+     - 344 / 325
+     - 289 / 260
+     - 260 / 246
+     - 360 / 338
+   * - move to 125.5 MHz, overshoot, run / model (%)
+     - 17.7 / 15.9
+     - 16.7 / 13.2
+     - 15.5 / 13.2
+     - 19.4 / 18.8
+   * - transistor step run against the model, largest difference (ps)
+     - 17.1
+     - 10.5
+     - 13.8
+     - 15.2
+
+.. image:: plots/settling_tt.png
+   :alt: Settling run at tt against the sampled model, phase step and reference move
+
+The plot is written by ``make loop`` (the loop bench at tt). At slow and
+cold the model meets the run within 15% on both figures, and its overshoot
+at tt within 10%. At tt and fast the detector and pump together bring the
+loop back from its undershoot faster than the model, so the model's
+settling time is 30 to 35% long there and its overshoot 29% high at fast; the
+failure log (Model against the transistor loop, attempt 6) locates the term
+by swapping blocks for their stand-ins, and the rows stand in the pending
+list.
 
 Blocks at tt
 ------------
@@ -654,10 +730,13 @@ the tail current, which moves the frequency by about 27 MHz/mA. The
 blocking capacitor keeps the mirror's noise away from twice the carrier
 but not from near dc.
 
-The model bench integrates the output's jitter from 10 kHz to 62.5 MHz at
-tt, each source through its own transfer of the sampled loop (doc/model.rst,
-Jitter estimate). The reference is taken at a -150 dBc/Hz floor and is
-listed apart. Figures are from the model bench at tt in the README's run.
+The phase-noise bench integrates the output's jitter from 10 kHz to
+62.5 MHz at tt, each source through its own transfer of the sampled loop
+(doc/model.rst, Jitter estimate), at the band, trim, lock point and pump
+gain that it measures itself. The reference is taken at a -150 dBc/Hz
+floor and is listed apart. Figures are from the phase-noise bench at tt in
+the CI run of 23141b5, when the model bench made the estimate, and the
+standalone run of this tree below gave the same to 0.001 ps.
 
 .. list-table::
    :header-rows: 1

@@ -597,12 +597,86 @@ Model against the transistor loop
       -9 ps. The model now takes the pump's gain into the network (a); the
       drift (b) and the fast tail are not modelled.
 
-   After the pump's redesign the transistor loop is far better damped than
-   the model predicts, so some gain or damping term of the cascoded pump is
-   still missing from the model. An earlier version of the bench and blocks,
-   whose code was not kept, came within 20% at single corners only (settling
-   3.2% and overshoot 19.3% at cold, settling 12.9% and overshoot 10.3% at
-   tt, in separate runs). Still open.
+   Cause of attempts 1 to 5. The bench compared unlike measurements. The
+   transistor run lasted 34 reference cycles (272 ns), shorter than the
+   loop's settling time, and its settling and overshoot were taken about
+   the mean of its last 16 errors, which fell in the undershoot; the
+   model's came from 400 cycles about zero. Through the transistor run's
+   rule the model's own response at tt read 121 ns and 1.2%, the figures
+   the transistors gave. The transistor run also started while the
+   oscillator drifted (next entry), which put a frequency step on the
+   phase step. Of the five attempts only 5(a) found a real term, and the
+   model keeps it.
+
+   6. The settling run (the oscillator and divider fitted at the corner as
+      one phase-domain stand-in, every other block on transistors, run for
+      1.5 times the model's settling time plus 17 cycles) and the model run
+      over the same cycles, each about its own settled value: settling
+      218 against 295 ns (35%) and overshoot 13.1 against 14.3% (9.1%) at
+      tt, 222 against 234 ns (5.7%) and 13.6 against 11.6% (15%) at slow,
+      196 against 221 ns (13%) and 12.3 against 11.7% (5.1%) at cold, and
+      248 against 322 ns (30%) and 13.7 against 17.7% (29%) at fast
+      (standalone loop bench runs, VCO buffer and CML divide-by-2
+      extracted). The same run at tt, at the earlier 20 ps step, with
+      blocks swapped for their stand-ins locates the difference:
+
+      .. list-table::
+         :header-rows: 1
+
+         * - On transistors
+           - Settling, run against model
+           - Overshoot, run against model
+         * - none (all stand-ins)
+           - 384 against 337 ns
+           - 18.6 against 17.9%
+         * - detector
+           - 320 against 337 ns
+           - 18.6 against 18.1%
+         * - pump
+           - 355 against 314 ns
+           - 19.9 against 18.4%
+         * - detector and pump
+           - 233 against 314 ns
+           - 17.4 against 18.6%
+         * - detector, pump and filter
+           - 216 against 295 ns
+           - 12.5 against 14.3%
+
+      With the detector alone or the pump alone on transistors the error
+      follows the model's tail (-37 against -40 ps and -43 against -39 ps
+      30 cycles after the step). With both, it turns back from its
+      undershoot in about 20 cycles where the model takes 50 (-16 against
+      -39 ps at 30 cycles), so the term lies in how the detector's drive
+      meets the pump's steering switches. The pulsed charge of the two
+      together is not linear in the error: 276 µA per second of error at
+      -25 to -50 ps, 241 µA over ±100 ps (the model's gain) and 211 µA at
+      +200 ps (standalone pump-gain deck at tt, trim 29). That curve in the
+      sampled model took the largest difference from the run from 19.3 to
+      14.8 ps but left the fast tail, and no linear loop fits it (a free fit
+      of pump gain, R, C1 and C2 needs C2 at zero). The stand-in detector
+      quantises fb to the time step (20 ps), which accounts for the
+      all-stand-in row's spread. Still open at tt and fast.
+
+Oscillator drift at the step run's enable
+   The transistor step run closed its loop 40 ns after the oscillator's
+   kick, while the oscillator still drifted down by about 10 kHz per ns.
+   The varactor gates rectify the starting tank's swing and their bias
+   taps recover over about 100 ns; the drift read -1 MHz from 20 to 156 ns
+   (free run of the top at tt, schematic). The drift put about 9 ps on the
+   last cycles of the 34-cycle run (the sampled model driven by the
+   measured drift) and a frequency step on the phase step. Starting the
+   taps and varactor gates at their running values by initial conditions
+   did not help, because the tank's start kicked them again within 10 ns.
+   The detector now waits until 150 ns, the control voltage is moved by the
+   free run's frequency error over its last 8 ns so the closed run starts
+   on the target, and the bench prints the drift over the 8 ns before
+   enable: -0.02 to -0.03 MHz at every corner (standalone runs).
+
+Settling run on a 20 ps step
+   The settling run's trapezoidal integration at a 20 ps maximum step
+   stopped with a time step too small on a reference edge 132 ns into the
+   run at slow. Gear integration at 20 ps ran but read up to 3.4 ps from
+   the trapezoidal run at 10 ps, which also ran. The run takes 10 ps.
 
 Layout
 ------

@@ -107,8 +107,10 @@ the logic and the model. Each step is one short ngspice run.
 
 The running oscillator adds varactor charge that the operating point does
 not show, and it is placed behind the port's resistor. The trim is the
-logic's rule, round(Ctrim/Δ) clamped to 1..63, with Δ counted from the
-transistors' frequencies at the ends of the forced swing. The cold start
+logic's rule, round(Ctrim/Δ), with Δ counted from the
+transistors' frequencies at the ends of the forced swing; where the
+quotient exceeds 63 or Δ is under 8 the logic fails calibration and the
+bench stops. The cold start
 gives the band and the lock time. A start that never locks is printed as
 the whole cold start it was given, which the specification's limit refuses.
 ``--write-case`` writes the parameter set to tests/cases/corner_CORNER.toml
@@ -208,14 +210,16 @@ holds the CI run's figures.
 Jitter estimate
 ---------------
 
-At tt the model bench estimates the output's random jitter from 10 kHz to
-62.5 MHz (row integrated_jitter). ngspice has no periodic noise analysis,
-so every source is an estimate from .noise at operating points and, for
-the oscillator, from the impulse sensitivity function of the phase-noise
-bench (benches/pn.py, rerun inside the model bench). Each source passes
-through its own transfer of the sampled loop at 125 MHz, with the trim,
-band and lock point of the 125 MHz cold start. The other corners skip the
-estimate and print a note, because the row is held at tt only.
+At tt the phase-noise bench (benches/pn.py) estimates the output's random
+jitter from 10 kHz to 62.5 MHz (row integrated_jitter), so the model bench
+stays short for the planted fault that reruns it. ngspice has no periodic
+noise analysis, so every source is an estimate from .noise at operating
+points and, for the oscillator, from its impulse sensitivity function.
+Each source passes through its own transfer of the sampled loop at
+125 MHz, which the phase-noise bench measures itself through the model
+bench's functions: the gain test, the band nearest 4.0 GHz, the trim the
+logic sets there, the lock point, the varactor network, the pump's pulsed
+gain and the detector delay. The row is held at tt only, where the bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -282,13 +286,12 @@ low offsets moves every edge alike by (Δt/I)² times that excess.
    * - pfd_reference_edge_fs, pfd_feedback_edge_fs, divider_edge_fs
      - white rms jitter of one edge along each path
 
-The figures below are one run of ``python3 benches/model.py --corner tt
---plot doc/plots/phase_noise_tt.png`` (model, estimate). The blocks are
-schematic transistors except the CML ÷2, which is its extracted netlist.
-The VCO buffer stayed schematic in that run, because the phase-noise bench
-stops on the extracted buffer (Design failures, Jitter estimate). The
-model bench took 634 s of one core at tt, about 300 s of it in the
-phase-noise bench.
+The figures below are one run of the model bench at tt, made before the
+estimate moved to the phase-noise bench (``python3 benches/model.py
+--corner tt --plot doc/plots/phase_noise_tt.png``, model, estimate). Its
+blocks were schematic transistors except the CML ÷2, which was its
+extracted netlist. The phase-noise bench on this tree, with both drawn
+cells extracted, gives 1.083 ps in total (``make noise``, 412 s of one core).
 
 .. list-table::
    :header-rows: 1
