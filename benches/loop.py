@@ -596,7 +596,7 @@ def main():
         "frequency_overshoot_pct": run["frequency_overshoot"] * 100,
         "model_frequency_settling_ns": predicted["frequency_settling"] * 1e9,
         "model_frequency_overshoot_pct": predicted["frequency_overshoot"] * 100,
-        "settling_cycles": len(settling_ref), "trace_ps": trace_ps,
+        "settling_cycles": len(settling_ref), "trace_ps": trace_ps * 1e12,
         "fit_frequency_ghz": fit["fpreset"] / 1e9, "fit_gain_mhz_per_v": fit["kvco"] / 1e6,
         "fit_vctrl_v": fit["vpreset"], "divider_delay_ps": fit["delay"] * 1e12,
         "fit_port_direct_pf": fit["cdirect"] * 1e12, "fit_port_r_kohm": port["r_port"] / 1e3,

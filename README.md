@@ -2,16 +2,12 @@
 
 TACSYN is a 4.0 GHz integer-N charge-pump PLL on SKY130, the general clock
 generator of a system on chip. A 125 MHz reference (122 to 128 MHz) is
-multiplied by N = 32, so the output runs from 3.904 to 4.096 GHz. It works
-from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 °C.
-
-The oscillator is a gm-enhanced differential Colpitts LC VCO (gm-enhanced
-differential Colpitts VCO, sections II and III): a tail cross-coupled NMOS
-pair switches the current each half period, a second cross-coupled pair wired
-gate to opposite drain raises the negative conductance without a bias
-resistor, one capacitor sits between the sources, and a blocking capacitor
-isolates the current source's noise. Sixteen MIM bands and an inversion-mode
-MOS varactor tune it.
+multiplied by N = 32 to 3.904 to 4.096 GHz from one 1.8 V supply (1.71 to
+1.89 V) over -40 to 125 °C. Its oscillator is a gm-enhanced differential
+Colpitts LC VCO (gm-enhanced differential Colpitts VCO, sections II and III)
+tuned by sixteen MIM bands and an inversion-mode MOS varactor, and its
+calibration logic searches the band, trims the pump current for a 4 MHz
+loop bandwidth and watches lock.
 
 ```
 ref_in ──► PFD ──► pump ──► filter ──vctrl──► VCO core ◄── coil (pi model)
@@ -25,41 +21,7 @@ ref_in ──► PFD ──► pump ──► filter ──vctrl──► VCO co
 bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog block
 ```
 
-Every block is one hand-written SPICE subcircuit in spice/, on the kit's
-devices, with junction areas and estimated wire loads. The composite levels
-are tacsyn_divider and tacsyn_top. The VCO buffer and the CML ÷2 are drawn
-by layout/tacsyn_layout.py, a klayout.db script, and every bench simulates
-their capacitance-only extraction in place of their schematics. vctrl stays inside the top and is seen
-only through the monitor tacsyn_vmon. The calibration logic (start-up
-sequencer, band search, gain test and trim, lock detector and APB3
-registers) is synthesisable SystemVerilog in rtl/, described in
-doc/logic.rst. The sampled z-domain loop model is tacsyn/model.py, described
-in doc/model.rst.
-
 ## Results
-
-The table is written by doc/results.py from the figures of the CI run named
-above it. In every bench of that run the VCO buffer and the CML ÷2 are their
-extracted layout (capacitance only), and every other block is its schematic
-(transistor netlists with junction areas and estimated wire loads). The
-model bench's rows come from the sampled model fitted to those blocks, and
-integrated_jitter and vco_phase_noise are estimates from device noise and
-the impulse sensitivity function. Each column is the worst over that
-corner's runs, and a row with samples is the worst of its 20 mismatch
-samples. Rows marked stretch gate nothing. What is not met stands in
-signoff/pending with its reason, and CI prints that list. The benches are
-the vco bench (bands, drift, pushing, supply sideband, oxide stress), the
-loop bench (the whole transistor loop from preset codes with a 200 ps phase
-step, then the same step through the model at that corner's blocks, and at
-tt ten reference cycles started in lock at a 1.25 ps step), the model bench
-(the loop model with the logic's cold start in cocotb around it, and at tt
-the integrated jitter estimate), the pump bench (static phase error at vmid
-and both window ends), the spur bench (the detector, pump and filter in lock
-with the oscillator's gain at its worst band), the phase-noise bench (an
-estimate from the impulse sensitivity function and .noise, at tt), the
-start-up bench (the top from 0 V), and the logic, bias, divider and monitor
-benches. Jitter and phase noise are estimates from device noise and
-simulated sensitivities, never from a noiseless transient.
 
 <!-- results: written by doc/results.py -->
 
@@ -121,42 +83,73 @@ Configuration cmldiv2, .ci/run on a clean clone of commit 23141b5 with an empty 
 
 <!-- results end -->
 
+## How the figures were made
+
+The table is written by doc/results.py from the figures of the CI run named
+above it. Each column is the worst over that corner's runs, and a row with
+samples is the worst of its 20 mismatch samples. Rows marked stretch gate
+nothing, and what is not met stands in signoff/pending with its reason,
+which CI prints.
+
+In every bench the VCO buffer and the CML ÷2 are their extracted layout
+(capacitance only), drawn by layout/tacsyn_layout.py, and every other block
+is its schematic: a hand-written SPICE subcircuit in spice/ on the kit's
+devices, with junction areas and estimated wire loads. The composite levels
+are tacsyn_divider and tacsyn_top, and vctrl is seen only through the
+monitor tacsyn_vmon. The calibration logic (start-up sequencer, band search,
+gain test and trim, lock detector and APB3 registers) is synthesisable
+SystemVerilog in rtl/, described in doc/logic.rst. The sampled z-domain loop
+model is tacsyn/model.py, described in doc/model.rst.
+
+The loop bench runs the whole transistor top from preset codes with a
+200 ps phase step, closed 150 ns after the oscillator starts, for the lock,
+count, correction, power, duty and ripple rows, and traces it against the
+model (model_trace). The model rows come from its settling run: the
+oscillator and divider as one phase-domain stand-in fitted at that corner
+(spice/behavioural/tacsyn_vcodiv.spice), every other block on transistors,
+run until settled and then through a reference move to 125.5 MHz, beside
+the model over the same cycles. At tt it also runs ten reference cycles
+started in lock at a 1.25 ps step. The model bench gives bandwidth, margin
+and the logic's cold start in cocotb around the event-level loop. The pn
+bench gives the VCO phase noise and, through the sampled loop at tt, the
+integrated jitter; both are estimates from device noise and the impulse
+sensitivity function, never from a noiseless transient. The other benches
+are the vco bench (bands, drift, supply sideband, oxide stress), the pump
+bench (static phase error at vmid and both window ends), the spur bench
+(detector, pump and filter in lock with the oscillator's gain at its worst
+band), the start-up bench (the top from 0 V), and the logic, bias, divider
+and monitor benches. doc/datasheet.rst gives every figure with its run.
+
+![Settling run at tt against the model](doc/plots/settling_tt.png)
+
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock transient is from `make loop` (the loop bench at tt, standalone)
-on the tree of commit 04f508f, before the buffer and divider were drawn, so
-every block in it is schematic: the transistor loop's phase error against
-the sampled model's at the same corner's measured blocks. With the drawn
-cells extracted the CI run above reads 11.64 ps at tt where that tree read
-11.99 ps.
+Both plots are from `make loop` (the loop bench at tt, standalone) on this
+tree, VCO buffer and CML ÷2 extracted. The layout picture is written by
+`make layout` (layout/tacsyn_layout.py).
 
 ![Layout of the VCO buffer and the CML ÷2](doc/plots/layout.png)
 
-The layout picture is written by `make layout` (layout/tacsyn_layout.py).
-
 ## Running
 
-The main job runs the whole transistor loop at the typical corner and draws
-its lock transient into doc/plots/lock_tt.png:
+On a fresh machine the two commands are:
 
     make loop
-
-The tests (measurement code, the model, the simulation helpers and the
-logic's cocotb harness):
-
     make test
 
-Both targets install requirements.txt first. `make lint` runs Verilator and
-Yosys over rtl/, and `make logic` runs the logic bench (cocotb on Icarus
-around the event-level loop, and the reset test).
-
-The tuning curves in doc/plots/tuning_tt.png come from `make tuning`.
+`make loop` runs the loop bench at tt and draws doc/plots/lock_tt.png and
+doc/plots/settling_tt.png; `make test` runs the tests of the measurement
+code, the model, the simulation helpers and the logic's cocotb harness.
+Both install requirements.txt first. `make lint` runs Verilator and Yosys
+over rtl/, `make logic` runs the logic bench, `make tuning` draws
+doc/plots/tuning_tt.png and `make noise` doc/plots/phase_noise_tt.png.
 
 `make layout` draws the two drawn cells into build/gds/ and writes
 doc/plots/layout.png. `make extract` leaves Magic's netlists of them in
 build/extracted/ and the same netlists with each transistor's fingers merged
 in build/merged/, which the sign-off and the standalone benches simulate in
-place of the schematics. The loop, tuning and block-bench targets make both first.
+place of the schematics. The loop, tuning and block-bench targets make both
+first.
 
 One block bench at one corner, for example the VCO at slow:
 
