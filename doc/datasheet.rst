@@ -165,7 +165,8 @@ Blocks at tt
 
 Each row is from one run of the block's bench at tt
 (``python3 benches/NAME.py --corner tt``), in ngspice's HSPICE-compatible mode.
-Every block bench takes its currents from a bias block of its own, as the top does.
+Every block bench takes its currents from tacsyn_bias, as the top does; in the
+oscillator bench two cores share each bias block.
 
 .. list-table::
    :header-rows: 1
