@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
+import startup as startup_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from tacsyn import (cosim, measure, measure_model, measure_noise, measure_spur,  # noqa: E402
                     measure_vco, model, sim)
@@ -530,6 +531,18 @@ def main():
     folder = "loop" + "".join(f"_{name}" for name in sorted(behavioural))
     setup = sim.Setup(folder, args.corner, leaves)
 
+    # The power-up of the same top from 0 V (benches/startup.py, which also
+    # runs alone) goes in a second ngspice beside this bench's first runs, in
+    # a folder of its own: under signoff the bench starts first, so its
+    # longest single run no longer comes last.
+    beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    powerup = None
+    if not behavioural:
+        powered = copy.copy(setup)
+        powered.folder = setup.folder / "startup"
+        powered.folder.mkdir(parents=True, exist_ok=True)
+        powerup = beside.submit(startup_bench.power_up, powered)
+
     band, vctrl, gain, delta, trim = find_preset(setup, behavioural)
 
     # the model at this corner's blocks, at the preset
@@ -624,6 +637,9 @@ def main():
                                                  lock_ref[-1] - SPUR_CYCLES / F_REF, SPUR_CYCLES)
         figures["spur_dbc"] = measure_vco.sideband_dbc(deviation)
 
+    if powerup is not None:
+        figures.update({f"startup_{name}": value for name, value in powerup.result().items()})
+    beside.shutdown()
     figures["transient_starts"] = len(transient_starts)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["wall_s"] = time.time() - started

@@ -2,6 +2,7 @@
 """Loop model fitted from block runs at one corner: bandwidth, margin and cold start."""
 
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import resource
@@ -58,6 +59,11 @@ PORT_TOLERANCE = 0.08
 # shorter than the vco bench's runs, which read bands 1 to 5 MHz closer to settled
 VCO_STOP = 14e-9
 
+# ngspice runs at once, each on one thread: the band, gain and pump runs are
+# independent decks in folders of their own. Four halve the bench's wall time
+# where signoff gives it two cores or more, as when a planted fault reruns it.
+WORKERS = 4
+
 # stand-in for the monitor buffer's input until its cell exists: one small gate
 MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
@@ -111,13 +117,17 @@ def vmid_drive(setup):
 
 
 def core_runs(setup, name, cases):
-    """vco_bench.run_tran's results for each (band, vctrl), one core a deck.
+    """vco_bench.run_tran's results for each (band, vctrl), one core a deck, WORKERS at once.
 
     A deck of many cores costs more than its cores apart: the 16 bands at
-    vmid took 86 s of one core at tt as one deck and 34 s as 16.
+    vmid took 86 s of one core at tt as one deck and 34 s as 16. The bias
+    block's starting guess is found once, before the decks that share it.
     """
-    return [vco_bench.run_tran(setup, f"{name}_{k}", [case], VCO_STOP)[0][0]
-            for k, case in enumerate(cases)]
+    vco_bench.bias_guess(setup)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(vco_bench.run_tran, setup, f"{name}_{k}", [case], VCO_STOP)
+                for k, case in enumerate(cases)]
+        return [run.result()[0][0] for run in runs]
 
 
 def band_points(setup, voltages):
@@ -252,7 +262,7 @@ def pfd_delay(setup):
     return float(np.mean(measure_model.edge_delays(ref, up)))
 
 
-def pump_gain(setup, vctrl, trim, network):
+def pump_gain(setup, vctrl, trim, network, run="pump_gain"):
     """Charge a reference cycle per second of phase error, detector and pump on transistors.
 
     The feedback edge lags and then leads by PUMP_OFFSET; the slope takes
@@ -264,7 +274,8 @@ def pump_gain(setup, vctrl, trim, network):
     run on the schematic). The model's pump gain is this
     pulsed slope, not the static current: with the pump fed from its bias
     block it read 1.15 to 1.19 times the static current over the corners
-    (trim 24, vctrl at vmid).
+    (trim 24, vctrl at vmid). A run other than the default goes in a
+    folder of that name, so that several can go at once.
     """
     load = dict(r=network["r"], c1=network["c1"], c2=network["c2"],
                 r_port=network["port"]["r_port"], c_port=network["c_port"])
@@ -277,8 +288,9 @@ def pump_gain(setup, vctrl, trim, network):
     deck = (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
             + ".end\n")
-    sim.run(setup.folder, "pump_gain", deck)
-    wave = sim.read_wrdata(setup.folder / "pump_gain.txt", ["lag", "lead"])
+    folder = setup.folder if run == "pump_gain" else setup.folder / run
+    sim.run(folder, "pump_gain", deck)
+    wave = sim.read_wrdata(folder / "pump_gain.txt", ["lag", "lead"])
     charge = {name: measure_pump.charge_per_cycle(wave["time"], wave[name], start,
                                                   pfd_bench.PERIOD, 1)
               for name in ("lag", "lead")}
@@ -397,10 +409,14 @@ def main():
     bias["vmid_source"], bias["vmid_sink"], bias["vmid_rout"] = vmid_drive(setup)
     vmid = bias["vmid"]
     voltages = (bias["v_dn"], vmid, bias["v_up"])
-    points = band_points(setup, voltages)
+    # the hold and detector runs go beside the band runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as beside:
+        holds = beside.submit(filter_bench.hold_resistance, setup)
+        detector = beside.submit(pfd_delay, setup)
+        points = band_points(setup, voltages)
+        _, _, hold_r, _ = holds.result()
+        delay = detector.result()
     chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
-    _, _, hold_r, _ = filter_bench.hold_resistance(setup)
-    delay = pfd_delay(setup)
     nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
     lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
     network = vctrl_network(setup, nearest, lock_nearest)
@@ -434,9 +450,14 @@ def main():
                           trim=cosim.expected_trim(delta, cosim.CTRIM), lock=lock,
                           lock_us=start["lock_us"], logic_delta=start["delta"],
                           logic_trim=start["trim"]))
-    gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
-    currents = [pump_gain(setup, c["lock"], c["trim"], network) for c in cases]
-    static_currents = pump_currents(setup, [(c["trim"], c["lock"]) for c in cases])
+    # the pump runs, each in its own folder, go beside the local gain's
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases) + 1) as beside:
+        pulsed = [beside.submit(pump_gain, setup, c["lock"], c["trim"], network, f"pump_gain_{k}")
+                  for k, c in enumerate(cases)]
+        static = beside.submit(pump_currents, setup, [(c["trim"], c["lock"]) for c in cases])
+        gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
+        currents = [run.result() for run in pulsed]
+        static_currents = static.result()
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)

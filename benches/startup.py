@@ -97,12 +97,11 @@ def settled_vmid(setup):
     return found["vmid_dc"]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    args = parser.parse_args()
-    setup = sim.Setup("startup", args.corner, LEAVES)
+def power_up(setup):
+    """The power-up run and its figures, in setup's folder.
 
+    The loop bench runs it beside its own runs, in a folder of its own.
+    """
     log = sim.run(setup.folder, "startup", deck(setup))
     if "Transient op started" in log:
         raise sim.SimulationError("no operating point at zero supply")
@@ -126,16 +125,23 @@ def main():
     if abs(vmid - setup.vdd / 2) > 0.05 * setup.vdd / 2:
         raise measure.MeasureError(f"vmid settles at {vmid:.3f} V, not near vdd/2")
     vmid_us = measure_startup.settling_time(t, waves["vmid"], enable, vmid, VMID_TOLERANCE * vmid)
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {
+    return {
         "fb_us": (start - enable) * 1e6,
         "vmid_us": vmid_us * 1e6,
         "vmid_v": vmid,
         "vmid_at_enable_v": float(np.interp(enable, t, waves["vmid"])),
         "tank_ghz": frequency / 1e9,
-        "cpu_s": children.ru_utime + children.ru_stime + time.process_time(),
     }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    setup = sim.Setup("startup", args.corner, LEAVES)
+    figures = power_up(setup)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime + time.process_time()
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

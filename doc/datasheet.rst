@@ -317,7 +317,10 @@ Start-up
 --------
 
 The start-up bench (``python3 benches/startup.py --corner C``) powers the
-whole top from 0 V with no initial condition and no node set. The supply and
+whole top from 0 V with no initial condition and no node set. Under the
+sign-off the loop bench runs the same power-up in a second ngspice beside its
+own first runs, so that this long single run no longer starts last; its
+figures print as startup_fb_us and startup_vmid_us. The supply and
 every input that is set rise together over 20 ns with en low, pfd_en low,
 both holds on, trim 32 and band 15, the band with the least start-up
 margin. en rises 10 ns later. fb counts correctly from the first of 16

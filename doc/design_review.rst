@@ -181,15 +181,16 @@ recorded in the README.
      - serious
      - The buffer's first stage runs four units through 8 kΩ degeneration
        into 3 pF.
-     - bias bench (vmid_enable) and start-up bench (startup_vmid) at every
-       corner
+     - bias bench (vmid_enable) and the loop bench's power-up run
+       (startup_vmid) at every corner
      - covered in CI
    * - RV-4
      - No run showed the IP starting by itself.
      - serious
      - A start-up bench powers the top from 0 V with no initial condition,
        holds on and the detector off, at band 15.
-     - start-up bench at every corner (startup_feedback, startup_vmid)
+     - the power-up run, which the loop bench runs beside its first runs,
+       at every corner (startup_feedback, startup_vmid)
      - covered in CI
    * - RV-5
      - The varactor gates followed the supply through an undecoupled ladder,

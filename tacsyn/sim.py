@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -151,7 +152,12 @@ def run(folder, name, deck, allow=()):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        # decks run side by side in one folder must never read a half-written file
+        init = folder / ".spiceinit"
+        if not init.exists() or init.read_text() != SPICEINIT:
+            partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+            partial.write_text(SPICEINIT)
+            os.replace(partial, init)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

@@ -117,7 +117,8 @@ sensitivity function, never from a noiseless transient. The other benches
 are the vco bench (bands, drift, supply sideband, oxide stress), the pump
 bench (static phase error at vmid and both window ends), the spur bench
 (detector, pump and filter in lock with the oscillator's gain at its worst
-band), the start-up bench (the top from 0 V), and the logic, bias, divider
+band), the power-up of the top from 0 V (benches/startup.py, run by the
+loop bench beside its first runs), and the logic, bias, divider
 and monitor benches. doc/datasheet.rst gives every figure with its run.
 
 ![Settling run at tt against the model](doc/plots/settling_tt.png)
