@@ -280,8 +280,8 @@ def find_preset(setup, behavioural):
         return search_preset(setup, behavioural) + (-1, FREE_TRIM)
     vmid = setup.vdd / 2
     cases = [(band, vmid) for band in range(vco_bench.BANDS)]
-    results, _ = vco_bench.run_tran(setup, "bands", cases, model_bench.VCO_STOP)
-    bands = np.array([result[0] for result in results])
+    # one core a deck, as the model bench runs its bands: cheaper than one deck of 16
+    bands = np.array([result[0] for result in model_bench.core_runs(setup, "bands", cases)])
     for band in np.argsort(np.abs(bands - F_OUT))[:2]:
         band = int(band)
         gain = model_bench.local_gain(setup, [(band, vmid)])[0]

@@ -3,6 +3,8 @@
 
 import argparse
 import concurrent.futures
+import functools
+import os
 import pathlib
 import re
 import resource
@@ -59,10 +61,35 @@ PORT_TOLERANCE = 0.08
 # shorter than the vco bench's runs, which read bands 1 to 5 MHz closer to settled
 VCO_STOP = 14e-9
 
-# ngspice runs at once, each on one thread: the band, gain and pump runs are
-# independent decks in folders of their own. Four halve the bench's wall time
-# where signoff gives it two cores or more, as when a planted fault reruns it.
+# ngspice runs at once at most, each on one thread: the band, gain and pump
+# runs are independent decks in folders of their own. Only idle cores are
+# taken: where every core is busy, as in most of the sign-off, more runs at
+# once only slow each other (the bench took 390 s of CPU at a corner in a CI
+# run where four at once were forced, against 250 s one at a time), and where
+# cores are idle, as when a planted fault reruns the bench, four halve its
+# wall time.
 WORKERS = 4
+
+
+def idle_workers():
+    """How many runs to start at once: the idle cores now, from 1 to WORKERS.
+
+    The kernel's count of runnable tasks (the fourth field of
+    /proc/loadavg) includes this bench's own process.
+    """
+    try:
+        runnable = int(pathlib.Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 1
+    return max(1, min(WORKERS, (os.cpu_count() or 1) - runnable + 1))
+
+
+def concurrently(calls):
+    """The results of calls (functions of no argument) in order, idle_workers() at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=idle_workers()) as pool:
+        runs = [pool.submit(call) for call in calls]
+        return [run.result() for run in runs]
+
 
 # stand-in for the monitor buffer's input until its cell exists: one small gate
 MONITOR_GATE = "sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"
@@ -117,17 +144,16 @@ def vmid_drive(setup):
 
 
 def core_runs(setup, name, cases):
-    """vco_bench.run_tran's results for each (band, vctrl), one core a deck, WORKERS at once.
+    """vco_bench.run_tran's results for each (band, vctrl), one core a deck, idle_workers() at once.
 
     A deck of many cores costs more than its cores apart: the 16 bands at
     vmid took 86 s of one core at tt as one deck and 34 s as 16. The bias
     block's starting guess is found once, before the decks that share it.
     """
     vco_bench.bias_guess(setup)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = [pool.submit(vco_bench.run_tran, setup, f"{name}_{k}", [case], VCO_STOP)
-                for k, case in enumerate(cases)]
-        return [run.result()[0][0] for run in runs]
+    calls = [functools.partial(vco_bench.run_tran, setup, f"{name}_{k}", [case], VCO_STOP)
+             for k, case in enumerate(cases)]
+    return [results[0][0] for results in concurrently(calls)]
 
 
 def band_points(setup, voltages):
@@ -409,13 +435,10 @@ def main():
     bias["vmid_source"], bias["vmid_sink"], bias["vmid_rout"] = vmid_drive(setup)
     vmid = bias["vmid"]
     voltages = (bias["v_dn"], vmid, bias["v_up"])
-    # the hold and detector runs go beside the band runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as beside:
-        holds = beside.submit(filter_bench.hold_resistance, setup)
-        detector = beside.submit(pfd_delay, setup)
-        points = band_points(setup, voltages)
-        _, _, hold_r, _ = holds.result()
-        delay = detector.result()
+    holds, delay = concurrently([functools.partial(filter_bench.hold_resistance, setup),
+                                 functools.partial(pfd_delay, setup)])
+    hold_r = holds[2]
+    points = band_points(setup, voltages)
     chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
     nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
     lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
@@ -450,14 +473,12 @@ def main():
                           trim=cosim.expected_trim(delta, cosim.CTRIM), lock=lock,
                           lock_us=start["lock_us"], logic_delta=start["delta"],
                           logic_trim=start["trim"]))
-    # the pump runs, each in its own folder, go beside the local gain's
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases) + 1) as beside:
-        pulsed = [beside.submit(pump_gain, setup, c["lock"], c["trim"], network, f"pump_gain_{k}")
-                  for k, c in enumerate(cases)]
-        static = beside.submit(pump_currents, setup, [(c["trim"], c["lock"]) for c in cases])
-        gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
-        currents = [run.result() for run in pulsed]
-        static_currents = static.result()
+    # the pulsed pump runs each in a folder of its own
+    *currents, static_currents = concurrently(
+        [functools.partial(pump_gain, setup, c["lock"], c["trim"], network, f"pump_gain_{k}")
+         for k, c in enumerate(cases)]
+        + [functools.partial(pump_currents, setup, [(c["trim"], c["lock"]) for c in cases])])
+    gains = local_gain(setup, [(c["band"], c["lock"]) for c in cases])
     for case, gain, current in zip(cases, gains, currents):
         loop = model.Loop(icp=current, kvco=gain, r=resistance, c1=c1, c2=c2, fref=case["fref"],
                           r_port=port["r_port"], c_port=c_port, port_lag=port["lag"], delay=delay)
