@@ -858,3 +858,27 @@ Trim clamped at a low gain
    logic bench's gain_saturates_trim case saw no cal_fail on that
    sequencer. A quotient above 63 now fails calibration instead, which at
    Ctrim 990 covers every gain count of 15 or less.
+
+Sign-off run time
+-----------------
+
+CI over 45 minutes
+   .ci/run on a clean clone of 5ef159d took 3003 s on 8 cores, against 45
+   minutes. Two parts left cores idle. The power-up bench's rows are the
+   project's own, so signoff started its four 6-minute runs after the 160
+   mismatch samples, and for the last 235 s of the rows only they ran. The
+   fault on the filter resistor reran the model bench at every corner, two
+   at a time, one deck after another: 568 s with 2 of 8 cores busy. The
+   power-up now runs in a second ngspice beside the loop bench's first
+   runs, and the model bench runs its band, gain and pump decks at once,
+   each in a folder of its own.
+
+Parallel decks on busy cores
+   With four decks at once forced in the model bench (bfa3cdc), the fault's
+   reruns took 178 s, but in the rows, where every core was busy, the
+   bench took 390 s of CPU a corner against 250 s one deck at a time, and
+   the loop bench at tt, on the critical path, stretched to 2534 s: CI took
+   2736 s. The model bench now starts only as many decks as there are idle
+   cores (the runnable count of /proc/loadavg), up to four, and the loop
+   bench finds its band from single-core decks as the model bench does (the
+   same band, gain and trim at every corner). CI on e32d38f took 2629 s.

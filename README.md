@@ -25,56 +25,57 @@ bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog blo
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, .ci/run on a clean clone of commit 23141b5 with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
+Configuration tacsyn, .ci/run on a clean clone of commit e32d38f with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
+| lock_typical | loop | ≤ 30 | ps | 19.51 |  |  |  |
+| power | loop | ≤ 36 | mW | 26.33 |  |  |  |
+| lock_corners | loop | ≤ 30 | ps | 19.51 | 26.52 | 22.73 | 19.16 |
+| feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
+| correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
+| model_settling | loop | ≤ 20 | % | 35.32 | 5.734 | 12.86 | 29.71 |
+| model_overshoot | loop | ≤ 20 | % | 9.105 | 14.52 | 5.107 | 28.62 |
 | band_low | vco | ≤ 3.904 | GHz | 3.541 | 3.395 | 3.398 | 3.677 |
 | band_high | vco | ≥ 4.096 | GHz | 4.37 | 4.237 | 4.262 | 4.492 |
 | band_overlap | vco | ≥ 0.3 | step | 2.167 | 1.754 | 1.865 | 2.457 |
-| reference_spur | spur | ≤ -42 | dBc | -77.43 | -81.52 | -72.99 | -79.43 |
-| static_phase_error | pump | ≤ 25 | ps | 27.4 | 36.89 | 40.55 | 21.73 |
-| loop_bandwidth | model | 3 to 5 | MHz | 3.765 | 3.573 | 4.39 | 4.267 |
-| phase_margin | model | ≥ 55 | deg | 59.3 | 58.36 | 58.55 | 59.33 |
+| loop_bandwidth | model | 3 to 5 | MHz | 3.765 | 3.573 | 4.39 | 4.268 |
+| phase_margin | model | ≥ 55 | deg | 59.3 | 58.36 | 58.55 | 59.26 |
 | cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 17.77 | 17.74 |
-| integrated_jitter | model | ≤ 1.5 | ps | 1.083 |  |  |  |
-| lock_typical | loop | ≤ 30 | ps | 11.64 |  |  |  |
-| power | loop | ≤ 36 | mW | 26.33 |  |  |  |
-| lock_corners | loop | ≤ 30 | ps | 11.64 | 24.68 | 16.21 | 9.512 |
-| feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
-| correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
-| model_settling | loop | ≤ 20 | % | 225.1 | 184.5 | 188.5 | 229.4 |
-| model_overshoot | loop | ≤ 20 | % | 513.7 | 315.1 | 299.9 | 1021 |
+| integrated_jitter | pn | ≤ 1.5 | ps | 1.083 |  |  |  |
+| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -91.84 |  |  |  |
 | logic_bench | logic | ≤ 0 | tests | 0 |  |  |  |
 | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  |
 | flow_violations | flow | ≤ 0 | violations | not run |  |  |  |
 | flow_setup_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | logic_power (stretch) | flow | none | mW | not run |  |  |  |
-| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -91.84 |  |  |  |
-| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.5541 |  |  |  |
+| reference_spur | spur | ≤ -42 | dBc | -77.38 | -81.63 | -73.09 | -79.38 |
+| static_phase_error | pump | ≤ 25 | ps | 27.4 | 36.88 | 40.6 | 21.8 |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.5943 |  |  |  |
 | startup_margin (stretch) | vco | none | x | 1.465 | 1.071 | 1.41 | 1.875 |
-| output_duty (stretch) | loop | none | % | 48.72 | 50.92 | 51.68 | 48.16 |
+| output_duty (stretch) | loop | none | % | 48.73 | 50.93 | 51.68 | 48.16 |
+| control_ripple | loop | ≤ 10 | mV | 24.39 | 11.76 | 18.36 | 27.27 |
+| model_trace | loop | ≤ 20 | ps | 17.07 | 10.5 | 13.78 | 15.23 |
+| startup_feedback | loop | ≤ 0.8 | us | 0.05144 | 0.06348 | 0.05655 | 0.04016 |
+| startup_vmid | loop | ≤ 0.8 | us | 0.2119 | 0.2539 | 0.1703 | 0.1696 |
 | temperature_drift | vco | ≤ 25 | MHz | 8.398 | 23.53 | 21.86 | 0.7258 |
-| control_ripple | loop | ≤ 10 | mV | 23.74 | 11.23 | 18.37 | 23.81 |
-| startup_feedback | startup | ≤ 0.8 | us | 0.0514 | 0.0635 | 0.0565 | 0.0402 |
-| startup_vmid | startup | ≤ 0.8 | us | 0.2119 | 0.2539 | 0.1703 | 0.1696 |
+| supply_spur | vco | ≤ -42 | dBc | -46.1 | -48.61 | -45.57 | -45.57 |
+| drive_load_spe | pump | ≤ 5 | ps | 0.9675 | 1.03 | 1.299 | 1.095 |
+| divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
+| divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
+| clk_out_swing | divider | ≥ 90 | % | 106 | 101.1 | 103.6 | 106.1 |
+| cml_tail_low | bias | ≥ 70 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
+| cml_tail_high | bias | ≤ 140 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
+| vmid_enable | bias | ≤ 800 | ns | 392.8 | 417.2 | 518.4 | 300.3 |
 | monitor_error | vmon | ≤ 10 | mV | 4.534 | 6.265 | 2.809 | 4.019 |
 | monitor_load_disabled | vmon | ≤ 6 | fF | 1.254 | 1.378 | 1.336 | 1.125 |
 | monitor_load_enabled | vmon | ≤ 24 | fF | 17.59 | 18.77 | 17.25 | 16.67 |
 | monitor_off_current | vmon | ≤ 10 | nA | 0.0157 | 0.1247 | 0.0138 | 0.0167 |
 | monitor_off_level | vmon | ≤ 10 | mV | 0 | 0.0002 | 0 | 0 |
 | monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
-| cml_tail_low | bias | ≥ 70 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
-| cml_tail_high | bias | ≤ 140 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
-| vmid_enable | bias | ≤ 800 | ns | 392.8 | 417.2 | 518.4 | 300.3 |
-| divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
-| divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
-| clk_out_swing | divider | ≥ 90 | % | 106 | 101.1 | 103.6 | 106.1 |
-| drive_load_spe | pump | ≤ 5 | ps | 0.9955 | 1.029 | 1.286 | 1.073 |
-| supply_spur | vco | ≤ -42 | dBc | -46.1 | -48.61 | -45.57 | -45.57 |
 
-Configuration cmldiv2, .ci/run on a clean clone of commit 23141b5 with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
+Configuration cmldiv2, .ci/run on a clean clone of commit e32d38f with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -171,4 +172,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 3577 s (60 minutes less 23 s) on 8 cores with an empty HOME, on a clean clone of commit 23141b5: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn and faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2. That is over the 40 minutes aimed at, and stands in signoff/pending. The sign-off ran the reference spur's and the static phase error's 160 mismatch samples before the loop bench, which started 22 minutes in and took 1063 s of one core at tt; the fault on the filter resistor reran the model bench at every corner, 712 s at tt with the jitter estimate. The run before, on commit a9fd5d1 with every block schematic, took 2734 s.
+CI's wall time is recorded here for each landing. The last run took 2629 s (43.8 minutes) and 330 CPU minutes (324 user, 6 system) on 8 cores with an empty HOME, on a clean clone of commit e32d38f: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn, faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2, and only pending rows failing. That is within 45 minutes and over the 30 the specification aims at, which stands in signoff/pending. The loop bench at tt sets the critical path: it started 21 s in and took 2386 s (2811 s of CPU) for its step run with the settling run beside it, the ten-cycle run, and the power-up from 0 V beside its first runs; the fault on the filter resistor then reran the model bench at every corner, two at a time, in 222 s. The spur and pump benches' 160 mismatch samples took 2752 and 1848 s of CPU, the loop bench 9639 s over its four corners. Two earlier runs on the same machine the same day took 3003 s on 5ef159d (the power-up a bench of its own and started last, and the fault's reruns of the model bench one deck at a time, 568 s) and 2736 s on bfa3cdc (the model bench forcing four decks at once on busy cores, which cost it half again its CPU).
