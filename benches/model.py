@@ -288,7 +288,7 @@ def pfd_delay(setup):
     return float(np.mean(measure_model.edge_delays(ref, up)))
 
 
-def pump_gain(setup, vctrl, trim, network, run="pump_gain"):
+def pump_gain(setup, vctrl, trim, network, subfolder=None):
     """Charge a reference cycle per second of phase error, detector and pump on transistors.
 
     The feedback edge lags and then leads by PUMP_OFFSET; the slope takes
@@ -300,8 +300,8 @@ def pump_gain(setup, vctrl, trim, network, run="pump_gain"):
     run on the schematic). The model's pump gain is this
     pulsed slope, not the static current: with the pump fed from its bias
     block it read 1.15 to 1.19 times the static current over the corners
-    (trim 24, vctrl at vmid). A run other than the default goes in a
-    folder of that name, so that several can go at once.
+    (trim 24, vctrl at vmid). Given a subfolder, the run goes there, so
+    that several can go at once.
     """
     load = dict(r=network["r"], c1=network["c1"], c2=network["c2"],
                 r_port=network["port"]["r_port"], c_port=network["c_port"])
@@ -314,7 +314,7 @@ def pump_gain(setup, vctrl, trim, network, run="pump_gain"):
     deck = (setup.header + setup.cells + body + ".options method=trap\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
             + ".end\n")
-    folder = setup.folder if run == "pump_gain" else setup.folder / run
+    folder = setup.folder if subfolder is None else setup.folder / subfolder
     sim.run(folder, "pump_gain", deck)
     wave = sim.read_wrdata(folder / "pump_gain.txt", ["lag", "lead"])
     charge = {name: measure_pump.charge_per_cycle(wave["time"], wave[name], start,
