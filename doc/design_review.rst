@@ -335,7 +335,7 @@ the pump, which are not built yet; their rows stand in the pending list.
        every sample, corner and band kept, every bench's minutes at least
        twice its CPU time.
      - CI's wall and CPU time in the README
-     - CI on e32d38f took 2629 s and 330 CPU minutes, within 45 minutes;
+     - CI on f0e0c11 took 2503 s and 314 CPU minutes, within 45 minutes;
        the 30 aimed at stands in signoff/pending (README, sign-off section)
    * - SR-8
      - The cold-start table of the logic manual came from Ctrim 1050 and

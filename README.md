@@ -172,4 +172,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 2629 s (43.8 minutes) and 330 CPU minutes (324 user, 6 system) on 8 cores with an empty HOME, on a clean clone of commit e32d38f: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn, faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2, and only pending rows failing. That is within 45 minutes and over the 30 the specification aims at, which stands in signoff/pending. The loop bench at tt sets the critical path: it started 21 s in and took 2386 s (2811 s of CPU) for its step run with the settling run beside it, the ten-cycle run, and the power-up from 0 V beside its first runs; the fault on the filter resistor then reran the model bench at every corner, two at a time, in 222 s. The spur and pump benches' 160 mismatch samples took 2752 and 1848 s of CPU, the loop bench 9639 s over its four corners. Two earlier runs on the same machine the same day took 3003 s on 5ef159d (the power-up a bench of its own and started last, and the fault's reruns of the model bench one deck at a time, 568 s) and 2736 s on bfa3cdc (the model bench forcing four decks at once on busy cores, which cost it half again its CPU).
+CI's wall time is recorded here for each landing. The last run took 2503 s (41.7 minutes) and 314 CPU minutes (308 user, 6 system) on 8 cores with an empty HOME, on a clean clone of commit f0e0c11: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn, faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2, and only pending rows failing; every figure equals that of the run on e32d38f, from which the table above was written. That is within 45 minutes and over the 30 the specification aims at, which stands in signoff/pending. The loop bench at tt sets the critical path: it started 21 s in and took 2225 s (2638 s of CPU) for its step run with the settling run beside it, the ten-cycle run, and the power-up from 0 V beside its first runs; the fault on the filter resistor then reran the model bench at every corner, two at a time, in 218 s. The run on e32d38f took 2629 s. Two earlier runs on the same machine the same day took 3003 s on 5ef159d (the power-up a bench of its own and started last, and the fault's reruns of the model bench one deck at a time, 568 s) and 2736 s on bfa3cdc (the model bench forcing four decks at once on busy cores, which cost it half again its CPU).
