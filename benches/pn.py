@@ -63,6 +63,10 @@ SOURCES = [
     ("coil", "tacsyn_coil", "r_p", "loss_p", "ct", 2),
 ]
 GROUNDS = ("vss", "vdd", "ct")
+# the tail device's gate network by group, copied with each phase's tail device;
+# the bypass is open once the oscillator runs
+GATE_NETWORK = {"xmref": "tail mirror", "xrfilt": "tail filter", "xcfilt": "tail filter",
+                "xbypass": "tail filter"}
 
 # jitter estimate at 125 MHz through the sampled loop
 REFERENCE = 125e6
@@ -266,8 +270,8 @@ def frozen_deck(setup, band, sources, voltages):
 
     Each drain holder's current is summed into one 1 ohm output, so that
     ngspice's per-device output noise is each copy's own current density.
-    The tail mirror keeps its gate on its reference device and a bias
-    block of its own, so their noise reaches the tail as in the core.
+    The tail device keeps its gate network and a bias block of its own, so
+    their noise reaches the tail through the gate filter as in the core.
     """
     lines = []
     for k, volts in enumerate(voltages):
@@ -278,8 +282,8 @@ def frozen_deck(setup, band, sources, voltages):
             copy = f"{device}_{k}"
             nodes = []
             for node in terminals(tokens):
-                if node == "ib":
-                    nodes.append(f"ib{100 + k}")
+                if node == "tail_gate":
+                    nodes.append(f"tail_gate_{k}")
                 elif node == "vss":
                     nodes.append("0")
                 else:
@@ -290,8 +294,7 @@ def frozen_deck(setup, band, sources, voltages):
             lines.append(held(f"{drain}_{copy}", volts[drain]))
             lines.append(f"f{copy} sum 0 v{drain}_{copy} 1")
             if device == "xmtail":
-                reference = device_line(setup.cells, "tacsyn_vco", "xmref")
-                lines.append(" ".join([f"xmref_{k}", f"ib{100 + k}", f"ib{100 + k}", "0", "0", *reference[5:]]))
+                lines += gate_network(setup, k)
                 # the drawn buffer's extraction renames its devices, and its
                 # schematic holds the same diode
                 buffer = (sim.SPICE / "tacsyn_vcobuf.spice").read_text()
@@ -299,6 +302,35 @@ def frozen_deck(setup, band, sources, voltages):
                 lines.append(" ".join([f"xdiode_{k}", f"ibuf{100 + k}", f"ibuf{100 + k}", "0", "0", *diode[5:]]))
                 lines.append(vco.bias_block(100 + k).rstrip())
     return "\n".join(lines) + "\n"
+
+
+def gate_network(setup, k):
+    """One copy of the tail device's gate network, fed at ib from the bias block of copy k."""
+    names = {"ib": f"ib{100 + k}", "tail_gate": f"tail_gate_{k}", "vss": "0", "bypass": "0"}
+    lines = []
+    for device in GATE_NETWORK:
+        tokens = device_line(setup.cells, "tacsyn_vco", device)
+        nodes = terminals(tokens)
+        if not set(nodes) <= set(names):
+            raise measure.MeasureError(f"{device} reaches nodes outside the tail's gate network: {nodes}")
+        lines.append(" ".join([f"{device}_{k}", *[names[node] for node in nodes], *tokens[1 + len(nodes):]]))
+    return lines
+
+
+def copy_names(sources, phases):
+    """Source, group and phase of every device copy in the frozen deck, by copy name.
+
+    The tail device's gate network and bias block count towards the source
+    of the tail device, each in its own group.
+    """
+    copies = {}
+    for index, (group, _, device, _, _, _) in enumerate(sources):
+        for k in range(phases):
+            copies[f"{device}_{k}"] = (index, group, k)
+            if device == "xmtail":
+                copies.update({f"{part}_{k}": (index, part_group, k) for part, part_group in GATE_NETWORK.items()})
+                copies[f"xbias{100 + k}"] = (index, "bias", k)
+    return copies
 
 
 def copy_index(key, copies):
@@ -320,13 +352,7 @@ def frozen_noise(setup, band, sources, voltages, offsets, carrier):
     sim.run(folder, "frozen", deck)
     frequency, rows = phase_noise.read_noise(folder / "frozen.txt")
 
-    copies = {}
-    for index, (_, _, device, _, _, _) in enumerate(sources):
-        for k in range(len(voltages)):
-            copies[f"{device}_{k}"] = (index, sources[index][0], k)
-            if device == "xmtail":
-                copies[f"xmref_{k}"] = (index, sources[index][0], k)
-                copies[f"xbias{100 + k}"] = (index, "bias", k)
+    copies = copy_names(sources, len(voltages))
     low, high = {}, {}
     for key, (total, _) in phase_noise.device_noise(rows).items():
         found = copy_index(key, copies)

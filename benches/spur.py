@@ -153,7 +153,7 @@ def port_load(band):
     """
     bits = " ".join(pump_bench.level(band >> k & 1) for k in range(4))
     return ("xcoil tank_p tank_n vdd 0 tacsyn_coil\n"
-            f"xvco tank_p tank_n vctrl {bits} 0 vdd 0 tacsyn_vco\n"
+            f"xvco tank_p tank_n vctrl {bits} 0 0 vdd 0 tacsyn_vco\n"
             "cwire_tank_p tank_p 0 10f\ncwire_tank_n tank_n 0 10f\n")
 
 

@@ -52,7 +52,7 @@ OXIDE_GROUPS = {
         "xm2": ("src_p", "src_n", "tail"),
         "xm3": ("tank_n", "tank_p", "src_p"),
         "xm4": ("tank_p", "tank_n", "src_n"),
-        "xmtail": ("ib", "tail", "vss"),
+        "xmtail": ("tail_gate", "tail", "vss"),
     },
     "varactors": {f"xvar{j}_{side}": (f"vg{j}_{side}", "vtune", "vtune") for j in range(5) for side in "pn"},
     "bank switches": {f"xsw{j}": (f"band{j}", f"bx{j}_p", f"bx{j}_n") for j in range(4)},
@@ -109,30 +109,20 @@ def bias_block(k):
     return "\n".join(lines) + "\n"
 
 
-def shared_bias(first, second):
-    """One bias block feeding two cores and their buffers.
-
-    The block's five 100 uA outputs are equal mirrors of its V/R reference.
-    ib_vco and ib_cml0 feed the first core and buffer as in the top, ib_cml1
-    and ib_cml2 the second's, and ib_cml3 and iunit sink into diodes like
-    their receivers.
-    """
-    k = first
-    lines = [f"xbias{k} vdd ib{first} ibuf{first} ib{second} ibuf{second} ib_cml3_x{k} iunit_x{k} "
-             f"vmid_x{k} vdd 0 tacsyn_bias",
-             f"xdiode_ib_cml3_x{k} ib_cml3_x{k} ib_cml3_x{k} 0 0 {filter_bench.CML_LOAD}",
-             f"xdiode_iunit_x{k} iunit_x{k} iunit_x{k} 0 0 {filter_bench.UNIT_LOAD}"]
-    return "\n".join(lines) + "\n"
-
-
 def sources(k, vctrl, vdd, drive="", supply=None):
     return f"vcore{k} core{k} 0 {supply or vdd}\nvctrl{k} vctrl{k} 0 dc {vctrl:.4f} {drive}\n"
 
 
 def core(k, band):
-    """The core with its coil and the top's tank wire loads, and the buffer with its loads."""
+    """The core with its coil and the top's tank wire loads, and the buffer with its loads.
+
+    en stays low, which holds the tail's gate filter bypassed. The filter
+    settles over about 100 us, so in a run of tens of ns an open bypass
+    would keep the step that the swing's start couples onto the gate, where
+    in steady operation the gate sits at ib as the bypass holds it.
+    """
     return f"""xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
-xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} core{k} 0 tacsyn_vco
+xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} 0 core{k} 0 tacsyn_vco
 cwire_tank_p{k} tp{k} 0 10f
 cwire_tank_n{k} tn{k} 0 10f
 xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} vdd 0 tacsyn_vcobuf
@@ -156,21 +146,16 @@ def instance(k, band, vctrl, vdd, drive="", ib=None, supply=None):
 
 
 def cores(cases, vdd, supplies=None):
-    """Every (band, vctrl) case as its own core, two cores to a bias block, and the blocks' names.
+    """Every (band, vctrl) case as its own core with its own bias block, and the blocks' names.
 
-    A bias block holds more transistors than a core and its buffer (45
-    against 36), so sharing one takes 30% of the transistors out of a deck.
+    The core's reference takes five times a CML tail's current, so no other
+    output of a bias block can feed a second core.
     """
     supplies = supplies or [None] * len(cases)
     body = ""
-    blocks = []
     for k, ((band, vctrl), supply) in enumerate(zip(cases, supplies)):
-        body += sources(k, vctrl, vdd, supply=supply)
-        if k % 2 == 0:
-            body += shared_bias(k, k + 1) if k + 1 < len(cases) else bias_block(k)
-            blocks.append(f"xbias{k}")
-        body += core(k, band)
-    return body, blocks
+        body += sources(k, vctrl, vdd, supply=supply) + bias_block(k) + core(k, band)
+    return body, [f"xbias{k}" for k in range(len(cases))]
 
 
 # operating points of a lone bias block, by corner, temperature and supply
@@ -181,10 +166,9 @@ def bias_guess(setup):
     """Inner node voltages of a bias block whose outputs sink into diodes, at the setup's corner."""
     key = (setup.header, setup.cells, setup.vdd)
     if key not in GUESSES:
-        loads = "".join(f"xdiode_{pin} {pin} {pin} 0 0 {filter_bench.CML_LOAD}\n"
-                        for pin in ("ib0", "ibuf0", "ib1", "ibuf1"))
+        loads = "".join(f"xdiode_{pin} {pin} {pin} 0 0 {filter_bench.CML_LOAD}\n" for pin in ("ib0", "ibuf0"))
         deck = (f"tacsyn vco bias guess at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-                f"vdd vdd 0 {setup.vdd}\n{shared_bias(0, 1)}{loads}\n"
+                f"vdd vdd 0 {setup.vdd}\n{bias_block(0)}{loads}\n"
                 + sim.control("op", "print all > guess.txt") + ".end\n")
         folder = setup.folder / f"bias_guess_{len(GUESSES)}"
         run(folder, "bias_guess", deck)

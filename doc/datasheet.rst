@@ -166,7 +166,7 @@ Blocks at tt
 Each row is from one run of the block's bench at tt
 (``python3 benches/NAME.py --corner tt``), in ngspice's HSPICE-compatible mode.
 Every block bench takes its currents from tacsyn_bias, as the top does; in the
-oscillator bench two cores share each bias block.
+oscillator bench each core has a bias block of its own.
 
 .. list-table::
    :header-rows: 1
@@ -227,10 +227,10 @@ oscillator bench two cores share each bias block.
      - not drawn
      -
    * - bias (bias)
-     - 100.8 µA on each CML output, 100.0 µA to the VCO, Iunit 31.45 µA,
-       vmid 0.901 V with 15 to 23 Ω output resistance, vmid within 1% 391 ns
+     - 100.8 µA on each CML output, 505.3 µA to the VCO, Iunit 31.45 µA,
+       vmid 0.901 V with 15 to 23 Ω output resistance, vmid within 1% 393 ns
        after en, starts from a supply ramp within 1.8 µs
-     - 0.82 mA
+     - 1.22 mA
      - not drawn
      -
    * - filter (filter)
@@ -332,8 +332,9 @@ cycle. It therefore judges vmid up to 0.4 µs and fb up to 0.27 µs, because
 16 counted cycles must follow, and a later start fails the bench even where
 it would fit the 0.8 µs enable step. The figures below are from standalone
 runs of the bench with the VCO buffer and CML ÷2 extracted and the other
-blocks schematic. fb and vmid equal those of the README's CI run, which
-ended 0.5 µs after en.
+blocks schematic. fb now starts 0.04 to 0.08 µs later than before the
+VCO's tail gate was filtered, because the bias block's reference charges
+about 40 pF of gate while the filter is bypassed.
 
 .. list-table::
    :header-rows: 1
@@ -344,15 +345,15 @@ ended 0.5 µs after en.
      - cold
      - fast
    * - en to 16 correct fb cycles (µs), at most 0.8
-     - 0.051
-     - 0.064
-     - 0.057
-     - 0.040
+     - 0.099
+     - 0.136
+     - 0.137
+     - 0.078
    * - en to vmid within 1% (µs), at most 0.8
-     - 0.212
+     - 0.211
      - 0.254
      - 0.170
-     - 0.170
+     - 0.169
    * - vmid operating point (V)
      - 0.9009
      - 0.8558
@@ -364,15 +365,15 @@ ended 0.5 µs after en.
      - 0.295
      - 0.441
    * - band 15 at vmid (GHz)
-     - 3.598
-     - 3.445
-     - 3.453
-     - 3.738
+     - 3.595
+     - 3.443
+     - 3.452
+     - 3.736
    * - CPU of one core (s)
-     - 299
-     - 345
-     - 274
-     - 394
+     - 320
+     - 289
+     - 309
+     - 334
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked
@@ -390,6 +391,22 @@ tune within a band. The varactor channels are fed from vctrl through
 current off the loop filter. The vctrl port therefore presents about 1.1 pF
 at low frequency, and the loop filter's C2 must count it.
 
+The tail is a 1:10 NMOS mirror at l = 2 µm that takes 500 µA from the bias
+block's V/R reference, 5.0 mA at tt. Its gate is filtered by a 2.6 MΩ
+res_xhigh_po and about 40 pF (a 25 pF pfet_01v8 in accumulation and the tail
+device's own gate), a corner near 1.5 kHz, so the flicker noise of the bias
+block and of the reference device no longer reaches the tail. A switch
+across the resistor is closed while en is low and for about 0.5 µs after it
+rises, timed inside the block, so at start-up the reference charges the
+gate in under 0.1 µs and the gate has settled on ib when the filter takes
+over. en low closes it again at once, so the tail turns off with the bias.
+The block's en is the top's enable. The oscillator, phase-noise, spur and
+model benches hold it low, which keeps the switch closed, because the
+filter settles over about 100 µs and in a run of tens of ns an open switch
+would keep the step that the swing's start couples onto the gate. The
+phase-noise bench takes the filter's noise with the switch open, and the
+power-up run drives en as the top does.
+
 Each column is from one run of ``python3 benches/vco.py --corner C`` on the
 schematic. The drift is taken at the band and control voltage that meet
 4.0 GHz at the corner's own temperature, with the process and supply of the
@@ -405,65 +422,65 @@ point.
      - cold
      - fast
    * - lowest frequency in the window (GHz)
-     - 3.543
-     - 3.391
+     - 3.537
+     - 3.393
      - 3.395
-     - 3.706
+     - 3.674
    * - highest frequency in the window (GHz)
-     - 4.375
-     - 4.210
-     - 4.237
-     - 4.548
+     - 4.365
+     - 4.233
+     - 4.255
+     - 4.487
    * - least overlap of adjacent bands (step)
-     - 2.17
-     - 1.69
-     - 1.79
-     - 2.61
+     - 2.16
+     - 1.75
+     - 1.85
+     - 2.44
    * - gain at vmid near 4 GHz (MHz/V)
-     - 192.9
-     - 203.8
-     - 213.0
-     - 172.2
+     - 191.7
+     - 202.0
+     - 220.6
+     - 172.8
    * - band step near 4 GHz (MHz)
-     - 48.7
-     - 55.2
-     - 53.7
-     - 41.8
+     - 48.4
+     - 53.8
+     - 54.6
+     - 43.0
    * - band and vctrl at 4.0 GHz
-     - 5, 0.820 V
-     - 2, 0.783 V
-     - 3, 0.957 V
-     - 9, 0.943 V
+     - 5, 0.864 V
+     - 3, 0.995 V
+     - 3, 0.894 V
+     - 8, 0.936 V
    * - drift from -40 to 125 °C (MHz)
-     - 16.5
-     - 21.3
-     - 22.4
-     - 12.9
+     - 7.7
+     - 20.6
+     - 19.6
+     - 1.2
    * - steady supply pushing (MHz/V)
-     - -138.0
-     - -143.4
-     - -164.5
-     - -134.4
+     - -130.6
+     - -141.5
+     - -152.1
+     - -121.5
    * - supply pushing at 125 MHz, magnitude (MHz/V)
-     - 122.1
-     - 94.2
-     - 144.7
-     - 144.5
+     - 63.6
+     - 61.9
+     - 72.7
+     - 68.0
    * - sideband from 10 mV of supply ripple at 125 MHz (dBc)
-     - -46.2
-     - -48.5
-     - -44.7
-     - -44.8
+     - -51.9
+     - -52.1
+     - -50.7
+     - -51.3
    * - start-up margin at the balanced operating point
-     - 4.81
-     - 2.90
-     - 3.82
-     - 6.82
+     - 4.84
+     - 2.56
+     - 3.49
+     - 7.87
    * - start-up margin from the latched state
-     - 1.46
-     - 1.12
-     - 1.45
-     - 1.81
+     - 1.49
+     - 1.08
+     - 1.43
+     - 1.93
    * - vctrl port capacitance at vmid (fF)
      - 1115
      - 1207
@@ -475,15 +492,15 @@ point.
      - 118
      - 176
    * - core current at vmid (mA)
-     - 4.89
-     - 4.85
-     - 4.78
-     - 4.93
+     - 5.02
+     - 4.04
+     - 4.26
+     - 6.32
    * - bench CPU time (s)
-     - 134
-     - 138
-     - 184
-     - 291
+     - 412
+     - 408
+     - 413
+     - 515
 
 The supply sideband comes from a transient in which the core's supply carries
 10 mV of ripple at 125 MHz, compared with an equal core without it. The loop
@@ -506,7 +523,7 @@ tank. Run once from the balanced point of band 15 at tt, that transient method
 read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
 start runs at the bottom of the window only, where the balanced margin is
 least at every corner. The worst case is band 15 at the bottom of the window
-at every corner, and from the latched state at slow its margin is 1.12.
+at every corner, and from the latched state at slow its margin is 1.08.
 
 Gate oxide voltage
 ~~~~~~~~~~~~~~~~~~
@@ -547,7 +564,7 @@ Start-up margin and output duty
 -------------------------------
 
 The Colpitts core's start-up margin is described under VCO. At the slow
-corner its worst band gives 2.90 at the balanced operating point and 1.12
+corner its worst band gives 2.56 at the balanced operating point and 1.08
 from the latched state (vco bench at slow). The output buffer's duty cycle
 into sky130_fd_sc_hd__clkbuf_8 and 50 fF is printed by the loop bench at
 every corner (duty_pct in the README's table). The divider bench reads
@@ -559,8 +576,8 @@ Bias and divider path
 The CML tails (VCO buffer, CML ÷2 and both CML-to-CMOS converters) take
 (vdd/4)/Rcml from the bias block, with Rcml an 18 kΩ res_high_po. The CML loads
 are res_high_po too, so every CML swing stays a fixed share of vdd while the
-tail current follows the resistor corner. The VCO's tail takes a fifth
-copy of the same reference, 100 µA at tt: the constant-gm copy it had moved
+tail current follows the resistor corner. The VCO's tail takes five more
+copies of the same reference, 500 µA at tt: the constant-gm copy it had moved
 about 50% from -40 to 125 °C and the band with it (failure log, Oscillator
 tail from the constant-gm cell). vmid is driven by a two-stage amplifier whose first stage
 runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
@@ -686,7 +703,8 @@ each noisy node from 30 small charge kicks in one transient, and each
 device's noise at 16 frozen phases of the cycle from .noise. It agrees with
 Leeson's result within 0.3 dB on an ideal tank with one noisy resistor
 (tests/test_phase_noise.py). At tt, band 5 and 4.0 GHz, the free-running VCO
-reads the figures below (pn bench in the README's run).
+reads the figures below (``make noise``, a standalone run of the bench at tt
+on this tree, schematic core with the VCO buffer and CML ÷2 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -696,71 +714,77 @@ reads the figures below (pn bench in the README's run).
      - 1 MHz, dBc/Hz
      - 10 MHz, dBc/Hz
    * - total
-     - -64.5
-     - -91.8
-     - -117.4
+     - -89.2
+     - -113.4
+     - -136.6
    * - tail mirror
-     - -66.2
-     - -94.2
-     - -120.9
-   * - bias block
-     - -69.5
-     - -95.7
-     - -120.0
+     - -92.5
+     - -118.8
+     - -141.6
    * - varactor bias network
-     - -95.2
-     - -116.4
-     - -142.7
+     - -95.3
+     - -116.5
+     - -142.6
    * - gm-enhanced pair
-     - -101.2
+     - -95.9
      - -123.7
-     - -143.9
+     - -145.2
    * - tail pair
      - -106.2
      - -126.0
-     - -145.8
+     - -145.9
    * - coil
-     - -106.3
-     - -126.3
-     - -146.3
+     - -106.4
+     - -126.4
+     - -146.4
+   * - tail gate filter
+     - -110.2
+     - -130.2
+     - -150.2
    * - bank
-     - -111.0
-     - -131.0
-     - -151.0
+     - -112.7
+     - -132.7
+     - -152.7
+   * - bias block
+     - -105.4
+     - -151.6
+     - -197.0
 
-The stretch row of -113 dBc/Hz at 1 MHz is missed by 21 dB. Flicker noise
-of the tail mirror's reference device and of the bias block sets it through
-the tail current, which moves the frequency by about 27 MHz/mA. The
-blocking capacitor keeps the mirror's noise away from twice the carrier
-but not from near dc.
+The stretch row of -113 dBc/Hz at 1 MHz is met by 0.4 dB. Before the tail
+gate was filtered the bench read -91.8 dBc/Hz, set by the flicker noise of
+the tail mirror's reference device and of the bias block, which moved the
+frequency through the tail current (about 27 MHz/mA). The filter leaves
+them at -151.6 dBc/Hz for the bias block, and its own resistor gives
+-130.2 dBc/Hz. The tail mirror's figure is now almost all the tail device's
+own noise, which no gate filter reaches. The varactor bias network is the
+largest source at 1 MHz.
 
 The phase-noise bench integrates the output's jitter from 10 kHz to
 62.5 MHz at tt, each source through its own transfer of the sampled loop
 (doc/model.rst, Jitter estimate), at the band, trim, lock point and pump
 gain that it measures itself. The reference is taken at a -150 dBc/Hz
-floor and is listed apart. Figures are from the phase-noise bench at tt in
-the CI run of 23141b5, when the model bench made the estimate, and the
-standalone run of this tree below gave the same to 0.001 ps.
+floor and is listed apart. Figures are from the same run as the table
+above.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - rms jitter, ps
-   * - VCO
-     - 1.056
    * - reference
-     - 0.130
+     - 0.131
    * - pump
      - 0.123
    * - PFD
      - 0.114
+   * - VCO
+     - 0.094
    * - filter resistor
      - 0.082
    * - divider
      - 0.079
    * - total, estimate (limit 1.5)
-     - 1.083
+     - 0.259
 
 .. image:: plots/phase_noise_tt.png
    :alt: Output phase noise at tt by source, with the closed-loop total
@@ -768,7 +792,7 @@ standalone run of this tree below gave the same to 0.001 ps.
 The plot is written by ``make noise``, a standalone run of the phase-noise
 bench at tt (``python3 benches/pn.py --corner tt --plot
 doc/plots/phase_noise_tt.png``) with the VCO buffer and the CML ÷2 extracted
-and the other blocks schematic. That run gave 1.083 ps in total, an
+and the other blocks schematic. That run gave 0.259 ps in total, an
 estimate.
 
 Layout

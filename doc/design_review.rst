@@ -292,8 +292,10 @@ the pump, which are not built yet; their rows stand in the pending list.
        bypass, a larger reference device, filtered varactor taps.
      - pn bench (vco_phase_noise, integrated_jitter with the noise by
        source)
-     - waits for the VCO repair; the pn bench reads -91.84 dBc/Hz and
-       1.083 ps at tt
+     - met at tt with a 1:10 mirror at l = 2 and a filtered, bypassed
+       tail gate: the pn bench reads -113.38 dBc/Hz and 0.259 ps
+       (standalone run, schematic), and the varactor taps, at
+       -116.5 dBc/Hz, are now the largest source
    * - SR-3
      - At fast the open bank switches see 2.84 V gate to drain, the
        varactors 2.11 V and the core's pair 2.13 V, against 1.8 V devices.

@@ -259,6 +259,53 @@ Supply pushing
    (-46.2 dBc). Both are kept, and the bench reads -46.2, -48.5, -44.7 and
    -44.8 dBc at tt, slow, cold and fast.
 
+Tail filter capacitor on an NMOS channel
+   The first filter capacitor was an nfet_01v8_lvt of 3200 µm² with its
+   source, drain and body on vss. An AC run of that device alone at tt and
+   0.7 V read 0.11 pF at 100 kHz where its oxide holds 26 pF. It is
+   now a pfet_01v8 in accumulation, its n-well, source and drain on vss,
+   which reads 24.6 pF at 0.7 V and 22 to 26 pF from 0.3 to 1.2 V at tt,
+   cold and fast.
+
+Tail filter released before the bias settled
+   With a release delay of 0.3 µs after en, a transient of the bias block,
+   core, coil and buffer from 0 V at slow (schematic, a deck outside the
+   benches) left the tail gate 1.3 mV under ib, because ib was still rising
+   when the bypass opened. That is 80 µA of tail current, about 2 MHz,
+   which the filter would hold for 100 µs. The delay resistor was doubled.
+   The release now comes about 0.55 µs after en at tt and 0.6 µs at slow,
+   and the same deck leaves the gate within 0.1 mV of ib at slow.
+
+Open bypass in the short benches
+   With en high the bypass opens at the operating point, and the swing's
+   start raises the tail's mean voltage, which xmtail's gate-drain
+   capacitance couples onto the filtered gate. The filter holds that step
+   for 100 µs, so each core kept a tail current set by its own start. In
+   the pn bench (standalone, tt, schematic) a 100 µA dc current into src_p
+   then moved the core by 10.7 MHz against 1.6 MHz before, and the bench
+   stopped with "edges do not follow the reference". The oscillator, pn,
+   spur and model benches now hold en low on the core, which keeps the gate
+   on ib as the settled filter holds it. The pn bench takes the filter's
+   noise with the bypass open, and the power-up run drives en as the top
+   does.
+
+Shared bias block with the 1:10 tail mirror
+   The oscillator bench fed a second core from ib_cml1 of the first core's
+   bias block. With the tail reference at 500 µA that core took a fifth of
+   its current, and the pn bench stopped with "the tuning curve does not
+   rise" (standalone, tt, schematic). Every core now has its own bias
+   block, which raised the vco bench from 277 s to 412 s of one core at tt.
+
+Tail device at l = 2 with the old width over length
+   The first 1:10 mirror kept the 1:50 mirror's w/l of 1600 at l = 2
+   (xmtail 3200 µm). The latched start-up margin fell from 1.465 to 1.440
+   at tt (vco bench, standalone, schematic). With the old drain junction
+   areas on the same device it read 1.464, and a smaller blocking capacitor
+   changed nothing, so the larger drain junction was the cause. xmtail is
+   now 1200/2 µm (xmref 120/2 µm), which reads 1.486 at tt and 1.079 at slow
+   against 1.465 and 1.071 before, and 0.8 dB less of its own noise at
+   1 MHz, since its gm is lower.
+
 Divider path
 ------------
 
@@ -786,7 +833,16 @@ Tail current noise
    noise must be filtered before xmtail's gate, by a filter whose own
    resistor noise (4kTR times the square of xmtail's transconductance)
    stays below it, or the mirror ratio lowered with a larger reference
-   device. The core is unchanged so far, and the row stays unmet.
+   device.
+
+   The mirror is now 1:10 at l = 2, and its gate is filtered by 2.6 MΩ and
+   about 40 pF, with a bypass for start-up (VCO section above). The pn bench
+   reads -113.38 dBc/Hz at 1 MHz and 0.259 ps of integrated jitter, of which
+   the VCO gives 0.094 ps (standalone run at tt, schematic core, VCO buffer
+   and CML ÷2 extracted). At 1 MHz the tail mirror gives -118.8 dBc/Hz,
+   nearly all xmtail's own noise, the filter -130.2 dBc/Hz and the bias
+   block -151.6 dBc/Hz. The varactor bias network's -116.5 dBc/Hz is now
+   the largest source.
 
 Spur bench
 ----------

@@ -291,7 +291,8 @@ estimate moved to the phase-noise bench (``python3 benches/model.py
 --corner tt --plot doc/plots/phase_noise_tt.png``, model, estimate). Its
 blocks were schematic transistors except the CML ÷2, which was its
 extracted netlist. The phase-noise bench on this tree, with both drawn
-cells extracted, gives 1.083 ps in total (``make noise``, 412 s of one core).
+cells extracted and the VCO's tail gate filtered, gives 0.259 ps in total,
+0.094 ps of it from the VCO (``make noise``, 517 s of one core).
 
 .. list-table::
    :header-rows: 1
@@ -313,9 +314,11 @@ cells extracted, gives 1.083 ps in total (``make noise``, 412 s of one core).
    * - total (jitter_ps), limit 1.5
      - 1.087
 
-The oscillator dominates. Its free-running estimate is about -92 dBc/Hz
-at 1 MHz, mostly flicker noise of the bias and the tail mirror, which the
-loop leaves in from about 1 to 4 MHz, where the total peaks at -99 dBc/Hz.
+In that run the oscillator dominated. Its free-running estimate was about
+-92 dBc/Hz at 1 MHz, mostly flicker noise of the bias and the tail mirror,
+which the loop leaves in from about 1 to 4 MHz, where the total peaked at
+-99 dBc/Hz. With the tail gate filtered the oscillator reads -113.4 dBc/Hz
+at 1 MHz, and the total in lock is -112.5 dBc/Hz there.
 The pump's on-time in lock is 135 ps. One edge carries 0.30 ps (reference
 path to upb), 0.16 ps (fb to dn) and 0.26 ps (divider) of white jitter.
 

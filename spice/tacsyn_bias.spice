@@ -90,6 +90,6 @@ xoutcml3 ib_cml3 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 m
 * oscillator bias: the v/r reference moves 6% from -40 to 125 c where the
 * constant-gm copy moved 50%, and each 1% less tail current raises a band by
 * about 1.2 mhz
-xoutvco ib_vco cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua, as a cml tail
+xoutvco ib_vco cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=20 mult=20 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 500 ua, five cml tails for the 1:10 tail mirror
 cwire_cml_gate cml_gate vss 20f $ wire load
 .ends tacsyn_bias

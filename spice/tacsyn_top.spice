@@ -7,7 +7,7 @@ xbias en ib_vco ib_buf ib_div ib_c2c ib_out iunit vmid vdd vss tacsyn_bias
 
 * oscillator and coil
 xcoil tank_p tank_n vdd vss tacsyn_coil
-xvco tank_p tank_n vctrl band0 band1 band2 band3 ib_vco vdd vss tacsyn_vco
+xvco tank_p tank_n vctrl band0 band1 band2 band3 ib_vco en vdd vss tacsyn_vco
 cwire_tank_p tank_p vss 10f $ wire load
 cwire_tank_n tank_n vss 10f $ wire load
 

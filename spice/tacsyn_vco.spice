@@ -1,5 +1,5 @@
 * tacsyn_vco: gm-enhanced differential Colpitts core (gm-enhanced differential Colpitts VCO, sections II and III)
-.subckt tacsyn_vco tank_p tank_n vctrl band0 band1 band2 band3 ib vdd vss
+.subckt tacsyn_vco tank_p tank_n vctrl band0 band1 band2 band3 ib en vdd vss
 
 * gm-enhanced pair, each gate on the opposite drain
 xm3 tank_p tank_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ lvt for tail headroom at 1.71 V
@@ -16,10 +16,36 @@ xm2 src_n src_p tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 a
 xcb tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF blocks the mirror's noise
 cwire_tail tail vss 5f $ wire load
 
-* tail mirror 1:50, 5.0 mA from 100 uA
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=400 ad=116 as=116.6 pd=916 ps=920.6 $ vdsat 0.19 V at slow
+* tail mirror 1:10, 5.0 mA from 500 uA
+* l = 2 cuts xmtail's own flicker noise, which no gate filter reaches. w/l of
+* 600 rather than the 1:50 mirror's 1600 keeps the drain junction small enough
+* that the latched start-up margin holds at tt and slow.
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xmtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1200 l=2 nf=300 ad=174 as=175.16 pd=1287 ps=1295.58 $ vdsat 0.23 V at tt, 14 pF of gate
 cwire_ib ib vss 5f $ wire load
+cwire_tail_gate tail_gate vss 5f $ wire load
+
+* tail gate filter
+* The bias block's and xmref's flicker noise reaches the tail only through
+* xrfilt, with a corner near 1.5 kHz. Up to that corner the resistor's 4kTR
+* times xmtail's gm squared stays under the mirror's noise, and at 1 MHz
+* both are far under xmtail's own.
+xrfilt ib tail_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=350 $ 2.6 Mohm at tt, its noise at 1 MHz 11 dB under xmtail's own
+xcfilt vss tail_gate vss vss sky130_fd_pr__pfet_01v8 w=320 l=10 nf=32 ad=46.4 as=47.56 pd=343.2 ps=351.78 $ 25 pF in accumulation, 40 pF with the gates, which 500 uA charges in 70 ns
+
+* filter bypass
+* xbypass shorts xrfilt while en is low and for about 0.5 us after it rises,
+* so the reference charges the gate at start-up instead of the filter's
+* 100 us, and the gate has settled on ib before the release. en low closes
+* it again at once, so the tail turns off with the bias.
+xbypass ib bypass tail_gate vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
+xinven_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinven_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ 0.9 Mohm at tt
+xcdelay vss delay vss vss sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1 pF, with xrdelay a release 0.55 us after en at tt, once ib has settled at slow
+xclear delay enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvby_p bypass delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvby_n bypass delay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * switched bank, a set bit switches its pair in
 * The floating plates are pulled to the inverted bit, so an open switch

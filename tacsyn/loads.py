@@ -8,7 +8,7 @@ BIAS_OUTPUTS = ("ib_vco", "ib_cml0", "ib_cml1", "ib_cml2", "ib_cml3", "iunit")
 
 # nmos diodes sized like the receivers of the vco, the cml blocks and the pump
 RECEIVERS = {
-    "ib_vco": "w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9",
+    "ib_vco": "w=120 l=2 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28",
     "iunit": "w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4",
 }
 CML_RECEIVER = "w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"

@@ -190,8 +190,12 @@ def current_limit(load, v, share):
     return float(limits[0]), float(limits[1]), float(r_out)
 
 
-def varactor_nodes(netlist, cell="tacsyn_vco"):
-    """Nodes that carry both drain and source of a MOS device in cell: its varactors."""
+def varactor_nodes(netlist, cell="tacsyn_vco", rails=("vdd", "vss")):
+    """Nodes that carry both drain and source of a MOS device in cell: its varactors.
+
+    A MOS capacitor with its channel on a rail is a fixed capacitor, not a
+    varactor.
+    """
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist)
     if match is None:
         raise MeasureError(f"no subcircuit {cell}")
@@ -199,7 +203,7 @@ def varactor_nodes(netlist, cell="tacsyn_vco"):
     for line in match.group(1).splitlines():
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "xXmM" and "fet" in fields[5].lower():
-            if fields[1].lower() == fields[3].lower():
+            if fields[1].lower() == fields[3].lower() and fields[1].lower() not in rails:
                 nodes.add(fields[1].lower())
     if not nodes:
         raise MeasureError(f"{cell} has no MOS varactor")

@@ -195,6 +195,7 @@ xsw a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xvar0 {node} g0 {node} vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5
 xvar1 {node} g1 {node} vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
 xcc g0 tank_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcfilt vss gate vss vss sky130_fd_pr__pfet_01v8 w=320 l=10
 .ends tacsyn_vco
 .subckt other a b
 xvar9 q g q vss sky130_fd_pr__nfet_01v8 w=1 l=1

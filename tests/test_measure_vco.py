@@ -296,7 +296,7 @@ def vco_bench():
 def test_cores_feed_every_core_and_buffer_from_a_bias_output():
     vco = vco_bench()
     body, blocks = vco.cores([(band, 0.9) for band in range(5)], 1.8)
-    assert blocks == ["xbias0", "xbias2", "xbias4"]
+    assert blocks == [f"xbias{k}" for k in range(5)]
     outputs = {}
     for line in body.splitlines():
         ports = line.split()
@@ -305,10 +305,10 @@ def test_cores_feed_every_core_and_buffer_from_a_bias_output():
             for pin, node in zip(("ib_vco", "ib_cml0", "ib_cml1", "ib_cml2", "ib_cml3"), ports[2:7]):
                 assert node not in outputs
                 outputs[node] = (ports[0], pin)
-    assert outputs["ib0"] == ("xbias0", "ib_vco") and outputs["ibuf0"] == ("xbias0", "ib_cml0")
-    assert outputs["ib1"] == ("xbias0", "ib_cml1") and outputs["ibuf1"] == ("xbias0", "ib_cml2")
-    assert outputs["ib4"] == ("xbias4", "ib_vco") and outputs["ibuf4"] == ("xbias4", "ib_cml0")
-    assert all(f"ib{k}" in outputs and f"ibuf{k}" in outputs for k in range(5))
+    # the core's reference is the bias block's ib_vco, five times a CML tail
+    for k in range(5):
+        assert outputs[f"ib{k}"] == (f"xbias{k}", "ib_vco")
+        assert outputs[f"ibuf{k}"] == (f"xbias{k}", "ib_cml0")
 
 
 def test_bank_plates_start_at_the_inverted_bit():

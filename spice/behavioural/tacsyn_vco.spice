@@ -1,5 +1,5 @@
 * behavioural stand-in for tacsyn_vco: a phase integrator with linear band and tuning laws
-.subckt tacsyn_vco tank_p tank_n vctrl band0 band1 band2 band3 ib vdd vss
+.subckt tacsyn_vco tank_p tank_n vctrl band0 band1 band2 band3 ib en vdd vss
 + f8=4.0e9 step=50e6 kvco=180e6 amp=0.6
 
 * band code from the switch inputs
