@@ -296,6 +296,14 @@ Shared bias block with the 1:10 tail mirror
    rise" (standalone, tt, schematic). Every core now has its own bias
    block, which raised the vco bench from 277 s to 412 s of one core at tt.
 
+MOS capacitors taken for varactors
+   The model, spur and pn benches find the varactor node as the one that
+   carries both drain and source of a MOS device in the core. The filter
+   and delay capacitors have theirs on vss, and the pn bench stopped with
+   "varactors sit on ['vss', 'vtune'], expected one node" (standalone, tt,
+   schematic). A MOS device with its channel on a rail is no longer taken
+   for a varactor.
+
 Tail device at l = 2 with the old width over length
    The first 1:10 mirror kept the 1:50 mirror's w/l of 1600 at l = 2
    (xmtail 3200 µm). The latched start-up margin fell from 1.465 to 1.440

@@ -292,7 +292,7 @@ estimate moved to the phase-noise bench (``python3 benches/model.py
 blocks were schematic transistors except the CML ÷2, which was its
 extracted netlist. The phase-noise bench on this tree, with both drawn
 cells extracted and the VCO's tail gate filtered, gives 0.259 ps in total,
-0.094 ps of it from the VCO (``make noise``, 517 s of one core).
+0.094 ps of it from the VCO (``make noise``, 528 s of one core).
 
 .. list-table::
    :header-rows: 1
