@@ -158,24 +158,50 @@ def sideband_dbc(deviation):
     return float(20 * np.log10(deviation / 2))
 
 
-def oxide_stress(devices, voltages):
-    """Largest gate-source or gate-drain voltage magnitude over every device.
+def pushing(under, over, step):
+    """DC supply pushing in Hz/V, from the frequencies at the supply lowered and raised by step.
 
-    devices maps a name to its (gate, drain, source) nodes, voltages a node
-    to its waveform on a common time grid. Returns the voltage, the device
-    and "vgs" or "vgd".
+    The sign is kept: a frequency that falls as the supply rises gives a
+    negative figure.
+    """
+    if not (np.isfinite(under) and np.isfinite(over) and under > 0 and over > 0):
+        raise MeasureError("both frequencies must be positive and finite")
+    if not step > 0:
+        raise MeasureError("the supply step must be positive")
+    return float((over - under) / (2 * step))
+
+
+def oxide_stress(devices, voltages):
+    """Largest gate oxide voltage over every device, and where it falls.
+
+    devices maps a name to its (gate, drain, source, body, polarity) with
+    polarity "n" or "p", voltages a node to its waveform on a common time
+    grid. Gate to source and gate to drain count at every instant. Gate to
+    body counts only while the gate is below both source and drain (above
+    both for "p"), because otherwise a channel or depletion layer lies
+    between gate and body and the oxide sees no more than gate to source or
+    drain. Returns the voltage, the device and "vgs", "vgd" or "vgb".
     """
     if not devices:
         raise MeasureError("no devices")
     worst = (-1.0, "", "")
-    for name, (gate, drain, source) in devices.items():
-        missing = [node for node in (gate, drain, source) if node not in voltages]
+    for name, terminals in devices.items():
+        if len(terminals) != 5 or terminals[4] not in ("n", "p"):
+            raise MeasureError(f"{name}: expected gate, drain, source, body and polarity n or p")
+        *nodes, polarity = terminals
+        missing = [node for node in nodes if node not in voltages]
         if missing:
             raise MeasureError(f"{name}: no waveform for {', '.join(missing)}")
-        for label, other in (("vgs", source), ("vgd", drain)):
-            difference = np.asarray(voltages[gate], dtype=float) - np.asarray(voltages[other], dtype=float)
-            if difference.size == 0 or not np.all(np.isfinite(difference)):
-                raise MeasureError(f"{name}: empty or non-finite waveform")
+        gate, drain, source, body = (np.asarray(voltages[node], dtype=float) for node in nodes)
+        if gate.size == 0 or any(wave.shape != gate.shape or not np.all(np.isfinite(wave))
+                                 for wave in (gate, drain, source, body)):
+            raise MeasureError(f"{name}: empty, unequal or non-finite waveform")
+        if polarity == "n":
+            off = gate < np.minimum(drain, source)
+        else:
+            off = gate > np.maximum(drain, source)
+        for label, difference in (("vgs", gate - source), ("vgd", gate - drain),
+                                  ("vgb", np.where(off, gate - body, 0.0))):
             value = float(np.abs(difference).max())
             if value > worst[0]:
                 worst = (value, name, label)

@@ -186,20 +186,55 @@ def test_sideband_of_a_known_deviation():
 
 def test_oxide_stress_picks_the_largest_in_either_order():
     voltages = {"g": np.array([0.0, 2.1]), "d": np.array([0.0, 0.1]), "s": np.array([0.0, 0.5]),
-                "h": np.array([1.8, 1.8]), "x": np.array([-0.6, 0.0])}
-    devices = {"first": ("g", "d", "s"), "second": ("h", "s", "x")}
+                "h": np.array([1.8, 1.8]), "x": np.array([-0.6, 0.0]), "b": np.zeros(2)}
+    devices = {"first": ("g", "d", "s", "b", "n"), "second": ("h", "s", "x", "b", "n")}
     assert measure_vco.oxide_stress(devices, voltages) == pytest.approx((2.4, "second", "vgs"))
-    devices = {"second": ("h", "x", "s"), "first": ("g", "d", "s")}
+    devices = {"second": ("h", "x", "s", "b", "n"), "first": ("g", "d", "s", "b", "n")}
     assert measure_vco.oxide_stress(devices, voltages) == pytest.approx((2.4, "second", "vgd"))
     voltages["h"] = np.array([1.0, 1.0])
     assert measure_vco.oxide_stress(devices, voltages) == pytest.approx((2.0, "first", "vgd"))
 
 
+def test_oxide_stress_counts_gate_to_body_only_without_a_channel():
+    # gate 2.5 V over a body at 0 with source and drain at 1.5 V: inverted, 1.0 V across the oxide
+    voltages = {"g": np.array([2.5, 2.5]), "d": np.array([1.5, 1.5]), "s": np.array([1.5, 1.5]),
+                "b": np.zeros(2), "low": np.array([-0.7, -0.3])}
+    assert measure_vco.oxide_stress({"m": ("g", "d", "s", "b", "n")}, voltages) == pytest.approx((1.0, "m", "vgs"))
+    # gate below both source and drain: accumulated, gate to body is the oxide voltage
+    voltages["s"] = np.array([0.2, 0.2])
+    voltages["d"] = np.array([0.4, 0.4])
+    assert measure_vco.oxide_stress({"m": ("low", "d", "s", "g", "n")}, voltages) == pytest.approx((3.2, "m", "vgb"))
+    # the same nodes on a p device leave the gate under its channel, so gate to body does not count
+    assert measure_vco.oxide_stress({"m": ("low", "d", "s", "g", "p")}, voltages) == pytest.approx((1.1, "m", "vgd"))
+    # a p device with its gate above source and drain
+    voltages["nwell"] = np.full(2, 1.8)
+    assert measure_vco.oxide_stress({"m": ("g", "d", "s", "low", "p")}, voltages) == pytest.approx((3.2, "m", "vgb"))
+
+
 def test_oxide_stress_refuses_a_missing_node():
     with pytest.raises(MeasureError):
-        measure_vco.oxide_stress({"m": ("g", "d", "s")}, {"g": np.zeros(2), "d": np.zeros(2)})
+        measure_vco.oxide_stress({"m": ("g", "d", "s", "b", "n")}, {"g": np.zeros(2), "d": np.zeros(2),
+                                                                   "s": np.zeros(2)})
     with pytest.raises(MeasureError):
         measure_vco.oxide_stress({}, {"g": np.zeros(2)})
+    with pytest.raises(MeasureError):
+        measure_vco.oxide_stress({"m": ("g", "d", "s", "b")}, {node: np.zeros(2) for node in "gdsb"})
+    with pytest.raises(MeasureError):
+        measure_vco.oxide_stress({"m": ("g", "d", "s", "b", "x")}, {node: np.zeros(2) for node in "gdsb"})
+    garbled = {node: np.zeros(2) for node in "gdsb"}
+    garbled["d"] = np.array([0.0, np.nan])
+    with pytest.raises(MeasureError):
+        measure_vco.oxide_stress({"m": ("g", "d", "s", "b", "n")}, garbled)
+
+
+def test_pushing_keeps_its_sign_and_scale():
+    # 4.0 GHz moving 10 MHz over 100 mV: 100 MHz/V
+    assert measure_vco.pushing(3.995e9, 4.005e9, 50e-3) == pytest.approx(100e6)
+    assert measure_vco.pushing(4.005e9, 3.995e9, 50e-3) == pytest.approx(-100e6)
+    assert measure_vco.pushing(4.0e9, 4.011e9, 25e-3) == pytest.approx(220e6)
+    for under, over, step in ((np.nan, 4e9, 0.05), (4e9, 0.0, 0.05), (4e9, 4e9, 0.0)):
+        with pytest.raises(MeasureError):
+            measure_vco.pushing(under, over, step)
 
 
 def test_growth_rate_of_known_envelopes_and_refusals():
@@ -317,5 +352,21 @@ def test_bank_plates_start_at_the_inverted_bit():
     values = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
     assert len(values) == 16
     # band 5 sets bits 0 and 2, which close those switches and pull their plates low
-    assert [float(values[f"v(xvco0.bx{j}_p)"]) for j in range(4)] == [0.0, 1.8, 0.0, 1.8]
-    assert [float(values[f"v(xvco1.bx{j}_n)"]) for j in range(4)] == [1.8, 0.0, 1.8, 0.0]
+    open_plate = vco.OPEN_PLATE
+    assert 0.5 < open_plate < 1.0
+    assert [float(values[f"v(xvco0.bx{j}_p)"]) for j in range(4)] == [0.0, open_plate, 0.0, open_plate]
+    assert [float(values[f"v(xvco1.bx{j}_n)"]) for j in range(4)] == [open_plate, 0.0, open_plate, 0.0]
+
+
+def test_supply_cases_put_each_bias_block_on_its_own_core_supply():
+    vco = vco_bench()
+    body, blocks = vco.cores([(5, 0.9)] * 3, 1.8, ["1.8", "1.75", "1.85"])
+    assert blocks == ["xbias0", "xbias1", "xbias2"]
+    for k in range(3):
+        bias = next(line.split() for line in body.splitlines() if line.startswith(f"xbias{k} "))
+        # en and the supply pin both on the core's own supply
+        assert bias[1] == f"core{k}" and bias[-3] == f"core{k}" and bias[-2] == "0"
+        assert bias[2] == f"ib{k}" and bias[3] == f"ibuf{k}"
+        buffer = next(line.split() for line in body.splitlines() if line.startswith(f"xbuf{k} "))
+        assert buffer[-3] == f"core{k}"
+    assert "vcore1 core1 0 1.75" in body
