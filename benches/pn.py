@@ -50,10 +50,10 @@ PHASES = 16
 
 # a slow node takes its dc current from the node its bias comes through
 SLOW_NODES = {"vtune": ("vctrl", 10e-6)}
-SLOW_NODES.update({f"vg{j}_p": (f"vtap{j}" if j < 4 else "vdd", 1e-6) for j in range(5)})
+SLOW_NODES.update({f"vg{j}_p": (f"vtap{j}", 1e-6) for j in range(5)})
 DC_STOP = 24e-9
 DC_FIT_START = 10e-9
-SLOW_DEVICES = ("xrv", "xrl", "xrt", "xvar")
+SLOW_DEVICES = ("xrv", "xrf", "xrl", "xmlad", "xrt", "xvar")
 
 # group, cell, device, isf between (drain, source), instances by symmetry
 SOURCES = [

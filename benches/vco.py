@@ -45,17 +45,27 @@ SUPPLY_STEP = 50e-3
 SUPPLY_STOP = 60e-9
 SUPPLY_FIT_START = 30e-9
 
-# gate oxide stress, (gate, drain, source) of each device
+# the swing clamp's diode chains, each device's n-well on its source
+CLAMP_CHAINS = {"p": ("tank_p", "clp1", "clp2", "tank_n"), "n": ("tank_n", "cln1", "cln2", "tank_p")}
+
+# gate oxide stress, (gate, drain, source, body, polarity) of each thin-oxide device
 OXIDE_GROUPS = {
     "core": {
-        "xm1": ("src_n", "src_p", "tail"),
-        "xm2": ("src_p", "src_n", "tail"),
-        "xm3": ("tank_n", "tank_p", "src_p"),
-        "xm4": ("tank_p", "tank_n", "src_n"),
-        "xmtail": ("ib", "tail", "vss"),
+        "xm1": ("src_n", "src_p", "tail", "vss", "n"),
+        "xm2": ("src_p", "src_n", "tail", "vss", "n"),
+        "xm3": ("tank_n", "tank_p", "src_p", "vss", "n"),
+        "xm4": ("tank_p", "tank_n", "src_n", "vss", "n"),
+        "xmref": ("ib", "ib", "vss", "vss", "n"),
+        "xmtail": ("ib", "tail", "vss", "vss", "n"),
+        **{f"xcl{side}{j}": (gate, gate, source, source, "p")
+           for side, chain in CLAMP_CHAINS.items()
+           for j, (source, gate) in enumerate(zip(chain[:-1], chain[1:]), start=1)},
     },
-    "varactors": {f"xvar{j}_{side}": (f"vg{j}_{side}", "vtune", "vtune") for j in range(5) for side in "pn"},
-    "bank switches": {f"xsw{j}": (f"band{j}", f"bx{j}_p", f"bx{j}_n") for j in range(4)},
+    "varactors": {f"xvar{j}_{side}": (f"vg{j}_{side}", "vtune", "vtune", "vss", "n")
+                  for j in range(5) for side in "pn"},
+    "bank": {**{f"xsw{j}": (f"band{j}", f"bx{j}_p", f"bx{j}_n", "vss", "n") for j in range(4)},
+             **{f"xinv{j}_p": (f"band{j}", f"bandb{j}", "vlad0", "vlad0", "p") for j in range(4)},
+             **{f"xinv{j}_n": (f"band{j}", f"bandb{j}", "vlad_bank", "vss", "n") for j in range(4)}},
 }
 
 # latched tail pair: one source node low, the other near vdd with its side off
@@ -97,13 +107,13 @@ def bits(band):
     return " ".join("vdd" if band >> k & 1 else "0" for k in range(4))
 
 
-def bias_block(k):
+def bias_block(k, supply="vdd"):
     """A bias block of the core's own, whose first two outputs feed the core and buffer as in the top.
 
     Its other outputs sink into diodes like their receivers.
     """
     spare = [f"ib_cml{j}_x{k}" for j in (1, 2, 3)]
-    lines = [f"xbias{k} vdd ib{k} ibuf{k} {' '.join(spare)} iunit_x{k} vmid_x{k} vdd 0 tacsyn_bias"]
+    lines = [f"xbias{k} {supply} ib{k} ibuf{k} {' '.join(spare)} iunit_x{k} vmid_x{k} {supply} 0 tacsyn_bias"]
     lines += [f"xdiode_{pin} {pin} {pin} 0 0 {filter_bench.CML_LOAD}" for pin in spare]
     lines.append(f"xdiode_iunit_x{k} iunit_x{k} iunit_x{k} 0 0 {filter_bench.UNIT_LOAD}")
     return "\n".join(lines) + "\n"
@@ -130,12 +140,12 @@ def sources(k, vctrl, vdd, drive="", supply=None):
 
 
 def core(k, band):
-    """The core with its coil and the top's tank wire loads, and the buffer with its loads."""
+    """The core with its coil and the top's tank wire loads, and the buffer with its loads, on one supply."""
     return f"""xcoil{k} tp{k} tn{k} core{k} 0 tacsyn_coil
 xvco{k} tp{k} tn{k} vctrl{k} {bits(band)} ib{k} core{k} 0 tacsyn_vco
 cwire_tank_p{k} tp{k} 0 10f
 cwire_tank_n{k} tn{k} 0 10f
-xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} vdd 0 tacsyn_vcobuf
+xbuf{k} tp{k} tn{k} bp{k} bn{k} ibuf{k} core{k} 0 tacsyn_vcobuf
 cload_p{k} bp{k} 0 50f
 cload_n{k} bn{k} 0 50f
 """
@@ -160,18 +170,25 @@ def cores(cases, vdd, supplies=None):
 
     A bias block holds more transistors than a core and its buffer (45
     against 36), so sharing one takes 30% of the transistors out of a deck.
+    Given supplies, each core instead gets a bias block of its own on its
+    own supply, as in the top, where both share vdd.
     """
-    supplies = supplies or [None] * len(cases)
     body = ""
     blocks = []
-    for k, ((band, vctrl), supply) in enumerate(zip(cases, supplies)):
+    for k, ((band, vctrl), supply) in enumerate(zip(cases, supplies or [None] * len(cases))):
         body += sources(k, vctrl, vdd, supply=supply)
-        if k % 2 == 0:
+        if supplies:
+            body += bias_block(k, f"core{k}")
+            blocks.append(f"xbias{k}")
+        elif k % 2 == 0:
             body += shared_bias(k, k + 1) if k + 1 < len(cases) else bias_block(k)
             blocks.append(f"xbias{k}")
         body += core(k, band)
     return body, blocks
 
+
+# bias of an open bank plate, the ladder's lowest tap
+OPEN_PLATE = 0.75
 
 # operating points of a lone bias block, by corner, temperature and supply
 GUESSES = {}
@@ -202,7 +219,7 @@ def nodesets(setup, cases, blocks):
     longest part of a short run. The guess only starts the iteration,
     which then converges on the whole deck.
     """
-    lines = [".nodeset " + " ".join(f"v(xvco{k}.bx{j}_{side})={0.0 if band >> j & 1 else setup.vdd:.4f}"
+    lines = [".nodeset " + " ".join(f"v(xvco{k}.bx{j}_{side})={0.0 if band >> j & 1 else OPEN_PLATE:.4f}"
                                     for j in range(4) for side in "pn")
              for k, (band, _) in enumerate(cases)]
     if blocks:
@@ -214,10 +231,10 @@ def nodesets(setup, cases, blocks):
 
 def inner_nodes(k, band):
     """ngspice names of every node that OXIDE_GROUPS uses, for core k."""
-    names = {"tank_p": f"tp{k}", "tank_n": f"tn{k}", "ib": f"ib{k}", "vss": "0"}
+    names = {"tank_p": f"tp{k}", "tank_n": f"tn{k}", "ib": f"ib{k}", "vss": "0", "vdd": "vdd"}
     names.update({f"band{j}": "vdd" if band >> j & 1 else "0" for j in range(4)})
     for devices in OXIDE_GROUPS.values():
-        for terminals in devices.values():
+        for *terminals, _ in devices.values():
             for node in terminals:
                 names.setdefault(node, f"xvco{k}.{node}")
     return names
@@ -457,12 +474,13 @@ def main():
         hot_or_cold = sim.Setup("vco", args.corner, CELLS, temp=temp)
         drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)], DRIFT_STOP)[0][0][0]
 
-    # supply pushing: a steady step each way, and a ripple against an equal core without it
+    # supply pushing: a steady step each way, and a ripple against an equal core without it,
+    # each core with its bias block and buffer on its own supply
     vdd = setup.vdd
     supplies = [None, f"dc {vdd} sin({vdd} {RIPPLE:g} {RIPPLE_FREQUENCY:g})",
                 f"{vdd - SUPPLY_STEP:.4f}", f"{vdd + SUPPLY_STEP:.4f}"]
     (steady, rippled, under, over), _ = run_tran(setup, "supply", [(nearest, lock)] * 4, SUPPLY_STOP, supplies)
-    pushing = (over[0] - under[0]) / (2 * SUPPLY_STEP)
+    pushing = measure_vco.pushing(under[0], over[0], SUPPLY_STEP)
     deviation = measure_vco.phase_deviation(rippled[2], steady[2], RIPPLE_FREQUENCY,
                                             SUPPLY_FIT_START, SUPPLY_STOP - 1e-9)
     ripple_pushing = deviation * RIPPLE_FREQUENCY / RIPPLE
@@ -503,7 +521,7 @@ def main():
         "port_pole_mhz": port_pole / 1e6,
         "current_ma": currents.mean() * 1e3,
         "drift_mhz": abs(drift[125] - drift[-40]) / 1e6,
-        "pushing_mhz_per_v": pushing / 1e6,
+        "pushing_mhz_per_v": abs(pushing) / 1e6,
         "ripple_pushing_mhz_per_v": ripple_pushing / 1e6,
         "supply_spur_dbc": measure_vco.sideband_dbc(deviation),
         "oxide_max_v": max(value for value, _, _, _ in oxide.values()),

@@ -387,12 +387,21 @@ and Q 10, whose tap is at vdd. A binary bank of MIM pairs with switches of 16
 to 128 µm sets sixteen bands, and five groups of inversion-mode varactors
 tune within a band. The varactor channels are fed from vctrl through
 1.06 kΩ with 0.5 pF to vdd inside the block, which keeps their 4 and 8 GHz
-current off the loop filter. The vctrl port therefore presents about 1.1 pF
+current off the loop filter. The vctrl port therefore presents 0.9 to 1.1 pF
 at low frequency, and the loop filter's C2 must count it.
 
+The tail takes vbn over rvco from the bias block, vbn being the gate of the
+constant-gm core, which gives 105 µA at tt and does not follow vdd. A copy of that current runs down a
+resistor ladder whose taps bias the five varactor groups, each tap behind
+500 kΩ and 4 pF (80 kHz) and each gate behind 18 kΩ. The bank's inverted
+bits take their levels from the same ladder, about 0.75 V for an open plate
+and 0.12 V for a closed one. Three diode-connected PMOS devices each way
+across the tank limit the largest swings, which occur at fast in the upper
+bands.
+
 Each column is from one run of ``python3 benches/vco.py --corner C`` on the
-schematic. The drift is taken at the band and control voltage that meet
-4.0 GHz at the corner's own temperature, with the process and supply of the
+schematic of this tree. The drift is taken at the band and control voltage
+that meet 4.0 GHz at the corner's own temperature, with the process and supply of the
 corner at -40 and 125 °C. Pushing and the supply sideband are taken at the same
 point.
 
@@ -405,93 +414,99 @@ point.
      - cold
      - fast
    * - lowest frequency in the window (GHz)
-     - 3.543
-     - 3.391
-     - 3.395
-     - 3.706
+     - 3.559
+     - 3.429
+     - 3.438
+     - 3.676
    * - highest frequency in the window (GHz)
-     - 4.375
-     - 4.210
-     - 4.237
-     - 4.548
+     - 4.387
+     - 4.264
+     - 4.268
+     - 4.504
    * - least overlap of adjacent bands (step)
-     - 2.17
-     - 1.69
-     - 1.79
-     - 2.61
+     - 1.75
+     - 1.22
+     - 0.77
+     - 2.70
    * - gain at vmid near 4 GHz (MHz/V)
-     - 192.9
-     - 203.8
-     - 213.0
-     - 172.2
+     - 288.2
+     - 349.7
+     - 382.4
+     - 206.1
    * - band step near 4 GHz (MHz)
-     - 48.7
-     - 55.2
-     - 53.7
-     - 41.8
+     - 46.9
+     - 53.4
+     - 53.1
+     - 43.0
    * - band and vctrl at 4.0 GHz
-     - 5, 0.820 V
-     - 2, 0.783 V
-     - 3, 0.957 V
-     - 9, 0.943 V
+     - 6, 0.938 V
+     - 3, 0.735 V
+     - 4, 0.936 V
+     - 8, 0.838 V
    * - drift from -40 to 125 °C (MHz)
-     - 16.5
-     - 21.3
-     - 22.4
-     - 12.9
+     - 4.2
+     - 13.5
+     - 10.4
+     - 1.1
    * - steady supply pushing (MHz/V)
-     - -138.0
-     - -143.4
-     - -164.5
-     - -134.4
+     - -65.9
+     - -60.8
+     - -54.9
+     - -73.0
    * - supply pushing at 125 MHz, magnitude (MHz/V)
-     - 122.1
-     - 94.2
-     - 144.7
-     - 144.5
+     - 170.1
+     - 114.3
+     - 177.7
+     - 182.6
    * - sideband from 10 mV of supply ripple at 125 MHz (dBc)
-     - -46.2
-     - -48.5
-     - -44.7
-     - -44.8
+     - -43.3
+     - -46.8
+     - -43.0
+     - -42.7
    * - start-up margin at the balanced operating point
-     - 4.81
-     - 2.90
-     - 3.82
-     - 6.82
+     - 4.70
+     - 2.68
+     - 3.63
+     - 7.19
    * - start-up margin from the latched state
-     - 1.46
-     - 1.12
-     - 1.45
-     - 1.81
+     - 1.444
+     - 1.068
+     - 1.404
+     - 1.819
+   * - largest gate oxide voltage (V)
+     - 1.799
+     - 1.695
+     - 1.721
+     - 1.933
    * - vctrl port capacitance at vmid (fF)
-     - 1115
-     - 1207
-     - 1156
-     - 1036
+     - 970
+     - 1076
+     - 948
+     - 907
    * - port filter pole at vmid (MHz)
-     - 136
-     - 105
-     - 118
-     - 176
-   * - core current at vmid (mA)
-     - 4.89
-     - 4.85
-     - 4.78
-     - 4.93
+     - 154
+     - 116
+     - 140
+     - 198
+   * - core and buffer current at vmid (mA)
+     - 6.98
+     - 5.64
+     - 5.95
+     - 8.69
    * - bench CPU time (s)
-     - 134
-     - 138
-     - 184
-     - 291
+     - 522
+     - 489
+     - 510
+     - 575
 
-The supply sideband comes from a transient in which the core's supply carries
-10 mV of ripple at 125 MHz, compared with an equal core without it. The loop
-corrects pushing only within its bandwidth, and at 125 MHz the varactor gates
-follow the tank's common mode, which the coil holds at vdd. The port filter's
-capacitor therefore goes to vdd, so that the varactor channels follow the
-gates, and the ladder taps are decoupled to vss. The supply_spur row holds the
-sideband to -42 dBc at every corner.
+The supply sideband comes from a transient in which the supply of the core,
+its bias block and its buffer carries 10 mV of ripple at 125 MHz, compared
+with an equal core without it. The loop corrects pushing only within its
+bandwidth, and at 125 MHz the varactor gates follow the tank's common mode,
+which the coil holds at vdd. The port filter's capacitor therefore goes to
+vdd, so that the varactor channels follow the gates, and the taps are
+filtered to vss. The supply_spur row holds the sideband to -42 dBc at every
+corner.
 
 Start-up margin
 ~~~~~~~~~~~~~~~
@@ -506,48 +521,81 @@ tank. Run once from the balanced point of band 15 at tt, that transient method
 read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
 start runs at the bottom of the window only, where the balanced margin is
 least at every corner. The worst case is band 15 at the bottom of the window
-at every corner, and from the latched state at slow its margin is 1.12.
+at every corner, and from the latched state at slow its margin is 1.068
+(1.071 before the gate oxide repair, failure log, Start-up margin at slow).
 
 Gate oxide voltage
 ~~~~~~~~~~~~~~~~~~
 
-The tank swings about vdd, so the devices on it see more than vdd across their
-gate oxide. The bench takes the largest gate-source or gate-drain voltage over
-every band at both window ends and vmid. Every transistor in the block is a
-1.8 V device (nfet_01v8 or nfet_01v8_lvt). The figures are from the vco bench
-in the CI run named in the README, with the core's tail from the bias
-block's V/R reference (100 µA at tt, 127 µA at fast).
+The tank swings about vdd, so the devices on it see more than vdd across
+their gate oxide. Every transistor in the block is a thin-oxide 1.8 V device
+(nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt), which the kit models
+for at most 1.95 V from gate to source and from drain to source (SkyWater
+SKY130 PDK documentation, Device Details, sections 1.8V NMOS FET, 1.8V
+low-VT NMOS FET, 1.8V PMOS FET and 1.8V low-VT PMOS FET, Operating Voltages
+where SPICE models are valid). The vco_oxide row holds the largest gate
+oxide voltage of the core, bank and varactors to 1.95 V at every corner.
+
+The bench takes, over every band at both window ends and vmid, the largest
+gate-source and gate-drain voltage of each device, and its gate-body
+voltage at the instants when the gate lies below both source and drain (above
+both for a PMOS device). While the gate is above either of them a channel or
+depletion layer lies between gate and body, and the oxide sees no more than
+the gate-source or gate-drain voltage. The gate-body figure is therefore
+conservative for a depleted surface. Each figure is from the runs of the
+table above.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - tt
+     - slow
+     - cold
      - fast
      - Worst at fast
-   * - core (xm1 to xm4, tail mirror)
-     - 1.71 V
-     - 2.13 V
+   * - core (xm1 to xm4, tail mirror, swing clamp)
+     - 1.70 V
+     - 1.65 V
+     - 1.62 V
+     - 1.93 V
      - gate-source of xm3, band 0, vctrl 1.43 V
    * - varactors
-     - 1.88 V
-     - 2.11 V
-     - gate-source of xvar4_p, band 0, vctrl 0.45 V
-   * - bank switches
-     - 2.51 V
-     - 2.84 V
-     - gate-drain of xsw2, band 0, vctrl 1.43 V
+     - 1.56 V
+     - 1.39 V
+     - 1.45 V
+     - 1.74 V
+     - gate-source of xvar4_n, band 0, vctrl 0.45 V
+   * - bank (switches and their inverters)
+     - 1.80 V
+     - 1.70 V
+     - 1.72 V
+     - 1.91 V
+     - gate-drain of xsw1, band 2, vctrl 0.94 V
 
-At tt the core stays within the 1.8 V rating; at fast, with 27% more tail
-current than at tt, it exceeds it by 0.33 V. The varactors exceed it by up
-to 0.31 V and the open bank switches by up to 1.04 V, at tt as well as at
-fast. This is open.
+Supply pushing
+~~~~~~~~~~~~~~
+
+The dc_pushing row holds the steady pushing to 100 MHz/V at every corner.
+The bench moves the supply of the core, its bias block and its buffer
+50 mV either side of nominal at the band and control voltage that meet
+4.0 GHz, and the table above gives the figure at each corner. A supply step
+moves the oscillator by the pushing times the step, and the loop removes
+that error within its bandwidth. For a frequency step Δf at the oscillator
+the phase error of a loop of bandwidth f_c peaks near Δf/f_c radians of the
+oscillator's phase. With the 3.3 MHz bandwidth of the review run this gives
+3.3 rad, 132 ps at 4.0 GHz, for the 11 MHz of that run's 50 mV step, where
+the run showed 124 ps. A 10 mV step at the 65.9 MHz/V of tt moves the
+oscillator by 0.66 MHz, for a phase excursion of about 0.20 rad or 7.9 ps, and
+at the 73.0 MHz/V of the worst corner about 0.22 rad or 8.8 ps. These
+are estimates from the bench's pushing and the loop's bandwidth; the loop
+bench has not been run with a supply step.
 
 Start-up margin and output duty
 -------------------------------
 
 The Colpitts core's start-up margin is described under VCO. At the slow
-corner its worst band gives 2.90 at the balanced operating point and 1.12
+corner its worst band gives 2.68 at the balanced operating point and 1.068
 from the latched state (vco bench at slow). The output buffer's duty cycle
 into sky130_fd_sc_hd__clkbuf_8 and 50 fF is printed by the loop bench at
 every corner (duty_pct in the README's table). The divider bench reads
@@ -559,10 +607,13 @@ Bias and divider path
 The CML tails (VCO buffer, CML ÷2 and both CML-to-CMOS converters) take
 (vdd/4)/Rcml from the bias block, with Rcml an 18 kΩ res_high_po. The CML loads
 are res_high_po too, so every CML swing stays a fixed share of vdd while the
-tail current follows the resistor corner. The VCO's tail takes a fifth
-copy of the same reference, 100 µA at tt: the constant-gm copy it had moved
-about 50% from -40 to 125 °C and the band with it (failure log, Oscillator
-tail from the constant-gm cell). vmid is driven by a two-stage amplifier whose first stage
+tail current follows the resistor corner. The VCO's tail takes vbn over
+rvco, 105 µA at tt, through an amplifier that sets a diode's current until a
+copy of it puts vbn on rvco. vbn, the gate of the constant-gm core, stays
+within 0.745 to 0.82 V over supply, process and temperature, so the tail
+does not follow vdd, and it moves about 8% from -40 to 125 °C where a
+constant-gm copy moved about 50% (failure log, Oscillator tail from the
+constant-gm cell and DC supply pushing). vmid is driven by a two-stage amplifier whose first stage
 runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
 with the filter's C1 node and vctrl held on it within the enable step.
 

@@ -259,6 +259,82 @@ Supply pushing
    (-46.2 dBc). Both are kept, and the bench reads -46.2, -48.5, -44.7 and
    -44.8 dBc at tt, slow, cold and fast.
 
+DC supply pushing
+   In the review run at tt a 50 mV step of the supply moved the locked VCO by
+   about 11 MHz, about 220 MHz/V. A transient of band 8 at 0.9 V at tt with
+   each bias path on a supply of its own (schematic) gave -117.5 MHz/V
+   through the varactor ladder from vdd, -74.8 MHz/V through the bias block's
+   vdd/4 tail reference, -23.6 MHz/V through the core and coil and
+   +4.6 MHz/V through the open plates' bias. The tail now takes vbn over
+   rvco and the ladder a copy of that current, so neither follows vdd, and
+   the vco bench, with the bias block and buffer on the core's supply, reads
+   60.8 MHz/V at slow and 73.0 MHz/V at fast (python3 benches/vco.py, schematic).
+
+Ladder current mirror
+   The taps' copy of the tail reference first came through one sink device
+   of xmref's length and a PMOS mirror of 8 µm by 2 µm. The taps then moved
+   4.3% for 0.1 V of supply at tt (operating point, schematic), mostly
+   because the mirror's output device works 0.3 V under vdd at the top of
+   the ladder. Two stacked sink devices and a mirror of 96 µm by 4 µm bring
+   this to about 1.5%.
+
+Supply sideband through the tail reference
+   The first tail reference that does not follow vdd drove xoutvco's gate
+   from a Miller-compensated amplifier. At 125 MHz that gate no longer
+   followed vdd, so supply ripple reached the tail as gate-source voltage,
+   and with the bias block rippled along with the core the sideband read
+   -39.6 dBc at fast against -42 dBc (python3 benches/vco.py --corner fast,
+   schematic). vco_gate is now a diode node whose current the amplifier
+   sets through a sink, and the same run read -43.4 dBc. With the gate
+   resistors later doubled it reads -42.7 dBc.
+
+Open bank plates at vdd
+   The open plates were pulled to vdd through the inverted bit, and an open
+   plate swings about 0.95 V either side of its bias at fast, so the open
+   switches saw up to 2.84 V from gate to drain (vco bench at fast, CI run,
+   schematic), against the 1.95 V to which the kit models its 1.8 V
+   devices. The inverted bit's high level is now the ladder's lowest tap,
+   about 0.75 V.
+
+Closed bank plates at 0 V
+   With the open plates moved, a closed plate at 0 V dipped to -0.14 V while
+   its switch's gate sat at vdd, 2.03 V from gate to drain in band 1 at fast
+   (python3 benches/vco.py --corner fast, schematic). A low level of 0.2 V
+   from the ladder gave 1.83 V there but lowered the latched start-up
+   margin at slow from 1.073 to 1.058, because the closed switches lose
+   0.2 V of gate drive. The low level is now vlad_bank, about 0.12 V, and
+   the bank reads at most 1.91 V at fast.
+
+Gate oxide of the gm-enhanced pair
+   With the tail on vbn over rvco (121 µA at fast against 127 µA before),
+   xm3 still saw 2.11 V from gate to source in band 1 at the top of the
+   window at fast (python3 benches/vco.py --corner fast, schematic), because
+   the upper bands have the least tank capacitance and the most loss
+   resistance. These attempts followed, at fast unless named.
+
+   - With bit 3 clear a fifth of the reference went to a switched device
+     beside xmref, with a matching switched device in the ladder's mirror.
+     The core read 1.89 V, but the drift at slow, in band 3 at 0.758 V, rose
+     from 13.4 to 35.5 MHz against 25 MHz, since the core runs there with
+     the smaller swing. It was not kept.
+   - A clamp of three diode-connected nfet_01v8 devices each way across the
+     tank lowered band 0 only from 2.16 to 2.15 V, because body effect
+     raises the upper devices' threshold.
+   - The same clamp of pfet_01v8_lvt devices, each n-well on its own
+     source, gave 2.12 V at 8 µm, 2.02 V at 32 µm and 1.97 V at 64 µm in
+     band 0. At 96 µm, with the centring capacitor cut from 281 to 205 fF
+     for the clamp's own capacitance, the bench reads 1.93 V. This is kept.
+
+Start-up margin at slow
+   The swing clamp lowered the latched start-up margin of band 15 at slow
+   by 1.7% and the closed plates' 0.12 V bias by 2.2%, to 1.049 against
+   1.071 before (python3 benches/vco.py --corner slow, schematic). The clamp
+   carries no current at the operating point, but its devices' capacitance
+   sits behind their channel and gate resistance. Gate resistors of 18 kohm
+   instead of 9 kohm load the tank half as much and bring the bench to
+   1.068, still 0.003 under the earlier figure and short of the 1.5 aimed
+   at.
+
 Divider path
 ------------
 

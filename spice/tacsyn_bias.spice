@@ -87,9 +87,33 @@ xoutcml0 ib_cml0 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 m
 xoutcml1 ib_cml1 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
 xoutcml2 ib_cml2 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
 xoutcml3 ib_cml3 cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua
-* oscillator bias: the v/r reference moves 6% from -40 to 125 c where the
+* oscillator tail reference
+* the tail takes vbn over rvco rather than vdd/4 over rcml, which pushed the
+* oscillator by about 75 mhz/v. vbn, the constant-gm core's gate, stays
+* within 0.745 to 0.82 v over 1.7 to 1.9 v, process and -40 to 125 c. the
+* amplifier sets the current of the diode xvcodiode through xvcosink until
+* its copy xvcosrc, at about xoutvco's drain voltage, puts vbn on rvco.
+* vco_gate stays a diode node so that at the reference frequency it follows
+* vdd, and supply ripple does not reach the tail
+xvcotail vco_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 6.25 ua units
+xvcodegp vco_src_p vco_tail vss sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 k, keeps the crossover near 20 mhz
+xvcodegn vco_src_n vco_tail vss sky130_fd_pr__res_high_po w=0.69 l=30 $ 15 k
+xvcoinp vco_mirror vbn vco_src_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xvcoinn vco_drive vco_ref vco_src_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xvcoloadp vco_mirror vco_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcoloadn vco_drive vco_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcocc vco_drive vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pf dominant pole
+xvcooff vco_drive enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink off while disabled
+xvcosink vco_gate vco_drive vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcodiode vco_gate vco_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one unit of xoutvco
+xvcosrc vco_ref vco_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one unit of xoutvco
+xrvco vco_ref vss vss sky130_fd_pr__res_high_po w=1.41 l=128 $ 29.9 k, 26.4 ua at vbn
+xoffvco vco_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the oscillator tail
+cwire_vco_gate vco_gate vss 20f $ wire load
+
+* oscillator bias: vbn over rvco moves about 8% from -40 to 125 c where the
 * constant-gm copy moved 50%, and each 1% less tail current raises a band by
 * about 1.2 mhz
-xoutvco ib_vco cml_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua, as a cml tail
+xoutvco ib_vco vco_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 m=4 mult=4 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 ua, as a cml tail
 cwire_cml_gate cml_gate vss 20f $ wire load
 .ends tacsyn_bias

@@ -115,7 +115,7 @@ and the logic's cold start in cocotb around the event-level loop. The pn
 bench gives the VCO phase noise and, through the sampled loop at tt, the
 integrated jitter; both are estimates from device noise and the impulse
 sensitivity function, never from a noiseless transient. The other benches
-are the vco bench (bands, drift, supply sideband, oxide stress), the pump
+are the vco bench (bands, drift, supply pushing and sideband, oxide stress), the pump
 bench (static phase error at vmid and both window ends), the spur bench
 (detector, pump and filter in lock with the oscillator's gain at its worst
 band), the power-up of the top from 0 V (benches/startup.py, run by the
