@@ -335,6 +335,17 @@ Start-up margin at slow
    1.068, still 0.003 under the earlier figure and short of the 1.5 aimed
    at.
 
+Varactor bias noise
+   The varactor group read -116.4 dBc/Hz at 1 MHz in the pn bench at tt with
+   the ladder from vdd and 9 kohm gate resistors. With the taps filtered at
+   80 kHz behind 500 kohm and 4 pF, and the gate resistors at 18 kohm, it
+   reads -114.0 dBc/Hz (python3 benches/pn.py --corner tt, schematic, an
+   estimate). The group holds the gate resistors, whose thermal noise
+   reaches the gates unfiltered at 1 MHz and rose by 3 dB with their value,
+   and the bench does not separate them from the taps. The oscillator reads
+   -92.45 dBc/Hz at 1 MHz and the loop 1.073 ps of integrated jitter in the
+   same run. The bench does not count the swing clamp's noise.
+
 Divider path
 ------------
 
