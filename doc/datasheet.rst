@@ -613,11 +613,14 @@ copy of it puts vbn on rvco. vbn, the gate of the constant-gm core, stays
 within 0.745 to 0.82 V over supply, process and temperature, so the tail
 does not follow vdd, and it moves about 8% from -40 to 125 °C where a
 constant-gm copy moved about 50% (failure log, Oscillator tail from the
-constant-gm cell and DC supply pushing). vmid is driven by a two-stage amplifier whose first stage
-runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
+constant-gm cell and DC supply pushing). With that amplifier every bias
+output comes within 10% 257 to 503 ns after en, against 190 to 448 ns
+before. vmid is driven by a two-stage
+amplifier whose first stage runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
 with the filter's C1 node and vctrl held on it within the enable step.
 
-Each figure is from one run of the bench named, on the schematic.
+Each figure is from one run of the bench named, on the schematic. The bias
+bench's rows are from runs of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -633,25 +636,25 @@ Each figure is from one run of the bench named, on the schematic.
      - 80.2
      - 127.1
    * - vmid within 1% after en from 0 V, ns (bias)
-     - 391
-     - 516
+     - 393
+     - 519
      - 418
-     - 296
+     - 300
    * - vmid output resistance, source and sink, Ω (bias)
      - 15, 23
      - 15, 30
      - 19, 32
      - 13, 18
    * - every bias output within 10% after en, ns (bias)
-     - 227
-     - 448
-     - 250
-     - 190
+     - 329
+     - 503
+     - 403
+     - 257
    * - bias supply current, mA (bias)
-     - 0.82
-     - 0.64
-     - 0.71
-     - 0.97
+     - 0.89
+     - 0.72
+     - 0.75
+     - 1.07
    * - CML-to-CMOS duty at 4 GHz, % (cml2cmos)
      - 48.7
      - 51.4
