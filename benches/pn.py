@@ -50,10 +50,10 @@ PHASES = 16
 
 # a slow node takes its dc current from the node its bias comes through
 SLOW_NODES = {"vtune": ("vctrl", 10e-6)}
-SLOW_NODES.update({f"vg{j}_p": (f"vtap{j}" if j < 4 else "vdd", 1e-6) for j in range(5)})
+SLOW_NODES.update({f"vg{j}_p": (f"vtap{j}", 1e-6) for j in range(5)})
 DC_STOP = 24e-9
 DC_FIT_START = 10e-9
-SLOW_DEVICES = ("xrv", "xrl", "xrt", "xvar")
+SLOW_DEVICES = ("xrv", "xrf", "xrl", "xmlad", "xrt", "xvar")
 
 # group, cell, device, isf between (drain, source), instances by symmetry
 SOURCES = [
@@ -429,6 +429,7 @@ def slow_noise(setup, band, vctrl, gains, offsets):
     The slow nodes' voltages, each weighted by its sensitivity, are summed
     in one output, so that ngspice keeps the correlation of noise that
     reaches several nodes. An n-side gate node has its p-side twin's gain.
+    en is high, so the tap filters' bypass is open as in operation.
     """
     weights = dict(gains)
     weights.update({node[:-2] + "_n": gain for node, gain in gains.items() if node.endswith("_p")})
@@ -438,7 +439,7 @@ def slow_noise(setup, band, vctrl, gains, offsets):
         chain.append(f"esum{k} fm{k} {previous} {node_name(0, node)} 0 {gain / 1e6:.6e}")
         previous = f"fm{k}"
     deck = (f"tacsyn vco slow node noise at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options sparse\nvdd vdd 0 {setup.vdd}\n{vco.instance(0, band, vctrl, setup.vdd)}\n"
+            f".options sparse\nvdd vdd 0 {setup.vdd}\n{vco.instance(0, band, vctrl, setup.vdd, en='vdd')}\n"
             "vin in 0 dc 0 ac 1\nrin in 0 1k\n" + "\n".join(chain) + "\n"
             + sim.control(f"noise v({previous}) vin {NOISE_SWEEP} 1", "setplot noise1",
                           "wrdata slow_noise.txt all")

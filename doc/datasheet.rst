@@ -388,28 +388,36 @@ and Q 10, whose tap is at vdd. A binary bank of MIM pairs with switches of 16
 to 128 µm sets sixteen bands, and five groups of inversion-mode varactors
 tune within a band. The varactor channels are fed from vctrl through
 1.06 kΩ with 0.5 pF to vdd inside the block, which keeps their 4 and 8 GHz
-current off the loop filter. The vctrl port therefore presents about 1.1 pF
+current off the loop filter. The vctrl port therefore presents 0.9 to 1.1 pF
 at low frequency, and the loop filter's C2 must count it.
 
 The tail is a 1:10 NMOS mirror at l = 2 µm that takes 500 µA from the bias
-block's V/R reference, 5.0 mA at tt. Its gate is filtered by a 2.6 MΩ
-res_xhigh_po and about 40 pF (a 25 pF pfet_01v8 in accumulation and the tail
-device's own gate), a corner near 1.5 kHz, so the flicker noise of the bias
-block and of the reference device no longer reaches the tail. A switch
-across the resistor is closed while en is low and for about 0.5 µs after it
-rises, timed inside the block, so at start-up the reference charges the
-gate in under 0.1 µs and the gate has settled on ib when the filter takes
-over. en low closes it again at once, so the tail turns off with the bias.
-The block's en is the top's enable. The oscillator, phase-noise, spur and
-model benches hold it low, which keeps the switch closed, because the
-filter settles over about 100 µs and in a run of tens of ns an open switch
-would keep the step that the swing's start couples onto the gate. The
-phase-noise bench takes the filter's noise with the switch open, and the
-power-up run drives en as the top does.
+block (vbn over rvco, see Bias and divider path), 5.0 mA at tt. Its gate is
+filtered by a 2.6 MΩ res_xhigh_po and about 40 pF (a 25 pF pfet_01v8 in
+accumulation and the tail device's own gate), a corner near 1.5 kHz, so the
+flicker noise of the bias block and of the reference device does not reach
+the tail. A copy of the reference current runs down a resistor ladder whose
+taps bias the five varactor groups, each tap behind 500 kΩ and 4 pF
+(80 kHz) and each gate behind 18 kΩ. The bank's inverted bits take their
+levels from the same ladder, about 0.75 V for an open plate and 0.12 V for a
+closed one. Three diode-connected PMOS devices each way across the tank
+limit the largest swings, which occur at fast in the upper bands.
+
+Switches across the gate filter's resistor and the five tap filters are
+closed while en is low and for about 1.5 µs after it rises, timed inside the
+block, so at start-up the reference charges the gate and the taps quickly
+and both have settled before the band search. en low closes them again at
+once, so the tail turns off with the bias. The block's en is the top's
+enable. The oscillator, phase-noise, spur and model benches hold it low,
+which keeps the switches closed, because the gate filter settles over about
+100 µs and in a run of tens of ns an open switch would keep the step that
+the swing's start couples onto the gate. The phase-noise bench takes the
+filters' noise with the switches open, and the power-up run drives en as the
+top does.
 
 Each column is from one run of ``python3 benches/vco.py --corner C`` on the
-schematic. The drift is taken at the band and control voltage that meet
-4.0 GHz at the corner's own temperature, with the process and supply of the
+schematic of this tree. The drift is taken at the band and control voltage
+that meet 4.0 GHz at the corner's own temperature, with the process and supply of the
 corner at -40 and 125 °C. Pushing and the supply sideband are taken at the same
 point.
 
@@ -422,93 +430,99 @@ point.
      - cold
      - fast
    * - lowest frequency in the window (GHz)
-     - 3.537
-     - 3.393
-     - 3.395
-     - 3.674
+     - 3.559
+     - 3.429
+     - 3.438
+     - 3.676
    * - highest frequency in the window (GHz)
-     - 4.365
-     - 4.233
-     - 4.255
-     - 4.487
+     - 4.387
+     - 4.264
+     - 4.268
+     - 4.504
    * - least overlap of adjacent bands (step)
-     - 2.16
      - 1.75
-     - 1.85
-     - 2.44
+     - 1.22
+     - 0.77
+     - 2.70
    * - gain at vmid near 4 GHz (MHz/V)
-     - 191.7
-     - 202.0
-     - 220.6
-     - 172.8
+     - 288.2
+     - 349.7
+     - 382.4
+     - 206.1
    * - band step near 4 GHz (MHz)
-     - 48.4
-     - 53.8
-     - 54.6
+     - 46.9
+     - 53.4
+     - 53.1
      - 43.0
    * - band and vctrl at 4.0 GHz
-     - 5, 0.864 V
-     - 3, 0.995 V
-     - 3, 0.894 V
-     - 8, 0.936 V
+     - 6, 0.938 V
+     - 3, 0.735 V
+     - 4, 0.936 V
+     - 8, 0.838 V
    * - drift from -40 to 125 °C (MHz)
-     - 7.7
-     - 20.6
-     - 19.6
-     - 1.2
+     - 4.2
+     - 13.5
+     - 10.4
+     - 1.1
    * - steady supply pushing (MHz/V)
-     - -130.6
-     - -141.5
-     - -152.1
-     - -121.5
+     - -65.9
+     - -60.8
+     - -54.9
+     - -73.0
    * - supply pushing at 125 MHz, magnitude (MHz/V)
-     - 63.6
-     - 61.9
-     - 72.7
-     - 68.0
+     - 170.1
+     - 114.3
+     - 177.7
+     - 182.6
    * - sideband from 10 mV of supply ripple at 125 MHz (dBc)
-     - -51.9
-     - -52.1
-     - -50.7
-     - -51.3
+     - -43.3
+     - -46.8
+     - -43.0
+     - -42.7
    * - start-up margin at the balanced operating point
-     - 4.84
-     - 2.56
-     - 3.49
-     - 7.87
+     - 4.70
+     - 2.68
+     - 3.63
+     - 7.19
    * - start-up margin from the latched state
-     - 1.49
-     - 1.08
-     - 1.43
-     - 1.93
+     - 1.444
+     - 1.068
+     - 1.404
+     - 1.819
+   * - largest gate oxide voltage (V)
+     - 1.799
+     - 1.695
+     - 1.721
+     - 1.933
    * - vctrl port capacitance at vmid (fF)
-     - 1115
-     - 1207
-     - 1156
-     - 1036
+     - 970
+     - 1076
+     - 948
+     - 907
    * - port filter pole at vmid (MHz)
-     - 136
-     - 105
-     - 118
-     - 176
-   * - core current at vmid (mA)
-     - 5.02
-     - 4.04
-     - 4.26
-     - 6.32
+     - 154
+     - 116
+     - 140
+     - 198
+   * - core and buffer current at vmid (mA)
+     - 6.98
+     - 5.64
+     - 5.95
+     - 8.69
    * - bench CPU time (s)
-     - 412
-     - 408
-     - 413
-     - 515
+     - 522
+     - 489
+     - 510
+     - 575
 
-The supply sideband comes from a transient in which the core's supply carries
-10 mV of ripple at 125 MHz, compared with an equal core without it. The loop
-corrects pushing only within its bandwidth, and at 125 MHz the varactor gates
-follow the tank's common mode, which the coil holds at vdd. The port filter's
-capacitor therefore goes to vdd, so that the varactor channels follow the
-gates, and the ladder taps are decoupled to vss. The supply_spur row holds the
-sideband to -42 dBc at every corner.
+The supply sideband comes from a transient in which the supply of the core,
+its bias block and its buffer carries 10 mV of ripple at 125 MHz, compared
+with an equal core without it. The loop corrects pushing only within its
+bandwidth, and at 125 MHz the varactor gates follow the tank's common mode,
+which the coil holds at vdd. The port filter's capacitor therefore goes to
+vdd, so that the varactor channels follow the gates, and the taps are
+filtered to vss. The supply_spur row holds the sideband to -42 dBc at every
+corner.
 
 Start-up margin
 ~~~~~~~~~~~~~~~
@@ -523,48 +537,81 @@ tank. Run once from the balanced point of band 15 at tt, that transient method
 read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
 start runs at the bottom of the window only, where the balanced margin is
 least at every corner. The worst case is band 15 at the bottom of the window
-at every corner, and from the latched state at slow its margin is 1.08.
+at every corner, and from the latched state at slow its margin is 1.068
+(1.071 before the gate oxide repair, failure log, Start-up margin at slow).
 
 Gate oxide voltage
 ~~~~~~~~~~~~~~~~~~
 
-The tank swings about vdd, so the devices on it see more than vdd across their
-gate oxide. The bench takes the largest gate-source or gate-drain voltage over
-every band at both window ends and vmid. Every transistor in the block is a
-1.8 V device (nfet_01v8 or nfet_01v8_lvt). The figures are from the vco bench
-in the CI run named in the README, with the core's tail from the bias
-block's V/R reference (100 µA at tt, 127 µA at fast).
+The tank swings about vdd, so the devices on it see more than vdd across
+their gate oxide. Every transistor in the block is a thin-oxide 1.8 V device
+(nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt), which the kit models
+for at most 1.95 V from gate to source and from drain to source (SkyWater
+SKY130 PDK documentation, Device Details, sections 1.8V NMOS FET, 1.8V
+low-VT NMOS FET, 1.8V PMOS FET and 1.8V low-VT PMOS FET, Operating Voltages
+where SPICE models are valid). The vco_oxide row holds the largest gate
+oxide voltage of the core, bank and varactors to 1.95 V at every corner.
+
+The bench takes, over every band at both window ends and vmid, the largest
+gate-source and gate-drain voltage of each device, and its gate-body
+voltage at the instants when the gate lies below both source and drain (above
+both for a PMOS device). While the gate is above either of them a channel or
+depletion layer lies between gate and body, and the oxide sees no more than
+the gate-source or gate-drain voltage. The gate-body figure is therefore
+conservative for a depleted surface. Each figure is from the runs of the
+table above.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - tt
+     - slow
+     - cold
      - fast
      - Worst at fast
-   * - core (xm1 to xm4, tail mirror)
-     - 1.71 V
-     - 2.13 V
+   * - core (xm1 to xm4, tail mirror, swing clamp)
+     - 1.70 V
+     - 1.65 V
+     - 1.62 V
+     - 1.93 V
      - gate-source of xm3, band 0, vctrl 1.43 V
    * - varactors
-     - 1.88 V
-     - 2.11 V
-     - gate-source of xvar4_p, band 0, vctrl 0.45 V
-   * - bank switches
-     - 2.51 V
-     - 2.84 V
-     - gate-drain of xsw2, band 0, vctrl 1.43 V
+     - 1.56 V
+     - 1.39 V
+     - 1.45 V
+     - 1.74 V
+     - gate-source of xvar4_n, band 0, vctrl 0.45 V
+   * - bank (switches and their inverters)
+     - 1.80 V
+     - 1.70 V
+     - 1.72 V
+     - 1.91 V
+     - gate-drain of xsw1, band 2, vctrl 0.94 V
 
-At tt the core stays within the 1.8 V rating; at fast, with 27% more tail
-current than at tt, it exceeds it by 0.33 V. The varactors exceed it by up
-to 0.31 V and the open bank switches by up to 1.04 V, at tt as well as at
-fast. This is open.
+Supply pushing
+~~~~~~~~~~~~~~
+
+The dc_pushing row holds the steady pushing to 100 MHz/V at every corner.
+The bench moves the supply of the core, its bias block and its buffer
+50 mV either side of nominal at the band and control voltage that meet
+4.0 GHz, and the table above gives the figure at each corner. A supply step
+moves the oscillator by the pushing times the step, and the loop removes
+that error within its bandwidth. For a frequency step Δf at the oscillator
+the phase error of a loop of bandwidth f_c peaks near Δf/f_c radians of the
+oscillator's phase. With the 3.3 MHz bandwidth of the review run this gives
+3.3 rad, 132 ps at 4.0 GHz, for the 11 MHz of that run's 50 mV step, where
+the run showed 124 ps. A 10 mV step at the 65.9 MHz/V of tt moves the
+oscillator by 0.66 MHz, for a phase excursion of about 0.20 rad or 7.9 ps, and
+at the 73.0 MHz/V of the worst corner about 0.22 rad or 8.8 ps. These
+are estimates from the bench's pushing and the loop's bandwidth; the loop
+bench has not been run with a supply step.
 
 Start-up margin and output duty
 -------------------------------
 
 The Colpitts core's start-up margin is described under VCO. At the slow
-corner its worst band gives 2.56 at the balanced operating point and 1.08
+corner its worst band gives 2.68 at the balanced operating point and 1.068
 from the latched state (vco bench at slow). The output buffer's duty cycle
 into sky130_fd_sc_hd__clkbuf_8 and 50 fF is printed by the loop bench at
 every corner (duty_pct in the README's table). The divider bench reads
@@ -576,14 +623,19 @@ Bias and divider path
 The CML tails (VCO buffer, CML ÷2 and both CML-to-CMOS converters) take
 (vdd/4)/Rcml from the bias block, with Rcml an 18 kΩ res_high_po. The CML loads
 are res_high_po too, so every CML swing stays a fixed share of vdd while the
-tail current follows the resistor corner. The VCO's tail takes five more
-copies of the same reference, 500 µA at tt: the constant-gm copy it had moved
-about 50% from -40 to 125 °C and the band with it (failure log, Oscillator
-tail from the constant-gm cell). vmid is driven by a two-stage amplifier whose first stage
-runs on four 6.25 µA units through degenerated inputs, so it settles from 0 V
+tail current follows the resistor corner. The VCO's tail takes vbn over
+rvco, 26.4 µA a unit at tt and 500 µA in nineteen units, through an
+amplifier that sets a diode's current until a copy of it puts vbn on rvco.
+vbn, the gate of the constant-gm core, stays within 0.745 to 0.82 V over
+supply, process and temperature, so the tail does not follow vdd, and it
+moves about 8% from -40 to 125 °C where a constant-gm copy moved about 50%
+(failure log, Oscillator tail from the constant-gm cell and DC supply
+pushing). vmid is driven by a two-stage amplifier whose first stage runs on
+four 6.25 µA units through degenerated inputs, so it settles from 0 V
 with the filter's C1 node and vctrl held on it within the enable step.
 
-Each figure is from one run of the bench named, on the schematic.
+Each figure is from one run of the bench named, on the schematic. The bias
+bench's rows are from runs of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -599,25 +651,25 @@ Each figure is from one run of the bench named, on the schematic.
      - 80.2
      - 127.1
    * - vmid within 1% after en from 0 V, ns (bias)
-     - 391
-     - 516
+     - 393
+     - 519
      - 418
-     - 296
+     - 300
    * - vmid output resistance, source and sink, Ω (bias)
      - 15, 23
      - 15, 30
      - 19, 32
      - 13, 18
    * - every bias output within 10% after en, ns (bias)
-     - 227
-     - 448
-     - 250
-     - 190
+     - 329
+     - 503
+     - 403
+     - 257
    * - bias supply current, mA (bias)
-     - 0.82
-     - 0.64
-     - 0.71
-     - 0.97
+     - 0.89
+     - 0.72
+     - 0.75
+     - 1.07
    * - CML-to-CMOS duty at 4 GHz, % (cml2cmos)
      - 48.7
      - 51.4
