@@ -218,12 +218,12 @@ oscillator bench two cores share each bias block.
      - not drawn
      -
    * - pump (pump)
-     - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
-       force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
-       gives 436 µA up and 476 µA down, static phase error -13.1 ps at vmid,
-       -3.7 ps at 0.45 V and -14.1 ps at 1.34 V with the PFD driving it, 5 fF
-       on one drive net moves it by at most 1.0 ps
-     - 0.44 mA
+     - 229.8 µA up and 229.0 µA down at vmid at trim 29, up 4.3% over down
+       at 1.34 V, force 31.4 µA up and 31.5 µA down, trim 1 gives 8.1 µA and
+       trim 63 gives 418 µA up and 478 µA down, static phase error -14.3 ps
+       at vmid, -7.1 ps at 0.45 V and -4.9 ps at 1.34 V with the PFD driving
+       it, 5 fF on one drive net moves it by at most 0.9 ps
+     - 0.42 mA
      - not drawn
      -
    * - bias (bias)

@@ -170,9 +170,10 @@ recorded in the README.
      - serious
      - up and dn leave the detector through four inverters, upb and dnb
        through a pass gate and three inverters, tapered alike. The current
-       arrays are cascoded and the NMOS steering pair has the PMOS pair's
-       gate area. Static phase error is taken at vmid and at both window
-       ends, as a magnitude.
+       arrays are cascoded. The steering pairs had equal gate area until
+       their gate charge was cut for the filter-node ripple, which leaves
+       the NMOS pair a third of the PMOS pair's. Static phase error is taken
+       at vmid and at both window ends, as a magnitude.
      - pump bench in CI: static_phase_error (20 samples at each corner) and
        drive_load_spe
      - drive_load_spe met; static_phase_error open at cold

@@ -439,6 +439,64 @@ Window sweep of every pump state
    sweep now holds up and dn alone (6 s), and the other states are read at
    the operating point.
 
+Steering switch charge on the filter node
+   The loop bench's ripple at vctrl (24.4 mV at tt and 27.3 mV at fast in
+   the CI run of f0e0c11, VCO buffer and CML divide-by-2 extracted) comes
+   from the gate charge of the steering switches on out. It was traced in a
+   deck of the detector, pump, filter, monitor and the VCO's varactor port
+   (core off) with ref and fb at 125 MHz, trim 29 and band 5 (standalone
+   runs, schematic, tt, aligned inputs). Each candidate was disabled in
+   turn:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Ripple above 1 GHz, mV
+      * - pump as drawn
+        - 17.6
+      * - arrays off (trim 0), switch charge alone
+        - 17.5
+      * - common nodes held by 5 pF
+        - 20.7
+      * - dummy node held by an ideal source
+        - 17.7
+
+   With the arrays off, the PMOS switch on out carried -8 fC and the NMOS
+   switch +12.5 fC through the pulse. The two do not cancel in time either.
+   At the end of the pulse upb rises 541 ps after the reference edge and dn
+   falls at 559 ps (18 ps later at tt, 15 ps at fast), so for that time out
+   holds the PMOS switch's returned charge alone.
+
+   Half-size switches on out and on dummy, source and drain shorted and
+   gated by the complement (up on the PMOS side, dnb on the NMOS side), read
+   13.1 to 18.9 mV over eight pairs of sizes. A cancelling switch's channel
+   forms and vanishes at the other end of the gate swing from that of the
+   switch it copies, and up and dnb move 12 to 21 ps away from upb and dn at
+   the end of the pulse, so each returns its charge out of step.
+
+   The pairs are now smaller at the same drive: the PMOS pair 8 µm by
+   0.35 µm (lvt, at its shortest length) and the NMOS pair 6 µm by 0.15 µm,
+   with the replica switches a quarter of each. The same deck reads 5.6 mV
+   aligned and 5.1 mV at the 11.9 ps lag of zero net charge at tt, 7.6 mV at
+   fast (lag 10.2 ps), and 7.4 mV at cold and 4.2 mV at slow aligned. Loading
+   dn and dnb with NMOS gates (2.7 µm by 0.7 µm, source and drain on vss) up
+   to the PMOS pair's gate area raised it to 6.7 mV at tt and 9.1 mV at
+   fast, so the drive nets' loads now differ (2.8 µm² of gate on up and upb,
+   0.9 µm² on dn and dnb).
+
+   The loop bench then read 9.46 mV at tt, 10.2 mV at slow, 8.83 mV at
+   cold and 20.5 mV at fast (Loop, Ripple at the filter node). Without mismatch the pump bench reads a static phase
+   error of 14.3, 15.5, 15.2 and 12.9 ps at tt, slow, cold and fast, against
+   11.3, 12.8, 18.9 and 9.3 ps before, and 33.1 ps in cold sample 8, the
+   worst sample of the last CI run (40.6 ps there). The up current at the
+   top of the window is 4.3% over the down current at tt (1.3% before),
+   which was not traced further, and trim 63 gives 418 µA up against 439 µA
+   before. The model
+   bench's pulsed pump current at 125 MHz rose from 240.8 to 249.2 µA at tt
+   (trim 29), which moves the bandwidth to 3.90 to 4.22 MHz over the three
+   references, with a phase margin of at least 59.2°.
+
 Loop
 ----
 
@@ -501,7 +559,8 @@ Deterministic jitter on a coarse step
 
 Ripple at the filter node
    The row holds the filter node to 10 mV peak to peak above 1 GHz in lock
-   (loop bench, schematic, standalone runs). Four attempts so far:
+   (loop bench, schematic, standalone runs unless named). Six attempts so
+   far:
 
    1. No port RC, the varactor channel on vctrl: 64.6 mV at tt.
    2. 1.2 kΩ and 0.4 pF to vss inside tacsyn_vco: 24.1 mV at fast and
@@ -513,9 +572,30 @@ Ripple at the filter node
    4. The cascoded pump with matched drive: 7.3 mV at slow before the NMOS
       steering pair was resized, then 14.2 mV at slow and 20.5 mV at cold
       after it.
+   5. Half-size cancelling switches beside each steering switch (Steering
+      switch charge on the filter node): 13.1 to 18.9 mV at tt against
+      17.6 mV without them, in the deck of the detector, pump, filter and
+      varactor port (standalone runs, schematic). Not taken to the loop
+      bench.
+   6. Steering pairs of 8 µm by 0.35 µm (PMOS) and 6 µm by 0.15 µm (NMOS),
+      a third of the former gate area: 9.46 mV at tt, 10.2 mV at slow,
+      8.83 mV at cold and 20.5 mV at fast, against 24.4, 11.8, 18.4 and
+      27.3 mV in the CI run of f0e0c11 (signoff sim of the loop bench, VCO
+      buffer and CML divide-by-2 extracted, other blocks schematic).
 
-   The varactor's own ripple behind the port RC is about 5 to 6 mV, so the
-   pump's switching sets the figure. Still open.
+   Between the pump pulses the tank's 4 GHz line alone reads 5.1 mV peak to
+   peak at tt, 2.3 mV at slow and 10.1 mV at fast in those runs, so at fast
+   the varactor port's ripple on vctrl is over the limit without any pump,
+   and at slow the pulse alone sets the figure. Around the pulses the node
+   reaches +4.9 and -4.5 mV at tt and +13.0 and -7.5 mV at fast. In those
+   runs dn rises 10 ps before up at tt and 15 ps before it at fast, where
+   the settled phase error is 9.4 and 10.8 ps, and out takes the DN charge
+   alone for that time. The drive adds its own skew at the end of the pulse,
+   where upb rises 15 to 18 ps before dn falls (Steering switch charge on the
+   filter node). Smaller pairs did not help at fast in a deck with the core
+   running (11.5 mV for 8 and 6 µm, 11.6 mV for 6 and 4 µm, 13.8 mV for 4 and
+   3 µm). The row needs a quieter varactor port at fast, and drive edges
+   that end together.
 
 Control-voltage monitor
 -----------------------

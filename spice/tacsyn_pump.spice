@@ -71,10 +71,10 @@ Xdn_on5 iunit trim5 dn_gate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 Xdn_off5 vss trim5_b dn_gate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate switch
 
 * steering switches
-Xup_to_out out upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ lvt leaves the cascode its headroom at the top of the window
-Xup_to_dummy dummy up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ copy of the out side
-Xdn_to_out out dn dn_common vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ same gate area as the pmos pair, so all four drive nets see one load
-Xdn_to_dummy dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ copy of the out side
+Xup_to_out out upb up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ half the former 16 um, since its gate charge on out set the filter-node ripple; lvt at its shortest length keeps the cascode's headroom
+Xup_to_dummy dummy up up_common vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ copy of the out side
+Xdn_to_out out dn dn_common vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ the former w/l of 16/0.35 at the shortest length, a sixth of the gate charge on out
+Xdn_to_dummy dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ copy of the out side
 
 * cascodes
 * both gates of a steering pair cross mid-rail, where neither switch conducts. The cascodes keep
@@ -101,8 +101,8 @@ Xforce_dn_dummy dummy force_dn_b force_dn_common vss sky130_fd_pr__nfet_01v8 w=1
 * replica leg
 Xrep_up_src rep_up_array vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 $ eight units for matching
 Xrep_up_cas rep_up vcasp rep_up_array vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the main cascode
-Xrep_up_sw rep vss rep_up vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the main switch
-Xrep_dn_sw rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the main switch
+Xrep_up_sw rep vss rep_up vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the main switch
+Xrep_dn_sw rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of the main switch
 Xrep_dn_cas rep_dn vcasn rep_dn_array vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of the main cascode
 Xrep_dn_src rep_dn_array iunit vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ eight units for matching
 
