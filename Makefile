@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all deps loop tuning noise test signoff lock layout extract $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic
+.PHONY: all deps loop tuning noise test signoff lock layout extract $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic trim-table pump-budget
 
 all: test loop
 
@@ -26,6 +26,16 @@ $(addprefix bench-,$(BLOCKS)): bench-%: extract
 	$(PYTHON) benches/$*.py --corner $(CORNER)
 
 benches: $(addprefix bench-,$(BLOCKS))
+
+# the pump trim of each corner's gain test, which the pump bench reads; rerun after any
+# change to the oscillator, the filter or the pump's force cells
+trim-table: deps extract
+	$(PYTHON) benches/trim_table.py
+
+# the pump bench's mismatch samples at one corner, and the static phase error's budget
+SAMPLES ?= 20
+pump-budget: deps
+	$(PYTHON) benches/pump_budget.py --corner $(CORNER) --samples $(SAMPLES)
 
 crossings:
 	for corner in fast_hot_low slow_hot_high fast_passives_slow slow_passives_fast; do \

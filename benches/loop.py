@@ -16,6 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
 import startup as startup_bench  # noqa: E402
+import trim_table  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from tacsyn import (cosim, measure, measure_model, measure_noise, measure_spur,  # noqa: E402
                     measure_vco, model, sim)
@@ -292,6 +293,8 @@ def find_preset(setup, behavioural):
             delta, trim = -1, FREE_TRIM
         else:
             delta, trim = calibrated_trim(setup, band)
+            # the pump bench runs at the table's trim, so a stale table fails here
+            trim_table.check(setup.corner, band, delta, trim)
         vctrl = vmid + (F_OUT - free_run(setup, behavioural, band, vmid, trim)) / gain
         vctrl += (F_OUT - free_run(setup, behavioural, band, vctrl, trim)) / gain
         if model_bench.WINDOW_LOW <= vctrl <= setup.vdd - model_bench.WINDOW_TOP:

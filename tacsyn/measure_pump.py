@@ -108,3 +108,63 @@ def largest_shift(base, loaded):
     if not np.all(np.isfinite(shifts)):
         raise MeasureError("non-finite static phase error")
     return float(np.max(np.abs(shifts)))
+
+
+def switch_timing(t, ref, fb, up, upb, dn, dnb, start, stop):
+    """Delays from the detector's inputs to the pump's steering over one cycle.
+
+    Each steering pair moves its current where its two gates cross, so UP
+    is taken as the pulse of up - upb above zero and DN as that of
+    dn - dnb. Returns the reference's rise to UP's start, the feedback's
+    rise to DN's start, and the widths of the two pulses, from the first
+    pulses after the input edges in [start, stop). ref and fb are read at
+    their mid-rail crossings.
+    """
+    found = {}
+    for name, source, high, low in (("up", ref, up, upb), ("dn", fb, dn, dnb)):
+        source = np.asarray(source, dtype=float)
+        level = (np.max(source) + np.min(source)) / 2
+        edges = crossings(t, source, level, "rise")
+        edges = edges[(edges >= start) & (edges < stop)]
+        if edges.size != 1:
+            raise MeasureError(f"{edges.size} input edges for {name} in the cycle")
+        steering = pulses(t, np.asarray(high, dtype=float) - np.asarray(low, dtype=float), 0.0)
+        after = steering[steering[:, 0] > edges[0]]
+        if not after.size or after[0, 0] - edges[0] >= stop - start:
+            raise MeasureError(f"no {name} pulse after its input edge")
+        found[name] = (after[0, 0] - edges[0], after[0, 1] - after[0, 0])
+    return {"ref_to_up": found["up"][0], "fb_to_dn": found["dn"][0],
+            "up_width": found["up"][1], "dn_width": found["dn"][1]}
+
+
+def error_budget(errors, skews, mismatches):
+    """Least-squares fit of errors on path skew and current mismatch, and each one's share.
+
+    Returns the fit's offset, its two slopes, and the shares of the
+    errors' variance that the skew term, the mismatch term and the
+    residual carry; the two terms' covariance is split evenly between them.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (errors, skews, mismatches)]
+    if any(column.ndim != 1 for column in columns) or len({c.size for c in columns}) != 1:
+        raise MeasureError("need equal 1-d arrays of errors, skews and mismatches")
+    errors, skews, mismatches = columns
+    if errors.size < 4:
+        raise MeasureError("a budget needs four samples or more")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise MeasureError("non-finite sample")
+    design = np.column_stack([np.ones_like(errors), skews, mismatches])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasureError("skews or mismatches do not vary, or vary together")
+    (offset, per_skew, per_mismatch), *_ = np.linalg.lstsq(design, errors, rcond=None)
+    variance = np.var(errors)
+    if variance <= 0:
+        raise MeasureError("errors do not vary")
+    skew_part = per_skew * (skews - skews.mean())
+    mismatch_part = per_mismatch * (mismatches - mismatches.mean())
+    shared = np.mean(skew_part * mismatch_part)
+    residual = errors - design @ np.array([offset, per_skew, per_mismatch])
+    return {"offset": float(offset), "per_skew": float(per_skew),
+            "per_mismatch": float(per_mismatch),
+            "skew_share": float((np.var(skew_part) + shared) / variance),
+            "mismatch_share": float((np.var(mismatch_part) + shared) / variance),
+            "residual_share": float(np.var(residual) / variance)}

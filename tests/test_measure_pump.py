@@ -138,3 +138,101 @@ def test_largest_shift_refuses_bad_input():
         measure_pump.largest_shift(0.0, {})
     with pytest.raises(MeasureError):
         measure_pump.largest_shift(0.0, {"up": np.inf})
+
+
+def gate_waves(ref_at=1e-9, fb_at=1.004e-9, up_delay=350e-12, dn_delay=340e-12,
+               up_width=200e-12, dn_width=180e-12, vdd=1.8):
+    t = np.arange(0, 4e-9, 1e-12)
+
+    def high(rise, width):
+        return np.where((t >= rise) & (t < rise + width), vdd, 0.0)
+
+    ref = np.where(t >= ref_at, vdd, 0.0)
+    fb = np.where(t >= fb_at, vdd, 0.0)
+    up = high(ref_at + up_delay, up_width)
+    dn = high(fb_at + dn_delay, dn_width)
+    return t, ref, fb, up, vdd - up, dn, vdd - dn
+
+
+def test_switch_timing_of_known_delays():
+    found = measure_pump.switch_timing(*gate_waves(), 0.5e-9, 3.5e-9)
+    assert found["ref_to_up"] == pytest.approx(350e-12, abs=2e-12)
+    assert found["fb_to_dn"] == pytest.approx(340e-12, abs=2e-12)
+    assert found["up_width"] == pytest.approx(200e-12, abs=2e-12)
+    assert found["dn_width"] == pytest.approx(180e-12, abs=2e-12)
+
+
+def test_switch_timing_takes_the_steering_crossing():
+    # upb falling 20 ps after up rises moves the crossing by 10 ps, shortening UP by 20
+    t, ref, fb, up, upb, dn, dnb = gate_waves()
+    ramp = np.clip((t - 1.35e-9) / 40e-12, 0, 1) * 1.8
+    up = np.where(t < 1.4e-9, ramp, up)
+    late = np.clip((t - 1.37e-9) / 40e-12, 0, 1) * 1.8
+    upb = np.where(t < 1.45e-9, 1.8 - late, upb)
+    found = measure_pump.switch_timing(t, ref, fb, up, upb, dn, dnb, 0.5e-9, 3.5e-9)
+    assert found["ref_to_up"] == pytest.approx(380e-12, abs=2e-12)
+
+
+def test_switch_timing_keeps_the_sides_apart():
+    t, ref, fb, up, upb, dn, dnb = gate_waves(up_delay=330e-12, dn_delay=360e-12)
+    found = measure_pump.switch_timing(t, ref, fb, up, upb, dn, dnb, 0.5e-9, 3.5e-9)
+    assert found["ref_to_up"] - found["fb_to_dn"] == pytest.approx(-30e-12, abs=2e-12)
+    swapped = measure_pump.switch_timing(t, fb, ref, dn, dnb, up, upb, 0.5e-9, 3.5e-9)
+    assert swapped["ref_to_up"] - swapped["fb_to_dn"] == pytest.approx(30e-12, abs=2e-12)
+    # a complement pair given the wrong way round never steers its current
+    with pytest.raises(MeasureError):
+        measure_pump.switch_timing(t, ref, fb, upb, up, dn, dnb, 0.5e-9, 3.5e-9)
+
+
+def test_switch_timing_refuses_a_missing_edge_or_pulse():
+    t, ref, fb, up, upb, dn, dnb = gate_waves()
+    with pytest.raises(MeasureError):
+        measure_pump.switch_timing(t, np.zeros_like(t), fb, up, upb, dn, dnb, 0.5e-9, 3.5e-9)
+    with pytest.raises(MeasureError):
+        measure_pump.switch_timing(t, ref, fb, up, upb, np.zeros_like(t), np.full_like(t, 1.8),
+                                   0.5e-9, 3.5e-9)
+    with pytest.raises(MeasureError):
+        measure_pump.switch_timing(t, ref, fb, up, upb, dn, dnb, 1.5e-9, 3.5e-9)
+
+
+def budget_samples():
+    rng = np.random.default_rng(1)
+    skews = rng.normal(0, 10, 40)
+    mismatches = rng.normal(0, 2, 40)
+    return skews, mismatches
+
+
+def test_error_budget_recovers_known_terms():
+    skews, mismatches = budget_samples()
+    errors = -13 + 0.9 * skews + 2.5 * mismatches
+    budget = measure_pump.error_budget(errors, skews, mismatches)
+    assert budget["offset"] == pytest.approx(-13)
+    assert budget["per_skew"] == pytest.approx(0.9)
+    assert budget["per_mismatch"] == pytest.approx(2.5)
+    assert budget["residual_share"] == pytest.approx(0, abs=1e-9)
+    assert budget["skew_share"] + budget["mismatch_share"] == pytest.approx(1)
+    assert budget["skew_share"] > 2 * budget["mismatch_share"]
+
+
+def test_error_budget_swapped_terms_swap_shares():
+    skews, mismatches = budget_samples()
+    errors = 0.9 * skews + 2.5 * mismatches
+    first = measure_pump.error_budget(errors, skews, mismatches)
+    second = measure_pump.error_budget(errors, mismatches * 4.5, skews / 4.5)
+    assert second["skew_share"] == pytest.approx(first["mismatch_share"], rel=1e-6)
+    assert second["mismatch_share"] == pytest.approx(first["skew_share"], rel=1e-6)
+    flipped = measure_pump.error_budget(-errors, skews, mismatches)
+    assert flipped["per_skew"] == pytest.approx(-0.9)
+
+
+def test_error_budget_refuses_bad_input():
+    skews, mismatches = budget_samples()
+    errors = skews + mismatches
+    with pytest.raises(MeasureError):
+        measure_pump.error_budget(errors[:3], skews[:3], mismatches[:3])
+    with pytest.raises(MeasureError):
+        measure_pump.error_budget(errors, skews[:-1], mismatches)
+    with pytest.raises(MeasureError):
+        measure_pump.error_budget(errors, np.full_like(skews, 2.0), mismatches)
+    with pytest.raises(MeasureError):
+        measure_pump.error_budget(np.append(errors[:-1], np.nan), skews, mismatches)

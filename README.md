@@ -160,6 +160,16 @@ One block bench at one corner, for example the VCO at slow:
 `make crossings` runs every block bench at the crossings outside CI (slow and
 cold, fast and hot at 1.71 V, and passives against transistors).
 
+The pump bench runs at the trim that the gain test sets at its corner, read
+from benches/trim_table.toml, which `make trim-table` writes from the gain
+test at the band nearest 4 GHz (about 100 s of two cores for the four
+corners). The loop bench fails at a corner where its own gain test gives
+another trim, so the table must be written again after any change to the
+oscillator, the filter or the pump's force cells. `make pump-budget
+CORNER=cold` runs the pump bench's 20 mismatch samples at one corner and fits
+the static phase error to the detector's skew and the pump's current
+mismatch (Design failures, section Phase detector and pump).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design
