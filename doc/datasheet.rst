@@ -19,7 +19,9 @@ Ports
      - Function
    * - ref_in
      - input
-     - reference clock, 125 MHz, CMOS levels
+     - reference clock, 122 to 128 MHz, rail to rail and read at vdd/2,
+       edges of 300 ps or faster (10 to 90%), duty 45 to 50% (the range
+       the pump bench covers)
    * - en
      - input
      - enables the bias and so every analog block
@@ -212,17 +214,21 @@ oscillator bench two cores share each bias block.
      - not drawn
      -
    * - PFD (pfd)
-     - UP/DN overlap 149 ps, skew 3.7 ps, complement skew 5.5 ps, UP width
-       349 ps for a 200 ps lead
-     - 110 µA
+     - UP/DN overlap 96.7 ps, skew 28.5 ps and complement skew 34.9 ps at
+       mid-rail, where the drive edges are shaped so that each steering pair
+       crosses with both switches on; UP width 296.7 ps for a 200 ps lead;
+       input squarers against vdd/2 (the pfd bench at tt, standalone)
+     - 1.15 mA
      - not drawn
      -
    * - pump (pump)
      - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
        force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
-       gives 436 µA up and 476 µA down, static phase error -13.1 ps at vmid,
-       -3.7 ps at 0.45 V and -14.1 ps at 1.34 V with the PFD driving it, 5 fF
-       on one drive net moves it by at most 1.0 ps
+       gives 436 µA up and 476 µA down; at trim 29 with the PFD driving it the
+       static phase error is 2.5 ps at vmid, 4.9 ps at 0.45 V and 11.8 ps at
+       1.34 V, 5 fF on one drive net moves it by at most 1.2 ps, and 300 ps
+       reference edges move it by 6.4 ps from 50 ps edges (signoff sim of the
+       pump bench at tt)
      - 0.44 mA
      - not drawn
      -

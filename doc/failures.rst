@@ -439,6 +439,107 @@ Window sweep of every pump state
    sweep now holds up and dn alone (6 s), and the other states are read at
    the operating point.
 
+Spread of the static phase error
+   The pump bench prints, for every mismatch sample, the delay from the
+   reference to the point where up and upb cross (the UP steering pair
+   moves its current there) against the delay from the feedback to the
+   crossing of dn and dnb, the difference of the two steering pulses'
+   widths less the input offset (the timing error), and the UP/DN current
+   mismatch at vmid. `make pump-budget` fits the error at vmid to the
+   timing error and the mismatch over the samples. On the detector of
+   f0e0c11 at cold, trim 29, 20 samples (standalone pump bench runs,
+   schematic), the error at vmid averaged -13.1 ps with a standard
+   deviation of 11.6 ps, and the fit gave:
+
+   ==========================  ===========  ======================
+   Term                        Slope        Share of the variance
+   ==========================  ===========  ======================
+   timing error (σ 7.8 ps)     1.28 ps/ps   70%
+   current mismatch (σ 2.3%)   -0.40 ps/%   -3%
+   neither                                  33%
+   ==========================  ===========  ======================
+
+   The leading-edge skew alone (σ 5.4 ps) carried 54%. The static current
+   mismatch explains none of the spread, so the overlap was left as it
+   was (about 150 ps between the steering crossings at cold). The fit's offset at zero timing error was
+   -11.4 ps, the systematic part of the next entry. The timing error
+   splits along the path as below, each figure the standard deviation of
+   the reference side less the feedback side over the same 20 samples at
+   cold (edges read at the detector's inner nodes in the samples' own
+   decks, schematic):
+
+   ===================================  ==============  ===============
+   Part of the path                     f0e0c11 (ps)    repaired (ps)
+   ===================================  ==============  ===============
+   input buffer or squarer              3.4             3.2
+   flip-flop, clock to q                2.5             1.1
+   q to the start of steering           3.8             0.9
+   reset to the end of steering         4.5             1.8
+   whole timing error                   7.8             5.0
+   ===================================  ==============  ===============
+
+   The flip-flops, the reset path and the drive chains up to their last
+   stage are now six times as wide as at f0e0c11.
+
+Break-before-make on the UP steering pair
+   All four drive nets had the same final inverter (NMOS 6 µm, PMOS
+   12 µm), whose edges cross at 1.1 to 1.3 V at cold. The NMOS pair then
+   has both switches on at the crossing, but the PMOS pair has both off,
+   so up_common charges from its source at each crossing and the charge
+   of the turn-off crossing goes to the dummy side. That cost UP about
+   11 ps at tt, slow and cold. The up and upb drivers now fall fast (NMOS
+   12 µm, PMOS 6 µm) and the dn and dnb drivers rise fast (NMOS 4 µm,
+   PMOS 14 µm), so each pair crosses with both switches on. Without
+   mismatch at cold the error went from -7.7, -1.5 and -11.0 ps (vmid,
+   low and high end) to -2.9, +3.5 and +7.4 ps (standalone pump bench,
+   schematic). The PFD bench reads up and dn at mid-rail, so its skew
+   (28 ps at tt) now shows this edge shaping. The pump bench reads the
+   skew at the steering crossings.
+
+Reference edge rate
+   With the reference straight onto the detector through 50 Ω at 45%
+   duty, 300 ps edges (10 to 90%) moved the error at vmid by 77.3 ps from
+   50 ps edges at cold (standalone pump bench, f0e0c11 detector, trim 27,
+   schematic), because the input inverter's crossing lags its input ramp
+   by a time that grows with the ramp. Each input now passes through a
+   squarer: a resistor-loaded pair against vdd/2, whose crossing lags the
+   input's by nearly one delay for either edge, then a five-transistor
+   stage and three inverters. The move is now 8.4 ps at cold. Attempts
+   on the squarer, each at cold (standalone runs, schematic):
+
+   1. Regular-vt mirror in the second stage: in mismatch sample 1 the
+      feedback flip-flop missed a clock edge, because b recovered only
+      to 0.84 V. The mirror's drain sat below the pair's source, so the
+      off side of the pair still conducted. The mirror is lvt now.
+   2. Tails of W 4 µm by L 1 µm a unit and four second-stage units, with
+      the flip-flops and drivers three times wider: 45.1 ps, sample 7 of
+      10, standard deviation 19.5 ps and path skew 16.1 ps. The squarer
+      took 400 ps, most of it on the slow node b, whose delay the tail
+      currents set. The tails are W 8 µm by L 2 µm a unit now.
+   3. Long tails: 29.7 ps, sample 3 of 10, standard deviation 11.0 ps,
+      7.8 ps of it from the squarers. Eight second-stage units, a 6 µm
+      second pair, 14 µm loads (1.3 V swing at cold), a first inverter
+      after b twice as wide and the flip-flops and drivers six times wider
+      than at f0e0c11 brought the standard deviation to 5.9 ps and the
+      worst of 10 samples to 17.4 ps, with the drivers of the entry above.
+
+Dummy buffer offset at the window ends
+   With the repairs above, signoff sim of the pump bench (20 samples,
+   schematic, trim from the gain test's table) read 22.97 ps at tt and
+   19.28 ps at fast, but 28.68 ps at slow (2 of 20 samples over 25 ps)
+   and 30.6 ps at cold (1 of 20), every time sample 13 at 0.45 V. The
+   timing error is down to 2.9 ps at tt and 3.5 ps at slow (σ), and at
+   vmid the error's standard deviation is 5.7 to 7.0 ps, but at the low
+   end it is 10 to 12 ps. The dummy buffer in the pump holds dummy 20 mV
+   below out in sample 13 and 26 mV above it in sample 20 (slow, 0.45 V),
+   and a 20 mV offset forced into the nominal deck moves the error at the
+   low end by 10.4 ps, or 9.5 ps with the drive of f0e0c11. With the dummy
+   buffer's devices three times longer and wider in a copy of the deck,
+   sample 13 read -17.7 ps against -28.7 ps at slow and -20.7 ps against
+   -30.6 ps at cold, and sample 20 read 19.1 ps against 23.9 ps at slow.
+   The detector can't take this term out, so the row stays open on the
+   pump's dummy buffer.
+
 Loop
 ----
 
