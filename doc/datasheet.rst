@@ -214,21 +214,20 @@ oscillator bench two cores share each bias block.
      - not drawn
      -
    * - PFD (pfd)
-     - UP/DN overlap 96.7 ps, skew 28.5 ps and complement skew 34.9 ps at
-       mid-rail, where the drive edges are shaped so that each steering pair
-       crosses with both switches on; UP width 296.7 ps for a 200 ps lead;
-       input squarers against vdd/2 (the pfd bench at tt, standalone)
+     - UP/DN overlap 126.6 ps, skew 2.6 ps, complement skew 5.3 ps, UP
+       width 326.5 ps for a 200 ps lead, inputs squared against vdd/2
      - 1.15 mA
      - not drawn
      -
    * - pump (pump)
      - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
        force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
-       gives 436 µA up and 476 µA down; at trim 29 with the PFD driving it the
-       static phase error is 2.5 ps at vmid, 4.9 ps at 0.45 V and 11.8 ps at
-       1.34 V, 5 fF on one drive net moves it by at most 1.2 ps, and 300 ps
-       reference edges move it by 6.4 ps from 50 ps edges (signoff sim of the
-       pump bench at tt)
+       gives 436 µA up and 476 µA down; at trim 29 with the PFD driving it
+       the static phase error without mismatch is at most 12.5 ps over the
+       window, 5 fF on one drive net moves it by at most 1.2 ps, and 300 ps
+       reference edges move it by at most 15.3 ps from 50 ps edges (pump
+       bench at tt and cold, commit 9e78113, whose final drive inverters
+       differed)
      - 0.44 mA
      - not drawn
      -

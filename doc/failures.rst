@@ -469,7 +469,7 @@ Spread of the static phase error
    decks, schematic):
 
    ===================================  ==============  ===============
-   Part of the path                     f0e0c11 (ps)    repaired (ps)
+   Part of the path                     f0e0c11 (ps)    9e78113 (ps)
    ===================================  ==============  ===============
    input buffer or squarer              3.4             3.2
    flip-flop, clock to q                2.5             1.1
@@ -478,23 +478,28 @@ Spread of the static phase error
    whole timing error                   7.8             5.0
    ===================================  ==============  ===============
 
-   The flip-flops, the reset path and the drive chains up to their last
-   stage are now six times as wide as at f0e0c11.
+   At 9e78113 the flip-flops, the reset path and the drive chains up to
+   their last stage are six times as wide as at f0e0c11, and the inputs
+   pass through the squarers below. Both are kept.
 
 Break-before-make on the UP steering pair
-   All four drive nets had the same final inverter (NMOS 6 µm, PMOS
+   All four drive nets have the same final inverter (NMOS 6 µm, PMOS
    12 µm), whose edges cross at 1.1 to 1.3 V at cold. The NMOS pair then
    has both switches on at the crossing, but the PMOS pair has both off,
    so up_common charges from its source at each crossing and the charge
-   of the turn-off crossing goes to the dummy side. That cost UP about
-   11 ps at tt, slow and cold. The up and upb drivers now fall fast (NMOS
-   12 µm, PMOS 6 µm) and the dn and dnb drivers rise fast (NMOS 4 µm,
-   PMOS 14 µm), so each pair crosses with both switches on. Without
-   mismatch at cold the error went from -7.7, -1.5 and -11.0 ps (vmid,
-   low and high end) to -2.9, +3.5 and +7.4 ps (standalone pump bench,
-   schematic). The PFD bench reads up and dn at mid-rail, so its skew
-   (28 ps at tt) now shows this edge shaping. The pump bench reads the
-   skew at the steering crossings.
+   of the turn-off crossing goes to the dummy side. That costs UP about
+   11 ps at tt, slow and cold. Drivers that fall fast on up and upb (NMOS
+   12 µm, PMOS 6 µm) and rise fast on dn and dnb (NMOS 4 µm, PMOS 14 µm)
+   made both pairs cross with both switches on, and the error without
+   mismatch at cold went from -7.7, -1.5 and -11.0 ps (vmid, low and high
+   end) to -2.9, +3.5 and +7.4 ps (standalone pump bench, schematic). The
+   loop bench at tt then read 33.2 ps for lock_typical (standalone,
+   schematic, commit 9e78113). Its 34-cycle step run ends in the loop's
+   undershoot, 28 ps deep for the 200 ps step, and the settled error, -5.0
+   ps in the settling run, now added to it, where the old offset had
+   taken part of it off. With the old final inverters back and the other
+   repairs kept, the same run read 22.2 ps. The drivers stay as they were
+   until the lock rows are taken from a run that has settled.
 
 Reference edge rate
    With the reference straight onto the detector through 50 Ω at 45%
@@ -524,7 +529,8 @@ Reference edge rate
       worst of 10 samples to 17.4 ps, with the drivers of the entry above.
 
 Dummy buffer offset at the window ends
-   With the repairs above, signoff sim of the pump bench (20 samples,
+   At 9e78113 (all the repairs above, the fast-falling and fast-rising
+   final inverters among them), signoff sim of the pump bench (20 samples,
    schematic, trim from the gain test's table) read 22.97 ps at tt and
    19.28 ps at fast, but 28.68 ps at slow (2 of 20 samples over 25 ps)
    and 30.6 ps at cold (1 of 20), every time sample 13 at 0.45 V. The
@@ -537,8 +543,11 @@ Dummy buffer offset at the window ends
    buffer's devices three times longer and wider in a copy of the deck,
    sample 13 read -17.7 ps against -28.7 ps at slow and -20.7 ps against
    -30.6 ps at cold, and sample 20 read 19.1 ps against 23.9 ps at slow.
-   The detector can't take this term out, so the row stays open on the
-   pump's dummy buffer.
+   With the final inverters of f0e0c11 back (this netlist), signoff sim at
+   cold read 30.71 ps, again sample 13 at 0.45 V and 1 of 20 over, with a
+   timing error of 5.1 ps (σ), 1.23 ps for drive_load_spe and 8.48 ps for
+   reference_edge_spe (schematic). The detector can't take the dummy
+   buffer's term out, so the row stays open on it.
 
 Loop
 ----

@@ -110,14 +110,14 @@ Xup_s1_n up_s1 up_pre vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 a
 Xup_s1_p up_s1 up_pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ taper of two
 Xup_s2_n up_s2 up_s1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ taper of two
 Xup_s2_p up_s2 up_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68 $ taper of two
-Xup_out_n up up_s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ falls fast, so the pmos pair crosses low with both on
-Xup_out_p up up_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ falls fast, so the pmos pair crosses low with both on
+Xup_out_n up up_s2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ pump switch gates
+Xup_out_p up up_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ pump switch gates
 Xupb_s1_n upb_s1 up_tg vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.957 pd=10.16 ps=15.24 $ taper of two
 Xupb_s1_p upb_s1 up_tg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ taper of two
 Xupb_s2_n upb_s2 upb_s1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ taper of two
 Xupb_s2_p upb_s2 upb_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68 $ taper of two
-Xupb_out_n upb upb_s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ falls fast, so the pmos pair crosses low with both on
-Xupb_out_p upb upb_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ falls fast, so the pmos pair crosses low with both on
+Xupb_out_n upb upb_s2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ pump switch gates
+Xupb_out_p upb upb_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ pump switch gates
 
 * dn and dnb drivers
 Xdn_pre_n dn_pre q_fb vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ copy of the up side
@@ -128,14 +128,14 @@ Xdn_s1_n dn_s1 dn_pre vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 a
 Xdn_s1_p dn_s1 dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ copy of the up side
 Xdn_s2_n dn_s2 dn_s1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ copy of the up side
 Xdn_s2_p dn_s2 dn_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68 $ copy of the up side
-Xdn_out_n dn dn_s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises fast, so the nmos pair crosses high with both on
-Xdn_out_p dn dn_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ rises fast, so the nmos pair crosses high with both on
+Xdn_out_n dn dn_s2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ pump switch gates
+Xdn_out_p dn dn_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ pump switch gates
 Xdnb_s1_n dnb_s1 dn_tg vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.957 pd=10.16 ps=15.24 $ copy of the up side
 Xdnb_s1_p dnb_s1 dn_tg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ copy of the up side
 Xdnb_s2_n dnb_s2 dnb_s1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ copy of the up side
 Xdnb_s2_p dnb_s2 dnb_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68 $ copy of the up side
-Xdnb_out_n dnb dnb_s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises fast, so the nmos pair crosses high with both on
-Xdnb_out_p dnb dnb_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ rises fast, so the nmos pair crosses high with both on
+Xdnb_out_n dnb dnb_s2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ pump switch gates
+Xdnb_out_p dnb dnb_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ pump switch gates
 
 * wire loads
 Cw_clk_ref clk_ref vss 3f $ wire load
