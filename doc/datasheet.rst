@@ -223,11 +223,9 @@ oscillator bench two cores share each bias block.
      - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
        force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
        gives 436 µA up and 476 µA down; at trim 29 with the PFD driving it
-       the static phase error without mismatch is at most 12.5 ps over the
-       window, 5 fF on one drive net moves it by at most 1.2 ps, and 300 ps
-       reference edges move it by at most 15.3 ps from 50 ps edges (pump
-       bench at tt and cold, commit 9e78113, whose final drive inverters
-       differed)
+       the static phase error is -7.5 ps at vmid, 0.0 ps at 0.45 V and
+       -3.2 ps at 1.34 V, 5 fF on one drive net moves it by at most 0.9 ps,
+       and 300 ps reference edges move it by 6.4 ps from 50 ps edges
      - 0.44 mA
      - not drawn
      -
