@@ -19,7 +19,9 @@ Ports
      - Function
    * - ref_in
      - input
-     - reference clock, 125 MHz, CMOS levels
+     - reference clock, 122 to 128 MHz, rail to rail and read at vdd/2,
+       edges of 300 ps or faster (10 to 90%), duty 45 to 50% (the range
+       the pump bench covers)
    * - en
      - input
      - enables the bias and so every analog block
@@ -212,18 +214,19 @@ oscillator bench each core has a bias block of its own.
      - not drawn
      -
    * - PFD (pfd)
-     - UP/DN overlap 149 ps, skew 3.7 ps, complement skew 5.5 ps, UP width
-       349 ps for a 200 ps lead
-     - 110 µA
+     - UP/DN overlap 126.6 ps, skew 2.6 ps, complement skew 5.3 ps, UP
+       width 326.5 ps for a 200 ps lead, inputs squared against vdd/2
+     - 1.15 mA
      - not drawn
      -
    * - pump (pump)
-     - 229.8 µA up and 229.0 µA down at vmid at trim 29, up 4.3% over down
-       at 1.34 V, force 31.4 µA up and 31.5 µA down, trim 1 gives 8.1 µA and
-       trim 63 gives 418 µA up and 478 µA down, static phase error -14.3 ps
-       at vmid, -7.1 ps at 0.45 V and -4.9 ps at 1.34 V with the PFD driving
-       it, 5 fF on one drive net moves it by at most 0.9 ps
-     - 0.42 mA
+     - 250.6 µA up and down at vmid, mismatch at most 0.15% over the window,
+       force 31.1 µA up and 31.3 µA down, trim 1 gives 8.0 µA and trim 63
+       gives 436 µA up and 476 µA down; at trim 29 with the PFD driving it
+       the static phase error is -7.5 ps at vmid, 0.0 ps at 0.45 V and
+       -3.2 ps at 1.34 V, 5 fF on one drive net moves it by at most 0.9 ps,
+       and 300 ps reference edges move it by 6.4 ps from 50 ps edges
+     - 0.44 mA
      - not drawn
      -
    * - bias (bias)
