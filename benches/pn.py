@@ -78,10 +78,14 @@ EDGE_STEP = 2e-12
 PFD_STOP_CYCLES = 3
 # the pump's up switch follows upb, its down switch dn, and the reset edge moves both alike
 PFD_PATHS = {
-    "reference": ("fall", [("xpfd_a", (node,)) for node in (
-        "ref_buf", "clk_ref", "qb_ref", "q_ref", "up_tg", "upb_s1", "upb_s2", "upb")]),
-    "feedback": ("rise", [("xpfd_a", (node,)) for node in (
-        "fb_buf", "clk_fb", "qb_fb", "q_fb", "dn_pre", "dn_s1", "dn_s2", "dn")]),
+    "reference": ("fall", [("xpfd_a", ("ref_a_n", "ref_a_p")), ("xpfd_a", ("ref_b_d", "ref_b"))]
+                  + [("xpfd_a", (node,)) for node in (
+                      "ref_buf1", "ref_buf2", "clk_ref", "qb_ref", "q_ref", "up_tg", "upb_s1",
+                      "upb_s2", "upb")]),
+    "feedback": ("rise", [("xpfd_a", ("fb_a_n", "fb_a_p")), ("xpfd_a", ("fb_b_d", "fb_b"))]
+                 + [("xpfd_a", (node,)) for node in (
+                     "fb_buf1", "fb_buf2", "clk_fb", "qb_fb", "q_fb", "dn_pre", "dn_s1", "dn_s2",
+                     "dn")]),
 }
 # from the buffered tank to fb; the tank buffer is common to clk_out and fb, so it
 # belongs with the oscillator

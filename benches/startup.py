@@ -28,14 +28,16 @@ STEP = 1 / (50 * F_MAX)
 RAMP = 20e-9
 ENABLE = 30e-9
 EDGE = 100e-12
-# The run ends 0.4 us after en, which takes a corner to about 5 minutes of
-# one core. vmid is judged up to 0.4 us and fb up to 0.27 us, since 16
-# counted cycles must follow, so a later start fails the bench although it
-# might fit in 0.8 us. At cold vmid enters its band 0.17 us after en and
-# peaks 0.7% high 80 ns later, which the run must still see.
-AFTER_ENABLE = 0.4e-6
+# The run ends 0.95 us after en, so that fb is judged up to the 0.8 us of
+# the enable step with its 16 counted cycles after it. The oscillator's tail
+# reference takes up to about 0.5 us to come up from 0 V. At cold vmid
+# enters its band 0.17 us after en and peaks 0.7% high 80 ns later, which
+# the run must still see.
+AFTER_ENABLE = 0.95e-6
 STOP = ENABLE + AFTER_ENABLE
 VMID_TOLERANCE = 0.01
+# a tenth of the smallest running swing, far above the divider's own kick
+TANK_SWING = 0.1
 WAVES = ["fb", "tank", "vmid"]
 
 
@@ -110,6 +112,7 @@ def power_up(setup):
 
     enable = ENABLE + EDGE / 2
     tank = measure.crossings(t, waves["tank"], 0.0, "rise")
+    tank = measure_startup.swinging_edges(t, waves["tank"], tank, TANK_SWING)
     fb = measure.crossings(t, waves["fb"], setup.vdd / 2, "rise")
     fb = fb[fb > enable]
     start = measure_startup.first_counted_run(tank, fb, RATIO, CYCLES)

@@ -89,6 +89,7 @@ def main():
     parser.add_argument("--corners", default=",".join(SIGNOFF_CORNERS))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
+    import model as model_bench
     model_bench.WORKERS = args.jobs
     corners = args.corners.split(",")
     unknown = sorted(set(corners) - set(sim.CORNERS))

@@ -126,7 +126,8 @@ xrl3 vlad1 vlad0 vss sky130_fd_pr__res_high_po w=0.35 l=23.2
 xrl4 vlad0 vlad_low vss sky130_fd_pr__res_high_po w=0.35 l=31
 xrl5 vlad_low vlad_bank vss sky130_fd_pr__res_xhigh_po w=1.41 l=14.9
 xrl6 vlad_bank vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=6.14
-xcl0 vlad0 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the open plates' bias
+xcl0 vlad0 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, holds the open plates' bias and keeps the ladder's noise off them
+xcl_bank vlad_bank vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, the same for the closed plates
 
 * tap filters
 * 500 kohm and 4 pF put the corner at 80 kHz. At 1 MHz the filter resistor's

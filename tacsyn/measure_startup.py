@@ -14,6 +14,16 @@ def _edges(edges, name):
     return edges
 
 
+def _wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-d arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("waveform must be finite, in rising time")
+    return t, v
+
+
 def cycle_counts(fast_edges, slow_edges):
     """Fast cycles in each slow cycle, from the fast phase interpolated between its edges.
 
@@ -27,6 +37,24 @@ def cycle_counts(fast_edges, slow_edges):
     inside = slow[(slow >= fast[0]) & (slow <= fast[-1])]
     phase = np.interp(inside, fast, np.arange(fast.size))
     return inside[:-1], np.diff(phase)
+
+
+def swinging_edges(t, v, edges, swing):
+    """The edges from the first cycle whose peak-to-peak swing reaches swing onward.
+
+    Before the oscillator starts, the divider can run on its own and put a
+    few mV on the tank, whose crossings would count as cycles.
+    """
+    t, v = _wave(t, v)
+    if not swing > 0:
+        raise MeasureError("swing must be positive")
+    edges = _edges(edges, "tank")
+    bounds = np.searchsorted(t, edges)
+    for k in range(edges.size - 1):
+        cycle = v[bounds[k]:bounds[k + 1] + 1]
+        if cycle.size and np.ptp(cycle) >= swing:
+            return edges[k:]
+    raise MeasureError(f"no cycle swings {swing:g} peak to peak")
 
 
 def first_counted_run(fast_edges, slow_edges, ratio, cycles):
@@ -51,12 +79,7 @@ def settling_time(t, v, start, final, band):
 
     A run that ends outside the band has not settled, and fails.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and value must be equal 1-d arrays of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise MeasureError("waveform must be finite, in rising time")
+    t, v = _wave(t, v)
     if not t[0] <= start < t[-1]:
         raise MeasureError("start outside the waveform")
     if not band > 0:

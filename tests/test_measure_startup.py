@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tacsyn import measure_startup
+from tacsyn import measure, measure_startup
 from tacsyn.measure import MeasureError
 
 PERIOD = 0.25e-9
@@ -119,3 +119,37 @@ def test_settling_time_refuses_an_unsettled_or_garbled_run():
         measure_startup.settling_time(t[:5], v, 0.0, 0.9, 0.009)
     with pytest.raises(MeasureError):
         measure_startup.settling_time(t, v, 2e-6, 0.9, 0.009)
+
+
+def growing_tank(start=50e-9, amplitude=1.0, kick=2e-3):
+    """A 4 GHz sine that swings kick until start and amplitude after it."""
+    t = np.linspace(0.0, 100e-9, 200001)
+    v = np.where(t < start, kick, amplitude) * np.sin(2 * np.pi * 4e9 * t)
+    return t, v, measure.crossings(t, v, 0.0, "rise")
+
+
+def test_swinging_edges_start_where_the_tank_swings():
+    t, v, edges = growing_tank()
+    kept = measure_startup.swinging_edges(t, v, edges, 0.1)
+    assert 49.5e-9 < kept[0] < 50.3e-9
+    assert kept[-1] == edges[-1]
+
+
+def test_swinging_edges_follow_the_threshold():
+    t, v, edges = growing_tank(amplitude=0.04, kick=0.002)
+    # 0.08 V peak to peak passes a 0.06 V swing and not a 0.12 V one
+    assert measure_startup.swinging_edges(t, v, edges, 0.06)[0] < 50.3e-9
+    with pytest.raises(MeasureError):
+        measure_startup.swinging_edges(t, v, edges, 0.12)
+
+
+def test_swinging_edges_refuse_bad_input():
+    t, v, edges = growing_tank()
+    with pytest.raises(MeasureError):
+        measure_startup.swinging_edges(t, v, edges, 0.0)
+    with pytest.raises(MeasureError):
+        measure_startup.swinging_edges(t[::-1], v, edges, 0.1)
+    with pytest.raises(MeasureError):
+        measure_startup.swinging_edges(t, v[:-1], edges, 0.1)
+    with pytest.raises(MeasureError):
+        measure_startup.swinging_edges(t, v, edges[::-1], 0.1)
