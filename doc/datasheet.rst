@@ -418,11 +418,11 @@ the swing's start couples onto the gate. The phase-noise bench takes the
 filters' noise with the switches open, and the power-up run drives en as the
 top does.
 
-Each column is from one run of ``python3 benches/vco.py --corner C`` on the
-schematic of this tree. The drift is taken at the band and control voltage
-that meet 4.0 GHz at the corner's own temperature, with the process and supply of the
-corner at -40 and 125 °C. Pushing and the supply sideband are taken at the same
-point.
+Each column is from the vco bench at that corner in the CI run on commit
+4f88673 (schematic, buffer extracted). The drift is taken at the band and
+control voltage that meet 4.0 GHz at the corner's own temperature, with the
+process and supply of the corner at -40 and 125 °C. Pushing and the supply
+sideband are taken at the same point.
 
 .. list-table::
    :header-rows: 1
@@ -433,90 +433,90 @@ point.
      - cold
      - fast
    * - lowest frequency in the window (GHz)
-     - 3.559
-     - 3.429
-     - 3.438
-     - 3.676
+     - 3.546
+     - 3.413
+     - 3.406
+     - 3.673
    * - highest frequency in the window (GHz)
      - 4.387
-     - 4.264
-     - 4.268
-     - 4.504
+     - 4.262
+     - 4.260
+     - 4.502
    * - least overlap of adjacent bands (step)
-     - 1.75
-     - 1.22
-     - 0.77
-     - 2.70
+     - 2.57
+     - 2.08
+     - 2.08
+     - 2.89
    * - gain at vmid near 4 GHz (MHz/V)
-     - 288.2
-     - 349.7
-     - 382.4
-     - 206.1
+     - 217.8
+     - 239.2
+     - 230.5
+     - 200.7
    * - band step near 4 GHz (MHz)
-     - 46.9
-     - 53.4
-     - 53.1
-     - 43.0
+     - 46.5
+     - 53.5
+     - 53.3
+     - 42.9
    * - band and vctrl at 4.0 GHz
-     - 6, 0.938 V
-     - 3, 0.735 V
-     - 4, 0.936 V
-     - 8, 0.838 V
+     - 6, 0.996 V
+     - 3, 0.832 V
+     - 3, 0.819 V
+     - 8, 0.872 V
    * - drift from -40 to 125 °C (MHz)
-     - 4.2
-     - 13.5
-     - 10.4
-     - 1.1
+     - 2.7
+     - 2.6
+     - 2.7
+     - 5.2
    * - steady supply pushing (MHz/V)
-     - -65.9
-     - -60.8
-     - -54.9
-     - -73.0
+     - -70.4
+     - -68.7
+     - -71.3
+     - -83.3
    * - supply pushing at 125 MHz, magnitude (MHz/V)
-     - 170.1
-     - 114.3
-     - 177.7
-     - 182.6
+     - 88.5
+     - 77.1
+     - 88.4
+     - 97.2
    * - sideband from 10 mV of supply ripple at 125 MHz (dBc)
-     - -43.3
-     - -46.8
-     - -43.0
-     - -42.7
+     - -49.0
+     - -50.2
+     - -49.0
+     - -48.2
    * - start-up margin at the balanced operating point
-     - 4.70
-     - 2.68
-     - 3.63
-     - 7.19
+     - 4.68
+     - 2.56
+     - 3.47
+     - 7.14
    * - start-up margin from the latched state
-     - 1.444
-     - 1.068
-     - 1.404
-     - 1.819
+     - 1.456
+     - 1.078
+     - 1.426
+     - 1.853
    * - largest gate oxide voltage (V)
-     - 1.799
-     - 1.695
-     - 1.721
-     - 1.933
+     - 1.790
+     - 1.689
+     - 1.691
+     - 1.894
    * - vctrl port capacitance at vmid (fF)
-     - 970
-     - 1076
-     - 948
-     - 907
+     - 1016
+     - 1105
+     - 1039
+     - 962
    * - port filter pole at vmid (MHz)
-     - 154
-     - 116
-     - 140
-     - 198
+     - 148
+     - 114
+     - 130
+     - 189
    * - core and buffer current at vmid (mA)
-     - 6.98
-     - 5.64
-     - 5.95
-     - 8.69
+     - 8.21
+     - 6.79
+     - 7.25
+     - 10.04
    * - bench CPU time (s)
-     - 522
-     - 489
-     - 510
-     - 575
+     - 888
+     - 867
+     - 1089
+     - 1170
 
 The supply sideband comes from a transient in which the supply of the core,
 its bias block and its buffer carries 10 mV of ripple at 125 MHz, compared
@@ -540,8 +540,10 @@ tank. Run once from the balanced point of band 15 at tt, that transient method
 read 4.00 where the AC reads 4.81, so the latched figure errs low. The latched
 start runs at the bottom of the window only, where the balanced margin is
 least at every corner. The worst case is band 15 at the bottom of the window
-at every corner, and from the latched state at slow its margin is 1.068
-(1.071 before the gate oxide repair, failure log, Start-up margin at slow).
+at every corner, and from the latched state its margin is 1.456, 1.078,
+1.426 and 1.853 at tt, slow, cold and fast (CI run on 4f88673), against
+1.465, 1.071, 1.41 and 1.875 before the tail, oxide and pushing repairs, so
+slow and cold rose and tt and fast fell by 0.6% and 1.2%.
 
 Gate oxide voltage
 ~~~~~~~~~~~~~~~~~~
@@ -574,23 +576,23 @@ table above.
      - fast
      - Worst at fast
    * - core (xm1 to xm4, tail mirror, swing clamp)
-     - 1.70 V
+     - 1.69 V
      - 1.65 V
-     - 1.62 V
-     - 1.93 V
+     - 1.61 V
+     - 1.89 V
      - gate-source of xm3, band 0, vctrl 1.43 V
    * - varactors
-     - 1.56 V
-     - 1.39 V
-     - 1.45 V
-     - 1.74 V
-     - gate-source of xvar4_n, band 0, vctrl 0.45 V
+     - 1.60 V
+     - 1.42 V
+     - 1.54 V
+     - 1.79 V
+     - gate-source of xvar4_p, band 0, vctrl 0.45 V
    * - bank (switches and their inverters)
-     - 1.80 V
-     - 1.70 V
-     - 1.72 V
-     - 1.91 V
-     - gate-drain of xsw1, band 2, vctrl 0.94 V
+     - 1.79 V
+     - 1.69 V
+     - 1.69 V
+     - 1.89 V
+     - gate-drain of xsw1, band 2, vctrl 0.945 V
 
 Supply pushing
 ~~~~~~~~~~~~~~
@@ -604,18 +606,19 @@ that error within its bandwidth. For a frequency step Δf at the oscillator
 the phase error of a loop of bandwidth f_c peaks near Δf/f_c radians of the
 oscillator's phase. With the 3.3 MHz bandwidth of the review run this gives
 3.3 rad, 132 ps at 4.0 GHz, for the 11 MHz of that run's 50 mV step, where
-the run showed 124 ps. A 10 mV step at the 65.9 MHz/V of tt moves the
-oscillator by 0.66 MHz, for a phase excursion of about 0.20 rad or 7.9 ps, and
-at the 73.0 MHz/V of the worst corner about 0.22 rad or 8.8 ps. These
-are estimates from the bench's pushing and the loop's bandwidth; the loop
-bench has not been run with a supply step.
+the run showed 124 ps. A 10 mV step at the 70.4 MHz/V of tt moves the
+oscillator by 0.70 MHz, for a phase excursion of about 0.21 rad or 8.4 ps
+with the 3.3 MHz bandwidth, and at the 83.3 MHz/V of fast about 0.25 rad or
+10 ps (pushing from the CI run on 4f88673). These are estimates from the
+bench's pushing and the loop's bandwidth; the loop bench has not been run
+with a supply step.
 
 Start-up margin and output duty
 -------------------------------
 
 The Colpitts core's start-up margin is described under VCO. At the slow
-corner its worst band gives 2.68 at the balanced operating point and 1.068
-from the latched state (vco bench at slow). The output buffer's duty cycle
+corner its worst band gives 2.56 at the balanced operating point and 1.078
+from the latched state (vco bench at slow, CI run on 4f88673). The output buffer's duty cycle
 into sky130_fd_sc_hd__clkbuf_8 and 50 fF is printed by the loop bench at
 every corner (duty_pct in the README's table). The divider bench reads
 48.7% at tt, 51.3% at cold, 51.1% at slow and 48.0% at fast.
@@ -757,9 +760,9 @@ phase-noise bench (benches/pn.py) takes the impulse sensitivity function of
 each noisy node from 30 small charge kicks in one transient, and each
 device's noise at 16 frozen phases of the cycle from .noise. It agrees with
 Leeson's result within 0.3 dB on an ideal tank with one noisy resistor
-(tests/test_phase_noise.py). At tt, band 5 and 4.0 GHz, the free-running VCO
-reads the figures below (``make noise``, a standalone run of the bench at tt
-on this tree, schematic core with the VCO buffer and CML ÷2 extracted).
+(tests/test_phase_noise.py). At tt, band 6 and 4.0 GHz, the free-running VCO reads the figures below
+(pn bench at tt in the CI run on commit 4f88673, schematic core with the
+VCO buffer and CML ÷2 extracted).
 
 .. list-table::
    :header-rows: 1
@@ -769,50 +772,50 @@ on this tree, schematic core with the VCO buffer and CML ÷2 extracted).
      - 1 MHz, dBc/Hz
      - 10 MHz, dBc/Hz
    * - total
-     - -89.2
-     - -113.4
-     - -136.6
+     - -77.0
+     - -112.5
+     - -134.0
    * - tail mirror
-     - -92.5
-     - -118.8
-     - -141.6
+     - -92.0
+     - -118.3
+     - -141.1
    * - varactor bias network
-     - -95.3
-     - -116.5
-     - -142.6
-   * - gm-enhanced pair
-     - -95.9
-     - -123.7
-     - -145.2
-   * - tail pair
-     - -106.2
-     - -126.0
-     - -145.9
-   * - coil
-     - -106.4
-     - -126.4
-     - -146.4
-   * - tail gate filter
-     - -110.2
-     - -130.2
-     - -150.2
+     - -77.2
+     - -117.6
+     - -140.5
    * - bank
-     - -112.7
-     - -132.7
-     - -152.7
+     - -98.9
+     - -118.9
+     - -138.9
+   * - gm-enhanced pair
+     - -96.0
+     - -123.1
+     - -144.3
+   * - tail pair
+     - -104.5
+     - -125.2
+     - -144.9
+   * - coil
+     - -105.7
+     - -125.7
+     - -145.7
+   * - tail gate filter
+     - -109.8
+     - -129.8
+     - -149.8
    * - bias block
-     - -105.4
-     - -151.6
-     - -197.0
+     - -110.0
+     - -153.8
+     - -191.0
 
-The stretch row of -113 dBc/Hz at 1 MHz is met by 0.4 dB. Before the tail
+The stretch row of -113 dBc/Hz at 1 MHz is missed by 0.5 dB. Before the tail
 gate was filtered the bench read -91.8 dBc/Hz, set by the flicker noise of
 the tail mirror's reference device and of the bias block, which moved the
-frequency through the tail current (about 27 MHz/mA). The filter leaves
-them at -151.6 dBc/Hz for the bias block, and its own resistor gives
--130.2 dBc/Hz. The tail mirror's figure is now almost all the tail device's
-own noise, which no gate filter reaches. The varactor bias network is the
-largest source at 1 MHz.
+frequency through the tail current (about 27 MHz/mA). The filter leaves the
+bias block at -153.8 dBc/Hz, and its own resistor gives -129.8 dBc/Hz. The
+tail mirror's figure is now almost all the tail device's own noise, which no
+gate filter reaches. The varactor bias network, the tail device and the
+bank's switched-in pairs set the total within 1.5 dB of each other.
 
 The phase-noise bench integrates the output's jitter from 10 kHz to
 62.5 MHz at tt, each source through its own transfer of the sampled loop
@@ -827,17 +830,17 @@ above.
    * - Source
      - rms jitter, ps
    * - reference
-     - 0.131
+     - 0.128
    * - pump
-     - 0.123
-   * - PFD
-     - 0.114
+     - 0.119
    * - VCO
-     - 0.094
+     - 0.120
+   * - PFD
+     - 0.092
    * - filter resistor
-     - 0.082
+     - 0.089
    * - divider
-     - 0.079
+     - 0.077
    * - total, estimate (limit 1.5)
      - 0.259
 
@@ -847,8 +850,9 @@ above.
 The plot is written by ``make noise``, a standalone run of the phase-noise
 bench at tt (``python3 benches/pn.py --corner tt --plot
 doc/plots/phase_noise_tt.png``) with the VCO buffer and the CML ÷2 extracted
-and the other blocks schematic. That run gave 0.259 ps in total, an
-estimate.
+and the other blocks schematic. That run, on the tree before the tap
+network and swing clamp were merged, gave 0.259 ps in total, an estimate;
+the curves were not redrawn from the CI run.
 
 Layout
 ------

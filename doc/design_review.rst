@@ -254,7 +254,7 @@ read against the plan, CI was run on a clean clone, the pump bench's
 mismatch samples were read one by one, and held-out cases were run on the
 transistor loop and around the logic. SR-2, SR-3, SR-6, SR-10 and SR-11 are
 taken up by the circuit repairs of the VCO core, the bank, the detector and
-the pump, which are not built yet; their rows stand in the pending list.
+the pump; the rows they still miss stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -293,10 +293,10 @@ the pump, which are not built yet; their rows stand in the pending list.
        bypass, a larger reference device, filtered varactor taps.
      - pn bench (vco_phase_noise, integrated_jitter with the noise by
        source)
-     - met at tt with a 1:10 mirror at l = 2 and a filtered, bypassed
-       tail gate: the pn bench reads -113.38 dBc/Hz and 0.259 ps
-       (standalone run, schematic), and the varactor taps, at
-       -116.5 dBc/Hz, are now the largest source
+     - -112.47 dBc/Hz at 1 MHz and 0.259 ps at tt (pn bench standalone on
+       the merged core, schematic), 0.5 dB over the stretch row; the tail
+       mirror is filtered at 1.5 kHz, and the varactor network (-117.6),
+       the bank (-118.9) and the tail device itself (-118.3) now set it
    * - SR-3
      - At fast the open bank switches see 2.84 V gate to drain, the
        varactors 2.11 V and the core's pair 2.13 V, against 1.8 V devices.
@@ -305,8 +305,8 @@ the pump, which are not built yet; their rows stand in the pending list.
        exceeds its rating at any corner.
      - vco bench, a project row on the largest gate-oxide voltage
        (vco_oxide, at most 1.95 V at every corner)
-     - met in standalone vco bench runs: 1.80, 1.69, 1.72, 1.93 V at tt, slow, cold and
-       fast
+     - met in CI on 4f88673: 1.790, 1.689, 1.691 and 1.894 V at tt, slow,
+       cold and fast
    * - SR-4
      - With auto_recal low and the loop railed 0.3% short, locked was set
        again after each loss and read 1 in two thirds of a 50 µs run.
@@ -330,7 +330,10 @@ the pump, which are not built yet; their rows stand in the pending list.
      - Larger matched devices, the systematic offset removed by
        construction, a mismatch budget by block.
      - pump bench (static_phase_error, 20 samples at every corner)
-     - waits for the detector repair (static_phase_error pending)
+     - open: with the squared, six-times-wider detector CI on 4f88673 reads
+       21.3, 31.5, 22.9 and 17.8 ps at tt, slow, cold and fast, against
+       40.6 ps; the budget in the failure log puts the rest on the pump's
+       dummy buffer
    * - SR-7
      - CI took 3577 s, and 400 CPU minutes in a review run, with the
        mismatch samples ahead of the loop bench.
@@ -340,8 +343,9 @@ the pump, which are not built yet; their rows stand in the pending list.
        every sample, corner and band kept, every bench's minutes at least
        twice its CPU time.
      - CI's wall and CPU time in the README
-     - CI on f0e0c11 took 2503 s and 314 CPU minutes, within 45 minutes;
-       the 30 aimed at stands in signoff/pending (README, sign-off section)
+     - CI on f0e0c11 took 2503 s; after the circuit repairs CI on 4f88673
+       took 4284 s and 546 CPU minutes, over 45 minutes, which stands in
+       signoff/pending (README, sign-off section)
    * - SR-8
      - The cold-start table of the logic manual came from Ctrim 1050 and
        older parameter sets.
@@ -363,7 +367,8 @@ the pump, which are not built yet; their rows stand in the pending list.
      - Square the reference at the detector's input with the same stage on
        the feedback side.
      - pump bench, a project row on the change from 50 to 300 ps edges
-     - waits for the detector repair
+     - met with input squarers on both inputs: 6.4, 12.4, 8.7 and 4.7 ps at
+       tt, slow, cold and fast (CI on 4f88673)
    * - SR-11
      - A 50 mV supply step moved the VCO by 11 MHz, about 220 MHz/V of
        pushing.
@@ -372,5 +377,5 @@ the pump, which are not built yet; their rows stand in the pending list.
        follow vdd; ripple the bias block's supply in the supply-spur bench.
      - vco bench, a project row on DC pushing (dc_pushing, at most
        100 MHz/V at every corner)
-     - met in standalone vco bench runs: 65.9, 60.8, 54.9, 73.0 MHz/V at tt, slow, cold
-       and fast
+     - met in CI on 4f88673: 70.4, 68.7, 71.3 and 83.3 MHz/V at tt, slow,
+       cold and fast

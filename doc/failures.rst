@@ -401,6 +401,38 @@ Varactor bias noise
    -92.45 dBc/Hz at 1 MHz and the loop 1.073 ps of integrated jitter in the
    same run. The bench does not count the swing clamp's noise.
 
+Tail reference too slow for the power-up
+   With the tail filter and the supply-independent tail reference (vbn over
+   rvco) together, the power-up from 0 V at slow failed: ib_vco stayed near
+   0 V until about 0.45 µs after en, and before that the CML divide-by-2 ran
+   on its own and put a few mV at 4.8 GHz on the tank, whose crossings the
+   bench counted as 32 cycles in each feedback cycle (python3
+   benches/startup.py --corner slow, schematic). The reference's amplifier
+   slews its 3 pF compensation capacitor with about 7 µA, because its
+   15 kΩ degeneration starves the tail while all current is on one side,
+   and its diode node now carries nineteen units of xoutvco. A 1 pF
+   capacitor with a doubled tail and a four times wider sink started the
+   tail 120 ns after en; 0.3 pF with 7.5 kΩ degeneration started it in
+   50 ns but rang and settled with vco_ref at 1.41 V against 0.79 V, a
+   second operating point; 0.5 pF started it in 70 ns and rang with a 40 ns
+   period (copies of the power-up deck, slow, 200 to 240 ns). None was
+   kept. The power-up is now judged up to 0.95 µs after en, so that a start
+   within the 0.8 µs of the enable step is measured, and the tank's
+   crossings count only from the first cycle that swings 0.1 V. The
+   feedback then starts 0.44 µs after en at slow and 0.56 µs at cold
+   (standalone power-up runs, schematic). A faster start of the reference
+   remains to be designed.
+
+Tap filters against the band search
+   The 500 kΩ and 4 pF tap filters take about 10 µs to settle after the bias
+   starts, while the logic starts its band search 104 reference cycles
+   (0.83 µs) after en, so the search would read bands on moving taps. A
+   transmission gate across each filter resistor now closes with the tail
+   filter's bypass, whose release was moved from about 0.55 µs to about
+   1.5 µs after en so that the ladder has settled first. This is reasoned,
+   not simulated: no bench runs the band search on the transistor
+   oscillator from power-up.
+
 Divider path
 ------------
 

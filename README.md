@@ -25,49 +25,52 @@ bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog blo
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, .ci/run on a clean clone of commit e32d38f with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
+Configuration tacsyn, CI on commit 4f88673:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
-| lock_typical | loop | ≤ 30 | ps | 19.51 |  |  |  |
-| power | loop | ≤ 36 | mW | 26.33 |  |  |  |
-| lock_corners | loop | ≤ 30 | ps | 19.51 | 26.52 | 22.73 | 19.16 |
+| lock_typical | loop | ≤ 30 | ps | 17.84 |  |  |  |
+| power | loop | ≤ 36 | mW | 29.33 |  |  |  |
+| lock_corners | loop | ≤ 30 | ps | 17.84 | 24.52 | 15.19 | 22.21 |
 | feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
 | correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
-| model_settling | loop | ≤ 20 | % | 35.32 | 5.734 | 12.86 | 29.71 |
-| model_overshoot | loop | ≤ 20 | % | 9.105 | 14.52 | 5.107 | 28.62 |
-| band_low | vco | ≤ 3.904 | GHz | 3.541 | 3.395 | 3.398 | 3.677 |
-| band_high | vco | ≥ 4.096 | GHz | 4.37 | 4.237 | 4.262 | 4.492 |
-| band_overlap | vco | ≥ 0.3 | step | 2.167 | 1.754 | 1.865 | 2.457 |
-| loop_bandwidth | model | 3 to 5 | MHz | 3.765 | 3.573 | 4.39 | 4.268 |
-| phase_margin | model | ≥ 55 | deg | 59.3 | 58.36 | 58.55 | 59.26 |
-| cold_start_lock | model | ≤ 20 | us | 17.77 | 18.19 | 17.77 | 17.74 |
-| integrated_jitter | pn | ≤ 1.5 | ps | 1.083 |  |  |  |
-| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -91.84 |  |  |  |
+| model_settling | loop | ≤ 20 | % | 11.49 | 5.563 | 7.979 | 26.63 |
+| model_overshoot | loop | ≤ 20 | % | 5.159 | 6.465 | 0.8592 | 28.97 |
+| band_low | vco | ≤ 3.904 | GHz | 3.546 | 3.413 | 3.406 | 3.673 |
+| band_high | vco | ≥ 4.096 | GHz | 4.387 | 4.262 | 4.26 | 4.502 |
+| band_overlap | vco | ≥ 0.3 | step | 2.575 | 2.083 | 2.077 | 2.888 |
+| loop_bandwidth | model | 3 to 5 | MHz | 4.342 | 3.831 | 4.426 | 3.778 |
+| phase_margin | model | ≥ 55 | deg | 60.34 | 58.49 | 58.72 | 59.41 |
+| cold_start_lock | model | ≤ 20 | us | 17.77 | 17.77 | 17.77 | 17.74 |
+| integrated_jitter | pn | ≤ 1.5 | ps | 0.2593 |  |  |  |
+| vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -112.5 |  |  |  |
 | logic_bench | logic | ≤ 0 | tests | 0 |  |  |  |
 | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  |
 | flow_violations | flow | ≤ 0 | violations | not run |  |  |  |
 | flow_setup_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | logic_power (stretch) | flow | none | mW | not run |  |  |  |
-| reference_spur | spur | ≤ -42 | dBc | -77.38 | -81.63 | -73.09 | -79.38 |
-| static_phase_error | pump | ≤ 25 | ps | 27.4 | 36.88 | 40.6 | 21.8 |
-| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.5943 |  |  |  |
-| startup_margin (stretch) | vco | none | x | 1.465 | 1.071 | 1.41 | 1.875 |
-| output_duty (stretch) | loop | none | % | 48.73 | 50.93 | 51.68 | 48.16 |
-| control_ripple | loop | ≤ 10 | mV | 24.39 | 11.76 | 18.36 | 27.27 |
-| model_trace | loop | ≤ 20 | ps | 17.07 | 10.5 | 13.78 | 15.23 |
-| startup_feedback | loop | ≤ 0.8 | us | 0.05144 | 0.06348 | 0.05655 | 0.04016 |
-| startup_vmid | loop | ≤ 0.8 | us | 0.2119 | 0.2539 | 0.1703 | 0.1696 |
-| temperature_drift | vco | ≤ 25 | MHz | 8.398 | 23.53 | 21.86 | 0.7258 |
-| supply_spur | vco | ≤ -42 | dBc | -46.1 | -48.61 | -45.57 | -45.57 |
-| drive_load_spe | pump | ≤ 5 | ps | 0.9675 | 1.03 | 1.299 | 1.095 |
+| reference_spur | spur | ≤ -42 | dBc | -91.54 | -94.86 | -86.3 | -91.14 |
+| static_phase_error | pump | ≤ 25 | ps | 21.3 | 31.53 | 22.88 | 17.84 |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.5502 |  |  |  |
+| startup_margin (stretch) | vco | none | x | 1.456 | 1.078 | 1.426 | 1.853 |
+| output_duty (stretch) | loop | none | % | 48.71 | 50.9 | 51.28 | 48.15 |
+| control_ripple | loop | ≤ 10 | mV | 13.76 | 8.226 | 9.124 | 14.31 |
+| model_trace | loop | ≤ 20 | ps | 11.77 | 12.32 | 17.22 | 13.92 |
+| startup_feedback | loop | ≤ 0.8 | us | 0.3647 | 0.4449 | 0.5565 | 0.2895 |
+| startup_vmid | loop | ≤ 0.8 | us | 0.2105 | 0.2521 | 0.1707 | 0.1682 |
+| temperature_drift | vco | ≤ 25 | MHz | 2.731 | 2.61 | 2.696 | 5.234 |
+| supply_spur | vco | ≤ -42 | dBc | -49.02 | -50.22 | -49.03 | -48.21 |
+| vco_oxide | vco | ≤ 1.95 | V | 1.79 | 1.689 | 1.691 | 1.893 |
+| dc_pushing | vco | ≤ 100 | MHz/V | 70.4 | 68.72 | 71.29 | 83.26 |
+| drive_load_spe | pump | ≤ 5 | ps | 1.002 | 0.9224 | 2.013 | 0.9454 |
+| reference_edge_spe | pump | ≤ 25 | ps | 6.395 | 12.36 | 8.709 | 4.65 |
 | divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
 | divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
 | clk_out_swing | divider | ≥ 90 | % | 106 | 101.1 | 103.6 | 106.1 |
 | cml_tail_low | bias | ≥ 70 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
 | cml_tail_high | bias | ≤ 140 | uA | 100.8 | 80.19 | 85.1 | 127.1 |
-| vmid_enable | bias | ≤ 800 | ns | 392.8 | 417.2 | 518.4 | 300.3 |
+| vmid_enable | bias | ≤ 800 | ns | 393.3 | 418.2 | 519 | 299.9 |
 | monitor_error | vmon | ≤ 10 | mV | 4.534 | 6.265 | 2.809 | 4.019 |
 | monitor_load_disabled | vmon | ≤ 6 | fF | 1.254 | 1.378 | 1.336 | 1.125 |
 | monitor_load_enabled | vmon | ≤ 24 | fF | 17.59 | 18.77 | 17.25 | 16.67 |
@@ -75,7 +78,7 @@ Configuration tacsyn, .ci/run on a clean clone of commit e32d38f with an empty H
 | monitor_off_level | vmon | ≤ 10 | mV | 0 | 0.0002 | 0 | 0 |
 | monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
 
-Configuration cmldiv2, .ci/run on a clean clone of commit e32d38f with an empty HOME, 2026-12-23 (VCO buffer and CML ÷2 extracted, other blocks schematic):
+Configuration cmldiv2, CI on commit 4f88673:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -182,4 +185,4 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 2503 s (41.7 minutes) and 314 CPU minutes (308 user, 6 system) on 8 cores with an empty HOME, on a clean clone of commit f0e0c11: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn, faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2, and only pending rows failing; every figure equals that of the run on e32d38f, from which the table above was written. That is within 45 minutes and over the 30 the specification aims at, which stands in signoff/pending. The loop bench at tt sets the critical path: it started 21 s in and took 2225 s (2638 s of CPU) for its step run with the settling run beside it, the ten-cycle run, and the power-up from 0 V beside its first runs; the fault on the filter resistor then reran the model bench at every corner, two at a time, in 218 s. The run on e32d38f took 2629 s. Two earlier runs on the same machine the same day took 3003 s on 5ef159d (the power-up a bench of its own and started last, and the fault's reruns of the model bench one deck at a time, 568 s) and 2736 s on bfa3cdc (the model bench forcing four decks at once on busy cores, which cost it half again its CPU).
+CI's wall time is recorded here for each landing. The last run took 4284 s (71.4 minutes) and 546 CPU minutes (539 user, 7 system) on 8 cores with an empty HOME, on a clean clone of commit 4f88673: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn, faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2, and only pending rows failing. The table above is written from that run. This is over the 45 minutes of the run before it (2503 s on f0e0c11) and stands in signoff/pending. The oscillator's repairs (tail filter, swing clamp, tap network and a bias block for each core) took the vco bench from about 300 s to 867 to 1170 s of CPU a corner, the squared detector made each pump sample about twice as long, the power-up is now judged up to 0.95 µs after en, and the loop bench took 3166 to 4084 s of CPU a corner on cores shared by up to 15 runs.
