@@ -850,9 +850,9 @@ above.
 The plot is written by ``make noise``, a standalone run of the phase-noise
 bench at tt (``python3 benches/pn.py --corner tt --plot
 doc/plots/phase_noise_tt.png``) with the VCO buffer and the CML ÷2 extracted
-and the other blocks schematic. That run, on the tree before the tap
-network and swing clamp were merged, gave 0.259 ps in total, an estimate;
-the curves were not redrawn from the CI run.
+and the other blocks schematic, on commit ff92a96, whose circuits are those
+of the CI run. It gave -112.47 dBc/Hz at 1 MHz and 0.259 ps in total,
+equal to the CI run's pn bench, an estimate.
 
 Layout
 ------
