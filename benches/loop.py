@@ -294,7 +294,7 @@ def find_preset(setup, behavioural):
         else:
             delta, trim = calibrated_trim(setup, band)
             # the pump bench runs at the table's trim, so a stale table fails here
-            trim_table.check(setup.corner, band, delta, trim)
+            trim_table.check(setup, band, delta, trim)
         vctrl = vmid + (F_OUT - free_run(setup, behavioural, band, vmid, trim)) / gain
         vctrl += (F_OUT - free_run(setup, behavioural, band, vctrl, trim)) / gain
         if model_bench.WINDOW_LOW <= vctrl <= setup.vdd - model_bench.WINDOW_TOP:

@@ -191,7 +191,8 @@ def main():
                         help="mismatch sample, seeded as signoff seeds it")
     args = parser.parse_args()
     setup = sim.Setup("pump", args.corner, cells=("tacsyn_bias", "tacsyn_pump", "tacsyn_pfd",
-                                                    "tacsyn_filter"),
+                                                    "tacsyn_filter", "tacsyn_coil", "tacsyn_vco",
+                                                    "tacsyn_vcobuf"),
                       sample=args.sample)
     nominal = not with_mismatch(setup.header)
     trim = trim_table.trim(setup)

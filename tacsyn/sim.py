@@ -3,9 +3,11 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import threading
+import time
 
 import numpy as np
 
@@ -138,6 +140,7 @@ class SimulationError(RuntimeError):
 
 ERROR_PATTERNS = re.compile(
     r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|"
+    r".*\b(ic|nodeset) on non-existent node|"
     r".*could not find a valid modelname|.*unknown subckt|.*no such vector|"
     r".*is not available or has zero length|"
     r".*measure .* failed|.*simulation\(s\) aborted)")
@@ -147,7 +150,9 @@ def run(folder, name, deck, allow=()):
     """Run one deck in batch mode in its folder and return the log.
 
     Any error line of ngspice raises, except those matching a pattern
-    of allow (failed measures a search expects).
+    of allow (failed measures a search expects). An initial condition or
+    node set on a node the netlist lacks is an error too, because ngspice
+    drops it with only a warning.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -171,6 +176,20 @@ def run(folder, name, deck, allow=()):
     if result.returncode != 0 or bad:
         raise SimulationError(f"{path}: exit {result.returncode}: {bad[:3]}")
     return text
+
+
+def runs_at_once(most):
+    """How many decks a bench may run side by side: one under signoff, which
+    already fills the cores with corners and benches, else up to most."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return 1
+    return max(1, min(most, os.cpu_count() or 1))
+
+
+def cpu_seconds():
+    """CPU time of this bench so far: its own and every finished ngspice's."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime + time.process_time()
 
 
 def read_wrdata(path, names):

@@ -83,3 +83,36 @@ def test_drawn_cells_come_from_their_extracted_netlist(tmp_path, monkeypatch):
     assert sim.cell_text("tacsyn_vcobuf").startswith("* extracted")
     assert not sim.cell_text("tacsyn_pump").startswith("* extracted")
     assert not sim.cell_text("tacsyn_cmldiv2").startswith("* extracted")
+
+
+def rc_deck(conditions):
+    return ("rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n" + conditions + "\n"
+            + sim.control("tran 1p 10p", "print v(b)[0]") + ".end\n")
+
+
+def test_run_refuses_an_initial_condition_on_a_missing_node(tmp_path):
+    sim.run(tmp_path, "present", rc_deck(".ic v(b)=0.5"))
+    with pytest.raises(sim.SimulationError, match="non-existent"):
+        sim.run(tmp_path, "missing", rc_deck(".ic v(b)=0.5 v(out_p)=1"))
+
+
+def test_run_refuses_a_node_set_on_a_missing_node(tmp_path):
+    sim.run(tmp_path, "present", rc_deck(".nodeset v(b)=0.3"))
+    with pytest.raises(sim.SimulationError, match="non-existent"):
+        sim.run(tmp_path, "missing", rc_deck(".nodeset v(xcml.out_n)=0.3"))
+
+
+def test_runs_at_once_is_one_under_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(sim.os, "cpu_count", lambda: 8)
+    assert sim.runs_at_once(4) == 4
+    assert sim.runs_at_once(16) == 8
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    assert sim.runs_at_once(4) == 1
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    before = sim.cpu_seconds()
+    import subprocess
+    subprocess.run(["python3", "-c", "sum(range(3_000_000))"], check=True)
+    assert sim.cpu_seconds() > before
