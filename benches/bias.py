@@ -64,7 +64,7 @@ def steady_deck(setup, enabled=True):
             "wrdata step.txt v(vmid)",
         ]
     return (setup.header + setup.cells + body
-            + ".options method=trap maxstep=1n\n" + sim.control(*steps) + ".end\n")
+            + ".options method=trap maxstep=1n klu\n" + sim.control(*steps) + ".end\n")
 
 
 def start_deck(setup, en_points, step, stop, probes, extra=""):
@@ -82,7 +82,7 @@ def start_deck(setup, en_points, step, stop, probes, extra=""):
     # trap leaves point-to-point ringing on the mirror currents after the en
     # steps, which reads as a slow start, so these runs use gear
     return (setup.header + setup.cells + body
-            + f".options method=gear maxstep={step}\n" + sim.control(*steps) + ".end\n")
+            + f".options method=gear maxstep={step} klu\n" + sim.control(*steps) + ".end\n")
 
 
 def power_up_deck(setup):
@@ -213,6 +213,7 @@ def main():
         "restart_error_pct": restart_error * 100,
         "disabled_output_ua": measure.worst_abs(list(off_currents.values())) * 1e6,
         "disabled_idd_ua": off_found["cur_vdd"] * 1e6,
+        "cpu_s": sim.cpu_seconds(),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

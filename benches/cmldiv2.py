@@ -48,7 +48,7 @@ def deck(setup, frequency):
         f"tran {period / 50} {CYCLES * period} 0 {period / 50}",
         "wrdata div.txt v(clk_p) v(clk_n) v(out_p) v(out_n) i(vdiv)")
     return (setup.header + setup.cells + loads.missing_cells(setup.cells, STAGES) + body
-            + ".options method=trap\n" + control + ".end\n")
+            + ".options method=trap klu\n" + control + ".end\n")
 
 
 def trial(setup, ghz):
@@ -92,6 +92,7 @@ def main():
     print(f"covers_3_to_5_ghz = {int(low <= REQUIRED_GHZ[0] and high >= REQUIRED_GHZ[1])}")
     print(f"swing_v = {swing:.4g}")
     print(f"i_ma = {current * 1e3:.4g}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

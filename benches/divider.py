@@ -51,7 +51,7 @@ def deck(setup, amplitude, phase):
         "wrdata divider.txt v(in_p) v(in_n) v(fb) v(clk_logic) v(clk_out) i(vdd)")
     return (setup.header + setup.cells + loads.missing_cells(setup.cells, CELLS)
             + setup.composite("tacsyn_divider") + body + loads.divider_states(setup.vdd)
-            + ".options method=trap\n" + control + ".end\n")
+            + ".options method=trap klu\n" + control + ".end\n")
 
 
 def main():
@@ -106,6 +106,7 @@ def main():
     swing = measure_divider.cycle_swings(t[late], wave["clk_out"][late], level).min()
     print(f"clk_out_swing_pct = {swing / setup.vdd * 100:.4g}")
     print(f"i_total_ma = {-np.mean(wave['i_vdd'][settled]) * 1e3:.4g}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,7 @@
 import argparse
 import os
 import pathlib
-import resource
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from tacsyn import cosim, sim  # noqa: E402
@@ -36,8 +34,7 @@ def main():
 
     print(f"failures = {sum(not passed for passed in outcome.values())}")
     print(f"reset_unknowns = {count}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 
 import argparse
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -95,7 +94,6 @@ def main():
     settle = measure_startup.settling_time(step["time"], step["out"], STEP_AT, final,
                                            SETTLE_TOLERANCE * STEP)
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "error_mv": np.abs(error).max() * 1e3,
         "offset_mv": float(np.interp(setup.vdd / 2, vin, error)) * 1e3,
@@ -106,7 +104,7 @@ def main():
         "on_ua": (-sweep["i_on"]).max() * 1e6,
         "off_na": np.abs(sweep["i_off"]).max() * 1e9,
         "off_mv": np.abs(sweep["out_off"]).max() * 1e3,
-        "cpu_s": children.ru_utime + children.ru_stime,
+        "cpu_s": sim.cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
