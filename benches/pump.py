@@ -1,9 +1,7 @@
 import argparse
 import pathlib
 import re
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -25,13 +23,23 @@ ENABLE = 1e-9
 HOLD_CYCLES = 1
 SETTLE_CYCLES = 1
 CYCLES = 1
-# The step follows the truncation error at trtol 0.01 (ngspice's default is 7)
-# and runs long between the pulses. Against fixed 1 ps steps the static phase
-# error reads within 0.03 ps at tt and fast, where fixed 5 ps steps were up to
-# 0.22 ps out.
-SOLVER = "klu trtol=0.01"
+# The charge a cycle is still moving when it is measured, because the dummy
+# buffer's output and the pump's common nodes settle under the pulses for some
+# 100 ns and vctrl drifts with the net charge. At slow, sample 3, 0.45 V the
+# error went from -13.2 ps in the measured cycle to -17.4 ps 130 ns later
+# (standalone run of 20 cycles). The period moved on by CHECK_SHIFT, which swaps
+# the measured pump pulse for the next, gives the change as spe_drift_ps, the
+# largest over vmid and the window's ends. The drive-load and reference-edge
+# cases are differences at vmid and end after their measured cycle.
+CHECK_SHIFT = 0.75 * PERIOD
+# The step follows the truncation error at trtol 0.1 (ngspice's default is 7)
+# and runs long between the pulses. Against trtol 0.01 the figures moved by at
+# most 0.08 ps, and by 0.12 ps with 300 ps reference edges at slow, at half the
+# CPU; trtol 0.3 moved slow sample 14 by 0.13 ps (standalone runs). trtol 0.01
+# read within 0.03 ps of fixed 1 ps steps at tt and fast.
+SOLVER = "klu trtol=0.1"
 MAX_STEP = "100p"
-# a lock run ends just after its measured cycle
+# a lock run ends just after its last measured period
 TAIL = 0.1e-9
 DRIVE_LOAD = "5f"
 DRIVE_NETS = ("up", "upb", "dn", "dnb")
@@ -130,22 +138,39 @@ def clock_drive(name, vdd, delay):
 
 def reference_drive(vdd, edge):
     """The reference straight from a 50 ohm source, edge being its 10 to 90% time."""
+    return f"vref ref_src 0 pulse({reference_pulse(vdd, edge)})\nrref ref_src ref 50\n"
+
+
+def reference_pulse(vdd, edge):
     ramp = edge / 0.8
     start = START + REFERENCE_LAG - ramp / 2
     high = REFERENCE_DUTY * PERIOD - ramp
-    return (f"vref ref_src 0 pulse(0 {vdd} {start:.6e} {ramp:.6e} {ramp:.6e} {high:.6e} {PERIOD})\n"
-            "rref ref_src ref 50\n")
+    return f"0 {vdd} {start:.6e} {ramp:.6e} {ramp:.6e} {high:.6e} {PERIOD}"
 
 
-def lock_deck(setup, trim, vctrl, load_net=None, edge=None):
+def lock_deck(setup, trim, cases, edged=False, checked=()):
+    """Detector, pump and filter held at a level until release, one transient for each case.
+
+    cases maps a run's name to its control voltage, its loaded drive net (or
+    None) and its reference edge (or None for the clock drive). The cases of one
+    deck are altered in place (the level, loads of zero or DRIVE_LOAD, the
+    reference's ramps) so that they share one parse and, in a mismatch sample,
+    the same device draws. The cases named in checked run on through the check
+    period.
+    """
     vdd = setup.vdd
     trim_pins = " ".join(level(trim >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
-    stop = START + (HOLD_CYCLES + SETTLE_CYCLES + CYCLES) * PERIOD - PERIOD / 2 + TAIL
+    measured = START + (HOLD_CYCLES + SETTLE_CYCLES + CYCLES) * PERIOD - PERIOD / 2
+    if edged:
+        ref = reference_drive(vdd, next(iter(cases.values()))[2])
+    else:
+        ref = clock_drive("ref", vdd, START)
+    loads = sorted({case[1] for case in cases.values() if case[1]}, key=DRIVE_NETS.index)
     body = f"""vdd vdd 0 {vdd}
 vdd_pump vdd_pump 0 {vdd}
-vhold_level level 0 {vctrl}
-{clock_drive("ref", vdd, START) if edge is None else reference_drive(vdd, edge)}{clock_drive("fb", vdd, START)}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+vhold_level level 0 {vdd / 2}
+{ref}{clock_drive("fb", vdd, START)}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
 xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
 xpump up upb dn dnb {trim_pins} 0 0 out iunit_lock vdd_pump 0 tacsyn_pump
 {filter_bench.unit_current("lock")}vsense out vctrl 0
@@ -153,35 +178,55 @@ xfilter vctrl level hold hold vdd 0 tacsyn_filter
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
 cvco vctrl 0 0.2p $ varactor port of the vco
 """
-    if load_net:
-        body += f"cextra {load_net} 0 {DRIVE_LOAD}\n"
+    body += "".join(f"cextra_{net} {net} 0 0\n" for net in loads)
     probes = "v(ref) v(fb) i(vsense) i(vdd_pump) v(up) v(upb) v(dn) v(dnb)"
+    steps = []
+    for name, (vctrl, load_net, edge) in cases.items():
+        steps.append(f"alter vhold_level dc = {vctrl:.6f}")
+        steps += [f"alter cextra_{net} = {DRIVE_LOAD if net == load_net else 0}" for net in loads]
+        if edged:
+            steps.append(f"alter @vref[pulse] = [ {reference_pulse(vdd, edge)} ]")
+        stop = measured + (CHECK_SHIFT if name in checked else 0) + TAIL
+        steps += [f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata {name}.txt {probes}",
+                  "rusage trantime traniter tranpoints"]
     return (setup.header + setup.cells + body + f".options method=trap {SOLVER}\n"
-            + sim.control(f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata lock.txt {probes}")
-            + ".end\n")
+            + sim.control(*steps) + ".end\n")
 
 
-def lock(setup, trim, name, vctrl, load_net=None, edge=None):
-    """Charge into the filter a cycle, the inputs' offset at the detector pins, the pump's
-    supply current, and the delays from the inputs to the pump's switch gates."""
-    sim.run(setup.folder, name, lock_deck(setup, trim, vctrl, load_net, edge))
-    wave = sim.read_wrdata(setup.folder / "lock.txt", ["ref", "fb", "out", "idd", "up", "upb", "dn", "dnb"])
+def lock(setup, trim, name, cases, icp, edged=False, checked=()):
+    """Static phase error of each case, the inputs' offset at the detector pins, the charge
+    into the filter a cycle, the pump's supply current, the delays from the inputs to the
+    pump's switch gates, and for the checked cases the error's change into the next cycle."""
+    sim.run(setup.folder, name, lock_deck(setup, trim, cases, edged, checked))
     half = setup.vdd / 2
     start = START + (HOLD_CYCLES + SETTLE_CYCLES) * PERIOD - PERIOD / 2
     stop = start + CYCLES * PERIOD
-    ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
-    fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
-    ref = ref[(ref > start) & (ref < stop)]
-    if ref.size != CYCLES:
-        raise measure.MeasureError(f"{name}: {ref.size} reference edges in {CYCLES} cycles")
-    offset = float(np.mean(measure.phase_errors(ref, fb)))
+    found = {}
+    for case in cases:
+        wave = sim.read_wrdata(setup.folder / f"{case}.txt",
+                               ["ref", "fb", "out", "idd", "up", "upb", "dn", "dnb"])
+        ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
+        fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
+        ref = ref[(ref > start) & (ref < stop)]
+        if ref.size != CYCLES:
+            raise measure.MeasureError(f"{case}: {ref.size} reference edges in {CYCLES} cycles")
+        offset = float(np.mean(measure.phase_errors(ref, fb)))
 
-    # integrate from mid-cycle, away from the pump pulses
-    charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD, CYCLES)
-    supply = measure_pump.charge_per_cycle(wave["time"], -wave["idd"], start, PERIOD, CYCLES)
-    timing = measure_pump.switch_timing(wave["time"], *(wave[name] for name in (
-        "ref", "fb", "up", "upb", "dn", "dnb")), start, stop)
-    return charge, offset, supply / PERIOD, timing
+        # integrate from mid-cycle, away from the pump pulses
+        if case in checked:
+            charge, drift = measure_pump.charge_drift(wave["time"], wave["out"], start, PERIOD,
+                                                      CYCLES, CHECK_SHIFT)
+        else:
+            charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD,
+                                                   CYCLES)
+            drift = None
+        supply = measure_pump.charge_per_cycle(wave["time"], -wave["idd"], start, PERIOD, CYCLES)
+        timing = measure_pump.switch_timing(wave["time"], *(wave[net] for net in (
+            "ref", "fb", "up", "upb", "dn", "dnb")), start, stop)
+        found[case] = dict(error=measure_pump.static_phase_error(charge, icp, offset),
+                           drift=None if drift is None else drift / icp, charge=charge,
+                           offset=offset, current=supply / PERIOD, timing=timing)
+    return found
 
 
 def main():
@@ -195,28 +240,42 @@ def main():
                                                     "tacsyn_vcobuf"),
                       sample=args.sample)
     nominal = not with_mismatch(setup.header)
+
+    # the gain test runs in place where the table has no entry for the supply and temperature
+    from_table = trim_table.entry_for(setup) is not None
+    if not from_table:
+        import model as model_bench
+        model_bench.WORKERS = sim.runs_at_once(2)
     trim = trim_table.trim(setup)
 
     # the window sweep, the drive-load and the reference-edge cases are judged without mismatch only
     at_mid, sweep = static(setup, trim, sweep=nominal)
     icp = (at_mid["up"] + at_mid["dn"]) / 2
-    figures = {"trim": trim, "i_up_mid_ua": at_mid["up"] * 1e6, "i_dn_mid_ua": at_mid["dn"] * 1e6}
+    figures = {"trim": trim, "trim_from_table": int(from_table),
+               "i_up_mid_ua": at_mid["up"] * 1e6, "i_dn_mid_ua": at_mid["dn"] * 1e6}
 
-    errors = {}
-    for point, vctrl in window(setup.vdd).items():
-        charge, offset, current, timing = lock(setup, trim, f"lock_{point}", vctrl)
-        errors[point] = measure_pump.static_phase_error(charge, icp, offset)
-        figures[f"spe_{point}_ps"] = errors[point] * 1e12
-        if point == "mid":
-            figures["charge_per_cycle_fc"] = charge * 1e15
-            figures["current_ua"] = current * 1e6
-            figures["ref_to_up_ps"] = timing["ref_to_up"] * 1e12
-            figures["fb_to_dn_ps"] = timing["fb_to_dn"] * 1e12
-            figures["path_skew_ps"] = (timing["ref_to_up"] - timing["fb_to_dn"]) * 1e12
-            figures["gate_width_error_ps"] = (timing["up_width"] - timing["dn_width"]
-                                              - offset) * 1e12
-            figures["mismatch_mid_pct"] = (at_mid["up"] - at_mid["dn"]) / icp * 100
+    points = window(setup.vdd)
+    cases = {f"lock_{point}": (vctrl, None, None) for point, vctrl in points.items()}
+    if nominal:
+        cases.update({f"lock_{net}_load": (points["mid"], net, None) for net in DRIVE_NETS})
+    found = lock(setup, trim, "lock", cases, icp, checked=[f"lock_{point}" for point in points])
+    errors = {point: found[f"lock_{point}"]["error"] for point in points}
+    for point, error in errors.items():
+        figures[f"spe_{point}_ps"] = error * 1e12
+    mid = found["lock_mid"]
+    timing = mid["timing"]
+    figures.update({
+        "charge_per_cycle_fc": mid["charge"] * 1e15,
+        "current_ua": mid["current"] * 1e6,
+        "ref_to_up_ps": timing["ref_to_up"] * 1e12,
+        "fb_to_dn_ps": timing["fb_to_dn"] * 1e12,
+        "path_skew_ps": (timing["ref_to_up"] - timing["fb_to_dn"]) * 1e12,
+        "gate_width_error_ps": (timing["up_width"] - timing["dn_width"] - mid["offset"]) * 1e12,
+        "mismatch_mid_pct": (at_mid["up"] - at_mid["dn"]) / icp * 100,
+    })
     figures["spe_ps"] = abs(measure.worst_abs(list(errors.values()))) * 1e12
+    drifts = [found[f"lock_{point}"]["drift"] for point in points]
+    figures["spe_drift_ps"] = measure.worst_abs(drifts) * 1e12
 
     if nominal:
         figures.update({
@@ -232,24 +291,23 @@ def main():
             "i_up_trim63_ua": at_mid["up_trim63"] * 1e6,
             "i_dn_trim63_ua": at_mid["dn_trim63"] * 1e6,
         })
-        loaded = {}
-        for net in DRIVE_NETS:
-            charge, offset, _, _ = lock(setup, trim, f"lock_{net}_load", setup.vdd / 2, net)
-            loaded[net] = measure_pump.static_phase_error(charge, icp, offset)
-            figures[f"spe_{net}_load_ps"] = loaded[net] * 1e12
+        loaded = {net: found[f"lock_{net}_load"]["error"] for net in DRIVE_NETS}
+        for net, error in loaded.items():
+            figures[f"spe_{net}_load_ps"] = error * 1e12
         figures["drive_load_spe_ps"] = measure_pump.largest_shift(errors["mid"], loaded) * 1e12
 
-        edged = []
-        for edge in REFERENCE_EDGES:
-            charge, offset, _, timing = lock(setup, trim, f"lock_edge_{edge * 1e12:.0f}ps",
-                                             setup.vdd / 2, edge=edge)
-            edged.append(measure_pump.static_phase_error(charge, icp, offset))
-            figures[f"spe_edge_{edge * 1e12:.0f}ps_ps"] = edged[-1] * 1e12
-            figures[f"ref_to_up_edge_{edge * 1e12:.0f}ps_ps"] = timing["ref_to_up"] * 1e12
-        figures["edge_spe_ps"] = abs(edged[1] - edged[0]) * 1e12
+        names = {edge: f"lock_edge_{edge * 1e12:.0f}ps" for edge in REFERENCE_EDGES}
+        edged = lock(setup, trim, "lock_edge",
+                     {name: (points["mid"], None, edge) for edge, name in names.items()}, icp,
+                     edged=True)
+        for edge, name in names.items():
+            figures[f"spe_edge_{edge * 1e12:.0f}ps_ps"] = edged[name]["error"] * 1e12
+            figures[f"ref_to_up_edge_{edge * 1e12:.0f}ps_ps"] = (
+                edged[name]["timing"]["ref_to_up"] * 1e12)
+        first, second = (edged[names[edge]]["error"] for edge in REFERENCE_EDGES)
+        figures["edge_spe_ps"] = abs(second - first) * 1e12
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime + time.process_time()
+    figures["cpu_s"] = sim.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -35,10 +35,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
     parser.add_argument("--samples", type=int, default=20)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help="samples at once, one under signoff")
     args = parser.parse_args()
     numbers = range(1, args.samples + 1)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=sim.runs_at_once(args.jobs)) as pool:
         found = list(pool.map(lambda n: sample(args.corner, n), numbers))
 
     print("sample " + " ".join(f"{name:>20}" for name in COLUMNS))
@@ -54,6 +54,7 @@ def main():
         budget = measure_pump.error_budget(table["spe_mid_ps"], skews, table["mismatch_mid_pct"])
         for key, value in budget.items():
             print(f"{term}_{key} = {value:.4g}")
+    print(f"cpu_s = {sim.cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

@@ -61,6 +61,20 @@ def charge_per_cycle(t, current, start, period, cycles):
     return float(np.trapezoid(iw, tw) / cycles)
 
 
+def charge_drift(t, current, start, period, cycles, shift):
+    """Charge a cycle over `cycles` periods from start, and how much more the same span
+    moved by shift carries.
+
+    A shift of a fraction of a period takes in one more pump pulse and leaves
+    one out, so the change is the charge's drift from pulse to pulse.
+    """
+    if shift == 0:
+        raise MeasureError("shift must be nonzero")
+    charge = charge_per_cycle(t, current, start, period, cycles)
+    moved = charge_per_cycle(t, current, start + shift, period, cycles)
+    return charge, moved - charge
+
+
 def worst_mismatch(i_up, i_dn):
     """Largest |I_up - I_dn| over their mean, with the sign of I_up - I_dn."""
     i_up = np.asarray(i_up, dtype=float)

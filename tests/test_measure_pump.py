@@ -89,6 +89,49 @@ def test_charge_per_cycle_refuses_a_short_wave():
         measure_pump.charge_per_cycle(t, up[:-1], 0.5e-9, 8e-9, 2)
 
 
+def widening_train(widths, period=8e-9, step=1e-12):
+    # 250 uA pulses of the given widths, one a period from 1 ns
+    t = np.arange(0, len(widths) * period + 2e-9, step)
+    current = np.zeros_like(t)
+    for k, width in enumerate(widths):
+        rise = 1e-9 + k * period
+        current[(t >= rise) & (t < rise + width)] = 250e-6
+    return t, current - 20e-9
+
+
+def test_charge_drift_of_a_steady_train():
+    # 25 fC a pulse less 20 nA over 8 ns, the same in every period
+    t, current = widening_train([100e-12] * 4)
+    for start, shift in ((8.5e-9, 6e-9), (14.5e-9, -6e-9), (8.5e-9, 8e-9)):
+        charge, drift = measure_pump.charge_drift(t, current, start, 8e-9, 1, shift)
+        assert charge == pytest.approx(25e-15 - 20e-9 * 8e-9, rel=0.01)
+        assert abs(drift) < 0.5e-15
+
+
+def test_charge_drift_keeps_its_sign():
+    # the third pulse is 10 ps wider, 2.5 fC more than the second
+    t, current = widening_train([100e-12, 100e-12, 110e-12, 110e-12])
+    charge, drift = measure_pump.charge_drift(t, current, 8.5e-9, 8e-9, 1, 6e-9)
+    assert charge == pytest.approx(25e-15 - 20e-9 * 8e-9, rel=0.01)
+    assert drift == pytest.approx(2.5e-15, rel=0.1)
+    charge, drift = measure_pump.charge_drift(t, current, 14.5e-9, 8e-9, 1, -6e-9)
+    assert charge == pytest.approx(27.5e-15 - 20e-9 * 8e-9, rel=0.01)
+    assert drift == pytest.approx(-2.5e-15, rel=0.1)
+    _, settled = measure_pump.charge_drift(t, current, 16.5e-9, 8e-9, 1, 6e-9)
+    assert abs(settled) < 0.5e-15
+
+
+def test_charge_drift_refuses_bad_input():
+    t, current = widening_train([100e-12] * 4)
+    with pytest.raises(MeasureError):
+        measure_pump.charge_drift(t, current, 8.5e-9, 8e-9, 1, 0.0)
+    # the moved span runs past the end of the wave
+    with pytest.raises(MeasureError):
+        measure_pump.charge_drift(t, current, 22.5e-9, 8e-9, 1, 6e-9)
+    with pytest.raises(MeasureError):
+        measure_pump.charge_drift(t, current[:-1], 8.5e-9, 8e-9, 1, 6e-9)
+
+
 def test_worst_mismatch_in_either_order():
     up = [250e-6, 240e-6, 251e-6]
     dn = [250e-6, 250e-6, 250e-6]
