@@ -3,9 +3,7 @@
 
 import argparse
 import pathlib
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -22,16 +20,22 @@ WINDOW_LOW = 0.45
 WINDOW_TOP = 0.46
 GAIN_DELTA = 0.1
 DRIFT_TEMPS = (-40, 125)
-# the bias networks settle over tens of ns and move a band by up to 5 MHz,
-# which a short run would put into the drift
-DRIFT_STOP = 60e-9
 
 # The varactor and bank bias nodes settle over tens of ns, so a band reads
-# 1 to 5 MHz below its settled frequency at 16 ns. Both temperatures of the
-# drift run share that error.
+# 1 to 5 MHz below its settled frequency at 16 ns.
 STOP = 16e-9
 LAST_PERIODS = 12
 STEP = 1 / (50 * F_MAX)
+
+# The bands and the gain are read over the 12 periods before 12 ns. A lone
+# core started at 0 ns read within 0.3 MHz of its 16 ns value there
+# (standalone run at tt, bands 0, 1 and 15), far under a 46 MHz step.
+BAND_STOP = 12e-9
+
+# A read whose two halves differ by more than this has not settled. The
+# band reads' halves differed by at most 0.21 MHz at 12 ns (signoff sim
+# runs at tt, slow and fast).
+SETTLED = 0.5e6
 
 # a swing that ends under either figure counts as a dead oscillator
 LEAST_SWING = 0.2
@@ -42,8 +46,23 @@ SWING_WINDOW = 1e-9
 RIPPLE = 10e-3
 RIPPLE_FREQUENCY = 125e6
 SUPPLY_STEP = 50e-3
-SUPPLY_STOP = 60e-9
-SUPPLY_FIT_START = 30e-9
+# The ripple's sideband, fitted from 20 to 39 ns, read within 0.03 dB of
+# its fit from 30 to 59 ns at tt, slow and fast (signoff sim runs), which
+# leaves two and a half ripple periods after the start.
+SUPPLY_STOP = 40e-9
+SUPPLY_FIT_START = 20e-9
+# The steady steps still run to 60 ns: their pushing falls from 87 MHz/V
+# read at 12 ns to 70.0 at 40 ns and rises again to 70.4 at 60 ns (lone
+# cores at tt, standalone), and read at 40 ns it came out 0.1 to 0.4 MHz/V
+# under the 60 ns figure at tt, slow and fast.
+PUSHING_STOP = 60e-9
+
+# The drift runs end with the ripple's reference, so at a corner whose own
+# temperature is one of DRIFT_TEMPS that steady core serves. The bias
+# networks move a band over the first tens of ns, but both temperatures
+# move together, and 40 ns runs read the drift within 0.1 MHz of 60 ns ones
+# at tt, slow and fast (signoff sim runs).
+DRIFT_STOP = SUPPLY_STOP
 
 # the swing clamp's diode chains, each device's n-well on its source
 CLAMP_CHAINS = {"p": ("tank_p", "clp1", "clp2", "tank_n"), "n": ("tank_n", "cln1", "cln2", "tank_p")}
@@ -83,20 +102,20 @@ SMALL_SIGNAL = 0.1
 OPTIONS = ".options method=trap klu"
 
 AC_POINTS = 200
-AC_GROUP = 16
+# cores a deck, with the tail on (bias blocks) and off (ideal currents)
+AC_GROUP = {"on": 1, "off": 16}
 AC_START = 3.0e9
 AC_STOP = 8.0e9
 
 
-# CPU seconds of each deck run by this process, by deck name
+# CPU seconds spent by this process, by deck group
 SPENT = {}
 
 
-def run(folder, name, deck):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def run(folder, name, deck, group=None):
+    before = sim.cpu_seconds()
     sim.run(folder, name, deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    SPENT[name] = SPENT.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    SPENT[group or name] = SPENT.get(group or name, 0.0) + sim.cpu_seconds() - before
 
 
 def window(vdd):
@@ -247,12 +266,14 @@ def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False):
             + ".end\n")
 
 
-def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
+def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False, group=None, settle=None):
     """Frequency, core current and rising tank crossings of each case, once its swing has held.
 
-    With probe set, also the largest gate oxide voltage of each device group over every case.
+    With probe set, also the largest gate oxide voltage of each device group
+    over every case. With settle given, a frequency whose read still drifts
+    by more than settle (Hz) is refused.
     """
-    run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe))
+    run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe), group)
     columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
     table = sim.read_wrdata(setup.folder / name / "waves.txt", columns)
     t = table["time"]
@@ -263,11 +284,17 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
             measure_vco.held_amplitude(t, v, stop / 2, SWING_WINDOW, LEAST_SWING, HOLD)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{name}: case {k} {cases[k]}: {error}") from None
-        frequency = measure.frequency(t, v, 0.0, last=LAST_PERIODS)
+        edges = measure.crossings(t, v, 0.0, "rise")
+        if settle is None:
+            frequency = measure.frequency(t, v, 0.0, last=LAST_PERIODS)
+        else:
+            try:
+                frequency = measure_vco.settled_frequency(edges, LAST_PERIODS, settle)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{name}: case {k} {cases[k]}: {error}") from None
         if frequency > F_MAX:
             raise measure.MeasureError(f"{name}: case {k} runs above {F_MAX / 1e9} GHz, "
                                        "beyond 50 steps a period")
-        edges = measure.crossings(t, v, 0.0, "rise")
         last = edges[-(LAST_PERIODS + 1):]
         current = -measure.mean_power(t, table[f"i{k}"], 1.0, last[0], last[-1])
         results.append((frequency, current, edges))
@@ -284,6 +311,34 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False):
             if value > stress[group][0]:
                 stress[group] = (value, device, kind, cases[k])
     return results, stress
+
+
+# results of the decks this process has run, by deck
+DONE = {}
+
+
+def each_case(setup, name, cases, stop=STOP, supplies=None, probe=False, settle=SETTLED):
+    """run_tran's results with every case in a deck of its own, and the worst oxide stress over them.
+
+    A deck's CPU per core grows with its core count. At tt a 16-core band
+    deck of 16 ns took 286 to 318 s, four cores 58 s and a lone core 8 to
+    10 s, with the same iterations a time point (signoff sim and standalone
+    runs on a loaded machine), and lone cores read the same frequencies to
+    20 kHz. A deck equal to one already run is not run again. Each read
+    must have settled to within settle, unless that is None.
+    """
+    results = []
+    worst = {group: (-1.0, "", "", None) for group in OXIDE_GROUPS}
+    for k, (case, supply) in enumerate(zip(cases, supplies or [None] * len(cases))):
+        key = (tran_deck(setup, [case], stop, [supply], probe), settle)
+        if key not in DONE:
+            DONE[key] = run_tran(setup, f"{name}_{k}", [case], stop, [supply], probe, name, settle)
+        (result,), stress = DONE[key]
+        results.append(result)
+        for group, value in (stress or {}).items():
+            if value[0] > worst[group][0]:
+                worst[group] = value
+    return results, worst if probe else None
 
 
 def ac_deck(setup, cases, ib):
@@ -328,13 +383,13 @@ def latched_deck(setup, cases):
 
 
 def latched_margins(setup, cases, passive):
-    """Start-up margin of each case from the small-signal growth of its swing in the latched state."""
-    run(setup.folder / "latched", "latched", latched_deck(setup, cases))
-    table = sim.read_wrdata(setup.folder / "latched" / "latched.txt", [f"v{k}" for k in range(len(cases))])
-    t = table["time"]
+    """Start-up margin of each case from the small-signal growth of its swing in the latched state, one core a deck."""
     margins = []
-    for k in range(len(cases)):
-        v = table[f"v{k}"]
+    for k, case in enumerate(cases):
+        name = f"latched_{k}"
+        run(setup.folder / name, name, latched_deck(setup, [case]), "latched")
+        table = sim.read_wrdata(setup.folder / name / "latched.txt", ["v0"])
+        t, v = table["time"], table["v0"]
         growth = measure_vco.growth_rate(t, v, LATCHED_SETTLE, t[-1], SMALL_SIGNAL)
         frequency = measure.frequency(t, v - np.median(v), 0.0, last=LAST_PERIODS)
         margins.append(measure_vco.margin_from_growth(growth, frequency, passive[k][0], passive[k][1]))
@@ -344,16 +399,20 @@ def latched_margins(setup, cases, passive):
 def sweeps(setup, cases):
     """Frequency and each case's admittance across the tank, with the tail on and off.
 
-    ngspice reads a deck in a time that grows faster than its size, so the
-    cases go AC_GROUP to a deck.
+    ngspice reads a deck in a time that grows faster than its size, and
+    with the bias blocks' node sets its operating point does too: 16
+    iterations took 24 s with 16 cores, 0.5 s with four and 0.03 s with
+    one (standalone run at tt). The decks with the tail off have no bias
+    blocks and go 16 cores to a deck.
     """
     admittances = {"on": [], "off": []}
     frequency = None
     for label, ib in (("on", None), ("off", 0.0)):
-        for start in range(0, len(cases), AC_GROUP):
-            group = cases[start:start + AC_GROUP]
-            name = f"startup_{label}_{start // AC_GROUP}"
-            run(setup.folder / name, name, ac_deck(setup, group, ib))
+        size = AC_GROUP[label]
+        for start in range(0, len(cases), size):
+            group = cases[start:start + size]
+            name = f"startup_{label}_{start // size}"
+            run(setup.folder / name, name, ac_deck(setup, group, ib), f"startup_{label}")
             columns = [f"{part}{k}" for k in range(len(group)) for part in ("re", "im")]
             table = sim.read_wrdata(setup.folder / name / "ac.txt", columns)
             if frequency is None:
@@ -430,8 +489,8 @@ def main():
     points = {}
     stresses = []
     for label, vctrl in (("low", low), ("mid", mid), ("top", top)):
-        results, stress = run_tran(setup, f"bands_{label}", [(band, vctrl) for band in range(BANDS)],
-                                   probe=True)
+        results, stress = each_case(setup, f"bands_{label}", [(band, vctrl) for band in range(BANDS)],
+                                    BAND_STOP, probe=True)
         points[label] = np.array([frequency for frequency, _, _ in results])
         stresses.append(stress)
         if label == "mid":
@@ -442,29 +501,33 @@ def main():
 
     # band nearest the target: gain at vmid, step and lock point
     nearest = int(np.abs(points["mid"] - TARGET).argmin())
-    (below, above), _ = run_tran(setup, "gain", [(nearest, mid - GAIN_DELTA), (nearest, mid + GAIN_DELTA)])
+    (below, above), _ = each_case(setup, "gain", [(nearest, mid - GAIN_DELTA), (nearest, mid + GAIN_DELTA)],
+                                  BAND_STOP)
     gain = (above[0] - below[0]) / (2 * GAIN_DELTA)
     neighbours = [k for k in (nearest - 1, nearest) if 0 <= k < BANDS - 1]
     curve = ([low, mid - GAIN_DELTA, mid, mid + GAIN_DELTA, top],
              [points["low"][nearest], below[0], points["mid"][nearest], above[0], points["top"][nearest]])
     lock = measure_vco.lock_point(*curve, TARGET)
 
-    # same process and supply at both ends of the temperature range
-    drift = {}
-    for temp in DRIFT_TEMPS:
-        hot_or_cold = sim.Setup("vco", args.corner, CELLS, temp=temp)
-        drift[temp] = run_tran(hot_or_cold, f"drift_{temp}", [(nearest, lock)], DRIFT_STOP)[0][0][0]
-
     # supply pushing: a steady step each way, and a ripple against an equal core without it,
     # each core with its bias block and buffer on its own supply
     vdd = setup.vdd
-    supplies = [None, f"dc {vdd} sin({vdd} {RIPPLE:g} {RIPPLE_FREQUENCY:g})",
-                f"{vdd - SUPPLY_STEP:.4f}", f"{vdd + SUPPLY_STEP:.4f}"]
-    (steady, rippled, under, over), _ = run_tran(setup, "supply", [(nearest, lock)] * 4, SUPPLY_STOP, supplies)
+    (under, over), _ = each_case(setup, "supply", [(nearest, lock)] * 2, PUSHING_STOP,
+                                 [f"{vdd - SUPPLY_STEP:.4f}", f"{vdd + SUPPLY_STEP:.4f}"])
+    (steady,), _ = each_case(setup, "steady", [(nearest, lock)], SUPPLY_STOP)
+    # the ripple moves the frequency by up to 1 MHz within a read, so only its edges count
+    (rippled,), _ = each_case(setup, "ripple", [(nearest, lock)], SUPPLY_STOP,
+                              [f"dc {vdd} sin({vdd} {RIPPLE:g} {RIPPLE_FREQUENCY:g})"], settle=None)
     pushing = measure_vco.pushing(under[0], over[0], SUPPLY_STEP)
     deviation = measure_vco.phase_deviation(rippled[2], steady[2], RIPPLE_FREQUENCY,
                                             SUPPLY_FIT_START, SUPPLY_STOP - 1e-9)
     ripple_pushing = deviation * RIPPLE_FREQUENCY / RIPPLE
+
+    # same process and supply at both ends of the temperature range
+    drift = {}
+    for temp in DRIFT_TEMPS:
+        hot_or_cold = sim.Setup("vco", args.corner, CELLS, temp=temp)
+        drift[temp] = each_case(hot_or_cold, f"drift_{temp}", [(nearest, lock)], DRIFT_STOP)[0][0][0]
 
     # margin: core conductance over tank loss at the small-signal resonance, above 1 starts
     balanced, latched = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
@@ -513,8 +576,7 @@ def main():
         plot(args.plot, (low, mid, top), points, setup.corner)
     for name, seconds in SPENT.items():
         print(f"# cpu {name} {seconds:.1f} s")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() + children.ru_utime + children.ru_stime:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

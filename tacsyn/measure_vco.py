@@ -124,6 +124,32 @@ def held_amplitude(t, v, middle, window, least, hold):
     return float(last)
 
 
+def settled_frequency(edges, periods, tolerance):
+    """Mean frequency over the last periods of rising edges, refused while it still drifts.
+
+    The read is split in two halves, and their frequencies may differ by
+    at most tolerance (Hz). A run read before its start drift has died
+    away fails here instead of giving a shifted band.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be rising finite times")
+    if periods < 2 or periods % 2:
+        raise MeasureError("the read needs an even number of periods, two or more")
+    if edges.size < periods + 1:
+        raise MeasureError(f"{edges.size - 1} periods, {periods} needed")
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    read = edges[-(periods + 1):]
+    half = periods // 2
+    first = half / (read[half] - read[0])
+    second = half / (read[-1] - read[half])
+    if abs(second - first) > tolerance:
+        raise MeasureError(f"frequency still moves {(second - first) / 1e6:+.3f} MHz across the read, "
+                           f"over {tolerance / 1e6:g} MHz")
+    return float(periods / (read[-1] - read[0]))
+
+
 def phase_deviation(edges, reference_edges, modulation, start, stop):
     """Peak phase deviation in radians at the modulation frequency.
 

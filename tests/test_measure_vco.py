@@ -370,3 +370,84 @@ def test_supply_cases_put_each_bias_block_on_its_own_core_supply():
         buffer = next(line.split() for line in body.splitlines() if line.startswith(f"xbuf{k} "))
         assert buffer[-3] == f"core{k}"
     assert "vcore1 core1 0 1.75" in body
+
+
+def chirped_edges(start, slope, stop=12e-9):
+    """Rising crossings of a swing whose frequency is start + slope t."""
+    t = np.linspace(0, stop, 120001)
+    total = start * t + slope * t ** 2 / 2
+    return np.interp(np.arange(np.ceil(total[0]), np.floor(total[-1]) + 1), total, t)
+
+
+def test_settled_frequency_reads_the_last_periods():
+    edges = chirped_edges(4.0e9, 0.0)
+    assert measure_vco.settled_frequency(edges, 12, 0.2e6) == pytest.approx(4.0e9, rel=1e-6)
+    # a steady 3.6 GHz swing after a faster start reads only its own periods
+    early = chirped_edges(4.4e9, 0.0, 4e-9)
+    late = early[-1] + chirped_edges(3.6e9, 0.0, 8e-9)[1:]
+    assert measure_vco.settled_frequency(np.concatenate([early, late]), 12, 0.2e6) == \
+        pytest.approx(3.6e9, rel=1e-6)
+
+
+def test_settled_frequency_refuses_a_drift_either_way():
+    # 1 MHz/ns moves the two halves of 12 periods about 1.5 MHz apart
+    for slope in (1e6 / 1e-9, -1e6 / 1e-9):
+        with pytest.raises(MeasureError, match="still moves"):
+            measure_vco.settled_frequency(chirped_edges(4.0e9, slope), 12, 0.5e6)
+    # 0.1 MHz/ns stays inside 0.5 MHz and reads the mean of the last 12 periods, 9 to 12 ns
+    edges = chirped_edges(4.0e9, 0.1e6 / 1e-9)
+    mean = 12 / (edges[-1] - edges[-13])
+    assert measure_vco.settled_frequency(edges, 12, 0.5e6) == pytest.approx(mean, rel=1e-9)
+    assert 4.00104e9 < mean < 4.00106e9
+
+
+def test_settled_frequency_refuses_short_or_garbled_edges():
+    edges = chirped_edges(4.0e9, 0.0)
+    with pytest.raises(MeasureError):
+        measure_vco.settled_frequency(edges[:12], 12, 0.5e6)
+    with pytest.raises(MeasureError):
+        measure_vco.settled_frequency(edges[::-1], 12, 0.5e6)
+    with pytest.raises(MeasureError):
+        measure_vco.settled_frequency(edges, 11, 0.5e6)
+    with pytest.raises(MeasureError):
+        measure_vco.settled_frequency(edges, 12, 0.0)
+    broken = edges.copy()
+    broken[-3] = np.nan
+    with pytest.raises(MeasureError):
+        measure_vco.settled_frequency(broken, 12, 0.5e6)
+
+
+def test_each_case_runs_every_case_alone_and_reuses_an_equal_deck(monkeypatch):
+    vco = vco_bench()
+    monkeypatch.setattr(vco, "bias_guess", lambda setup: {"vbn": 0.8})
+    monkeypatch.setattr(vco, "DONE", {})
+    calls = []
+
+    def fake_run_tran(setup, name, cases, stop, supplies, probe, group, settle):
+        calls.append((name, cases, supplies, group, settle))
+        band = cases[0][0]
+        # the core's stress rises with the band and the bank's falls
+        stress = {group: (1.0 + 0.1 * band if group == "core" else 1.7 - 0.1 * band, f"x{band}", "vgs", cases[0])
+                  for group in vco.OXIDE_GROUPS}
+        return [(4e9 - band * 1e7, 8e-3, np.array([0.0, 1.0]))], stress if probe else None
+
+    monkeypatch.setattr(vco, "run_tran", fake_run_tran)
+    setup = types.SimpleNamespace(vdd=1.8, corner="tt", header="* tt\n", cells="")
+    results, worst = vco.each_case(setup, "bands", [(3, 0.9), (5, 0.9), (3, 0.9)], 12e-9, probe=True)
+    assert [call[0] for call in calls] == ["bands_0", "bands_1"]
+    assert all(len(call[1]) == 1 and call[3] == "bands" and call[4] == vco.SETTLED for call in calls)
+    assert [result[0] for result in results] == [3.97e9, 3.95e9, 3.97e9]
+    assert worst["core"][0] == pytest.approx(1.5) and worst["core"][3] == (5, 0.9)
+    assert worst["bank"][0] == pytest.approx(1.4) and worst["bank"][3] == (3, 0.9)
+
+    # another supply or stop is another deck, and an equal one is run once
+    results, worst = vco.each_case(setup, "supply", [(3, 0.9)] * 3, 40e-9, [None, "1.75", None])
+    assert [call[0] for call in calls[2:]] == ["supply_0", "supply_1"]
+    assert calls[-1][2] == ["1.75"] and worst is None
+    assert len(results) == 3
+
+    # a deck read without the settling check is another run, never a reuse of a checked one
+    vco.each_case(setup, "ripple", [(3, 0.9)], 40e-9, ["1.75"], settle=None)
+    assert calls[-1][0] == "ripple_0" and calls[-1][4] is None
+    vco.each_case(setup, "again", [(3, 0.9)], 40e-9, ["1.75"])
+    assert len(calls) == 5
