@@ -2,16 +2,20 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCKS = vco vcobuf cmldiv2 cml2cmos tspc_div2 divider pfd pump bias filter
 
-.PHONY: all deps loop tuning noise test signoff lock layout extract $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic trim-table pump-budget
+.PHONY: all deps loop settling tuning noise test signoff lock layout extract $(addprefix bench-,$(BLOCKS)) benches crossings clean lint logic trim-table pump-budget
 
 all: test loop
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# the whole loop's two benches, one after the other
 loop: deps extract
-	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png \
-		--settling-plot doc/plots/settling_$(CORNER).png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/settling.py --corner $(CORNER) --plot doc/plots/settling_$(CORNER).png
+
+settling: deps extract
+	$(PYTHON) benches/settling.py --corner $(CORNER) --plot doc/plots/settling_$(CORNER).png
 
 tuning: deps extract
 	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/tuning_tt.png
