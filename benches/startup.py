@@ -2,8 +2,9 @@
 """Power-up of the whole top: supply from 0 V with en low, then en rising, nothing preset."""
 
 import argparse
+import os
 import pathlib
-import resource
+import subprocess
 import sys
 import time
 
@@ -28,17 +29,24 @@ STEP = 1 / (50 * F_MAX)
 RAMP = 20e-9
 ENABLE = 30e-9
 EDGE = 100e-12
-# The run ends 0.95 us after en, so that fb is judged up to the 0.8 us of
-# the enable step with its 16 counted cycles after it. The oscillator's tail
-# reference takes up to about 0.5 us to come up from 0 V. At cold vmid
-# enters its band 0.17 us after en and peaks 0.7% high 80 ns later, which
-# the run must still see.
+# Both rows allow 0.8 us after en, and fb is counted over 16 cycles after
+# that, so a figure still undecided 0.95 us after en fails the bench. The
+# run ends at the first pause at which both are decided (power_up).
 AFTER_ENABLE = 0.95e-6
 STOP = ENABLE + AFTER_ENABLE
 VMID_TOLERANCE = 0.01
+# vmid must stay in its band this long before the end of the run, and
+# move less over it than its margin to the band's edge
+VMID_HOLD = 100e-9
 # a tenth of the smallest running swing, far above the divider's own kick
 TANK_SWING = 0.1
-WAVES = ["fb", "tank", "vmid"]
+WAVES = {"fb": "v(fb)", "tank": "v(xtop.tank_p)-v(xtop.tank_n)", "vmid": "v(xtop.vmid)"}
+
+# judging points of the run
+FIRST_PAUSE = ENABLE + 0.1e-6
+PAUSE = 40e-9
+SHORTEST_PAUSE = 2e-9
+PAUSED = "startup run paused"
 
 
 def level(bit, vdd):
@@ -75,10 +83,128 @@ cclk_logic_load clk_logic 0 5f
 cmon_load vctrl_mon 0 1p
 
 .save v(fb) v(xtop.tank_p) v(xtop.tank_n) v(xtop.vmid)
-{sim.control(f"tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}",
-             "wrdata waves.txt v(fb) v(xtop.tank_p)-v(xtop.tank_n) v(xtop.vmid)")}
-.end
+{sim.control(*Paused.start(f"tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}", FIRST_PAUSE, WAVES))}.end
 """
+
+
+class Paused:
+    """One transient in ngspice's pipe mode, paused at chosen times to be judged.
+
+    The deck's control block ends with Paused.start. Resuming continues
+    the same analysis, so the waveform is that of one run to the last
+    pause (tt under signoff: fb_us within 1e-14 us of the unpaused run).
+    The log is refused on the same lines as sim.run, and each pause
+    reads the whole waveform so far. ngspice reports the first pause of
+    this deck as "Too many iterations without convergence" instead of
+    "pause requested", and the run goes on unchanged.
+    """
+
+    @staticmethod
+    def start(analysis, pause, waves):
+        # pipe mode prints every time point unless norefvalue is set
+        return ["set noaskquit", "set norefvalue", f"stop when time ge {pause:.6e}", analysis,
+                *Paused.written(waves)]
+
+    @staticmethod
+    def written(waves):
+        return [f"wrdata waves.txt {' '.join(waves.values())}", f"echo {PAUSED}"]
+
+    def __init__(self, folder, name, deck, waves):
+        self.waves = waves
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            (self.folder / ".spiceinit").write_text(sim.SPICEINIT)
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", path.name], cwd=self.folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.pauses = 0
+
+    def wait(self):
+        """Read the log up to the next pause and return the waveform so far.
+
+        An error line ends the run at once, because a deck that fails to
+        load leaves ngspice waiting for commands without pausing.
+        """
+        for line in self.process.stdout:
+            self.log.write(line)
+            if sim.ERROR_PATTERNS.search(line):
+                self.close(failed=True)
+                raise sim.SimulationError(f"{self.log_path}: {line.strip()}")
+            if "Transient op started" in line:
+                self.close(failed=True)
+                raise sim.SimulationError("no operating point at zero supply")
+            if line.strip() == PAUSED:
+                break
+        else:
+            self.close(failed=True)
+            raise sim.SimulationError(f"{self.log_path}: ngspice ended before its pause, "
+                                      f"exit {self.process.returncode}")
+        self.log.flush()
+        self.pauses += 1
+        return sim.read_wrdata(self.folder / "waves.txt", list(self.waves))
+
+    def resume(self, until):
+        # the stop that paused the run holds from then on, so it goes first
+        commands = ["delete all", f"stop when time ge {until:.6e}", "resume",
+                    *Paused.written(self.waves)]
+        self.process.stdin.write("\n".join(commands) + "\n")
+        self.process.stdin.flush()
+
+    def close(self, failed=False):
+        """Quit ngspice, or end it at once after a failure, since it may be mid-run."""
+        if self.log.closed:
+            return
+        if self.process.poll() is None:
+            if failed:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except BrokenPipeError:
+                    pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        self.process.wait()
+        self.process.stdin.close()
+        self.log.close()
+
+
+def judge(waves, vdd, vmid):
+    """The figures, or Undecided when the run so far cannot give them all."""
+    t = waves["time"]
+    enable = ENABLE + EDGE / 2
+    tank = measure.crossings(t, waves["tank"], 0.0, "rise")
+    try:
+        tank = measure_startup.swinging_edges(t, waves["tank"], tank, TANK_SWING)
+    except measure_startup.Undecided as undecided:
+        # 16 feedback cycles of a tank that has yet to start take at least this long
+        raise measure_startup.Undecided(str(undecided), t[-1] + CYCLES * RATIO / F_MAX)
+    fb = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    fb = fb[fb > enable]
+    start = measure_startup.first_counted_run(tank, fb, RATIO, CYCLES)
+    starts, counts = measure_startup.cycle_counts(tank, fb)
+    if np.any(np.round(counts[starts >= start]) != RATIO):
+        raise measure.MeasureError(f"fb leaves {RATIO} cycles after its first correct count")
+    frequency = measure.frequency(t, waves["tank"], 0.0, last=64)
+    if frequency > F_MAX:
+        raise measure.MeasureError(f"tank runs at {frequency / 1e9:.3f} GHz, beyond 50 steps a cycle")
+    vmid_us = measure_startup.held_settling_time(t, waves["vmid"], enable, vmid,
+                                                 VMID_TOLERANCE * vmid, VMID_HOLD)
+    return {
+        "fb_us": (start - enable) * 1e6,
+        "vmid_us": vmid_us * 1e6,
+        "vmid_v": vmid,
+        "vmid_at_enable_v": float(np.interp(enable, t, waves["vmid"])),
+        "tank_ghz": frequency / 1e9,
+        "run_us": (t[-1] - enable) * 1e6,
+    }
 
 
 def vmid_deck(setup):
@@ -102,49 +228,43 @@ def settled_vmid(setup):
 def power_up(setup):
     """The power-up run and its figures, in setup's folder.
 
-    The loop bench runs it beside its own runs, in a folder of its own.
+    The run is paused and judged at chosen times, and ends at the first
+    pause at which every figure is decided. A figure still undecided when
+    the run reaches STOP fails the bench.
     """
-    log = sim.run(setup.folder, "startup", deck(setup))
-    if "Transient op started" in log:
-        raise sim.SimulationError("no operating point at zero supply")
-    waves = sim.read_wrdata(setup.folder / "waves.txt", WAVES)
-    t = waves["time"]
-
-    enable = ENABLE + EDGE / 2
-    tank = measure.crossings(t, waves["tank"], 0.0, "rise")
-    tank = measure_startup.swinging_edges(t, waves["tank"], tank, TANK_SWING)
-    fb = measure.crossings(t, waves["fb"], setup.vdd / 2, "rise")
-    fb = fb[fb > enable]
-    start = measure_startup.first_counted_run(tank, fb, RATIO, CYCLES)
-    starts, counts = measure_startup.cycle_counts(tank, fb)
-    if np.any(np.round(counts[starts >= start]) != RATIO):
-        raise measure.MeasureError(f"fb leaves {RATIO} cycles after its first correct count")
-    frequency = measure.frequency(t, waves["tank"], 0.0, last=64)
-    if frequency > F_MAX:
-        raise measure.MeasureError(f"tank runs at {frequency / 1e9:.3f} GHz, beyond 50 steps a cycle")
-
     # the bias cell has a second, dead state, which a wrong reference would hide
     vmid = settled_vmid(setup)
     if abs(vmid - setup.vdd / 2) > 0.05 * setup.vdd / 2:
         raise measure.MeasureError(f"vmid settles at {vmid:.3f} V, not near vdd/2")
-    vmid_us = measure_startup.settling_time(t, waves["vmid"], enable, vmid, VMID_TOLERANCE * vmid)
-    return {
-        "fb_us": (start - enable) * 1e6,
-        "vmid_us": vmid_us * 1e6,
-        "vmid_v": vmid,
-        "vmid_at_enable_v": float(np.interp(enable, t, waves["vmid"])),
-        "tank_ghz": frequency / 1e9,
-    }
+
+    run = Paused(setup.folder, "startup", deck(setup), WAVES)
+    try:
+        while True:
+            waves = run.wait()
+            now = waves["time"][-1]
+            try:
+                figures = judge(waves, setup.vdd, vmid)
+                break
+            except measure_startup.Undecided as undecided:
+                if now >= STOP - STEP:
+                    raise measure.MeasureError(f"undecided at the end of the run: {undecided}")
+                ready = undecided.ready if undecided.ready is not None else now + PAUSE
+                run.resume(min(max(ready, now + SHORTEST_PAUSE), STOP))
+    finally:
+        run.close()
+    figures["pauses"] = run.pauses
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
+    started = time.time()
     setup = sim.Setup("startup", args.corner, LEAVES)
     figures = power_up(setup)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime + time.process_time()
+    figures["cpu_s"] = sim.cpu_seconds()
+    figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
