@@ -7,7 +7,6 @@ import functools
 import os
 import pathlib
 import re
-import resource
 import sys
 import time
 
@@ -40,8 +39,9 @@ PFD_CYCLES = 2
 PFD_LAG = 1e-9
 # the runs stop this long after the last reference edge that they measure
 CYCLE_TAIL = 0.5e-9
-# bands measured at the swing's ends: those within this many steps of the targets
-SEARCH_STEPS = 1.5
+# one count of the search's 2-slot window (64 reference cycles, both fb edges)
+# at the oscillator, so a trial nearer than this to its target can count either way
+SEARCH_COUNT = REFERENCES[-1] / 4
 LOCAL_DELTA = 0.05
 PUMP_OFFSET = 100e-12
 # the charge of the second cycle, before the replica amplifier follows the moved output
@@ -60,14 +60,15 @@ LAG_BAND = 300e6
 PORT_TOLERANCE = 0.08
 # shorter than the vco bench's runs, which read bands 1 to 5 MHz closer to settled
 VCO_STOP = 14e-9
+# KLU gives these transients the waveforms of the sparse solver in less time,
+# but .noise needs the sparse one
+OPTIONS = ".options method=trap klu"
 
 # ngspice runs at once at most, each on one thread: the band, gain and pump
-# runs are independent decks in folders of their own. Only idle cores are
-# taken: where every core is busy, as in most of the sign-off, more runs at
-# once only slow each other (the bench took 390 s of CPU at a corner in a CI
-# run where four at once were forced, against 250 s one at a time), and where
-# cores are idle, as when a planted fault reruns the bench, four halve its
-# wall time.
+# runs are independent decks in folders of their own. Under signoff, which
+# already fills the cores with corners and benches, one at a time. Elsewhere
+# only idle cores are taken, because where every core is busy more runs at
+# once only slow each other, and where cores are idle, four halve the wall time.
 WORKERS = 4
 
 
@@ -85,8 +86,8 @@ def idle_workers():
 
 
 def concurrently(calls):
-    """The results of calls (functions of no argument) in order, idle_workers() at once."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=idle_workers()) as pool:
+    """The results of calls (functions of no argument) in order, one at a time under signoff."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=sim.runs_at_once(idle_workers())) as pool:
         runs = [pool.submit(call) for call in calls]
         return [run.result() for run in runs]
 
@@ -137,43 +138,62 @@ def vmid_drive(setup):
     body = f"vdd vdd 0 {setup.vdd}\n" + filter_bench.bias("_load") + "iload vmid_load 0 dc 0\n"
     steps = [f"dc iload -{LOAD_SWEEP_UA}u {LOAD_SWEEP_UA}u {LOAD_STEP_UA}u",
              "wrdata vmid_load.txt v(vmid_load)"]
-    sim.run(setup.folder, "vmid_load", setup.header + setup.cells + body
+    sim.run(setup.folder, "vmid_load", setup.header + setup.cells + body + ".options klu\n"
             + sim.control(*steps) + ".end\n")
     sweep = sim.read_wrdata(setup.folder / "vmid_load.txt", ["vmid"])
     return measure_model.current_limit(sweep["time"], sweep["vmid"], VMID_SHARE)
 
 
-def core_runs(setup, name, cases):
-    """vco_bench.run_tran's results for each (band, vctrl), one core a deck, idle_workers() at once.
+def core_runs(setup, name, cases, stop=VCO_STOP):
+    """vco_bench.run_tran's results for each (band, vctrl), one core a deck.
 
     A deck of many cores costs more than its cores apart: the 16 bands at
     vmid took 86 s of one core at tt as one deck and 34 s as 16. The bias
     block's starting guess is found once, before the decks that share it.
     """
     vco_bench.bias_guess(setup)
-    calls = [functools.partial(vco_bench.run_tran, setup, f"{name}_{k}", [case], VCO_STOP)
+    calls = [functools.partial(vco_bench.run_tran, setup, f"{name}_{k}", [case], stop)
              for k, case in enumerate(cases)]
     return [results[0][0] for results in concurrently(calls)]
 
 
-def band_points(setup, voltages):
-    """Every band at vmid, then the bands that a search can end on at the forced swing's ends.
+def band_points(setup, voltages, every=False):
+    """The bands that the logic's searches try at vmid, and the band nearest 4.0 GHz at the forced
+    swing's ends.
 
-    Rows are the voltages; a band left out is NaN.
+    The searches for the three references try ten of the sixteen bands
+    at tt, and a band that no search tries changes no figure. The logic's
+    parameter set takes such a band from its neighbours in 1/f^2, within
+    1 MHz of its measured frequency (tt, every band measured). With every
+    set, every band is measured at vmid. Rows are the voltages; a band
+    left out is NaN.
     """
-    low, mid, high = voltages
-    results = core_runs(setup, "bands_mid", [(band, mid) for band in range(BANDS)])
-    at_mid = np.array([result[0] for result in results])
-    step = np.median(measure_vco.band_steps(at_mid))
-    reach = (RATIO * REFERENCES[0] - SEARCH_STEPS * step, RATIO * REFERENCES[-1] + SEARCH_STEPS * step)
-    candidates = [band for band in range(BANDS) if reach[0] <= at_mid[band] <= reach[1]]
-    cases = [(band, v) for v in (low, high) for band in candidates]
-    results = core_runs(setup, "bands_swing", cases)
     points = np.full((3, BANDS), np.nan)
-    points[1] = at_mid
-    swing = np.array([result[0] for result in results]).reshape(2, len(candidates))
-    points[0, candidates], points[2, candidates] = swing
+    targets = [RATIO * fref for fref in REFERENCES]
+    wanted = list(range(BANDS)) if every else measure_model.search_bands(points[1], targets, SEARCH_COUNT)
+    while wanted:
+        mid_points(setup, voltages[1], points, wanted)
+        wanted = measure_model.search_bands(points[1], targets, SEARCH_COUNT)
+    nearest = int(np.nanargmin(np.abs(points[1] - RATIO * REFERENCES[1])))
+    swing_points(setup, voltages, points, [nearest])
     return points
+
+
+def mid_points(setup, vmid, points, bands):
+    """Fill in bands at vmid, a deck each."""
+    vco_bench.bias_guess(setup)
+    calls = [functools.partial(vco_bench.run_tran, setup, f"bands_mid_{band}", [(band, vmid)], VCO_STOP)
+             for band in bands]
+    for band, (results, _) in zip(bands, concurrently(calls)):
+        points[1, band] = results[0][0]
+
+
+def swing_points(setup, voltages, points, bands, name="bands_swing"):
+    """Fill in the forced swing's ends of bands, a deck each."""
+    cases = [(band, v) for v in (voltages[0], voltages[2]) for band in bands]
+    results = core_runs(setup, name, cases)
+    swing = np.array([result[0] for result in results]).reshape(2, len(bands))
+    points[0, bands], points[2, bands] = swing
 
 
 def local_gain(setup, points):
@@ -185,25 +205,30 @@ def local_gain(setup, points):
 
 
 def running_port(setup, band, vctrl):
-    """Capacitance from vctrl into the running oscillator, from a step of PORT_STEP each way."""
+    """Capacitance from vctrl into the running oscillator, from a step of PORT_STEP each way.
+
+    The two cores share one deck, so that the difference of their charges
+    keeps out what the time steps add to each.
+    """
     vdd = setup.vdd
     body = ""
-    for k, sign in enumerate((-1, 0, 1)):
+    for k, sign in enumerate((-1, 1)):
         after = vctrl + sign * PORT_STEP
         drive = f"pwl(0 {vctrl:.4f} {PORT_START:.4e} {vctrl:.4f} {PORT_START + 50e-12:.4e} {after:.4f})"
         body += vco_bench.instance(k, band, vctrl, vdd, drive=drive)
         body += f".ic v(tp{k})={vdd + 0.05:.4f} v(tn{k})={vdd - 0.05:.4f}\n"
     start = PORT_START - 1e-9
     deck = (f"tacsyn vco port running at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap\nvdd vdd 0 {vdd}\n{body}\n"
+            f"{OPTIONS}\nvdd vdd 0 {vdd}\n{body}\n"
             + sim.control(f"tran {vco_bench.STEP:.4e} {PORT_STOP:.4e} {start:.4e} {vco_bench.STEP:.4e}",
-                          "wrdata port.txt i(vctrl0) i(vctrl1) i(vctrl2) v(tp1,tn1)")
+                          "wrdata port.txt i(vctrl0) i(vctrl1) v(tp0,tn0) v(tp1,tn1)")
             + ".end\n")
     sim.run(setup.folder / "port", "port", deck)
-    wave = sim.read_wrdata(setup.folder / "port" / "port.txt", ["low", "rest", "high", "tank"])
+    wave = sim.read_wrdata(setup.folder / "port" / "port.txt", ["low", "high", "tank_low", "tank_high"])
     t = wave["time"]
-    if np.ptp(wave["tank"][t > PORT_STOP - 1e-9]) < 0.2:
-        raise measure.MeasureError("the oscillator is not running in the port run")
+    for name in ("tank_low", "tank_high"):
+        if np.ptp(wave[name][t > PORT_STOP - 1e-9]) < 0.2:
+            raise measure.MeasureError("the oscillator is not running in the port run")
     # the source current flows into its positive node, so the port draws its negative
     charge = {name: -measure.mean_power(t, wave[name], 1.0) * (t[-1] - t[0])
               for name in ("low", "high")}
@@ -277,7 +302,7 @@ def pfd_delay(setup):
     stop = pfd_bench.START + (PFD_CYCLES - 1) * pfd_bench.PERIOD + PFD_LAG + CYCLE_TAIL
     deck = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
             + pfd_bench.case("a", setup.vdd, PFD_LAG)
-            + ".options method=trap\n"
+            + OPTIONS + "\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pfd.txt v(ref_a) v(up_a)")
             + ".end\n")
     sim.run(setup.folder, "pfd", deck)
@@ -311,7 +336,7 @@ def pump_gain(setup, vctrl, trim, network, subfolder=None):
     # the charge from half a period before the measured cycle's reference edge
     start = pfd_bench.START + (PUMP_CYCLES - 1.5) * pfd_bench.PERIOD
     stop = start + pfd_bench.PERIOD + CYCLE_TAIL
-    deck = (setup.header + setup.cells + body + ".options method=trap\n"
+    deck = (setup.header + setup.cells + body + OPTIONS + "\n"
             + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
             + ".end\n")
     folder = setup.folder if subfolder is None else setup.folder / subfolder
@@ -392,7 +417,7 @@ def behaviour_corner(setup, measured):
     return behaviour.Corner(
         name=setup.corner,
         run=f"benches/model.py at {setup.corner}, schematic transistor blocks",
-        band_hz=[float(f) for f in measured["points"][1]],
+        band_hz=[float(f) for f in measure_model.fill_bands(measured["points"][1])],
         gain_hz_per_v=[float(k) for k in measure_model.fill_nearest(measured["chord"])],
         vmid=bias["vmid"], window_low=measured["window"][0], window_high=measured["window"][1],
         i_unit=unit, r=measured["r"], c1=measured["c1"], c2=measured["c2"],
@@ -438,9 +463,9 @@ def main():
     holds, delay = concurrently([functools.partial(filter_bench.hold_resistance, setup),
                                  functools.partial(pfd_delay, setup)])
     hold_r = holds[2]
-    points = band_points(setup, voltages)
+    points = band_points(setup, voltages, every=args.write_case)
     chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
-    nearest = int(np.abs(points[1] - RATIO * REFERENCES[1]).argmin())
+    nearest = int(np.nanargmin(np.abs(points[1] - RATIO * REFERENCES[1])))
     lock_nearest = measure_vco.lock_point(voltages, points[:, nearest], RATIO * REFERENCES[1])
     network = vctrl_network(setup, nearest, lock_nearest)
     resistance, c1, c2, c_port = (network[name] for name in ("r", "c1", "c2", "c_port"))
@@ -452,7 +477,27 @@ def main():
                     c2=c2, hold_r=hold_r, delay=delay,
                     behaviour_port_r=lag_r or 1.0, behaviour_port_c=c_port or 1e-18)
     corner = behaviour_corner(setup, measured)
+
+    # The search's counts, not the nearest frequency, pick between the two
+    # bands about a target, and the forced swing of the band picked sets the
+    # gain test. So the cold starts run first with the swing of the band
+    # nearest 4.0 GHz alone, then again once the bands they ended on, and
+    # those bands' neighbours at vmid, have been measured.
     starts = cold_starts(setup, corner)
+    for _ in range(BANDS):
+        ends = sorted({start["band"] for start in starts})
+        near = [band for band in range(BANDS)
+                if np.isnan(points[1, band]) and any(abs(band - end) <= 1 for end in ends)]
+        unswung = [end for end in ends if np.isnan(points[0, end])]
+        if not near and not unswung:
+            break
+        if near:
+            mid_points(setup, vmid, points, near)
+        if unswung:
+            swing_points(setup, voltages, points, unswung, f"bands_swing_{'_'.join(map(str, unswung))}")
+        measured["chord"] = chord = (points[2] - points[0]) / (voltages[2] - voltages[0])
+        corner = behaviour_corner(setup, measured)
+        starts = cold_starts(setup, corner)
 
     # sampled loop at the band and trim that the logic chose
     cases = []
@@ -525,7 +570,7 @@ def main():
         "vmid_source_ua": bias["vmid_source"] * 1e6,
         "vmid_sink_ua": bias["vmid_sink"] * 1e6,
         "hold_from_rail_us": hold_us,
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time(),
+        "cpu_s": sim.cpu_seconds(),
         "wall_s": time.time() - started,
     }
     for name, value in figures.items():
@@ -536,7 +581,7 @@ def main():
         path.write_text(behaviour.corner_text(corner, comment=(
             f"Measured on the schematic by `python3 benches/model.py --corner {args.corner} "
             "--write-case`,\nwhich wrote this file. vco_start is the plan's figure, not measured "
-            "here, and\nbands more than 1.5 steps from 3.904 to 4.096 GHz repeat the nearest "
+            "here, and\nbands that no search for 3.904 to 4.096 GHz ends on repeat the nearest "
             "measured band's gain.")))
 
 

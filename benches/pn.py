@@ -4,9 +4,7 @@
 import argparse
 import io
 import pathlib
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -153,16 +151,25 @@ def spice_number(text):
 
 
 def search(setup):
-    """Band and control voltage that meet 4.0 GHz, from a few cores."""
+    """Band and control voltage that meet 4.0 GHz, from a few cores, one a deck.
+
+    A case that the search has run already is not run again.
+    """
     mid = setup.vdd / 2
-    results, _ = vco.run_tran(setup, "pn_search", [(band, mid) for band in SEARCH_BANDS])
-    frequencies = np.array([frequency for frequency, _, _ in results])
+    known = {}
+
+    def frequencies(name, cases):
+        fresh = [case for case in cases if case not in known]
+        for case, (frequency, _, _) in zip(fresh, model_bench.core_runs(setup, name, fresh, vco.STOP)):
+            known[case] = frequency
+        return [known[case] for case in cases]
+
+    found = np.array(frequencies("pn_search", [(band, mid) for band in SEARCH_BANDS]))
     # the frequency falls nearly evenly with the code
-    band = int(np.clip(round(np.interp(vco.TARGET, frequencies[::-1], SEARCH_BANDS[::-1])), 0, vco.BANDS - 1))
+    band = int(np.clip(round(np.interp(vco.TARGET, found[::-1], SEARCH_BANDS[::-1])), 0, vco.BANDS - 1))
     for attempt in range(SEARCH_TRIES):
         points = (mid - SEARCH_DELTA, mid, mid + SEARCH_DELTA)
-        results, _ = vco.run_tran(setup, f"pn_tune_{attempt}", [(band, vctrl) for vctrl in points])
-        curve = [frequency for frequency, _, _ in results]
+        curve = frequencies(f"pn_tune_{attempt}", [(band, vctrl) for vctrl in points])
         if curve[0] <= vco.TARGET <= curve[-1]:
             return band, measure_vco.lock_point(points, curve, vco.TARGET)
         band += 1 if vco.TARGET < curve[0] else -1
@@ -213,7 +220,7 @@ def isf_run(setup, band, vctrl):
     step = 1 / (STEPS_PER_PERIOD * vco.TARGET)
     start = KICK_START - 2e-9
     deck = (f"tacsyn vco impulse sensitivity at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap\nvdd vdd 0 {setup.vdd}\n{body}\n.save {saves}\n"
+            f"{model_bench.OPTIONS}\nvdd vdd 0 {setup.vdd}\n{body}\n.save {saves}\n"
             + sim.control(f"tran {step:.4e} {stop:.4e} {start:.4e} {step:.4e}",
                           f"wrdata kicks.txt {differential}",
                           "wrdata inner.txt " + " ".join(f"v({node})" for node in inner))
@@ -401,7 +408,7 @@ def dc_sensitivity(setup, band, vctrl, q_max):
         probes += [f"v({node_name(k, node)})", f"v({node_name(0, node)})"]
     differential = " ".join(f"v(tp{k},tn{k})" for k in range(len(nodes) + 1))
     deck = (f"tacsyn vco dc sensitivity at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap\nvdd vdd 0 {setup.vdd}\n{body}\n"
+            f"{model_bench.OPTIONS}\nvdd vdd 0 {setup.vdd}\n{body}\n"
             + sim.control(f"tran {vco.STEP:.4e} {DC_STOP:.4e} {DC_FIT_START - 1e-9:.4e} {vco.STEP:.4e}",
                           f"wrdata dc.txt {differential} {' '.join(probes)}")
             + ".end\n")
@@ -591,7 +598,7 @@ def pfd_noise(setup, trim, vctrl, offsets, fref):
     """Edge time density of both detector paths, and the steering switches' common on-time."""
     netlist = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
                + pfd_bench.case("a", setup.vdd, 0.0, trim=trim, out=vctrl)
-               + ".options method=trap\n")
+               + model_bench.OPTIONS + "\n")
     start = pfd_bench.START + pfd_bench.PERIOD
     stop = pfd_bench.START + PFD_STOP_CYCLES * pfd_bench.PERIOD
     tran = [f"tran {EDGE_STEP} {stop} {start} {EDGE_STEP}"]
@@ -734,6 +741,7 @@ def main():
     if setup.corner != "tt":
         print(f"# phase noise and jitter are estimated at tt only, not at {setup.corner}")
         print("estimated = 0")
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
         return
 
     # free-running oscillator
@@ -765,8 +773,7 @@ def main():
     if args.plot:
         plot_noise(args.plot, OFFSETS, densities, free, model_bench.RATIO * REFERENCE, setup.corner)
     print("estimated = 1")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu {time.process_time() + children.ru_utime + children.ru_stime:.0f} s")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

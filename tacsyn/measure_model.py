@@ -242,3 +242,88 @@ def fill_nearest(values):
     index = np.arange(values.size)
     nearest = measured[np.abs(index[:, None] - measured[None, :]).argmin(axis=1)]
     return values[nearest]
+
+
+def search_trials(mid, target):
+    """Codes that the logic's binary search tries for target, and the code it keeps.
+
+    mid holds each band's frequency at vmid, NaN where not measured, and a
+    higher code must lower the frequency. The search tries 8 first and sets
+    one bit a trial, keeping a trial that runs above target. Where it
+    reaches an unmeasured trial it stops there: the last code tried is the
+    one to measure next, and the kept code is None.
+    """
+    mid = np.asarray(mid, dtype=float)
+    if mid.ndim != 1 or mid.size != 16:
+        raise MeasureError("need a frequency or NaN for each of 16 bands")
+    if not np.isfinite(target) or target <= 0:
+        raise MeasureError("the target must be a positive frequency")
+    if np.any(np.diff(mid[np.isfinite(mid)]) >= 0):
+        raise MeasureError("band frequencies do not fall with the code")
+    code, tried = 0, []
+    for bit in (3, 2, 1, 0):
+        trial = code | 1 << bit
+        tried.append(trial)
+        if not np.isfinite(mid[trial]):
+            return tried, None
+        if mid[trial] > target:
+            code = trial
+    return tried, code
+
+
+def search_bands(mid, targets, ambiguity=0.0):
+    """Bands still to measure at vmid so that the search for every target runs on measured bands.
+
+    Each target needs its trials and, once the search has kept a code, the
+    code's neighbours: the search ends on the code or the next, and the
+    count that decides between them may pick either neighbour. A trial
+    within ambiguity of its target can count either way, so the search is
+    followed down both.
+    """
+    mid = np.asarray(mid, dtype=float)
+    if not np.isfinite(ambiguity) or ambiguity < 0:
+        raise MeasureError("the ambiguity must be finite and not negative")
+    wanted = set()
+    for target in targets:
+        search_trials(mid, target)
+        paths = [(0, 3)]
+        while paths:
+            code, bit = paths.pop()
+            if bit < 0:
+                wanted.update(band for band in range(code - 1, code + 3)
+                              if 0 <= band < mid.size and not np.isfinite(mid[band]))
+                continue
+            trial = code | 1 << bit
+            if not np.isfinite(mid[trial]):
+                wanted.add(trial)
+                continue
+            if mid[trial] > target - ambiguity:
+                paths.append((trial, bit - 1))
+            if mid[trial] <= target + ambiguity:
+                paths.append((code, bit - 1))
+    return sorted(wanted)
+
+
+def fill_bands(mid):
+    """Each NaN band frequency from its measured neighbours, linear in 1/f^2 with the code.
+
+    An LC tank's 1/f^2 goes with its capacitance, which the bank steps
+    evenly. Bands beyond the measured ones follow the nearest two.
+    """
+    mid = np.asarray(mid, dtype=float)
+    measured = np.flatnonzero(np.isfinite(mid))
+    if mid.ndim != 1 or measured.size < 2 or np.any(mid[measured] <= 0):
+        raise MeasureError("need two or more positive measured bands")
+    if np.any(np.diff(mid[measured]) >= 0):
+        raise MeasureError("band frequencies do not fall with the code")
+    inverse = mid[measured] ** -2.0
+    codes = np.arange(mid.size)
+    filled = np.interp(codes, measured, inverse)
+    for end, pair in ((codes < measured[0], measured[:2]), (codes > measured[-1], measured[-2:])):
+        slope = (mid[pair[1]] ** -2.0 - mid[pair[0]] ** -2.0) / (pair[1] - pair[0])
+        filled[end] = mid[pair[0]] ** -2.0 + slope * (codes[end] - pair[0])
+    if np.any(filled <= 0):
+        raise MeasureError("the bands' extrapolation leaves the positive frequencies")
+    result = filled ** -0.5
+    result[measured] = mid[measured]
+    return result

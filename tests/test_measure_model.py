@@ -286,3 +286,90 @@ def test_relative_error_either_way_round():
         measure_model.relative_error(1.0, 0.0)
     with pytest.raises(MeasureError):
         measure_model.relative_error(np.nan, 1.0)
+
+
+BANDS_HZ = 4.4e9 - 56e6 * np.arange(16)
+
+
+def test_search_trials_follow_the_logic_from_code_8():
+    # band 7 runs at 4.008 GHz and band 8 at 3.952 GHz
+    assert measure_model.search_trials(BANDS_HZ, 4.0e9) == ([8, 4, 6, 7], 7)
+    assert measure_model.search_trials(BANDS_HZ, 3.95e9) == ([8, 12, 10, 9], 8)
+    # above every band nothing is kept, below every band everything
+    assert measure_model.search_trials(BANDS_HZ, 5e9) == ([8, 4, 2, 1], 0)
+    assert measure_model.search_trials(BANDS_HZ, 3e9) == ([8, 12, 14, 15], 15)
+
+
+def test_search_trials_stop_at_an_unmeasured_trial():
+    mid = np.full(16, np.nan)
+    assert measure_model.search_trials(mid, 4.0e9) == ([8], None)
+    mid[8] = BANDS_HZ[8]
+    assert measure_model.search_trials(mid, 4.0e9) == ([8, 4], None)
+    assert measure_model.search_trials(mid, 3.9e9) == ([8, 12], None)
+
+
+def test_search_bands_add_the_kept_code_and_its_neighbours():
+    mid = np.full(16, np.nan)
+    assert measure_model.search_bands(mid, [4.0e9, 3.95e9]) == [8]
+    mid[[8, 4, 6]] = BANDS_HZ[[8, 4, 6]]
+    assert measure_model.search_bands(mid, [4.0e9]) == [7]
+    mid[7] = BANDS_HZ[7]
+    assert measure_model.search_bands(mid, [4.0e9]) == [9]
+    mid[9] = BANDS_HZ[9]
+    assert measure_model.search_bands(mid, [4.0e9]) == []
+    assert measure_model.search_bands(BANDS_HZ, [4.0e9, 5e9]) == []
+    # above every band the search keeps nothing and ends between codes 0 and 1
+    mid = np.where(np.isin(np.arange(16), [0, 1, 2]), np.nan, BANDS_HZ)
+    assert measure_model.search_bands(mid, [5e9]) == [2]
+    mid[2] = BANDS_HZ[2]
+    assert measure_model.search_bands(mid, [5e9]) == [1]
+    mid[1] = BANDS_HZ[1]
+    assert measure_model.search_bands(mid, [5e9]) == [0]
+
+
+def test_search_bands_follow_an_ambiguous_trial_both_ways():
+    # band 7 runs 8 MHz over 4.0 GHz, so a count can keep or drop it
+    mid = BANDS_HZ.copy()
+    mid[5] = np.nan
+    assert measure_model.search_bands(mid, [4.0e9]) == []
+    assert measure_model.search_bands(mid, [4.0e9], 30e6) == [5]
+    # a trial exactly on target is dropped, as the logic keeps only a count above it
+    mid = BANDS_HZ.copy()
+    mid[[6, 12]] = np.nan
+    assert measure_model.search_bands(mid, [BANDS_HZ[8]]) == [6]
+    with pytest.raises(MeasureError):
+        measure_model.search_bands(BANDS_HZ, [4.0e9], -1.0)
+
+
+def test_search_refuses_a_rising_table_or_garbled_input():
+    with pytest.raises(MeasureError):
+        measure_model.search_trials(BANDS_HZ[::-1], 4.0e9)
+    with pytest.raises(MeasureError):
+        measure_model.search_trials(BANDS_HZ[:8], 4.0e9)
+    with pytest.raises(MeasureError):
+        measure_model.search_trials(BANDS_HZ, np.nan)
+    with pytest.raises(MeasureError):
+        measure_model.search_bands(BANDS_HZ, [-4e9])
+
+
+def test_fill_bands_is_linear_in_inverse_square_frequency():
+    exact = (1 / 4.4e9 ** 2 + 3.5e-21 * np.arange(16)) ** -0.5
+    mid = exact.copy()
+    mid[[0, 1, 5, 6, 14, 15]] = np.nan
+    filled = measure_model.fill_bands(mid)
+    assert filled == pytest.approx(exact, rel=1e-12)
+    kept = np.isfinite(mid)
+    assert np.array_equal(filled[kept], mid[kept])
+
+
+def test_fill_bands_refuses_too_few_or_rising_bands():
+    mid = np.full(16, np.nan)
+    mid[4] = 4e9
+    with pytest.raises(MeasureError):
+        measure_model.fill_bands(mid)
+    mid[9] = 4.1e9
+    with pytest.raises(MeasureError):
+        measure_model.fill_bands(mid)
+    mid[9] = -3.9e9
+    with pytest.raises(MeasureError):
+        measure_model.fill_bands(mid)

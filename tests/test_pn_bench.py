@@ -56,3 +56,23 @@ def test_copy_names_put_the_gate_network_and_bias_under_the_tail_device():
     # a phase that the deck does not hold, and an unknown device, are no copy
     assert pn.copy_index("r.xrfilt_2.rbody", copies) is None
     assert pn.copy_index("m.xother_0.msky130_fd_pr__nfet_01v8", copies) is None
+
+
+def test_search_runs_no_case_twice_and_refuses_a_miss(monkeypatch):
+    pn = pn_bench()
+    runs = []
+
+    def core_runs(setup, name, cases, stop):
+        runs.extend(cases)
+        return [(4.42e9 - 60e6 * band + 200e6 * (vctrl - 0.9), 0.0, None) for band, vctrl in cases]
+
+    monkeypatch.setattr(pn.model_bench, "core_runs", core_runs)
+    band, vctrl = pn.search(types.SimpleNamespace(vdd=1.8))
+    assert band == 7 and vctrl == pytest.approx(0.9)
+    assert len(runs) == len(set(runs)) == 5
+
+    # every band far from 4.0 GHz
+    monkeypatch.setattr(pn.model_bench, "core_runs", lambda setup, name, cases, stop: [
+        (6e9 - 60e6 * band, 0.0, None) for band, _ in cases])
+    with pytest.raises(MeasureError):
+        pn.search(types.SimpleNamespace(vdd=1.8))
