@@ -3,7 +3,6 @@
 
 import argparse
 import pathlib
-import resource
 import sys
 import time
 
@@ -25,20 +24,40 @@ TARGET = RATIO * F_REF
 PERIOD = 1 / F_REF
 HARMONICS = (1, 2, 3, 4)
 
-# oscillator: the end bands give every band's curve, then the bands that can
-# lock are stepped about their lock points. The end bands' cores each hold one
-# control voltage, so that the gain count's two ends share their start drift.
+# oscillator: the end bands give every band's curve, then each band that can
+# lock is run twice, held GAIN_DELTA below and above its lock point. Every
+# case runs as a lone core in a deck of its own. Each such deck holds the
+# same devices in the same order, so it draws the same mismatch, and every
+# case is the sample's one oscillator. In a deck of four, each core drew its
+# own mismatch, and the end bands' cores ran up to 4 MHz apart from lone
+# cores at the same voltages, where core 0 agreed to 0.1 MHz. Four lone
+# decks cost the same CPU as one deck of four cores (tt, mismatch sample 1,
+# standalone). Every core starts from its operating point at its own
+# voltage, so no control step has to settle through the port. On the same
+# cores a staircase of 8 ns levels read the gains 2 to 9% under these (tt,
+# mismatch sample 1, standalone).
 END_BANDS = (0, 15)
-END_STOP = 10e-9
+# End bands run on past the start-up: read over 3 to 6 ns, the gains of
+# bands 4 to 7 came within 2% of their values at 12 ns (tt, mismatch sample
+# 1, standalone). A band's frequency still drifts by up to 2 MHz across the
+# read (band 15 at slow), which moves a lock point by 10 mV, but both ends of
+# a pair drift together, so the check is on the gain, the end bands'
+# included, which sets the logic's gain count. Band 15 runs at 3.41 GHz at
+# slow and cold (mismatch sample 2, standalone), so the read from 2 ns holds
+# at least 13 of its rising edges, one more than its 12 periods need.
+END_STOP = 6e-9
+# A pair's deck saves from 1.5 ns, so its read of 12 periods near 4.0 GHz
+# starts at 2 ns. Every pair's gain came within 0.4% of the same pair run to
+# 6 ns (tt and fast sample 1, slow sample 2, standalone). Run to 4.5 ns, the
+# pairs of the bands locking at the window's ends at fast failed their own
+# check (mismatch sample 1, standalone).
+PAIR_STOP = 5e-9
+# change of a gain allowed across its read, as a share
+GAIN_TOLERANCE = 0.02
 # a band that only just reaches 4.0 GHz locks at a window end, where the
 # varactor's slope and so the gain are lowest, so no margin is kept
 REACH_MARGIN = 0.0
 GAIN_DELTA = 0.1
-# the first level runs on from the kick, the second reads 6.5 to 8 ns after its
-# step, five times the port's RC; a level's start drift reads 0.5 MHz over 20 ns
-FIRST_LEVEL = 12e-9
-LEVEL = 8e-9
-READ = 1.5e-9
 MOST_CANDIDATES = 5
 
 # lock: a run with fb aligned at the sources, then a run at the lag that its
@@ -47,58 +66,44 @@ MOST_CANDIDATES = 5
 # follow the pump bench.
 START, ENABLE = pump_bench.START, pump_bench.ENABLE
 HOLD_CYCLES, SETTLE_CYCLES = pump_bench.HOLD_CYCLES, pump_bench.SETTLE_CYCLES
+# The clocks' first edges come one period after START, so no pump pulse falls
+# in the hold, where it only cost time steps. The ripple at zero charge moved
+# by 0.4% and the lock lag by 0.004 ps, and the two runs took 18% less CPU
+# (tt, mismatch sample 1, standalone).
+CLOCK_DELAY = PERIOD
 RIPPLE_CYCLES = 2
+# A run is refused if its net charge or its charge at the reference
+# frequency moves by more than SETTLE_TOLERANCE from the first measured cycle
+# to the last. Between the first two cycles after the hold, still moving,
+# runs at tt, slow and cold moved by 0.07 to 0.23 fC; between the measured
+# cycles no run moved by more than 0.06 fC (mismatch samples 1 to 3 at tt and
+# fast, 1 and 2 at slow and cold, standalone). The higher harmonics' charges
+# are left out because the pulse edges' time steps move them by up to
+# 0.14 fC in settled runs at fast.
+SETTLED_ORDERS = (0, 1)
+SETTLE_TOLERANCE = 0.1e-15
 # the pump's unit reference takes iunit into four unit cells
 UNITS_PER_REFERENCE = 4
 LEAST_SPACING = 3e-12
 # The step follows the truncation error at trtol 0.25 (ngspice's default is 7)
 # and runs long between the pulses. Against fixed 2 ps steps the port's
 # harmonics read within 0.2% and the lock lag within 0.1 ps at tt and fast,
-# where fixed 10 ps steps left the lag 0.8 ps out at fast.
+# where fixed 10 ps steps left the lag 0.8 ps out at fast. trtol 1 saved a
+# quarter of a run's CPU but moved the harmonics by 1.7% (tt, mismatch
+# sample 1, standalone).
 SOLVER = "klu trtol=0.25"
 MAX_STEP = "100p"
 # a run ends just after its measured cycles
 TAIL = 0.1e-9
 
 
-def staircase(setup, name, cases, first=FIRST_LEVEL, level=LEVEL):
-    """Frequency of each (band, voltages) core at the end of each control level.
-
-    Each core starts from a kick at its first level and steps to the next
-    every level seconds.
-    """
-    vdd = setup.vdd
-    body = ""
-    for k, (band, volts) in enumerate(cases):
-        points = [f"0 {volts[0]:.4f}"]
-        for j, v in enumerate(volts[1:]):
-            edge = first + j * level
-            points += [f"{edge:.4e} {volts[j]:.4f}", f"{edge + 50e-12:.4e} {v:.4f}"]
-        body += vco_bench.instance(k, band, volts[0], vdd, drive=f"pwl({' '.join(points)})")
-        body += f".ic v(tp{k})={vdd + 0.05:.4f} v(tn{k})={vdd - 0.05:.4f}\n"
-    count = len(cases[0][1])
-    stop = first + (count - 1) * level
-    names = " ".join(f"v(tp{k},tn{k})" for k in range(len(cases)))
-    saves = " ".join(f"v(tp{k}) v(tn{k})" for k in range(len(cases)))
-    begin = first - READ
-    deck = (f"tacsyn vco staircase at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options method=trap klu\nvdd vdd 0 {vdd}\n{body}\n.save {saves}\n"
-            + sim.control(f"tran {vco_bench.STEP:.4e} {stop:.4e} {begin:.4e} {vco_bench.STEP:.4e}",
-                          f"wrdata waves.txt {names}")
-            + ".end\n")
-    sim.run(setup.folder / name, name, deck)
-    table = sim.read_wrdata(setup.folder / name / "waves.txt", [f"v{k}" for k in range(len(cases))])
-    t = table["time"]
-    ends = first + np.arange(count) * level
-    found = np.zeros((len(cases), count))
-    for k in range(len(cases)):
-        v = table[f"v{k}"]
-        if np.ptp(v[t > stop - READ]) < vco_bench.LEAST_SWING:
-            raise measure.MeasureError(f"{name}: core {k} {cases[k][0]} is not running")
-        for j, end in enumerate(ends):
-            keep = (t >= end - READ) & (t <= end)
-            found[k, j] = measure.frequency(t[keep], v[keep], 0.0)
-    return found
+def oscillator(setup, name, cases, stop):
+    """Frequency, core current and rising edges of each (band, vctrl) case, each a lone core."""
+    results = []
+    for k, case in enumerate(cases):
+        (result,), _ = vco_bench.run_tran(setup, f"{name}_{k}", [case], stop)
+        results.append(result)
+    return results
 
 
 def worst_band(setup, swing):
@@ -108,12 +113,23 @@ def worst_band(setup, swing):
     the lock point. The oscillator bench's table at tt (CI run of 04f508f)
     has bands 4, 5 and 6 reaching 4.0 GHz, at 0.55, 0.83 and 1.10 V. The
     slope falls off below 0.54 V, where band 4 locks, so band 5, locking
-    nearest vmid, is the worst there. This bench read 156, 179 and
-    175 MHz/V for the three at tt (standalone run, schematic).
+    nearest vmid, is the worst there. This bench read 207, 231, 192 and
+    130 MHz/V for bands 4 to 7 at tt and 146, 195, 205, 167 and 126 MHz/V
+    for bands 6 to 10 at fast (mismatch sample 1, standalone), each rising
+    to one peak and falling. The bands are therefore judged from the lowest
+    lock point up, and the search ends at the first band that gains less
+    than the band judged before it.
     """
     volts = (swing["v_dn"], swing["v_up"])
     cases = [(band, v) for band in END_BANDS for v in volts]
-    results, _ = vco_bench.run_tran(setup, "end_bands", cases, END_STOP)
+    results = oscillator(setup, "end_band", cases, END_STOP)
+    for k, band in enumerate(END_BANDS):
+        (_, _, low), (_, _, high) = results[2 * k:2 * k + 2]
+        try:
+            measure_spur.pair_gain(low, high, (volts[1] - volts[0]) / 2, vco_bench.LAST_PERIODS,
+                                   GAIN_TOLERANCE)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"end band {band}: {error}") from None
     ends = np.array([result[0] for result in results]).reshape(len(END_BANDS), len(volts))
     curves = measure_spur.bank_curves(*END_BANDS, ends[0], ends[1], range(vco_bench.BANDS))
 
@@ -126,15 +142,28 @@ def worst_band(setup, swing):
     if not candidates or len(candidates) > MOST_CANDIDATES:
         raise measure.MeasureError(f"bands {candidates} reach {TARGET / 1e9:g} GHz")
 
-    guesses = [volts[0] + (TARGET - curves[band, 0]) / chords[band] for band in candidates]
-    cases = [(band, (v - GAIN_DELTA, v + GAIN_DELTA)) for band, v in zip(candidates, guesses)]
-    steps = staircase(setup, "candidates", cases)
+    # the oscillator below, then above, each candidate's guessed lock point,
+    # lowest lock point first
+    guesses = {band: volts[0] + (TARGET - curves[band, 0]) / chords[band] for band in candidates}
     gains, locks = {}, {}
-    for (band, _), guess, (below, above) in zip(cases, guesses, steps):
-        gain = (above - below) / (2 * GAIN_DELTA)
-        lock = guess + (TARGET - (above + below) / 2) / gain
-        if low <= lock <= high and gain > 0:
-            gains[band], locks[band] = gain, lock
+    for band in sorted(candidates, key=guesses.get):
+        guess = guesses[band]
+        pair = [(band, guess - GAIN_DELTA), (band, guess + GAIN_DELTA)]
+        (f_below, _, e_below), (f_above, _, e_above) = oscillator(setup, f"band{band}", pair, PAIR_STOP)
+        try:
+            gain = measure_spur.pair_gain(e_below, e_above, GAIN_DELTA, vco_bench.LAST_PERIODS,
+                                          GAIN_TOLERANCE)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"band {band}: {error}") from None
+        lock = guess + (TARGET - (f_above + f_below) / 2) / gain
+        if not low <= lock <= high:
+            continue
+        gains[band], locks[band] = gain, lock
+
+        # past the slope's peak every higher band gains less still
+        judged = list(gains.values())
+        if len(judged) >= 2 and judged[-1] < judged[-2]:
+            break
     band, gain = measure_spur.worst_gain(gains)
 
     # the logic's gain count at that band, from its curve between the end bands
@@ -163,9 +192,10 @@ def lock_deck(setup, band, vctrl, trim, lag, cycles, tune):
     trim_pins = " ".join(pump_bench.level(trim >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
     stop = START + (HOLD_CYCLES + cycles) * PERIOD - PERIOD / 2 + TAIL
+    first = START + CLOCK_DELAY
     body = f"""vdd vdd 0 {vdd}
 vhold_level level 0 {vctrl:.4f}
-{pump_bench.clock_drive("ref", vdd, START)}{pump_bench.clock_drive("fb", vdd, f"{START + lag:.6e}")}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
+{pump_bench.clock_drive("ref", vdd, f"{first:.6e}")}{pump_bench.clock_drive("fb", vdd, f"{first + lag:.6e}")}ven en 0 pwl(0 0 {ENABLE} 0 {ENABLE + 100e-12} {vdd})
 xpfd ref fb en up upb dn dnb vdd 0 tacsyn_pfd
 cwire_up up 0 2f
 cwire_upb upb 0 2f
@@ -180,7 +210,7 @@ xvmon vctrl 0 vctrl_mon vdd 0 tacsyn_vmon
 cwire_vctrl_mon vctrl_mon 0 20f
 {port_load(band)}"""
     probes = f"v(ref) v(fb) i(vsense) v(vctrl) v(xvco.{tune})"
-    return (setup.header + setup.cells + body + f".options method=trap {SOLVER}\n"
+    return (setup.header + setup.cells + body + f".save {probes}\n.options method=trap {SOLVER}\n"
             + sim.control(f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata lock.txt {probes}")
             + ".end\n")
 
@@ -191,6 +221,12 @@ def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune):
     wave = sim.read_wrdata(setup.folder / "lock.txt", ["ref", "fb", "out", "vctrl", "tune"])
     (setup.folder / "lock.txt").rename(setup.folder / f"{name}.txt")
     start = START + (HOLD_CYCLES + settle) * PERIOD - PERIOD / 2
+    try:
+        measure_spur.settled_charges(wave["time"], wave["out"], start, PERIOD, cycles, SETTLED_ORDERS,
+                                     SETTLE_TOLERANCE)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{name}: {error}") from None
+
     # integrated from mid-cycle, away from the pump pulses
     charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD, cycles)
     return wave, start, charge
@@ -250,7 +286,6 @@ def main():
     spurs = [measure_spur.fm_spur_dbc(worst["gain"], amplitude, n, F_REF)
              for n, amplitude in zip(HARMONICS, ripple)]
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"spur_dbc": spurs[0]}
     figures.update({f"spur_{n}_dbc": spur for n, spur in zip(HARMONICS[1:], spurs[1:])})
     figures.update({f"ripple_{n}_uv": a * 1e6 for n, a in zip(HARMONICS, ripple)})
@@ -266,7 +301,7 @@ def main():
         "lock_run_lag_ps": step * 1e12,
         "lock_run_charge_fc": locked["charge"] * 1e15,
         "lock_run_ripple_1_uv": abs(locked["port"][0]) * 1e6,
-        "cpu_s": children.ru_utime + children.ru_stime + time.process_time(),
+        "cpu_s": sim.cpu_seconds(),
         "wall_s": time.time() - started,
     })
     figures["candidates"] = len(worst["candidates"])

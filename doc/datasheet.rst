@@ -74,28 +74,37 @@ lock. Calibration fails where the quotient exceeds 63. The sampled model (doc/mo
 each parameter from the blocks at the corner, the pump's gain as charge per
 reference cycle in 100 ps pulses into the loop's own filter network.
 
-The loop bench runs the whole top on transistors. The band nearest 4 GHz
-and its gain come from the oscillator bench's cores, the trim from the gain
-test at that band as the logic computes it, and the control voltage from
-two short free runs of the top; vctrl and C1 are held at the preset by a
-bench switch until 1 ns before the detector is enabled. The oscillator's
-varactor taps recover from the tank's start over about 100 ns, so the top
-runs free until 150 ns, the preset is moved by the frequency error of its
-last 8 ns, and the detector is enabled 2 ns before a feedback edge that
-the reference leads by 200 ps. The step run lasts 34 reference cycles and
-its last 16 give the lock figures. At tt a second run of ten reference
-cycles started in lock at a 1.25 ps step gives the period spread.
+The loop bench runs the whole top on transistors. The band is found by the
+logic's binary search over one-core oscillator decks at vmid and ends on
+the band nearest 4 GHz, the trim comes from the gain test at that band as
+the logic computes it, and the control voltage from one 20 ns free run of
+the top. vctrl and C1 are held at the preset by a bench switch until 1 ns
+before the detector is enabled. The step run is one ngspice session that
+is paused and resumed: the top runs free until 60 ns, the preset is moved
+by the frequency error of the last 8 ns, and the detector is enabled 2 ns
+before a feedback edge that the reference leads by 200 ps, so the free run
+is never simulated twice. The closed run lasts 34 reference cycles and its
+last 16 give the lock figures. The trace against the model is taken about
+the settled error, the feedback lag at which the detector and pump put no
+net charge a cycle into the filter, from two lock runs of the fitted top
+with its oscillator held. At tt a second staged run of ten reference cycles
+at a 1.25 ps step gives the period spread. It measures its own frequency
+at that step, which is 5.4 MHz above the 5 ps run's, corrects the control
+voltage and starts at the settled error, so the ten cycles are in lock.
 
 Settling run
 ~~~~~~~~~~~~
 
 A transistor run that settles would take over 30 minutes a corner, so the
-model is judged on the settling run. The coil, oscillator and divider are
+model is judged on the settling run, a bench of its own (benches/settling.py)
+that repeats the loop bench's preset. The coil, oscillator and divider are
 one phase-domain stand-in (spice/behavioural/tacsyn_vcodiv.spice), fitted
 in the same bench run at that corner: the frequency at the preset, the
-oscillator's gain there from the oscillator bench's cores, the varactor
+oscillator's gain there from one-core oscillator decks, the varactor
 port's network from the model bench's port runs and the divider's delay
-from the tank to fb through every divider stage of the top's free run. The
+from the tank to fb through every divider stage of the preset's 20 ns free
+run of the top (857.5 ps at tt, against 857.4 ps from the 150 ns free run
+that served before). The
 detector, pump, filter, bias and monitor are on transistors with the top's
 own wiring and loads. The run takes the same preset and 200 ps phase step,
 lasts 1.5 times the model's settling time plus 17 cycles, and then the
@@ -106,10 +115,14 @@ the step of its settled value, the mean of the last 16 errors, and
 overshoot the largest swing past that value over the step. After the move
 each feedback period less the new reference period is the response.
 
-The figures below are from standalone runs of the loop bench
-(``python3 benches/loop.py --corner C``, at tt ``make loop``) on this tree,
-with the VCO buffer and the CML ÷2 extracted. The README's table holds the
-CI run's.
+The figures below are from standalone runs of the loop bench before it was
+split (``python3 benches/loop.py --corner C``) with the VCO buffer and the
+CML ÷2 extracted. At tt the split benches read 11.42% and 5.31% for the
+model rows against 11.49% and 5.16% before (standalone runs of
+benches/settling.py and benches/loop.py), and the trace 6.93 ps, now about
+the zero-charge lag of 10.99 ps rather than the settling run's last 16
+errors, which were still creeping from 3.2 to 8.9 ps. The README's table
+holds the CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +166,7 @@ CI run's.
 .. image:: plots/settling_tt.png
    :alt: Settling run at tt against the sampled model, phase step and reference move
 
-The plot is written by ``make loop`` (the loop bench at tt). At slow and
+The plot is written by ``make loop`` (the settling bench at tt). At slow and
 cold the model meets the run within 15% on both figures, and its overshoot
 at tt within 10%. At tt and fast the detector and pump together bring the
 loop back from its undershoot faster than the model, so the model's
@@ -320,24 +333,27 @@ Start-up
 --------
 
 The start-up bench (``python3 benches/startup.py --corner C``) powers the
-whole top from 0 V with no initial condition and no node set. Under the
-sign-off the loop bench runs the same power-up in a second ngspice beside its
-own first runs, so that this long single run no longer starts last; its
-figures print as startup_fb_us and startup_vmid_us. The supply and
-every input that is set rise together over 20 ns with en low, pfd_en low,
-both holds on, trim 32 and band 15, the band with the least start-up
-margin. en rises 10 ns later. fb counts correctly from the first of 16
-feedback cycles that each hold 32 tank cycles, counted from the tank's
-differential zero crossings with the phase interpolated between them. vmid
-has settled when it last enters 1% of the bias block's own operating point.
-The run ends 0.4 µs after en with steps of 5 ps, at least 50 points a tank
-cycle. It therefore judges vmid up to 0.4 µs and fb up to 0.27 µs, because
-16 counted cycles must follow, and a later start fails the bench even where
-it would fit the 0.8 µs enable step. The figures below are from standalone
-runs of the bench with the VCO buffer and CML ÷2 extracted and the other
-blocks schematic. fb now starts 0.04 to 0.08 µs later than before the
-VCO's tail gate was filtered, because the bias block's reference charges
-about 40 pF of gate while the filter is bypassed.
+whole top from 0 V with no initial condition and no node set, as a bench
+of its own under the sign-off. The supply and every input that is set rise
+together over 20 ns with en low, pfd_en low, both holds on, trim 32 and
+band 15, the band with the least start-up margin. en rises 10 ns later. fb
+counts correctly from the first of 16 feedback cycles that each hold 32
+tank cycles, counted from the tank's differential zero crossings with the
+phase interpolated between them, once the tank swings 0.1 V, because the
+CML divider runs on its own before the oscillator starts. vmid has settled
+when it last enters 1% of the bias block's own operating point, and counts
+as decided after 100 ns inside that band with less movement than its
+margin to the band's edge. The run steps at 5 ps, at least 50 points a
+tank cycle, in one ngspice session that is paused and judged at chosen
+points and ends as soon as both figures are decided. A figure still
+undecided 0.95 µs after en fails the bench, so fb is judged up to the
+0.8 µs of the enable step with its 16 cycles after it. The runs at tt,
+slow and cold ended 0.50, 0.59 and 0.70 µs after en with the same figures
+as the full run (signoff sim at tt and slow, standalone at cold). The
+oscillator's tail reference takes 0.2 to 0.45 µs to come up from 0 V,
+which sets fb's start. The figures below are from the CI run named in the
+README, with the VCO buffer and CML ÷2 extracted and the other blocks
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -348,35 +364,40 @@ about 40 pF of gate while the filter is bypassed.
      - cold
      - fast
    * - en to 16 correct fb cycles (µs), at most 0.8
-     - 0.099
-     - 0.136
-     - 0.137
-     - 0.078
+     - {startup.fb_us@tt}
+     - {startup.fb_us@slow}
+     - {startup.fb_us@cold}
+     - {startup.fb_us@fast}
    * - en to vmid within 1% (µs), at most 0.8
-     - 0.211
-     - 0.254
-     - 0.170
-     - 0.169
+     - {startup.vmid_us@tt}
+     - {startup.vmid_us@slow}
+     - {startup.vmid_us@cold}
+     - {startup.vmid_us@fast}
    * - vmid operating point (V)
-     - 0.9009
-     - 0.8558
-     - 0.8555
-     - 0.9459
+     - {startup.vmid_v@tt}
+     - {startup.vmid_v@slow}
+     - {startup.vmid_v@cold}
+     - {startup.vmid_v@fast}
    * - vmid when en rises (V)
-     - 0.378
-     - 0.351
-     - 0.295
-     - 0.441
-   * - band 15 at vmid (GHz)
-     - 3.595
-     - 3.443
-     - 3.452
-     - 3.736
+     - {startup.vmid_at_enable_v@tt}
+     - {startup.vmid_at_enable_v@slow}
+     - {startup.vmid_at_enable_v@cold}
+     - {startup.vmid_at_enable_v@fast}
+   * - band 15 over the run's last 64 cycles (GHz)
+     - {startup.tank_ghz@tt}
+     - {startup.tank_ghz@slow}
+     - {startup.tank_ghz@cold}
+     - {startup.tank_ghz@fast}
+   * - run's end after en (µs)
+     - {startup.run_us@tt}
+     - {startup.run_us@slow}
+     - {startup.run_us@cold}
+     - {startup.run_us@fast}
    * - CPU of one core (s)
-     - 320
-     - 289
-     - 309
-     - 334
+     - {startup.cpu_s@tt}
+     - {startup.cpu_s@slow}
+     - {startup.cpu_s@cold}
+     - {startup.cpu_s@fast}
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked
@@ -713,11 +734,16 @@ The spur bench (benches/spur.py) runs the PFD, the pump and the filter in
 lock on transistors, fed from their own bias block and loaded by the VCO's
 varactor port with its RC and the disabled monitor. fb is placed where the
 net charge per reference cycle is zero, at the trim that a short gain test
-in the same run gives. The oscillator's gain is measured in the same run on
-transistor cores stepped by ±0.1 V about their lock point, for every band
-that reaches 4.0 GHz inside the control window, and the highest is used. That
-is the band that locks nearest vmid, because the varactor's slope falls off
-at the window's ends. The spur is 20 log10(K·A/(2·fref)) by narrowband FM,
+in the same run gives. The oscillator's gain is measured in the same run,
+every oscillator case a lone core in a deck of its own, so that each
+sample is one oscillator with its own mismatch. Bands 0 and 15 at both
+ends of the gain test's swing give every band's curve. Each band that
+reaches 4.0 GHz inside the control window is then run 0.1 V below and
+above its lock point, from the lowest lock point up until the gain falls,
+and the highest gain is used. That is the band that locks nearest vmid,
+because the varactor's slope falls off at the window's ends. A lock run
+whose net charge or 125 MHz charge moves by over 0.1 fC between its two
+measured cycles is refused. The spur is 20 log10(K·A/(2·fref)) by narrowband FM,
 with A the 125 MHz component of the ripple at the varactor port. The pump's
 up/down mismatch and its overlap are in the ripple, and each corner runs 20
 mismatch samples.

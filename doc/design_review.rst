@@ -244,7 +244,10 @@ recorded in the README.
      - moderate
      - Ten reference cycles started in lock at a 1.25 ps step.
      - loop bench at tt (deterministic_jitter)
-     - covered in CI
+     - covered in CI; until the loop bench was split the run started about
+       76 ps off lock, because the tank runs 5.4 MHz faster at 1.25 ps than
+       at 5 ps, and now starts at the settled error on its own frequency
+       (failure log, section Loop)
 
 Review of the calibrated loop
 -----------------------------
@@ -282,9 +285,10 @@ the pump; the rows they still miss stand in the pending list.
      - loop bench (model_settling, model_overshoot, model_trace) at every
        corner; unit tests of the model against itself through the bench's
        rule (0%) and of a response cut short of settling (refused)
-     - met at slow and cold; open at tt and fast, where the detector and
-       pump together return the loop from its undershoot faster than the
-       model (failure log, attempt 6)
+     - met at tt, slow and cold (CI on 4f88673: 11.5, 5.6 and 8.0% for
+       settling); open at fast, where the detector and pump together return
+       the loop from its undershoot faster than the model (failure log,
+       attempt 6)
    * - SR-2
      - VCO phase noise is -91.8 dBc/Hz at 1 MHz, 21 dB over the stretch
        row, from the tail mirror's and the bias block's flicker noise.
@@ -379,3 +383,130 @@ the pump; the rows they still miss stand in the pending list.
        100 MHz/V at every corner)
      - met in CI on 4f88673: 70.4, 68.7, 71.3 and 83.3 MHz/V at tt, slow,
        cold and fast
+
+Review of the repaired circuits
+-------------------------------
+
+The oscillator, detector and pump repairs were read against the plan, CI was
+run on a clean clone of 04128b4, and held-out cases were run: another draw of
+pump samples, the oscillator at slow with the coil's Q at 8, the oscillator
+and bias block from en rising until the varactor taps settle, and a part of
+the step run on the KLU solver. RC-6, RC-10 and RC-11 are taken up by the
+work on the sign-off's run time; the others wait for the oscillator start-up
+and the static phase error work and stand in signoff/pending where a row
+carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Now
+   * - RC-1
+     - The band search starts 0.83 µs after en while the varactor taps are
+       still charging, so the first search window reads up to 47.6 MHz
+       high at fast.
+     - serious
+     - Charge the ladder and taps fast while bypassed, gate both halves of
+       each bypass from logic levels, release on a condition that holds at
+       every corner.
+     - a short bench of the oscillator and bias block from en rising
+       (first search window within 2 MHz, gain test drift within 1 MHz)
+     - not yet covered (oscillator start-up work)
+   * - RC-2
+     - The swing clamp's floating n-wells have no junction or substrate
+       resistance in the kit's transistor model.
+     - serious
+     - Model each well's junction and substrate resistance, or hold the
+       oxide voltage without a floating well on the tank.
+     - vco bench with the wells in
+     - not yet covered (oscillator start-up work)
+   * - RC-3
+     - The drive nets carry 2.8 µm² of gate on up and upb against 0.9 µm²
+       on dn and dnb.
+     - moderate
+     - Balance the loads or scale the drivers, whichever gives the smaller
+       static phase error with the ripple row held.
+     - pump bench without mismatch, both ways
+     - not yet covered (static phase error work)
+   * - RC-4
+     - Static phase error reads 31.5 ps at slow, from UP 13.7% above DN at
+       the top of the window and the dummy buffer's offset at the bottom.
+     - serious
+     - Hold UP and DN equal at both window ends, size the dummy buffer for
+       its offset.
+     - pump bench, static_phase_error
+     - not yet covered (static phase error work); the pump bench also reads
+       its cycle before the dummy buffer has settled (failure log, section
+       Phase detector and pump)
+   * - RC-5
+     - The model rows miss at fast because the detector and pump's charge
+       per cycle is not linear in the error near zero.
+     - serious
+     - The model runs cycle by cycle on the measured charge curve.
+     - settling bench, model_settling and model_overshoot
+     - not yet covered (static phase error work); the rows now come from
+       the settling bench
+   * - RC-6
+     - CI on 04128b4 failed: the vco bench at fast and the model bench at
+       tt ran out of time on crowded cores; 600 CPU minutes in all.
+     - serious
+     - The loop bench split into loop, settling and startup, which the lock
+       names and signoff starts side by side; one ngspice at a time in every
+       bench under signoff (sim.runs_at_once); KLU on the transient decks;
+       staged runs that never simulate a free run twice and a power-up that
+       ends once its figures are decided; one oscillator core a deck, since a
+       deck's cost grows faster than its cores; each bench prints cpu_s.
+     - CI on a clean clone, wall time and each bench's CPU in the README
+     - {RC6}
+   * - RC-7
+     - Texts that the circuits left behind (start-up section, taps settled
+       before the search, SR-1's state, the pump's cascode comment, the
+       ladder comment, the varactor gate resistors).
+     - moderate
+     - Each text says what the netlist and the named run show.
+     - reading
+     - the start-up section of the datasheet and SR-1's state are rewritten;
+       the netlist comments wait for the oscillator start-up work
+   * - RC-8
+     - control_ripple reads 13.8 and 14.3 mV at tt and fast.
+     - moderate
+     - A port filter with more attenuation at 4 and 8 GHz, counted in the
+       model, and drive edges that end together.
+     - loop bench, control_ripple
+     - not yet covered (static phase error work)
+   * - RC-9
+     - With the coil's Q at 8 the core at slow stops in bands 14 and 15;
+       the latched start-up margin is 1.078 at slow.
+     - serious
+     - Raise the latched start-up margin to at least 1.5 at every corner.
+     - vco bench, a project row on the latched start-up margin
+     - not yet covered (oscillator start-up work)
+   * - RC-10
+     - The step run set initial conditions on out_p and out_n of the CML
+       divide-by-2, which its extracted netlist has only as ports, and
+       ngspice dropped them with a warning.
+     - moderate
+     - The latch states name the divider's own nets (half_p, half_n), and
+       the run helper refuses an initial condition or node set on a
+       missing node.
+     - tests/test_sim.py (missing node refused, present node run); the
+       loop bench's decks at every corner
+     - covered by make test; the step run's operating point solved at the
+       first attempt at tt, slow, cold and fast (standalone runs)
+   * - RC-11
+     - The loop and pump benches took the trim table's corner trim at any
+       supply and temperature, so they could not run under --at.
+     - moderate
+     - The trim table is keyed by the corner's supply and temperature;
+       elsewhere both benches run their own gain test and say so (the pump
+       bench prints trim_from_table).
+     - tests/test_trim_table.py; signoff sim of the pump bench at fast,
+       1.71 V, 125 °C
+     - the pump bench there took trim 28 from its own gain test
+       (trim_from_table 0), spe 10.55 ps; the loop bench's path at another
+       condition is tested by unit test only

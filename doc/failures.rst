@@ -781,6 +781,17 @@ Dummy buffer offset at the window ends
    reference_edge_spe (schematic). The detector can't take the dummy
    buffer's term out, so the row stays open on it.
 
+Static phase error read before the pump settles
+   The pump bench reads its error over the second reference cycle after
+   the hold's release, but the dummy buffer's output and DN's common node
+   keep moving under the pump pulses for about 130 ns (455.7 to 447.3 mV
+   and 404.3 to 396.7 mV at slow, sample 3, 0.45 V). Run on for 20 cycles
+   there, the error went from -13.2 to -17.4 ps. The bench now prints the
+   change of the error into the next cycle (spe_drift_ps, 0.25 to 0.73 ps
+   in standalone runs at tt, slow and cold), but still reads the second
+   cycle. A settled reading needs about 15 more cycles a case or a faster
+   dummy buffer, and goes with the repair of the window ends.
+
 Loop
 ----
 
@@ -840,6 +851,16 @@ Deterministic jitter on a coarse step
    VCO cycle. It now comes from a second run of ten reference cycles started
    in lock (the settled control voltage and phase error of the first run) at
    a 1.25 ps step, at tt only, where the row is held. It read 0.71 ps.
+
+Ten-cycle run off lock
+   At a 1.25 ps step the tank runs 5.4 MHz faster than at 5 ps at the same
+   control voltage, so the ten-cycle run, placed from the 5 ps run's
+   settled state, started about 76 ps off lock and pulled in over its ten
+   cycles, and deterministic_jitter (0.55 ps in CI on 4f88673) was mostly
+   that ramp. The run now measures its own frequency at 1.25 ps before the
+   detector is enabled, corrects the control voltage and starts at the
+   settled error. It reads 0.052 ps at tt, with the error spread over
+   1.97 ps across the ten cycles (standalone run, merged cells).
 
 Ripple at the filter node
    The row holds the filter node to 10 mV peak to peak above 1 GHz in lock
@@ -1211,6 +1232,20 @@ Lock lag on a fixed step
    122.2 µV, and end after their measured cycles. The two runs take 10 to
    12 s of one core where they took 20 to 22 s (standalone runs, schematic).
 
+Gain read from an unsettled staircase
+   The candidate bands' staircase read its second level 2 to 9% low: on
+   the same cores held at fixed voltages for 12 ns, bands 4 to 7 at tt read
+   205, 231, 193 and 136 MHz/V against the staircase's 186, 214.5, 184 and
+   133. The low reading also put the lock point too high and leaned the
+   worst-band choice towards higher control voltages. Each candidate now
+   runs 0.1 V below and above its lock guess in two decks that are the
+   same but for the control voltage, so each pair is one oscillator with
+   its own mismatch draw, and a pair whose gain moves by over 2% across its
+   read is refused. The spur reads 0.8 to 1.5 dB higher at tt and fast for
+   the same samples, and slow sample 1 moves from band 3 to band 2 (236.2
+   against 237.4 MHz/V, a tie), which locks at 0.62 V with three times the
+   ripple.
+
 Logic
 -----
 
@@ -1255,3 +1290,34 @@ Parallel decks on busy cores
    cores (the runnable count of /proc/loadavg), up to four, and the loop
    bench finds its band from single-core decks as the model bench does (the
    same band, gain and trim at every corner). CI on e32d38f took 2629 s.
+
+CI over its time-outs on crowded cores
+   CI on a clean clone of 04128b4, with nothing else on the machine,
+   failed: the vco bench at fast passed its 40 minutes and the model bench
+   at tt its 15, and the fault on the filter resistor failed for want of a
+   phase margin without it. CI of 4f88673, the same circuits, had passed in
+   4284 s. The benches printed about 600 CPU minutes, and the loop bench's
+   power-up thread and the model bench's extra decks kept 12 to 15 ngspice
+   processes on 8 cores, which made every run two to three times as long.
+   Every bench now runs one ngspice at a time under the sign-off, the loop
+   bench is split into loop, settling and startup, which signoff starts
+   side by side, and the largest runs were made cheaper.
+
+Decks of many oscillator cores
+   A 16 ns band deck of the vco bench cost about 8 s of CPU for one core,
+   58 s for four and 300 s for sixteen, with the same iterations per time
+   point, and the operating point of a 16-core deck took 24 s against
+   0.03 s for one core (signoff sim at tt, busy machine). The vco bench now
+   runs one core a deck where each core carries its own bias block; the
+   lone cores read the same frequencies to 20 kHz.
+
+Free runs simulated twice
+   The loop bench's step run re-simulated the 150 ns free run that had
+   placed its reference, and the power-up ran its full 0.95 µs at 5 ps
+   whatever its figures. Both now run as one ngspice session paused and
+   read between stages (tacsyn/staged.py, and the pause runner in
+   benches/startup.py): the step run places the reference from the free
+   run it continues, and the power-up ends once fb and vmid are decided,
+   0.50 to 0.70 µs after en. ngspice resets the maximum step from the tran
+   line at every resume, so the power-up still steps at 5 ps while the tank
+   is still, about 70% of its time points at tt.

@@ -110,6 +110,41 @@ def worst_gain(gains):
     return key, gains[key]
 
 
+def pair_gain(below, above, delta, periods, tolerance):
+    """Gain (Hz/V) of one oscillator run twice, delta (V) below and above a control voltage.
+
+    below and above are the rising edges of the two runs, each read over
+    its last periods. The gain is taken again from each half of the read,
+    and the two may differ by at most tolerance (a share of the gain), so a
+    pair read while its start-up still moves the runs apart is refused.
+    """
+    if not delta > 0 or not tolerance > 0:
+        raise MeasureError("delta and tolerance must be positive")
+    if periods < 2 or periods % 2:
+        raise MeasureError("the read needs an even number of periods, two or more")
+    reads = []
+    for edges in (below, above):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError("edges must be rising finite times")
+        if edges.size < periods + 1:
+            raise MeasureError(f"{edges.size - 1} periods, {periods} needed")
+        reads.append(edges[-(periods + 1):])
+
+    def gain(first, last):
+        period_below, period_above = ((read[last] - read[first]) / (last - first) for read in reads)
+        return (1 / period_above - 1 / period_below) / (2 * delta)
+
+    half = periods // 2
+    whole, early, late = gain(0, periods), gain(0, half), gain(half, periods)
+    if not whole > 0:
+        raise MeasureError(f"the frequency does not rise with the control voltage ({whole:.4g} Hz/V)")
+    if abs(late - early) > tolerance * whole:
+        raise MeasureError(f"gain still moves from {early / 1e6:.2f} to {late / 1e6:.2f} MHz/V "
+                           "across the read")
+    return float(whole)
+
+
 def bank_curves(first, last, f_first, f_last, bands):
     """Each band's frequency at each control voltage, from the two end bands alone.
 
@@ -160,3 +195,48 @@ def phase_deviation(edges, ratio, fref, start, cycles):
         raise MeasureError("the reference periods are not covered by the edges")
     phase = 2 * np.pi * (np.arange(edges.size) - ratio * fref * (edges - edges[0]))
     return harmonic_amplitude(edges, phase, start, period, cycles, 1)
+
+
+def cycle_charges(t, current, start, period, cycles, orders):
+    """Complex charge at each order that current carries in each whole period from start.
+
+    Row k holds period k, each order taken as the integral of current times
+    exp(-j 2 pi order (t - start) / period) over that period, so order 0
+    is the net charge.
+    """
+    t, current = _checked(t, current)
+    if not period > 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("period must be positive and cycles a whole count")
+    if any(order < 0 or int(order) != order for order in orders) or not len(orders):
+        raise MeasureError("orders must be whole numbers from 0")
+    if not t[0] <= start < start + cycles * period <= t[-1]:
+        raise MeasureError("cycles run outside the waveform")
+
+    rows = []
+    for k in range(int(cycles)):
+        a, b = start + k * period, start + (k + 1) * period
+        knots = np.union1d(t[(t > a) & (t < b)], [a, b])
+        values = np.interp(knots, t, current)
+        turns = [np.exp(-2j * np.pi * order * (knots - start) / period) for order in orders]
+        rows.append([np.trapezoid(values * turn, knots) for turn in turns])
+    return np.array(rows)
+
+
+def settled_charges(t, current, start, period, cycles, orders, tolerance):
+    """cycle_charges, refused if any order moves by more than tolerance (C) over the periods.
+
+    The movement is taken between the first period and the last.
+    """
+    if cycles < 2:
+        raise MeasureError("settling needs two periods or more")
+    if not tolerance > 0:
+        raise MeasureError("tolerance must be positive")
+    rows = cycle_charges(t, current, start, period, cycles, orders)
+    moves = np.abs(rows[-1] - rows[0])
+    if not np.all(np.isfinite(moves)):
+        raise MeasureError("non-finite charge")
+    worst = int(moves.argmax())
+    if moves[worst] > tolerance:
+        raise MeasureError(f"charge at order {orders[worst]} still moves by "
+                           f"{moves[worst] * 1e15:.3f} fC across the read, over {tolerance * 1e15:.3f} fC")
+    return rows

@@ -212,3 +212,104 @@ def test_phase_deviation_refuses_short_or_garbled_edges():
         measure_spur.phase_deviation(edges[::-1], 32, FREF, 0.5 * PERIOD, 6)
     with pytest.raises(MeasureError):
         measure_spur.phase_deviation(edges[:2], 32, FREF, 0.0, 1)
+
+
+def edge_train(frequency, count=40, drift=0.0, start=1e-9):
+    """Rising edges at frequency (Hz), whose frequency moves by drift (Hz) each period."""
+    periods = 1 / (frequency + drift * np.arange(count))
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_pair_gain_of_a_known_oscillator():
+    # 40 MHz apart over 0.1 V either side: 200 MHz/V
+    below, above = edge_train(3.98e9), edge_train(4.02e9)
+    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.01) == pytest.approx(200e6, rel=1e-9)
+    # a drift common to both runs leaves the gain as it is
+    below, above = edge_train(3.98e9, drift=0.2e6), edge_train(4.02e9, drift=0.2e6)
+    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.01) == pytest.approx(200e6, rel=2e-3)
+
+
+def test_pair_gain_refuses_a_swapped_pair():
+    with pytest.raises(MeasureError):
+        measure_spur.pair_gain(edge_train(4.02e9), edge_train(3.98e9), 0.1, 12, 0.01)
+
+
+def test_pair_gain_refuses_runs_still_moving_apart():
+    # 0.3 MHz a period on one run moves the gain by 4% between the halves of a 12-period read
+    below, above = edge_train(3.98e9), edge_train(4.02e9, drift=0.3e6)
+    with pytest.raises(MeasureError):
+        measure_spur.pair_gain(below, above, 0.1, 12, 0.01)
+    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.2) > 200e6
+
+
+def test_pair_gain_refuses_garbled_edges():
+    below, above = edge_train(3.98e9), edge_train(4.02e9)
+    garbled = above.copy()
+    garbled[-3] = np.nan
+    for arguments in ((below, garbled, 0.1, 12, 0.01), (below, above[::-1], 0.1, 12, 0.01),
+                      (below, above[:10], 0.1, 12, 0.01), (below, above, 0.1, 11, 0.01),
+                      (below, above, 0.0, 12, 0.01), (below, above, 0.1, 12, 0.0)):
+        with pytest.raises(MeasureError):
+            measure_spur.pair_gain(*arguments)
+
+
+def pump_pulses(charges, width=200e-12, shifts=None, step=1e-12):
+    """A rectangular current pulse of each charge, one a period, starting a quarter period in."""
+    t = np.arange(round(len(charges) * PERIOD / step) + 2) * step
+    current = np.zeros_like(t)
+    span = round(width / step)
+    for k, charge in enumerate(charges):
+        begin = round((k * PERIOD + PERIOD / 4 + (shifts[k] if shifts else 0.0)) / step)
+        current[begin:begin + span] = charge / width
+    return t, current
+
+
+def test_cycle_charges_of_known_pulses():
+    t, current = pump_pulses([1e-15, -2e-15, 1e-15])
+    rows = measure_spur.cycle_charges(t, current, 0.0, PERIOD, 3, (0, 1)) * 1e15
+    assert rows[:, 0] == pytest.approx([1.0, -2.0, 1.0], abs=1e-3)
+    # a pulse of width w centred at c gives q sinc(w / T) exp(-j 2 pi c / T)
+    share = 200e-12 / PERIOD
+    expected = -2.0 * np.sinc(share) * np.exp(-2j * np.pi * (1.25 + share / 2))
+    assert rows[1, 1] == pytest.approx(expected, abs=1e-3)
+
+
+def test_settled_charges_pass_a_steady_train():
+    t, current = pump_pulses([1e-15] * 3)
+    rows = measure_spur.settled_charges(t, current, 0.0, PERIOD, 3, (0, 1), 0.01e-15)
+    assert rows.shape == (3, 2)
+
+
+def test_settled_charges_refuse_a_growing_charge():
+    t, current = pump_pulses([1e-15, 1.1e-15, 1.2e-15])
+    with pytest.raises(MeasureError, match="order 0"):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
+    # the same charges falling are refused too
+    t, current = pump_pulses([1.2e-15, 1.1e-15, 1e-15])
+    with pytest.raises(MeasureError, match="order 0"):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
+
+
+def test_settled_charges_refuse_a_pulse_still_moving_in_time():
+    # equal net charge, but the pulse walks by 3% of a period
+    t, current = pump_pulses([2e-15] * 3, shifts=[0.0, 120e-12, 240e-12])
+    with pytest.raises(MeasureError, match="order 1"):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
+
+
+def test_settled_charges_refuse_garbled_input():
+    t, current = pump_pulses([1e-15] * 3)
+    with pytest.raises(MeasureError):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 1, (0, 1), 0.1e-15)
+    with pytest.raises(MeasureError):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 4, (0, 1), 0.1e-15)
+    with pytest.raises(MeasureError):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 3, (0, 1), 0.0)
+    with pytest.raises(MeasureError):
+        measure_spur.settled_charges(t, current, 0.0, PERIOD, 3, (), 0.1e-15)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure_spur.settled_charges(t, broken, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
+    with pytest.raises(MeasureError):
+        measure_spur.settled_charges(t[:-1], current, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
