@@ -48,7 +48,7 @@ def deck(setup, frequency):
         f"tran {period / 50} {CYCLES * period} 0 {period / 50}",
         "wrdata div.txt v(clk_p) v(clk_n) v(out_p) v(out_n) i(vdiv)")
     return (setup.header + setup.cells + loads.missing_cells(setup.cells, STAGES) + body
-            + ".options method=trap klu\n" + control + ".end\n")
+            + ".options method=trap\n" + control + ".end\n")
 
 
 def trial(setup, ghz):

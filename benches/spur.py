@@ -82,6 +82,10 @@ RIPPLE_CYCLES = 2
 # 0.14 fC in settled runs at fast.
 SETTLED_ORDERS = (0, 1)
 SETTLE_TOLERANCE = 0.1e-15
+# a run still moving is run again with this many more cycles before its read,
+# at most twice (cold samples 18 and another read 0.108 and 0.102 fC in CI)
+MORE_SETTLE_CYCLES = 2
+SETTLE_TRIES = 3
 # the pump's unit reference takes iunit into four unit cells
 UNITS_PER_REFERENCE = 4
 LEAST_SPACING = 3e-12
@@ -215,6 +219,10 @@ cwire_vctrl_mon vctrl_mon 0 20f
             + ".end\n")
 
 
+class Unsettled(measure.MeasureError):
+    pass
+
+
 def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune):
     """Waves of one lock run, the start of its measured cycles and the charge a cycle into vctrl."""
     sim.run(setup.folder, name, lock_deck(setup, band, vctrl, trim, lag, settle + cycles, tune))
@@ -225,7 +233,7 @@ def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune):
         measure_spur.settled_charges(wave["time"], wave["out"], start, PERIOD, cycles, SETTLED_ORDERS,
                                      SETTLE_TOLERANCE)
     except measure.MeasureError as error:
-        raise measure.MeasureError(f"{name}: {error}") from None
+        raise Unsettled(f"{name}: {error}") from None
 
     # integrated from mid-cycle, away from the pump pulses
     charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD, cycles)
@@ -234,8 +242,16 @@ def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune):
 
 def ripple_run(setup, name, band, vctrl, trim, lag, tune):
     """Net charge a cycle and the complex harmonics at the varactor port and the filter node."""
-    wave, start, charge = lock(setup, name, band, vctrl, trim, lag, SETTLE_CYCLES, RIPPLE_CYCLES,
-                               tune)
+    for attempt in range(SETTLE_TRIES):
+        settle = SETTLE_CYCLES + attempt * MORE_SETTLE_CYCLES
+        try:
+            wave, start, charge = lock(setup, name, band, vctrl, trim, lag, settle, RIPPLE_CYCLES,
+                                       tune)
+            break
+        except Unsettled as error:
+            if attempt == SETTLE_TRIES - 1:
+                raise
+            print(f"# {error}; run again with {settle + MORE_SETTLE_CYCLES} cycles before the read")
     port, node = (measure_spur.harmonics(wave["time"], wave[kind], start, PERIOD, RIPPLE_CYCLES,
                                          HARMONICS) for kind in ("tune", "vctrl"))
     return dict(charge=charge, port=port, node=node), wave, start

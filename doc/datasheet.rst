@@ -351,9 +351,11 @@ undecided 0.95 µs after en fails the bench, so fb is judged up to the
 slow and cold ended 0.50, 0.59 and 0.70 µs after en with the same figures
 as the full run (signoff sim at tt and slow, standalone at cold). The
 oscillator's tail reference takes 0.2 to 0.45 µs to come up from 0 V,
-which sets fb's start. The figures below are from the CI run named in the
-README, with the VCO buffer and CML ÷2 extracted and the other blocks
-schematic.
+which sets fb's start. The figures below are from the startup bench in
+.ci/run on a clean clone of 988323d (a run that failed on other benches and
+on its time), with the VCO buffer and CML ÷2 extracted and the other
+blocks schematic. Its CPU is that run's, on cores shared by eight
+simulations.
 
 .. list-table::
    :header-rows: 1
@@ -364,40 +366,40 @@ schematic.
      - cold
      - fast
    * - en to 16 correct fb cycles (µs), at most 0.8
-     - {startup.fb_us@tt}
-     - {startup.fb_us@slow}
-     - {startup.fb_us@cold}
-     - {startup.fb_us@fast}
+     - 0.365
+     - 0.445
+     - 0.556
+     - 0.289
    * - en to vmid within 1% (µs), at most 0.8
-     - {startup.vmid_us@tt}
-     - {startup.vmid_us@slow}
-     - {startup.vmid_us@cold}
-     - {startup.vmid_us@fast}
+     - 0.210
+     - 0.252
+     - 0.171
+     - 0.168
    * - vmid operating point (V)
-     - {startup.vmid_v@tt}
-     - {startup.vmid_v@slow}
-     - {startup.vmid_v@cold}
-     - {startup.vmid_v@fast}
+     - 0.9009
+     - 0.8558
+     - 0.8555
+     - 0.9459
    * - vmid when en rises (V)
-     - {startup.vmid_at_enable_v@tt}
-     - {startup.vmid_at_enable_v@slow}
-     - {startup.vmid_at_enable_v@cold}
-     - {startup.vmid_at_enable_v@fast}
+     - 0.370
+     - 0.344
+     - 0.290
+     - 0.433
    * - band 15 over the run's last 64 cycles (GHz)
-     - {startup.tank_ghz@tt}
-     - {startup.tank_ghz@slow}
-     - {startup.tank_ghz@cold}
-     - {startup.tank_ghz@fast}
+     - 3.674
+     - 3.529
+     - 3.520
+     - 3.816
    * - run's end after en (µs)
-     - {startup.run_us@tt}
-     - {startup.run_us@slow}
-     - {startup.run_us@cold}
-     - {startup.run_us@fast}
+     - 0.504
+     - 0.590
+     - 0.703
+     - 0.424
    * - CPU of one core (s)
-     - {startup.cpu_s@tt}
-     - {startup.cpu_s@slow}
-     - {startup.cpu_s@cold}
-     - {startup.cpu_s@fast}
+     - 1736
+     - 1911
+     - 2504
+     - 1607
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked

@@ -462,7 +462,13 @@ carries them.
        ends once its figures are decided; one oscillator core a deck, since a
        deck's cost grows faster than its cores; each bench prints cpu_s.
      - CI on a clean clone, wall time and each bench's CPU in the README
-     - {RC6}
+     - open: .ci/run on a clean clone of 988323d took 7276 s, and the
+       benches printed 855 CPU minutes (loop 155, spur 143, startup 129,
+       settling 115, pump 100, vco 58, model 45, pn 36) on a machine that
+       ran the old benches about twice as slowly as the one of 4f88673;
+       the vco, pump and spur benches took 40 to 70% less CPU than before on
+       one machine, but loop and settling each repeat the preset, and the
+       power-up still steps at 5 ps before the tank swings
    * - RC-7
      - Texts that the circuits left behind (start-up section, taps settled
        before the search, SR-1's state, the pump's cascode comment, the

@@ -3,12 +3,14 @@
 
 Reads build/signoff/NAME/spec/values.csv of each configuration and the rows
 of its configuration, and replaces the text between the two results markers
-of README.md.
+of README.md. The CPU table between the two cpu markers is summed from the
+cpu_s line that every bench run prints into its command.log.
 """
 
 import argparse
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -16,6 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- results end -->"
 CORNERS = ["tt", "slow", "cold", "fast"]
+CPU_BEGIN = "<!-- cpu: written by doc/results.py -->"
+CPU_END = "<!-- cpu end -->"
 
 
 def rows(config):
@@ -78,6 +82,51 @@ def table(config, values_path):
     return "\n".join(lines)
 
 
+def run_cpu(log):
+    """The cpu_s figure of one bench run's log; a run without one is refused."""
+    found = re.findall(r"(?m)^cpu_s = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise SystemExit(f"{log}: {len(found)} cpu_s lines, expected one")
+    return float(found[0])
+
+
+def cpu_table(spec_folder):
+    """CPU seconds of each bench at each corner, summed over its runs (samples), from the
+    run folders spec/BENCH/RUN/command.log, whose RUN names start with the corner."""
+    spec_folder = pathlib.Path(spec_folder)
+    logs = sorted(spec_folder.glob("*/*/command.log"))
+    if not logs:
+        raise SystemExit(f"{spec_folder}: no bench runs")
+    seconds, runs = {}, {}
+    for log in logs:
+        bench, run = log.parent.parent.name, log.parent.name
+        corner = next((c for c in CORNERS if re.match(rf"{c}(\b|_|-|$)", run)), None)
+        if corner is None:
+            raise SystemExit(f"{log}: run {run} names no corner")
+        seconds[bench, corner] = seconds.get((bench, corner), 0.0) + run_cpu(log)
+        runs[bench] = runs.get(bench, 0) + 1
+    benches = sorted({bench for bench, _ in seconds},
+                     key=lambda b: -sum(v for (n, _), v in seconds.items() if n == b))
+    lines = ["| Bench | runs | " + " | ".join(f"{c} (s)" for c in CORNERS) + " | total (min) |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for bench in benches:
+        cells = [f"{seconds[bench, c]:.0f}" if (bench, c) in seconds else "" for c in CORNERS]
+        total = sum(v for (n, _), v in seconds.items() if n == bench) / 60
+        lines.append(f"| {bench} | {runs[bench]} | " + " | ".join(cells) + f" | {total:.1f} |")
+    total = sum(seconds.values()) / 60
+    lines.append(f"| all | {sum(runs.values())} | " + " | ".join([""] * len(CORNERS))
+                 + f" | {total:.1f} |")
+    return "\n".join(lines)
+
+
+def replace_between(text, begin, end, body):
+    if begin not in text or end not in text:
+        sys.exit(f"README.md lacks the markers {begin} and {end}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n\n" + body + "\n\n" + end + tail
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="words that name the run, for the caption")
@@ -87,12 +136,10 @@ def main():
         values = ROOT / "build" / "signoff" / name / "spec" / "values.csv"
         parts.append(f"Configuration {name}, {args.run}:\n\n" + table(f"signoff/{name}.toml", values))
     readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md lacks the results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n\n" + "\n\n".join(parts) + "\n\n" + END + tail)
+    text = replace_between(readme.read_text(), BEGIN, END, "\n\n".join(parts))
+    cpu = [f"Configuration {name}, {args.run}, CPU seconds of each bench's runs (cpu_s):\n\n"
+           + cpu_table(ROOT / "build" / "signoff" / name / "spec") for name in ("tacsyn", "cmldiv2")]
+    readme.write_text(replace_between(text, CPU_BEGIN, CPU_END, "\n\n".join(cpu)))
 
 
 if __name__ == "__main__":

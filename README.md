@@ -106,31 +106,35 @@ SystemVerilog in rtl/, described in doc/logic.rst. The sampled z-domain loop
 model is tacsyn/model.py, described in doc/model.rst.
 
 The loop bench runs the whole transistor top from preset codes with a
-200 ps phase step, closed 150 ns after the oscillator starts, for the lock,
-count, correction, power, duty and ripple rows, and traces it against the
-model (model_trace). The model rows come from its settling run: the
-oscillator and divider as one phase-domain stand-in fitted at that corner
-(spice/behavioural/tacsyn_vcodiv.spice), every other block on transistors,
-run until settled and then through a reference move to 125.5 MHz, beside
-the model over the same cycles. At tt it also runs ten reference cycles
-started in lock at a 1.25 ps step. The model bench gives bandwidth, margin
-and the logic's cold start in cocotb around the event-level loop. The pn
-bench gives the VCO phase noise and, through the sampled loop at tt, the
-integrated jitter; both are estimates from device noise and the impulse
-sensitivity function, never from a noiseless transient. The other benches
-are the vco bench (bands, drift, supply pushing and sideband, oxide stress), the pump
-bench (static phase error at vmid and both window ends), the spur bench
+200 ps phase step, closed 60 ns after the oscillator starts in the same
+ngspice session as its free run, for the lock, count, correction, power,
+duty and ripple rows, and traces it against the model about the lag at
+which the detector and pump put no net charge into the filter
+(model_trace). At tt it also runs ten reference cycles started in lock at
+a 1.25 ps step. The settling bench gives the model rows: the oscillator
+and divider as one phase-domain stand-in fitted at that corner
+(spice/behavioural/tacsyn_vcodiv.spice), every other block on
+transistors, run until settled and then through a reference move to
+125.5 MHz, beside the model over the same cycles. The startup bench powers
+the top from 0 V with no initial condition and ends once its two figures
+are decided. The model bench gives bandwidth, margin and the logic's cold
+start in cocotb around the event-level loop. The pn bench gives the VCO
+phase noise and, through the sampled loop at tt, the integrated jitter;
+both are estimates from device noise and the impulse sensitivity function,
+never from a noiseless transient. The other benches are the vco bench
+(bands, drift, supply pushing and sideband, oxide stress), the pump bench
+(static phase error at vmid and both window ends), the spur bench
 (detector, pump and filter in lock with the oscillator's gain at its worst
-band), the power-up of the top from 0 V (benches/startup.py, run by the
-loop bench beside its first runs), and the logic, bias, divider
-and monitor benches. doc/datasheet.rst gives every figure with its run.
+band), and the logic, bias, divider and monitor benches. Under the
+sign-off every bench runs one ngspice at a time and prints its CPU time
+(cpu_s). doc/datasheet.rst gives every figure with its run.
 
 ![Settling run at tt against the model](doc/plots/settling_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-Both plots are from `make loop` (the loop bench at tt, standalone) on this
-tree, VCO buffer and CML ÷2 extracted. The layout picture is written by
+Both plots are from `make loop` (the settling and loop benches at tt,
+standalone) on this tree, VCO buffer and CML ÷2 extracted. The layout picture is written by
 `make layout` (layout/tacsyn_layout.py).
 
 ![Layout of the VCO buffer and the CML ÷2](doc/plots/layout.png)
@@ -142,8 +146,8 @@ On a fresh machine the two commands are:
     make loop
     make test
 
-`make loop` runs the loop bench at tt and draws doc/plots/lock_tt.png and
-doc/plots/settling_tt.png; `make test` runs the tests of the measurement
+`make loop` runs the loop and settling benches at tt and draws
+doc/plots/lock_tt.png and doc/plots/settling_tt.png; `make test` runs the tests of the measurement
 code, the model, the simulation helpers and the logic's cocotb harness.
 Both install requirements.txt first. `make lint` runs Verilator and Yosys
 over rtl/, `make logic` runs the logic bench, `make tuning` draws
@@ -165,10 +169,13 @@ cold, fast and hot at 1.71 V, and passives against transistors).
 
 The pump bench runs at the trim that the gain test sets at its corner, read
 from benches/trim_table.toml, which `make trim-table` writes from the gain
-test at the band nearest 4 GHz (about 100 s of two cores for the four
-corners). The loop bench fails at a corner where its own gain test gives
+test at the band nearest 4 GHz, keyed by the corner's supply and
+temperature. The loop bench fails at a corner where its own gain test gives
 another trim, so the table must be written again after any change to the
-oscillator, the filter or the pump's force cells. `make pump-budget
+oscillator, the filter or the pump's force cells. At any other supply or
+temperature (`signoff sim signoff/tacsyn.toml pump --corner fast --at
+vdd=1.71 --at temp=125`) both benches run their own gain test, and the pump
+bench prints trim_from_table 0. `make pump-budget
 CORNER=cold` runs the pump bench's 20 mismatch samples at one corner and fits
 the static phase error to the detector's skew and the pump's current
 mismatch (Design failures, section Phase detector and pump).
@@ -185,4 +192,7 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last run took 4284 s (71.4 minutes) and 546 CPU minutes (539 user, 7 system) on 8 cores with an empty HOME, on a clean clone of commit 4f88673: the tests and the logic's lint, `make extract`, then `signoff run` of both configurations side by side, with the verdicts PASS cmldiv2 and OPEN tacsyn, faults 3 of 3 in tacsyn and 1 of 1 in cmldiv2, and only pending rows failing. The table above is written from that run. This is over the 45 minutes of the run before it (2503 s on f0e0c11) and stands in signoff/pending. The oscillator's repairs (tail filter, swing clamp, tap network and a bias block for each core) took the vco bench from about 300 s to 867 to 1170 s of CPU a corner, the squared detector made each pump sample about twice as long, the power-up is now judged up to 0.95 µs after en, and the loop bench took 3166 to 4084 s of CPU a corner on cores shared by up to 15 runs.
+CI's wall time is recorded here for each landing. The last landed run took 4284 s (71.4 minutes) and 546 CPU minutes on 8 cores with an empty HOME, on a clean clone of commit 4f88673, and the table above is written from it. Since then the loop bench has been split into loop, settling and startup, every bench runs one ngspice at a time under the sign-off and prints its CPU (cpu_s), and the vco, pump, spur, model and pn benches were made cheaper. .ci/run on a clean clone of 988323d took 7276 s and failed: the divide-by-2 bench at fast stalled on KLU (reverted) and two spur samples were refused as unsettled (such a run is now repeated with more cycles), and its benches printed 855 CPU minutes on a machine that ran the old benches about twice as slowly. The 45 minutes stand in signoff/pending (ci_wall_time), and the table below is written by doc/results.py from the next passing run.
+
+<!-- cpu: written by doc/results.py -->
+<!-- cpu end -->
