@@ -97,23 +97,23 @@ def cpu_table(spec_folder):
     logs = sorted(spec_folder.glob("*/*/command.log"))
     if not logs:
         raise SystemExit(f"{spec_folder}: no bench runs")
-    seconds, runs = {}, {}
+    seconds, totals, runs = {}, {}, {}
     for log in logs:
         bench, run = log.parent.parent.name, log.parent.name
-        corner = next((c for c in CORNERS if re.match(rf"{c}(\b|_|-|$)", run)), None)
+        corner = next((c for c in CORNERS if re.match(rf"{c}(_|\b)", run)), None)
         if corner is None:
             raise SystemExit(f"{log}: run {run} names no corner")
-        seconds[bench, corner] = seconds.get((bench, corner), 0.0) + run_cpu(log)
+        cpu = run_cpu(log)
+        seconds[bench, corner] = seconds.get((bench, corner), 0.0) + cpu
+        totals[bench] = totals.get(bench, 0.0) + cpu
         runs[bench] = runs.get(bench, 0) + 1
-    benches = sorted({bench for bench, _ in seconds},
-                     key=lambda b: -sum(v for (n, _), v in seconds.items() if n == b))
     lines = ["| Bench | runs | " + " | ".join(f"{c} (s)" for c in CORNERS) + " | total (min) |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for bench in benches:
+    for bench in sorted(totals, key=lambda b: -totals[b]):
         cells = [f"{seconds[bench, c]:.0f}" if (bench, c) in seconds else "" for c in CORNERS]
-        total = sum(v for (n, _), v in seconds.items() if n == bench) / 60
-        lines.append(f"| {bench} | {runs[bench]} | " + " | ".join(cells) + f" | {total:.1f} |")
-    total = sum(seconds.values()) / 60
+        lines.append(f"| {bench} | {runs[bench]} | " + " | ".join(cells)
+                     + f" | {totals[bench] / 60:.1f} |")
+    total = sum(totals.values()) / 60
     lines.append(f"| all | {sum(runs.values())} | " + " | ".join([""] * len(CORNERS))
                  + f" | {total:.1f} |")
     return "\n".join(lines)
