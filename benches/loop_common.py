@@ -70,6 +70,18 @@ LOCK_LEAST_SPACING = 3e-12
 # stopped on a reference edge at slow, and gear at 20 ps read up to 3.4 ps off
 # trapezoidal at 10 ps
 FITTED_STEP = 10e-12
+# The fitted top moves fast only at the reference and feedback edges, so its
+# runs step at FITTED_STEP from EDGE_BEFORE ahead of each reference edge to
+# EDGE_AFTER behind it, and at up to FITTED_COARSE_STEP between. Against
+# FITTED_STEP throughout, the settling run's phase errors at tt moved by at
+# most 0.04 ps over its 202 cycles, on 4.2 times fewer time points (deck of the
+# CI run of 988323d, standalone). A run with a feedback edge outside its fine
+# windows is refused.
+FITTED_COARSE_STEP = 200e-12
+EDGE_BEFORE = 0.3e-9
+EDGE_AFTER = 1.0e-9
+# a crossing and its neighbouring points
+EDGE_SPAN = 20e-12
 LOCK_START = 16e-9
 
 
@@ -458,7 +470,7 @@ def fitted_deck(setup, fit, band, vctrl, trim, edges, enable, probes, title, sen
                 solver=SOLVER):
     """Detector, pump, filter, bias and monitor on transistors, the oscillator and divider
     fitted, on a reference with the given rising edges, until half a period after the last."""
-    stop = edges[-1] - 0.5 / F_REF
+    stop = fitted_stop(edges)
     reference = reference_pwl(edges, setup.vdd)
     return f"""tacsyn {title} at {setup.corner}
 {setup.header}
@@ -468,9 +480,35 @@ def fitted_deck(setup, fit, band, vctrl, trim, edges, enable, probes, title, sen
 {fixture(setup, vctrl, enable - 1e-9, enable, reference, trim, band)}
 .options method=trap {solver}
 .ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.zero)={vctrl:.4f}
-{sim.control(OPTRAN, f"tran {FITTED_STEP:.3e} {stop:.6e} 0 {FITTED_STEP:.3e}", f"wrdata waves.txt {probes}")}
+{sim.control(OPTRAN, f"tran {FITTED_STEP:.3e} {stop:.6e} 0 {FITTED_COARSE_STEP:.3e}", f"wrdata waves.txt {probes}")}
 .end
 """
+
+
+def fitted_stop(edges):
+    """The fitted runs' stop, half a period after the last reference edge, as the deck gives it."""
+    return float(f"{edges[-1] - 0.5 / F_REF:.6e}")
+
+
+def fitted_steps(edges):
+    """The fitted runs' step schedule around the reference's rising edges."""
+    from tacsyn import stepping
+    return stepping.Schedule(FITTED_STEP, FITTED_COARSE_STEP,
+                             [(edge - EDGE_BEFORE, edge + EDGE_AFTER) for edge in edges],
+                             stop=fitted_stop(edges))
+
+
+def fitted_edges(waves, vdd, edges):
+    """Rising reference and feedback edges of a fitted run, the feedback's checked to fall
+    where the run stepped finely."""
+    half = vdd / 2
+    ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
+    fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
+    inside = fb[(fb > edges[0] - EDGE_BEFORE) & (fb < edges[-1] + EDGE_AFTER)]
+    if inside.size and measure.largest_step_near(waves["time"], inside, EDGE_SPAN) > 1.01 * FITTED_STEP:
+        raise measure.MeasureError("a feedback edge fell outside the fine steps around the "
+                                   "reference edges")
+    return ref, fb
 
 
 def lock_run(setup, network, sampled, band, vctrl, trim, lag, name):
@@ -485,8 +523,9 @@ def lock_run(setup, network, sampled, band, vctrl, trim, lag, name):
     run.folder = setup.folder / "lock" / name
     probes = "v(ref_in) v(fb) i(v.xtop.vsense_pump)"
     sim.run(run.folder, name, fitted_deck(run, held, band, vctrl, trim, edges, enable, probes,
-                                          "lock point", sense=True))
+                                          "lock point", sense=True), steps=fitted_steps(edges))
     waves = sim.read_wrdata(run.folder / "waves.txt", ["ref", "fb", "pump"])
+    fitted_edges(waves, setup.vdd, edges)
     start = edges[LOCK_SETTLE_CYCLES] - period / 2
     pins = measure_loop.pin_lag(waves["time"], waves["ref"], waves["fb"], setup.vdd / 2, start,
                                 period, LOCK_CYCLES)

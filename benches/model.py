@@ -18,7 +18,7 @@ import filter as filter_bench  # noqa: E402
 import pfd as pfd_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
 from tacsyn import (behaviour, cosim, measure, measure_filter, measure_model,  # noqa: E402
-                    measure_pump, measure_vco, model, sim)
+                    measure_pump, measure_vco, model, sim, stepping)
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter"]
@@ -63,6 +63,26 @@ VCO_STOP = 14e-9
 # KLU gives these transients the waveforms of the sparse solver in less time,
 # but .noise needs the sparse one
 OPTIONS = ".options method=trap klu"
+
+# The detector and pump decks step at EDGE_STEP from EDGE_BEFORE ahead of each
+# edge of either clock's source to EDGE_AFTER behind it, and at up to
+# EDGE_COARSE_STEP between. Against 2 ps throughout, the pump gain moved by
+# 5 ppm and the detector's delay by under 0.01 ps on 40 and 57% of the time
+# points (decks of the CI run of 988323d at tt, standalone).
+EDGE_STEP = 2e-12
+EDGE_COARSE_STEP = 100e-12
+EDGE_BEFORE = 0.3e-9
+EDGE_AFTER = 1.0e-9
+
+
+def edge_steps(delays, stop):
+    """Fine steps around both edges of every clock cycle whose source starts at one of delays."""
+    period = pfd_bench.PERIOD
+    edges = [delay + k * period + half for delay in delays
+             for k in range(int(stop / period) + 1) for half in (0, period / 2)]
+    return stepping.Schedule(EDGE_STEP, EDGE_COARSE_STEP,
+                             [(edge - EDGE_BEFORE, edge + EDGE_AFTER) for edge in edges
+                              if edge < stop], stop=float(f"{stop}"))
 
 # ngspice runs at once at most, each on one thread: the band, gain and pump
 # runs are independent decks in folders of their own. Under signoff, which
@@ -303,9 +323,11 @@ def pfd_delay(setup):
     deck = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
             + pfd_bench.case("a", setup.vdd, PFD_LAG)
             + OPTIONS + "\n"
-            + sim.control(f"tran 2p {stop} 0 2p", "wrdata pfd.txt v(ref_a) v(up_a)")
+            + sim.control(f"tran {EDGE_STEP:g} {stop} 0 {EDGE_COARSE_STEP:g}",
+                          "wrdata pfd.txt v(ref_a) v(up_a)")
             + ".end\n")
-    sim.run(setup.folder, "pfd", deck)
+    start = pfd_bench.START
+    sim.run(setup.folder, "pfd", deck, steps=edge_steps((start, start + PFD_LAG), stop))
     wave = sim.read_wrdata(setup.folder / "pfd.txt", ["ref", "up"])
     half = setup.vdd / 2
     ref = measure.crossings(wave["time"], wave["ref"], half, "rise")
@@ -337,10 +359,12 @@ def pump_gain(setup, vctrl, trim, network, subfolder=None):
     start = pfd_bench.START + (PUMP_CYCLES - 1.5) * pfd_bench.PERIOD
     stop = start + pfd_bench.PERIOD + CYCLE_TAIL
     deck = (setup.header + setup.cells + body + OPTIONS + "\n"
-            + sim.control(f"tran 2p {stop} 0 2p", "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
+            + sim.control(f"tran {EDGE_STEP:g} {stop} 0 {EDGE_COARSE_STEP:g}",
+                          "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
             + ".end\n")
     folder = setup.folder if subfolder is None else setup.folder / subfolder
-    sim.run(folder, "pump_gain", deck)
+    delays = [pfd_bench.START + offset for offset in (0, PUMP_OFFSET, -PUMP_OFFSET)]
+    sim.run(folder, "pump_gain", deck, steps=edge_steps(delays, stop))
     wave = sim.read_wrdata(folder / "pump_gain.txt", ["lag", "lead"])
     charge = {name: measure_pump.charge_per_cycle(wave["time"], wave[name], start,
                                                   pfd_bench.PERIOD, 1)

@@ -46,15 +46,14 @@ def settling_run(setup, fit, band, vctrl, trim, sampled):
     run.folder = setup.folder / "settling"
     deck = common.fitted_deck(run, fit, band, vctrl, trim, edges, enable,
                               "v(ref_in) v(fb) v(xtop.vctrl)", "settling run")
-    sim.run(run.folder, "settling", deck)
+    sim.run(run.folder, "settling", deck, steps=common.fitted_steps(edges))
     waves = sim.read_wrdata(run.folder / "waves.txt", ["ref", "fb", "vctrl"])
-    half = setup.vdd / 2
-    ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
+    ref, fb = common.fitted_edges(waves, setup.vdd, edges)
     ref = ref[ref > enable]
     count = phase_cycles + frequency_cycles + 1
     if ref.size != count:
         raise measure.MeasureError(f"{ref.size} reference edges in the settling run, expected {count}")
-    errors = measure.phase_errors(ref, measure.crossings(waves["time"], waves["fb"], half, "rise"))
+    errors = measure.phase_errors(ref, fb)
 
     lateness = errors[0] + np.maximum(np.arange(count) - phase_cycles, 0) * MOVE
     responses = dict(run=errors, model=model.error_response(sampled, lateness))

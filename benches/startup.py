@@ -11,7 +11,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tacsyn import loads, measure, measure_startup, sim  # noqa: E402
+from tacsyn import loads, measure, measure_startup, sim, stepping  # noqa: E402
 
 LEAVES = ["tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_cmldiv2",
           "tacsyn_cml2cmos", "tacsyn_tspc_div2", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter",
@@ -25,6 +25,16 @@ CYCLES = 16
 F_REF = 125e6
 F_MAX = 4.0e9
 STEP = 1 / (50 * F_MAX)
+# Until the tank first swings, the run steps at up to COARSE_STEP, and at STEP
+# from the point at which the tank's two sides first differ by LATCH_V on. The
+# divider runs on its own before the tank swings and puts some 45 uV peak to
+# peak on it at tt. Stepped at 25 ps, the first 120 ns at tt took a quarter of
+# the time points, with vmid and that kick within 2% of the run at 5 ps
+# (standalone runs of the CI deck of 988323d). A tank counted before the fine
+# step fails the bench.
+COARSE_STEP = 25e-12
+LATCH_V = 1e-3
+TANK_NODES = ("xtop.tank_p", "xtop.tank_n")
 
 RAMP = 20e-9
 ENABLE = 30e-9
@@ -83,20 +93,18 @@ cclk_logic_load clk_logic 0 5f
 cmon_load vctrl_mon 0 1p
 
 .save v(fb) v(xtop.tank_p) v(xtop.tank_n) v(xtop.vmid)
-{sim.control(*Paused.start(f"tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}", FIRST_PAUSE, WAVES))}.end
+{sim.control(*Paused.start(f"tran {STEP:.3e} {STOP:.4e} 0 {COARSE_STEP:.3e}", FIRST_PAUSE, WAVES))}.end
 """
 
 
 class Paused:
-    """One transient in ngspice's pipe mode, paused at chosen times to be judged.
+    """One transient through ngspice's shared library, paused at chosen times to be judged.
 
     The deck's control block ends with Paused.start. Resuming continues
     the same analysis, so the waveform is that of one run to the last
-    pause (tt under signoff: fb_us within 1e-14 us of the unpaused run).
-    The log is refused on the same lines as sim.run, and each pause
-    reads the whole waveform so far. ngspice reports the first pause of
-    this deck as "Too many iterations without convergence" instead of
-    "pause requested", and the run goes on unchanged.
+    pause (tt under signoff, in ngspice's pipe mode: fb_us within 1e-14 us
+    of the unpaused run). The log is refused on the same lines as sim.run,
+    and each pause reads the whole waveform so far.
     """
 
     @staticmethod
@@ -109,7 +117,7 @@ class Paused:
     def written(waves):
         return [f"wrdata waves.txt {' '.join(waves.values())}", f"echo {PAUSED}"]
 
-    def __init__(self, folder, name, deck, waves):
+    def __init__(self, folder, name, deck, waves, steps):
         self.waves = waves
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -117,10 +125,13 @@ class Paused:
             (self.folder / ".spiceinit").write_text(sim.SPICEINIT)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
+        schedule = self.folder / f"{name}.steps.json"
+        schedule.write_text(steps.to_json())
         self.log_path = self.folder / f"{name}.log"
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(
-            ["ngspice", "-p", path.name], cwd=self.folder, text=True, bufsize=1,
+            [sys.executable, str(sim.STEPPING), path.name, schedule.name], cwd=self.folder,
+            text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             env=dict(os.environ, OMP_NUM_THREADS="1"))
         self.pauses = 0
@@ -186,6 +197,9 @@ def judge(waves, vdd, vmid):
     except measure_startup.Undecided as undecided:
         # 16 feedback cycles of a tank that has yet to start take at least this long
         raise measure_startup.Undecided(str(undecided), t[-1] + CYCLES * RATIO / F_MAX)
+    counted = t >= tank[0] - 1 / F_MAX
+    if np.max(np.diff(t[counted])) > 1.01 * STEP:
+        raise measure.MeasureError("the tank swung before the run's fine step")
     fb = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     fb = fb[fb > enable]
     start = measure_startup.first_counted_run(tank, fb, RATIO, CYCLES)
@@ -237,7 +251,9 @@ def power_up(setup):
     if abs(vmid - setup.vdd / 2) > 0.05 * setup.vdd / 2:
         raise measure.MeasureError(f"vmid settles at {vmid:.3f} V, not near vdd/2")
 
-    run = Paused(setup.folder, "startup", deck(setup), WAVES)
+    steps = stepping.Schedule(STEP, COARSE_STEP, latch={"nodes": TANK_NODES, "above": LATCH_V},
+                              stop=float(f"{STOP:.4e}"))
+    run = Paused(setup.folder, "startup", deck(setup), WAVES, steps)
     try:
         while True:
             waves = run.wait()

@@ -115,6 +115,17 @@ the step of its settled value, the mean of the last 16 errors, and
 overshoot the largest swing past that value over the step. After the move
 each feedback period less the new reference period is the response.
 
+The stand-in has no carrier, so the run steps at 10 ps only from 0.3 ns
+before each reference edge to 1 ns after it, and at up to 200 ps between,
+through ngspice's shared library (tacsyn/stepping.py). A run with a
+feedback edge outside those windows is refused. On the settling deck of the
+CI run of 988323d at tt the phase errors moved by at most 0.04 ps against
+10 ps throughout, on 4.2 times fewer time points, and the standalone
+settling bench at tt read 11.64% and 5.34% (11.55% and 5.33% in that CI
+run) in 704 s of CPU, of which the settling run took 341 s. The detector
+delay and pump gain decks of the model step the same way at 2 ps around
+every clock edge and read within 5 ppm of 2 ps throughout.
+
 The figures below are from standalone runs of the loop bench before it was
 split (``python3 benches/loop.py --corner C``) with the VCO buffer and the
 CML ÷2 extracted. At tt the split benches read 11.42% and 5.31% for the
@@ -343,9 +354,16 @@ phase interpolated between them, once the tank swings 0.1 V, because the
 CML divider runs on its own before the oscillator starts. vmid has settled
 when it last enters 1% of the bias block's own operating point, and counts
 as decided after 100 ns inside that band with less movement than its
-margin to the band's edge. The run steps at 5 ps, at least 50 points a
-tank cycle, in one ngspice session that is paused and judged at chosen
-points and ends as soon as both figures are decided. A figure still
+margin to the band's edge. The run steps at up to 25 ps until the tank's
+two sides first differ by 1 mV, and at 5 ps, at least 50 points a tank
+cycle, from then on, through ngspice's shared library
+(tacsyn/stepping.py), in one session that is paused and judged at chosen
+points and ends as soon as both figures are decided. Before the tank
+swings, the divider running on its own puts some 45 µV on it at tt, and
+the coarse step held that and vmid within 2% of the 5 ps run. A tank
+counted before the fine step fails the bench. At tt the standalone bench
+read fb at 0.362 µs against 0.365 µs at 5 ps throughout, and vmid
+unchanged at 0.2105 µs, in 888 s of CPU. A figure still
 undecided 0.95 µs after en fails the bench, so fb is judged up to the
 0.8 µs of the enable step with its 16 cycles after it. The runs at tt,
 slow and cold ended 0.50, 0.59 and 0.70 µs after en with the same figures

@@ -461,14 +461,19 @@ carries them.
        staged runs that never simulate a free run twice and a power-up that
        ends once its figures are decided; one oscillator core a deck, since a
        deck's cost grows faster than its cores; each bench prints cpu_s.
+       The power-up, the settling and lock-point runs and the model's
+       detector and pump decks set their largest step by time or by the
+       tank's swing through ngspice's shared library (tacsyn/stepping.py).
      - CI on a clean clone, wall time and each bench's CPU in the README
      - open: .ci/run on a clean clone of 988323d took 7276 s, and the
        benches printed 855 CPU minutes (loop 155, spur 143, startup 129,
        settling 115, pump 100, vco 58, model 45, pn 36) on a machine that
        ran the old benches about twice as slowly as the one of 4f88673;
        the vco, pump and spur benches took 40 to 70% less CPU than before on
-       one machine, but loop and settling each repeat the preset, and the
-       power-up still steps at 5 ps before the tank swings
+       one machine, but loop and settling each repeat the preset. Stepped
+       by time and swing, the settling bench at tt took 704 s of CPU and the
+       startup bench 888 s (standalone), against 1753 and 1736 s in that CI
+       run, with the same figures to 0.1% and 3 ns
    * - RC-7
      - Texts that the circuits left behind (start-up section, taps settled
        before the search, SR-1's state, the pump's cascode comment, the

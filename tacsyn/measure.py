@@ -87,6 +87,21 @@ def phase_errors(ref_edges, fb_edges):
     return fb[nearest] - ref
 
 
+def largest_step_near(t, times, span):
+    """Largest time step of t that starts or ends within span of any of times."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must be a rising 1-d array of two or more points")
+    if times.size == 0 or not np.all(np.isfinite(times)) or not span > 0:
+        raise MeasureError("no finite times, or a span that is not positive")
+    steps = np.diff(t)
+    # each time's span as a range of step indices
+    first = np.clip(np.searchsorted(t, times - span, "right") - 1, 0, steps.size - 1)
+    last = np.clip(np.searchsorted(t, times + span, "left"), 1, steps.size) - 1
+    return float(max(steps[a:b + 1].max() for a, b in zip(first, last)))
+
+
 def worst_abs(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, dtype=float)

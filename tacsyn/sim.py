@@ -146,13 +146,17 @@ ERROR_PATTERNS = re.compile(
     r".*measure .* failed|.*simulation\(s\) aborted)")
 
 
-def run(folder, name, deck, allow=()):
+STEPPING = pathlib.Path(__file__).resolve().parent / "stepping.py"
+
+
+def run(folder, name, deck, allow=(), steps=None):
     """Run one deck in batch mode in its folder and return the log.
 
     Any error line of ngspice raises, except those matching a pattern
     of allow (failed measures a search expects). An initial condition or
     node set on a node the netlist lacks is an error too, because ngspice
-    drops it with only a warning.
+    drops it with only a warning. With steps, a stepping.Schedule, the deck
+    runs through ngspice's shared library under that schedule.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -166,8 +170,13 @@ def run(folder, name, deck, allow=()):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    command = ["ngspice", "-b", path.name]
+    if steps is not None:
+        schedule = folder / f"{name}.steps.json"
+        schedule.write_text(steps.to_json())
+        command = [sys.executable, str(STEPPING), path.name, schedule.name]
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
                                 stdout=out, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = log.read_text(errors="replace")
@@ -205,6 +214,9 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, ndmin=2, skiprows=1)
     if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
         raise ValueError(f"{path}: {data.shape} values, expected {len(names) + 1} columns")
+    # the shared library's synchronised runs can repeat their final point
+    if data.shape[0] > 2 and data[-1, 0] == data[-2, 0]:
+        data = data[:-1]
     table = {"time": data[:, 0]}
     table.update({name: data[:, k + 1] for k, name in enumerate(names)})
     return table

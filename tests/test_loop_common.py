@@ -41,3 +41,38 @@ def test_fitted_top_refuses_a_top_without_its_blocks():
     with pytest.raises(sim.SimulationError):
         loop_common.fitted_top(top(text), FIT, sense=True)
     loop_common.fitted_top(top(text), FIT)
+
+
+def stepped_clocks(fb_lag, edges, vdd=1.8):
+    """ref and fb square waves sampled at the fitted runs' schedule, fb lagging by fb_lag."""
+    import numpy as np
+    schedule = loop_common.fitted_steps(edges)
+    t = [0.0]
+    while t[-1] < edges[-1] + 2e-9:
+        t.append(t[-1] + schedule.limit(t[-1]))
+    t = np.array(t)
+    period = edges[1] - edges[0]
+
+    def clock(first):
+        phase = np.mod(t - first, period)
+        return np.where((t >= first) & (phase < period / 2), vdd, 0.0)
+
+    # 5 ps edges, so crossings interpolate between samples
+    return dict(time=t, ref=clock(edges[0]), fb=clock(edges[0] + fb_lag))
+
+
+def test_fitted_edges_keep_feedback_edges_inside_the_fine_windows():
+    import numpy as np
+    edges = 16e-9 + np.arange(6) * 8e-9
+    ref, fb = loop_common.fitted_edges(stepped_clocks(0.2e-9, edges), 1.8, edges)
+    assert ref.size == 6 and fb.size == 6
+    assert fb - ref == pytest.approx(np.full(6, 0.2e-9), abs=loop_common.FITTED_STEP)
+    loop_common.fitted_edges(stepped_clocks(-0.25e-9, edges), 1.8, edges)
+
+
+def test_fitted_edges_refuse_a_feedback_edge_in_the_coarse_steps():
+    import numpy as np
+    edges = 16e-9 + np.arange(6) * 8e-9
+    for lag in (-0.6e-9, 1.5e-9):
+        with pytest.raises(ValueError):
+            loop_common.fitted_edges(stepped_clocks(lag, edges), 1.8, edges)

@@ -124,3 +124,17 @@ def test_ripple_above_refuses_a_short_window():
     with pytest.raises(measure.MeasureError):
         measure.ripple_above(t, np.zeros_like(t), 1e9, 1e-9, 9e-9)
 
+
+
+def test_largest_step_near_reads_each_span_in_either_order():
+    t = np.r_[np.arange(0, 10, 1.0), np.arange(10, 20, 0.1), np.arange(20, 30, 1.0)]
+    assert measure.largest_step_near(t, [15], 1) == pytest.approx(0.1)
+    assert measure.largest_step_near(t, [15, 25], 1) == pytest.approx(1.0)
+    assert measure.largest_step_near(t, [25, 15], 1) == pytest.approx(1.0)
+    # a span that reaches the coarse steps at either end
+    assert measure.largest_step_near(t, [10.05], 0.01) == pytest.approx(0.1)
+    assert measure.largest_step_near(t, [9.95], 0.01) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step_near(t, [], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step_near(t[::-1], [15], 1)

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from tacsyn import measure, measure_startup, sim
+from tacsyn import measure, measure_startup, sim, stepping
 from tacsyn.measure import MeasureError
 
 PERIOD = 0.25e-9
@@ -226,11 +226,15 @@ def startup_bench():
     return startup
 
 
-def power_up_waves(stop, counts, tank_start=250e-9, f_tank=3.6e9, vdd=1.8, vmid=0.9, tau=40e-9):
-    """fb, tank and vmid of a power-up: fb rises after each of the given tank cycle counts."""
+def power_up_waves(stop, counts, tank_start=250e-9, f_tank=3.6e9, vdd=1.8, vmid=0.9, tau=40e-9,
+                   coarse_until=0.0):
+    """fb, tank and vmid of a power-up: fb rises after each of the given tank cycle counts.
+
+    Time steps are 25 ps up to coarse_until and 2.5 ps after.
+    """
     bench = startup_bench()
     enable = bench.ENABLE + bench.EDGE / 2
-    t = np.arange(0.0, stop, 2.5e-12)
+    t = np.r_[np.arange(0.0, coarse_until, 25e-12), np.arange(coarse_until, stop, 2.5e-12)]
     tank = np.where(t < tank_start, 2e-3, 0.5) * np.sin(2 * np.pi * f_tank * (t - tank_start))
     # a divider running on its own before the tank, then one counting the tank
     early = np.arange(enable + 1e-9, tank_start - 2e-9, 3e-9)
@@ -293,6 +297,17 @@ def test_power_up_fails_at_once_on_a_lost_count_or_a_fast_tank():
     assert not isinstance(failed.value, measure_startup.Undecided)
 
 
+def test_power_up_refuses_a_tank_counted_at_the_coarse_step():
+    bench = startup_bench()
+    waves, counted, enable = power_up_waves(550e-9, [32] * 20, coarse_until=245e-9)
+    assert bench.judge(waves, 1.8, 0.9)["fb_us"] == pytest.approx((counted[0] - enable) * 1e6,
+                                                                  abs=1e-5)
+    waves, _, _ = power_up_waves(550e-9, [32] * 20, coarse_until=252e-9)
+    with pytest.raises(MeasureError) as failed:
+        bench.judge(waves, 1.8, 0.9)
+    assert "fine step" in str(failed.value)
+
+
 def test_power_up_waits_for_vmid_to_hold():
     bench = startup_bench()
     # the count is decided, and vmid has been in its band for 15 ns
@@ -316,11 +331,14 @@ def rc_deck(pause, extra=""):
             f"{extra}{sim.control(*lines)}.end\n")
 
 
+ONE_STEP = stepping.Schedule(1e-12, 1e-12)
+
+
 def test_a_paused_run_is_one_run(tmp_path):
     bench = startup_bench()
     sim.run(tmp_path / "whole", "rc", rc_deck(None))
     whole = sim.read_wrdata(tmp_path / "whole" / "waves.txt", ["out"])
-    run = bench.Paused(tmp_path / "paused", "rc", rc_deck(5e-9), {"out": "v(out)"})
+    run = bench.Paused(tmp_path / "paused", "rc", rc_deck(5e-9), {"out": "v(out)"}, ONE_STEP)
     try:
         ends = [run.wait()["time"][-1]]
         for until in (12e-9, 20e-9):
@@ -340,6 +358,8 @@ def test_a_paused_run_refuses_a_deck_that_fails(tmp_path):
     bench = startup_bench()
     # an unknown subcircuit stops ngspice before its control block
     with pytest.raises(sim.SimulationError):
-        bench.Paused(tmp_path, "rc", rc_deck(5e-9, "x1 in out missing_cell\n"), {"out": "v(out)"}).wait()
+        bench.Paused(tmp_path, "rc", rc_deck(5e-9, "x1 in out missing_cell\n"), {"out": "v(out)"},
+                     ONE_STEP).wait()
     with pytest.raises(sim.SimulationError):
-        bench.Paused(tmp_path, "rc", rc_deck(5e-9, ".ic v(nowhere)=1\n"), {"out": "v(out)"}).wait()
+        bench.Paused(tmp_path, "rc", rc_deck(5e-9, ".ic v(nowhere)=1\n"), {"out": "v(out)"},
+                     ONE_STEP).wait()

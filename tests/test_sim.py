@@ -13,6 +13,15 @@ def test_read_wrdata_names_columns(tmp_path):
     assert table["b"] == pytest.approx([2.0, 4.0])
 
 
+def test_read_wrdata_drops_a_repeated_final_point_only(tmp_path):
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, [[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0], [2e-9, 3.0]], header="time v(a)",
+               comments="")
+    assert sim.read_wrdata(path, ["a"])["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    np.savetxt(path, [[0.0, 1.0], [0.0, 1.0], [1e-9, 2.0]], header="time v(a)", comments="")
+    assert sim.read_wrdata(path, ["a"])["time"].size == 3
+
+
 def test_read_wrdata_refuses_a_wrong_column_count(tmp_path):
     path = tmp_path / "waves.txt"
     np.savetxt(path, [[0.0, 1.0], [1e-9, 3.0]], header="time v(a)", comments="")

@@ -183,7 +183,9 @@ mismatch (Design failures, section Phase detector and pump).
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design
-machines, ngspice, Icarus Verilog, Verilator and Yosys.
+machines, ngspice with its shared library (libngspice, through which the
+startup and settling runs and the model's detector and pump decks set their
+time step by time and by the waves), Icarus Verilog, Verilator and Yosys.
 `signoff run signoff/tacsyn.toml` runs the benches at the four corners (tt,
 slow, cold and fast) and holds each figure to the specification;
 `signoff run signoff/cmldiv2.toml` holds the drawn CML divide-by-2 and its
