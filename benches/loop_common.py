@@ -70,12 +70,14 @@ LOCK_LEAST_SPACING = 3e-12
 # stopped on a reference edge at slow, and gear at 20 ps read up to 3.4 ps off
 # trapezoidal at 10 ps
 FITTED_STEP = 10e-12
-# The fitted top moves fast only at the reference and feedback edges, so its
-# runs step at FITTED_STEP from EDGE_BEFORE ahead of each reference edge to
-# EDGE_AFTER behind it, and at up to FITTED_COARSE_STEP between. Against
+# The fitted top moves fast only at the clocks' edges, so its runs step at
+# FITTED_STEP from EDGE_BEFORE ahead of each rising and falling reference edge
+# to EDGE_AFTER behind it, and at up to FITTED_COARSE_STEP between. Against
 # FITTED_STEP throughout, the settling run's phase errors at tt moved by at
-# most 0.04 ps over its 202 cycles, on 4.2 times fewer time points (deck of the
-# CI run of 988323d, standalone). A run with a feedback edge outside its fine
+# most 0.04 ps over its 202 cycles with fine steps at the rising edges alone,
+# on 4.2 times fewer time points, but a lock-point run's charge a cycle moved
+# by 0.16 fC at the falling edges, and by 0.009 fC with both (decks of the CI
+# run of 988323d, standalone). A run with a feedback edge outside its fine
 # windows is refused.
 FITTED_COARSE_STEP = 200e-12
 EDGE_BEFORE = 0.3e-9
@@ -491,10 +493,12 @@ def fitted_stop(edges):
 
 
 def fitted_steps(edges):
-    """The fitted runs' step schedule around the reference's rising edges."""
+    """The fitted runs' step schedule around the reference's rising and falling edges."""
     from tacsyn import stepping
+    falls = edges[:-1] + np.diff(edges) / 2
     return stepping.Schedule(FITTED_STEP, FITTED_COARSE_STEP,
-                             [(edge - EDGE_BEFORE, edge + EDGE_AFTER) for edge in edges],
+                             [(edge - EDGE_BEFORE, edge + EDGE_AFTER)
+                              for edge in np.r_[edges, falls]],
                              stop=fitted_stop(edges))
 
 

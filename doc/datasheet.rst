@@ -116,13 +116,16 @@ overshoot the largest swing past that value over the step. After the move
 each feedback period less the new reference period is the response.
 
 The stand-in has no carrier, so the run steps at 10 ps only from 0.3 ns
-before each reference edge to 1 ns after it, and at up to 200 ps between,
-through ngspice's shared library (tacsyn/stepping.py). A run with a
-feedback edge outside those windows is refused. On the settling deck of the
-CI run of 988323d at tt the phase errors moved by at most 0.04 ps against
-10 ps throughout, on 4.2 times fewer time points, and the standalone
-settling bench at tt read 11.64% and 5.34% (11.55% and 5.33% in that CI
-run) in 704 s of CPU, of which the settling run took 341 s. The detector
+before each rising and falling reference edge to 1 ns after it, and at up
+to 200 ps between, through ngspice's shared library (tacsyn/stepping.py). A
+run with a feedback edge outside those windows is refused. With fine steps
+at the rising edges alone, the phase errors on the settling deck of the CI
+run of 988323d at tt moved by at most 0.04 ps against 10 ps throughout, on
+4.2 times fewer time points, and the standalone settling bench read 11.64%
+and 5.34% at tt and 27.99% and 31.45% at fast (11.55% and 5.33%, 28.21%
+and 31.28% in that CI run) in 704 and 517 s of CPU. A lock-point run's
+charge a cycle, though, moved by 0.16 fC at the falling edges, which the
+falling edges' windows bring to 0.009 fC. The detector
 delay and pump gain decks of the model step the same way at 2 ps around
 every clock edge and read within 5 ppm of 2 ps throughout.
 
