@@ -76,7 +76,8 @@ FITTED_STEP = 10e-12
 # FITTED_STEP throughout, the settling run's phase errors at tt moved by at
 # most 0.04 ps over its 202 cycles with fine steps at the rising edges alone,
 # on 4.2 times fewer time points, but a lock-point run's charge a cycle moved
-# by 0.16 fC at the falling edges, and by 0.009 fC with both (decks of the CI
+# by 0.16 fC at the falling edges, and by 0.009 fC with both, which hold the
+# settling run's errors to 0.005 ps on 2.7 times fewer points (decks of the CI
 # run of 988323d, standalone). A run with a feedback edge outside its fine
 # windows is refused.
 FITTED_COARSE_STEP = 200e-12

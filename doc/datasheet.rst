@@ -125,7 +125,8 @@ run of 988323d at tt moved by at most 0.04 ps against 10 ps throughout, on
 and 5.34% at tt and 27.99% and 31.45% at fast (11.55% and 5.33%, 28.21%
 and 31.28% in that CI run) in 704 and 517 s of CPU. A lock-point run's
 charge a cycle, though, moved by 0.16 fC at the falling edges, which the
-falling edges' windows bring to 0.009 fC. The detector
+falling edges' windows bring to 0.009 fC. With both, the settling deck's
+phase errors moved by at most 0.005 ps on 2.7 times fewer time points. The detector
 delay and pump gain decks of the model step the same way at 2 ps around
 every clock edge and read within 5 ppm of 2 ps throughout.
 

@@ -140,7 +140,7 @@ class SimulationError(RuntimeError):
 
 ERROR_PATTERNS = re.compile(
     r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix|"
-    r".*\b(ic|nodeset) on non-existent node|"
+    r".*\b(ic|nodeset) on non-existent node|.*no compatibility mode selected|"
     r".*could not find a valid modelname|.*unknown subckt|.*no such vector|"
     r".*is not available or has zero length|"
     r".*measure .* failed|.*simulation\(s\) aborted)")

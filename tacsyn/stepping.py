@@ -16,6 +16,7 @@ output, without the library's stream prefixes.
 import bisect
 import ctypes
 import json
+import os
 import sys
 
 LIBRARY = "libngspice.so"
@@ -198,6 +199,14 @@ def main(argv, commands, out):
     library.ngSpice_Init(*callbacks[:5], None, None)
     ident = ctypes.c_int(0)
     library.ngSpice_Init_Sync(None, None, callbacks[5], ctypes.byref(ident), None)
+    # the shared library reads the start-up file in the folder, but not the one
+    # that SPICE_USERINIT_DIR names, where signoff sets the kit's compatibility mode
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if init:
+        with open(os.path.join(init, ".spiceinit")) as handle:
+            for line in handle:
+                if line.strip():
+                    library.ngSpice_Command(line.strip().encode())
     library.ngSpice_Command(f"source {deck}".encode())
     for line in iter(commands.readline, ""):
         line = line.strip()
