@@ -1321,3 +1321,24 @@ Free runs simulated twice
    0.50 to 0.70 µs after en. ngspice resets the maximum step from the tran
    line at every resume, so the power-up still steps at 5 ps while the tank
    is still, about 70% of its time points at tt.
+
+Quiet spans stepped as finely as the edges
+   The settling run stepped at 10 ps through every cycle, 96% of its time
+   points at that cap, and the power-up at 5 ps while the tank was still.
+   Through ngspice's shared library a run now caps its step by time
+   windows and by a latch on the tank's swing (tacsyn/stepping.py). With
+   windows at the rising reference edges alone, a lock-point run's charge
+   a cycle moved by 0.16 fC at the falling edges, and windows at both edges
+   brought it to 0.009 fC. The first such run to reach its stop failed on a
+   time step too small, because a step cut to the cap left a rounding
+   error's sliver before the stop, so a step that would end that close to
+   the stop now ends on it.
+
+Stepped runs without the kit's compatibility mode
+   In the first CI run with stepped runs, the power-up failed at every
+   corner on models it could not read, and the settling and detector decks
+   ran without the kit's compatibility mode and read other figures. The
+   shared library reads the start-up file in the run's folder but not the
+   one that signoff names through SPICE_USERINIT_DIR. The runner now
+   executes that file's lines itself, and a log that says no compatibility
+   mode was selected is refused.

@@ -128,22 +128,23 @@ def test_a_step_a_sliver_short_of_the_stop_ends_on_it():
         1.15e-8 - time)
 
 
-@needs_ngspice
-def test_a_run_reads_the_start_up_file_that_signoff_names(tmp_path, monkeypatch):
+def run_with_start_up_file(tmp_path, monkeypatch, text):
+    """The ring run under a start-up file in another folder, as signoff gives it."""
     init = tmp_path / "init"
     init.mkdir()
-    (init / ".spiceinit").write_text("set ngbehavior=hsa\necho start-up file read\n")
+    (init / ".spiceinit").write_text(text)
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    log = sim.run(tmp_path / "run", "ring", RING, steps=stepping.Schedule(5e-12, 100e-12, stop=20e-9))
+    return sim.run(tmp_path / "run", "ring", RING, steps=stepping.Schedule(5e-12, 100e-12, stop=20e-9))
+
+
+@needs_ngspice
+def test_a_run_reads_the_start_up_file_that_signoff_names(tmp_path, monkeypatch):
+    log = run_with_start_up_file(tmp_path, monkeypatch, "set ngbehavior=hsa\necho start-up file read\n")
     assert "start-up file read" in log
     assert not (tmp_path / "run" / ".spiceinit").exists()
 
 
 @needs_ngspice
 def test_a_run_without_the_kits_compatibility_mode_fails(tmp_path, monkeypatch):
-    init = tmp_path / "init"
-    init.mkdir()
-    (init / ".spiceinit").write_text("set num_threads=1\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
     with pytest.raises(sim.SimulationError):
-        sim.run(tmp_path / "run", "ring", RING, steps=stepping.Schedule(5e-12, 100e-12, stop=20e-9))
+        run_with_start_up_file(tmp_path, monkeypatch, "set num_threads=1\n")
