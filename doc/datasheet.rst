@@ -374,10 +374,10 @@ slow and cold ended 0.50, 0.59 and 0.70 µs after en with the same figures
 as the full run (signoff sim at tt and slow, standalone at cold). The
 oscillator's tail reference takes 0.2 to 0.45 µs to come up from 0 V,
 which sets fb's start. The figures below are from the startup bench in
-.ci/run on a clean clone of 988323d (a run that failed on other benches and
-on its time), with the VCO buffer and CML ÷2 extracted and the other
-blocks schematic. Its CPU is that run's, on cores shared by eight
-simulations.
+.ci/run on a clean clone of 15f7e4f, with the VCO buffer and CML ÷2
+extracted and the other blocks schematic. Its CPU is that run's, on cores
+shared by eight simulations, against 1607 to 2504 s a corner at 5 ps
+throughout in .ci/run on 988323d.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +388,10 @@ simulations.
      - cold
      - fast
    * - en to 16 correct fb cycles (µs), at most 0.8
-     - 0.365
-     - 0.445
-     - 0.556
-     - 0.289
+     - 0.362
+     - 0.442
+     - 0.554
+     - 0.286
    * - en to vmid within 1% (µs), at most 0.8
      - 0.210
      - 0.252
@@ -413,15 +413,15 @@ simulations.
      - 3.520
      - 3.816
    * - run's end after en (µs)
-     - 0.504
-     - 0.590
-     - 0.703
-     - 0.424
+     - 0.502
+     - 0.588
+     - 0.700
+     - 0.421
    * - CPU of one core (s)
-     - 1736
-     - 1911
-     - 2504
-     - 1607
+     - 1048
+     - 1039
+     - 1275
+     - 1080
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked

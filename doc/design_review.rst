@@ -471,9 +471,9 @@ carries them.
        ran the old benches about twice as slowly as the one of 4f88673;
        the vco, pump and spur benches took 40 to 70% less CPU than before on
        one machine, but loop and settling each repeat the preset. Stepped
-       by time and swing, the settling bench at tt took 704 s of CPU and the
-       startup bench 888 s (standalone), against 1753 and 1736 s in that CI
-       run, with the same figures to 0.1% and 3 ns
+       by time and swing, .ci/run on a clean clone of 15f7e4f passed in
+       5966 s with 648 CPU minutes (startup 74, settling 65), still over
+       the 45 minutes and 300 CPU minutes
    * - RC-7
      - Texts that the circuits left behind (start-up section, taps settled
        before the search, SR-1's state, the pump's cascode comment, the

@@ -1330,9 +1330,9 @@ Quiet spans stepped as finely as the edges
    windows at the rising reference edges alone, a lock-point run's charge
    a cycle moved by 0.16 fC at the falling edges, and windows at both edges
    brought it to 0.009 fC. The first such run to reach its stop failed on a
-   time step too small, because a step cut to the cap left a rounding
-   error's sliver before the stop, so a step that would end that close to
-   the stop now ends on it.
+   time step too small, because ngspice's last step, aimed at the stop
+   after a capped one, fell a rounding error's sliver short of it, so a
+   step that would end that close to the stop now ends on it.
 
 Stepped runs without the kit's compatibility mode
    In the first CI run with stepped runs, the power-up failed at every

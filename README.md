@@ -25,22 +25,24 @@ bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog blo
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, CI on commit 4f88673:
+Configuration tacsyn, CI on commit 15f7e4f:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
-| lock_typical | loop | ≤ 30 | ps | 17.84 |  |  |  |
+| lock_typical | loop | ≤ 30 | ps | 18.2 |  |  |  |
 | power | loop | ≤ 36 | mW | 29.33 |  |  |  |
-| lock_corners | loop | ≤ 30 | ps | 17.84 | 24.52 | 15.19 | 22.21 |
+| lock_corners | loop | ≤ 30 | ps | 18.2 | 24.89 | 14.87 | 22.33 |
 | feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
 | correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
-| model_settling | loop | ≤ 20 | % | 11.49 | 5.563 | 7.979 | 26.63 |
-| model_overshoot | loop | ≤ 20 | % | 5.159 | 6.465 | 0.8592 | 28.97 |
+| model_settling | settling | ≤ 20 | % | 11.56 | 5.615 | 7.718 | 28.22 |
+| model_overshoot | settling | ≤ 20 | % | 5.328 | 6.457 | 0.9686 | 31.28 |
+| startup_feedback | startup | ≤ 0.8 | us | 0.3619 | 0.442 | 0.5542 | 0.2865 |
+| startup_vmid | startup | ≤ 0.8 | us | 0.2105 | 0.2521 | 0.1707 | 0.1682 |
 | band_low | vco | ≤ 3.904 | GHz | 3.546 | 3.413 | 3.406 | 3.673 |
-| band_high | vco | ≥ 4.096 | GHz | 4.387 | 4.262 | 4.26 | 4.502 |
-| band_overlap | vco | ≥ 0.3 | step | 2.575 | 2.083 | 2.077 | 2.888 |
+| band_high | vco | ≥ 4.096 | GHz | 4.387 | 4.262 | 4.261 | 4.502 |
+| band_overlap | vco | ≥ 0.3 | step | 2.572 | 2.084 | 2.076 | 2.884 |
 | loop_bandwidth | model | 3 to 5 | MHz | 4.342 | 3.831 | 4.426 | 3.778 |
-| phase_margin | model | ≥ 55 | deg | 60.34 | 58.49 | 58.72 | 59.41 |
+| phase_margin | model | ≥ 55 | deg | 60.32 | 58.49 | 58.73 | 59.43 |
 | cold_start_lock | model | ≤ 20 | us | 17.77 | 17.77 | 17.77 | 17.74 |
 | integrated_jitter | pn | ≤ 1.5 | ps | 0.2593 |  |  |  |
 | vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -112.5 |  |  |  |
@@ -50,21 +52,19 @@ Configuration tacsyn, CI on commit 4f88673:
 | flow_setup_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | logic_power (stretch) | flow | none | mW | not run |  |  |  |
-| reference_spur | spur | ≤ -42 | dBc | -91.54 | -94.86 | -86.3 | -91.14 |
-| static_phase_error | pump | ≤ 25 | ps | 21.3 | 31.53 | 22.88 | 17.84 |
-| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.5502 |  |  |  |
-| startup_margin (stretch) | vco | none | x | 1.456 | 1.078 | 1.426 | 1.853 |
-| output_duty (stretch) | loop | none | % | 48.71 | 50.9 | 51.28 | 48.15 |
-| control_ripple | loop | ≤ 10 | mV | 13.76 | 8.226 | 9.124 | 14.31 |
-| model_trace | loop | ≤ 20 | ps | 11.77 | 12.32 | 17.22 | 13.92 |
-| startup_feedback | loop | ≤ 0.8 | us | 0.3647 | 0.4449 | 0.5565 | 0.2895 |
-| startup_vmid | loop | ≤ 0.8 | us | 0.2105 | 0.2521 | 0.1707 | 0.1682 |
-| temperature_drift | vco | ≤ 25 | MHz | 2.731 | 2.61 | 2.696 | 5.234 |
-| supply_spur | vco | ≤ -42 | dBc | -49.02 | -50.22 | -49.03 | -48.21 |
-| vco_oxide | vco | ≤ 1.95 | V | 1.79 | 1.689 | 1.691 | 1.893 |
-| dc_pushing | vco | ≤ 100 | MHz/V | 70.4 | 68.72 | 71.29 | 83.26 |
-| drive_load_spe | pump | ≤ 5 | ps | 1.002 | 0.9224 | 2.013 | 0.9454 |
-| reference_edge_spe | pump | ≤ 25 | ps | 6.395 | 12.36 | 8.709 | 4.65 |
+| reference_spur | spur | ≤ -42 | dBc | -91.01 | -87.92 | -85.36 | -94.11 |
+| static_phase_error | pump | ≤ 25 | ps | 21.31 | 31.49 | 22.92 | 17.86 |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.05154 |  |  |  |
+| startup_margin (stretch) | vco | none | x | 1.456 | 1.078 | 1.427 | 1.853 |
+| output_duty (stretch) | loop | none | % | 48.7 | 50.89 | 51.28 | 48.14 |
+| control_ripple | loop | ≤ 10 | mV | 13.88 | 8.341 | 8.972 | 14.77 |
+| model_trace | loop | ≤ 20 | ps | 6.843 | 8.094 | 8.614 | 5.735 |
+| temperature_drift | vco | ≤ 25 | MHz | 2.712 | 2.687 | 2.778 | 5.135 |
+| supply_spur | vco | ≤ -42 | dBc | -48.99 | -50.19 | -48.94 | -48.21 |
+| vco_oxide | vco | ≤ 1.95 | V | 1.79 | 1.689 | 1.691 | 1.894 |
+| dc_pushing | vco | ≤ 100 | MHz/V | 70.5 | 68.78 | 71.51 | 83.27 |
+| drive_load_spe | pump | ≤ 5 | ps | 0.9994 | 0.9328 | 2.017 | 0.9529 |
+| reference_edge_spe | pump | ≤ 25 | ps | 6.33 | 12.24 | 8.763 | 4.613 |
 | divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
 | divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
 | clk_out_swing | divider | ≥ 90 | % | 106 | 101.1 | 103.6 | 106.1 |
@@ -78,7 +78,7 @@ Configuration tacsyn, CI on commit 4f88673:
 | monitor_off_level | vmon | ≤ 10 | mV | 0 | 0.0002 | 0 | 0 |
 | monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
 
-Configuration cmldiv2, CI on commit 4f88673:
+Configuration cmldiv2, CI on commit 15f7e4f:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -194,7 +194,33 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. The last landed run took 4284 s (71.4 minutes) and 546 CPU minutes on 8 cores with an empty HOME, on a clean clone of commit 4f88673, and the table above is written from it. Since then the loop bench has been split into loop, settling and startup, every bench runs one ngspice at a time under the sign-off and prints its CPU (cpu_s), and the vco, pump, spur, model and pn benches were made cheaper. .ci/run on a clean clone of 988323d took 7276 s and failed: the divide-by-2 bench at fast stalled on KLU (reverted) and two spur samples were refused as unsettled (such a run is now repeated with more cycles), and its benches printed 855 CPU minutes on a machine that ran the old benches about twice as slowly. The 45 minutes stand in signoff/pending (ci_wall_time), and the table below is written by doc/results.py from the next passing run.
+CI's wall time is recorded here for each landing. .ci/run on a clean clone of 15f7e4f with an empty HOME took 5966 s (99.4 minutes) on 8 cores and passed (SIGNOFF PASS for cmldiv2, SIGNOFF OPEN for tacsyn with only pending rows failing), and the results table above and the CPU table below are written from it by doc/results.py. Its benches printed 648 CPU minutes for tacsyn and 29 for cmldiv2. Against .ci/run on 988323d on the same machine (7276 s, 855 CPU minutes, failed), the power-up, the settling and lock-point runs and the model's detector and pump decks now step finely only where the tank swings or the clocks switch (tacsyn/stepping.py), which took startup from 129 to 74 CPU minutes and settling from 115 to 65. The 45 minutes and 300 CPU minutes are not met and stand in signoff/pending (ci_wall_time).
 
 <!-- cpu: written by doc/results.py -->
+
+Configuration tacsyn, CI on commit 15f7e4f, CPU seconds of each bench's runs (cpu_s):
+
+| Bench | runs | tt (s) | slow (s) | cold (s) | fast (s) | total (min) |
+|---|---|---|---|---|---|---|
+| loop | 4 | 3389 | 1786 | 1813 | 2043 | 150.5 |
+| spur | 80 | 2123 | 1866 | 1892 | 2173 | 134.2 |
+| pump | 84 | 1316 | 1285 | 1435 | 1187 | 87.1 |
+| startup | 4 | 1048 | 1039 | 1275 | 1080 | 74.0 |
+| settling | 4 | 997 | 906 | 967 | 1002 | 64.5 |
+| vco | 4 | 838 | 825 | 874 | 865 | 56.7 |
+| model | 4 | 520 | 512 | 537 | 583 | 35.9 |
+| pn | 1 | 2037 |  |  |  | 34.0 |
+| divider | 4 | 116 | 120 | 118 | 123 | 8.0 |
+| logic | 1 | 108 |  |  |  | 1.8 |
+| bias | 4 | 15 | 12 | 12 | 13 | 0.9 |
+| vmon | 4 | 2 | 1 | 2 | 2 | 0.1 |
+| all | 198 |  |  |  |  | 647.6 |
+
+Configuration cmldiv2, CI on commit 15f7e4f, CPU seconds of each bench's runs (cpu_s):
+
+| Bench | runs | tt (s) | slow (s) | cold (s) | fast (s) | total (min) |
+|---|---|---|---|---|---|---|
+| cmldiv2 | 4 | 441 | 346 | 420 | 558 | 29.4 |
+| all | 4 |  |  |  |  | 29.4 |
+
 <!-- cpu end -->
