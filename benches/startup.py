@@ -125,13 +125,10 @@ class Paused:
             (self.folder / ".spiceinit").write_text(sim.SPICEINIT)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        schedule = self.folder / f"{name}.steps.json"
-        schedule.write_text(steps.to_json())
         self.log_path = self.folder / f"{name}.log"
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(
-            [sys.executable, str(sim.STEPPING), path.name, schedule.name], cwd=self.folder,
-            text=True, bufsize=1,
+            sim.stepped(self.folder, name, steps), cwd=self.folder, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             env=dict(os.environ, OMP_NUM_THREADS="1"))
         self.pauses = 0

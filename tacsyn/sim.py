@@ -149,6 +149,14 @@ ERROR_PATTERNS = re.compile(
 STEPPING = pathlib.Path(__file__).resolve().parent / "stepping.py"
 
 
+def stepped(folder, name, steps):
+    """The command that runs name.sp in folder through the stepping runner under steps,
+    whose schedule it writes beside the deck."""
+    schedule = pathlib.Path(folder) / f"{name}.steps.json"
+    schedule.write_text(steps.to_json())
+    return [sys.executable, str(STEPPING), f"{name}.sp", schedule.name]
+
+
 def run(folder, name, deck, allow=(), steps=None):
     """Run one deck in batch mode in its folder and return the log.
 
@@ -170,11 +178,7 @@ def run(folder, name, deck, allow=(), steps=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    command = ["ngspice", "-b", path.name]
-    if steps is not None:
-        schedule = folder / f"{name}.steps.json"
-        schedule.write_text(steps.to_json())
-        command = [sys.executable, str(STEPPING), path.name, schedule.name]
+    command = ["ngspice", "-b", path.name] if steps is None else stepped(folder, name, steps)
     with open(log, "w") as out:
         result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
                                 stdout=out, stderr=subprocess.STDOUT,
