@@ -16,7 +16,7 @@ import model as model_bench  # noqa: E402
 # trim_table takes F_OUT and calibrated_trim from this module
 from loop_common import F_OUT, F_REF, RATIO, calibrated_trim  # noqa: E402,F401
 from tacsyn import (measure, measure_loop, measure_model, measure_spur, measure_vco,  # noqa: E402
-                    model, sim)
+                    model, sim, stepping)
 
 STAND_INS = {"bias", "vco", "divider", "pfd", "pump", "filter"}
 
@@ -31,6 +31,9 @@ RIPPLE_CORNER = 1e9
 # the ten-cycle run's free run; its own frequency at the fine step, 5.4 MHz above
 # the 5 ps step's at tt (standalone run, merged cells), is corrected at its stop
 PREP_TIME = 32e-9
+# The ten-cycle run steps at STEP until FINE_AHEAD before the fb edges and
+# windows that its free run reads ahead of its stop, and at FINE_STEP from there.
+FINE_AHEAD = 2e-9
 RELEASE_AHEAD = 1e-9
 # The varactor gates rectify the starting tank's swing and their bias taps
 # recover, so the top's oscillator fell 0.55 MHz from 10 to 30 ns after its
@@ -47,7 +50,7 @@ JITTER_CORNERS = {"tt"}
 
 
 def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, trim,
-             enable_after=PREP_TIME, gain=None):
+             enable_after=PREP_TIME, gain=None, fine_from=None):
     """A free run up to enable_after, then, in the same ngspice, the loop closed on a reference
     that leads the second feedback edge after the stop by phase_error, for cycles reference
     cycles.
@@ -55,13 +58,20 @@ def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, t
     With gain given, the control voltage is moved at the stop by the free
     run's frequency error over its last DRIFT_WINDOW, and the feedback edges
     are carried on at the moved period. The run's own first error is
-    measured, not assumed. Returns the waves from the start, the reference
+    measured, not assumed. With fine_from, the run steps at STEP until then
+    and at step after. Returns the waves from the start, the reference
     edges after enable, their phase errors, the enable and stop times, the
     control voltage and the free run's drift over its last two windows.
     """
     last_stop = enable_after + (cycles + 3) / F_REF
+    steps = None
+    if fine_from is not None:
+        if not 0 < fine_from < enable_after - 2 * DRIFT_WINDOW:
+            raise ValueError(f"the fine step from {fine_from:.3g} s would miss the free run's "
+                             "windows")
+        steps = stepping.Schedule(step, STEP, [(fine_from, last_stop)])
     session = common.start(setup, behavioural, name, band, vctrl, enable_after, last_stop, step,
-                           trim)
+                           trim, steps=steps)
     with session:
         session.send("wrdata prep.txt v(fb) v(xtop.tank_p)-v(xtop.tank_n)")
         session.wait()
@@ -106,6 +116,10 @@ def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, t
     if waves["time"][-1] < stop:
         raise measure.MeasureError(f"the closed run ended at {waves['time'][-1]:.4g} s, "
                                    f"short of {stop:.4g} s")
+    if fine_from is not None:
+        if measure_loop.largest_step_after(waves["time"], fine_from) > 1.01 * step:
+            raise measure.MeasureError(f"the run stepped by more than {step:.3g} s after "
+                                       f"{fine_from:.3g} s")
     ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
     fb = measure.crossings(waves["time"], waves["fb"], half, "rise")
     ref = ref[ref > enable]
@@ -223,7 +237,7 @@ def main():
     if setup.corner in JITTER_CORNERS:
         locked, lock_ref, lock_errors, _, _, _ = step_run(
             setup, behavioural, "lock", band, moved, settled, JITTER_CYCLES, FINE_STEP, trim,
-            PREP_TIME, gain)
+            PREP_TIME, gain, fine_from=PREP_TIME - 2 * DRIFT_WINDOW - FINE_AHEAD)
         keep = locked["time"] >= lock_ref[0]
         out_edges = measure.crossings(locked["time"][keep], locked["clk_out"][keep], half, "rise")
         out_periods = measure.periods(out_edges)

@@ -241,24 +241,32 @@ def operating_point(path):
 
 
 def start(setup, behavioural, name, band, vctrl, first_stop, last_stop, step, trim=FREE_TRIM,
-          solver=SOLVER):
+          solver=SOLVER, steps=None):
     """A staged run of the top, stopped at first_stop; returns the open session.
 
     The operating point is tried with each way of ATTEMPTS in turn, from
     the one that last solved at this corner; an attempt that needs ngspice's
     transient operating point, except the last, is dropped for the next.
+    With steps, a stepping.Schedule whose fine step is step, the run steps
+    under that schedule.
     """
+    largest = step
+    if steps is not None:
+        if steps.fine != step:
+            raise ValueError(f"the schedule's fine step {steps.fine:.3e} is not the run's "
+                             f"{step:.3e}")
+        largest = steps.coarse
     from tacsyn import staged
     first = solved_with.get(setup.folder, 0)
     for attempt in ATTEMPTS[first:] + ATTEMPTS[:first]:
         guess = setup_guess.get(setup.folder) if attempt["guess"] else None
         text = deck(setup, behavioural, band, vctrl, guess=guess, shunt=attempt["shunt"],
                     trim=trim, solver=solver)
-        session = staged.Session(setup.folder, name, text)
+        session = staged.Session(setup.folder, name, text, steps)
         try:
             stops = [f"stop when time > {first_stop:.6e}"] if first_stop < last_stop else []
             session.send(attempt.get("optran", OPTRAN), *stops,
-                         f"tran {step:.3e} {last_stop:.6e} 0 {step:.3e}")
+                         f"tran {step:.3e} {last_stop:.6e} 0 {largest:.3e}")
             log = session.wait()
         except BaseException:
             session.stop()
@@ -273,18 +281,19 @@ def start(setup, behavioural, name, band, vctrl, first_stop, last_stop, step, tr
                               f"stepping in any of {len(ATTEMPTS)} attempts")
 
 
-def finish(setup, session, name, chain=False):
+def finish(setup, session, name, chain=False, seed=True):
     """Writes the run's waves and, with chain set, the divider chain's, and ends the session.
 
-    The first run at a corner also solves the operating point without the
-    latches' initial states, whose solution seeds later runs where it
-    converged without a transient.
+    The first run at a corner with seed set also solves the operating point
+    without the latches' initial states, whose solution seeds later runs
+    where it converged without a transient. A bench with no later run of
+    the top clears seed.
     """
     writes = [f"wrdata {name}.txt {PROBES}"]
     if chain:
         writes.append("wrdata chain.txt " + " ".join(f"v({node})" for stage in DIVIDER_CHAIN
                                                      for node in stage))
-    guessing = setup.folder not in setup_guess
+    guessing = seed and setup.folder not in setup_guess
     if guessing:
         # a stop condition left set would be tested in the operating point too
         writes += ["delete all", "op", "print all > op.txt"]
@@ -302,13 +311,14 @@ def finish(setup, session, name, chain=False):
     return waves, probed
 
 
-def free_run(setup, behavioural, band, vctrl, trim=FREE_TRIM, chain=False, solver=SOLVER):
+def free_run(setup, behavioural, band, vctrl, trim=FREE_TRIM, chain=False, solver=SOLVER,
+             seed=True):
     """The top's oscillator frequency, detector off, at a band and control voltage, and with
     chain set the divider chain's waves."""
     name = f"free_b{band}_{vctrl:.3f}"
     session = start(setup, behavioural, name, band, vctrl, FREE_STOP, FREE_STOP, STEP, trim,
                     solver)
-    waves, probed = finish(setup, session, name, chain)
+    waves, probed = finish(setup, session, name, chain, seed)
     return oscillator(waves, FREE_START), waves, probed
 
 
@@ -341,7 +351,7 @@ def calibrated_trim(setup, band):
     return delta, cosim.expected_trim(delta)
 
 
-def find_preset(setup, behavioural, chain=False):
+def find_preset(setup, behavioural, chain=False, seed=True):
     """Band nearest the target at vmid, the control voltage for the target, the trim, and the
     free run's divider chain when chain is set.
 
@@ -350,6 +360,7 @@ def find_preset(setup, behavioural, chain=False):
     delta of -1 where a stand-in leaves no gain test), and one free run of
     the top, at the control voltage that the bench's core gives, sets the
     control voltage; the top's frequency sits a few MHz from the bench's.
+    seed goes to the free run's finish.
     """
     vmid = setup.vdd / 2
     if "vco" in behavioural:
@@ -374,7 +385,7 @@ def find_preset(setup, behavioural, chain=False):
                       f"{setup.temp:g} C: the bench's own gain test sets trim {trim} "
                       f"(delta {delta})", file=sys.stderr)
         guess = vmid + (F_OUT - found[band]) / gain
-        top, _, probed = free_run(setup, behavioural, band, guess, trim, chain)
+        top, _, probed = free_run(setup, behavioural, band, guess, trim, chain, seed=seed)
         vctrl = guess + (F_OUT - top) / gain
         if model_bench.WINDOW_LOW <= vctrl <= setup.vdd - model_bench.WINDOW_TOP:
             return dict(band=band, vctrl=vctrl, gain=gain, delta=delta, trim=trim, chain=probed,
@@ -493,14 +504,14 @@ def fitted_stop(edges):
     return float(f"{edges[-1] - 0.5 / F_REF:.6e}")
 
 
-def fitted_steps(edges):
-    """The fitted runs' step schedule around the reference's rising and falling edges."""
+def fitted_steps(edges, rising=(EDGE_BEFORE, EDGE_AFTER), falling=(EDGE_BEFORE, EDGE_AFTER)):
+    """The fitted runs' step schedule around the reference's rising and falling edges, each
+    window given by its reach before and after its edge."""
     from tacsyn import stepping
     falls = edges[:-1] + np.diff(edges) / 2
-    return stepping.Schedule(FITTED_STEP, FITTED_COARSE_STEP,
-                             [(edge - EDGE_BEFORE, edge + EDGE_AFTER)
-                              for edge in np.r_[edges, falls]],
-                             stop=fitted_stop(edges))
+    windows = [(edge - rising[0], edge + rising[1]) for edge in edges]
+    windows += [(edge - falling[0], edge + falling[1]) for edge in falls]
+    return stepping.Schedule(FITTED_STEP, FITTED_COARSE_STEP, windows, stop=fitted_stop(edges))
 
 
 def fitted_edges(waves, vdd, edges):

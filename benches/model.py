@@ -65,10 +65,12 @@ VCO_STOP = 14e-9
 OPTIONS = ".options method=trap klu"
 
 # The detector and pump decks step at EDGE_STEP from EDGE_BEFORE ahead of each
-# edge of either clock's source to EDGE_AFTER behind it, and at up to
-# EDGE_COARSE_STEP between. Against 2 ps throughout, the pump gain moved by
-# 5 ppm and the detector's delay by under 0.01 ps on 40 and 57% of the time
-# points (decks of the CI run of 988323d at tt, standalone).
+# rising edge of either clock to EDGE_AFTER behind it, and at up to
+# EDGE_COARSE_STEP between, falling edges included, since the detector acts on
+# rising edges only. Against fine steps around the falling edges too, each deck
+# took about 30% less CPU, the detector's delay moved by under 0.01 ps, and the
+# pump gain (lag and lead in decks of their own) by 60 ppm at tt and 0.1% at
+# fast (model at tt and fast, standalone).
 EDGE_STEP = 2e-12
 EDGE_COARSE_STEP = 100e-12
 EDGE_BEFORE = 0.3e-9
@@ -76,10 +78,13 @@ EDGE_AFTER = 1.0e-9
 
 
 def edge_steps(delays, stop):
-    """Fine steps around both edges of every clock cycle whose source starts at one of delays."""
+    """Fine steps around every rising clock edge whose source starts at one of delays.
+
+    The reference source rises at its delay, and the feedback source falls
+    there, so that the feedback inverter's output rises.
+    """
     period = pfd_bench.PERIOD
-    edges = [delay + k * period + half for delay in delays
-             for k in range(int(stop / period) + 1) for half in (0, period / 2)]
+    edges = [delay + k * period for delay in delays for k in range(int(stop / period) + 1)]
     return stepping.Schedule(EDGE_STEP, EDGE_COARSE_STEP,
                              [(edge - EDGE_BEFORE, edge + EDGE_AFTER) for edge in edges
                               if edge < stop], stop=float(f"{stop}"))
@@ -349,26 +354,30 @@ def pump_gain(setup, vctrl, trim, network, subfolder=None):
     block it read 1.15 to 1.19 times the static current over the corners
     (trim 24, vctrl at vmid). Given a subfolder, the run goes there, so
     that several can go at once.
+
+    The lagging and the leading detector run in decks of their own, under
+    the same steps, because one deck of both took 1.6 times the CPU of the
+    two apart (tt, standalone).
     """
     load = dict(r=network["r"], c1=network["c1"], c2=network["c2"],
                 r_port=network["port"]["r_port"], c_port=network["c_port"])
-    body = f"vdd vdd 0 {setup.vdd}\n"
-    for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
-        body += pfd_bench.case(name, setup.vdd, offset, trim=trim, out=vctrl, load=load)
     # the charge from half a period before the measured cycle's reference edge
     start = pfd_bench.START + (PUMP_CYCLES - 1.5) * pfd_bench.PERIOD
     stop = start + pfd_bench.PERIOD + CYCLE_TAIL
-    deck = (setup.header + setup.cells + body + OPTIONS + "\n"
-            + sim.control(f"tran {EDGE_STEP:g} {stop} 0 {EDGE_COARSE_STEP:g}",
-                          "wrdata pump_gain.txt i(vout_lag) i(vout_lead)")
-            + ".end\n")
     folder = setup.folder if subfolder is None else setup.folder / subfolder
     delays = [pfd_bench.START + offset for offset in (0, PUMP_OFFSET, -PUMP_OFFSET)]
-    sim.run(folder, "pump_gain", deck, steps=edge_steps(delays, stop))
-    wave = sim.read_wrdata(folder / "pump_gain.txt", ["lag", "lead"])
-    charge = {name: measure_pump.charge_per_cycle(wave["time"], wave[name], start,
-                                                  pfd_bench.PERIOD, 1)
-              for name in ("lag", "lead")}
+    charge = {}
+    for name, offset in (("lag", PUMP_OFFSET), ("lead", -PUMP_OFFSET)):
+        deck = (setup.header + setup.cells + f"vdd vdd 0 {setup.vdd}\n"
+                + pfd_bench.case(name, setup.vdd, offset, trim=trim, out=vctrl, load=load)
+                + OPTIONS + "\n"
+                + sim.control(f"tran {EDGE_STEP:g} {stop} 0 {EDGE_COARSE_STEP:g}",
+                              f"wrdata pump_gain_{name}.txt i(vout_{name})")
+                + ".end\n")
+        sim.run(folder, f"pump_gain_{name}", deck, steps=edge_steps(delays, stop))
+        wave = sim.read_wrdata(folder / f"pump_gain_{name}.txt", [name])
+        charge[name] = measure_pump.charge_per_cycle(wave["time"], wave[name], start,
+                                                     pfd_bench.PERIOD, 1)
     gain = (charge["lag"] - charge["lead"]) / (2 * PUMP_OFFSET)
     if gain <= 0:
         raise measure.MeasureError(f"the pump's charge falls with a lagging feedback: {charge}")

@@ -2,6 +2,7 @@
 """VCO phase noise and integrated jitter at 4.0 GHz, estimates from the ISF and .noise."""
 
 import argparse
+import functools
 import io
 import pathlib
 import sys
@@ -388,47 +389,60 @@ def log_interp(offsets, frequency, density):
     return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(density, floor))))
 
 
+def dc_run(setup, band, vctrl, k, nodes, injection=None):
+    """Differential tank voltage of core k, alone in its deck, and the voltages of its nodes.
+
+    injection, a (origin, node, current), drives a dc current from origin
+    into node.
+    """
+    body = vco.instance(k, band, vctrl, setup.vdd)
+    body += f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
+    if injection is not None:
+        origin, node, current = injection
+        origin = {"0": "0", "vctrl": f"vctrl{k}", "vdd": f"core{k}"}.get(origin) or node_name(k, origin)
+        body += f"iinject{k} {origin} {node_name(k, node)} dc {current:g}\n"
+    probes = " ".join(f"v({node_name(k, node)})" for node in nodes)
+    deck = (f"tacsyn vco dc sensitivity at {setup.corner}\n{setup.header}\n{setup.cells}\n"
+            f"{model_bench.OPTIONS}\nvdd vdd 0 {setup.vdd}\n{body}\n"
+            + sim.control(f"tran {vco.STEP:.4e} {DC_STOP:.4e} {DC_FIT_START - 1e-9:.4e} {vco.STEP:.4e}",
+                          f"wrdata dc.txt v(tp{k},tn{k}) {probes}")
+            + ".end\n")
+    folder = setup.folder / "pn_dc" / f"core{k}"
+    sim.run(folder, "dc", deck)
+    return sim.read_wrdata(folder / "dc.txt", ["tank", *nodes])
+
+
 def dc_sensitivity(setup, band, vctrl, q_max):
     """Gamma's dc value at each kicked node, and the frequency shift per volt on each slow node.
 
     Both come from a dc current into the node against a reference core.
     The current flows from t = 0, so the operating point already holds it
     and even a node that settles over tens of ns is at its shifted level.
+    Every core runs alone in its deck, because a deck's CPU per core grows
+    with its core count. Once the tanks swing, every deck takes the largest
+    step, so the fit after DC_FIT_START reads only the current.
     """
     nodes = {node: ("0", current) for node, (_, current) in kicked_nodes(band).items()}
     nodes.update(SLOW_NODES)
-    body = ""
-    for k in range(len(nodes) + 1):
-        body += vco.instance(k, band, vctrl, setup.vdd)
-        body += f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
-    probes = []
-    for k, (node, (origin, current)) in enumerate(nodes.items(), start=1):
-        origin = {"0": "0", "vctrl": f"vctrl{k}", "vdd": f"core{k}"}.get(origin) or node_name(k, origin)
-        body += f"iinject{k} {origin} {node_name(k, node)} dc {current:g}\n"
-        probes += [f"v({node_name(k, node)})", f"v({node_name(0, node)})"]
-    differential = " ".join(f"v(tp{k},tn{k})" for k in range(len(nodes) + 1))
-    deck = (f"tacsyn vco dc sensitivity at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f"{model_bench.OPTIONS}\nvdd vdd 0 {setup.vdd}\n{body}\n"
-            + sim.control(f"tran {vco.STEP:.4e} {DC_STOP:.4e} {DC_FIT_START - 1e-9:.4e} {vco.STEP:.4e}",
-                          f"wrdata dc.txt {differential} {' '.join(probes)}")
-            + ".end\n")
-    folder = setup.folder / "pn_dc"
-    sim.run(folder, "dc", deck)
-    names = [f"v{k}" for k in range(len(nodes) + 1)]
-    names += [f"{kind}{k}" for k in range(1, len(nodes) + 1) for kind in ("node", "reference")]
-    table = sim.read_wrdata(folder / "dc.txt", names)
-    t = table["time"]
-    inside = t >= DC_FIT_START
-    reference = measure.crossings(t, table["v0"], 0.0, "both")
-    carrier = measure.frequency(t, table["v0"], 0.0)
+    calls = [functools.partial(dc_run, setup, band, vctrl, 0, list(nodes))]
+    calls += [functools.partial(dc_run, setup, band, vctrl, k, [node], (origin, node, current))
+              for k, (node, (origin, current)) in enumerate(nodes.items(), start=1)]
+    reference, *runs = model_bench.concurrently(calls)
+    reference_edges = measure.crossings(reference["time"], reference["tank"], 0.0, "both")
+    carrier = measure.frequency(reference["time"], reference["tank"], 0.0)
     gamma_dc, gains = {}, {}
-    for k, (node, (_, current)) in enumerate(nodes.items(), start=1):
-        edges = measure.crossings(t, table[f"v{k}"], 0.0, "both")
-        times, shifts = phase_noise.phase_shifts(reference, edges, carrier)
+    for (node, (_, current)), run in zip(nodes.items(), runs):
+        t = run["time"]
+        edges = measure.crossings(t, run["tank"], 0.0, "both")
+        times, shifts = phase_noise.phase_shifts(reference_edges, edges, carrier)
         late = times >= DC_FIT_START
         omega = np.polyfit(times[late], shifts[late], 1)[0]
         if node in SLOW_NODES:
-            gains[node] = omega / (2 * np.pi) / np.mean(table[f"node{k}"][inside] - table[f"reference{k}"][inside])
+            inside = t >= DC_FIT_START
+            moved = np.mean(run[node][inside] - np.interp(t[inside], reference["time"], reference[node]))
+            if not abs(moved) > 0:
+                raise measure.MeasureError(f"{node} does not move under its dc current")
+            gains[node] = omega / (2 * np.pi) / moved
         else:
             gamma_dc[node] = omega * q_max / current
     return gamma_dc, gains
@@ -532,14 +546,18 @@ def filter_noise(setup, vctrl):
     return sensed_noise(setup, "filter_noise", body)
 
 
-def edge_noise(setup, name, netlist, tran, chains, offsets, fref, extra=()):
+def edge_noise(setup, name, netlist, tran, chains, offsets, fref, extra=(), steps=None, alone=False):
     """Time density (s^2/Hz) of each chain's last edge from its stages frozen at their crossings.
 
     netlist is the deck without its control and tran its transient's
-    commands. chains maps a name to (last edge, stages), with stages
-    (instance path, outputs) in path order. Returns each chain's density
-    and rms white jitter per edge, and the transient with the extra
-    vectors.
+    commands, run under steps (a stepping.Schedule) if given. chains maps
+    a name to (last edge, stages), with stages (instance path, outputs) in
+    path order. Returns each chain's density and rms white jitter per
+    edge, and the transient with the extra vectors.
+
+    The frozen stages share one deck, or with alone set each has a deck of
+    its own. Every .noise solves its whole deck, so a deck of many large
+    stages costs the square of their count.
     """
     cells, top = measure_noise.parse(netlist)
     plans = []
@@ -553,7 +571,8 @@ def edge_noise(setup, name, netlist, tran, chains, offsets, fref, extra=()):
                     | set(extra))
     folder = setup.folder / "noise"
     sim.run(folder, f"{name}_tran", netlist + sim.control(
-        *tran, f"wrdata {name}_tran.txt " + " ".join(f"v({v})" for v in probes)) + ".end\n")
+        *tran, f"wrdata {name}_tran.txt " + " ".join(f"v({v})" for v in probes)) + ".end\n",
+        steps=steps)
     wave = sim.read_wrdata(folder / f"{name}_tran.txt", probes)
     t = wave["time"]
 
@@ -566,18 +585,23 @@ def edge_noise(setup, name, netlist, tran, chains, offsets, fref, extra=()):
         times[index] = measure_noise.edge_chain(t, [signals[k] for k in index],
                                                 [pairs[k] for k in index], edge, EDGE_REACH)
 
-    body, steps, windows = "", ["op"], []
+    stages, windows = [], []
     for k, ((_, cell, outputs, vectors), crossing) in enumerate(zip(plans, times)):
         held = {n: None if v is None else float(np.interp(crossing, t, wave[v]))
                 for n, v in vectors.items()}
-        body += measure_noise.stage_lines(k, cell, outputs, held)
+        stages.append(measure_noise.stage_lines(k, cell, outputs, held))
         windows.append(measure_noise.edge_window(t, signals[k], crossing, pairs[k]))
-        steps += [f"let current{k} = v(sense{k})", f"print current{k}"]
-    for k in range(len(plans)):
-        steps += [f"noise v(sense{k}) vsense{k}_0 {EDGE_SWEEP}", f"setplot noise{2 * k + 1}",
-                  f"wrdata {name}_{k}.txt onoise_spectrum"]
-    log = sim.run(folder, f"{name}_frozen", setup.header + body + sim.control(*steps) + ".end\n")
-    found = sim.measures(log)
+    found = {}
+    for group in ([[k] for k in range(len(plans))] if alone else [list(range(len(plans)))]):
+        commands = ["op"]
+        for k in group:
+            commands += [f"let current{k} = v(sense{k})", f"print current{k}"]
+        for index, k in enumerate(group):
+            commands += [f"noise v(sense{k}) vsense{k}_0 {EDGE_SWEEP}", f"setplot noise{2 * index + 1}",
+                         f"wrdata {name}_{k}.txt onoise_spectrum"]
+        deck = setup.header + "".join(stages[k] for k in group) + sim.control(*commands) + ".end\n"
+        deck_name = f"{name}_frozen" if len(group) == len(plans) else f"{name}_frozen{group[0]}"
+        found.update(sim.measures(sim.run(folder, deck_name, deck)))
 
     results = {chain: [np.zeros(len(offsets)), 0.0] for chain in chains}
     for k, ((chain, *_), window) in enumerate(zip(plans, windows)):
@@ -601,9 +625,12 @@ def pfd_noise(setup, trim, vctrl, offsets, fref):
                + model_bench.OPTIONS + "\n")
     start = pfd_bench.START + pfd_bench.PERIOD
     stop = pfd_bench.START + PFD_STOP_CYCLES * pfd_bench.PERIOD
-    tran = [f"tran {EDGE_STEP} {stop} {start} {EDGE_STEP}"]
+    # fine steps around the clocks' rising edges, where every stage of both
+    # paths crosses and both pump pulses begin and end
+    tran = [f"tran {EDGE_STEP} {stop} {start} {model_bench.EDGE_COARSE_STEP}"]
     results, wave = edge_noise(setup, "pfd", netlist, tran, PFD_PATHS, offsets, fref,
-                               extra=("upb_a", "dn_a"))
+                               extra=("upb_a", "dn_a"),
+                               steps=model_bench.edge_steps((pfd_bench.START,), stop), alone=True)
     half = setup.vdd / 2
     up = measure_pump.pulses(wave["time"], setup.vdd - wave["upb_a"], half)
     dn = measure_pump.pulses(wave["time"], wave["dn_a"], half)

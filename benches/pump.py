@@ -29,16 +29,27 @@ CYCLES = 1
 # error went from -13.2 ps in the measured cycle to -17.4 ps 130 ns later
 # (standalone run of 20 cycles). The period moved on by CHECK_SHIFT, which swaps
 # the measured pump pulse for the next, gives the change as spe_drift_ps, the
-# largest over vmid and the window's ends. The drive-load and reference-edge
-# cases are differences at vmid and end after their measured cycle.
+# largest over vmid and the window's ends. The moved period ends between time
+# points, where a stiff node's current still alternates from step to step, so
+# every period is cut on the running charge instead of the interpolated current.
+# The drive-load and reference-edge cases are differences at vmid and end after
+# their measured cycle.
 CHECK_SHIFT = 0.75 * PERIOD
-# The step follows the truncation error at trtol 0.1 (ngspice's default is 7)
-# and runs long between the pulses. Against trtol 0.01 the figures moved by at
-# most 0.08 ps, and by 0.12 ps with 300 ps reference edges at slow, at half the
-# CPU; trtol 0.3 moved slow sample 14 by 0.13 ps (standalone runs). trtol 0.01
-# read within 0.03 ps of fixed 1 ps steps at tt and fast.
-SOLVER = "klu trtol=0.1"
+# The step follows the truncation error at trtol 0.3 (ngspice's default is 7)
+# and runs long between the pulses. Against trtol 0.1 this took 28% of the
+# transient iterations off a sample and moved its static phase errors by at most
+# 0.07 ps at tt sample 1 and slow sample 14, and by 0.13 ps at cold and fast
+# sample 1 (standalone). Without mismatch at tt the window's low end moved by
+# 0.17 ps and edge_spe_ps by 0.29 ps. trtol 0.5 moved slow sample 14 by up to
+# 0.27 ps, and a 400 ps largest step saved another 5 to 7% of the iterations but
+# moved the low end at tt by 0.36 ps. Earlier runs read trtol 0.1 within 0.12 ps
+# of trtol 0.01, and trtol 0.01 within 0.03 ps of fixed 1 ps steps.
+SOLVER = "klu trtol=0.3"
 MAX_STEP = "100p"
+# Newton from the junction guesses never finds the bias cell's operating point
+# (tt, slow, cold and fast, with and without mismatch), so both decks go straight
+# to gmin stepping and skip 100 lost iterations each time.
+OPERATING_POINT = "noopiter"
 # a lock run ends just after its last measured period
 TAIL = 0.1e-9
 DRIVE_LOAD = "5f"
@@ -100,7 +111,8 @@ def static_deck(setup, held, sweep):
         # vsense carries current from the sweep node into out, so a pump that sources reads negative
         lets = [f"let cur_{name} = -i(vsense_{name})" for name, *_ in held]
         steps = ["op", *lets, "print " + " ".join(f"cur_{name}" for name, *_ in held)]
-    return setup.header + setup.cells + body + sim.control(*steps) + ".end\n"
+    return (setup.header + setup.cells + body + f".options {OPERATING_POINT}\n"
+            + sim.control(*steps) + ".end\n")
 
 
 def static(setup, trim, sweep=True):
@@ -189,7 +201,7 @@ cvco vctrl 0 0.2p $ varactor port of the vco
         stop = measured + (CHECK_SHIFT if name in checked else 0) + TAIL
         steps += [f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata {name}.txt {probes}",
                   "rusage trantime traniter tranpoints"]
-    return (setup.header + setup.cells + body + f".options method=trap {SOLVER}\n"
+    return (setup.header + setup.cells + body + f".options method=trap {SOLVER} {OPERATING_POINT}\n"
             + sim.control(*steps) + ".end\n")
 
 
@@ -217,10 +229,9 @@ def lock(setup, trim, name, cases, icp, edged=False, checked=()):
             charge, drift = measure_pump.charge_drift(wave["time"], wave["out"], start, PERIOD,
                                                       CYCLES, CHECK_SHIFT)
         else:
-            charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD,
-                                                   CYCLES)
+            charge = measure_pump.summed_charge(wave["time"], wave["out"], start, PERIOD, CYCLES)
             drift = None
-        supply = measure_pump.charge_per_cycle(wave["time"], -wave["idd"], start, PERIOD, CYCLES)
+        supply = measure_pump.summed_charge(wave["time"], -wave["idd"], start, PERIOD, CYCLES)
         timing = measure_pump.switch_timing(wave["time"], *(wave[net] for net in (
             "ref", "fb", "up", "upb", "dn", "dnb")), start, stop)
         found[case] = dict(error=measure_pump.static_phase_error(charge, icp, offset),

@@ -23,6 +23,12 @@ MODEL_CYCLES = 400
 # errors carry the pump's cycle ripple, so they run longer
 SETTLING_MARGINS = (1.5, 2.0)
 SETTLING_START = 16e-9
+# The detector and pump act only after the rising reference edge, so the fine
+# steps after each falling edge end sooner than the fitted runs' own. Against
+# those, the phase errors moved by at most 0.15 ps, settling time by -0.11 ns
+# and overshoot by +0.011 points, on 15% fewer time points (deck of the
+# settling run at tt, standalone).
+FALLING_REACH = (common.EDGE_BEFORE, 0.5e-9)
 F_REF_MOVED = 125.5e6
 MOVE = 1 / F_REF - 1 / F_REF_MOVED
 
@@ -46,7 +52,7 @@ def settling_run(setup, fit, band, vctrl, trim, sampled):
     run.folder = setup.folder / "settling"
     deck = common.fitted_deck(run, fit, band, vctrl, trim, edges, enable,
                               "v(ref_in) v(fb) v(xtop.vctrl)", "settling run")
-    sim.run(run.folder, "settling", deck, steps=common.fitted_steps(edges))
+    sim.run(run.folder, "settling", deck, steps=common.fitted_steps(edges, falling=FALLING_REACH))
     waves = sim.read_wrdata(run.folder / "waves.txt", ["ref", "fb", "vctrl"])
     ref, fb = common.fitted_edges(waves, setup.vdd, edges)
     ref = ref[ref > enable]
@@ -72,9 +78,10 @@ def main():
     setup = sim.Setup("settling", args.corner, common.LEAVES)
 
     # band, control voltage and trim as the loop bench finds them, and the
-    # divider's delay from the same free run of the top
+    # divider's delay from the same free run of the top, which no later run
+    # of the top follows to take its operating point
     stages = common.Stages()
-    preset = common.find_preset(setup, set(), chain=True)
+    preset = common.find_preset(setup, set(), chain=True, seed=False)
     band, vctrl, trim = preset["band"], preset["vctrl"], preset["trim"]
     delay = common.divider_delay(preset["chain"])
     stages.done("preset")

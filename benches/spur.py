@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 import time
 
@@ -14,7 +15,8 @@ import filter as filter_bench  # noqa: E402
 import model as model_bench  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import vco as vco_bench  # noqa: E402
-from tacsyn import cosim, measure, measure_model, measure_pump, measure_spur, sim  # noqa: E402
+from tacsyn import (cosim, measure, measure_model, measure_pump, measure_spur, measure_vco,  # noqa: E402
+                    sim, staged)
 
 CELLS = ("tacsyn_bias", "tacsyn_pfd", "tacsyn_pump", "tacsyn_filter", "tacsyn_coil",
          "tacsyn_vco", "tacsyn_vcobuf", "tacsyn_vmon")
@@ -26,16 +28,16 @@ HARMONICS = (1, 2, 3, 4)
 
 # oscillator: the end bands give every band's curve, then each band that can
 # lock is run twice, held GAIN_DELTA below and above its lock point. Every
-# case runs as a lone core in a deck of its own. Each such deck holds the
-# same devices in the same order, so it draws the same mismatch, and every
-# case is the sample's one oscillator. In a deck of four, each core drew its
-# own mismatch, and the end bands' cores ran up to 4 MHz apart from lone
-# cores at the same voltages, where core 0 agreed to 0.1 MHz. Four lone
-# decks cost the same CPU as one deck of four cores (tt, mismatch sample 1,
-# standalone). Every core starts from its operating point at its own
-# voltage, so no control step has to settle through the port. On the same
-# cores a staircase of 8 ns levels read the gains 2 to 9% under these (tt,
-# mismatch sample 1, standalone).
+# case is a lone core, and all of them run in turn in one ngspice session,
+# which alters the control and bank sources between runs. The session parses
+# its netlist once, so every case draws the same mismatch as a lone deck of
+# the oscillator bench, and the 1.4 s that a deck took to load (tt, mismatch
+# sample 1, standalone) is paid once. In a deck of four cores each core drew
+# its own mismatch, and the end bands' cores ran up to 4 MHz apart from lone
+# cores at the same voltages, where core 0 agreed to 0.1 MHz. Every case
+# starts from its operating point at its own voltage, so no control step has
+# to settle through the port. On the same cores a staircase of 8 ns levels
+# read the gains 2 to 9% under these (tt, mismatch sample 1, standalone).
 END_BANDS = (0, 15)
 # End bands run on past the start-up: read over 3 to 6 ns, the gains of
 # bands 4 to 7 came within 2% of their values at 12 ns (tt, mismatch sample
@@ -101,16 +103,77 @@ MAX_STEP = "100p"
 TAIL = 0.1e-9
 
 
-def oscillator(setup, name, cases, stop):
-    """Frequency, core current and rising edges of each (band, vctrl) case, each a lone core."""
+def bank_sources(netlist):
+    """The oscillator deck of band 0 with its core's four bank bits on sources vbank0 to vbank3, at 0 V."""
+    core = re.compile(r"(?m)^(xvco0 tp0 tn0 vctrl0) 0 0 0 0 (ib0 .*)$")
+    if len(core.findall(netlist)) != 1:
+        raise measure.MeasureError("the oscillator deck holds no lone band 0 core")
+    bits = " ".join(f"bank{k}" for k in range(4))
+    netlist = core.sub(lambda match: f"{match.group(1)} {bits} {match.group(2)}", netlist)
+    return netlist + "".join(f"vbank{k} bank{k} 0 dc 0\n" for k in range(4))
+
+
+def oscillator_session(setup, name):
+    """A session holding the oscillator bench's lone core, its bank bits on sources.
+
+    The bits' sources draw no mismatch, so every case gets the draws of a
+    lone deck. The netlist sets every plate to the open plate's bias, as for
+    band 0, because an open plate's operating point is the hard one to find.
+    A plate that is switched on then settles within ngspice's tolerance of
+    its lone deck's operating point. Band 15 ran 0.12 MHz under its lone
+    deck, and the gain and lock point moved by 0.05% and 0.1 mV (fast,
+    mismatch sample 1, standalone).
+    """
+    deck = vco_bench.tran_deck(setup, [(0, setup.vdd / 2)], END_STOP)
+    netlist = bank_sources(deck[:deck.index(".control\n")])
+    return staged.Session(setup.folder / name, name, netlist + ".end\n")
+
+
+def oscillator(setup, session, name, band, voltages, stop):
+    """Frequency, core current and rising edges of one band at each control voltage, each a lone core."""
+    deck = vco_bench.tran_deck(setup, [(band, voltages[0])], stop)
+    tran = re.search(r"(?m)^tran .*$", deck).group(0)
+    probes = re.search(r"(?m)^wrdata waves\.txt (.*)$", deck).group(1)
+    levels = [f"alter vbank{k} dc = {setup.vdd if band >> k & 1 else 0}" for k in range(4)]
     results = []
-    for k, case in enumerate(cases):
-        (result,), _ = vco_bench.run_tran(setup, f"{name}_{k}", [case], stop)
-        results.append(result)
+    for k, vctrl in enumerate(voltages):
+        case = f"{name}_{k}"
+        waves = session.folder / f"{case}.txt"
+        waves.unlink(missing_ok=True)
+        session.send(*levels, f"alter vctrl0 dc = {vctrl:.4f}", tran, f"wrdata {waves.name} {probes}")
+        session.wait()
+
+        # the checks and reads of the oscillator bench's own runs
+        table = sim.read_wrdata(waves, ["v", "i"])
+        t, v = table["time"], table["v"]
+        try:
+            measure_vco.held_amplitude(t, v, stop / 2, vco_bench.SWING_WINDOW, vco_bench.LEAST_SWING,
+                                       vco_bench.HOLD)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{case} at {vctrl:.4f} V: {error}") from None
+        edges = measure.crossings(t, v, 0.0, "rise")
+        frequency = measure.frequency(t, v, 0.0, last=vco_bench.LAST_PERIODS)
+        if frequency > vco_bench.F_MAX:
+            raise measure.MeasureError(f"{case} runs above {vco_bench.F_MAX / 1e9} GHz, "
+                                       "beyond 50 steps a period")
+        last = edges[-(vco_bench.LAST_PERIODS + 1):]
+        current = -measure.mean_power(t, table["i"], 1.0, last[0], last[-1])
+        results.append((frequency, current, edges))
     return results
 
 
 def worst_band(setup, swing):
+    """judge_bands with every oscillator case in one session."""
+    session = oscillator_session(setup, "oscillator")
+    try:
+        worst = judge_bands(setup, session, swing)
+        session.close()
+    finally:
+        session.stop()
+    return worst
+
+
+def judge_bands(setup, session, swing):
     """Band of highest gain at its 4.0 GHz lock point, among those that reach it inside the window.
 
     At a fixed output frequency the gain follows the varactor's slope at
@@ -125,8 +188,8 @@ def worst_band(setup, swing):
     than the band judged before it.
     """
     volts = (swing["v_dn"], swing["v_up"])
-    cases = [(band, v) for band in END_BANDS for v in volts]
-    results = oscillator(setup, "end_band", cases, END_STOP)
+    results = [result for band in END_BANDS
+               for result in oscillator(setup, session, f"end_band{band}", band, volts, END_STOP)]
     for k, band in enumerate(END_BANDS):
         (_, _, low), (_, _, high) = results[2 * k:2 * k + 2]
         try:
@@ -152,8 +215,9 @@ def worst_band(setup, swing):
     gains, locks = {}, {}
     for band in sorted(candidates, key=guesses.get):
         guess = guesses[band]
-        pair = [(band, guess - GAIN_DELTA), (band, guess + GAIN_DELTA)]
-        (f_below, _, e_below), (f_above, _, e_above) = oscillator(setup, f"band{band}", pair, PAIR_STOP)
+        pair = (guess - GAIN_DELTA, guess + GAIN_DELTA)
+        (f_below, _, e_below), (f_above, _, e_above) = oscillator(setup, session, f"band{band}", band,
+                                                                  pair, PAIR_STOP)
         try:
             gain = measure_spur.pair_gain(e_below, e_above, GAIN_DELTA, vco_bench.LAST_PERIODS,
                                           GAIN_TOLERANCE)
@@ -190,8 +254,12 @@ def port_load(band):
             "cwire_tank_p tank_p 0 10f\ncwire_tank_n tank_n 0 10f\n")
 
 
-def lock_deck(setup, band, vctrl, trim, lag, cycles, tune):
-    """Detector, pump and filter at a control voltage, fb lagging ref by lag at the sources."""
+def lock_deck(setup, band, vctrl, trim, lag, cycles, tune, start):
+    """Detector, pump and filter at a control voltage, fb lagging ref by lag at the sources.
+
+    start maps nodes to the voltages that the operating point's iteration
+    begins from.
+    """
     vdd = setup.vdd
     trim_pins = " ".join(pump_bench.level(trim >> k & 1) for k in range(6))
     release = START + HOLD_CYCLES * PERIOD - PERIOD / 2
@@ -213,6 +281,14 @@ cwire_vctrl vctrl 0 20f
 xvmon vctrl 0 vctrl_mon vdd 0 tacsyn_vmon
 cwire_vctrl_mon vctrl_mon 0 20f
 {port_load(band)}"""
+    # The bank plates start at their bias, as in the oscillator bench. From
+    # scratch the operating point at -40 C failed gmin stepping and took
+    # 3830 iterations of source stepping, a third of the run, where these
+    # took it to 1294 (fast, mismatch sample 1, standalone).
+    guess = {f"xvco.bx{k}_{side}": 0.0 if band >> k & 1 else vco_bench.OPEN_PLATE
+             for k in range(4) for side in "pn"}
+    guess.update(start)
+    body += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items())
     probes = f"v(ref) v(fb) i(vsense) v(vctrl) v(xvco.{tune})"
     return (setup.header + setup.cells + body + f".save {probes}\n.options method=trap {SOLVER}\n"
             + sim.control(f"tran 1p {stop:.6e} 0 {MAX_STEP}", f"wrdata lock.txt {probes}")
@@ -223,38 +299,44 @@ class Unsettled(measure.MeasureError):
     pass
 
 
-def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune):
-    """Waves of one lock run, the start of its measured cycles and the charge a cycle into vctrl."""
-    sim.run(setup.folder, name, lock_deck(setup, band, vctrl, trim, lag, settle + cycles, tune))
+def lock(setup, name, band, vctrl, trim, lag, settle, cycles, tune, start):
+    """Waves of one lock run, the start of its measured cycles and the charge a cycle into vctrl.
+
+    An empty start is filled with the run's operating point.
+    """
+    log = sim.run(setup.folder, name, lock_deck(setup, band, vctrl, trim, lag, settle + cycles, tune,
+                                                start))
+    if not start:
+        start.update(measure_spur.initial_solution(log))
     wave = sim.read_wrdata(setup.folder / "lock.txt", ["ref", "fb", "out", "vctrl", "tune"])
     (setup.folder / "lock.txt").rename(setup.folder / f"{name}.txt")
-    start = START + (HOLD_CYCLES + settle) * PERIOD - PERIOD / 2
+    read = START + (HOLD_CYCLES + settle) * PERIOD - PERIOD / 2
     try:
-        measure_spur.settled_charges(wave["time"], wave["out"], start, PERIOD, cycles, SETTLED_ORDERS,
+        measure_spur.settled_charges(wave["time"], wave["out"], read, PERIOD, cycles, SETTLED_ORDERS,
                                      SETTLE_TOLERANCE)
     except measure.MeasureError as error:
         raise Unsettled(f"{name}: {error}") from None
 
     # integrated from mid-cycle, away from the pump pulses
-    charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], start, PERIOD, cycles)
-    return wave, start, charge
+    charge = measure_pump.charge_per_cycle(wave["time"], wave["out"], read, PERIOD, cycles)
+    return wave, read, charge
 
 
-def ripple_run(setup, name, band, vctrl, trim, lag, tune):
+def ripple_run(setup, name, band, vctrl, trim, lag, tune, start):
     """Net charge a cycle and the complex harmonics at the varactor port and the filter node."""
     for attempt in range(SETTLE_TRIES):
         settle = SETTLE_CYCLES + attempt * MORE_SETTLE_CYCLES
         try:
-            wave, start, charge = lock(setup, name, band, vctrl, trim, lag, settle, RIPPLE_CYCLES,
-                                       tune)
+            wave, read, charge = lock(setup, name, band, vctrl, trim, lag, settle, RIPPLE_CYCLES,
+                                      tune, start)
             break
         except Unsettled as error:
             if attempt == SETTLE_TRIES - 1:
                 raise
             print(f"# {error}; run again with {settle + MORE_SETTLE_CYCLES} cycles before the read")
-    port, node = (measure_spur.harmonics(wave["time"], wave[kind], start, PERIOD, RIPPLE_CYCLES,
+    port, node = (measure_spur.harmonics(wave["time"], wave[kind], read, PERIOD, RIPPLE_CYCLES,
                                          HARMONICS) for kind in ("tune", "vctrl"))
-    return dict(charge=charge, port=port, node=node), wave, start
+    return dict(charge=charge, port=port, node=node), wave, read
 
 
 def pin_offset(setup, wave, start, cycles):
@@ -290,10 +372,15 @@ def main():
     static = trim * swing["iunit"] / UNITS_PER_REFERENCE
     if not static > 0:
         raise measure.MeasureError(f"the gain test's unit current is {swing['iunit']:.3g} A")
-    aligned, *_ = ripple_run(setup, "aligned", band, vctrl, trim, 0.0, tune)
+    # The lag moves only the first fb edge, so every lock run has the same
+    # operating point. From scratch it took a thousand iterations of gmin
+    # stepping, a ninth of a run (tt, mismatch sample 1, standalone), so the
+    # runs after the first start from the first one's.
+    start = {}
+    aligned, *_ = ripple_run(setup, "aligned", band, vctrl, trim, 0.0, tune, start)
     step = -aligned["charge"] / static
     step = step if abs(step) >= LEAST_SPACING else np.copysign(LEAST_SPACING, step)
-    locked, wave, start = ripple_run(setup, "locked", band, vctrl, trim, step, tune)
+    locked, wave, read = ripple_run(setup, "locked", band, vctrl, trim, step, tune, start)
     runs = (aligned, locked)
     charges = [run["charge"] for run in runs]
     lag = measure_spur.lock_offset([0.0, step], charges)
@@ -313,7 +400,7 @@ def main():
         "delta": worst["delta"],
         "trim": trim,
         "lock_lag_ps": lag * 1e12,
-        "pin_lag_ps": (pin_offset(setup, wave, start, RIPPLE_CYCLES) - step + lag) * 1e12,
+        "pin_lag_ps": (pin_offset(setup, wave, read, RIPPLE_CYCLES) - step + lag) * 1e12,
         "lock_run_lag_ps": step * 1e12,
         "lock_run_charge_fc": locked["charge"] * 1e15,
         "lock_run_ripple_1_uv": abs(locked["port"][0]) * 1e6,

@@ -26,14 +26,20 @@ F_REF = 125e6
 F_MAX = 4.0e9
 STEP = 1 / (50 * F_MAX)
 # Until the tank first swings, the run steps at up to COARSE_STEP, and at STEP
-# from the point at which the tank's two sides first differ by LATCH_V on. The
-# divider runs on its own before the tank swings and puts some 45 uV peak to
-# peak on it at tt. Stepped at 25 ps, the first 120 ns at tt took a quarter of
-# the time points, with vmid and that kick within 2% of the run at 5 ps
-# (standalone runs of the CI deck of 988323d). A tank counted before the fine
-# step fails the bench.
-COARSE_STEP = 25e-12
-LATCH_V = 1e-3
+# from the point at which the tank's two sides first differ by LATCH_V on.
+# Before the tank swings, the divider runs on its own (fb near 194 MHz at tt)
+# and puts some 50 uV peak to peak on the tank. At ngspice's default trtol of
+# 7 its edges held the step near 20 ps until the tank started, more than half
+# of the run's CPU, so the run takes trtol 20 and steps at up to 50 ps there.
+# A coarse step slows the tank's growth, so the latch sits eight times above
+# that kick's peak and the fine step takes over early in the growth. Against
+# trtol 7, 25 ps and a 1 mV latch, tt and cold counted the same 32 cycles in
+# every fb cycle and moved vmid by at most 0.04 mV, and fb's edges moved by
+# 2.4 ns at tt and 5.1 ns at cold, less than one fb cycle, since the divider's
+# phase when the tank starts comes from its own run (standalone runs on
+# 20c96f3). A tank counted before the fine step fails the bench.
+COARSE_STEP = 50e-12
+LATCH_V = 0.2e-3
 TANK_NODES = ("xtop.tank_p", "xtop.tank_n")
 
 RAMP = 20e-9
@@ -73,7 +79,7 @@ def deck(setup):
 {setup.header}
 {setup.cells}
 {setup.composite("tacsyn_divider", "tacsyn_top")}
-.options method=trap klu
+.options method=trap klu trtol=20
 vsupply supply 0 pwl(0 0 {RAMP:.4e} {vdd})
 ven en 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + EDGE:.4e} {vdd})
 vpfd_en pfd_en 0 0

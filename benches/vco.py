@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import filter as filter_bench  # noqa: E402
-from tacsyn import measure, measure_vco, sim  # noqa: E402
+from tacsyn import measure, measure_vco, sim, stepping  # noqa: E402
 
 CELLS = ("tacsyn_bias", "tacsyn_coil", "tacsyn_vco", "tacsyn_vcobuf")
 BANDS = 16
@@ -27,10 +27,11 @@ STOP = 16e-9
 LAST_PERIODS = 12
 STEP = 1 / (50 * F_MAX)
 
-# The bands and the gain are read over the 12 periods before 12 ns. A lone
-# core started at 0 ns read within 0.3 MHz of its 16 ns value there
-# (standalone run at tt, bands 0, 1 and 15), far under a 46 MHz step.
-BAND_STOP = 12e-9
+# The bands and the gain are read over the 12 periods before 10 ns. A lone
+# core started at 0 ns read within 0.35 MHz of its 12 ns value there, and
+# its two halves differed by at most 0.29 MHz (standalone runs at tt, bands
+# 0, 1 and 15 at each control voltage), far under a 46 MHz step.
+BAND_STOP = 10e-9
 
 # A read whose two halves differ by more than this has not settled. The
 # band reads' halves differed by at most 0.21 MHz at 12 ns (signoff sim
@@ -57,11 +58,9 @@ SUPPLY_FIT_START = 20e-9
 # under the 60 ns figure at tt, slow and fast.
 PUSHING_STOP = 60e-9
 
-# The drift runs end with the ripple's reference, so at a corner whose own
-# temperature is one of DRIFT_TEMPS that steady core serves. The bias
-# networks move a band over the first tens of ns, but both temperatures
-# move together, and 40 ns runs read the drift within 0.1 MHz of 60 ns ones
-# at tt, slow and fast (signoff sim runs).
+# The bias networks move a band over the first tens of ns, but both
+# temperatures move together, and 40 ns runs read the drift within 0.1 MHz
+# of 60 ns ones at tt, slow and fast (signoff sim runs).
 DRIFT_STOP = SUPPLY_STOP
 
 # the swing clamp's diode chains, each device's n-well on its source
@@ -98,12 +97,25 @@ LATCHED_STOP = 3.5e-9
 LATCHED_SETTLE = RELEASE + RAMP + 0.15e-9
 SMALL_SIGNAL = 0.1
 
+# The bench's own runs step at up to COARSE_STEP while they settle, and at STEP
+# inside their fine windows: the swing's middle window, any span that a fit
+# reads, and the last READ_SPAN of the run, which holds the read of
+# LAST_PERIODS periods down to 3.3 GHz. A read must begin SWITCH_LEAD after
+# its window opens, because the tank takes a few cycles to leave the coarse
+# step's waveform. The coarse settle moved a band's read by 0.03 MHz and the
+# supply, drift and gain reads by up to 0.1 MHz (standalone runs at tt).
+COARSE_STEP = 4 * STEP
+READ_SPAN = 4.5e-9
+SWITCH_LEAD = 0.5e-9
+
 # KLU factors and solves these decks in under half of Sparse's time, but .noise needs Sparse
 OPTIONS = ".options method=trap klu"
 
 AC_POINTS = 200
-# cores a deck, with the tail on (bias blocks) and off (ideal currents)
-AC_GROUP = {"on": 1, "off": 16}
+# Cores a deck with the tail off (ideal currents). The 48 cases took 26 to
+# 29 s of CPU at 16 cores a deck, 20 s at 8, 19 s at 4 and 23 s at 2
+# (standalone runs at tt).
+AC_GROUP = 8
 AC_START = 3.0e9
 AC_STOP = 8.0e9
 
@@ -112,9 +124,9 @@ AC_STOP = 8.0e9
 SPENT = {}
 
 
-def run(folder, name, deck, group=None):
+def run(folder, name, deck, group=None, steps=None):
     before = sim.cpu_seconds()
-    sim.run(folder, name, deck)
+    sim.run(folder, name, deck, steps=steps)
     SPENT[group or name] = SPENT.get(group or name, 0.0) + sim.cpu_seconds() - before
 
 
@@ -246,23 +258,66 @@ def probed_nodes(cases):
                    if node not in ("0", "vdd")})
 
 
-def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False):
-    """Every (band, vctrl) case as its own core in one transient."""
+def fine_windows(stop, fit_start=None, probe=False):
+    """Spans of a run of the bench's own that step at STEP: the swing's middle window,
+    the last READ_SPAN, and from fit_start on when given.
+
+    A probed run steps at STEP over all of its output, so that the oxide
+    stress is read over as many cycles as before. Its largest voltages
+    differ by up to 15 mV from one nanosecond to the next, because the
+    sampled peaks are sharp.
+    """
+    if probe:
+        return ((stop / 2 - SWING_WINDOW, stop),)
+    windows = [(stop / 2 - SWING_WINDOW, stop / 2 + SWING_WINDOW / 2), (stop - READ_SPAN, stop)]
+    if fit_start is not None:
+        windows.append((fit_start - SWITCH_LEAD, stop))
+    return tuple(windows)
+
+
+def tran_deck(setup, cases, stop=STOP, supplies=None, probe=False, windows=None, admittance=False,
+              retunes=()):
+    """Every (band, vctrl) case as its own core in one transient.
+
+    With windows the transient steps at up to COARSE_STEP outside them, for
+    the stepping runner. With admittance an AC sweep of a test current
+    across each tank runs first at the DC operating point, as in ac_deck.
+    Each control voltage of retunes then reruns the lone case's sweep and
+    transient from its own operating point, with vctrl0 set to it, and
+    writes its files with the suffix _1, _2 and so on.
+    """
     body, blocks = cores(cases, setup.vdd, supplies)
     # the tank starts 0.1 V apart so that every core starts at once
     body += "".join(f".ic v(tp{k})={setup.vdd + 0.05:.4f} v(tn{k})={setup.vdd - 0.05:.4f}\n"
                     for k in range(len(cases)))
     names = " ".join(f"v(tp{k},tn{k}) i(vcore{k})" for k in range(len(cases)))
     saves = " ".join(f"v(tp{k}) v(tn{k}) i(vcore{k})" for k in range(len(cases)))
-    writes = [f"wrdata waves.txt {names}"]
+    if admittance:
+        # a zero current source, so the transient is the same with it
+        body += "".join(f"iac{k} tn{k} tp{k} dc 0 ac 1\n" for k in range(len(cases)))
     if probe:
         inner = " ".join(f"v({node})" for node in probed_nodes(cases))
         saves += " " + inner
-        writes.append("wrdata inner.txt " + inner)
+    if retunes and len(cases) != 1:
+        raise ValueError("only a lone case is retuned")
     start = stop / 2 - SWING_WINDOW
+    largest = STEP if windows is None else COARSE_STEP
+    commands = []
+    for j, vctrl in enumerate((None, *retunes)):
+        suffix = f"_{j}" if j else ""
+        if vctrl is not None:
+            commands.append(f"alter vctrl0 dc = {vctrl:.4f}")
+        if admittance:
+            commands += [f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}",
+                         f"wrdata ac{suffix}.txt " + " ".join(f"real(v(tp{k},tn{k})) imag(v(tp{k},tn{k}))"
+                                                             for k in range(len(cases)))]
+        commands += [f"tran {STEP:.4e} {stop:.4e} {start:.4e} {largest:.4e}",
+                     f"wrdata waves{suffix}.txt {names}"]
+        if probe:
+            commands.append(f"wrdata inner{suffix}.txt {inner}")
     return (f"tacsyn vco bands at {setup.corner}\n{setup.header}\n{setup.cells}\n"
             f"{OPTIONS}\nvdd vdd 0 {setup.vdd}\n{body}{nodesets(setup, cases, blocks)}\n.save {saves}\n"
-            + sim.control(f"tran {STEP:.4e} {stop:.4e} {start:.4e} {STEP:.4e}", *writes)
+            + sim.control(*commands)
             + ".end\n")
 
 
@@ -273,9 +328,37 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False, group=No
     over every case. With settle given, a frequency whose read still drifts
     by more than settle (Hz) is refused.
     """
-    run(setup.folder / name, name, tran_deck(setup, cases, stop, supplies, probe), group)
+    ((results, stress, _),) = tran_results(setup, name, cases, stop, supplies, probe, group, settle)
+    return results, stress
+
+
+def tran_results(setup, name, cases, stop=STOP, supplies=None, probe=False, group=None, settle=None,
+                 windows=None, admittance=False, retunes=()):
+    """run_tran's results, and with admittance each case's sweep and admittance across its tank,
+    for the deck's own control voltage and then for each of retunes.
+
+    With windows the run steps at STEP only inside them. Every read must
+    then begin SWITCH_LEAD or more after its fine window opens, and the
+    oxide stress counts only the time points inside a window.
+    """
+    folder = setup.folder / name
+    steps = None
+    if windows is not None:
+        steps = stepping.Schedule(STEP, COARSE_STEP, windows, stop=float(f"{stop:.4e}"))
+    run(folder, name, tran_deck(setup, cases, stop, supplies, probe, windows, admittance, retunes), group, steps)
+    runs = []
+    for j, vctrl in enumerate((None, *retunes)):
+        suffix = f"_{j}" if j else ""
+        tuned = cases if vctrl is None else [(cases[0][0], vctrl)]
+        runs.append(read_tran(setup, folder, suffix, tuned, stop, probe, settle, windows, admittance))
+    return runs
+
+
+def read_tran(setup, folder, suffix, cases, stop, probe, settle, windows, admittance):
+    """tran_results of one run of a deck, from its files with the given suffix."""
+    name = folder.name + suffix
     columns = [f"{kind}{k}" for k in range(len(cases)) for kind in ("v", "i")]
-    table = sim.read_wrdata(setup.folder / name / "waves.txt", columns)
+    table = sim.read_wrdata(folder / f"waves{suffix}.txt", columns)
     t = table["time"]
     results = []
     for k in range(len(cases)):
@@ -285,23 +368,33 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False, group=No
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{name}: case {k} {cases[k]}: {error}") from None
         edges = measure.crossings(t, v, 0.0, "rise")
-        if settle is None:
-            frequency = measure.frequency(t, v, 0.0, last=LAST_PERIODS)
-        else:
-            try:
+        try:
+            if windows is not None:
+                measure_vco.check_fine_read(edges, LAST_PERIODS, windows, SWITCH_LEAD)
+            if settle is None:
+                frequency = measure.frequency(t, v, 0.0, last=LAST_PERIODS)
+            else:
                 frequency = measure_vco.settled_frequency(edges, LAST_PERIODS, settle)
-            except measure.MeasureError as error:
-                raise measure.MeasureError(f"{name}: case {k} {cases[k]}: {error}") from None
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: case {k} {cases[k]}: {error}") from None
         if frequency > F_MAX:
             raise measure.MeasureError(f"{name}: case {k} runs above {F_MAX / 1e9} GHz, "
                                        "beyond 50 steps a period")
         last = edges[-(LAST_PERIODS + 1):]
         current = -measure.mean_power(t, table[f"i{k}"], 1.0, last[0], last[-1])
         results.append((frequency, current, edges))
+    admittances = None
+    if admittance:
+        columns = [f"{part}{k}" for k in range(len(cases)) for part in ("re", "im")]
+        sweep = sim.read_wrdata(folder / f"ac{suffix}.txt", columns)
+        admittances = (sweep["time"], [1 / (sweep[f"re{k}"] + 1j * sweep[f"im{k}"]) for k in range(len(cases))])
     if not probe:
-        return results, None
+        return results, None, admittances
     stress = {group: (-1.0, "", "", None) for group in OXIDE_GROUPS}
-    waves = sim.read_wrdata(setup.folder / name / "inner.txt", probed_nodes(cases))
+    waves = sim.read_wrdata(folder / f"inner{suffix}.txt", probed_nodes(cases))
+    if windows is not None:
+        inside = measure_vco.inside_windows(waves["time"], windows)
+        waves = {node: wave[inside] for node, wave in waves.items()}
     waves["0"] = np.zeros_like(waves["time"])
     waves["vdd"] = np.full_like(waves["time"], setup.vdd)
     for k, (band, _) in enumerate(cases):
@@ -310,14 +403,14 @@ def run_tran(setup, name, cases, stop=STOP, supplies=None, probe=False, group=No
             value, device, kind = measure_vco.oxide_stress(devices, local)
             if value > stress[group][0]:
                 stress[group] = (value, device, kind, cases[k])
-    return results, stress
+    return results, stress, admittances
 
 
 # results of the decks this process has run, by deck
 DONE = {}
 
 
-def each_case(setup, name, cases, stop=STOP, supplies=None, probe=False, settle=SETTLED):
+def each_case(setup, name, cases, stop=STOP, supplies=None, probe=False, settle=SETTLED, fit_start=None):
     """run_tran's results with every case in a deck of its own, and the worst oxide stress over them.
 
     A deck's CPU per core grows with its core count. At tt a 16-core band
@@ -325,15 +418,18 @@ def each_case(setup, name, cases, stop=STOP, supplies=None, probe=False, settle=
     10 s, with the same iterations a time point (signoff sim and standalone
     runs on a loaded machine), and lone cores read the same frequencies to
     20 kHz. A deck equal to one already run is not run again. Each read
-    must have settled to within settle, unless that is None.
+    must have settled to within settle, unless that is None. Every run
+    steps finely only in fine_windows(stop, fit_start, probe).
     """
+    windows = fine_windows(stop, fit_start, probe)
     results = []
     worst = {group: (-1.0, "", "", None) for group in OXIDE_GROUPS}
     for k, (case, supply) in enumerate(zip(cases, supplies or [None] * len(cases))):
-        key = (tran_deck(setup, [case], stop, [supply], probe), settle)
+        key = (tran_deck(setup, [case], stop, [supply], probe, windows), settle, windows)
         if key not in DONE:
-            DONE[key] = run_tran(setup, f"{name}_{k}", [case], stop, [supply], probe, name, settle)
-        (result,), stress = DONE[key]
+            (DONE[key],) = tran_results(setup, f"{name}_{k}", [case], stop, [supply], probe, name, settle,
+                                        windows)
+        (result,), stress, _ = DONE[key]
         results.append(result)
         for group, value in (stress or {}).items():
             if value[0] > worst[group][0]:
@@ -341,17 +437,38 @@ def each_case(setup, name, cases, stop=STOP, supplies=None, probe=False, settle=
     return results, worst if probe else None
 
 
+def band_table(setup, vctrls, stop=BAND_STOP):
+    """Every band at each control voltage: per voltage the results, the worst oxide stress and
+    each band's sweep and admittance across its tank, as each_case gives them.
+
+    A band's voltages run in turn in one deck, with vctrl0 altered between
+    them, so that ngspice reads the deck once. Reading it took about 1 s of
+    CPU and each run 7 s (standalone run at tt, band 15), and the runs
+    read the same figures as decks of their own.
+    """
+    windows = fine_windows(stop, probe=True)
+    results = [[] for _ in vctrls]
+    sweeps = [[] for _ in vctrls]
+    worst = [{group: (-1.0, "", "", None) for group in OXIDE_GROUPS} for _ in vctrls]
+    for band in range(BANDS):
+        runs = tran_results(setup, f"bands_{band}", [(band, vctrls[0])], stop, None, True, "bands", SETTLED,
+                            windows, True, tuple(vctrls[1:]))
+        for j, ((result,), stress, (frequency, (admittance,))) in enumerate(runs):
+            results[j].append(result)
+            sweeps[j].append((frequency, admittance))
+            for group, value in stress.items():
+                if value[0] > worst[j][group][0]:
+                    worst[j][group] = value
+    return list(zip(results, worst, sweeps))
+
+
 def ac_deck(setup, cases, ib):
-    """A differential test current across each tank at the DC operating point."""
-    if ib is None:
-        body, blocks = cores(cases, setup.vdd)
-    else:
-        body = "".join(instance(k, band, vctrl, setup.vdd, ib=ib) for k, (band, vctrl) in enumerate(cases))
-        blocks = []
+    """A differential test current across each tank at the DC operating point, each core fed ideal current ib."""
+    body = "".join(instance(k, band, vctrl, setup.vdd, ib=ib) for k, (band, vctrl) in enumerate(cases))
     body += "".join(f"iac{k} tn{k} tp{k} dc 0 ac 1\n" for k in range(len(cases)))
     names = [f"v(tp{k},tn{k})" for k in range(len(cases))]
     return (f"tacsyn vco start-up at {setup.corner}\n{setup.header}\n{setup.cells}\n"
-            f".options klu\nvdd vdd 0 {setup.vdd}\n{body}{nodesets(setup, cases, blocks)}\n"
+            f".options klu\nvdd vdd 0 {setup.vdd}\n{body}{nodesets(setup, cases, [])}\n"
             + sim.control(f"ac lin {AC_POINTS} {AC_START:.4e} {AC_STOP:.4e}",
                           "wrdata ac.txt " + " ".join(f"real({n}) imag({n})" for n in names))
             + ".end\n")
@@ -396,34 +513,32 @@ def latched_margins(setup, cases, passive):
     return margins
 
 
-def sweeps(setup, cases):
+def sweeps(setup, cases, on):
     """Frequency and each case's admittance across the tank, with the tail on and off.
 
-    ngspice reads a deck in a time that grows faster than its size, and
-    with the bias blocks' node sets its operating point does too: 16
-    iterations took 24 s with 16 cores, 0.5 s with four and 0.03 s with
-    one (standalone run at tt). The decks with the tail off have no bias
-    blocks and go 16 cores to a deck.
+    on holds each case's (frequency, admittance) with the tail on, from the
+    band runs, whose decks run the sweep before their transient. The decks
+    with the tail off have no bias blocks and go AC_GROUP cores to a deck.
     """
-    admittances = {"on": [], "off": []}
-    frequency = None
-    for label, ib in (("on", None), ("off", 0.0)):
-        size = AC_GROUP[label]
-        for start in range(0, len(cases), size):
-            group = cases[start:start + size]
-            name = f"startup_{label}_{start // size}"
-            run(setup.folder / name, name, ac_deck(setup, group, ib), f"startup_{label}")
-            columns = [f"{part}{k}" for k in range(len(group)) for part in ("re", "im")]
-            table = sim.read_wrdata(setup.folder / name / "ac.txt", columns)
-            if frequency is None:
-                frequency = table["time"]
-            elif not np.array_equal(frequency, table["time"]):
-                raise measure.MeasureError(f"{name}: its sweep differs from the first deck's")
-            admittances[label] += [1 / (table[f"re{k}"] + 1j * table[f"im{k}"]) for k in range(len(group))]
+    if len(on) != len(cases):
+        raise measure.MeasureError(f"{len(on)} sweeps with the tail on for {len(cases)} cases")
+    frequency = on[0][0]
+    if any(not np.array_equal(frequency, swept) for swept, _ in on):
+        raise measure.MeasureError("the band runs' sweeps differ")
+    admittances = {"on": [admittance for _, admittance in on], "off": []}
+    for start in range(0, len(cases), AC_GROUP):
+        group = cases[start:start + AC_GROUP]
+        name = f"startup_off_{start // AC_GROUP}"
+        run(setup.folder / name, name, ac_deck(setup, group, 0.0), "startup_off")
+        columns = [f"{part}{k}" for k in range(len(group)) for part in ("re", "im")]
+        table = sim.read_wrdata(setup.folder / name / "ac.txt", columns)
+        if not np.array_equal(frequency, table["time"]):
+            raise measure.MeasureError(f"{name}: its sweep differs from the band runs'")
+        admittances["off"] += [1 / (table[f"re{k}"] + 1j * table[f"im{k}"]) for k in range(len(group))]
     return frequency, admittances
 
 
-def startup_margins(setup, cases):
+def startup_margins(setup, cases, on):
     """Start-up margin of each case at the balanced operating point, and latched at the window's bottom.
 
     With the tail off the transistors add no gain, so that admittance is
@@ -434,7 +549,7 @@ def startup_margins(setup, cases):
     comes from the swing's growth in a transient started there. To save
     run time that is run only where the tank capacitance is largest.
     """
-    frequency, admittances = sweeps(setup, cases)
+    frequency, admittances = sweeps(setup, cases, on)
     margins = [measure_vco.startup_margin(frequency, active, passive)
                for active, passive in zip(admittances["on"], admittances["off"])]
     bottom = [k for k, (_, vctrl) in enumerate(cases) if vctrl == min(vctrl for _, vctrl in cases)]
@@ -488,9 +603,8 @@ def main():
     # every band at both window ends and vmid
     points = {}
     stresses = []
-    for label, vctrl in (("low", low), ("mid", mid), ("top", top)):
-        results, stress = each_case(setup, f"bands_{label}", [(band, vctrl) for band in range(BANDS)],
-                                    BAND_STOP, probe=True)
+    swept = {}
+    for label, (results, stress, swept[label]) in zip(("low", "mid", "top"), band_table(setup, (low, mid, top))):
         points[label] = np.array([frequency for frequency, _, _ in results])
         stresses.append(stress)
         if label == "mid":
@@ -514,10 +628,11 @@ def main():
     vdd = setup.vdd
     (under, over), _ = each_case(setup, "supply", [(nearest, lock)] * 2, PUSHING_STOP,
                                  [f"{vdd - SUPPLY_STEP:.4f}", f"{vdd + SUPPLY_STEP:.4f}"])
-    (steady,), _ = each_case(setup, "steady", [(nearest, lock)], SUPPLY_STOP)
+    (steady,), _ = each_case(setup, "steady", [(nearest, lock)], SUPPLY_STOP, fit_start=SUPPLY_FIT_START)
     # the ripple moves the frequency by up to 1 MHz within a read, so only its edges count
     (rippled,), _ = each_case(setup, "ripple", [(nearest, lock)], SUPPLY_STOP,
-                              [f"dc {vdd} sin({vdd} {RIPPLE:g} {RIPPLE_FREQUENCY:g})"], settle=None)
+                              [f"dc {vdd} sin({vdd} {RIPPLE:g} {RIPPLE_FREQUENCY:g})"], settle=None,
+                              fit_start=SUPPLY_FIT_START)
     pushing = measure_vco.pushing(under[0], over[0], SUPPLY_STEP)
     deviation = measure_vco.phase_deviation(rippled[2], steady[2], RIPPLE_FREQUENCY,
                                             SUPPLY_FIT_START, SUPPLY_STOP - 1e-9)
@@ -531,7 +646,9 @@ def main():
 
     # margin: core conductance over tank loss at the small-signal resonance, above 1 starts
     balanced, latched = startup_margins(setup, [(band, vctrl) for band in range(BANDS)
-                                                for vctrl in (low, mid, top)])
+                                                for vctrl in (low, mid, top)],
+                                        [swept[label][band] for band in range(BANDS)
+                                         for label in ("low", "mid", "top")])
     worst = int(np.argmin(balanced))
     worst_latched = min(latched, key=latched.get)
 

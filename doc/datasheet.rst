@@ -91,6 +91,10 @@ with its oscillator held. At tt a second staged run of ten reference cycles
 at a 1.25 ps step gives the period spread. It measures its own frequency
 at that step, which is 5.4 MHz above the 5 ps run's, corrects the control
 voltage and starts at the settled error, so the ten cycles are in lock.
+That run steps at 5 ps for its first 14 ns, which no figure reads, and at
+1.25 ps from there; a larger step after 14 ns is refused. Against 1.25 ps
+throughout, dj_ps moved from 0.05154 to 0.05164 ps on 8.4% fewer time
+points (standalone runs at tt on 20c96f3).
 
 Settling run
 ~~~~~~~~~~~~
@@ -116,8 +120,8 @@ overshoot the largest swing past that value over the step. After the move
 each feedback period less the new reference period is the response.
 
 The stand-in has no carrier, so the run steps at 10 ps only from 0.3 ns
-before each rising and falling reference edge to 1 ns after it, and at up
-to 200 ps between, through ngspice's shared library (tacsyn/stepping.py). A
+before each rising and falling reference edge to 1 ns after a rising edge
+and 0.5 ns after a falling one, and at up to 200 ps between, through ngspice's shared library (tacsyn/stepping.py). A
 run with a feedback edge outside those windows is refused. With fine steps
 at the rising edges alone, the phase errors on the settling deck of the CI
 run of 988323d at tt moved by at most 0.04 ps against 10 ps throughout, on
@@ -126,9 +130,17 @@ and 5.34% at tt and 27.99% and 31.45% at fast (11.55% and 5.33%, 28.21%
 and 31.28% in that CI run) in 704 and 517 s of CPU. A lock-point run's
 charge a cycle, though, moved by 0.16 fC at the falling edges, which the
 falling edges' windows bring to 0.009 fC. With both, the settling deck's
-phase errors moved by at most 0.005 ps on 2.7 times fewer time points. The detector
+phase errors moved by at most 0.005 ps on 2.7 times fewer time points. Ending
+the falling edges' windows at 0.5 ns moved the phase errors by at most 0.15 ps
+over 202 cycles and the settling bench's figures at tt from 11.559% and 5.328%
+to 11.602% and 5.237%, on 15% fewer time points (standalone runs on 20c96f3).
+The detector
 delay and pump gain decks of the model step the same way at 2 ps around
-every clock edge and read within 5 ppm of 2 ps throughout.
+every rising clock edge, the only edges that the detector acts on, and
+at up to 100 ps elsewhere. Against windows at every edge, which read within
+5 ppm of 2 ps throughout, the pump gain moved by 60 ppm at tt and 0.1% at
+fast and the detector delay by under 0.01 ps (standalone model bench runs
+on 20c96f3).
 
 The figures below are from standalone runs of the loop bench before it was
 split (``python3 benches/loop.py --corner C``) with the VCO buffer and the
@@ -358,16 +370,21 @@ phase interpolated between them, once the tank swings 0.1 V, because the
 CML divider runs on its own before the oscillator starts. vmid has settled
 when it last enters 1% of the bias block's own operating point, and counts
 as decided after 100 ns inside that band with less movement than its
-margin to the band's edge. The run steps at up to 25 ps until the tank's
-two sides first differ by 1 mV, and at 5 ps, at least 50 points a tank
-cycle, from then on, through ngspice's shared library
+margin to the band's edge. The run steps at up to 50 ps, with trtol 20,
+until the tank's two sides first differ by 0.2 mV, and at 5 ps, at least 50
+points a tank cycle, from then on, through ngspice's shared library
 (tacsyn/stepping.py), in one session that is paused and judged at chosen
 points and ends as soon as both figures are decided. Before the tank
-swings, the divider running on its own puts some 45 µV on it at tt, and
-the coarse step held that and vmid within 2% of the 5 ps run. A tank
-counted before the fine step fails the bench. At tt the standalone bench
-read fb at 0.362 µs against 0.365 µs at 5 ps throughout, and vmid
-unchanged at 0.2105 µs, in 888 s of CPU. A figure still
+swings, the divider running on its own puts some 50 µV peak to peak on
+it, and at ngspice's default trtol of 7 its edges held the step near 20 ps,
+more than half of the run. A tank counted before the fine step fails the
+bench. Against the run at up to 25 ps with trtol 7 and a 1 mV latch, the
+standalone bench counted the same 32 cycles in every fb cycle at tt and
+cold and moved vmid by at most 0.04 mV. fb moved by 2.4 ns at tt (0.3643
+µs, against 0.365 µs at 5 ps throughout) and by 5.1 ns at cold, less than
+one fb cycle, because the divider's phase when the tank starts comes from
+its own run, in 552 and 725 s of CPU against 1172 and 1220 s (standalone
+runs on 20c96f3). A figure still
 undecided 0.95 µs after en fails the bench, so fb is judged up to the
 0.8 µs of the enable step with its 16 cycles after it. The runs at tt,
 slow and cold ended 0.50, 0.59 and 0.70 µs after en with the same figures
@@ -759,8 +776,10 @@ lock on transistors, fed from their own bias block and loaded by the VCO's
 varactor port with its RC and the disabled monitor. fb is placed where the
 net charge per reference cycle is zero, at the trim that a short gain test
 in the same run gives. The oscillator's gain is measured in the same run,
-every oscillator case a lone core in a deck of its own, so that each
-sample is one oscillator with its own mismatch. Bands 0 and 15 at both
+every oscillator case a lone core run in turn in one ngspice session that
+alters its bank and control sources, so that each sample is one oscillator
+with its own mismatch and the kit's models load once. The lock runs after
+the first start their operating point from the first one's. Bands 0 and 15 at both
 ends of the gain test's swing give every band's curve. Each band that
 reaches 4.0 GHz inside the control window is then run 0.1 V below and
 above its lock point, from the lowest lock point up until the gain falls,

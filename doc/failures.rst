@@ -1342,3 +1342,78 @@ Stepped runs without the kit's compatibility mode
    one that signoff names through SPICE_USERINIT_DIR. The runner now
    executes that file's lines itself, and a log that says no compatibility
    mode was selected is refused.
+
+Lock runs that solved their operating point from scratch
+   The spur bench's second lock run solved the same operating point as the
+   first by a thousand iterations of gmin stepping, and at fast (-40 C) the
+   first run took 3830 iterations of source stepping, a third of the run
+   (mismatch sample 1, standalone). Branching the second run from a saved
+   state crashed ngspice in snload, and continuing the first run past a
+   moved fb edge read 0.058 fC a cycle against 0.111 fC in a lone run,
+   because vctrl sat 1.3 mV low after three cycles at -1 fC. The first run
+   now starts from the bank plates' bias and the later ones from the first
+   run's solution, through .nodeset, and the ten oscillator cases run in
+   one ngspice session, so the kit's models load once. A sample took 74 to
+   104 s at tt against 129 s (standalone, busy machine), with the same
+   figures at tt and cold sample 1.
+
+Charge read between alternating points
+   At trtol 0.3 the pump bench's current into vctrl alternated by up to
+   20 µA from one time point to the next in the quiet part of a cycle, a
+   trapezoidal ringing on a stiff node, and the drift check's shifted
+   period ended between points, so spe_drift_ps read 6.9 ps against
+   -0.25 ps with a 400 ps largest step (tt without mismatch, standalone).
+   Charges are now read from the running trapezoid sum, interpolated at
+   the period's ends, which agreed within 0.05 ps over every step setting
+   tried. trtol went from 0.1 to 0.3, 28% fewer transient iterations a
+   sample, with the static phase errors within 0.13 ps. trtol 0.5 moved
+   slow sample 14 by 0.27 ps, and device bypass lost the operating point
+   (tt sample 1 read 65 ps), so neither was taken.
+
+Device bypass on the transistor top
+   .options bypass=1 cut 14 to 15% of a time point's CPU on the top, but the
+   power-up's vmid settled 3.4% later at tt, because the bias block's slow
+   devices were left stale, and in an 8 ns run of the loop top the tank's
+   crossings drifted 40 fs a cycle against the run without it. Neither
+   bench uses it. The power-up's cost was instead the divider's own edges
+   before the tank starts, which held the step near 20 ps at ngspice's
+   default trtol; trtol 20 and a 50 ps step there halved the run at tt.
+
+Preset free run continued as the step run
+   The loop bench's preset free run was kept paused and continued as the
+   step run, to save about 4000 time points and an operating point a
+   corner. Moving the control voltage 20 ns into the run instead of
+   starting there changed the oscillator's drift at enable, and error_ps
+   went from 18.20 to 18.86 ps at tt and from 24.89 to 26.68 ps at slow
+   (35% of the lock_corners margin), so the step run keeps its own start.
+   Its figures carry about 2 ps of sensitivity to the oscillator's start
+   history.
+
+Shorter band reads
+   The vco bench's band decks, run to 9 and 8 ns instead of 12 ns, read
+   halves 0.37 to 0.52 MHz apart at tt, at or over the bench's 0.5 MHz
+   settle check, so the decks run to 10 ns, where bands 0, 1 and 15 read
+   within 0.35 MHz of their 12 ns values. The bands now run low, mid and top
+   in one deck each and step at four times the read step while they
+   settle. The oxide figure at fast rose 3.1 mV, since the read now starts
+   before the bank bias has fully settled.
+
+Impulse sensitivity at 50 points a cycle
+   The pn bench's ISF deck at 50 points a tank cycle took half the CPU and
+   moved pn_1mhz_dbc by 0.05 dB, but the bank nodes' rms sensitivity fell
+   by 17 to 23%, the fit residuals doubled and the carrier fell by 4.2 MHz,
+   so the deck stays at 100 points. The dc sensitivity cores and the frozen
+   detector stages now run one to a deck, which cost 1.5 to 4 times less
+   than the shared decks with the same spectra.
+
+Test tolerances below the figures' scale
+   pytest.approx given only a relative tolerance keeps its absolute
+   tolerance of 1e-12, so asserts on picofarads, picoseconds and
+   femtocoulombs in SI units passed far from their answers: a 2 pF
+   capacitance passed anywhere from 1 to 3 pF, the behavioural pump's
+   sinking pulse passed with no charge at all, and the cyclostationary
+   noise test passed with its two cases 5% apart. The pulse test started
+   from an empty filter, where the pump stops at the window's low end, and
+   now starts from vmid. The noise test's second case was a mask shifted
+   by one phase, not the mirror of the first, and now is the mirror. Every
+   numeric approx in tests/ now states its absolute tolerance.

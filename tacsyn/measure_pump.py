@@ -47,31 +47,51 @@ def rise_offsets(first, second):
     return first[:, 0] - second[nearest, 0]
 
 
-def charge_per_cycle(t, current, start, period, cycles):
-    """Mean charge that current carries over each of `cycles` whole periods from start."""
+def _cycle_span(t, current, start, period, cycles):
+    """Checked waveform and the stop of `cycles` whole periods from start."""
     t, current = _checked(t, current)
     if period <= 0 or cycles < 1 or int(cycles) != cycles:
         raise MeasureError("period must be positive and cycles a whole count")
     stop = start + cycles * period
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError("cycles run outside the waveform")
+    return t, current, stop
+
+
+def charge_per_cycle(t, current, start, period, cycles):
+    """Mean charge that current carries over each of `cycles` whole periods from start."""
+    t, current, stop = _cycle_span(t, current, start, period, cycles)
     window = (t > start) & (t < stop)
     tw = np.concatenate([[start], t[window], [stop]])
     iw = np.interp(tw, t, current)
     return float(np.trapezoid(iw, tw) / cycles)
 
 
+def summed_charge(t, current, start, period, cycles):
+    """Mean charge that current carries over each of `cycles` whole periods from start,
+    read off its running trapezoid sum at the waveform's own points.
+
+    Trapezoidal integration can leave a stiff node's current alternating about its
+    mean from one time point to the next. Summed over whole steps it carries the
+    simulator's own charge, but interpolated inside a long step it does not, so a
+    span that ends between points is cut on the running sum instead.
+    """
+    t, current, stop = _cycle_span(t, current, start, period, cycles)
+    total = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    return float((np.interp(stop, t, total) - np.interp(start, t, total)) / cycles)
+
+
 def charge_drift(t, current, start, period, cycles, shift):
     """Charge a cycle over `cycles` periods from start, and how much more the same span
-    moved by shift carries.
+    moved by shift carries, both by summed_charge.
 
     A shift of a fraction of a period takes in one more pump pulse and leaves
     one out, so the change is the charge's drift from pulse to pulse.
     """
     if shift == 0:
         raise MeasureError("shift must be nonzero")
-    charge = charge_per_cycle(t, current, start, period, cycles)
-    moved = charge_per_cycle(t, current, start + shift, period, cycles)
+    charge = summed_charge(t, current, start, period, cycles)
+    moved = summed_charge(t, current, start + shift, period, cycles)
     return charge, moved - charge
 
 

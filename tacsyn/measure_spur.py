@@ -240,3 +240,36 @@ def settled_charges(t, current, start, period, cycles, orders, tolerance):
         raise MeasureError(f"charge at order {orders[worst]} still moves by "
                            f"{moves[worst] * 1e15:.3f} fC across the read, over {tolerance * 1e15:.3f} fC")
     return rows
+
+
+def initial_solution(log):
+    """Node voltages of the table that ngspice prints as a transient's initial solution.
+
+    Branch currents are left out. A log without the table, a table without
+    nodes and a row that does not read as a name and a finite value are
+    refused.
+    """
+    lines = log.splitlines()
+    try:
+        first = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise MeasureError("the log holds no initial transient solution") from None
+    rules = [k for k in range(first + 1, len(lines)) if lines[k].startswith("----")][:2]
+    if len(rules) < 2:
+        raise MeasureError("the initial transient solution has no table")
+    nodes = {}
+    for line in lines[rules[1] + 1:]:
+        if not line.strip():
+            break
+        fields = line.split()
+        try:
+            value = float(fields[1]) if len(fields) == 2 else np.nan
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise MeasureError(f"unread initial solution line: {line.strip()}")
+        if "#" not in fields[0]:
+            nodes[fields[0].lower()] = value
+    if not nodes:
+        raise MeasureError("the initial transient solution lists no node")
+    return nodes

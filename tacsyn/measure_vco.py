@@ -334,3 +334,36 @@ def operating_point(text, instance):
     if not nodes:
         raise MeasureError(f"no node of {instance} in the operating point")
     return nodes
+
+
+def _windows(windows):
+    spans = [tuple(float(x) for x in span) for span in windows]
+    if not spans or any(len(span) != 2 or not span[0] < span[1] for span in spans):
+        raise MeasureError("windows must be one or more (start, stop) spans, each starting before it stops")
+    return spans
+
+
+def inside_windows(t, windows):
+    """Mask of the times that lie inside any (start, stop) window."""
+    t = np.asarray(t, dtype=float)
+    inside = np.zeros(t.shape, dtype=bool)
+    for start, stop in _windows(windows):
+        inside |= (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError("no time point inside the windows")
+    return inside
+
+
+def check_fine_read(edges, periods, windows, lead):
+    """Refuses a read of the last periods that does not lie in one window, lead or more after it opens.
+
+    A run steps finely only inside its windows, and its tank needs some
+    cycles after a window opens to leave the coarse steps' waveform.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < periods + 1 or periods < 1:
+        raise MeasureError(f"{max(edges.size - 1, 0)} periods, {periods} needed")
+    first, last = edges[-(periods + 1)], edges[-1]
+    if not any(start + lead <= first and last <= stop for start, stop in _windows(windows)):
+        raise MeasureError(f"the read from {first * 1e9:.3f} to {last * 1e9:.3f} ns does not lie in a fine "
+                           f"window, {lead * 1e9:g} ns or more after it opens")

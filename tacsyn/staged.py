@@ -18,10 +18,12 @@ class Session:
     Commands go in through its input and each stage ends on a mark echoed
     into the log, so that a run can be stopped, read from Python, altered
     and resumed without simulating its start a second time. The log is
-    held to the errors and warnings that sim.run refuses.
+    held to the errors and warnings that sim.run refuses. With steps, a
+    stepping.Schedule, the run goes through ngspice's shared library under
+    that schedule instead of ngspice's pipe mode.
     """
 
-    def __init__(self, folder, name, deck):
+    def __init__(self, folder, name, deck, steps=None):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         if "SPICE_USERINIT_DIR" not in os.environ:
@@ -34,11 +36,19 @@ class Session:
         (self.folder / f"{name}.sp").write_text(deck)
         self.log_path = self.folder / f"{name}.log"
         self.marks = 0
+        settings = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        if steps is None:
+            command = ["ngspice", "-p"]
+            settings.append(f"source {name}.sp")
+        else:
+            # the runner sources the deck itself, ahead of these settings, which
+            # take effect at the first analysis
+            command = sim.stepped(self.folder, name, steps)
         with open(self.log_path, "w") as log:
             self.process = subprocess.Popen(
-                ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=log,
+                command, cwd=self.folder, stdin=subprocess.PIPE, stdout=log,
                 stderr=subprocess.STDOUT, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        self.send("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"source {name}.sp")
+        self.send(*settings)
 
     def send(self, *lines):
         try:

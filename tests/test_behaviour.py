@@ -68,13 +68,13 @@ def test_fb_period_at_vmid():
     loop = running()
     assert loop.vctrl == pytest.approx(loop.corner.vmid, abs=1e-4)
     rises = edge_times(loop, 3)
-    assert rises[2] - rises[1] == pytest.approx(behaviour.N / loop.corner.band_hz[8], rel=1e-4)
+    assert rises[2] - rises[1] == pytest.approx(behaviour.N / loop.corner.band_hz[8], rel=1e-4, abs=0)
 
 
 def test_higher_band_runs_slower():
     loop = running(band=9)
     rises = edge_times(loop, 3)
-    assert rises[2] - rises[1] == pytest.approx(behaviour.N / loop.corner.band_hz[9], rel=1e-4)
+    assert rises[2] - rises[1] == pytest.approx(behaviour.N / loop.corner.band_hz[9], rel=1e-4, abs=0)
 
 
 def test_fb_duty_and_logic_clock():
@@ -85,14 +85,14 @@ def test_fb_duty_and_logic_clock():
         if not loop.fb:
             falls.append(loop.t)
     period = behaviour.N / loop.corner.band_hz[8]
-    assert falls[0] - rises[1] == pytest.approx(period / 2, rel=1e-3)
+    assert falls[0] - rises[1] == pytest.approx(period / 2, rel=1e-3, abs=0)
 
     logic_rises = []
     while len(logic_rises) < 3:
         loop.advance(loop.t + 1e-6)
         if loop.logic_edge and loop.clk_logic:
             logic_rises.append(loop.t)
-    assert logic_rises[2] - logic_rises[1] == pytest.approx(4 * period, rel=1e-3)
+    assert logic_rises[2] - logic_rises[1] == pytest.approx(4 * period, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("force, sign", [("force_up", 1), ("force_dn", -1)])
@@ -101,8 +101,8 @@ def test_forced_swing(force, sign):
     run_for(loop, 0.5e-6)
     c = loop.corner
     swing = behaviour.FORCE_UNITS * c.i_unit * (c.r + c.hold_r)
-    assert loop.vctrl - c.vmid == pytest.approx(sign * swing, rel=0.01)
-    assert loop.frequency() - c.band_hz[8] == pytest.approx(sign * swing * c.gain_hz_per_v[8], rel=0.01)
+    assert loop.vctrl - c.vmid == pytest.approx(sign * swing, rel=0.01, abs=0)
+    assert loop.frequency() - c.band_hz[8] == pytest.approx(sign * swing * c.gain_hz_per_v[8], rel=0.01, abs=0)
 
 
 def test_vmid_amplifier_slews_at_its_limit():
@@ -111,14 +111,16 @@ def test_vmid_amplifier_slews_at_its_limit():
     c = loop.corner
     slew = c.vmid_current / (c.c1 + c.c2 + c.port_c)
     run_for(loop, c.vmid / 2 / slew)
-    assert loop.vc1 == pytest.approx(c.vmid / 2, rel=0.05)
+    assert loop.vc1 == pytest.approx(c.vmid / 2, rel=0.05, abs=0)
     run_for(loop, 2 * c.vmid / slew)
     assert loop.vctrl == pytest.approx(c.vmid, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, sign", [("ref", 1), ("fb", -1)])
 def test_pump_pulse_charge(first, sign):
-    loop = running(hold_ctrl=False, hold_c1=False, pfd_en=True)
+    # released from vmid, since from an empty filter the pump cannot sink below the window
+    loop = running(pfd_en=True)
+    loop.set_inputs(hold_ctrl=False, hold_c1=False)
     c = loop.corner
     charge = c.c2 * loop.vctrl + c.c1 * loop.vc1 + c.port_c * loop.vport
     width = 1e-9
@@ -127,7 +129,7 @@ def test_pump_pulse_charge(first, sign):
     (loop.fb_rise if first == "ref" else loop.ref_rise)()
     assert not loop.up and not loop.dn
     after = c.c2 * loop.vctrl + c.c1 * loop.vc1 + c.port_c * loop.vport
-    assert after - charge == pytest.approx(sign * 32 * c.i_unit * width, rel=0.01)
+    assert after - charge == pytest.approx(sign * 32 * c.i_unit * width, rel=0.01, abs=0)
 
 
 def test_pump_stops_at_window_end():
@@ -136,7 +138,7 @@ def test_pump_stops_at_window_end():
     loop.up = True
     assert loop.pump_current() == 0
     loop.up, loop.dn = False, True
-    assert loop.pump_current() == pytest.approx(-32 * loop.corner.i_unit)
+    assert loop.pump_current() == pytest.approx(-32 * loop.corner.i_unit, rel=1e-6, abs=0)
 
 
 def test_clocks_stop_with_en_low():
@@ -149,7 +151,7 @@ def test_free_running_divider():
     loop = running()
     loop.source = 260e6
     rises = edge_times(loop, 3)
-    assert rises[2] - rises[1] == pytest.approx(1 / 260e6, rel=1e-6)
+    assert rises[2] - rises[1] == pytest.approx(1 / 260e6, rel=1e-6, abs=0)
 
 
 def test_expected_trim():

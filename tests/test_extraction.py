@@ -30,10 +30,10 @@ def test_fingers_merge_with_their_junctions_summed_per_net():
     assert value(line, "m") == 2 and value(line, "mult") == 2
     assert line.split()[1:5] == ["a", "g", "b", "vss"]
     # net a: 0.5 + 0.4, net b: 0.2 + 0.1, each over two fingers
-    assert value(line, "ad") == pytest.approx(0.45)
-    assert value(line, "as") == pytest.approx(0.15)
-    assert value(line, "pd") == pytest.approx(3.5)
-    assert value(line, "ps") == pytest.approx(1.5)
+    assert value(line, "ad") == pytest.approx(0.45, rel=1e-6, abs=0)
+    assert value(line, "as") == pytest.approx(0.15, rel=1e-6, abs=0)
+    assert value(line, "pd") == pytest.approx(3.5, rel=1e-6, abs=0)
+    assert value(line, "ps") == pytest.approx(1.5, rel=1e-6, abs=0)
 
 
 def test_dummies_other_gates_sizes_and_passives_stay():
@@ -49,8 +49,8 @@ def test_order_of_fingers_does_not_matter():
     swapped = "\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:])
     first = devices(extraction.merge(FINGERS))["X0"]
     second = devices(extraction.merge(swapped))["X1"]
-    assert value(first, "ad") == pytest.approx(value(second, "ad"))
-    assert value(first, "as") == pytest.approx(value(second, "as"))
+    assert value(first, "ad") == pytest.approx(value(second, "ad"), rel=1e-6, abs=0)
+    assert value(first, "as") == pytest.approx(value(second, "as"), rel=1e-6, abs=0)
 
 
 def test_garbled_or_missing_sizes_fail():

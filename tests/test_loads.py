@@ -37,8 +37,8 @@ def test_divider_states_hold_the_latches_apart():
     line = loads.divider_states(1.8)
     assert line.startswith(".ic ")
     values = dict(item.split("=") for item in line.split()[1:])
-    assert float(values["v(xdivider.xcml.m_p)"]) == pytest.approx(1.8)
-    assert float(values["v(xdivider.xcml.m_n)"]) == pytest.approx(1.3)
+    assert float(values["v(xdivider.xcml.m_p)"]) == pytest.approx(1.8, rel=1e-6, abs=0)
+    assert float(values["v(xdivider.xcml.m_n)"]) == pytest.approx(1.3, rel=1e-6, abs=0)
     assert float(values["v(xdivider.half_p)"]) > float(values["v(xdivider.half_n)"])
     assert float(values["v(fb)"]) == 0.0
     assert "v(xtop.xdivider.xt6.q)" in loads.divider_states(1.71, "xtop.xdivider.")

@@ -76,3 +76,17 @@ def test_fitted_edges_refuse_a_feedback_edge_in_the_coarse_steps():
     for lag in (-0.6e-9, 1.5e-9):
         with pytest.raises(ValueError):
             loop_common.fitted_edges(stepped_clocks(lag, edges), 1.8, edges)
+
+
+def test_fitted_steps_give_rising_and_falling_edges_their_own_reach():
+    import numpy as np
+    edges = 16e-9 + np.arange(4) * 8e-9
+    schedule = loop_common.fitted_steps(edges, rising=(0.15e-9, 1.0e-9), falling=(0.1e-9, 0.4e-9))
+    fine = loop_common.FITTED_STEP
+    rise, fall = edges[1], edges[1] + 4e-9
+    assert schedule.limit(rise - 0.14e-9) == fine and schedule.limit(rise - 0.2e-9) > fine
+    assert schedule.limit(rise + 0.99e-9) == fine and schedule.limit(rise + 1.01e-9) > fine
+    assert schedule.limit(fall - 0.09e-9) == fine and schedule.limit(fall - 0.15e-9) > fine
+    assert schedule.limit(fall + 0.39e-9) == fine and schedule.limit(fall + 0.41e-9) > fine
+    plain = loop_common.fitted_steps(edges)
+    assert plain.limit(fall + 0.9e-9) == fine and plain.limit(rise - 0.29e-9) == fine

@@ -13,16 +13,16 @@ def square(frequency, duty=0.5, delay=0.0, stop=20e-9, step=1e-12, high=1.8):
 def test_crossings_interpolate_both_edges():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     v = np.array([0.0, 2.0, 2.0, 0.0])
-    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([0.25])
-    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([2.75])
-    assert measure.crossings(t, v, 0.5, "both") == pytest.approx([0.25, 2.75])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([0.25], rel=1e-6, abs=0)
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([2.75], rel=1e-6, abs=0)
+    assert measure.crossings(t, v, 0.5, "both") == pytest.approx([0.25, 2.75], rel=1e-6, abs=0)
 
 
 def test_frequency_of_a_sine():
     t = np.linspace(0, 10e-9, 20001)
     v = np.sin(2 * np.pi * 4.0e9 * t)
-    assert measure.frequency(t, v, 0.0) == pytest.approx(4.0e9, rel=1e-4)
-    assert measure.frequency(t, v, 0.0, last=8) == pytest.approx(4.0e9, rel=1e-4)
+    assert measure.frequency(t, v, 0.0) == pytest.approx(4.0e9, rel=1e-4, abs=0)
+    assert measure.frequency(t, v, 0.0, last=8) == pytest.approx(4.0e9, rel=1e-4, abs=0)
 
 
 def test_duty_tells_high_from_low():
@@ -33,8 +33,8 @@ def test_duty_tells_high_from_low():
 
 def test_phase_errors_sign_follows_the_lagging_clock():
     ref = np.arange(10) * 8e-9
-    assert measure.phase_errors(ref, ref + 200e-12) == pytest.approx(np.full(10, 200e-12))
-    assert measure.phase_errors(ref, ref - 150e-12) == pytest.approx(np.full(10, -150e-12))
+    assert measure.phase_errors(ref, ref + 200e-12) == pytest.approx(np.full(10, 200e-12), rel=1e-6, abs=0)
+    assert measure.phase_errors(ref, ref - 150e-12) == pytest.approx(np.full(10, -150e-12), rel=1e-6, abs=0)
 
 
 def test_worst_abs_keeps_sign_in_either_order():
@@ -55,8 +55,8 @@ def test_cycles_between_counts_a_divide_by_32():
 def test_mean_power_of_a_known_current():
     t = np.linspace(0, 10e-9, 1001)
     current = np.where(t < 5e-9, 10e-3, 20e-3)
-    assert measure.mean_power(t, current, 1.8) == pytest.approx(1.8 * 15e-3, rel=1e-2)
-    assert measure.mean_power(t, current, 1.8, 6e-9, 10e-9) == pytest.approx(36e-3, rel=1e-6)
+    assert measure.mean_power(t, current, 1.8) == pytest.approx(1.8 * 15e-3, rel=1e-2, abs=0)
+    assert measure.mean_power(t, current, 1.8, 6e-9, 10e-9) == pytest.approx(36e-3, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("call", [
@@ -112,9 +112,9 @@ def test_ripple_above_keeps_the_fast_tone_only():
     t = np.arange(0, 60e-9, 1e-12)
     slow = 0.3 * np.sin(2 * np.pi * 50e6 * t)
     fast = 0.005 * np.sin(2 * np.pi * 8e9 * t)
-    assert measure.ripple_above(t, 0.9 + slow + fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.010, rel=0.05)
+    assert measure.ripple_above(t, 0.9 + slow + fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.010, rel=0.05, abs=0)
     assert measure.ripple_above(t, 0.9 + slow, 1e9, 15e-9, 45e-9) < 1e-3
-    assert measure.ripple_above(t, 0.9 + 2 * fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.020, rel=0.05)
+    assert measure.ripple_above(t, 0.9 + 2 * fast, 1e9, 15e-9, 45e-9) == pytest.approx(0.020, rel=0.05, abs=0)
 
 
 def test_ripple_above_refuses_a_short_window():
@@ -128,12 +128,12 @@ def test_ripple_above_refuses_a_short_window():
 
 def test_largest_step_near_reads_each_span_in_either_order():
     t = np.r_[np.arange(0, 10, 1.0), np.arange(10, 20, 0.1), np.arange(20, 30, 1.0)]
-    assert measure.largest_step_near(t, [15], 1) == pytest.approx(0.1)
-    assert measure.largest_step_near(t, [15, 25], 1) == pytest.approx(1.0)
-    assert measure.largest_step_near(t, [25, 15], 1) == pytest.approx(1.0)
+    assert measure.largest_step_near(t, [15], 1) == pytest.approx(0.1, rel=1e-6, abs=0)
+    assert measure.largest_step_near(t, [15, 25], 1) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert measure.largest_step_near(t, [25, 15], 1) == pytest.approx(1.0, rel=1e-6, abs=0)
     # a span that reaches the coarse steps at either end
-    assert measure.largest_step_near(t, [10.05], 0.01) == pytest.approx(0.1)
-    assert measure.largest_step_near(t, [9.95], 0.01) == pytest.approx(1.0)
+    assert measure.largest_step_near(t, [10.05], 0.01) == pytest.approx(0.1, rel=1e-6, abs=0)
+    assert measure.largest_step_near(t, [9.95], 0.01) == pytest.approx(1.0, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.largest_step_near(t, [], 1)
     with pytest.raises(measure.MeasureError):

@@ -81,9 +81,9 @@ def test_capacitance_of_a_known_capacitor():
     capacitance = 20e-15
     voltage = 0.5 + 0.2j
     current = 2j * np.pi * frequency * capacitance * voltage
-    assert input_capacitance(frequency, current, voltage) == pytest.approx(capacitance, rel=1e-9)
+    assert input_capacitance(frequency, current, voltage) == pytest.approx(capacitance, rel=1e-9, abs=0)
     lossy = current + voltage / 500.0
-    assert input_capacitance(frequency, lossy, voltage) == pytest.approx(capacitance, rel=1e-9)
+    assert input_capacitance(frequency, lossy, voltage) == pytest.approx(capacitance, rel=1e-9, abs=0)
 
 
 def test_inductive_or_empty_port_raises():
@@ -109,8 +109,8 @@ def test_frequency_sweep_finds_both_edges():
     sweep.walk(grid, 4.0, -1)
     frequencies, passed = sweep.table()
     low, high = measure_divider.passing_range(frequencies, passed, 4.0)
-    assert high == pytest.approx(5.2)
-    assert low == pytest.approx(1.2)
+    assert high == pytest.approx(5.2, rel=1e-6, abs=0)
+    assert low == pytest.approx(1.2, rel=1e-6, abs=0)
     assert len(trials) == len(set(trials))
 
 

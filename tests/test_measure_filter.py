@@ -15,20 +15,20 @@ FREQ = np.logspace(4, 8, 41)
 
 def test_fit_recovers_the_loop_filter():
     fitted = fit_filter(FREQ, admittance(FREQ, 11.8e3, 25e-12, 1.2e-12))
-    assert fitted == pytest.approx((11.8e3, 25e-12, 1.2e-12), rel=1e-6)
+    assert fitted == pytest.approx((11.8e3, 25e-12, 1.2e-12), rel=1e-6, abs=0)
 
 
 def test_fit_keeps_c1_and_c2_apart():
     # swapped sizes move the zero and pole, so the fit must follow them
     resistance, c1, c2 = fit_filter(FREQ, admittance(FREQ, 5e3, 2e-12, 20e-12))
-    assert c1 == pytest.approx(2e-12, rel=1e-6)
-    assert c2 == pytest.approx(20e-12, rel=1e-6)
-    assert resistance == pytest.approx(5e3, rel=1e-6)
+    assert c1 == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert c2 == pytest.approx(20e-12, rel=1e-6, abs=0)
+    assert resistance == pytest.approx(5e3, rel=1e-6, abs=0)
 
 
 def test_fit_sees_a_doubled_resistor():
     resistance, _, _ = fit_filter(FREQ, admittance(FREQ, 23.6e3, 25e-12, 1.2e-12))
-    assert resistance == pytest.approx(23.6e3, rel=1e-3)
+    assert resistance == pytest.approx(23.6e3, rel=1e-3, abs=0)
 
 
 def test_fit_tolerance_admits_a_second_branch():
@@ -86,8 +86,8 @@ def test_entry_time_of_a_rising_and_a_falling_exponential():
     t = np.linspace(0, 1e-6, 100001)
     rise = 1 - np.exp(-t / 50e-9)
     expected = 50e-9 * np.log(10)
-    assert entry_time(t, rise, 0.9, 1.1, 0, 1e-6) == pytest.approx(expected, rel=1e-3)
-    assert entry_time(t, 2 - rise, 0.9, 1.1, 0, 1e-6) == pytest.approx(expected, rel=1e-3)
+    assert entry_time(t, rise, 0.9, 1.1, 0, 1e-6) == pytest.approx(expected, rel=1e-3, abs=0)
+    assert entry_time(t, 2 - rise, 0.9, 1.1, 0, 1e-6) == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_entry_time_counts_from_start_and_takes_the_last_exit():
@@ -96,7 +96,7 @@ def test_entry_time_counts_from_start_and_takes_the_last_exit():
     late = entry_time(t, ring, 0.95, 1.05, 0, 2e-6)
     assert 400e-9 < late < 200e-9 * np.log(10) + 100e-9
     assert np.abs(ring[t > late + 1e-9] - 1).max() <= 0.05
-    assert entry_time(t, ring, 0.95, 1.05, 0.1e-6, 2e-6) == pytest.approx(late - 0.1e-6)
+    assert entry_time(t, ring, 0.95, 1.05, 0.1e-6, 2e-6) == pytest.approx(late - 0.1e-6, rel=1e-6, abs=0)
 
 
 def test_entry_time_is_zero_inside_and_refuses_outside():

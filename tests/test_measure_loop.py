@@ -55,10 +55,10 @@ def test_nearest_band_in_both_orders():
 
 def test_edges_after_move_keep_the_share_already_run():
     edges = measure_loop.edges_after_move([0.0, 8e-9, 16e-9], 20e-9, 8e-9, 10e-9, 2)
-    assert edges == pytest.approx([25e-9, 35e-9])
+    assert edges == pytest.approx([25e-9, 35e-9], rel=1e-6, abs=0)
     # a faster clock after the move reaches its edges sooner
     faster = measure_loop.edges_after_move([0.0, 8e-9, 16e-9], 20e-9, 8e-9, 4e-9, 2)
-    assert faster == pytest.approx([22e-9, 26e-9])
+    assert faster == pytest.approx([22e-9, 26e-9], rel=1e-6, abs=0)
 
 
 def test_edges_after_move_refuse_a_missing_edge():
@@ -92,9 +92,26 @@ def test_pin_lag_refuses_a_wrong_count_or_a_silent_fb():
 
 
 def test_zero_charge_lag_between_two_runs():
-    assert measure_loop.zero_charge_lag([0.0, 10e-12], [-1e-15, 3e-15]) == pytest.approx(2.5e-12)
-    assert measure_loop.zero_charge_lag([10e-12, 0.0], [3e-15, -1e-15]) == pytest.approx(2.5e-12)
+    assert measure_loop.zero_charge_lag([0.0, 10e-12], [-1e-15, 3e-15]) == pytest.approx(2.5e-12, rel=1e-6, abs=0)
+    assert measure_loop.zero_charge_lag([10e-12, 0.0], [3e-15, -1e-15]) == pytest.approx(2.5e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure_loop.zero_charge_lag([0.0, 10e-12], [3e-15, -1e-15])
     with pytest.raises(MeasureError):
         measure_loop.zero_charge_lag([0.0, 10e-12], [3e-15, float("nan")])
+
+
+def test_largest_step_after_reads_only_the_late_steps():
+    t = np.r_[np.arange(2000) * 5e-12, 10e-9 + np.arange(1600) * 1.25e-12]
+    assert measure_loop.largest_step_after(t, 10e-9) == pytest.approx(1.25e-12, rel=1e-6, abs=0)
+    assert measure_loop.largest_step_after(t, 9e-9) == pytest.approx(5e-12, rel=1e-6, abs=0)
+    gapped = np.r_[t[:-200], t[-150:]]
+    assert measure_loop.largest_step_after(gapped, 10e-9) == pytest.approx(51 * 1.25e-12, rel=1e-6, abs=0)
+
+
+def test_largest_step_after_refuses_a_garbled_or_short_time_base():
+    with pytest.raises(MeasureError):
+        measure_loop.largest_step_after([0.0, 2e-12, 1e-12], 0.0)
+    with pytest.raises(MeasureError):
+        measure_loop.largest_step_after([0.0, 1e-12, np.nan], 0.0)
+    with pytest.raises(MeasureError):
+        measure_loop.largest_step_after([0.0, 1e-12, 2e-12], 2e-12)

@@ -16,8 +16,8 @@ TIMES = np.arange(400) * 8e-9
 def test_settling_of_an_exponential_in_either_sense():
     tau = 100e-9
     decay = STEP * np.exp(-TIMES / tau)
-    assert settling_time(TIMES, decay, STEP, 0.0) == pytest.approx(tau * np.log(10), rel=0.01)
-    assert settling_time(TIMES, -decay, -STEP, 0.0) == pytest.approx(tau * np.log(10), rel=0.01)
+    assert settling_time(TIMES, decay, STEP, 0.0) == pytest.approx(tau * np.log(10), rel=0.01, abs=0)
+    assert settling_time(TIMES, -decay, -STEP, 0.0) == pytest.approx(tau * np.log(10), rel=0.01, abs=0)
 
 
 def test_settling_about_a_static_error():
@@ -25,7 +25,7 @@ def test_settling_about_a_static_error():
     offset = 8e-12
     errors = offset + (STEP - offset) * np.exp(-TIMES / tau)
     expected = tau * np.log((STEP - offset) / (0.1 * STEP))
-    assert settling_time(TIMES, errors, STEP, offset) == pytest.approx(expected, rel=0.01)
+    assert settling_time(TIMES, errors, STEP, offset) == pytest.approx(expected, rel=0.01, abs=0)
     # taken about zero instead, it would settle later
     assert settling_time(TIMES, errors, STEP, 0.0) > expected * 1.1
 
@@ -36,7 +36,7 @@ def test_settling_counts_from_the_first_edge_and_takes_the_last_exit():
     errors[5] = -0.5 * STEP
     times = 1e-6 + np.arange(10) * 8e-9
     # exits at 5.8 edges: 0.5 step falls to 0.1 step over 0.8 of an edge
-    assert settling_time(times, errors, STEP, 0.0) == pytest.approx(5.8 * 8e-9)
+    assert settling_time(times, errors, STEP, 0.0) == pytest.approx(5.8 * 8e-9, rel=1e-6, abs=0)
 
 
 def test_settling_refuses_an_unsettled_or_garbled_response():
@@ -55,9 +55,9 @@ def test_settling_refuses_an_unsettled_or_garbled_response():
 def test_overshoot_is_the_largest_swing_past_final():
     first_larger = np.array([STEP, 0.2 * STEP, -0.3 * STEP, 0.1 * STEP, -0.1 * STEP, 0.0])
     second_larger = np.array([STEP, 0.2 * STEP, -0.1 * STEP, 0.1 * STEP, -0.3 * STEP, 0.0])
-    assert overshoot(first_larger, STEP, 0.0) == pytest.approx(0.3)
-    assert overshoot(second_larger, STEP, 0.0) == pytest.approx(0.3)
-    assert overshoot(-first_larger, -STEP, 0.0) == pytest.approx(0.3)
+    assert overshoot(first_larger, STEP, 0.0) == pytest.approx(0.3, rel=1e-6, abs=0)
+    assert overshoot(second_larger, STEP, 0.0) == pytest.approx(0.3, rel=1e-6, abs=0)
+    assert overshoot(-first_larger, -STEP, 0.0) == pytest.approx(0.3, rel=1e-6, abs=0)
 
 
 def test_overshoot_sees_only_the_far_side():
@@ -65,7 +65,7 @@ def test_overshoot_sees_only_the_far_side():
     assert overshoot(STEP * np.exp(-np.arange(50) / 5), STEP, 0.0) == 0.0
     # about a static error of 10 ps, a dip to -20 ps is 30 ps past it
     errors = np.array([STEP, 50e-12, -20e-12, 10e-12])
-    assert overshoot(errors, STEP, 10e-12) == pytest.approx(0.15)
+    assert overshoot(errors, STEP, 10e-12) == pytest.approx(0.15, rel=1e-6, abs=0)
 
 
 def test_overshoot_refuses_garbled_input():
@@ -79,8 +79,8 @@ def test_overshoot_refuses_garbled_input():
 
 def test_final_error_is_the_mean_of_the_last_edges():
     errors = np.concatenate([np.full(20, 100e-12), np.full(16, 4e-12)])
-    assert final_error(errors) == pytest.approx(4e-12)
-    assert final_error(errors, last=32) == pytest.approx((16 * 4 + 16 * 100) / 32 * 1e-12)
+    assert final_error(errors) == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert final_error(errors, last=32) == pytest.approx((16 * 4 + 16 * 100) / 32 * 1e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         final_error(errors[:10])
 
@@ -99,10 +99,10 @@ def test_gain_count_of_the_plan():
 def test_edge_delays_pair_each_edge_with_the_next():
     first = np.arange(4) * 8e-9
     later = first + 0.3e-9
-    assert edge_delays(first, later) == pytest.approx(np.full(4, 0.3e-9))
+    assert edge_delays(first, later) == pytest.approx(np.full(4, 0.3e-9), rel=1e-6, abs=0)
     # a later edge before the first edge is not its partner
     assert edge_delays(first, np.concatenate([[-0.1e-9], later])) == pytest.approx(
-        np.full(4, 0.3e-9))
+        np.full(4, 0.3e-9), rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         edge_delays(first, first - 1e-9 - 8e-9 * 4)
     with pytest.raises(MeasureError):
@@ -116,10 +116,10 @@ FREQ = np.logspace(6, 8, 21)
 
 def test_capacitance_of_a_capacitor():
     value = capacitance(FREQ, 2j * np.pi * FREQ * 0.12e-12)
-    assert value == pytest.approx(0.12e-12)
+    assert value == pytest.approx(0.12e-12, rel=1e-6, abs=0)
     # the largest value over a loosely flat sweep
     rising = 2j * np.pi * FREQ * 0.1e-12 * (1 + 0.2 * np.log10(FREQ / 1e6) / 2)
-    assert capacitance(FREQ, rising, tolerance=0.3) == pytest.approx(0.12e-12)
+    assert capacitance(FREQ, rising, tolerance=0.3) == pytest.approx(0.12e-12, rel=1e-6, abs=0)
 
 
 def test_capacitance_refuses_what_is_not_one():
@@ -143,17 +143,17 @@ def amplifier(load, r_out, source, sink, rest=0.9):
 def test_current_limit_of_each_side():
     load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
     source, sink, r_out = current_limit(load, amplifier(load, 30.0, 202e-6, 102e-6), 0.1)
-    assert (source, sink) == pytest.approx((205e-6, 105e-6))
-    assert r_out == pytest.approx(30.0)
+    assert (source, sink) == pytest.approx((205e-6, 105e-6), rel=1e-6, abs=0)
+    assert r_out == pytest.approx(30.0, rel=1e-6, abs=0)
     source, sink, _ = current_limit(load, amplifier(load, 30.0, 102e-6, 202e-6), 0.1)
-    assert (source, sink) == pytest.approx((105e-6, 205e-6))
+    assert (source, sink) == pytest.approx((105e-6, 205e-6), rel=1e-6, abs=0)
 
 
 def test_current_limit_of_a_side_that_holds_is_the_sweep_end():
     load = np.arange(-300e-6, 300e-6 + 1e-9, 5e-6)
     source, sink, _ = current_limit(load, amplifier(load, 30.0, 1.0, 102e-6), 0.1)
-    assert source == pytest.approx(300e-6)
-    assert sink == pytest.approx(105e-6)
+    assert source == pytest.approx(300e-6, rel=1e-6, abs=0)
+    assert sink == pytest.approx(105e-6, rel=1e-6, abs=0)
 
 
 def test_current_limit_refuses_a_bad_sweep():
@@ -170,8 +170,8 @@ def test_current_limit_refuses_a_bad_sweep():
 def test_lag_of_a_first_order_transfer():
     freq = np.logspace(6, 8.5, 26)
     tau = 1 / (2 * np.pi * 80e6)
-    assert lag(freq, 1 / (1 + 2j * np.pi * freq * tau)) == pytest.approx(tau)
-    assert lag(freq, 1 / (1 + 2j * np.pi * freq * 2 * tau)) == pytest.approx(2 * tau)
+    assert lag(freq, 1 / (1 + 2j * np.pi * freq * tau)) == pytest.approx(tau, rel=1e-6, abs=0)
+    assert lag(freq, 1 / (1 + 2j * np.pi * freq * 2 * tau)) == pytest.approx(2 * tau, rel=1e-6, abs=0)
     assert lag(freq, np.ones(freq.size, complex)) == 0.0
 
 
@@ -183,7 +183,7 @@ def test_lag_refuses_gain_or_a_second_pole():
     # a second pole 16 times higher adds a sixteenth, up to the first pole
     low = freq[freq <= 1e8]
     second = 1 / ((1 + 2j * np.pi * low * tau) * (1 + 2j * np.pi * low * tau / 16))
-    assert lag(low, second) == pytest.approx(17 / 16 * tau, rel=0.01)
+    assert lag(low, second) == pytest.approx(17 / 16 * tau, rel=0.01, abs=0)
     with pytest.raises(MeasureError):
         lag(freq, 1 / (1 + 2j * np.pi * freq * tau) ** 2)
     with pytest.raises(MeasureError):
@@ -219,8 +219,8 @@ def test_varactor_nodes_refuse_a_missing_cell_or_varactor():
 def test_fill_nearest_takes_the_closest_measured_value():
     nan = np.nan
     filled = fill_nearest([nan, 3.0, nan, nan, 7.0, nan])
-    assert filled == pytest.approx([3.0, 3.0, 3.0, 7.0, 7.0, 7.0])
-    assert fill_nearest([1.0, 2.0]) == pytest.approx([1.0, 2.0])
+    assert filled == pytest.approx([3.0, 3.0, 3.0, 7.0, 7.0, 7.0], rel=1e-6, abs=0)
+    assert fill_nearest([1.0, 2.0]) == pytest.approx([1.0, 2.0], rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         fill_nearest([nan, nan])
 
@@ -240,10 +240,10 @@ def test_settled_figures_about_the_own_settled_value():
     w = 2 * np.pi / 100e-9
     t = (np.pi - np.arctan(1 / (w * 60e-9))) / w
     deepest = -np.exp(-t / 60e-9) * np.cos(w * t)
-    assert share == pytest.approx((STEP - 4e-12) * deepest / STEP, rel=0.02)
+    assert share == pytest.approx((STEP - 4e-12) * deepest / STEP, rel=0.02, abs=0)
     assert settling == settling_time(times, errors, STEP, final)
     mirrored = measure_model.settled_figures(times, -errors, -STEP)
-    assert mirrored[0] == pytest.approx(settling) and mirrored[1] == pytest.approx(share)
+    assert mirrored[0] == pytest.approx(settling, rel=1e-6, abs=0) and mirrored[1] == pytest.approx(share, rel=1e-6, abs=0)
 
 
 def test_settled_figures_take_cycle_ripple_in_a_settled_response():
@@ -272,15 +272,15 @@ def test_settling_figures_split_the_phase_step_from_the_move():
     figures = measure_model.settling_figures(times, errors, 100, move)
     assert figures["final"] == pytest.approx(4e-12, abs=0.05e-12)
     # the period error decays as exp(-t/40 ns) from the move, so settles at 40 ns ln 10
-    assert figures["frequency_settling"] == pytest.approx(40e-9 * np.log(10), rel=0.1)
+    assert figures["frequency_settling"] == pytest.approx(40e-9 * np.log(10), rel=0.1, abs=0)
     assert figures["frequency_overshoot"] == pytest.approx(0, abs=1e-4)
     with pytest.raises(MeasureError):
         measure_model.settling_figures(times, errors, 10, move)
 
 
 def test_relative_error_either_way_round():
-    assert measure_model.relative_error(110.0, 100.0) == pytest.approx(10.0)
-    assert measure_model.relative_error(100.0, 110.0) == pytest.approx(100 / 11)
+    assert measure_model.relative_error(110.0, 100.0) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert measure_model.relative_error(100.0, 110.0) == pytest.approx(100 / 11, rel=1e-6, abs=0)
     assert measure_model.relative_error(0.0, 0.0) == 0.0
     with pytest.raises(MeasureError):
         measure_model.relative_error(1.0, 0.0)
@@ -357,7 +357,7 @@ def test_fill_bands_is_linear_in_inverse_square_frequency():
     mid = exact.copy()
     mid[[0, 1, 5, 6, 14, 15]] = np.nan
     filled = measure_model.fill_bands(mid)
-    assert filled == pytest.approx(exact, rel=1e-12)
+    assert filled == pytest.approx(exact, rel=1e-12, abs=0)
     kept = np.isfinite(mid)
     assert np.array_equal(filled[kept], mid[kept])
 

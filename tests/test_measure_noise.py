@@ -157,12 +157,12 @@ def test_edge_chain_refuses_a_stage_that_does_not_cause_the_next(chain):
 def test_edge_window_runs_from_a_tenth_of_the_swing_to_the_crossing():
     t = np.linspace(0, 3e-9, 3001)
     ramp = np.clip(t - 1e-9, 0, 1e-9) / 1e-9
-    assert measure_noise.edge_window(t, ramp, 1.5e-9, False) == pytest.approx(0.4e-9, rel=1e-6)
+    assert measure_noise.edge_window(t, ramp, 1.5e-9, False) == pytest.approx(0.4e-9, rel=1e-6, abs=0)
     fall = 1 - ramp
-    assert measure_noise.edge_window(t, fall, 1.5e-9, False) == pytest.approx(0.4e-9, rel=1e-6)
+    assert measure_noise.edge_window(t, fall, 1.5e-9, False) == pytest.approx(0.4e-9, rel=1e-6, abs=0)
     # a pair swings about zero, so its crossing is at its middle
     pair = 2 * ramp - 1
-    assert measure_noise.edge_window(t, pair, 1.5e-9, True) == pytest.approx(0.4e-9, rel=1e-6)
+    assert measure_noise.edge_window(t, pair, 1.5e-9, True) == pytest.approx(0.4e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure_noise.edge_window(t, np.ones(t.size), 1.5e-9, False)
     with pytest.raises(MeasureError):
@@ -171,9 +171,9 @@ def test_edge_window_runs_from_a_tenth_of_the_swing_to_the_crossing():
 
 def test_stage_sigma_is_the_charge_noise_over_the_current():
     sigma = measure_noise.stage_sigma(4e-24, 20e-12, 100e-6)
-    assert sigma == pytest.approx(np.sqrt(4e-24 * 20e-12 / 2) / 100e-6, rel=1e-12)
-    assert measure_noise.stage_sigma(4e-24, 20e-12, -200e-6) == pytest.approx(sigma / 2)
-    assert measure_noise.stage_sigma(4e-24, 80e-12, 100e-6) == pytest.approx(2 * sigma)
+    assert sigma == pytest.approx(np.sqrt(4e-24 * 20e-12 / 2) / 100e-6, rel=1e-12, abs=0)
+    assert measure_noise.stage_sigma(4e-24, 20e-12, -200e-6) == pytest.approx(sigma / 2, rel=1e-6, abs=0)
+    assert measure_noise.stage_sigma(4e-24, 80e-12, 100e-6) == pytest.approx(2 * sigma, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure_noise.stage_sigma(4e-24, 20e-12, 0.0)
     with pytest.raises(MeasureError):
@@ -186,8 +186,8 @@ def test_stage_density_samples_white_noise_once_a_period_and_moves_slow_noise_wh
     _, result = measure_noise.stage_density(freq, density, 20e-12, 100e-6, 125e6)
     sigma = np.sqrt(4e-24 * 20e-12 / 2) / 100e-6
     white = 2 * sigma**2 / 125e6
-    assert result[1:] == pytest.approx(np.full(3, white), rel=1e-12)
-    assert result[0] == pytest.approx(white + (1e-21 - 4e-24) * (20e-12 / 100e-6) ** 2, rel=1e-12)
+    assert result[1:] == pytest.approx(np.full(3, white), rel=1e-12, abs=0)
+    assert result[0] == pytest.approx(white + (1e-21 - 4e-24) * (20e-12 / 100e-6) ** 2, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         measure_noise.stage_density(freq, -density, 20e-12, 100e-6, 125e6)
     with pytest.raises(MeasureError):
@@ -197,10 +197,10 @@ def test_stage_density_samples_white_noise_once_a_period_and_moves_slow_noise_wh
 def test_duty_passes_white_noise_by_d_and_slow_noise_by_d_squared():
     freq = np.array([1e4, 1e6, 2e8, 1e9])
     white = np.full(4, 1e-22)
-    assert measure_noise.duty_density(freq, white, 200e-12, 8e-9) == pytest.approx(white / 40)
-    assert measure_noise.duty_density(freq, white, 400e-12, 8e-9) == pytest.approx(white / 20)
+    assert measure_noise.duty_density(freq, white, 200e-12, 8e-9) == pytest.approx(white / 40, rel=1e-6, abs=0)
+    assert measure_noise.duty_density(freq, white, 400e-12, 8e-9) == pytest.approx(white / 20, rel=1e-6, abs=0)
     slow = np.array([1e-20, 1e-21, 0.0, 0.0])
-    assert measure_noise.duty_density(freq, slow, 200e-12, 8e-9) == pytest.approx(slow / 1600)
+    assert measure_noise.duty_density(freq, slow, 200e-12, 8e-9) == pytest.approx(slow / 1600, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure_noise.duty_density(freq, white, 9e-9, 8e-9)
     with pytest.raises(MeasureError):
@@ -215,8 +215,8 @@ def test_series_density_undoes_the_branch_impedance():
     current = 4 * 1.380649e-23 * 300 / r
     freq = np.array([corner, 100 * corner])
     voltage = measure_noise.series_density(np.full(2, current), freq, r, c1)
-    assert voltage[0] == pytest.approx(2 * current * r**2, rel=1e-9)
-    assert voltage[1] == pytest.approx(current * r**2, rel=1e-3)
+    assert voltage[0] == pytest.approx(2 * current * r**2, rel=1e-9, abs=0)
+    assert voltage[1] == pytest.approx(current * r**2, rel=1e-3, abs=0)
     with pytest.raises(MeasureError):
         measure_noise.series_density(np.full(2, current), freq, 0.0, c1)
 
@@ -225,7 +225,7 @@ def test_on_offsets_follows_a_power_law_between_sweep_points():
     freq = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
     flicker = 1e-10 / freq
     result = measure_noise.on_offsets(freq, flicker, np.array([2e3, 3.16e4, 5e7]))
-    assert result == pytest.approx(1e-10 / np.array([2e3, 3.16e4, 5e7]), rel=1e-9)
+    assert result == pytest.approx(1e-10 / np.array([2e3, 3.16e4, 5e7]), rel=1e-9, abs=0)
 
 
 def test_on_offsets_refuses_a_short_sweep_and_garbage():

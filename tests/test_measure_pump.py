@@ -37,8 +37,8 @@ def test_pulses_refuse_a_flat_line():
 def test_overlap_is_the_shared_time():
     up = np.array([[1.0e-9, 1.3e-9], [9.0e-9, 9.3e-9]])
     dn = np.array([[1.1e-9, 1.35e-9], [9.2e-9, 9.6e-9]])
-    assert measure_pump.overlaps(up, dn) == pytest.approx([200e-12, 100e-12])
-    assert measure_pump.overlaps(dn, up) == pytest.approx([200e-12, 100e-12])
+    assert measure_pump.overlaps(up, dn) == pytest.approx([200e-12, 100e-12], rel=1e-6, abs=0)
+    assert measure_pump.overlaps(dn, up) == pytest.approx([200e-12, 100e-12], rel=1e-6, abs=0)
 
 
 def test_overlap_refuses_a_missing_partner():
@@ -53,8 +53,8 @@ def test_overlap_refuses_a_missing_partner():
 def test_rise_offsets_keep_the_sign():
     up = np.array([[1.0e-9, 1.3e-9], [9.0e-9, 9.3e-9]])
     dn = np.array([[1.005e-9, 1.3e-9], [8.99e-9, 9.3e-9]])
-    assert measure_pump.rise_offsets(up, dn) == pytest.approx([-5e-12, 10e-12])
-    assert measure_pump.rise_offsets(dn, up) == pytest.approx([5e-12, -10e-12])
+    assert measure_pump.rise_offsets(up, dn) == pytest.approx([-5e-12, 10e-12], rel=1e-6, abs=0)
+    assert measure_pump.rise_offsets(dn, up) == pytest.approx([5e-12, -10e-12], rel=1e-6, abs=0)
 
 
 def test_charge_per_cycle_of_a_known_current():
@@ -63,8 +63,9 @@ def test_charge_per_cycle_of_a_known_current():
     _, dn = pulse_train(1e-9, 90e-12)
     current = (up - dn) / 1.8 * 250e-6
     charge = measure_pump.charge_per_cycle(t, current, 0.5e-9, 8e-9, 4)
-    assert charge == pytest.approx(2.5e-15, rel=0.02)
-    assert measure_pump.charge_per_cycle(t, -current, 0.5e-9, 8e-9, 4) == pytest.approx(-charge)
+    assert charge == pytest.approx(2.5e-15, abs=0.1e-15)
+    assert measure_pump.charge_per_cycle(t, -current, 0.5e-9, 8e-9, 4) == pytest.approx(
+        -charge, abs=1e-21)
 
 
 def test_charge_per_cycle_on_uneven_steps():
@@ -76,7 +77,7 @@ def test_charge_per_cycle_on_uneven_steps():
     phase = (t % period) - period / 2
     current = 300e-6 * np.clip(1 - np.abs(phase) / width, 0, None) - 20e-9
     charge = measure_pump.charge_per_cycle(t, current, 0.0, period, 2)
-    assert charge == pytest.approx(30e-15 - 20e-9 * period, rel=1e-9)
+    assert charge == pytest.approx(30e-15 - 20e-9 * period, rel=1e-9, abs=0)
 
 
 def test_charge_per_cycle_refuses_a_short_wave():
@@ -87,6 +88,55 @@ def test_charge_per_cycle_refuses_a_short_wave():
         measure_pump.charge_per_cycle(t, up, 0.5e-9, 8e-9, 1.5)
     with pytest.raises(MeasureError):
         measure_pump.charge_per_cycle(t, up[:-1], 0.5e-9, 8e-9, 2)
+
+
+def ringing(mean, swing, step=420e-12, count=90):
+    # a current alternating by swing about mean from point to point, as a stiff
+    # node leaves it under trapezoidal steps
+    t = np.arange(count) * step
+    return t, mean + swing * (-1.0) ** np.arange(count)
+
+
+def test_summed_charge_of_a_ringing_current():
+    # 2 uA mean, 30 uA alternation, window edges inside 420 ps steps
+    t, current = ringing(2e-6, 30e-6)
+    charge = measure_pump.summed_charge(t, current, 2.2e-9, 8e-9, 1)
+    assert charge == pytest.approx(16e-15, abs=1e-21)
+    assert measure_pump.summed_charge(t, -current, 2.2e-9, 8e-9, 1) == pytest.approx(
+        -16e-15, abs=1e-21)
+    assert measure_pump.summed_charge(t, current, 2.2e-9, 8e-9, 3) == pytest.approx(
+        16e-15, abs=1e-21)
+    # the interpolated current is 4.9 fC off on the same span
+    assert abs(measure_pump.charge_per_cycle(t, current, 2.2e-9, 8e-9, 1) - charge) > 4e-15
+
+
+def test_summed_charge_of_known_pulses():
+    # the pulses of test_charge_per_cycle_of_a_known_current, and twice the current
+    t, up = pulse_train(1e-9, 100e-12)
+    _, dn = pulse_train(1e-9, 90e-12)
+    current = (up - dn) / 1.8 * 250e-6
+    assert measure_pump.summed_charge(t, current, 0.5e-9, 8e-9, 4) == pytest.approx(
+        2.5e-15, abs=0.1e-15)
+    assert measure_pump.summed_charge(t, 2 * current, 0.5e-9, 8e-9, 2) == pytest.approx(
+        5e-15, abs=0.3e-15)
+    assert measure_pump.summed_charge(t, current, 0.5e-9, 8e-9, 4) == pytest.approx(
+        measure_pump.charge_per_cycle(t, current, 0.5e-9, 8e-9, 4), abs=1e-21)
+
+
+def test_summed_charge_refuses_bad_input():
+    t, current = ringing(2e-6, 30e-6)
+    for start, period, cycles in ((2.2e-9, 8e-9, 5), (2.2e-9, 8e-9, 1.5), (2.2e-9, 0.0, 1),
+                                  (-1e-9, 8e-9, 1)):
+        with pytest.raises(MeasureError):
+            measure_pump.summed_charge(t, current, start, period, cycles)
+    with pytest.raises(MeasureError):
+        measure_pump.summed_charge(t, current[:-1], 2.2e-9, 8e-9, 1)
+    garbled = current.copy()
+    garbled[20] = np.nan
+    with pytest.raises(MeasureError):
+        measure_pump.summed_charge(t, garbled, 2.2e-9, 8e-9, 1)
+    with pytest.raises(MeasureError):
+        measure_pump.summed_charge(t[::-1], current, 2.2e-9, 8e-9, 1)
 
 
 def widening_train(widths, period=8e-9, step=1e-12):
@@ -104,7 +154,7 @@ def test_charge_drift_of_a_steady_train():
     t, current = widening_train([100e-12] * 4)
     for start, shift in ((8.5e-9, 6e-9), (14.5e-9, -6e-9), (8.5e-9, 8e-9)):
         charge, drift = measure_pump.charge_drift(t, current, start, 8e-9, 1, shift)
-        assert charge == pytest.approx(25e-15 - 20e-9 * 8e-9, rel=0.01)
+        assert charge == pytest.approx(25e-15 - 20e-9 * 8e-9, abs=0.5e-15)
         assert abs(drift) < 0.5e-15
 
 
@@ -112,13 +162,41 @@ def test_charge_drift_keeps_its_sign():
     # the third pulse is 10 ps wider, 2.5 fC more than the second
     t, current = widening_train([100e-12, 100e-12, 110e-12, 110e-12])
     charge, drift = measure_pump.charge_drift(t, current, 8.5e-9, 8e-9, 1, 6e-9)
-    assert charge == pytest.approx(25e-15 - 20e-9 * 8e-9, rel=0.01)
-    assert drift == pytest.approx(2.5e-15, rel=0.1)
+    assert charge == pytest.approx(25e-15 - 20e-9 * 8e-9, abs=0.5e-15)
+    assert drift == pytest.approx(2.5e-15, abs=0.3e-15)
     charge, drift = measure_pump.charge_drift(t, current, 14.5e-9, 8e-9, 1, -6e-9)
-    assert charge == pytest.approx(27.5e-15 - 20e-9 * 8e-9, rel=0.01)
-    assert drift == pytest.approx(-2.5e-15, rel=0.1)
+    assert charge == pytest.approx(27.5e-15 - 20e-9 * 8e-9, abs=0.5e-15)
+    assert drift == pytest.approx(-2.5e-15, abs=0.3e-15)
     _, settled = measure_pump.charge_drift(t, current, 16.5e-9, 8e-9, 1, 6e-9)
     assert abs(settled) < 0.5e-15
+
+
+def test_charge_drift_ignores_ringing():
+    # a 25 fC pulse every 8 ns, the second 2.5 fC larger, on 1 ps steps around the
+    # pulses and 320 to 400 ps steps between them, where the current alternates by
+    # 30 uA
+    period, width = 8e-9, 100e-12
+    t, current = [], []
+    for k in range(4):
+        rise = 1e-9 + k * period
+        busy = rise + np.arange(-200, 1001) * 1e-12
+        step = 6.8e-9 / (17 + 2 * k)
+        quiet = rise + 1e-9 + step * np.arange(1, 17 + 2 * k)
+        level = 275e-6 if k == 1 else 250e-6
+        t += [busy, quiet]
+        current += [np.where((busy >= rise) & (busy < rise + width), level, 0.0),
+                    30e-6 * (-1.0) ** np.arange(quiet.size)]
+    t, current = np.concatenate(t), np.concatenate(current)
+    # within the 0.6 fC that a half step of the alternation carries
+    charge, drift = measure_pump.charge_drift(t, current, 5.3e-9, period, 1, 6.1e-9)
+    assert charge == pytest.approx(27.5e-15, abs=0.7e-15)
+    assert drift == pytest.approx(-2.5e-15, abs=0.7e-15)
+    charge, drift = measure_pump.charge_drift(t, current, 13.3e-9, period, 1, 6.1e-9)
+    assert charge == pytest.approx(25e-15, abs=0.7e-15)
+    assert drift == pytest.approx(0.0, abs=0.7e-15)
+    # the current interpolated inside the long steps reads the drift 3.8 fC off
+    moved = measure_pump.charge_per_cycle(t, current, 19.4e-9, period, 1)
+    assert abs(moved - measure_pump.charge_per_cycle(t, current, 13.3e-9, period, 1)) > 2e-15
 
 
 def test_charge_drift_refuses_bad_input():
@@ -135,9 +213,9 @@ def test_charge_drift_refuses_bad_input():
 def test_worst_mismatch_in_either_order():
     up = [250e-6, 240e-6, 251e-6]
     dn = [250e-6, 250e-6, 250e-6]
-    assert measure_pump.worst_mismatch(up, dn) == pytest.approx(-10 / 245, rel=1e-9)
-    assert measure_pump.worst_mismatch(up[::-1], dn) == pytest.approx(-10 / 245, rel=1e-9)
-    assert measure_pump.worst_mismatch(dn, up) == pytest.approx(10 / 245, rel=1e-9)
+    assert measure_pump.worst_mismatch(up, dn) == pytest.approx(-10 / 245, rel=1e-9, abs=0)
+    assert measure_pump.worst_mismatch(up[::-1], dn) == pytest.approx(-10 / 245, rel=1e-9, abs=0)
+    assert measure_pump.worst_mismatch(dn, up) == pytest.approx(10 / 245, rel=1e-9, abs=0)
 
 
 def test_worst_mismatch_refuses_bad_input():
@@ -153,9 +231,9 @@ def test_worst_mismatch_refuses_bad_input():
 
 def test_static_phase_error_takes_off_the_input_lag():
     # 2.5 fC at 250 uA is 10 ps; a feedback lag of 4 ps accounts for 4 of them
-    assert measure_pump.static_phase_error(2.5e-15, 250e-6, 4e-12) == pytest.approx(6e-12)
-    assert measure_pump.static_phase_error(-2.5e-15, 250e-6, 4e-12) == pytest.approx(-14e-12)
-    assert measure_pump.static_phase_error(2.5e-15, 125e-6, -4e-12) == pytest.approx(24e-12)
+    assert measure_pump.static_phase_error(2.5e-15, 250e-6, 4e-12) == pytest.approx(6e-12, rel=1e-6, abs=0)
+    assert measure_pump.static_phase_error(-2.5e-15, 250e-6, 4e-12) == pytest.approx(-14e-12, rel=1e-6, abs=0)
+    assert measure_pump.static_phase_error(2.5e-15, 125e-6, -4e-12) == pytest.approx(24e-12, rel=1e-6, abs=0)
 
 
 def test_static_phase_error_refuses_bad_input():
@@ -169,11 +247,11 @@ def test_static_phase_error_refuses_bad_input():
 
 def test_largest_shift_in_either_order():
     loaded = {"up": 3e-12, "upb": -4e-12, "dn": 1e-12}
-    assert measure_pump.largest_shift(1e-12, loaded) == pytest.approx(5e-12)
+    assert measure_pump.largest_shift(1e-12, loaded) == pytest.approx(5e-12, rel=1e-6, abs=0)
     reordered = dict(reversed(list(loaded.items())))
-    assert measure_pump.largest_shift(1e-12, reordered) == pytest.approx(5e-12)
-    assert measure_pump.largest_shift(-2e-12, {"up": 4e-12, "dn": -5e-12}) == pytest.approx(6e-12)
-    assert measure_pump.largest_shift(-2e-12, {"dn": -5e-12, "up": 4e-12}) == pytest.approx(6e-12)
+    assert measure_pump.largest_shift(1e-12, reordered) == pytest.approx(5e-12, rel=1e-6, abs=0)
+    assert measure_pump.largest_shift(-2e-12, {"up": 4e-12, "dn": -5e-12}) == pytest.approx(6e-12, rel=1e-6, abs=0)
+    assert measure_pump.largest_shift(-2e-12, {"dn": -5e-12, "up": 4e-12}) == pytest.approx(6e-12, rel=1e-6, abs=0)
 
 
 def test_largest_shift_refuses_bad_input():
@@ -249,11 +327,11 @@ def test_error_budget_recovers_known_terms():
     skews, mismatches = budget_samples()
     errors = -13 + 0.9 * skews + 2.5 * mismatches
     budget = measure_pump.error_budget(errors, skews, mismatches)
-    assert budget["offset"] == pytest.approx(-13)
-    assert budget["per_skew"] == pytest.approx(0.9)
-    assert budget["per_mismatch"] == pytest.approx(2.5)
+    assert budget["offset"] == pytest.approx(-13, rel=1e-6, abs=0)
+    assert budget["per_skew"] == pytest.approx(0.9, rel=1e-6, abs=0)
+    assert budget["per_mismatch"] == pytest.approx(2.5, rel=1e-6, abs=0)
     assert budget["residual_share"] == pytest.approx(0, abs=1e-9)
-    assert budget["skew_share"] + budget["mismatch_share"] == pytest.approx(1)
+    assert budget["skew_share"] + budget["mismatch_share"] == pytest.approx(1, rel=1e-6, abs=0)
     assert budget["skew_share"] > 2 * budget["mismatch_share"]
 
 
@@ -262,10 +340,10 @@ def test_error_budget_swapped_terms_swap_shares():
     errors = 0.9 * skews + 2.5 * mismatches
     first = measure_pump.error_budget(errors, skews, mismatches)
     second = measure_pump.error_budget(errors, mismatches * 4.5, skews / 4.5)
-    assert second["skew_share"] == pytest.approx(first["mismatch_share"], rel=1e-6)
-    assert second["mismatch_share"] == pytest.approx(first["skew_share"], rel=1e-6)
+    assert second["skew_share"] == pytest.approx(first["mismatch_share"], rel=1e-6, abs=0)
+    assert second["mismatch_share"] == pytest.approx(first["skew_share"], rel=1e-6, abs=0)
     flipped = measure_pump.error_budget(-errors, skews, mismatches)
-    assert flipped["per_skew"] == pytest.approx(-0.9)
+    assert flipped["per_skew"] == pytest.approx(-0.9, rel=1e-6, abs=0)
 
 
 def test_error_budget_refuses_bad_input():

@@ -24,7 +24,7 @@ def test_harmonic_amplitude_of_known_tones():
 
 def test_harmonic_amplitude_ignores_a_steady_drift():
     t, v = ripple({1: 1e-3}, drift=1e5)
-    assert measure_spur.harmonic_amplitude(t, v, PERIOD, PERIOD, 4, 1) == pytest.approx(1e-3, rel=1e-3)
+    assert measure_spur.harmonic_amplitude(t, v, PERIOD, PERIOD, 4, 1) == pytest.approx(1e-3, rel=1e-3, abs=0)
 
 
 def test_harmonic_amplitude_of_a_narrow_pulse_train():
@@ -34,7 +34,7 @@ def test_harmonic_amplitude_of_a_narrow_pulse_train():
     # a pulse of width w repeating at T has harmonics 2 w / T sinc(n w / T)
     expected = 2 * 100e-12 / PERIOD * np.sinc(2 * 100e-12 / PERIOD)
     assert measure_spur.harmonic_amplitude(t, v, 0.5 * PERIOD, PERIOD, 4, 2) == pytest.approx(
-        expected, rel=1e-4)
+        expected, rel=1e-4, abs=0)
 
 
 def triangles(height, width, cycles, spacing):
@@ -59,7 +59,7 @@ def test_harmonics_of_triangle_pulses_on_uneven_steps():
     orders = (1, 2, 3, 4)
     expected = [2 * 1e-3 * width / PERIOD * np.sinc(n * width / PERIOD) ** 2 for n in orders]
     found = np.abs(measure_spur.harmonics(t, v, 0.0, PERIOD, 4, orders))
-    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_harmonic_amplitude_refuses_bad_windows():
@@ -90,10 +90,10 @@ def test_harmonic_keeps_the_phase():
 def test_at_zero_charge_of_known_runs():
     rows = [[1e-3 + 1e-4j, 2e-4], [3e-3 - 1e-4j, 6e-4]]
     # 1 fC and -1 fC: halfway, in either order
-    assert measure_spur.at_zero_charge([1e-15, -1e-15], rows) == pytest.approx([2e-3, 4e-4])
-    assert measure_spur.at_zero_charge([-1e-15, 1e-15], rows[::-1]) == pytest.approx([2e-3, 4e-4])
+    assert measure_spur.at_zero_charge([1e-15, -1e-15], rows) == pytest.approx([2e-3, 4e-4], rel=1e-6, abs=0)
+    assert measure_spur.at_zero_charge([-1e-15, 1e-15], rows[::-1]) == pytest.approx([2e-3, 4e-4], rel=1e-6, abs=0)
     # 1 fC and 3 fC: a step back beyond the first
-    assert measure_spur.at_zero_charge([1e-15, 3e-15], rows) == pytest.approx([0.0 + 2e-4j, 0.0])
+    assert measure_spur.at_zero_charge([1e-15, 3e-15], rows) == pytest.approx([0.0 + 2e-4j, 0.0], rel=1e-6, abs=1e-15)
 
 
 def test_at_zero_charge_refuses_garbled_runs():
@@ -158,7 +158,7 @@ def test_bank_curves_follow_one_over_f_squared():
 
     volts = np.array([0.45, 0.9, 1.34])
     curves = measure_spur.bank_curves(0, 15, frequency(0, volts), frequency(15, volts), [4, 5])
-    assert curves == pytest.approx(np.array([frequency(4, volts), frequency(5, volts)]), rel=1e-9)
+    assert curves == pytest.approx(np.array([frequency(4, volts), frequency(5, volts)]), rel=1e-9, abs=0)
 
 
 def test_bank_curves_refuse_bad_rows():
@@ -194,14 +194,14 @@ def modulated_edges(deviation, ratio=32, cycles=8, lead=0.3):
 def test_phase_deviation_of_a_known_modulation():
     edges = modulated_edges(2e-3)
     found = measure_spur.phase_deviation(edges, 32, FREF, 0.5 * PERIOD, 6)
-    assert found == pytest.approx(2e-3, rel=0.01)
+    assert found == pytest.approx(2e-3, rel=0.01, abs=0)
     assert 20 * np.log10(found / 2) == pytest.approx(-60.0, abs=0.1)
 
 
 def test_phase_deviation_ignores_a_frequency_offset():
     edges = modulated_edges(1e-3) * (1 + 20e-6)
     assert measure_spur.phase_deviation(edges, 32, FREF, 0.5 * PERIOD, 6) == pytest.approx(
-        1e-3, rel=0.02)
+        1e-3, rel=0.02, abs=0)
 
 
 def test_phase_deviation_refuses_short_or_garbled_edges():
@@ -223,10 +223,10 @@ def edge_train(frequency, count=40, drift=0.0, start=1e-9):
 def test_pair_gain_of_a_known_oscillator():
     # 40 MHz apart over 0.1 V either side: 200 MHz/V
     below, above = edge_train(3.98e9), edge_train(4.02e9)
-    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.01) == pytest.approx(200e6, rel=1e-9)
+    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.01) == pytest.approx(200e6, rel=1e-9, abs=0)
     # a drift common to both runs leaves the gain as it is
     below, above = edge_train(3.98e9, drift=0.2e6), edge_train(4.02e9, drift=0.2e6)
-    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.01) == pytest.approx(200e6, rel=2e-3)
+    assert measure_spur.pair_gain(below, above, 0.1, 12, 0.01) == pytest.approx(200e6, rel=2e-3, abs=0)
 
 
 def test_pair_gain_refuses_a_swapped_pair():
@@ -313,3 +313,36 @@ def test_settled_charges_refuse_garbled_input():
         measure_spur.settled_charges(t, broken, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
     with pytest.raises(MeasureError):
         measure_spur.settled_charges(t[:-1], current, 0.0, PERIOD, 3, (0, 1), 0.1e-15)
+
+
+SOLUTION = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+XPFD.up                            2.83511e-07
+xvco.vtune                              0.7763
+vdd#branch                         -0.00243429
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_reads_the_nodes_and_leaves_the_branches():
+    assert measure_spur.initial_solution(SOLUTION) == {"vdd": 1.8, "xpfd.up": 2.83511e-07,
+                                                       "xvco.vtune": 0.7763}
+
+
+@pytest.mark.parametrize("log", [
+    "No. of Data Rows : 1\n",
+    "Initial Transient Solution\n--------------------------\n\nNode  Voltage\n",
+    SOLUTION.replace("0.7763", "nan"),
+    SOLUTION.replace("0.7763", "0.77 V"),
+    SOLUTION.replace("                                     1.8", ""),
+])
+def test_initial_solution_refuses_a_missing_or_garbled_table(log):
+    with pytest.raises(MeasureError):
+        measure_spur.initial_solution(log)

@@ -20,15 +20,15 @@ def test_first_counted_run_finds_the_first_good_cycle():
     fast = np.arange(2000) * PERIOD + 1e-9
     slow = divided(fast, [7, 40, 31] + [32] * 20)
     # cycles 0 to 2 are wrong, so the run opens on slow edge 3
-    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[3])
+    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[3], rel=1e-6, abs=0)
 
 
 def test_first_counted_run_rejects_a_cycle_of_33_or_16():
     fast = np.arange(2000) * PERIOD + 1e-9
     slow = divided(fast, [32] * 10 + [33] + [32] * 16)
-    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[11])
+    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[11], rel=1e-6, abs=0)
     slow = divided(fast, [32] * 15 + [16, 16] + [32] * 16)
-    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[17])
+    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[17], rel=1e-6, abs=0)
     slow = divided(fast, [16] * 60)
     with pytest.raises(MeasureError):
         measure_startup.first_counted_run(fast, slow, 32, 16)
@@ -39,7 +39,7 @@ def test_first_counted_run_ignores_slow_edges_before_the_oscillator():
     # a self-running divider toggles before the tank, then 16 good cycles
     early = np.arange(10) * 4e-9 + 50e-9
     slow = np.concatenate([early, divided(fast, [32] * 16, offset=-0.1e-9)])
-    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[10])
+    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[10], rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure_startup.first_counted_run(fast, slow, 32, 17)
 
@@ -52,16 +52,16 @@ def test_cycle_counts_ride_over_a_drifting_divider_delay():
     slow = fast[index] + delay
     starts, counts = measure_startup.cycle_counts(fast, slow)
     assert counts == pytest.approx(32 + np.diff(delay) / PERIOD, abs=1e-6)
-    assert starts == pytest.approx(slow[:-1])
-    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[0])
+    assert starts == pytest.approx(slow[:-1], rel=1e-6, abs=0)
+    assert measure_startup.first_counted_run(fast, slow, 32, 16) == pytest.approx(slow[0], rel=1e-6, abs=0)
 
 
 def test_cycle_counts_of_a_known_ratio():
     fast = np.arange(2000) * PERIOD
     slow = np.arange(1, 100) * 16 * PERIOD + 0.3 * PERIOD
-    assert measure_startup.cycle_counts(fast, slow)[1] == pytest.approx(np.full(98, 16.0))
+    assert measure_startup.cycle_counts(fast, slow)[1] == pytest.approx(np.full(98, 16.0), rel=1e-6, abs=0)
     slow = np.arange(1, 40) * 40 * PERIOD + 0.3 * PERIOD
-    assert measure_startup.cycle_counts(fast, slow)[1] == pytest.approx(np.full(38, 40.0))
+    assert measure_startup.cycle_counts(fast, slow)[1] == pytest.approx(np.full(38, 40.0), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("fast, slow", [
@@ -85,10 +85,10 @@ def test_settling_time_of_an_exponential():
     # 1% of the final value is reached after ln(100) time constants
     t, v = exponential(50e-9)
     settle = measure_startup.settling_time(t, v, 30e-9, 0.9, 0.009)
-    assert settle == pytest.approx(50e-9 * np.log(100), rel=0.01)
+    assert settle == pytest.approx(50e-9 * np.log(100), rel=0.01, abs=0)
     t, v = exponential(100e-9)
     settle = measure_startup.settling_time(t, v, 30e-9, 0.9, 0.009)
-    assert settle == pytest.approx(100e-9 * np.log(100), rel=0.01)
+    assert settle == pytest.approx(100e-9 * np.log(100), rel=0.01, abs=0)
 
 
 def test_settling_time_counts_an_overshoot_from_above_and_below():
@@ -96,9 +96,9 @@ def test_settling_time_counts_an_overshoot_from_above_and_below():
     # 1% is left where 0.1 exp(-t / tau) = 0.01
     v = 1.0 + 0.1 * np.exp(-t / 80e-9)
     expected = 80e-9 * np.log(10)
-    assert measure_startup.settling_time(t, v, 0.0, 1.0, 0.01) == pytest.approx(expected, rel=0.01)
+    assert measure_startup.settling_time(t, v, 0.0, 1.0, 0.01) == pytest.approx(expected, rel=0.01, abs=0)
     assert measure_startup.settling_time(t, 2.0 - v, 0.0, 1.0, 0.01) == pytest.approx(
-        expected, rel=0.01)
+        expected, rel=0.01, abs=0)
 
 
 def test_settling_time_takes_the_last_entry_of_a_ringing_wave():
@@ -164,11 +164,11 @@ def test_first_counted_run_says_when_the_good_cycles_at_the_end_can_complete_a_r
     with pytest.raises(measure_startup.Undecided) as undecided:
         measure_startup.first_counted_run(fast, slow, 32, 16)
     # ten good cycles at the end, so six more and the fast edge after them
-    assert undecided.value.ready == pytest.approx(slow[-1] + (6 * 32 + 2) * PERIOD)
+    assert undecided.value.ready == pytest.approx(slow[-1] + (6 * 32 + 2) * PERIOD, rel=1e-6, abs=0)
     slow = divided(fast, [32] * 10 + [31])
     with pytest.raises(measure_startup.Undecided) as undecided:
         measure_startup.first_counted_run(fast, slow, 32, 16)
-    assert undecided.value.ready == pytest.approx(slow[-1] + (16 * 32 + 2) * PERIOD)
+    assert undecided.value.ready == pytest.approx(slow[-1] + (16 * 32 + 2) * PERIOD, rel=1e-6, abs=0)
 
 
 def test_an_undecided_figure_is_a_measure_error():
@@ -183,7 +183,7 @@ def test_held_settling_time_of_a_run_that_has_held():
     t, v = exponential(50e-9)
     settle = measure_startup.held_settling_time(t, v, 30e-9, 0.9, 0.009, 100e-9)
     assert settle == measure_startup.settling_time(t, v, 30e-9, 0.9, 0.009)
-    assert settle == pytest.approx(50e-9 * np.log(100), rel=0.01)
+    assert settle == pytest.approx(50e-9 * np.log(100), rel=0.01, abs=0)
 
 
 def test_held_settling_time_waits_for_the_hold():
@@ -191,10 +191,10 @@ def test_held_settling_time_waits_for_the_hold():
     entered = 30e-9 + 50e-9 * np.log(100)
     with pytest.raises(measure_startup.Undecided) as undecided:
         measure_startup.held_settling_time(t, v, 30e-9, 0.9, 0.009, 200e-9)
-    assert undecided.value.ready == pytest.approx(entered + 200e-9, rel=0.01)
+    assert undecided.value.ready == pytest.approx(entered + 200e-9, rel=0.01, abs=0)
     # 40 ns in the band by the end of the run
     assert measure_startup.held_settling_time(t, v, 30e-9, 0.9, 0.009, 30e-9) == pytest.approx(
-        entered - 30e-9, rel=0.01)
+        entered - 30e-9, rel=0.01, abs=0)
 
 
 def test_held_settling_time_refuses_a_drift_toward_the_edge():
@@ -255,8 +255,8 @@ def test_power_up_figures_of_a_known_start():
     figures = bench.judge(waves, 1.8, 0.9)
     # three wrong cycles, so the run opens on the fourth edge
     assert figures["fb_us"] == pytest.approx((counted[3] - enable) * 1e6, abs=1e-5)
-    assert figures["vmid_us"] == pytest.approx(tau * np.log(100) * 1e6, rel=0.01)
-    assert figures["tank_ghz"] == pytest.approx(3.6, rel=1e-3)
+    assert figures["vmid_us"] == pytest.approx(tau * np.log(100) * 1e6, rel=0.01, abs=0)
+    assert figures["tank_ghz"] == pytest.approx(3.6, rel=1e-3, abs=0)
 
 
 def test_power_up_judged_early_says_when_to_look_again():
@@ -282,7 +282,7 @@ def test_power_up_before_the_tank_swings_waits_for_sixteen_cycles():
     waves, _, _ = power_up_waves(240e-9, [32] * 20)
     with pytest.raises(measure_startup.Undecided) as undecided:
         bench.judge(waves, 1.8, 0.9)
-    assert undecided.value.ready == pytest.approx(waves["time"][-1] + 16 * 32 / 4e9)
+    assert undecided.value.ready == pytest.approx(waves["time"][-1] + 16 * 32 / 4e9, rel=1e-6, abs=0)
 
 
 def test_power_up_fails_at_once_on_a_lost_count_or_a_fast_tank():
@@ -317,7 +317,7 @@ def test_power_up_waits_for_vmid_to_hold():
     cut = waves["time"] <= entered + 15e-9
     with pytest.raises(measure_startup.Undecided) as undecided:
         bench.judge({name: wave[cut] for name, wave in waves.items()}, 1.8, 0.9)
-    assert undecided.value.ready == pytest.approx(entered + bench.VMID_HOLD, rel=1e-3)
+    assert undecided.value.ready == pytest.approx(entered + bench.VMID_HOLD, rel=1e-3, abs=0)
 
 
 def rc_deck(pause, extra=""):

@@ -37,7 +37,7 @@ def test_bandwidth_is_the_closed_loop_corner_not_the_unity_gain():
     for fref in (125e6, 1e9, 4e9, 16e9):
         loop = model.Loop(fref=fref, **NOMINAL)
         errors.append(abs(model.bandwidth(loop) / bandwidth - 1))
-        assert model.unity_gain(loop) == pytest.approx(unity, rel=0.03)
+        assert model.unity_gain(loop) == pytest.approx(unity, rel=0.03, abs=0)
     assert errors == sorted(errors, reverse=True)
     assert errors[-1] < 0.02
     assert errors[0] > errors[-1]
@@ -47,7 +47,7 @@ def test_bandwidth_follows_a_doubled_pump_current():
     single = model.bandwidth(model.Loop(fref=16e9, **NOMINAL))
     doubled = model.bandwidth(model.Loop(fref=16e9, **dict(NOMINAL, icp=500e-6)))
     expected = continuous_answers(**dict(NOMINAL, icp=500e-6))[0]
-    assert doubled == pytest.approx(expected, rel=0.02)
+    assert doubled == pytest.approx(expected, rel=0.02, abs=0)
     assert doubled / single > 1.5
 
 
@@ -78,7 +78,7 @@ def test_phase_margin_of_the_sampled_second_order_loop(delay):
     crossover = theta * fref / (2 * np.pi)
     continuous = np.degrees(np.arctan(2 * np.pi * crossover * loop.r * loop.c1))
 
-    assert model.unity_gain(loop) == pytest.approx(crossover, rel=1e-4)
+    assert model.unity_gain(loop) == pytest.approx(crossover, rel=1e-4, abs=0)
     assert model.phase_margin(loop) == pytest.approx(expected, abs=0.05)
     assert continuous - expected > 2
 
@@ -101,11 +101,11 @@ def test_step_response_of_the_second_order_loop():
 
     times, errors = model.phase_step(loop, step, cycles=int(2e-6 * fref))
     expected = step * second_order_error(loop, times)
-    assert errors[0] == pytest.approx(step)
+    assert errors[0] == pytest.approx(step, rel=1e-6, abs=0)
     assert np.max(np.abs(errors - expected)) < 0.01 * step
 
     _, mirrored = model.phase_step(loop, -step, cycles=200)
-    assert mirrored == pytest.approx(-errors[:200])
+    assert mirrored == pytest.approx(-errors[:200], rel=1e-6, abs=0)
 
 
 def test_port_branch_lag_and_delay_cost_margin():
@@ -122,13 +122,13 @@ def test_lag_costs_its_phase_at_the_crossover():
     plain = model.Loop(fref=16e9, **NOMINAL)
     lag = model.Loop(fref=16e9, port_lag=2e-9, **NOMINAL)
     cost = np.degrees(np.arctan(2 * np.pi * model.unity_gain(plain) * 2e-9))
-    assert model.phase_margin(plain) - model.phase_margin(lag) == pytest.approx(cost, rel=0.01)
+    assert model.phase_margin(plain) - model.phase_margin(lag) == pytest.approx(cost, rel=0.01, abs=0)
 
 
 def test_a_branch_of_tiny_resistance_is_a_plain_capacitance():
     merged = model.Loop(fref=125e6, **dict(NOMINAL, c2=1.5e-12))
     branch = model.Loop(fref=125e6, r_port=1.0, c_port=0.3e-12, **NOMINAL)
-    assert model.bandwidth(branch) == pytest.approx(model.bandwidth(merged), rel=1e-4)
+    assert model.bandwidth(branch) == pytest.approx(model.bandwidth(merged), rel=1e-4, abs=0)
     assert model.phase_margin(branch) == pytest.approx(model.phase_margin(merged), abs=0.01)
 
 
@@ -155,13 +155,13 @@ def test_unstable_or_unreachable_loop_has_no_crossing():
 def test_hold_time_slews_then_settles():
     # 30 pF from 0 V to 0.9 V at 50 uA: slew to 5 mV, then 100 ohm settling to 9 mV is done
     time = model.hold_time(30e-12, 0.0, 0.9, 50e-6, 100.0)
-    assert time == pytest.approx((0.9 - 5e-3) * 30e-12 / 50e-6, rel=1e-9)
-    assert model.hold_time(30e-12, 1.8, 0.9, 50e-6, 100.0) == pytest.approx(time)
+    assert time == pytest.approx((0.9 - 5e-3) * 30e-12 / 50e-6, rel=1e-9, abs=0)
+    assert model.hold_time(30e-12, 1.8, 0.9, 50e-6, 100.0) == pytest.approx(time, rel=1e-6, abs=0)
     # a weak limit takes twice as long
-    assert model.hold_time(30e-12, 0.0, 0.9, 25e-6, 100.0) == pytest.approx(2 * time, rel=0.01)
+    assert model.hold_time(30e-12, 0.0, 0.9, 25e-6, 100.0) == pytest.approx(2 * time, rel=0.01, abs=0)
     # a large output resistance settles exponentially
     slow = model.hold_time(30e-12, 0.0, 0.9, 50e-6, 1e6)
-    assert slow == pytest.approx(1e6 * 30e-12 * np.log(0.9 / 9e-3), rel=1e-9)
+    assert slow == pytest.approx(1e6 * 30e-12 * np.log(0.9 / 9e-3), rel=1e-9, abs=0)
     assert model.hold_time(30e-12, 0.905, 0.9, 50e-6, 100.0) == 0.0
     with pytest.raises(ValueError):
         model.hold_time(30e-12, 0.0, 0.9, 0.0, 100.0)
@@ -170,10 +170,10 @@ def test_hold_time_slews_then_settles():
 def test_loop_from_a_parameter_set():
     corner = behaviour.load_corner(pathlib.Path(__file__).parent / "cases" / "corner_tt.toml")
     loop = model.from_corner(corner, 5, 32, 125e6)
-    assert loop.icp == pytest.approx(32 * corner.i_unit)
+    assert loop.icp == pytest.approx(32 * corner.i_unit, rel=1e-6, abs=0)
     assert loop.kvco == corner.gain_hz_per_v[5]
-    assert loop.port_lag == pytest.approx(corner.port_r * corner.port_c)
-    assert model.from_corner(corner, 5, 16, 125e6).icp == pytest.approx(loop.icp / 2)
+    assert loop.port_lag == pytest.approx(corner.port_r * corner.port_c, rel=1e-6, abs=0)
+    assert model.from_corner(corner, 5, 16, 125e6).icp == pytest.approx(loop.icp / 2, rel=1e-6, abs=0)
 
 
 def test_step_figures_of_the_second_order_loop():
@@ -185,30 +185,30 @@ def test_step_figures_of_the_second_order_loop():
     outside = np.nonzero(np.abs(error) > 0.1)[0][-1]
 
     settling, overshoot = model.step_figures(loop, 200e-12, cycles=int(4e-6 * fref))
-    assert overshoot == pytest.approx(-error.min(), rel=0.01)
-    assert settling == pytest.approx(times[outside], rel=0.01)
+    assert overshoot == pytest.approx(-error.min(), rel=0.01, abs=0)
+    assert settling == pytest.approx(times[outside], rel=0.01, abs=0)
 
 
 def test_flat_phase_noise_integrates_to_its_known_jitter():
     freq = np.linspace(10e3, 62.5e6, 50)
     sigma = model.integrated_jitter(freq, np.full(freq.size, -120.0), 4e9)
     expected = np.sqrt(2 * 1e-12 * (62.5e6 - 10e3)) / (2 * np.pi * 4e9)
-    assert sigma == pytest.approx(expected, rel=1e-9)
+    assert sigma == pytest.approx(expected, rel=1e-9, abs=0)
     # 3 dB more noise is a factor of sqrt(2), a carrier twice as fast halves the time
     assert model.integrated_jitter(freq, np.full(freq.size, -120 + 10 * np.log10(2)),
-                                   4e9) == pytest.approx(np.sqrt(2) * expected, rel=1e-9)
+                                   4e9) == pytest.approx(np.sqrt(2) * expected, rel=1e-9, abs=0)
     assert model.integrated_jitter(freq, np.full(freq.size, -120.0), 8e9) == pytest.approx(
-        expected / 2, rel=1e-9)
+        expected / 2, rel=1e-9, abs=0)
 
 
 def test_phase_noise_and_time_density_are_inverse():
     l_dbc = np.array([-150.0, -120.0, -90.0])
     density = model.time_density(l_dbc, 125e6)
-    assert model.phase_noise(density, 125e6) == pytest.approx(l_dbc)
+    assert model.phase_noise(density, 125e6) == pytest.approx(l_dbc, rel=1e-6, abs=0)
     # -150 dBc/Hz at 125 MHz is 2e-15 rad^2/Hz
-    assert density[0] == pytest.approx(2e-15 / (2 * np.pi * 125e6) ** 2, rel=1e-9)
+    assert density[0] == pytest.approx(2e-15 / (2 * np.pi * 125e6) ** 2, rel=1e-9, abs=0)
     # 1 ps rms per edge at 125 MHz spreads 1.6e-32 s^2/Hz over the half band
-    assert model.edge_density(1e-12, 125e6) == pytest.approx(1.6e-32, rel=1e-9)
+    assert model.edge_density(1e-12, 125e6) == pytest.approx(1.6e-32, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("freq, values", [
@@ -243,10 +243,10 @@ def test_reference_noise_passes_in_band_and_oscillator_noise_is_corrected():
 def test_pump_noise_enters_as_a_reference_error_of_t_over_icp():
     loop = model.Loop(fref=125e6, **NOMINAL)
     transfer = model.pump_transfer(loop, np.array([10e3]))
-    assert np.abs(transfer) == pytest.approx(loop.period / loop.icp, rel=2e-3)
+    assert np.abs(transfer) == pytest.approx(loop.period / loop.icp, rel=2e-3, abs=0)
     doubled = model.Loop(fref=125e6, **dict(NOMINAL, icp=500e-6))
     assert np.abs(model.pump_transfer(doubled, np.array([10e3]))) == pytest.approx(
-        np.abs(transfer) / 2, rel=5e-3)
+        np.abs(transfer) / 2, rel=5e-3, abs=0)
 
 
 def test_resistor_noise_above_the_band_tunes_the_free_oscillator():
@@ -256,7 +256,7 @@ def test_resistor_noise_above_the_band_tunes_the_free_oscillator():
     offset = 20 * model.unity_gain(loop)
     expected = loop.kvco * loop.period / (loop.ratio * 2 * np.pi * offset)
     transfer = model.resistor_transfer(loop, np.array([offset]))[0]
-    assert np.abs(transfer) == pytest.approx(expected, rel=0.1)
+    assert np.abs(transfer) == pytest.approx(expected, rel=0.1, abs=0)
     # inside the band the loop takes it out
     inside = model.unity_gain(loop) / 100
     free = loop.kvco * loop.period / (loop.ratio * 2 * np.pi * inside)

@@ -13,16 +13,16 @@ OFFSETS = np.array([1e5, 1e6, 1e7])
 def test_phase_shifts_read_a_late_edge_as_a_lag():
     reference = np.arange(10) * 250e-12
     times, shifts = phase_noise.phase_shifts(reference, reference + 2.5e-12, 4e9)
-    assert times == pytest.approx(reference)
-    assert shifts == pytest.approx(np.full(10, -2 * np.pi * 0.01))
+    assert times == pytest.approx(reference, rel=1e-6, abs=0)
+    assert shifts == pytest.approx(np.full(10, -2 * np.pi * 0.01), rel=1e-6, abs=0)
     _, shifts = phase_noise.phase_shifts(reference, reference - 5e-12, 4e9)
-    assert shifts == pytest.approx(np.full(10, 2 * np.pi * 0.02))
+    assert shifts == pytest.approx(np.full(10, 2 * np.pi * 0.02), rel=1e-6, abs=0)
 
 
 def test_phase_shifts_pair_the_nearest_edge_when_one_is_missing():
     reference = np.arange(10) * 250e-12
     _, shifts = phase_noise.phase_shifts(reference, reference[1:] + 1e-12, 4e9)
-    assert shifts == pytest.approx(np.full(9, -2 * np.pi * 0.004))
+    assert shifts == pytest.approx(np.full(9, -2 * np.pi * 0.004), rel=1e-6, abs=0)
 
 
 def test_phase_shifts_refuse_a_jump_and_garbage():
@@ -39,7 +39,7 @@ def test_phase_shifts_refuse_a_jump_and_garbage():
 def test_kick_phases_known_answer():
     reference = np.arange(5) * 250e-12
     phases = phase_noise.kick_phases(reference, [62.5e-12, 625e-12])
-    assert phases == pytest.approx([np.pi / 2, np.pi])
+    assert phases == pytest.approx([np.pi / 2, np.pi], rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         phase_noise.kick_phases(reference, [1.2e-9])
 
@@ -69,7 +69,7 @@ def test_kick_steps_refuse_crowded_kicks_and_short_windows():
 
 
 def test_isf_scales_by_q_max_over_charge():
-    assert phase_noise.isf([0.01, -0.02], 10e-15, 1e-12) == pytest.approx([1.0, -2.0])
+    assert phase_noise.isf([0.01, -0.02], 10e-15, 1e-12) == pytest.approx([1.0, -2.0], rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         phase_noise.isf([0.01], 0.0, 1e-12)
 
@@ -79,8 +79,8 @@ def test_fourier_fit_of_a_known_isf():
     gamma = 0.1 + np.cos(phases) + 0.3 * np.sin(2 * phases)
     coefficients = phase_noise.fourier_fit(phases, gamma, 4)
     assert coefficients[:5] == pytest.approx([0.1, 1.0, 0.0, 0.0, 0.3], abs=1e-12)
-    assert phase_noise.fourier_rms(coefficients) == pytest.approx(np.sqrt(0.01 + 0.5 + 0.045))
-    assert phase_noise.fourier_value(coefficients, [0.0]) == pytest.approx([1.1])
+    assert phase_noise.fourier_rms(coefficients) == pytest.approx(np.sqrt(0.01 + 0.5 + 0.045), rel=1e-6, abs=0)
+    assert phase_noise.fourier_value(coefficients, [0.0]) == pytest.approx([1.1], rel=1e-6, abs=0)
 
 
 def test_fourier_fit_refuses_too_few_or_bunched_samples():
@@ -103,10 +103,10 @@ def test_white_noise_through_a_sine_isf():
     value = phase_noise.ssb_phase_noise(OFFSETS, np.sin(phases), low, high, q_max)
     # Gamma_rms^2 = 1/2
     expected = 0.5 * 1e-22 / (2 * q_max ** 2 * (2 * np.pi * OFFSETS) ** 2)
-    assert value == pytest.approx(expected, rel=1e-9)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
     # twice Gamma is four times the noise
     doubled = phase_noise.ssb_phase_noise(OFFSETS, 2 * np.sin(phases), low, high, q_max)
-    assert doubled == pytest.approx(4 * expected, rel=1e-9)
+    assert doubled == pytest.approx(4 * expected, rel=1e-9, abs=0)
 
 
 def test_baseband_noise_through_the_dc_value():
@@ -117,22 +117,24 @@ def test_baseband_noise_through_the_dc_value():
     value = phase_noise.ssb_phase_noise(OFFSETS, 0.25 + np.sin(phases), low, high, q_max)
     # c0 = 0.5, and the sine takes no part
     expected = 0.5 ** 2 * 1e-20 / (8 * q_max ** 2 * (2 * np.pi * OFFSETS) ** 2)
-    assert value == pytest.approx(expected, rel=1e-9)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_cyclostationary_noise_in_either_order():
     phases = 2 * np.pi * np.arange(32) / 32
     gamma = np.cos(phases)
-    # noise only while gamma is positive, then only while it is negative
-    on = (np.cos(phases) > 0).astype(float) * 1e-22
+    # noise only while gamma is positive, then only while it is negative; the quarter
+    # points, where cos rounds to either sign, carry none
+    on = (gamma > 1e-9).astype(float) * 1e-22
+    off = (gamma < -1e-9).astype(float) * 1e-22
     low = np.zeros((32, OFFSETS.size))
     forward = phase_noise.ssb_phase_noise(OFFSETS, gamma, low, on, 1e-12)
-    backward = phase_noise.ssb_phase_noise(OFFSETS, gamma, low, on[::-1], 1e-12)
+    backward = phase_noise.ssb_phase_noise(OFFSETS, gamma, low, off, 1e-12)
     # mean(Gamma^2 S) less mean(Gamma S^0.5)^2 S, over phases with noise
     share = np.mean(gamma ** 2 * on / 1e-22) - np.mean(gamma * np.sqrt(on / 1e-22)) ** 2
     expected = share * 1e-22 / (2 * 1e-24 * (2 * np.pi * OFFSETS) ** 2)
-    assert forward == pytest.approx(expected, rel=1e-9)
-    assert backward == pytest.approx(forward, rel=1e-9)
+    assert forward == pytest.approx(expected, rel=1e-9, abs=0)
+    assert backward == pytest.approx(forward, rel=1e-9, abs=0)
     assert share < 0.5 / 2
 
 
@@ -151,7 +153,7 @@ def test_ssb_phase_noise_refuses_garbage():
 
 def test_fm_phase_noise_and_dbc():
     value = phase_noise.fm_phase_noise(np.array([1e6]), np.array([2e4]))
-    assert phase_noise.dbc(value) == pytest.approx([-80.0])
+    assert phase_noise.dbc(value) == pytest.approx([-80.0], rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         phase_noise.dbc([0.0])
 
@@ -160,7 +162,7 @@ def test_leeson_known_answer():
     # 2 kT / P (f0 / (2 Q df))^2 at 1 mW, Q = 10, 4 GHz, 1 MHz, 27 C
     value = phase_noise.leeson([1e6], 4e9, 10, 1e-3, 27)
     thermal = 1.380649e-23 * 300.15
-    assert value == pytest.approx([2 * thermal / 1e-3 * 200.0 ** 2])
+    assert value == pytest.approx([2 * thermal / 1e-3 * 200.0 ** 2], rel=1e-6, abs=0)
 
 
 def test_device_noise_splits_totals_and_flicker():
@@ -177,9 +179,9 @@ def test_device_noise_splits_totals_and_flicker():
     found = phase_noise.device_noise(rows)
     assert set(found) == {"m.xm1.msky130_fd_pr__nfet_01v8_lvt", "r1", "r10"}
     total, flicker = found["m.xm1.msky130_fd_pr__nfet_01v8_lvt"]
-    assert total == pytest.approx([4.0, 1.0])
-    assert flicker == pytest.approx([2.25, 0.25])
-    assert found["r10"][1] == pytest.approx([0.0, 0.0])
+    assert total == pytest.approx([4.0, 1.0], rel=1e-6, abs=0)
+    assert flicker == pytest.approx([2.25, 0.25], rel=1e-6, abs=0)
+    assert found["r10"][1] == pytest.approx([0.0, 0.0], rel=1e-6, abs=0)
     rows["onoise_r1"] = np.array([0.5, -0.5])
     with pytest.raises(MeasureError):
         phase_noise.device_noise(rows)
@@ -191,7 +193,7 @@ def test_read_noise_keeps_names_and_refuses_garbage(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text("frequency frequency onoise_r1\n1e3 1e3 2e-12\n1e4 1e4 2e-12\n")
     frequency, rows = phase_noise.read_noise(path)
-    assert frequency == pytest.approx([1e3, 1e4])
+    assert frequency == pytest.approx([1e3, 1e4], rel=1e-6, abs=0)
     assert set(rows) == {"onoise_r1"}
     path.write_text("frequency frequency onoise_r1\n1e3 1e3 2e-12\n1e4 1e4\n")
     with pytest.raises(ValueError):
@@ -258,7 +260,7 @@ def test_leeson_tank_through_the_isf_and_noise(tmp_path):
     steps = phase_noise.kick_steps(times, shifts, kicks, 0.6e-9, times[-1] + 1e-15)
     gamma = phase_noise.isf(steps, KICK_CHARGE, q_max)
     fit = phase_noise.fourier_fit(phase_noise.kick_phases(rising, kicks), gamma, 4)
-    assert phase_noise.fourier_rms(fit) ** 2 == pytest.approx(0.5, rel=0.1)
+    assert phase_noise.fourier_rms(fit) ** 2 == pytest.approx(0.5, rel=0.1, abs=0)
 
     # the resistor's own density, held as the bench holds a device
     deck = (f"leeson tank resistor noise\nvhold a 0 dc 0.3\nr1 a b {RESISTANCE:g}\nvsense b 0 dc 0\n"
@@ -268,7 +270,7 @@ def test_leeson_tank_through_the_isf_and_noise(tmp_path):
     run_deck(tmp_path / "noise", "noise", deck)
     noise_frequency, rows = phase_noise.read_noise(tmp_path / "noise" / "noise.txt")
     density, flicker = phase_noise.device_noise(rows)["r1"]
-    assert flicker == pytest.approx(np.zeros_like(flicker))
+    assert flicker == pytest.approx(np.zeros_like(flicker), rel=1e-6, abs=0)
 
     phases = 2 * np.pi * np.arange(PHASES) / PHASES
     low = np.tile(np.interp(OFFSETS, noise_frequency, density), (PHASES, 1))

@@ -2,6 +2,7 @@ import pathlib
 import sys
 import types
 
+import numpy as np
 import pytest
 
 from tacsyn.measure import MeasureError
@@ -68,7 +69,7 @@ def test_search_runs_no_case_twice_and_refuses_a_miss(monkeypatch):
 
     monkeypatch.setattr(pn.model_bench, "core_runs", core_runs)
     band, vctrl = pn.search(types.SimpleNamespace(vdd=1.8))
-    assert band == 7 and vctrl == pytest.approx(0.9)
+    assert band == 7 and vctrl == pytest.approx(0.9, rel=1e-6, abs=0)
     assert len(runs) == len(set(runs)) == 5
 
     # every band far from 4.0 GHz
@@ -76,3 +77,51 @@ def test_search_runs_no_case_twice_and_refuses_a_miss(monkeypatch):
         (6e9 - 60e6 * band, 0.0, None) for band, _ in cases])
     with pytest.raises(MeasureError):
         pn.search(types.SimpleNamespace(vdd=1.8))
+
+
+def fake_dc_runs(shifts, moves, lost=None):
+    """dc_run from sine tanks: each injected node's core runs shifts[node] Hz faster, and
+    its probed node sits moves[node] V above the reference's."""
+    carrier = 4.0e9
+    t = np.arange(9e-9, 24e-9, 1 / (50 * carrier))
+
+    def dc_run(setup, band, vctrl, k, nodes, injection=None):
+        node = None if injection is None else injection[1]
+        frequency = carrier + shifts.get(node, 0.0)
+        if node is not None and node == lost:
+            frequency = carrier * 1.3
+        table = {"time": t, "tank": np.sin(2 * np.pi * frequency * t)}
+        for name in nodes:
+            table[name] = np.full(t.size, 0.5 + (moves.get(name, 0.0) if name == node else 0.0))
+        return table
+    return dc_run
+
+
+def test_dc_sensitivity_reads_each_cores_own_shift(monkeypatch):
+    pn = pn_bench()
+    # band 0 has no bank nodes; two kicked nodes with unequal shifts of opposite sign
+    shifts = {"tank_p": 2e6, "tail": -0.5e6, "vtune": 3e6, "vg2_p": 1e6}
+    moves = {node: 0.05 for node in pn.SLOW_NODES}
+    moves.update({"vtune": 0.01, "vg2_p": 0.02})
+    monkeypatch.setattr(pn, "dc_run", fake_dc_runs(shifts, moves))
+    q_max = 0.4e-12
+    gamma_dc, gains = pn.dc_sensitivity(types.SimpleNamespace(vdd=1.8), 0, 0.9, q_max)
+    current = pn.KICKED["tank_p"][1]
+    assert gamma_dc["tank_p"] == pytest.approx(2 * np.pi * 2e6 * q_max / current, rel=5e-3, abs=0)
+    assert gamma_dc["tail"] == pytest.approx(2 * np.pi * -0.5e6 * q_max / current, rel=5e-3, abs=0)
+    assert gamma_dc["src_p"] == pytest.approx(0.0, abs=1e-6)
+    assert gains["vtune"] == pytest.approx(3e6 / 0.01, rel=5e-3, abs=0)
+    assert gains["vg2_p"] == pytest.approx(1e6 / 0.02, rel=5e-3, abs=0)
+    assert set(gamma_dc) == set(pn.KICKED) and set(gains) == set(pn.SLOW_NODES)
+
+
+def test_dc_sensitivity_refuses_a_core_that_leaves_the_reference(monkeypatch):
+    pn = pn_bench()
+    moves = {node: 0.05 for node in pn.SLOW_NODES}
+    monkeypatch.setattr(pn, "dc_run", fake_dc_runs({}, moves, lost="src_p"))
+    with pytest.raises(MeasureError):
+        pn.dc_sensitivity(types.SimpleNamespace(vdd=1.8), 0, 0.9, 0.4e-12)
+    # a slow node that its current does not move
+    monkeypatch.setattr(pn, "dc_run", fake_dc_runs({}, dict(moves, vg3_p=0.0)))
+    with pytest.raises(MeasureError):
+        pn.dc_sensitivity(types.SimpleNamespace(vdd=1.8), 0, 0.9, 0.4e-12)

@@ -8,16 +8,16 @@ def test_read_wrdata_names_columns(tmp_path):
     path = tmp_path / "waves.txt"
     np.savetxt(path, [[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]], header="time v(a) v(b)", comments="")
     table = sim.read_wrdata(path, ["a", "b"])
-    assert table["time"] == pytest.approx([0.0, 1e-9])
-    assert table["a"] == pytest.approx([1.0, 3.0])
-    assert table["b"] == pytest.approx([2.0, 4.0])
+    assert table["time"] == pytest.approx([0.0, 1e-9], rel=1e-6, abs=0)
+    assert table["a"] == pytest.approx([1.0, 3.0], rel=1e-6, abs=0)
+    assert table["b"] == pytest.approx([2.0, 4.0], rel=1e-6, abs=0)
 
 
 def test_read_wrdata_drops_a_repeated_final_point_only(tmp_path):
     path = tmp_path / "waves.txt"
     np.savetxt(path, [[0.0, 1.0], [1e-9, 2.0], [2e-9, 3.0], [2e-9, 3.0]], header="time v(a)",
                comments="")
-    assert sim.read_wrdata(path, ["a"])["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert sim.read_wrdata(path, ["a"])["time"] == pytest.approx([0.0, 1e-9, 2e-9], rel=1e-6, abs=0)
     np.savetxt(path, [[0.0, 1.0], [0.0, 1.0], [1e-9, 2.0]], header="time v(a)", comments="")
     assert sim.read_wrdata(path, ["a"])["time"].size == 3
 
@@ -69,7 +69,7 @@ def test_run_returns_the_log(tmp_path):
     deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n" + sim.control("op", "print v(b)") + ".end\n"
     log = sim.run(tmp_path, "good", deck)
     value = float(log.split("v(b) = ")[1].split()[0])
-    assert value == pytest.approx(1.0)
+    assert value == pytest.approx(1.0, rel=1e-6, abs=0)
     assert "Compatibility modes selected: hs a" in log
 
 

@@ -15,7 +15,7 @@ def test_limit_is_fine_inside_a_window_and_coarse_between():
     assert schedule.limit(15e-9) == 100e-12
     assert schedule.limit(30e-9) == 100e-12
     # a coarse step ends where the next window opens, but never below the fine step
-    assert schedule.limit(19.95e-9) == pytest.approx(50e-12)
+    assert schedule.limit(19.95e-9) == pytest.approx(50e-12, rel=1e-6, abs=0)
     assert schedule.limit(20e-9 - 0.5e-12) == 1e-12
     assert schedule.limit(12e-9) == 100e-12
 

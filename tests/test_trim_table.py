@@ -118,7 +118,7 @@ def test_reference_edge_is_its_10_to_90_percent_time():
     fields = line[line.index("(") + 1:line.index(")")].split()
     low, high, start, rise, fall, width, period = (float(f) for f in fields)
     assert (low, high) == (0, 1.8)
-    assert rise == pytest.approx(375e-12) and fall == pytest.approx(375e-12)
+    assert rise == pytest.approx(375e-12, rel=1e-6, abs=0) and fall == pytest.approx(375e-12, rel=1e-6, abs=0)
     # the 45% duty counts from mid-rail to mid-rail
-    assert width + rise == pytest.approx(0.45 * period)
-    assert start + rise / 2 == pytest.approx(pump.START + pump.REFERENCE_LAG)
+    assert width + rise == pytest.approx(0.45 * period, rel=1e-6, abs=0)
+    assert start + rise / 2 == pytest.approx(pump.START + pump.REFERENCE_LAG, rel=1e-6, abs=0)
