@@ -391,10 +391,10 @@ slow and cold ended 0.50, 0.59 and 0.70 µs after en with the same figures
 as the full run (signoff sim at tt and slow, standalone at cold). The
 oscillator's tail reference takes 0.2 to 0.45 µs to come up from 0 V,
 which sets fb's start. The figures below are from the startup bench in
-.ci/run on a clean clone of 15f7e4f, with the VCO buffer and CML ÷2
+.ci/run on a clean clone of e816301, with the VCO buffer and CML ÷2
 extracted and the other blocks schematic. Its CPU is that run's, on cores
-shared by eight simulations, against 1607 to 2504 s a corner at 5 ps
-throughout in .ci/run on 988323d.
+shared by eight to twelve simulations, against 1039 to 1275 s a corner at
+up to 25 ps with trtol 7 in .ci/run on 15f7e4f.
 
 .. list-table::
    :header-rows: 1
@@ -405,10 +405,10 @@ throughout in .ci/run on 988323d.
      - cold
      - fast
    * - en to 16 correct fb cycles (µs), at most 0.8
-     - 0.362
-     - 0.442
-     - 0.554
-     - 0.286
+     - 0.364
+     - 0.437
+     - 0.549
+     - 0.287
    * - en to vmid within 1% (µs), at most 0.8
      - 0.210
      - 0.252
@@ -430,15 +430,15 @@ throughout in .ci/run on 988323d.
      - 3.520
      - 3.816
    * - run's end after en (µs)
-     - 0.502
-     - 0.588
-     - 0.700
+     - 0.504
+     - 0.583
+     - 0.695
      - 0.421
    * - CPU of one core (s)
-     - 1048
-     - 1039
-     - 1275
-     - 1080
+     - 916
+     - 901
+     - 1120
+     - 1361
 
 vmid does not start from 0 V in this run. While en is still low the supply
 ramp leaves it at the level in the table, so a start after vmid has leaked

@@ -472,8 +472,13 @@ carries them.
        the vco, pump and spur benches took 40 to 70% less CPU than before on
        one machine, but loop and settling each repeat the preset. Stepped
        by time and swing, .ci/run on a clean clone of 15f7e4f passed in
-       5966 s with 648 CPU minutes (startup 74, settling 65), still over
-       the 45 minutes and 300 CPU minutes
+       5966 s with 648 CPU minutes (startup 74, settling 65). With each
+       bench's decks cut further (one session for the spur oscillator
+       cases, one deck a vco band, the power-up coarse until the tank
+       swings, trtol 0.3 on the pump), .ci/run on a clean clone of e816301
+       passed in 5504 s with 612 CPU minutes on a machine that ran the
+       unchanged benches 2 to 17% slower, still over the 45 minutes and
+       300 CPU minutes
    * - RC-7
      - Texts that the circuits left behind (start-up section, taps settled
        before the search, SR-1's state, the pump's cascode comment, the

@@ -25,7 +25,7 @@ bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog blo
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, CI on commit 15f7e4f:
+Configuration tacsyn, CI on commit e816301:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -34,17 +34,17 @@ Configuration tacsyn, CI on commit 15f7e4f:
 | lock_corners | loop | ≤ 30 | ps | 18.2 | 24.89 | 14.87 | 22.33 |
 | feedback_count | loop | 32 | cycles | 32 | 32 | 32 | 32 |
 | correction_sign | loop | 1 |  | 1 | 1 | 1 | 1 |
-| model_settling | settling | ≤ 20 | % | 11.56 | 5.615 | 7.718 | 28.22 |
-| model_overshoot | settling | ≤ 20 | % | 5.328 | 6.457 | 0.9686 | 31.28 |
-| startup_feedback | startup | ≤ 0.8 | us | 0.3619 | 0.442 | 0.5542 | 0.2865 |
+| model_settling | settling | ≤ 20 | % | 11.61 | 5.76 | 6.821 | 28.34 |
+| model_overshoot | settling | ≤ 20 | % | 5.237 | 6.393 | 1.484 | 31.32 |
+| startup_feedback | startup | ≤ 0.8 | us | 0.3643 | 0.4374 | 0.5491 | 0.287 |
 | startup_vmid | startup | ≤ 0.8 | us | 0.2105 | 0.2521 | 0.1707 | 0.1682 |
-| band_low | vco | ≤ 3.904 | GHz | 3.546 | 3.413 | 3.406 | 3.673 |
+| band_low | vco | ≤ 3.904 | GHz | 3.546 | 3.412 | 3.406 | 3.673 |
 | band_high | vco | ≥ 4.096 | GHz | 4.387 | 4.262 | 4.261 | 4.502 |
-| band_overlap | vco | ≥ 0.3 | step | 2.572 | 2.084 | 2.076 | 2.884 |
-| loop_bandwidth | model | 3 to 5 | MHz | 4.342 | 3.831 | 4.426 | 3.778 |
-| phase_margin | model | ≥ 55 | deg | 60.32 | 58.49 | 58.73 | 59.43 |
+| band_overlap | vco | ≥ 0.3 | step | 2.569 | 2.081 | 2.072 | 2.878 |
+| loop_bandwidth | model | 3 to 5 | MHz | 4.342 | 3.831 | 4.423 | 3.78 |
+| phase_margin | model | ≥ 55 | deg | 60.32 | 58.49 | 58.74 | 59.43 |
 | cold_start_lock | model | ≤ 20 | us | 17.77 | 17.77 | 17.77 | 17.74 |
-| integrated_jitter | pn | ≤ 1.5 | ps | 0.2593 |  |  |  |
+| integrated_jitter | pn | ≤ 1.5 | ps | 0.2592 |  |  |  |
 | vco_phase_noise (stretch) | pn | ≤ -113 | dBc/Hz | -112.5 |  |  |  |
 | logic_bench | logic | ≤ 0 | tests | 0 |  |  |  |
 | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  |
@@ -52,19 +52,19 @@ Configuration tacsyn, CI on commit 15f7e4f:
 | flow_setup_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | flow_hold_slack | flow | ≥ 0 | ns | not run |  |  |  |
 | logic_power (stretch) | flow | none | mW | not run |  |  |  |
-| reference_spur | spur | ≤ -42 | dBc | -91.01 | -87.92 | -85.36 | -94.11 |
-| static_phase_error | pump | ≤ 25 | ps | 21.31 | 31.49 | 22.92 | 17.86 |
-| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.05154 |  |  |  |
+| reference_spur | spur | ≤ -42 | dBc | -91.01 | -87.91 | -85.31 | -94.09 |
+| static_phase_error | pump | ≤ 25 | ps | 21.39 | 31.42 | 22.88 | 17.92 |
+| deterministic_jitter (stretch) | loop | ≤ 2 | ps | 0.05164 |  |  |  |
 | startup_margin (stretch) | vco | none | x | 1.456 | 1.078 | 1.427 | 1.853 |
 | output_duty (stretch) | loop | none | % | 48.7 | 50.89 | 51.28 | 48.14 |
 | control_ripple | loop | ≤ 10 | mV | 13.88 | 8.341 | 8.972 | 14.77 |
-| model_trace | loop | ≤ 20 | ps | 6.843 | 8.094 | 8.614 | 5.735 |
-| temperature_drift | vco | ≤ 25 | MHz | 2.712 | 2.687 | 2.778 | 5.135 |
-| supply_spur | vco | ≤ -42 | dBc | -48.99 | -50.19 | -48.94 | -48.21 |
-| vco_oxide | vco | ≤ 1.95 | V | 1.79 | 1.689 | 1.691 | 1.894 |
-| dc_pushing | vco | ≤ 100 | MHz/V | 70.5 | 68.78 | 71.51 | 83.27 |
-| drive_load_spe | pump | ≤ 5 | ps | 0.9994 | 0.9328 | 2.017 | 0.9529 |
-| reference_edge_spe | pump | ≤ 25 | ps | 6.33 | 12.24 | 8.763 | 4.613 |
+| model_trace | loop | ≤ 20 | ps | 6.838 | 8.091 | 8.56 | 5.655 |
+| temperature_drift | vco | ≤ 25 | MHz | 2.593 | 2.914 | 3.018 | 5.018 |
+| supply_spur | vco | ≤ -42 | dBc | -48.97 | -50.19 | -48.93 | -48.19 |
+| vco_oxide | vco | ≤ 1.95 | V | 1.791 | 1.69 | 1.692 | 1.897 |
+| dc_pushing | vco | ≤ 100 | MHz/V | 70.84 | 68.23 | 71.34 | 83.29 |
+| drive_load_spe | pump | ≤ 5 | ps | 0.9978 | 0.9041 | 1.985 | 0.9308 |
+| reference_edge_spe | pump | ≤ 25 | ps | 6.616 | 12.47 | 8.813 | 4.588 |
 | divider_feedback | divider | 1 |  | 1 | 1 | 1 | 1 |
 | divider_logic_clock | divider | 1 |  | 1 | 1 | 1 | 1 |
 | clk_out_swing | divider | ≥ 90 | % | 106 | 101.1 | 103.6 | 106.1 |
@@ -78,7 +78,7 @@ Configuration tacsyn, CI on commit 15f7e4f:
 | monitor_off_level | vmon | ≤ 10 | mV | 0 | 0.0002 | 0 | 0 |
 | monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
 
-Configuration cmldiv2, CI on commit 15f7e4f:
+Configuration cmldiv2, CI on commit e816301:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -194,33 +194,33 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. .ci/run on a clean clone of 15f7e4f with an empty HOME took 5966 s (99.4 minutes) on 8 cores and passed (SIGNOFF PASS for cmldiv2, SIGNOFF OPEN for tacsyn with only pending rows failing), and the results table above and the CPU table below are written from it by doc/results.py. Its benches printed 648 CPU minutes for tacsyn and 29 for cmldiv2. Against .ci/run on 988323d on the same machine (7276 s, 855 CPU minutes, failed), the power-up, the settling and lock-point runs and the model's detector and pump decks now step finely only where the tank swings or the clocks switch (tacsyn/stepping.py), which took startup from 129 to 74 CPU minutes and settling from 115 to 65. The 45 minutes and 300 CPU minutes are not met and stand in signoff/pending (ci_wall_time).
+CI's wall time is recorded here for each landing. .ci/run on a clean clone of e816301 with an empty HOME took 5504 s (91.7 minutes) on 8 cores and passed (SIGNOFF PASS for cmldiv2, SIGNOFF OPEN for tacsyn with only pending rows failing), and the results table above and the CPU table below are written from it by doc/results.py. Its benches printed 612 CPU minutes for tacsyn and 34 for cmldiv2, against 648 and 29 in .ci/run on 15f7e4f on the same machine (5966 s). Benches whose code did not change printed 2 to 17% more CPU than in that run (loop at slow, cold and fast, divider, cmldiv2), so that run's machine was faster. Standalone on one pinned core the changed benches took 20 to 50% less CPU than before: the vco bench runs each band's three control voltages in one deck and settles at a coarser step, the spur bench runs its ten oscillator cases in one session, the pump bench runs at trtol 0.3 with its charges read from the running sum, the power-up steps at up to 50 ps with trtol 20 until the tank swings, and the model and pn benches step their detector decks finely only at rising edges. In CI the power-up at fast printed 1361 s against 1080 s before. The 45 minutes and 300 CPU minutes are not met and stand in signoff/pending (ci_wall_time).
 
 <!-- cpu: written by doc/results.py -->
 
-Configuration tacsyn, CI on commit 15f7e4f, CPU seconds of each bench's runs (cpu_s):
+Configuration tacsyn, CI on commit e816301, CPU seconds of each bench's runs (cpu_s):
 
 | Bench | runs | tt (s) | slow (s) | cold (s) | fast (s) | total (min) |
 |---|---|---|---|---|---|---|
-| loop | 4 | 3389 | 1786 | 1813 | 2043 | 150.5 |
-| spur | 80 | 2123 | 1866 | 1892 | 2173 | 134.2 |
-| pump | 84 | 1316 | 1285 | 1435 | 1187 | 87.1 |
-| startup | 4 | 1048 | 1039 | 1275 | 1080 | 74.0 |
-| settling | 4 | 997 | 906 | 967 | 1002 | 64.5 |
-| vco | 4 | 838 | 825 | 874 | 865 | 56.7 |
-| model | 4 | 520 | 512 | 537 | 583 | 35.9 |
-| pn | 1 | 2037 |  |  |  | 34.0 |
-| divider | 4 | 116 | 120 | 118 | 123 | 8.0 |
-| logic | 1 | 108 |  |  |  | 1.8 |
-| bias | 4 | 15 | 12 | 12 | 13 | 0.9 |
-| vmon | 4 | 2 | 1 | 2 | 2 | 0.1 |
-| all | 198 |  |  |  |  | 647.6 |
+| loop | 4 | 3412 | 1818 | 1938 | 2176 | 155.7 |
+| spur | 80 | 1919 | 1764 | 1767 | 2358 | 130.1 |
+| pump | 84 | 1232 | 1114 | 1238 | 990 | 76.2 |
+| startup | 4 | 916 | 901 | 1120 | 1361 | 71.6 |
+| settling | 4 | 954 | 886 | 959 | 979 | 63.0 |
+| vco | 4 | 598 | 565 | 616 | 612 | 39.9 |
+| model | 4 | 495 | 451 | 495 | 515 | 32.6 |
+| pn | 1 | 1900 |  |  |  | 31.7 |
+| divider | 4 | 133 | 120 | 126 | 133 | 8.5 |
+| logic | 1 | 106 |  |  |  | 1.8 |
+| bias | 4 | 14 | 14 | 13 | 13 | 0.9 |
+| vmon | 4 | 2 | 2 | 2 | 1 | 0.1 |
+| all | 198 |  |  |  |  | 612.1 |
 
-Configuration cmldiv2, CI on commit 15f7e4f, CPU seconds of each bench's runs (cpu_s):
+Configuration cmldiv2, CI on commit e816301, CPU seconds of each bench's runs (cpu_s):
 
 | Bench | runs | tt (s) | slow (s) | cold (s) | fast (s) | total (min) |
 |---|---|---|---|---|---|---|
-| cmldiv2 | 4 | 441 | 346 | 420 | 558 | 29.4 |
-| all | 4 |  |  |  |  | 29.4 |
+| cmldiv2 | 4 | 518 | 406 | 499 | 634 | 34.3 |
+| all | 4 |  |  |  |  | 34.3 |
 
 <!-- cpu end -->
