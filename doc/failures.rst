@@ -1417,3 +1417,15 @@ Test tolerances below the figures' scale
    now starts from vmid. The noise test's second case was a mask shifted
    by one phase, not the mirror of the first, and now is the mirror. Every
    numeric approx in tests/ now states its absolute tolerance.
+
+Power-up at fast slower at trtol 20
+   The power-up's trtol 20 and 50 ps step were chosen on runs at tt and
+   cold, where the tank starts late and the coarse span before it is most
+   of the run. At fast the tank starts early, so most of the run is at
+   5 ps, where trtol 20 costs more than trtol 7: the standalone bench at
+   fast took 793 s of CPU against 690 s for 20c96f3, with fb at 0.2870
+   against 0.2865 µs and vmid unchanged (standalone runs on e816301 and
+   20c96f3), and CI printed 1361 s against 1080 s. The run's trtol cannot
+   be changed at a pause, because ngspice's option command sets the default
+   task and resume runs the current one, so the fix waits on a runner that
+   sets it when the latch fires.
