@@ -464,7 +464,7 @@ def test_fine_windows_hold_the_middle_window_the_read_and_a_fit():
     # the middle window 5.5 to 6.5 ns, with the output's start at 5 ns, and the end of the run
     assert windows[0] == pytest.approx((5e-9, 6.5e-9), rel=1e-6, abs=0)
     assert windows[1] == pytest.approx((12e-9 - vco.READ_SPAN, 12e-9), rel=1e-6, abs=0)
-    # twelve periods at 3.3 GHz, after the lead
+    # twelve periods at 3.3 GHz, starting SWITCH_LEAD into the window
     assert vco.READ_SPAN >= vco.SWITCH_LEAD + vco.LAST_PERIODS / 3.3e9
     fitted = vco.fine_windows(40e-9, 20e-9)
     assert fitted[-1] == pytest.approx((20e-9 - vco.SWITCH_LEAD, 40e-9), rel=1e-6, abs=0)
