@@ -117,7 +117,7 @@ def step_run(setup, behavioural, name, band, vctrl, phase_error, cycles, step, t
         raise measure.MeasureError(f"the closed run ended at {waves['time'][-1]:.4g} s, "
                                    f"short of {stop:.4g} s")
     if fine_from is not None:
-        if measure_loop.largest_step_after(waves["time"], fine_from) > 1.01 * step:
+        if measure.largest_step_after(waves["time"], fine_from) > 1.01 * step:
             raise measure.MeasureError(f"the run stepped by more than {step:.3g} s after "
                                        f"{fine_from:.3g} s")
     ref = measure.crossings(waves["time"], waves["ref"], half, "rise")

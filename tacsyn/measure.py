@@ -87,12 +87,17 @@ def phase_errors(ref_edges, fb_edges):
     return fb[nearest] - ref
 
 
+def _time_base(t):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must be a finite, rising 1-d array of two or more points")
+    return t
+
+
 def largest_step_near(t, times, span):
     """Largest time step of t that starts or ends within span of any of times."""
-    t = np.asarray(t, dtype=float)
+    t = _time_base(t)
     times = np.asarray(times, dtype=float)
-    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) <= 0):
-        raise MeasureError("time must be a rising 1-d array of two or more points")
     if times.size == 0 or not np.all(np.isfinite(times)) or not span > 0:
         raise MeasureError("no finite times, or a span that is not positive")
     steps = np.diff(t)
@@ -100,6 +105,15 @@ def largest_step_near(t, times, span):
     first = np.clip(np.searchsorted(t, times - span, "right") - 1, 0, steps.size - 1)
     last = np.clip(np.searchsorted(t, times + span, "left"), 1, steps.size) - 1
     return float(max(steps[a:b + 1].max() for a, b in zip(first, last)))
+
+
+def largest_step_after(t, since):
+    """Largest time step of t from the first point at or after since to the end."""
+    late = _time_base(t)
+    late = late[late >= since]
+    if late.size < 2:
+        raise MeasureError(f"fewer than two points after {since:.4g} s")
+    return float(np.max(np.diff(late)))
 
 
 def worst_abs(values):

@@ -92,13 +92,3 @@ def zero_charge_lag(lags, charges):
     """The lag at which the pump's net charge a cycle is zero, from two or more runs."""
     return measure_spur.lock_offset(lags, charges)
 
-
-def largest_step_after(t, since):
-    """Largest time step of t from the first point at or after since to the end."""
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise MeasureError("time must be a finite, rising 1-d array of two or more points")
-    late = t[t >= since]
-    if late.size < 2:
-        raise MeasureError(f"fewer than two points after {since:.4g} s")
-    return float(np.max(np.diff(late)))

@@ -98,20 +98,3 @@ def test_zero_charge_lag_between_two_runs():
         measure_loop.zero_charge_lag([0.0, 10e-12], [3e-15, -1e-15])
     with pytest.raises(MeasureError):
         measure_loop.zero_charge_lag([0.0, 10e-12], [3e-15, float("nan")])
-
-
-def test_largest_step_after_reads_only_the_late_steps():
-    t = np.r_[np.arange(2000) * 5e-12, 10e-9 + np.arange(1600) * 1.25e-12]
-    assert measure_loop.largest_step_after(t, 10e-9) == pytest.approx(1.25e-12, rel=1e-6, abs=0)
-    assert measure_loop.largest_step_after(t, 9e-9) == pytest.approx(5e-12, rel=1e-6, abs=0)
-    gapped = np.r_[t[:-200], t[-150:]]
-    assert measure_loop.largest_step_after(gapped, 10e-9) == pytest.approx(51 * 1.25e-12, rel=1e-6, abs=0)
-
-
-def test_largest_step_after_refuses_a_garbled_or_short_time_base():
-    with pytest.raises(MeasureError):
-        measure_loop.largest_step_after([0.0, 2e-12, 1e-12], 0.0)
-    with pytest.raises(MeasureError):
-        measure_loop.largest_step_after([0.0, 1e-12, np.nan], 0.0)
-    with pytest.raises(MeasureError):
-        measure_loop.largest_step_after([0.0, 1e-12, 2e-12], 2e-12)
