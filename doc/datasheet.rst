@@ -24,7 +24,10 @@ Ports
        the pump bench covers)
    * - en
      - input
-     - enables the bias and so every analog block
+     - enables the bias, and so the VCO, its buffer, the CML ÷2 and the
+       pump; the two CML-to-CMOS converters and the detector's input
+       squarers have no enable and draw supply current while en is low (no
+       bench measures it)
    * - pfd_en
      - input
      - releases the detector; low holds both flip-flops in reset
@@ -617,7 +620,13 @@ for at most 1.95 V from gate to source and from drain to source (SkyWater
 SKY130 PDK documentation, Device Details, sections 1.8V NMOS FET, 1.8V
 low-VT NMOS FET, 1.8V PMOS FET and 1.8V low-VT PMOS FET, Operating Voltages
 where SPICE models are valid). The vco_oxide row holds the largest gate
-oxide voltage of the core, bank and varactors to 1.95 V at every corner.
+oxide voltage of the core, bank and varactors to 1.95 V at the four corners.
+At the crossing of slow transistors with low-resistance passives
+(slow_passives_fast) the core pair exceeds that limit from gate to source in
+band 0 at the top of the control window, because the low resistor raises
+the tail current that vbn sets over rvco while the lvt PMOS swing clamps
+conduct less, so nothing limits the swing. The vco bench does not run at
+the crossings in CI, and its figure there is not recorded.
 
 The bench takes, over every band at both window ends and vmid, the largest
 gate-source and gate-drain voltage of each device, and its gate-body

@@ -147,7 +147,10 @@ estimated wire loads, nothing drawn), with the monitor buffer enabled on
 vctrl, Ctrim 990, every block fed from its own bias block and the pump's
 gain taken into the loop's network. bw_mhz is the figure farthest from
 4 MHz and pm_deg the least over 122, 125 and 128 MHz. The README's table
-holds the CI run's figures.
+holds the CI run's figures. At fast the transistor detector and pump move
+the loop faster than the model does, as the pending rows model_settling and
+model_overshoot show, so bw_mhz at fast understates the loop's own
+bandwidth.
 
 .. list-table::
    :header-rows: 1

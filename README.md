@@ -18,7 +18,7 @@ ref_in ──► PFD ──► pump ──► filter ──vctrl──► VCO co
            fb ◄── TSPC ÷2 ×4 ◄── CML-to-CMOS ◄── CML ÷2
             │
             └──► TSPC ÷2 ×2 ──► clk_logic (31.25 MHz) ──► logic (rtl/)
-bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds every analog block
+bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds the VCO, divider and pump
 ```
 
 ## Results
@@ -93,7 +93,10 @@ The table is written by doc/results.py from the figures of the CI run named
 above it. Each column is the worst over that corner's runs, and a row with
 samples is the worst of its 20 mismatch samples. Rows marked stretch gate
 nothing, and what is not met stands in signoff/pending with its reason,
-which CI prints.
+which CI prints. loop_bandwidth is judged on the model. At fast the
+transistor detector and pump move the loop faster than the model does, as
+the pending rows model_settling and model_overshoot show, so the fast
+column understates the loop's own bandwidth.
 
 In every bench the VCO buffer and the CML ÷2 are their extracted layout
 (capacitance only), drawn by layout/tacsyn_layout.py, and every other block
