@@ -25,7 +25,7 @@ bias (V/R tails, constant-gm amplifiers, vmid, pump unit) feeds the VCO, divider
 
 <!-- results: written by doc/results.py -->
 
-Configuration tacsyn, CI on commit e816301:
+Configuration tacsyn, CI on commit 431521f:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Configuration tacsyn, CI on commit e816301:
 | monitor_off_level | vmon | ≤ 10 | mV | 0 | 0.0002 | 0 | 0 |
 | monitor_settling | vmon | ≤ 1000 | ns | 202.5 | 307.3 | 192 | 136.8 |
 
-Configuration cmldiv2, CI on commit e816301:
+Configuration cmldiv2, CI on commit 431521f:
 
 | Row | Bench | Limit | Unit | tt | slow | cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -197,33 +197,33 @@ parts stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that
 list. `.ci/run` installs what it uses, runs the tests and then the sign-off of
 each configuration in signoff/.
 
-CI's wall time is recorded here for each landing. .ci/run on a clean clone of e816301 with an empty HOME took 5504 s (91.7 minutes) on 8 cores and passed (SIGNOFF PASS for cmldiv2, SIGNOFF OPEN for tacsyn with only pending rows failing), and the results table above and the CPU table below are written from it by doc/results.py. Its benches printed 612 CPU minutes for tacsyn and 34 for cmldiv2, against 648 and 29 in .ci/run on 15f7e4f on the same machine (5966 s). Benches whose code did not change printed 2 to 17% more CPU than in that run (loop at slow, cold and fast, divider, cmldiv2), so that run's machine was faster. Standalone on one pinned core the changed benches took 20 to 50% less CPU than before: the vco bench runs each band's three control voltages in one deck and settles at a coarser step, the spur bench runs its ten oscillator cases in one session, the pump bench runs at trtol 0.3 with its charges read from the running sum, the power-up steps at up to 50 ps with trtol 20 until the tank swings, and the model and pn benches step their detector decks finely only at rising edges. In CI the power-up at fast printed 1361 s against 1080 s before. The 45 minutes and 300 CPU minutes are not met and stand in signoff/pending (ci_wall_time).
+CI's wall time is recorded here for each landing. .ci/run on a clean clone of 431521f with an empty HOME took 3018 s (50.3 minutes) on 8 cores and passed (SIGNOFF PASS for cmldiv2, SIGNOFF OPEN for tacsyn with only pending rows failing), and the results table above and the CPU table below are written from it by doc/results.py. Its benches printed 303 CPU minutes for tacsyn and 11 for cmldiv2. Since e816301 only documents, tests and the place of one measurement function have changed. That commit's .ci/run took 5504 s with 612 and 34 CPU minutes on another machine, and every figure of the results table is the same in both runs, so the halving is the machine's. The 45 minutes and 300 CPU minutes are not met and stand in signoff/pending (ci_wall_time).
 
 <!-- cpu: written by doc/results.py -->
 
-Configuration tacsyn, CI on commit e816301, CPU seconds of each bench's runs (cpu_s):
+Configuration tacsyn, CI on commit 431521f, CPU seconds of each bench's runs (cpu_s):
 
 | Bench | runs | tt (s) | slow (s) | cold (s) | fast (s) | total (min) |
 |---|---|---|---|---|---|---|
-| loop | 4 | 3412 | 1818 | 1938 | 2176 | 155.7 |
-| spur | 80 | 1919 | 1764 | 1767 | 2358 | 130.1 |
-| pump | 84 | 1232 | 1114 | 1238 | 990 | 76.2 |
-| startup | 4 | 916 | 901 | 1120 | 1361 | 71.6 |
-| settling | 4 | 954 | 886 | 959 | 979 | 63.0 |
-| vco | 4 | 598 | 565 | 616 | 612 | 39.9 |
-| model | 4 | 495 | 451 | 495 | 515 | 32.6 |
-| pn | 1 | 1900 |  |  |  | 31.7 |
-| divider | 4 | 133 | 120 | 126 | 133 | 8.5 |
-| logic | 1 | 106 |  |  |  | 1.8 |
-| bias | 4 | 14 | 14 | 13 | 13 | 0.9 |
-| vmon | 4 | 2 | 2 | 2 | 1 | 0.1 |
-| all | 198 |  |  |  |  | 612.1 |
+| loop | 4 | 1978 | 883 | 1001 | 1008 | 81.2 |
+| spur | 80 | 1099 | 919 | 955 | 1014 | 66.4 |
+| startup | 4 | 502 | 525 | 608 | 717 | 39.2 |
+| pump | 84 | 504 | 487 | 491 | 520 | 33.4 |
+| pn | 1 | 1362 |  |  |  | 22.7 |
+| settling | 4 | 319 | 293 | 336 | 339 | 21.4 |
+| vco | 4 | 239 | 226 | 256 | 272 | 16.6 |
+| model | 4 | 236 | 220 | 228 | 249 | 15.5 |
+| divider | 4 | 66 | 62 | 81 | 64 | 4.5 |
+| logic | 1 | 50 |  |  |  | 0.8 |
+| bias | 4 | 12 | 9 | 10 | 12 | 0.7 |
+| vmon | 4 | 2 | 1 | 1 | 2 | 0.1 |
+| all | 198 |  |  |  |  | 302.6 |
 
-Configuration cmldiv2, CI on commit e816301, CPU seconds of each bench's runs (cpu_s):
+Configuration cmldiv2, CI on commit 431521f, CPU seconds of each bench's runs (cpu_s):
 
 | Bench | runs | tt (s) | slow (s) | cold (s) | fast (s) | total (min) |
 |---|---|---|---|---|---|---|
-| cmldiv2 | 4 | 518 | 406 | 499 | 634 | 34.3 |
-| all | 4 |  |  |  |  | 34.3 |
+| cmldiv2 | 4 | 159 | 125 | 172 | 197 | 10.9 |
+| all | 4 |  |  |  |  | 10.9 |
 
 <!-- cpu end -->
